@@ -1,0 +1,34 @@
+# Slitx build
+
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CELLS := slitx_bias slitx_pfd slitx_cp slitx_lpf slitx_ldo slitx_ring slitx_inj slitx_div slitx_buf
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+
+.PHONY: all setup netlists test loop clean
+all: netlists
+
+# Install the Python packages and check the tools the benches call
+setup:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
+
+netlists: $(NETLISTS)
+
+# Netlist one leaf cell; xschem exits 0 on some failures, so the .subckt line is checked
+.SECONDEXPANSION:
+build/xschem/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* failed, see build/xschem/$*.log"; rm -f $@; exit 1; }
+
+test: netlists
+	$(PYTHON) -m pytest -v tests
+
+loop: netlists
+	signoff sim signoff/slitx.toml loop --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,199 @@
+"""Ring oscillator tuning bench"""
+
+import math
+import os
+import pathlib
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+import measure
+import simrun
+
+BANDS = range(8)
+VCTRL_LOW, VMID, VCTRL_HIGH = 0.6, 0.95, 1.3
+WORKERS = int(os.environ.get("SLITX_WORKERS", "4"))
+
+# Whole cycles averaged after start-up, and the agreement asked of p1 and divclk
+CYCLES = 12
+SETTLE = 30e-9
+AGREEMENT = 0.01
+
+# Band 0 at tt by control voltage (MHz) and the period step of one band, for run lengths only
+# The time step allows for a fast corner half again above the guess
+BAND0_GUESS = {0.6: 130.0, 0.95: 1450.0, 1.3: 2700.0}
+PERIOD_STEP = 0.45
+STEPS_PER_CYCLE = 50
+
+PROBES = ["v(divclk)", "v(p1)", "v(vring)"]
+
+
+class OscError(RuntimeError):
+    pass
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def guess_mhz(band, vctrl):
+    """Rough tt frequency, used only to size the run."""
+    points = sorted(BAND0_GUESS.items())
+    vctrl = min(max(vctrl, points[0][0]), points[-1][0])
+    for (v0, f0), (v1, f1) in zip(points, points[1:]):
+        if v0 <= vctrl <= v1:
+            share = (vctrl - v0) / (v1 - v0)
+            band0 = math.exp(math.log(f0) + share * (math.log(f1) - math.log(f0)))
+            return band0 / (1 + PERIOD_STEP * band)
+    raise OscError(f"vctrl {vctrl} is outside the guess table")
+
+
+def circuit(band, vctrl):
+    """Bias, regulator, ring and buffer with the band tied and vctrl driven."""
+    bits = " ".join("hi" if (band >> bit) & 1 else "0" for bit in (2, 1, 0))
+    return f"""
+vsupply vdd 0 {{vdd}}
+vlogic hi 0 {{vdd}}
+vcontrol vctrl 0 {vctrl:.4f}
+
+xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias
+xldo vdd 0 hi ibldo vctrl vring slitx_ldo
+xring vring 0 0 {bits} p1 p2 p3 slitx_ring
+xbuf vdd 0 p1 p2 p3 0 0 hi out divclk slitx_buf
+
+* copy of the pump and buffer bias input diodes
+xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xibbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* copy of the slitx_div clock input gates
+xdivp vdd divclk vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2.68 ad=0.78 as=0.78 pd=6.16 ps=6.16
+xdivn 0 divclk 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=3.34 ad=0.97 as=0.97 pd=7.26 ps=7.26
+cw_divclk divclk 0 7.5f
+
+* 100 fF output load
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+.ic v(vring)={vctrl:.4f} v(p1)=0 v(p2)={vctrl:.4f} v(p3)=0
+"""
+
+
+def deck(header, netlist, band, vctrl, tstop, step):
+    return "\n".join([
+        f"* osc band {band} vctrl {vctrl:.3f}",
+        f".include {header}",
+        f".include {netlist}",
+        circuit(band, vctrl).strip(),
+        ".options method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        f"tran {step:.4g} {tstop:.6g} 0 {step:.4g}",
+        "wrdata out.dat " + " ".join(PROBES),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def simulate(header, netlist, workdir, band, vctrl, tstop):
+    """Run one deck in workdir and return its waveforms."""
+    folder = pathlib.Path(workdir)
+    folder.mkdir(parents=True, exist_ok=True)
+    step = 1.0 / (1.5 * guess_mhz(band, vctrl) * 1e6) / STEPS_PER_CYCLE
+    (folder / "osc.sp").write_text(deck(header, netlist, band, vctrl, tstop, step))
+    (folder / "out.dat").unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "osc.log").write_text(log)
+    bad = [line for line in log.splitlines() if any(key in line.lower() for key in simrun.FATAL)]
+    if result.returncode != 0 or bad:
+        reason = "; ".join(bad[:3]) or f"exit {result.returncode}"
+        raise OscError(f"band {band} at {vctrl:.3f} V: ngspice failed in {folder}: {reason}")
+    return simrun.read_wrdata(folder / "out.dat", PROBES)
+
+
+def cycle_frequency(t, v, level, edge, start):
+    """Mean frequency over the last CYCLES whole cycles after start, or None if too few."""
+    times = measure.crossings(t, v, level, edge)
+    times = times[times >= start]
+    if times.size < CYCLES + 1:
+        return None
+    times = times[-(CYCLES + 1):]
+    return CYCLES / (times[-1] - times[0])
+
+
+def frequency(header, netlist, workdir, band, vctrl):
+    """Ring frequency in MHz for one band and control voltage, read from divclk and checked on p1."""
+    tstop = SETTLE + 2.0 * (CYCLES + 4) / (guess_mhz(band, vctrl) * 1e6)
+    for _ in range(3):
+        wave = simulate(header, netlist, workdir, band, vctrl, tstop)
+        t = wave["time"]
+        start = max(SETTLE, t[-1] / 3)
+        buffered = cycle_frequency(t, wave["v(divclk)"], supply() / 2, "rise", start)
+        if buffered is None:
+            tstop *= 3
+            continue
+
+        # Cross-check the ring node itself: divclk rises on the falling edge of p1
+        vring = float(wave["v(vring)"][t >= start].mean())
+        ring = cycle_frequency(t, wave["v(p1)"], vring / 2, "fall", start)
+        if ring is None or abs(ring - buffered) > AGREEMENT * ring:
+            raise OscError(f"band {band} at {vctrl:.3f} V: divclk gives {buffered / 1e6:.2f} MHz "
+                           f"but p1 gives {ring and ring / 1e6:.2f} MHz")
+        return buffered / 1e6
+    raise OscError(f"band {band} at {vctrl:.3f} V: fewer than {CYCLES} cycles on divclk by {tstop / 3:.3g} s")
+
+
+def overlaps(bottom, top):
+    """Overlap of each adjacent pair in percent.
+
+    Band b + 1 is the slower one. Its top (f at the upper end of the window) must reach past
+    the bottom of band b (f at the lower end), and the overlap is
+    (top[b + 1] - bottom[b]) / bottom[b] x 100, negative when a gap is left.
+    """
+    if len(bottom) != len(top) or len(bottom) < 2:
+        raise OscError("overlap needs the same number of bands, at least two, at both ends")
+    for value in list(bottom) + list(top):
+        if not (value > 0 and math.isfinite(value)):
+            raise OscError(f"band frequency {value} is not a positive number")
+    return [(top[band + 1] - bottom[band]) / bottom[band] * 100 for band in range(len(bottom) - 1)]
+
+
+def sweep(header, netlist, base, vctrls, workers=WORKERS):
+    """Frequencies in MHz by (band, vctrl), run in parallel."""
+    jobs = [(band, vctrl) for vctrl in vctrls for band in BANDS]
+
+    def one(job):
+        band, vctrl = job
+        freq = frequency(header, netlist, pathlib.Path(base) / f"b{band}_mv{round(vctrl * 1000)}", band, vctrl)
+        print(f"band {band} at {vctrl:.3f} V runs at {freq:.1f} MHz", flush=True)
+        return freq
+
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        return dict(zip(jobs, pool.map(one, jobs)))
+
+
+def main():
+    header, netlist = simrun.header(), simrun.netlist()
+    base = os.environ.get("SIGNOFF_DIR") or str(simrun.workdir("osc"))
+    print(f"osc bench: 8 bands at {VCTRL_LOW}, {VMID} and {VCTRL_HIGH} V in {base}", flush=True)
+    result = sweep(header, netlist, base, (VCTRL_LOW, VMID, VCTRL_HIGH))
+
+    bottom = [result[(band, VCTRL_LOW)] for band in BANDS]
+    top = [result[(band, VCTRL_HIGH)] for band in BANDS]
+    print(f"fmin_mhz = {min(bottom):.2f}")
+    print(f"fmax_mhz = {max(top):.2f}")
+    for value in overlaps(bottom, top):
+        print(f"overlap_pct = {value:.2f}")
+    for band in BANDS:
+        print(f"f_b{band}_mv950_mhz = {result[(band, VMID)]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"osc bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,128 @@
+"""ngspice deck runner"""
+
+import os
+import pathlib
+import subprocess
+from concurrent.futures import ThreadPoolExecutor
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# Lines that void a run even when ngspice exits 0
+FATAL = (
+    "error:",
+    "timestep too small",
+    "simulation(s) aborted",
+    "could not find a valid modelname",
+    "unknown subckt",
+    "no such vector",
+    "singular matrix",
+)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def corner():
+    return os.environ.get("SIGNOFF_CORNER", "tt")
+
+
+def header():
+    """Model header of the corner: signoff's, or the scratch copy outside signoff."""
+    path = os.environ.get("SIGNOFF_HEADER") or str(ROOT / "build" / "dev" / f"header_{corner()}.spice")
+    if not os.path.isfile(path):
+        raise SimError(f"model header {path} is missing")
+    return path
+
+
+def netlist():
+    """Cell netlists: signoff's, or every xschem netlist plus the kit cells outside signoff."""
+    path = os.environ.get("SIGNOFF_NETLIST")
+    if path:
+        if not os.path.isfile(path):
+            raise SimError(f"cell netlist {path} is missing")
+        return path
+    cells = sorted((ROOT / "build" / "xschem").glob("slitx_*.spice"))
+    if not cells:
+        raise SimError("no cell netlists in build/xschem: run make first")
+    path = ROOT / "build" / "dev" / "cells_all.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    text = [f".include {kit}"] + [f".include {cell}" for cell in cells]
+    path.write_text("\n".join(text) + "\n")
+    return str(path)
+
+
+def workdir(name):
+    base = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "dev" / "runs" / corner())
+    path = base / name
+    path.mkdir(parents=True, exist_ok=True)
+    return path
+
+
+def deck(title, circuit, analysis, vectors, datafile, options="", extra_control=""):
+    """Full deck text with the corner's models and cells."""
+    return "\n".join([
+        f"* {title}",
+        f".include {header()}",
+        f".include {netlist()}",
+        circuit.strip(),
+        f".options method=trap {options}".rstrip(),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=12",
+        analysis,
+        extra_control,
+        f"wrdata {datafile} " + " ".join(vectors),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def read_wrdata(path, vectors):
+    """Columns of a wrdata file by vector name, with the scale under 'time'."""
+    path = pathlib.Path(path)
+    if not path.is_file() or path.stat().st_size == 0:
+        raise SimError(f"{path} was not written")
+    with open(path) as handle:
+        names = handle.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 2 or data.shape[1] != len(names):
+        raise SimError(f"{path} holds {data.shape} values for {len(names)} names")
+    if len(names) != len(vectors) + 1:
+        raise SimError(f"{path} has columns {names}, expected {len(vectors)} vectors")
+    out = {"time": data[:, 0]}
+    for index, vector in enumerate(vectors):
+        out[vector] = data[:, index + 1]
+    if not np.all(np.isfinite(data)):
+        raise SimError(f"{path} holds NaN or infinite values")
+    return out
+
+
+def run(name, circuit, analysis, vectors, options="", extra_control=""):
+    """Write, run and read one deck in its own folder."""
+    folder = workdir(name)
+    datafile = "out.dat"
+    text = deck(name, circuit, analysis, vectors, datafile, options, extra_control)
+    (folder / "run.sp").write_text(text)
+    (folder / datafile).unlink(missing_ok=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "run.log").write_text(log)
+    bad = [line for line in log.splitlines() if any(key in line.lower() for key in FATAL)]
+    if result.returncode != 0 or bad:
+        raise SimError(f"{name}: ngspice failed in {folder}: " + "; ".join(bad[:3] or [f"exit {result.returncode}"]))
+    return read_wrdata(folder / datafile, vectors)
+
+
+def run_many(jobs, workers=4):
+    """Run decks in parallel, one ngspice thread each; jobs are dicts of run()'s arguments."""
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(run, **job) for job in jobs]
+        return [future.result() for future in futures]

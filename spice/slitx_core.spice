@@ -1,0 +1,29 @@
+* slitx_core analog macro
+
+.subckt slitx_core vdd vss ref rstb en_bias en_ldo en_cp preset en_inj en_buf bypass
++ n3 n2 n1 n0 icp3 icp2 icp1 icp0 band2 band1 band0 trim2 trim1 trim0 out div lead
+
+* bias and references
+xbias vdd vss en_bias ibcp ibldo ibbuf vmid slitx_bias
+
+* reference path and injection
+xinj vdd vss vring ref en_inj trim2 trim1 trim0 pulse refd slitx_inj
+
+* phase detector and pump
+xpfd vdd vss refd div up upb dn dnb lead slitx_pfd
+xcp vdd vss up upb dn dnb en_cp preset icp3 icp2 icp1 icp0 ibcp vmid vctrl slitx_cp
+xlpf vctrl vss n3 n2 n1 n0 slitx_lpf
+
+* ring supply and oscillator
+xldo vdd vss en_ldo ibldo vctrl vring slitx_ldo
+xring vring vss pulse band2 band1 band0 p1 p2 p3 slitx_ring
+
+* converters, output and feedback divider
+xbuf vdd vss p1 p2 p3 ref bypass en_buf out divclk slitx_buf
+xdiv vdd vss divclk n3 n2 n1 n0 rstb div slitx_div
+
+* reference route across the macro, 0.15 fF/um; the cells carry their own output routes
+cw_ref ref vss 30f
+
+* ibbuf has no user yet: its mirror output idles at vdd
+.ends slitx_core

@@ -1,0 +1,84 @@
+"""Oscillator bench measurements"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+import osc  # noqa: E402
+import simrun  # noqa: E402
+
+
+def square(freq, cycles, low=0.0, high=1.0, samples=200):
+    t = np.linspace(0, cycles / freq, cycles * samples + 1)
+    return t, np.where(np.sin(2 * np.pi * freq * t) >= 0, high, low)
+
+
+# Overlap of adjacent bands
+
+def test_overlap_known_answer():
+    assert osc.overlaps([100.0, 50.0], [200.0, 120.0]) == pytest.approx([20.0])
+
+
+def test_overlap_gap_is_negative():
+    assert osc.overlaps([100.0, 50.0], [200.0, 90.0]) == pytest.approx([-10.0])
+
+
+def test_overlap_uses_slower_top_over_faster_bottom_in_both_orders():
+    first = osc.overlaps([100.0, 40.0, 10.0], [300.0, 130.0, 50.0])
+    second = osc.overlaps([40.0, 100.0, 10.0], [130.0, 300.0, 50.0])
+    assert first == pytest.approx([30.0, 25.0])
+    assert second == pytest.approx([650.0, -50.0])
+
+
+@pytest.mark.parametrize("bottom, top", [
+    ([100.0, 50.0], [200.0]),
+    ([100.0], [200.0]),
+    ([100.0, math.nan], [200.0, 120.0]),
+    ([100.0, 0.0], [200.0, 120.0]),
+    ([100.0, 50.0], [200.0, -1.0]),
+])
+def test_overlap_rejects_garbled_input(bottom, top):
+    with pytest.raises(osc.OscError):
+        osc.overlaps(bottom, top)
+
+
+# Frequency over whole cycles
+
+def test_cycle_frequency_known_answer():
+    t, v = square(1e9, 30)
+    assert osc.cycle_frequency(t, v, 0.5, "rise", 2e-9) == pytest.approx(1e9, rel=1e-6)
+    assert osc.cycle_frequency(t, v, 0.5, "fall", 2e-9) == pytest.approx(1e9, rel=1e-6)
+
+
+def test_cycle_frequency_reads_the_last_cycles():
+    t1, v1 = square(1e9, 20)
+    t2, v2 = square(5e8, 20)
+    t = np.concatenate([t1, t1[-1] + t2[1:]])
+    v = np.concatenate([v1, v2[1:]])
+    assert osc.cycle_frequency(t, v, 0.5, "rise", 0.0) == pytest.approx(5e8, rel=1e-6)
+
+
+def test_cycle_frequency_too_few_cycles():
+    t, v = square(1e9, osc.CYCLES - 2)
+    assert osc.cycle_frequency(t, v, 0.5, "rise", 0.0) is None
+
+
+def test_cycle_frequency_rejects_garbled_wave():
+    t, v = square(1e9, 30)
+    v[10] = math.nan
+    with pytest.raises(ValueError):
+        osc.cycle_frequency(t, v, 0.5, "rise", 0.0)
+
+
+def test_missing_output_fails(tmp_path):
+    with pytest.raises(simrun.SimError):
+        simrun.read_wrdata(tmp_path / "out.dat", osc.PROBES)
+
+
+def test_run_length_guess_falls_with_band():
+    guesses = [osc.guess_mhz(band, osc.VMID) for band in osc.BANDS]
+    assert all(a > b for a, b in zip(guesses, guesses[1:]))

@@ -1,0 +1,79 @@
+"""Tests of the loop bench's own arithmetic"""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
+import core  # noqa: E402
+import injk  # noqa: E402
+import loop  # noqa: E402
+
+PS = 1e-12
+
+
+# Trim choice
+
+@pytest.mark.parametrize("skews, best", [
+    ([-87, -66, -47, -27, -12, 3, 14, 20], 5),
+    ([20, 14, 3, -12, -27, -47, -66, -87], 2),
+    ([-40, -20, -1, 19, 40, 60, 80, 100], 2),
+])
+def test_best_trim_nearest_zero(skews, best):
+    print(f"best trim: {skews} -> {best}")
+    assert core.best_trim([s * PS for s in skews]) == best
+
+
+@pytest.mark.parametrize("skews", [[5, 10, 20, 30, 40, 50, 60, 70], [-70, -60, -50, -40, -30, -20, -10, -5]])
+def test_best_trim_needs_sign_change(skews):
+    print(f"best trim: {skews} has no sign change")
+    with pytest.raises(RuntimeError):
+        core.best_trim([s * PS for s in skews])
+
+
+# Injection strength
+
+@pytest.mark.parametrize("k, step", [(0.3, 50), (0.2, -50), (0.35, 80)])
+def test_strength_from_geometric_decay(k, step):
+    print(f"strength: k = {k}, step {step} ps")
+    final = -12 * PS
+    offsets = np.array([final] * 5 + [final + step * PS * (1 - k) ** n for n in range(40)])
+    assert injk.strength(offsets, 5) == pytest.approx(k, abs=1e-3)
+
+
+def test_strength_rejects_settled_record():
+    print("strength: a record with no step fails")
+    with pytest.raises(RuntimeError):
+        injk.strength(np.full(40, 3 * PS), 5)
+
+
+# Settling of the drift
+
+def test_settle_of_exponential_drift():
+    print("settle: drift 20 ps settling towards 12 ps with a 2.4 us time constant")
+    steps = [(12 + 8 * math.exp(-t / 2.4)) * PS for t in (0.4, 0.8, 1.2)]
+    result = loop.settle(steps, -36.0)
+    assert result["drift_final_ps"] == pytest.approx(12.0, abs=1e-6)
+    assert result["drift_ps"] == pytest.approx(steps[-1] / PS)
+    assert result["settle_pct"] == pytest.approx(100 * (steps[1] - steps[2]) / steps[2])
+    assert result["spur_dbc"] == -36.0
+
+
+def test_settle_reports_growing_drift():
+    print("settle: drift growing from 10 ps towards 20 ps raises the spur")
+    steps = [(20 - 10 * math.exp(-t / 2.4)) * PS for t in (0.4, 0.8, 1.2)]
+    result = loop.settle(steps, -40.0)
+    assert result["drift_final_ps"] == pytest.approx(20.0, abs=1e-6)
+    assert result["spur_dbc"] == pytest.approx(-40.0 + 20 * math.log10(20 / (steps[-1] / PS)), abs=1e-9)
+    assert result["spur_dbc"] > -40.0
+
+
+def test_settle_of_negative_drift():
+    print("settle: a negative drift settling towards -12 ps")
+    steps = [(-12 - 8 * math.exp(-t / 2.4)) * PS for t in (0.4, 0.8, 1.2)]
+    result = loop.settle(steps, -36.0)
+    assert result["drift_final_ps"] == pytest.approx(-12.0, abs=1e-6)
+    assert result["spur_dbc"] == -36.0

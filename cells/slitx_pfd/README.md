@@ -1,0 +1,64 @@
+# slitx_pfd
+
+slitx_pfd is the tristate phase-frequency detector of the Slitx loop, with the lead arbiter that the trim search reads. It is built from kit standard cells and four pass-gate transistors.
+
+## Design
+
+Two sky130_fd_sc_hd__dfrtp_1 flops have D tied high and are clocked by refd and div. Their outputs (upq, dnq) set up and dn. When both are set, a NAND2 goes low and, after a buf_1 and two inv_2, clears both flops through RESET_B. The delay from the later flop output to RESET_B is at least 150 ps at every corner, so both pulses always reach full swing and there is no dead zone.
+
+up and dn are driven by an inv_1 and an inv_2. Their complements upb and dnb pass through a pass gate and an inv_2, so that at tt each pair crosses within a few picoseconds and the pump can steer its currents differentially. The pass gate is sized to match the delay of the inv_1.
+
+The arbiter is an SR latch of two cross-coupled NAND2 gates. Each takes its request (upq or dnq) on the A pin, so the two halves are identical. The first flop output to rise pulls its own latch output low and holds the other high. A dfrtp_1 captures arb_dn on the rising edge of a buffered tap of the reset delay, which comes after both flops have set. The clock-to-output delays of the two state flops therefore appear on both sides of the latch and cancel. lead is high when refd came first. A second flop on arb_up and a second reset NAND with swapped inputs are dummies that make the loads on the two halves equal.
+
+The latch and the reset NAND take upq and dnq rather than up and dn, so the different gate loads that the pump puts on up and dn do not move the lead threshold.
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd | supply | 1.8 V |
+| vss | supply | ground |
+| refd | input | reference edge from the replica path, rising edge active |
+| div | input | divider output, rising edge active |
+| up | output | high while refd leads |
+| upb | output | complement of up |
+| dn | output | high while div leads |
+| dnb | output | complement of dn |
+| lead | output | 1 when refd rose first in the last comparison |
+
+## Loads
+
+Each of up, upb, dn and dnb carries a 15 fF wire load (100 um to the pump) in the schematic and is meant to drive one pump input of a few femtofarads. lead carries 30 fF (200 um to the logic) and a single logic input.
+
+## Results
+
+The figures below come from the schematic with its wire loads, run with `signoff sim signoff/slitx.toml pfd --corner CORNER`. The pump's input devices are copied into the bench, and refd and div are driven by buf_4 cells from 100 ps edges with 30 fF of wire each.
+
+| Figure | tt | slow | fast | Requirement |
+|---|---|---|---|---|
+| lead_threshold_ps | -0.63 | -1.13 | -0.38 | within 10 ps of zero |
+| ton_min_ps | 359.9 | 505.1 | 264.9 | under 500 at slow |
+| ton_max_ps | 361.1 | 507.3 | 265.0 | |
+| reset_delay_ps | 209.2 | 285.4 | 159.9 | at least 150 |
+| complement_skew_ps | 2.4 | 11.2 | 15.8 | |
+| deadzone_gain | 1.10 | 1.03 | 1.20 | above 0 near zero skew |
+
+The skew is the delay of div behind refd at the source, so a positive skew means that refd leads. lead_threshold_ps is found from a 2 ps sweep from -40 to +40 ps, followed by three bisection steps, and is the centre of the last 0.25 ps interval. The bench stops with an error instead of printing it when lead is not a clean logic level, switches more than once, or is high when div leads by 40 ps. reset_delay_ps is measured from the later flop output to the fall of RESET_B. complement_skew_ps is the largest crossing error between up and upb or dn and dnb, over both edges. deadzone_gain is the difference between the up and dn widths at a skew of 10 ps, divided by 10 ps.
+
+## Limits and cautions
+
+The kit cells' delays spread by about 1.8 to 1 between the slow and the fast corner (the reset delay is 285 ps at slow and 160 ps at fast). A reset delay of at least 150 ps at fast and an on-time under 0.5 ns at slow therefore leave a window of only a few picoseconds. The cell keeps the reset delay with 10 ps to spare at fast and misses the on-time by 5 to 7 ps at slow.
+
+The pulse widths at a 10 ps skew show no dead zone. deadzone_gain is above 1 because the reset comes a few picoseconds sooner after the later flop when the other flop has set earlier (at tt, dn narrows by 4 ps while up widens by 7 ps).
+
+The crossing error between up and upb (and dn and dnb) changes sign over the corners, because the pass gate and the inv_1 that it matches do not track. upb falls up to 16 ps before up rises at fast, and dnb falls up to 11 ps after dn rises at slow. The pump must tolerate this overlap and gap.
+
+The transient uses a 5 ps maximum step. Edge times from separate runs of the same circuit were seen to differ by up to 1.5 ps, so read every figure to about that accuracy. It is well inside the 10 ps limit on the threshold.
+
+lead has no reset. Its value is undefined after power-up until the first reference cycle in which both flops have set.
+
+Near a tie the latch takes longer to resolve. It has until the capture clock, which comes late in the reset delay.
+
+The bench runs without mismatch. Under device mismatch the threshold spreads far more than over the corners. A check at tt with ten mismatch samples (MC_MM_SWITCH = 1, seeds 1 to 10, the bench circuit with an 8-step bisection from -30 to +30 ps, run outside the bench) gave thresholds from -13.7 to +14.7 ps, a standard deviation of about 10 ps, so four of the ten samples were outside the 10 ps limit. Neither dfrtp_4 state flops nor nand2_4 latch gates reduced the spread in the same check (four samples each), which points at the small clock-path devices that every dfrtp size shares. An arbiter that sees refd and div ahead of the flops would avoid them, but it has not been tried.
+
+The cell has no layout yet.
