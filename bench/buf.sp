@@ -148,7 +148,7 @@ if power_uw le 0
   set failed = 1
 end
 
-* bypass, out must follow ref within 1 ns on each edge
+* bypass, out must follow ref within 0.5 ns on each edge (10 % of a 10 ns period)
 let differ = 100 * abs((v(out) gt vhalf) - (v(ref) gt vhalf))
 let bypass_mismatch_pct = -1
 meas tran bypass_mismatch_pct avg differ from=75n to=95n

@@ -28,6 +28,21 @@ xbdnb dnbin 0 0 vdd vdd dnb sky130_fd_sc_hd__buf_4
 xdut vdd 0 up upb dn dnb en preset icp3 icp2 icp1 icp0 ibcp vmid vctrl slitx_cp
 xlpf vctrl 0 icp3 icp2 icp1 icp0 slitx_lpf
 vmeter vctrl 0 0.95
+
+* Second pump driven by the PFD, with refd and div from equal clock drivers
+xbiasp vdd 0 vdd ibcpp ibldop ibbufp vmidp slitx_bias
+xdldop ibldop ibldop 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
+xdbufp ibbufp ibbufp 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 m=1
+vrefin refin 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+vdivin divin 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+xbref refin 0 0 vdd vdd refd sky130_fd_sc_hd__buf_4
+xbdiv divin 0 0 vdd vdd div sky130_fd_sc_hd__buf_4
+cw_refd refd 0 30f
+cw_div div 0 30f
+xpfd vdd 0 refd div upp uppb dnp dnpb lead slitx_pfd
+xpump vdd 0 upp uppb dnp dnpb en preset icp3 icp2 icp1 icp0 ibcpp vmidp pctrl slitx_cp
+xlpfp pctrl 0 icp3 icp2 icp1 icp0 slitx_lpf
+vmeterp pctrl 0 0.95
 .csparam vlogic = {vdd}
 
 .control
@@ -73,13 +88,13 @@ let parked = abs(i(vmeter)) * 1e9
 echo "en_off_na = $&parked"
 alter ven dc = $&vlogic
 
-* Integrate the net charge of simultaneous 0.5 ns pulses, positive when up wins
+* Integrate the PFD-driven pump's net charge at zero skew, positive when up wins
 alter vupin dc = 0
 alter vupbin dc = $&vlogic
 alter vdnin dc = 0
 alter vdnbin dc = $&vlogic
 tran 2p 62n 0 5p
-meas tran qnet integ i(vmeter) from=32n to=62n > /dev/null
+meas tran qnet integ i(vmeterp) from=32n to=62n > /dev/null
 let icp = ($iup0 + $idn0) / 2 * 1e-6
 let skew = qnet / 3 / icp * 1e12
 echo "charge_offset_ps = $&skew"

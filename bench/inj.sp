@@ -33,7 +33,7 @@ option method=trap
 tran 2p 195n
 
 * read the supply
-meas tran supply find v(vdd) at=1n
+meas tran supply find v(vdd) at=1n > /dev/null
 let half = 0.5 * supply
 
 * delay at each code
@@ -41,8 +41,8 @@ let delays = vector(8)
 let code = 0
 while code < 8
   let edge = 2 * code + 4
-  meas tran t_ref when v(ref)=$&half rise=$&edge
-  meas tran t_rise when v(pulse)=$&half rise=$&edge
+  meas tran t_ref when v(ref)=$&half rise=$&edge > /dev/null
+  meas tran t_rise when v(pulse)=$&half rise=$&edge > /dev/null
   let delays[code] = (t_rise - t_ref) * 1e12
   echo "progress: code $&code measured"
   let code = code + 1
@@ -61,17 +61,17 @@ let lsb_max = vecmax(steps)
 let delay_code0 = delays[0]
 
 * width and refd at code 0
-meas tran t_ref when v(ref)=$&half rise=4
-meas tran t_rise when v(pulse)=$&half rise=4
-meas tran t_fall when v(pulse)=$&half fall=4
-meas tran t_refd when v(refd)=$&half rise=4
+meas tran t_ref when v(ref)=$&half rise=4 > /dev/null
+meas tran t_rise when v(pulse)=$&half rise=4 > /dev/null
+meas tran t_fall when v(pulse)=$&half fall=4 > /dev/null
+meas tran t_refd when v(refd)=$&half rise=4 > /dev/null
 let width = (t_fall - t_rise) * 1e12
 let refd_delay = (t_refd - t_ref) * 1e12
 
 * en low holds pulse and leaves refd running
-meas tran t_ref when v(ref)=$&half rise=20
-meas tran t_refd when v(refd)=$&half rise=20
-meas tran pulse_peak max v(pulse) from=179n to=195n
+meas tran t_ref when v(ref)=$&half rise=20 > /dev/null
+meas tran t_refd when v(refd)=$&half rise=20 > /dev/null
+meas tran pulse_peak max v(pulse) from=179n to=195n > /dev/null
 let en_low_refd = (t_refd - t_ref) * 1e12
 let en_low_pulse = pulse_peak * 1000
 

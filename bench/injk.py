@@ -27,12 +27,11 @@ def strength(offsets, step_index):
 
 def main():
     print(f"injection strength bench: N = {N}, pump held, reference step {STEP * 1e12:.0f} ps", flush=True)
-    band, _ = core.pick_band(TARGET_MHZ)
-    vlock = core.lock_vctrl(band, TARGET_MHZ)
-    skews, _ = core.align(N, band, vlock)
+    band, vlock, _ = core.presets(N, TARGET_MHZ)
+    skews, slips, _, _ = core.align(N, band, vlock)
     trim = core.best_trim(skews)
     wave = core.run_core("injk", TSTOP, n=N, band=band, trim=trim, vctrl=vlock, inject=True, pump=False,
-                         step_at=STEP_AT, step=STEP)
+                         release_at=core.release_time(slips[trim], N), step_at=STEP_AT, step=STEP)
     ref, offsets = measure.pair_edges(core.edges(wave, "v(xcore.refd)"), core.edges(wave, "v(div)"))
     first = int(np.searchsorted(ref, STEP_AT + 2e-9))
     for index in range(first - 2, first + FIT_CYCLES):

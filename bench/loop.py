@@ -13,6 +13,7 @@ N = 10
 TARGET_MHZ = 1000.0
 TSTOP = 1.5e-6
 STEP_AT = 0.3e-6
+PUMP_AT = 0.12e-6
 STEP = 100e-12
 TAIL = 20
 SETTLE_WINDOW = 0.4e-6
@@ -42,7 +43,7 @@ def figures(wave, label):
         "lock_ps": measure.peak_to_peak(offsets, TAIL) * 1e12,
         "offset_ps": float(np.mean(offsets[-TAIL:])) * 1e12,
         "spur_measured_dbc": measure.spur_dbc(tail["time"], tail["v(out)"], core.FREF, N * core.FREF),
-        "power_mw": measure.average_power(tail["time"], -tail["i(vsupply)"], core.supply(), t0, t1),
+        "power_mw": measure.average_power(wave["time"], -wave["i(vsupply)"], core.supply(), t0, t1),
     }
 
     # Drift in three equal windows after the step
@@ -75,10 +76,12 @@ def settle(steps, spur_measured, label="run"):
 
 def main():
     print(f"loop bench: N = {N}, target {TARGET_MHZ} MHz", flush=True)
-    band, _ = core.pick_band(TARGET_MHZ)
-    vlock = core.lock_vctrl(band, TARGET_MHZ)
-    skews, _ = core.align(N, band, vlock)
+    band, vlock, _ = core.presets(N, TARGET_MHZ)
+    skews, slips, _, _ = core.align(N, band, vlock)
     trim = core.best_trim(skews)
+    if core.sign_change(skews) is None:
+        print(f"the skew keeps its sign over every trim code; code {trim} lies nearest zero", flush=True)
+    release = core.release_time(slips[trim], N)
     print(f"presets: band {band}, vctrl {vlock:.4f} V, trim {trim}", flush=True)
 
     runs = {
@@ -87,7 +90,8 @@ def main():
     }
     with ThreadPoolExecutor(max_workers=2) as pool:
         futures = {key: pool.submit(core.run_core, tstop=TSTOP, n=N, band=band, trim=trim, vctrl=vlock,
-                                    pump=True, step_at=STEP_AT, step=STEP, **job)
+                                    pump=True, pump_at=PUMP_AT, release_at=release, step_at=STEP_AT, step=STEP,
+                                    **job)
                    for key, job in runs.items()}
         waves = {key: future.result() for key, future in futures.items()}
 

@@ -149,13 +149,15 @@ echo "reset_delay_ps = $&reset_delay"
 echo "complement_skew_ps = $&complement_skew"
 
 * Check the widths follow a 10 ps skew
+let net_on0 = wup - wdn
+set net_on0 = "$&net_on0"
 alterparam skew = 10
 reset
 tran 5p 13n
 let half = 0.5*v(vdd)[0]
 meas tran wup10 trig v(up) val=$&half td=10n rise=1 targ v(up) val=$&half td=10n fall=1 > /dev/null
 meas tran wdn10 trig v(dn) val=$&half td=10n rise=1 targ v(dn) val=$&half td=10n fall=1 > /dev/null
-let deadzone_gain = (wup10 - wdn10)/10p
+let deadzone_gain = ((wup10 - wdn10) - $net_on0)/10p
 echo "deadzone_gain = $&deadzone_gain"
 .endc
 

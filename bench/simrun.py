@@ -30,12 +30,28 @@ def corner():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+# Corners for runs outside signoff: the kit's library section, supply and temperature
+SCRATCH_CORNERS = {"tt": ("tt", 1.8, 27), "slow": ("ss", 1.71, 105), "fast": ("ff", 1.89, -40)}
+
+
 def header():
-    """Model header of the corner: signoff's, or the scratch copy outside signoff."""
-    path = os.environ.get("SIGNOFF_HEADER") or str(ROOT / "build" / "dev" / f"header_{corner()}.spice")
-    if not os.path.isfile(path):
-        raise SimError(f"model header {path} is missing")
-    return path
+    """Model header of the corner: signoff's, or one calling the kit's library outside signoff.
+
+    Outside signoff the slow and fast corners take the kit's nominal resistors and capacitors.
+    """
+    path = os.environ.get("SIGNOFF_HEADER")
+    if path:
+        if not os.path.isfile(path):
+            raise SimError(f"model header {path} is missing")
+        return path
+    if corner() not in SCRATCH_CORNERS:
+        raise SimError(f"unknown corner {corner()}")
+    section, vdd, temp = SCRATCH_CORNERS[corner()]
+    kit = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
+    path = ROOT / "build" / "dev" / f"scratch_header_{corner()}.spice"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(f"* {corner()} outside signoff\n.lib {kit} {section}\n.temp {temp}\n.param vdd={vdd}\n")
+    return str(path)
 
 
 def netlist():

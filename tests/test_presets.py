@@ -27,11 +27,15 @@ def test_best_trim_nearest_zero(skews, best):
     assert core.best_trim([s * PS for s in skews]) == best
 
 
-@pytest.mark.parametrize("skews", [[5, 10, 20, 30, 40, 50, 60, 70], [-70, -60, -50, -40, -30, -20, -10, -5]])
-def test_best_trim_needs_sign_change(skews):
-    print(f"best trim: {skews} has no sign change")
-    with pytest.raises(RuntimeError):
-        core.best_trim([s * PS for s in skews])
+@pytest.mark.parametrize("skews, change", [
+    ([5, 10, 20, 30, 40, 50, 60, 70], None),
+    ([-70, -60, -50, -40, -30, -20, -10, -5], None),
+    ([-87, -66, -47, -27, -12, 3, 14, 20], 4),
+    ([20, 14, 3, -12, -27, -47, -66, -87], 2),
+])
+def test_sign_change(skews, change):
+    print(f"sign change: {skews} -> {change}")
+    assert core.sign_change([s * PS for s in skews]) == change
 
 
 # Injection strength
@@ -77,3 +81,19 @@ def test_settle_of_negative_drift():
     result = loop.settle(steps, -36.0)
     assert result["drift_final_ps"] == pytest.approx(-12.0, abs=1e-6)
     assert result["spur_dbc"] == -36.0
+
+
+# Divider edge choice
+
+@pytest.mark.parametrize("skew_ps, residue_ps, slip", [(4808.1, -191.9, 5), (-3120.0, -120.0, -3), (40.0, 40.0, 0), (499.0, 499.0, 0)])
+def test_split_skew(skew_ps, residue_ps, slip):
+    print(f"split skew: {skew_ps} ps is {slip} ring periods and {residue_ps} ps")
+    residue, whole = core.split_skew(skew_ps * PS, 1e-9)
+    assert whole == slip
+    assert residue / PS == pytest.approx(residue_ps, abs=1e-6)
+
+
+def test_release_time_moves_the_divider_back():
+    print("release: a divider 3 periods late is released 3 ns earlier, one 2 early 2 ns later")
+    assert core.release_time(3, 10) == pytest.approx(core.RELEASE - 3e-9)
+    assert core.release_time(-2, 10) == pytest.approx(core.RELEASE + 2e-9)

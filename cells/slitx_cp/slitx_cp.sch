@@ -757,7 +757,7 @@ C {devices/lab_pin.sym} 1000 1200 0 0 {name=l174 lab=vss}
 T {preset inverter} 1020 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 1200 0 0 {name=Mdgp
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -771,10 +771,10 @@ C {devices/lab_pin.sym} 1260 1230 0 0 {name=l175 lab=dng}
 C {devices/lab_pin.sym} 1260 1170 0 0 {name=l176 lab=vdd}
 C {devices/lab_pin.sym} 1220 1200 0 0 {name=l177 lab=dnb}
 C {devices/lab_pin.sym} 1260 1200 0 0 {name=l178 lab=vdd}
-T {weak P: down window matches up} 1280 1240 0 0 0.2 0.2 {}
+T {strong P: fast turn-on} 1280 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 1200 0 0 {name=Mdgn
-L=0.15
-W=1.2
+L=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -788,10 +788,10 @@ C {devices/lab_pin.sym} 1520 1170 0 0 {name=l179 lab=dng}
 C {devices/lab_pin.sym} 1520 1230 0 0 {name=l180 lab=vss}
 C {devices/lab_pin.sym} 1480 1200 0 0 {name=l181 lab=dnb}
 C {devices/lab_pin.sym} 1520 1200 0 0 {name=l182 lab=vss}
-T {down gate from dnb} 1540 1240 0 0 0.2 0.2 {}
+T {weak N: slow turn-off, overlap} 1540 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1760 1200 0 0 {name=Mdbp
 L=0.15
-W=0.42
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -805,10 +805,10 @@ C {devices/lab_pin.sym} 1780 1230 0 0 {name=l183 lab=dnbg}
 C {devices/lab_pin.sym} 1780 1170 0 0 {name=l184 lab=vdd}
 C {devices/lab_pin.sym} 1740 1200 0 0 {name=l185 lab=dn}
 C {devices/lab_pin.sym} 1780 1200 0 0 {name=l186 lab=vdd}
-T {same as down gate inverter} 1800 1240 0 0 0.2 0.2 {}
+T {matches Mdgp} 1800 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2020 1200 0 0 {name=Mdbn
-L=0.15
-W=1.2
+L=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -822,7 +822,7 @@ C {devices/lab_pin.sym} 2040 1170 0 0 {name=l187 lab=dnbg}
 C {devices/lab_pin.sym} 2040 1230 0 0 {name=l188 lab=vss}
 C {devices/lab_pin.sym} 2000 1200 0 0 {name=l189 lab=dn}
 C {devices/lab_pin.sym} 2040 1200 0 0 {name=l190 lab=vss}
-T {dummy gate from dn} 2060 1240 0 0 0.2 0.2 {}
+T {matches Mdgn} 2060 1240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1400 0 0 {name=Mdnen
 L=0.15
 W=2
@@ -939,7 +939,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1780 1430 0 0 {name=l215 lab=vctrl}
 C {devices/lab_pin.sym} 1780 1370 0 0 {name=l216 lab=px}
-C {devices/lab_pin.sym} 1740 1400 0 0 {name=l217 lab=upb}
+C {devices/lab_pin.sym} 1740 1400 0 0 {name=l217 lab=upg}
 C {devices/lab_pin.sym} 1780 1400 0 0 {name=l218 lab=vdd}
 T {small for low charge} 1800 1440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2020 1400 0 0 {name=Mupbe
@@ -973,7 +973,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1630 0 0 {name=l223 lab=vdum}
 C {devices/lab_pin.sym} 220 1570 0 0 {name=l224 lab=py}
-C {devices/lab_pin.sym} 180 1600 0 0 {name=l225 lab=up}
+C {devices/lab_pin.sym} 180 1600 0 0 {name=l225 lab=upbg}
 C {devices/lab_pin.sym} 220 1600 0 0 {name=l226 lab=vdd}
 T {matches Mup} 240 1640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 460 1600 0 0 {name=Mupoff
@@ -1132,3 +1132,79 @@ device="ceramic capacitor"}
 C {devices/lab_pin.sym} 980 1770 0 0 {name=l263 lab=vmid}
 C {devices/lab_pin.sym} 980 1830 0 0 {name=l264 lab=vss}
 T {200 um from bias} 1000 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2000 0 0 {name=Mugn
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1970 0 0 {name=l265 lab=upg}
+C {devices/lab_pin.sym} 220 2030 0 0 {name=l266 lab=vss}
+C {devices/lab_pin.sym} 180 2000 0 0 {name=l267 lab=up}
+C {devices/lab_pin.sym} 220 2000 0 0 {name=l268 lab=vss}
+T {strong N: fast turn-on} 240 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 460 2000 0 0 {name=Mugp
+L=0.62
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 2030 0 0 {name=l269 lab=upg}
+C {devices/lab_pin.sym} 480 1970 0 0 {name=l270 lab=vdd}
+C {devices/lab_pin.sym} 440 2000 0 0 {name=l271 lab=up}
+C {devices/lab_pin.sym} 480 2000 0 0 {name=l272 lab=vdd}
+T {weak P, L trims the balance} 500 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2000 0 0 {name=Mubn
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 1970 0 0 {name=l273 lab=upbg}
+C {devices/lab_pin.sym} 740 2030 0 0 {name=l274 lab=vss}
+C {devices/lab_pin.sym} 700 2000 0 0 {name=l275 lab=upb}
+C {devices/lab_pin.sym} 740 2000 0 0 {name=l276 lab=vss}
+T {matches Mugn} 760 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 980 2000 0 0 {name=Mubp
+L=0.62
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 2030 0 0 {name=l277 lab=upbg}
+C {devices/lab_pin.sym} 1000 1970 0 0 {name=l278 lab=vdd}
+C {devices/lab_pin.sym} 960 2000 0 0 {name=l279 lab=upb}
+C {devices/lab_pin.sym} 1000 2000 0 0 {name=l280 lab=vdd}
+T {matches Mugp} 1020 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1240 2000 0 0 {name=Cps model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1240 1970 0 0 {name=l281 lab=psum}
+C {devices/lab_pin.sym} 1240 2030 0 0 {name=l282 lab=vdd}
+T {1 pF pins psum through the edges} 1260 2040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2000 0 0 {name=Cns model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1500 1970 0 0 {name=l283 lab=nsum}
+C {devices/lab_pin.sym} 1500 2030 0 0 {name=l284 lab=vss}
+T {1 pF pins nsum through the edges} 1520 2040 0 0 0.2 0.2 {}

@@ -29,7 +29,36 @@ yet; `signoff/pending` lists every part and row that is still open.
 Every figure below comes from the schematic netlists (no layout is extracted yet), from the bench
 named in the table, at the corner given.
 
-RESULTS_TABLE
+| Figure | tt | slow | fast | Limit or budget | Bench |
+|---|---|---|---|---|---|
+| Closed-loop lock, injection on (lock_ps) | LOOP_LOCK | not run | not run | at most 5 ps | loop |
+| Reference spur, injection on (spur_dbc) | LOOP_SPUR | not run | not run | at most -35 dBc | loop |
+| Power at 1.0 GHz, locked (power_mw) | LOOP_POWER | | | at most 12 mW | loop |
+| Settle figure (settle_pct) and final drift | LOOP_SETTLE | | | | loop |
+| PLL-only lock after the step (lock_pllonly_ps) | LOOP_PLL | | | | loop |
+| Lowest frequency, window bottom (fmin_mhz) | 32.0 | 30.9 | 44.2 | at most 500 MHz | osc |
+| Highest frequency, window top (fmax_mhz) | 2832 | 2204 | 3738 | at least 1000 MHz | osc |
+| Band 1 at vmid | 1014 MHz | 775 MHz | 1408 MHz | | osc |
+| LDO unity-gain bandwidth, 0.2 / 3 mA | 71.5 / 183.5 MHz | 45.0 / 126.1 MHz | 117.1 / 263.5 MHz | at least 40 MHz | ldo |
+| LDO phase margin, 0.2 / 3 mA | 66.0 / 58.4 deg | 64.6 / 62.5 deg | 66.6 / 54.3 deg | at least 50 deg | ldo |
+| LDO PSRR at 1 MHz, 0.2 / 3 mA | 48.4 / 45.4 dB | 46.0 / 43.0 dB | 50.0 / 46.9 dB | at least 30 dB | ldo |
+| Pump up / down current, icp = 10 | 14.96 / 14.98 uA | 12.12 / 12.13 uA | 18.66 / 18.69 uA | 15 uA | cp |
+| Pump match, middle half of the window | 0.18 % | 0.16 % | 0.17 % | at most 2 % | cp |
+| Pump charge offset, driven by slitx_pfd | +3.3 ps | -0.6 ps | +3.5 ps | at most 10 ps | cp |
+| R1 at N = 5 / N = 10 | 11.51 / 5.75 kOhm | 13.60 / 6.79 kOhm | 9.62 / 4.81 kOhm | 57.5 kOhm / N | lpf |
+| C1 | 100.6 pF | 109.7 pF | 89.7 pF | about 100 pF | lpf |
+| PFD lead threshold | -0.63 ps | -1.13 ps | -0.38 ps | within 10 ps | pfd |
+| PFD on-time at zero skew | 360 ps | 506 ps | 265 ps | under 500 ps at slow | pfd |
+| Trim LSB (mean, min, max) | 22.4, 21.3, 23.8 ps | 21.4, 19.7, 25.5 ps | 22.4, 20.8, 24.1 ps | 20 to 25 ps | inj |
+| Injection pulse width | 113 ps | 134 ps | 101 ps | 80 to 150 ps | inj |
+| Divider, N = 5 to 10 at 1.0 GHz and 1.8 GHz | divides right | divides right | divides right | | div |
+| Buffered duty, ring drive, no mismatch | 51.7 % | 52.8 % | 50.4 % | 46 to 54 % | buf |
+| Bias vmid | 0.950 V | 0.904 V | 0.997 V | about 0.95 V | bias |
+
+The block figures come from one `signoff sim` run of each bench at each corner on the schematics.
+The loop figures come from the `loop` bench at tt in CI (`signoff run`), also on the schematics.
+Injection strength k was estimated at 0.29 at tt with a 100 ps pulse from scratch runs of the ring
+alone, and the `injk` bench measures it on the whole core. No figure here is random jitter.
 
 ## Running it
 

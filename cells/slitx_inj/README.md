@@ -14,7 +14,7 @@ The pulse gate is a NAND3 of the delayed edge, a copy of it inverted and delayed
 
 The replica path contains, in order:
 
-1. A second delay line and pulse gate identical to the injection path, with the trim fixed at code 4 and the enable tied high.
+1. A second delay line and pulse gate identical to the injection path, with the trim fixed at code 0 and the enable tied high. Code 0 rather than the middle code is used because, in the whole core at tt, the injection lands the ring edge that the divider retimes about 85 ps ahead of the replica's edge. With the replica at code 4 the skew stayed between -169 and -73 ps over all eight trim codes, and with code 0 it crosses zero near code 4 (scratch alignment runs, tt, schematic).
 2. A dummy injection device (nfet_01v8 1.5/0.15, drain and source at vss) and a 2.2 x 2.2 um MIM capacitor in place of the pulse route.
 3. A stretcher. A single NMOS gated by the replica pulse sets `qb` low, and a PMOS gated by `ref` clears it while `ref` is low. The stretched signal therefore keeps the pulse's leading edge and lasts until the falling edge of `ref`, about half a reference period.
 4. A copy of one ring stage on `vring` (lvt devices, 14/0.15 and 28/0.35 um), loaded like node 1 with a next-stage gate, an injection drain and 4.5 fF of route. Its output falls with node 1's swing and slope.
@@ -47,7 +47,7 @@ The figures come from the bench `inj` (bench/inj.sp) on the schematic netlist wi
 | lsb_max_ps | 25 or less | 23.75 | 25.52 | 24.10 |
 | width_ps | 80 to 150 | 113.0 | 134.0 | 100.9 |
 | delay_code0_ps, ref to pulse | | 337.3 | 457.1 | 256.9 |
-| refd_delay_ps, ref to refd, 4th edge | | 890.2 | 1169.1 | 695.0 |
+| refd_delay_ps, ref to refd, 4th edge (replica at code 4) | | 890.2 | 1169.1 | 695.0 |
 | en_low_pulse_mv, peak of pulse with en low | | 3.7 | 3.6 | 3.8 |
 | en_low_refd_delay_ps, 20th edge | | 908.3 | 1187.9 | 709.5 |
 

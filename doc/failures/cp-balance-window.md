@@ -13,3 +13,5 @@ The fix does not hold over the corners. The charge offset is +22 ps at slow and 
 An all-NMOS steering stage (lvt switches driven by up and dn, so both sides switch at the same threshold) was also tried. It cannot be used at 1.8 V: the up switch needs its source at vctrl and its gate at vdd, which left the PMOS cascodes no headroom, and the up current fell to 6 uA at slow with vctrl at 0.95 V.
 
 The open item is a steering stage whose windows do not depend on the edge rates, for example with both main switches driven from one polarity of the PFD outputs through matched local drivers. It must be tuned with slitx_pfd driving the pump.
+
+The steering drivers were later rebuilt and tuned with slitx_pfd in place, as described in the note "Pump offset under PFD drive".

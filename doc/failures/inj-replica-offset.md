@@ -1,0 +1,11 @@
+# Replica edge late against the injected ring edge
+
+The first alignment runs of the whole core at tt (pump held, injection on, vctrl at the core's 1.0 GHz point, band 1) gave a divider-to-reference skew of -169, -147, -124, -104, -87, -75, -74 and -73 ps for trim codes 0 to 7. The skew never changed sign, so no trim code could align the injection with the loop.
+
+## Cause
+
+The replica path assumes that node 1 falls one ring-stage delay after the leading edge of the injection pulse. In the core the injected edge sits about 85 ps earlier than that, and the replica, with its delay line at the middle code, made refd that much too late. Above code 4 the skew also flattens, because a later pulse no longer moves the edge it locks.
+
+## Fix
+
+The replica's delay line is fixed at code 0 instead of code 4, which makes refd 85 ps earlier. Scratch alignment runs then gave -84, -62, -39 and -19 ps for codes 0 to 3, and the `align` bench reports the whole sweep. The offset has only been measured at tt in band 1; the slow and fast corners and the other bands may need a different fixed code, which the loop bench at those corners shows.
