@@ -137,9 +137,15 @@ def lock_vctrl(band, target_mhz, low=0.6, high=1.3, steps=6):
     raise RuntimeError(f"band {band}: no vctrl in {low} to {high} V reaches {target_mhz} MHz within {steps} steps")
 
 
-def free_running(n, band, vctrl, tstop=150e-9, settle=50e-9):
-    """Frequency in MHz of the ring in the whole core, injection off and pump held."""
-    wave = run_core(f"free{band}_{vctrl:.5f}", tstop, n=n, band=band, trim=4, vctrl=vctrl, inject=False, pump=False)
+def free_running(n, band, vctrl, tstop=160e-9, settle=60e-9):
+    """Frequency in MHz of the ring in the whole core, injection off and pump held.
+
+    The divider's reset is released as in the loop runs. A divider that runs from the operating
+    point makes the PFD toggle the pump's switches from the start, and their charge moves vctrl, so
+    the ring drifts by several percent over the first 150 ns.
+    """
+    wave = run_core(f"free{band}_{vctrl:.5f}", tstop, n=n, band=band, trim=4, vctrl=vctrl, inject=False, pump=False,
+                    release_at=RELEASE)
     ring = edges(wave, "v(out)")
     ring = ring[ring > settle]
     if ring.size < 20:

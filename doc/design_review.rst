@@ -37,7 +37,9 @@ in ``signoff/pending``.
        edge than node 1, so the systematic offset left the trim range at the slow corner.
      - blocker
      - Replica holds copies of the pulse gate and driver loaded by a dummy injection gate, and an
-       inverter on vring ahead of its converter.
+       inverter on vring ahead of its converter. The whole-core alignment then showed the injected
+       edge 85 ps ahead of the replica's, so the replica's delay line is fixed at code 0, not the
+       middle code.
      - ``align`` bench (skew against trim codes 0 to 7, sign change between codes 1 and 6).
    * - R4
      - A sign search leaves up to one trim LSB, and the pump's balance offset is invisible to a
@@ -45,8 +47,9 @@ in ``signoff/pending``.
      - major
      - LSB of 20 to 25 ps with a half-LSB offset during the search, pump match within 2 % and
        on-time under 0.5 ns (offset at most 10 ps), injection strength 0.2 to 0.35.
-     - ``inj`` bench (LSB), ``cp`` bench (match, offset), ``injk`` bench (k), ``loop`` bench
-       (spur at the aligned code).
+     - ``inj`` bench (LSB), ``cp`` bench (match, and the charge offset with slitx_pfd driving the
+       pump, which was -42 ps before the pump's switch drivers were retuned), ``injk`` bench (k),
+       ``loop`` bench (spur at the aligned code).
    * - R5
      - 20 mVpp of supply ripple through 20 dB of rejection moves the ring by 0.26 %, over the
        0.25 % limit.

@@ -100,11 +100,13 @@ make test
 | inj | trim LSB, pulse width, refd delay |
 | buf | duty, delay, power, bypass |
 
-`bench/loop_behav.sp` is the behavioural reference loop kept for the two-run fallback. It is not
-product circuitry and runs in plain ngspice.
+`bench/loop_behav.sp` is the behavioural reference loop kept for the two-run fallback, and
+`bench/bringup.py` replaces its blocks by transistor cells one at a time (`doc/bringup.rst`). Neither
+is product circuitry, and no specification row reads them.
 
 ## Documents
 
 - `doc/design_review.rst`: the review's failing cases, their fixes and the benches that cover them.
 - `doc/sequencer.rst`: rules the start-up logic must follow.
+- `doc/bringup.rst`: the loop's bring-up from behavioural blocks to transistors.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
