@@ -14,7 +14,7 @@ The pulse gate is a NAND3 of the delayed edge, a copy of it inverted and delayed
 
 The replica path contains, in order:
 
-1. A second delay line and pulse gate identical to the injection path, with the trim fixed at code 0 and the enable tied high. Code 0 rather than the middle code is used because, in the whole core at tt, the injection lands the ring edge that the divider retimes about 85 ps ahead of the replica's edge. With the replica at code 4 the skew stayed between -169 and -73 ps over all eight trim codes, and with code 0 it crosses zero near code 4 (scratch alignment runs, tt, schematic).
+1. A second delay line and pulse gate identical to the injection path, with the trim fixed at code 0 and the enable tied high. Code 0 rather than the middle code is used because, in the whole core at tt, the injection lands the ring edge that the divider retimes about 85 ps ahead of the replica's edge. With the replica at code 4 the skew stayed between -169 and -73 ps over all eight trim codes, and with code 0 it crosses zero near code 4 (scratch alignment runs with the kit's plain tt library, schematic). Under the corner models of the loop bench it crosses zero only at slow, so the replica offset is still open (see the failure note on the replica offset).
 2. A dummy injection device (nfet_01v8 1.5/0.15, drain and source at vss) and a 2.2 x 2.2 um MIM capacitor in place of the pulse route.
 3. A stretcher. A single NMOS gated by the replica pulse sets `qb` low, and a PMOS gated by `ref` clears it while `ref` is low. The stretched signal therefore keeps the pulse's leading edge and lasts until the falling edge of `ref`, about half a reference period.
 4. A copy of one ring stage on `vring` (lvt devices, 14/0.15 and 28/0.35 um), loaded like node 1 with a next-stage gate, an injection drain and 4.5 fF of route. Its output falls with node 1's swing and slope.
