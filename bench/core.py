@@ -73,7 +73,6 @@ def circuit(n, band, trim, vctrl, tstop, inject=True, pump=True, step_at=None, s
     if release_at > 0:
         rstb = "rstb"
         steps += logic_step("rstb", release_at)
-    enable = steps
     return f"""
 .include {simrun.ROOT}/bench/clkdrv.spice
 .include {simrun.ROOT}/spice/slitx_core.spice
@@ -82,7 +81,7 @@ vlogic hi 0 {vdd}
 vdriver vdrv 0 {vdd}
 vref refsrc 0 {reference(tstop, step_at, step)}
 xdrv vdrv 0 refsrc ref clkdrv
-{enable}xcore vdd 0 ref {rstb} hi hi {en_cp} 0 {en_inj} hi 0
+{steps}xcore vdd 0 ref {rstb} hi hi {en_cp} 0 {en_inj} hi 0
 + {bits(n, 4)} {bits(n, 4)} {bits(band, 3)} {bits(trim, 3)} out div lead slitx_core
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vring)={vctrl:.4f} v(xcore.p1)=0 v(xcore.p2)={vctrl:.4f} v(xcore.p3)=0
