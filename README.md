@@ -31,11 +31,11 @@ named in the table, at the corner given.
 
 | Figure | tt | slow | fast | Limit or budget | Bench |
 |---|---|---|---|---|---|
-| Closed-loop lock, injection on (lock_ps) | 1.64 ps | 3.86 ps | printed by CI | at most 5 ps | loop |
-| Reference spur, injection on (spur_dbc) | -31.1 dBc | -32.6 dBc | printed by CI | at most -35 dBc | loop |
-| Power at 1.0 GHz, locked (power_mw) | 4.75 mW | 3.88 mW | | at most 12 mW | loop |
-| Settle figure (settle_pct) and final drift | 3.8 % | 0.47 % (drift -14.6 ps) | | | loop |
-| PLL-only lock after the step (lock_pllonly_ps) | 1.23 ps | 5.71 ps | | | loop |
+| Closed-loop lock, injection on (lock_ps) | 1.64 ps | 3.86 ps | 0.09 ps | at most 5 ps | loop |
+| Reference spur, injection on (spur_dbc) | -31.1 dBc | -32.6 dBc | -33.7 dBc | at most -35 dBc | loop |
+| Power at 1.0 GHz, locked (power_mw) | 4.75 mW | 3.88 mW | 5.67 mW | at most 12 mW | loop |
+| Settle figure (settle_pct) and final drift | 3.8 % (drift -15.0 ps) | 0.47 % (drift -14.6 ps) | 2.2 % (drift -16.1 ps) | | loop |
+| PLL-only lock after the step (lock_pllonly_ps) | 1.23 ps | 5.71 ps | 0.15 ps | | loop |
 | Lowest frequency, window bottom (fmin_mhz) | 32.0 | 30.9 | 44.2 | at most 500 MHz | osc |
 | Highest frequency, window top (fmax_mhz) | 2832 | 2204 | 3738 | at least 1000 MHz | osc |
 | Band 1 at vmid | 1014 MHz | 775 MHz | 1408 MHz | | osc |
@@ -56,7 +56,10 @@ named in the table, at the corner given.
 | Bias vmid | 0.950 V | 0.904 V | 0.997 V | about 0.95 V | bias |
 
 The block figures come from one `signoff sim` run of each bench at each corner on the schematics.
-The loop figures at slow come from one clean-clone run of `signoff run`, also on the schematics. The loop figures at tt come from the same run. The fast loop run had not finished when these figures were written, so CI prints it.
+The loop figures at tt and slow come from one clean-clone run of `signoff run`, and those at fast from one
+`signoff sim signoff/slitx.toml loop --corner fast` run, all on the schematics. That fast run used 146 CPU
+minutes. The spur is measured by FFT over whole reference periods, and no loop run settles its drift
+to zero, so the spur row is still open at every corner.
 Injection strength k was estimated at 0.29 at tt with a 100 ps pulse from scratch runs of the ring
 alone, and the `injk` bench measures it on the whole core. No figure here is random jitter.
 
