@@ -36,9 +36,9 @@ named in the table, at the corner given.
 | Power at 1.0 GHz, locked (power_mw) | 4.75 mW | 3.88 mW | 5.67 mW | at most 12 mW | loop |
 | Settle figure (settle_pct) and final drift | 3.8 % (drift -15.0 ps) | 0.47 % (drift -14.6 ps) | 2.2 % (drift -16.1 ps) | | loop |
 | PLL-only lock after the step (lock_pllonly_ps) | 1.23 ps | 5.71 ps | 0.15 ps | | loop |
-| Lowest frequency, window bottom (fmin_mhz) | 32.0 | 30.9 | 44.2 | at most 500 MHz | osc |
-| Highest frequency, window top (fmax_mhz) | 2832 | 2204 | 3738 | at least 1000 MHz | osc |
-| Band 1 at vmid | 1014 MHz | 775 MHz | 1408 MHz | | osc |
+| Lowest frequency, window bottom (fmin_mhz) | 32.1 | 30.7 | 43.9 | at most 500 MHz | osc |
+| Highest frequency, window top (fmax_mhz) | 2833 | 2204 | 3739 | at least 1000 MHz | osc |
+| Band 1 at vmid | 1016 MHz | 773 MHz | 1409 MHz | | osc |
 | LDO unity-gain bandwidth, 0.2 / 3 mA | 71.5 / 183.5 MHz | 45.0 / 126.1 MHz | 117.1 / 263.5 MHz | at least 40 MHz | ldo |
 | LDO phase margin, 0.2 / 3 mA | 66.0 / 58.4 deg | 64.6 / 62.5 deg | 66.6 / 54.3 deg | at least 50 deg | ldo |
 | LDO PSRR at 1 MHz, 0.2 / 3 mA | 48.4 / 45.4 dB | 46.0 / 43.0 dB | 50.0 / 46.9 dB | at least 30 dB | ldo |
@@ -55,7 +55,8 @@ named in the table, at the corner given.
 | Buffered duty, ring drive, no mismatch | 51.7 % | 52.8 % | 50.4 % | 46 to 54 % | buf |
 | Bias vmid | 0.950 V | 0.904 V | 0.997 V | about 0.95 V | bias |
 
-The block figures come from one `signoff sim` run of each bench at each corner on the schematics.
+The block figures come from one `signoff sim` run of each bench at each corner on the schematics,
+except the osc figures, which come from the same clean-clone `signoff run` as the loop figures at tt and slow.
 The loop figures at tt and slow come from one clean-clone run of `signoff run`, and those at fast from one
 `signoff sim signoff/slitx.toml loop --corner fast` run, all on the schematics. That fast run used 146 CPU
 minutes. The spur is measured by FFT over whole reference periods, and no loop run settles its drift
