@@ -55,11 +55,10 @@ named in the table, at the corner given.
 | Buffered duty, ring drive, no mismatch | 51.7 % | 52.8 % | 50.4 % | 46 to 54 % | buf |
 | Bias vmid | 0.950 V | 0.904 V | 0.997 V | about 0.95 V | bias |
 
-The block figures come from one `signoff sim` run of each bench at each corner on the schematics,
-except the osc figures, which come from the same clean-clone `signoff run` as the loop figures at tt and slow.
-The loop figures at tt and slow come from one clean-clone run of `signoff run`, and those at fast from one
-`signoff sim signoff/slitx.toml loop --corner fast` run, all on the schematics. That fast run used 146 CPU
-minutes. The spur is measured by FFT over whole reference periods, and no loop run settles its drift
+The loop figures at tt and slow and the osc figures come from one clean-clone run of `signoff run`, and
+the loop figures at fast from one `signoff sim signoff/slitx.toml loop --corner fast` run, which used 146
+CPU minutes. The other block figures come from one `signoff sim` run of each bench at each corner. All
+are on the schematics. The spur is measured by FFT over whole reference periods, and no loop run settles its drift
 to zero, so the spur row is still open at every corner.
 Injection strength k was estimated at 0.29 at tt with a 100 ps pulse from scratch runs of the ring
 alone, and the `injk` bench measures it on the whole core. No figure here is random jitter.
