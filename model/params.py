@@ -1,0 +1,134 @@
+"""Model parameter set of one corner
+
+The block measurements of the model bench write one parameter set for each corner, and the
+real-number model, the logic bench and the loop's settling run read it. Times are in ps, currents
+in uA, frequencies in MHz and voltages in V.
+
+Signs:
+- skew is div minus refd at the PFD, so a positive skew means div is late;
+- offset_ps is the pump's net charge per reference cycle at zero skew divided by Icp, positive when
+  it charges vctrl, so the loop settles at a skew of -offset_ps;
+- lead is 1 while the skew lies above lead_threshold_ps;
+- theta_ps is the injection pulse's rising edge minus the free-running falling edge of p1 that it
+  meets, both at half swing;
+- correction_ps is how far one pulse moves every later ring edge earlier (positive advances).
+"""
+
+import json
+import math
+import pathlib
+
+BANDS = 8
+CODES = 8
+N_RANGE = range(5, 11)
+
+
+class ParamsError(ValueError):
+    pass
+
+
+# Keys, each with the shape its value must have
+SCHEMA = {
+    "corner": "text",
+    "vdd": "number",
+    "temp": "number",
+    "vmid_v": "number",
+    "band.vctrl_v": "rising list",
+    "band.freq_mhz": "band grid",
+    "band.ring_ma": "band grid",
+    "injection.width_ps": "number",
+    "injection.ring_mhz": "rising list",
+    "injection.theta_ps": "rising list",
+    "injection.correction_ps": "injection grid",
+    "pump.icp": "rising list",
+    "pump.up_ua": "icp list",
+    "pump.dn_ua": "icp list",
+    "pump.offset_ps": "icp list",
+    "filter.r1_kohm": "n list",
+    "filter.c1_pf": "number",
+    "filter.c2_pf": "number",
+    "ldo.ugb_mhz": "number",
+    "pfd.lead_threshold_ps": "number",
+    "pfd.on_time_ps": "number",
+    "paths.ref_to_pulse_ps": "code list",
+    "paths.ref_to_refd_ps": "number",
+    "paths.p1fall_to_div_ps": "number",
+}
+
+
+def _get(params, key):
+    value = params
+    for part in key.split("."):
+        if not isinstance(value, dict) or part not in value:
+            raise ParamsError(f"missing {key}")
+        value = value[part]
+    return value
+
+
+def _number(value, key):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise ParamsError(f"{key} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _numbers(value, key, length=None):
+    if not isinstance(value, list):
+        raise ParamsError(f"{key} must be a list, got {type(value).__name__}")
+    if length is not None and len(value) != length:
+        raise ParamsError(f"{key} holds {len(value)} values, expected {length}")
+    return [_number(item, key) for item in value]
+
+
+def _grid(value, key, rows, columns):
+    if not isinstance(value, list) or len(value) != rows:
+        raise ParamsError(f"{key} must hold {rows} rows")
+    return [_numbers(row, key, columns) for row in value]
+
+
+def check(params):
+    """Raise ParamsError unless every key is present with the right shape; return params."""
+    if not isinstance(params, dict):
+        raise ParamsError("parameters must be a mapping")
+    sizes = {}
+    for key, shape in SCHEMA.items():
+        value = _get(params, key)
+        if shape == "text":
+            if not isinstance(value, str) or not value:
+                raise ParamsError(f"{key} must be a name")
+        elif shape == "number":
+            _number(value, key)
+        elif shape == "rising list":
+            values = _numbers(value, key)
+            if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
+                raise ParamsError(f"{key} must rise through at least two values")
+            sizes[key] = len(values)
+        elif shape == "band grid":
+            _grid(value, key, BANDS, sizes["band.vctrl_v"])
+        elif shape == "injection grid":
+            _grid(value, key, sizes["injection.ring_mhz"], sizes["injection.theta_ps"])
+        elif shape == "icp list":
+            _numbers(value, key, sizes["pump.icp"])
+        elif shape == "code list":
+            _numbers(value, key, CODES)
+        elif shape == "n list":
+            if not isinstance(value, dict) or sorted(value) != sorted(str(n) for n in N_RANGE):
+                raise ParamsError(f"{key} must give a value for each N from 5 to 10")
+            for n in N_RANGE:
+                _number(value[str(n)], key)
+    return params
+
+
+def load(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ParamsError(f"{path} is missing")
+    try:
+        params = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ParamsError(f"{path} is not JSON: {error}") from None
+    return check(params)
+
+
+def save(params, path):
+    check(params)
+    pathlib.Path(path).write_text(json.dumps(params, indent=1, sort_keys=True) + "\n")
