@@ -32,3 +32,10 @@ loop: netlists
 
 clean:
 	rm -rf build
+
+# Lint the logic and synthesise it; any latch or error fails
+.PHONY: rtl
+rtl:
+	@mkdir -p build/rtl
+	verilator --lint-only -Wall --top-module slitx_ctrl rtl/*.sv
+	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p 'read_slang rtl/*.sv; synth -top slitx_ctrl; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*; stat'
