@@ -12,7 +12,7 @@ all: netlists
 # Install the Python packages and check the tools the benches call
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in ngspice xschem signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem signoff iverilog vvp verilator yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
 netlists: $(NETLISTS)
@@ -24,7 +24,7 @@ build/xschem/%.spice: cells/$$*/$$*.sch cells/$$*/$$*.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $< >build/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* failed, see build/xschem/$*.log"; rm -f $@; exit 1; }
 
-test: netlists
+test: netlists rtl
 	$(PYTHON) -m pytest -v tests
 
 loop: netlists
