@@ -30,6 +30,9 @@ def corner():
     return os.environ.get("SIGNOFF_CORNER", "tt")
 
 
+# signoff's own ngspice start-up lines; without ngbehavior=hsa the ring runs 2.3 % slower at tt
+SIGNOFF_INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa"]
+
 # Corners for runs outside signoff: the kit's library section, supply and temperature
 SCRATCH_CORNERS = {"tt": ("tt", 1.8, 27), "slow": ("ss", 1.71, 105), "fast": ("ff", 1.89, -40)}
 
@@ -77,6 +80,34 @@ def workdir(name):
     path = base / name
     path.mkdir(parents=True, exist_ok=True)
     return path
+
+
+def environment(folder):
+    """Environment for ngspice in a run folder, with signoff's start-up file outside signoff.
+
+    signoff passes its own start-up file through SPICE_USERINIT_DIR. A scratch run gets the same
+    lines in a .spiceinit beside its deck, and SPICE_USERINIT_DIR points there.
+    """
+    env = dict(os.environ)
+    if env.get("SPICE_USERINIT_DIR"):
+        return env
+    folder = pathlib.Path(folder)
+    (folder / ".spiceinit").write_text("\n".join(SIGNOFF_INIT) + "\n")
+    env["SPICE_USERINIT_DIR"] = str(folder)
+    return env
+
+
+def ngspice(deck_name, folder, timeout=None):
+    """Run one deck in its folder; returns the exit code and the log."""
+    result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, capture_output=True, text=True,
+                            env=environment(folder), timeout=timeout)
+    return result.returncode, result.stdout + result.stderr
+
+
+def check_log(name, folder, code, log):
+    bad = [line for line in log.splitlines() if any(key in line.lower() for key in FATAL)]
+    if code != 0 or bad:
+        raise SimError(f"{name}: ngspice failed in {folder}: " + "; ".join(bad[:3] or [f"exit {code}"]))
 
 
 def deck(title, circuit, analysis, vectors, datafile, options="", extra_control=""):
@@ -128,12 +159,9 @@ def run(name, circuit, analysis, vectors, options="", extra_control=""):
     text = deck(name, circuit, analysis, vectors, datafile, options, extra_control)
     (folder / "run.sp").write_text(text)
     (folder / datafile).unlink(missing_ok=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
+    code, log = ngspice("run.sp", folder)
     (folder / "run.log").write_text(log)
-    bad = [line for line in log.splitlines() if any(key in line.lower() for key in FATAL)]
-    if result.returncode != 0 or bad:
-        raise SimError(f"{name}: ngspice failed in {folder}: " + "; ".join(bad[:3] or [f"exit {result.returncode}"]))
+    check_log(name, folder, code, log)
     return read_wrdata(folder / datafile, vectors)
 
 
