@@ -1,0 +1,146 @@
+Real-number model
+=================
+
+The model of the analog macro is ``model/slitx_core_model.sv``, a SystemVerilog module with the
+logic pins of slitx_core and a real-valued ``vctrl`` output. ``model/slitx_model.sv`` places it
+under the real slitx_ctrl, so that the pair behaves as the IP does. Both run in Icarus Verilog
+(``iverilog -g2012``). The model reads the parameter set of one corner, measured by the model
+bench and checked by ``model/params.py``, so the same source serves every corner.
+
+Equations
+---------
+
+The state is the voltage on C1 (``v1``), the filter node (``v2``, which is vctrl), the ring supply
+``vring`` and the ring phase in cycles, with p1 falling at every whole cycle. Between events the
+state advances in steps of at most 1 ns:
+
+* The pump current i flows into vctrl, and C1 with R1 in series sits in parallel with C2. With
+  d = v2 - v1 and tau2 = R1 C1 C2 / (C1 + C2), the step solves d exactly for a constant current,
+  d(t) = d(0) e^(-t/tau2) + i tau2 / C2 (1 - e^(-t/tau2)), and the charge C1 v1 + C2 v2 grows by i t.
+* The LDO follows vctrl as a first-order lag at its measured unity-gain bandwidth.
+* The ring runs at f(band, vring), interpolated linearly in the measured band curves.
+* divclk rises at each p1 fall, and div rises ``p1fall_to_div_ps`` after the fall that completes
+  N counts.
+
+The events are placed at their exact times:
+
+* Each reference rise starts refd after ``ref_to_refd_ps`` and, with ``en_inj`` high, the injection
+  pulse after ``ref_to_pulse_ps[trim]``.
+* The pulse finds theta, its time minus the free-running fall of p1 that it meets, and advances
+  the ring's phase by c(theta), interpolated against ring frequency and theta.
+* The tristate PFD sets up at refd and dn at div, and resets both after the measured on-time.
+  While both are on, the net current carries the measured charge offset, Icp x ``offset_ps`` per
+  cycle. lead is the skew div - refd of the last comparison against ``lead_threshold_ps``.
+* dnx takes 30 fC from C1's top plate over 2 ns, so that it detunes the ring without a phase step
+  through R1 (see the failure note on the extra down pulse).
+* preset ties vctrl and C1 to vmid through a 75 uA, 1.33 kOhm source, the budget of the vmid buffer.
+
+``out`` follows the reference in bypass. Otherwise it is a clock at the ring's present frequency
+whose edges are not phase-exact. A bench that does not read ``out`` runs faster with
+``+slitx_no_out``.
+
+Assertions
+----------
+
+Each failed assertion prints a line that starts with ``ASSERTION`` and counts in
+``assertion_failures`` of the module that raised it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Module
+     - Assertion
+   * - slitx_model
+     - vctrl inside 0.6 to 1.3 V whenever the pump is on and lock is high
+   * - slitx_model
+     - lock high only while the last 64 reference cycles at unchanged codes hold 64 div cycles
+       within one count
+   * - slitx_core_model
+     - band changes only while the pump is off
+   * - slitx_core_model
+     - preset and the pump are never on together, and the pump never runs with R1 open
+   * - slitx_core_model
+     - no div edge is placed late while the pump is on
+
+Running it
+----------
+
+You write the parameter set as the include that the model reads, then compile the model with
+slitx_ctrl and your own top level:
+
+.. code-block:: python
+
+   from model import run
+   run.write_include(params, "build/mysim/slitx_params.svh")
+
+.. code-block:: sh
+
+   iverilog -g2012 -I build/mysim -o build/mysim/sim.vvp model/slitx_core_model.sv \
+       model/slitx_model.sv rtl/*.sv my_top.sv
+   vvp -n build/mysim/sim.vvp +slitx_no_out
+
+``model/run.py`` holds the runs that the model and loop benches use. Each compiles into its own
+folder and raises on any Icarus error, assertion or missing output line.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 58
+
+   * - Call
+     - Result
+   * - ``lock_time_us(params, n, workdir, mode="inj")``
+     - Enable to lock from the reset state with the reference running (``mode`` ``"inj"`` or
+       ``"pll"``), in microseconds
+   * - ``response(params, n, workdir)``
+     - PLL-only -3 dB bandwidth (MHz) and peaking (dB) of output phase against reference phase,
+       from the response of the divider's edges to a 50 ps reference phase step, with and without
+       the step, turned into a transfer function
+   * - ``settle(params, n, workdir)``
+     - The locked state 12 us after lock with injection on: band, trim, vctrl_v, vc1_v, skew_ps,
+       theta_ps, correction_ps, drift_ps (the free-running ring's walk per reference cycle,
+       positive when slow) and the per-cycle trace
+   * - ``step(params, state, step_ps, cycles, workdir)``
+     - div - refd per reference cycle after a reference phase step, from a saved state, injection on
+
+``python3 model/run.py PARAMS.json`` prints the model bench's figures.
+
+Results on the typed parameter sets
+-----------------------------------
+
+The parameter sets in ``tests/cases/params_*_typed.json`` are typed in from the schematic benches
+and filled in where no bench has measured yet, as their ``about`` key says. These figures come from
+the model around slitx_ctrl as committed, through ``lock_time_us`` and ``response`` of
+``model/run.py`` on each typed set, not from a measured parameter set.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Lock from enable, N = 5, injection on
+     - 12.0 us
+     - 12.0 us
+     - 10.6 us
+   * - Lock from enable, N = 10, injection on
+     - 12.0 us
+     - no lock (cal_fail)
+     - 12.0 us
+   * - Lock from enable, N = 5 / 10, PLL-only
+     - 8.64 / 8.64 us
+     - 8.64 / 8.64 us
+     - 7.26 / 8.64 us
+   * - PLL-only bandwidth, N = 5 / 10
+     - 5.22 / 4.91 MHz
+     - 4.36 / 5.72 MHz
+     - 5.07 / 5.53 MHz
+   * - PLL-only peaking, N = 5 / 10
+     - 0.27 / 0.48 dB
+     - 0.26 / 0.37 dB
+     - 0.33 / 0.56 dB
+
+At the slow corner and N = 10 the trim starts before C1 has settled and ends in cal_fail (see the
+failure note on the trim before settling), so ``python3 model/run.py`` stops there with an error.
+The lock times fall on whole numbers of the sequencer's windows, which is why several are equal.

@@ -1,0 +1,103 @@
+// Slitx IP model from reset to lock
+
+`timescale 1ps/1fs
+
+module slitx_tb;
+
+  localparam real CLK_PERIOD_PS = 20000.0;
+  localparam real REF_PERIOD_PS = 10000.0;
+  localparam real ENABLE_PS = 400000.0;
+
+  logic       clk_sys = 1'b0, refclk = 1'b0, rst_n = 1'b1;
+  logic [2:0] cfg_addr = '0;
+  logic [7:0] cfg_wdata = '0;
+  logic       cfg_we = 1'b0;
+  logic [7:0] cfg_rdata;
+  logic       out, lock, lol, cal_fail;
+  real        vctrl;
+
+  slitx_model ip (
+    .clk_sys, .rst_n, .refclk, .cfg_addr, .cfg_wdata, .cfg_we, .cfg_rdata,
+    .out, .lock, .lol, .cal_fail, .vctrl
+  );
+
+  integer n, mode, limit_us, settle_us, trace;
+  real    t_lock;
+
+  always #(CLK_PERIOD_PS / 2.0) clk_sys = ~clk_sys;
+  always #(REF_PERIOD_PS / 2.0) refclk = ~refclk;
+
+  task automatic write(input logic [2:0] addr, input logic [7:0] data);
+    @(negedge clk_sys);
+    cfg_addr = addr;
+    cfg_wdata = data;
+    cfg_we = 1'b1;
+    @(negedge clk_sys);
+    cfg_we = 1'b0;
+  endtask
+
+  task automatic wait_until(input real t);
+    if (t < $realtime) $display("ERROR bench timing: %0.1f ns is past", t / 1e3);
+    else #(t - $realtime);
+  endtask
+
+  task automatic finish(input string why);
+    $display("END %s assertions=%0d", why, ip.assertion_failures + ip.core.assertion_failures);
+    $finish;
+  endtask
+
+  // Enable with the programmed N and mode, then wait for lock
+  initial begin
+    if (!$value$plusargs("n=%d", n)) $fatal(1, "missing +n");
+    if (!$value$plusargs("mode=%d", mode)) $fatal(1, "missing +mode");
+    if (!$value$plusargs("limit_us=%d", limit_us)) $fatal(1, "missing +limit_us");
+    if (!$value$plusargs("settle_us=%d", settle_us)) settle_us = 0;
+    if (!$value$plusargs("trace=%d", trace)) trace = 0;
+
+    #1 rst_n = 1'b0;
+    #(CLK_PERIOD_PS * 3.25) rst_n = 1'b1;
+
+    // Write DIV once the reset synchronisers have let go, and read it back
+    #(CLK_PERIOD_PS * 5);
+    write(3'd1, 8'(n));
+    @(negedge clk_sys) cfg_addr = 3'd1;
+    #1 if (cfg_rdata != 8'(n)) $display("ERROR DIV reads %0d after writing %0d", cfg_rdata, n);
+    wait_until(ENABLE_PS - CLK_PERIOD_PS);
+    @(negedge clk_sys);
+    cfg_addr = 3'd0;
+    cfg_wdata = 8'(mode << 1) | 8'd1;
+    cfg_we = 1'b1;
+    @(posedge clk_sys);
+    $display("ENABLE %0.4f", $realtime / 1e6);
+    @(negedge clk_sys) cfg_we = 1'b0;
+
+    fork
+      begin
+        wait (lock);
+        t_lock = $realtime;
+        $display("LOCK %0.4f", t_lock / 1e6);
+        #(settle_us * 1e6);
+        $display("STATE %0d %0d %0.6f %0.6f %0.4f %0.4f %0.4f %0.6f %0d %0d %0d %0d", ip.band, ip.trim,
+                 ip.core.v2, ip.core.v1, ip.core.last_skew_ps, ip.core.last_theta_ps,
+                 ip.core.last_correction_ps, ip.core.freq_hz / 1e6, ip.n, ip.icp, ip.rsel, lock);
+        finish("locked");
+      end
+      begin
+        wait (cal_fail);
+        $display("CAL_FAIL %0.4f", $realtime / 1e6);
+        finish("cal_fail");
+      end
+      begin
+        wait_until(ENABLE_PS + limit_us * 1e6);
+        finish("timeout");
+      end
+    join_any
+  end
+
+  // Trace once a reference cycle after lock
+  always @(ip.core.pfd_reset_event)
+    if (trace && lock)
+      $display("TRACE %0.3f %0.4f %0.4f %0.4f %0.6f %0.6f", $realtime / 1e3, ip.core.last_skew_ps,
+               ip.core.last_theta_ps, ip.core.last_correction_ps, ip.core.v2, ip.core.v1);
+
+endmodule

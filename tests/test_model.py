@@ -1,0 +1,217 @@
+"""Tests of the real-number model's runner"""
+
+import cmath
+import copy
+import math
+import pathlib
+import subprocess
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import params as model_params  # noqa: E402
+from model import run  # noqa: E402
+
+TT = ROOT / "tests" / "cases" / "params_tt_typed.json"
+
+
+@pytest.fixture(scope="module")
+def tt():
+    return model_params.load(TT)
+
+
+# Known answers of the transfer figures
+
+def test_first_order_bandwidth():
+    a = 0.8
+    response = [1 - a ** (k + 1) for k in range(400)]
+    bw, peaking = run.transfer_figures(response, 100.0)
+    cos_w = (1 + a * a - 2 * (1 - a) ** 2) / (2 * a)
+    expected = math.acos(cos_w) * 100.0 / (2 * math.pi)
+    print(f"first-order bandwidth {bw:.4f} MHz, expected {expected:.4f}")
+    assert bw == pytest.approx(expected, rel=0.01)
+    assert peaking == pytest.approx(0.0, abs=1e-6)
+
+
+def test_peaking_of_resonant_response():
+    # Two complex poles at radius 0.9 and 0.3 rad give a known peak
+    radius, angle = 0.9, 0.3
+    poles = [radius * cmath.exp(1j * angle), radius * cmath.exp(-1j * angle)]
+    gain_dc = abs((1 - poles[0]) * (1 - poles[1]))
+    y1 = y2 = 0.0
+    response = []
+    for _ in range(600):
+        y = 2 * radius * math.cos(angle) * y1 - radius * radius * y2 + gain_dc
+        response.append(y)
+        y1, y2 = y, y1
+    _, peaking = run.transfer_figures(response, 100.0)
+    expected = max(20 * math.log10(gain_dc / abs((cmath.exp(1j * w) - poles[0]) * (cmath.exp(1j * w) - poles[1])))
+                   for w in [i * 1e-4 for i in range(1, 31400)])
+    print(f"peaking {peaking:.3f} dB, expected {expected:.3f}")
+    assert peaking == pytest.approx(expected, abs=0.05)
+
+
+def test_short_response_fails():
+    with pytest.raises(run.ModelError):
+        run.transfer_figures([0.5] * 5, 100.0)
+
+
+# Parameter input
+
+def test_missing_params_file_fails(tmp_path):
+    with pytest.raises(model_params.ParamsError):
+        run.lock_time_us(tmp_path / "nothing.json", 10, tmp_path / "run")
+
+
+def test_garbled_params_file_fails(tmp_path):
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text('{"corner": "tt", "vdd": ')
+    with pytest.raises(model_params.ParamsError):
+        run.lock_time_us(garbled, 10, tmp_path / "run")
+
+
+def test_params_without_a_key_fail(tt, tmp_path):
+    broken = copy.deepcopy(tt)
+    del broken["pfd"]["on_time_ps"]
+    with pytest.raises(model_params.ParamsError):
+        run.response(broken, 10, tmp_path)
+
+
+def test_include_holds_every_value(tt, tmp_path):
+    include = tmp_path / "slitx_params.svh"
+    run.write_include(tt, include)
+    text = include.read_text()
+    assert f"filter_c1_pf = {float(tt['filter']['c1_pf'])!r};" in text
+    assert f"paths_ref_to_pulse_ps[7] = {float(tt['paths']['ref_to_pulse_ps'][7])!r};" in text
+    assert f"band_freq_mhz[7][0] = {float(tt['band']['freq_mhz'][7][0])!r};" in text
+
+
+# Icarus failures
+
+def _image(tmp_path, body):
+    source = tmp_path / "probe.sv"
+    source.write_text(f"module probe; initial begin {body} end endmodule\n")
+    image = tmp_path / "probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(source)], check=True)
+    return image
+
+
+def test_missing_end_line_fails(tmp_path):
+    image = _image(tmp_path, '$display("LOCK 1.0");')
+    with pytest.raises(run.ModelError, match="END"):
+        run.simulate(image, {}, tmp_path / "probe.log")
+
+
+def test_assertion_line_fails(tmp_path):
+    image = _image(tmp_path, '$display("ASSERTION vctrl outside"); $display("END locked assertions=1");')
+    with pytest.raises(run.ModelError):
+        run.simulate(image, {}, tmp_path / "probe.log")
+
+
+def test_missing_source_fails(tt, tmp_path):
+    with pytest.raises(run.ModelError, match="missing source"):
+        run.compile_model(tt, tmp_path, [tmp_path / "absent.sv"])
+
+
+# Model runs
+
+def test_tt_case_locks(tt, tmp_path):
+    for mode in ("inj", "pll"):
+        time_us = run.lock_time_us(tt, 10, tmp_path / mode, mode)
+        print(f"N = 10, {mode}: lock after {time_us:.2f} us")
+        assert 2.0 < time_us < 20.0
+
+
+def _doubled_pump(params):
+    params = copy.deepcopy(params)
+    params["pump"]["up_ua"] = [2 * i for i in params["pump"]["up_ua"]]
+    params["pump"]["dn_ua"] = [2 * i for i in params["pump"]["dn_ua"]]
+    return params
+
+
+@pytest.mark.parametrize("n", [5, 10])
+def test_bandwidth_and_pump_current(tt, tmp_path, n):
+    bw, peaking = run.response(tt, n, tmp_path / "normal")
+    bw_doubled, _ = run.response(_doubled_pump(tt), n, tmp_path / "doubled")
+    print(f"N = {n}: {bw:.3f} MHz, {peaking:.3f} dB; doubled pump {bw_doubled:.3f} MHz")
+    assert 1.0 < bw < 20.0
+
+    # The -3 dB point of a damped type-II loop grows a little faster than its gain
+    assert 1.7 < bw_doubled / bw < 2.6
+
+
+def test_bandwidth_against_continuous_loop(tt, tmp_path):
+    """N = 10 against the s-domain charge-pump loop with C2 and the LDO's pole."""
+    n = 10
+    band, vctrl = run.lock_point(tt, n)
+    kvco = (run.ring_freq_mhz(tt, band, vctrl + 0.01) - run.ring_freq_mhz(tt, band, vctrl - 0.01)) / 0.02 * 1e6
+    icp = 0.5 * (tt["pump"]["up_ua"][-1] + tt["pump"]["dn_ua"][-1]) * 1e-6
+    r1 = tt["filter"]["r1_kohm"]["10"] * 1e3
+    c1, c2 = tt["filter"]["c1_pf"] * 1e-12, tt["filter"]["c2_pf"] * 1e-12
+    pole = 2 * math.pi * tt["ldo"]["ugb_mhz"] * 1e6
+
+    def closed(f):
+        s = 2j * math.pi * f
+        z = (1 + s * r1 * c1) / (s * (c1 + c2) * (1 + s * r1 * c1 * c2 / (c1 + c2)))
+        g = icp / (2 * math.pi) * z * (2 * math.pi * kvco / s) / n / (1 + s / pole)
+        return abs(g / (1 + g))
+
+    f = 0.1e6
+    while closed(f) >= 1 / math.sqrt(2):
+        f *= 1.001
+    bw, _ = run.response(tt, n, tmp_path)
+    print(f"model {bw:.3f} MHz, continuous loop {f / 1e6:.3f} MHz")
+    assert bw == pytest.approx(f / 1e6, rel=0.25)
+
+
+def _linear_injection(params, k):
+    """Pump nearly off and c(theta) = -k theta over +-300 ps, flat beyond."""
+    params = copy.deepcopy(params)
+    params["pump"]["up_ua"] = [1e-6 for _ in params["pump"]["up_ua"]]
+    params["pump"]["dn_ua"] = [1e-6 for _ in params["pump"]["dn_ua"]]
+    params["pump"]["offset_ps"] = [0.0 for _ in params["pump"]["offset_ps"]]
+    thetas = params["injection"]["theta_ps"]
+    row = [-k * max(-300.0, min(300.0, t)) for t in thetas]
+    params["injection"]["correction_ps"] = [list(row) for _ in params["injection"]["ring_mhz"]]
+    return params
+
+
+def test_step_decays_by_one_minus_k(tt, tmp_path):
+    k = 0.3
+    params = _linear_injection(tt, k)
+    band, vctrl = run.lock_point(params, 10)
+
+    # Zero theta: the free-running edge meets the pulse, so the skew is fixed by the paths
+    paths = params["paths"]
+    skew = paths["ref_to_pulse_ps"][0] + paths["p1fall_to_div_ps"] - paths["ref_to_refd_ps"]
+    state = {"n": 10, "band": band, "trim": 0, "icp": 10, "rsel": 10, "vctrl_v": vctrl,
+             "vc1_v": vctrl, "skew_ps": skew}
+    offsets = run.step(params, state, 40.0, 12, tmp_path)
+    errors = [o - skew for o in offsets]
+    ratios = [b / a for a, b in zip(errors, errors[1:]) if abs(a) > 1.0]
+    print("errors", [round(e, 2) for e in errors])
+    print("ratios", [round(r, 3) for r in ratios])
+    assert errors[0] < -20.0
+    assert len(ratios) >= 5
+    for ratio in ratios[:5]:
+        assert ratio == pytest.approx(1 - k, abs=0.03)
+
+
+# Assertions of the model
+
+def test_each_assertion_fires(tt, tmp_path):
+    sources = [run.CORE, run.IP] + run.RTL + [ROOT / "tests" / "cases" / "assertion_tb.sv"]
+    image = run.compile_model(tt, tmp_path, sources)
+    result = subprocess.run(["vvp", "-n", str(image), "+slitx_no_out"], capture_output=True, text=True)
+    lines = result.stdout.splitlines()
+    for line in lines:
+        print(line)
+    steps = [i for i, line in enumerate(lines) if line.startswith("STEP ")]
+    assert len(steps) == 4
+    kinds = ["div cycles in 64 reference cycles", "preset and pump on together",
+             "outside the window in lock", "band changed to 2 with the pump on"]
+    for kind, start, end in zip(kinds, steps, steps[1:] + [len(lines)]):
+        assert any(line.startswith("ASSERTION") and kind in line for line in lines[start:end]), kind
+    assert not any(line.startswith("ASSERTION") for line in lines[:steps[0]])
