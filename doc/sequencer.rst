@@ -92,14 +92,15 @@ W reference cycles counts W edges when the ring runs at exactly N x 100 MHz, wha
        tie).
      - 4 band windows (about 2.2 us)
    * - Acquire
-     - Preset released, pump on with rsel = 10 and icp = 10 at every N, until two windows in a row
-       are within one count of the target.
-     - 2 to 8 lock windows
+     - Preset released, pump on with rsel = 10 and icp = 10 at every N, until a window is within
+       one count of the target.
+     - 1 to 8 lock windows
    * - Settle
-     - rsel = N and the programmed icp, until two windows in a row are within one count and the
-       lead samples of the second repeat those of the first within 4, or show at least 8 samples
-       of each sign.
-     - 2 to 8 lock windows
+     - rsel = 10 and icp = 10 held for 5 more windows while C1 settles, then one window on
+       rsel = N and the programmed icp. Every window must be within one count, and a window that
+       misses starts the run of 5 again. PLL-only mode and the trim override take only the last
+       window.
+     - 6 lock windows (5.0 us), at most 13
    * - Kick
      - dnx high for one cycle with the pump still on. The pump stays on for 4 clk_sys cycles so the
        extra down pulse is delivered before the hold.
@@ -125,10 +126,69 @@ override set, injection-assisted mode also skips the kick and the trim and runs 
 code of the TRIM register. With the band override set, the band search is skipped and the band
 code of the BAND register is used.
 
-Adding up the cycle counts above, the shortest sequence, with every step ending on its first
-chance, takes about 12.0 us in injection-assisted mode and 8.7 us in PLL-only mode, counted from
-the write to CTRL. The lock time
-that the specification limits is the one measured by the model bench at each corner.
+The shortest sequence, with every step ending on its first chance, takes the times below,
+counted from the write to CTRL. They were read from the logic bench (``python3 bench/logic.py``,
+slitx_ctrl around the real-number model on the typed parameter sets), and every injection-assisted
+case of that run locked 13.98 to 14.52 us after the write at the three corners. The lock time that
+the specification limits is the one measured by the model bench at each corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Step
+     - Injection-assisted (us)
+     - PLL-only (us)
+   * - Regulator up
+     - 1.40
+     - 1.40
+   * - Band search
+     - 2.16
+     - 2.16
+   * - Acquire
+     - 0.84
+     - 0.84
+   * - Settle
+     - 5.04
+     - 0.84
+   * - Kick
+     - 0.08
+     -
+   * - Trim
+     - 3.28
+     -
+   * - Locking
+     - 1.68
+     - 1.68
+   * - Total, with the write and the first output flop
+     - 14.52
+     - 6.96
+
+Settle before the trim
+----------------------
+
+The trim holds the pump, so the ring then runs on C1 alone, and whatever error C1 still carries
+adds to the detuning of the kick. At 2.92 GHz/V, 0.1 mV on C1 moves the ring by about 3 ps a
+reference cycle, which is a third of the kick's detuning. While the pump runs, the loop is
+frequency-locked and a C1 error only shows as a phase offset at the PFD that decays with it, so the
+counts do not see it. With the pump held, a drift of 3 ps a cycle would need about 3300 reference
+cycles to change a count by one. Lead does not measure the error either. The settled skew lies at
+minus the pump's charge offset, a few ps off the arbiter's threshold at icp 10 and 26 ps off at icp
+5 (tt), and C1 settles from one side without overshoot. Lead holds one value in every window and
+changes only if the threshold happens to lie between the skew's start and its settled value, by
+which time the error is already below 0.03 mV in the typed parameter sets. The settle step is
+therefore a fixed run of windows on the acquisition values, whose R1 C1 is the shortest of any N
+(0.75 us at the slow corner).
+
+Counted from the release of the preset, the acquire window and the 5 settle windows give 5.0 us, or
+6.8 R1 C1 at the slow corner. The last window, on the programmed N's values, lets the loop take up
+the step in the pump's charge offset between icp 10 and the programmed icp. At N = 5 that step
+moves the skew by 25 to 30 ps, and it settled within 0.2 us at tt and slow (the logic bench's N = 5
+cases with a probe of the skew added).
+
+In the logic bench run above, the ring's free-running drift when the kick was requested stayed
+within 0.54 ps a reference cycle in every injection-assisted case. The worst was the case with
+1.0 GHz midway between bands 0 and 1 at the slow corner, whose lock point lies 62 mV under vmid.
 
 Counter windows
 ---------------
@@ -258,7 +318,7 @@ States
      - 1
      - 0
      - 1
-     - N
+     - 10, then N
    * - 5
      - kick
      - 1
@@ -519,7 +579,7 @@ cal_fail rises, with the pump and injection off and the preset on, in any of the
   midway between an end band and its neighbour still locks.
 * The trim ends on code 0 with lead late at both measured codes, or on code 7 with lead early at
   the measured end code. The trim fails only on a sign that never changes over measured end codes.
-* Acquire, settle or locking runs 8 windows without meeting its condition.
+* Acquire or locking runs 8 windows without meeting its condition, or the settle step runs 13.
 * A window does not end within 255 clk_sys cycles while the reference is present.
 
 The sequencer then waits. A write to CTRL, DIV, ICP, BAND or TRIM starts it again.

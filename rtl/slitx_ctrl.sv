@@ -43,18 +43,18 @@ module slitx_ctrl (
   localparam logic [1:0] KIND_TRIM = 2'd2;
 
   // Timing, in clk_sys cycles or window counts
-  localparam int PRESET_CYCLES = 70;   // 1.4 us, C1 from 0 V to vmid at the slow corner
-  localparam int KICK_CYCLES   = 4;
-  localparam int STEP_WINDOWS  = 8;
-  localparam int WINDOW_LIMIT  = 255;
+  localparam int PRESET_CYCLES  = 70;   // 1.4 us, C1 from 0 V to vmid at the slow corner
+  localparam int KICK_CYCLES    = 4;
+  localparam int STEP_WINDOWS   = 8;
+  localparam int SETTLE_WINDOWS = 5;    // with the acquire window, 6.8 R1 C1 of rsel 10 at slow
+  localparam int SETTLE_LIMIT   = STEP_WINDOWS + SETTLE_WINDOWS;
+  localparam int WINDOW_LIMIT   = 255;
 
   // Counts of one window at the target frequency, and the tolerances on them
   localparam int BAND_TARGET  = 32;
   localparam int BAND_END_MISS = 8;    // 16 counts of a 64-cycle window, scaled to 32
   localparam int LOCK_TARGET  = 64;
   localparam int LEAD_HALF    = 16;    // half of the 32 lead samples of a trim window
-  localparam int LEAD_STEADY  = 4;
-  localparam int LEAD_MIXED   = 8;    // samples of each sign, of 64, that put the skew at threshold
 
   localparam logic [3:0] ACQUIRE_CODE = 4'd10;
 
@@ -179,6 +179,8 @@ module slitx_ctrl (
   // Sequencer state
   logic [6:0] timer;
   logic [3:0] step_windows;
+  logic [2:0] settle_run;
+  logic       acquire_values;
   logic [7:0] window_age;
   logic       window_pending;
   logic [3:0] n_active, icp_active;
@@ -192,7 +194,7 @@ module slitx_ctrl (
   logic       lol_sticky;
   logic [7:0] count_seen;
 
-  logic       measuring, n_valid, count_good, count_lost, fast, late;
+  logic       measuring, n_valid, count_good, count_lost, fast, late, trim_next;
   logic [8:0] lock_distance;
 
   assign n_valid       = divide >= 4'd5 && divide <= 4'd10;
@@ -201,13 +203,7 @@ module slitx_ctrl (
   assign count_lost    = lock_distance >= 9'd2;
   assign fast          = window_count >= 9'(BAND_TARGET);
   assign late          = window_lead > 7'(LEAD_HALF);
-
-  // The lead of a settled loop either repeats or sits at the threshold
-  logic lead_steady, lead_mixed;
-
-  assign lead_steady = (window_lead > last_lead ? window_lead - last_lead : last_lead - window_lead)
-                       <= 7'(LEAD_STEADY);
-  assign lead_mixed  = window_lead >= 7'(LEAD_MIXED) && window_lead <= 7'(LOCK_TARGET - LEAD_MIXED);
+  assign trim_next     = mode == MODE_INJECTION && !trim_override;
 
   assign measuring = state == BAND || state == ACQUIRE || state == SETTLE || state == TRIM
                      || state == LOCKING || state == LOCKED;
@@ -278,6 +274,8 @@ module slitx_ctrl (
       state            <= OFF;
       timer            <= '0;
       step_windows     <= '0;
+      settle_run       <= '0;
+      acquire_values   <= 1'b0;
       window_age       <= '0;
       window_pending   <= 1'b0;
       n_active         <= 4'd10;
@@ -397,27 +395,36 @@ module slitx_ctrl (
             end
           end
 
-          // Acquire with the N = 10 pump and filter values until two windows agree
+          // Acquire with the N = 10 pump and filter values until a window is within one count
           ACQUIRE: if (window_done && window_pending) begin
             window_pending <= 1'b0;
             step_windows   <= step_windows + 4'd1;
-            last_good      <= count_good;
-            last_lead      <= window_lead;
-            if (count_good && last_good) begin
-              step_windows <= '0;
-              last_good    <= 1'b0;
-              state        <= SETTLE;
+            if (count_good) begin
+              step_windows   <= '0;
+              settle_run     <= '0;
+              acquire_values <= trim_next;
+              state          <= SETTLE;
             end else if (step_windows == 4'(STEP_WINDOWS - 1))
               state <= FAILED;
           end
 
-          // Settle on the programmed N's values until count and lead hold steady
+          // Keep the acquisition values while C1 settles, then take one window on the programmed
+          // N's values. Neither count nor lead shows C1's error once the loop is frequency-locked,
+          // so the step waits a fixed run of windows, and a window that misses starts it again.
+          // Without a trim to follow, only the last window is taken.
           SETTLE: if (window_done && window_pending) begin
             window_pending <= 1'b0;
             step_windows   <= step_windows + 4'd1;
-            last_good      <= count_good;
-            last_lead      <= window_lead;
-            if (count_good && last_good && (lead_steady || lead_mixed)) begin
+            if (!count_good) begin
+              settle_run     <= '0;
+              acquire_values <= trim_next;
+            end else if (acquire_values) begin
+              settle_run <= settle_run + 3'd1;
+              if (settle_run == 3'(SETTLE_WINDOWS - 1))
+                acquire_values <= 1'b0;
+            end
+
+            if (count_good && !acquire_values) begin
               step_windows <= '0;
               last_good    <= 1'b0;
               if (mode != MODE_INJECTION)
@@ -430,7 +437,7 @@ module slitx_ctrl (
                 timer    <= '0;
                 state    <= KICK;
               end
-            end else if (step_windows == 4'(STEP_WINDOWS - 1))
+            end else if (step_windows == 4'(SETTLE_LIMIT - 1))
               state <= FAILED;
           end
 
@@ -544,8 +551,8 @@ module slitx_ctrl (
       rstb     <= state != OFF && state != PRESET && state != BYPASS;
       dnx      <= state == KICK && timer == '0;
       n        <= n_active;
-      rsel     <= state == ACQUIRE ? ACQUIRE_CODE : n_active;
-      icp      <= state == ACQUIRE ? ACQUIRE_CODE : icp_active;
+      rsel     <= state == ACQUIRE || (state == SETTLE && acquire_values) ? ACQUIRE_CODE : n_active;
+      icp      <= state == ACQUIRE || (state == SETTLE && acquire_values) ? ACQUIRE_CODE : icp_active;
       band     <= band_out;
       trim     <= trim_out;
       lock     <= state == LOCKED;

@@ -7,3 +7,5 @@ The settle step first ended only when the lead samples of two windows in a row a
 ## Fix
 
 A window whose lead holds at least 8 samples of each sign also ends the settle step, because it shows the skew at the arbiter's threshold, where the loop comes to rest. A repeated lead count still ends it as before. In the same scratch run the settle step then took 4 windows and lock came 14.5 us after enable.
+
+Both lead conditions were later removed, because they let the settle step end while C1 still carried most of its acquisition error (see the note "Trim started before C1 has settled"). The settle step is now a fixed run of windows on the acquisition values.

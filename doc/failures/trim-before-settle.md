@@ -16,4 +16,18 @@ The SETTLE step ends after two windows within one count and a steady or mixed le
 
 ## Fix
 
-Not made here, because slitx_ctrl is not part of this work. The SETTLE step needs an end condition that resolves C1's error to about 0.1 mV, for example the lead samples of several windows with the pump on, or a wait of the measured seven R1 C1 before the hold that is sized at the slow corner and N = 5. The cases stay in the bench as listed misses until it passes them.
+slitx_ctrl now keeps the acquisition values (rsel = 10, icp = 10) through the settle step, because their R1 C1 is the shortest of any N (0.75 us at slow against 1.49 us for N = 5). Acquire ends on the first window within one count. Settle then runs 5 more windows on those values and one window on the programmed N's values, in which the loop takes up the step in the pump's charge offset between the two icp codes. Every window must be within one count, a window that misses starts the run again, and the step fails after 13 windows. Counted from the release of the preset, C1 settles for 5.0 us, or 6.8 R1 C1 at slow. PLL-only mode and the trim override, which never hold the pump, take only the last window.
+
+The end is a fixed run of windows, not a measured condition. Lead holds one value in every window while C1 settles, because the settled skew lies at minus the pump's charge offset and not on the arbiter's threshold, and a count cannot resolve a drift of a few ps a cycle. The lead conditions of the old end were removed.
+
+The logic bench (`python3 bench/logic.py`, typed parameter sets, the model) then passed all 29 cases. The drift at the hold and the lock time from enable were:
+
+| Case | Drift at the hold (ps a cycle) | Drift as the trim starts (ps a cycle) | Lock after enable (us) |
+|---|---|---|---|
+| lock_inj_n5_fast | +0.13 | +8.80 | 13.98 |
+| lock_inj_n5_slow | +0.50 | +6.79 | 14.52 |
+| r8_slow_n10_band0 | -0.41 | +7.75 | 14.52 |
+| acquire_settle_n5_50mv | +0.06 | +9.17 | 13.98 |
+| end_band_midway | -0.54 | +8.20 | 14.52 |
+
+Every other injection-assisted case held within 0.13 ps a cycle. The shortest sequence grew from 12.0 to 14.5 us in injection-assisted mode and shrank from 8.6 to 7.0 us in PLL-only mode.
