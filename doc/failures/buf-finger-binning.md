@@ -8,4 +8,4 @@ The kit chose the bin for the total width (nshort_model.16, 5 to 7 um). The fing
 
 ## Fix
 
-Wide devices are drawn as parallel copies (mult) of a width that has its own bin, for example three copies of W=1.68. The schematic generator does this for every device with more than one copy.
+Wide devices are drawn as parallel devices of a width that has its own bin, for example three nfet_01v8 of W=1.68 side by side in slitx_buf's schematic (MNA1NA, MNA1NB and so on), each a symbol of its own.
