@@ -1,0 +1,410 @@
+"""Block measurements of the model bench"""
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "bench"))
+import blocks  # noqa: E402
+
+PS = 1e-12
+NS = 1e-9
+
+
+def pulses(t, rises, width, high=1.8, edge=10 * PS):
+    """Trapezoid pulses rising at the given times, width measured at half swing."""
+    v = np.zeros_like(t)
+    for rise in rises:
+        start = rise - edge / 2
+        fall = rise + width - edge / 2
+        up = np.clip((t - start) / edge, 0, 1)
+        down = np.clip((t - fall) / edge, 0, 1)
+        v = np.maximum(v, high * (up - down))
+    return v
+
+
+def falling_node(t, falls, high=1.0, edge=20 * PS):
+    """A node that falls at the given times and rises halfway to the next fall."""
+    rises = [0.5 * (a + b) for a, b in zip(falls[:-1], falls[1:])]
+    level = np.full_like(t, high)
+    for fall, rise in zip(falls, rises + [np.inf]):
+        down = np.clip((t - (fall - edge / 2)) / edge, 0, 1)
+        up = np.clip((t - (rise - edge / 2)) / edge, 0, 1) if np.isfinite(rise) else 0
+        level = level - high * (down - up)
+    return level
+
+
+# Mean over a window
+
+def test_window_mean_of_a_ramp():
+    t = np.linspace(0, 10 * NS, 1001)
+    assert blocks.window_mean(t, t / NS, 2 * NS, 6 * NS) == pytest.approx(4.0)
+
+
+@pytest.mark.parametrize("t0, t1", [(6 * NS, 2 * NS), (-1 * NS, 2 * NS), (2 * NS, 11 * NS), (math.nan, 2 * NS)])
+def test_window_mean_rejects_bad_windows(t0, t1):
+    t = np.linspace(0, 10 * NS, 101)
+    with pytest.raises(blocks.BlockError):
+        blocks.window_mean(t, t, t0, t1)
+
+
+# Ring frequency and current
+
+def ring_record(periods, start=0.2 * NS):
+    falls = start + np.concatenate(([0.0], np.cumsum(periods)))
+    t = np.arange(0, falls[-1] + 0.5 * NS, 2 * PS)
+    return t, falling_node(t, list(falls)), falls
+
+
+def test_ring_point_known_frequency_and_current():
+    t, p1, _ = ring_record([1000 * PS] * 24)
+    vring = np.full_like(t, 1.0)
+    current = np.full_like(t, 0.5e-3)
+    freq, ring_ma, change, supply_change = blocks.ring_point(t, p1, vring, current, 1 * NS)
+    assert freq == pytest.approx(1000.0, rel=1e-4)
+    assert ring_ma == pytest.approx(0.5, rel=1e-6)
+    assert change == pytest.approx(0.0, abs=1e-3)
+    assert supply_change == pytest.approx(0.0, abs=1e-6)
+
+
+def test_ring_point_supply_change_has_its_sign_in_both_orders():
+    t, p1, _ = ring_record([1000 * PS] * 24)
+    ramp = 1.0 + 1e-3 * (t - t[0]) / (t[-1] - t[0])
+    rising = blocks.ring_point(t, p1, ramp, np.ones_like(t), 1 * NS)[3]
+    falling = blocks.ring_point(t, p1, ramp[::-1], np.ones_like(t), 1 * NS)[3]
+    assert rising == pytest.approx(1e3 * 1e-3 * 8 / (t[-1] - t[0]) * NS, rel=0.05)
+    assert falling == pytest.approx(-rising, rel=1e-6)
+
+
+def test_ring_point_reads_the_first_cycles_after_start():
+    t, p1, _ = ring_record([500 * PS] * 10 + [1000 * PS] * 20)
+    freq = blocks.ring_point(t, p1, np.ones_like(t), np.ones_like(t), 5.5 * NS)[0]
+    assert freq == pytest.approx(1000.0, rel=1e-4)
+
+
+def test_ring_point_change_has_the_sign_of_the_period_trend_in_both_orders():
+    slower = list(np.linspace(990, 1010, 24) * PS)
+    t, p1, _ = ring_record(slower)
+    rising = blocks.ring_point(t, p1, np.ones_like(t), np.ones_like(t), 0.1 * NS)[2]
+    t, p1, _ = ring_record(slower[::-1])
+    falling = blocks.ring_point(t, p1, np.ones_like(t), np.ones_like(t), 0.1 * NS)[2]
+    assert rising > 0.5
+    assert falling < -0.5
+
+
+def test_ring_point_needs_enough_cycles():
+    t, p1, _ = ring_record([1000 * PS] * 8)
+    with pytest.raises(blocks.BlockError):
+        blocks.ring_point(t, p1, np.ones_like(t), np.ones_like(t), 0.1 * NS)
+
+
+def test_ring_point_rejects_garbled_input():
+    t, p1, _ = ring_record([1000 * PS] * 24)
+    p1[100] = math.nan
+    with pytest.raises(ValueError):
+        blocks.ring_point(t, p1, np.ones_like(t), np.ones_like(t), 1 * NS)
+    with pytest.raises(ValueError):
+        blocks.ring_point(t, p1[:-5], np.ones_like(t), np.ones_like(t), 1 * NS)
+
+
+# Lock points on the band curves
+
+VCTRLS = [0.6, 0.8, 0.95, 1.1, 1.3]
+
+
+def line(f0, gain):
+    return [f0 + gain * (v - 0.95) for v in VCTRLS]
+
+
+def test_interpolate_vctrl_known_answer():
+    vctrl, gain = blocks.interpolate_vctrl(VCTRLS, line(1000, 2000), 1100)
+    assert vctrl == pytest.approx(1.0)
+    assert gain == pytest.approx(2000)
+
+
+@pytest.mark.parametrize("freqs, target", [
+    (line(1000, 2000), 2000),
+    (line(1000, 2000)[::-1], 1100),
+    ([1000, 1000, 1000, 1000, 1000], 1000),
+    (line(1000, 2000)[:4], 1100),
+    ([300, 600, math.nan, 1300, 1700], 1100),
+])
+def test_interpolate_vctrl_rejects_bad_curves(freqs, target):
+    with pytest.raises(blocks.BlockError):
+        blocks.interpolate_vctrl(VCTRLS, freqs, target)
+
+
+def test_lock_point_picks_the_nearest_band_in_both_orders():
+    near, far = line(1020, 2000), line(700, 1500)
+    band, vctrl, _ = blocks.lock_point(VCTRLS, [near, far], 1000)
+    assert (band, vctrl) == (0, pytest.approx(0.94))
+    band, vctrl, _ = blocks.lock_point(VCTRLS, [far, near], 1000)
+    assert (band, vctrl) == (1, pytest.approx(0.94))
+
+
+def test_lock_point_rejects_a_grid_of_the_wrong_shape():
+    with pytest.raises(blocks.BlockError):
+        blocks.lock_point(VCTRLS, [line(1000, 2000)[:3]], 1000)
+
+
+def test_interpolate_state_between_seeds():
+    states = {0.8: {"vring": 0.80, "xldo.pgate": 1.40}, 1.0: {"vring": 1.00, "xldo.pgate": 1.20}}
+    assert blocks.interpolate_state(states, 0.9) == {"vring": pytest.approx(0.9), "xldo.pgate": pytest.approx(1.3)}
+    with pytest.raises(blocks.BlockError):
+        blocks.interpolate_state({0.8: states[0.8]}, 0.9)
+
+
+# Injection correction
+
+FREE = np.arange(20) * 1000 * PS + 3 * NS
+
+
+def shifted(edges, after, shift):
+    """Edges after a moment moved later by shift."""
+    return np.where(edges > after, edges + shift, edges)
+
+
+def test_correction_known_advance_and_theta():
+    pulse = FREE[8] - 60 * PS
+    kicked = shifted(FREE, pulse, -20 * PS)
+    theta, advance, spread = blocks.correction(FREE, kicked, pulse)
+    assert theta == pytest.approx(-60 * PS)
+    assert advance == pytest.approx(20 * PS)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+
+
+def test_correction_delay_is_negative():
+    pulse = FREE[8] + 450 * PS
+    theta, advance, _ = blocks.correction(FREE, shifted(FREE, pulse, 30 * PS), pulse)
+    assert theta == pytest.approx(450 * PS)
+    assert advance == pytest.approx(-30 * PS)
+
+
+def test_correction_subtracts_what_the_reference_edge_does_alone():
+    # The reference edge alone delays the ring by 2 ps more every nanosecond after it
+    def floor(edges, reference):
+        return edges + np.where(edges > reference, 2e-3 * (edges - reference), 0.0)
+
+    reference = FREE[8] - 1 * NS
+    pulse = reference + 0.6 * NS
+    kicked = floor(shifted(FREE, pulse, -20 * PS), reference)
+    shift = 300 * PS
+    replica = floor(FREE, reference - shift)
+    _, advance, spread = blocks.correction(FREE, kicked, pulse, replica, shift)
+    assert advance == pytest.approx(20 * PS)
+    assert spread == pytest.approx(0.0, abs=1e-15)
+    _, plain, _ = blocks.correction(FREE, kicked, pulse)
+    assert plain < 15 * PS
+
+
+def test_correction_rejects_runs_that_differ_before_the_pulse():
+    pulse = FREE[10] - 60 * PS
+    kicked = shifted(FREE, pulse, -20 * PS)
+    kicked[5] += 2 * PS
+    with pytest.raises(blocks.BlockError):
+        blocks.correction(FREE, kicked, pulse)
+
+
+def test_correction_rejects_a_pulse_without_edges_to_read():
+    with pytest.raises(blocks.BlockError):
+        blocks.correction(FREE, FREE, FREE[-3])
+    with pytest.raises(blocks.BlockError):
+        blocks.correction(FREE, FREE[:10], FREE[8])
+    with pytest.raises(ValueError):
+        blocks.correction(FREE[::-1], FREE, FREE[8])
+
+
+def test_fill_row_interpolates_and_holds_beyond_the_period():
+    axis = [-700, -300, -100, 0, 100, 300, 700]
+    row = blocks.fill_row(axis, [-300, 0, 300], [30, 10, -10], 1000, margin=15)
+    assert row == pytest.approx([30, 30, 30 - 20 * 200 / 300, 10, 10 - 20 * 100 / 300, -10, -10])
+
+
+def test_fill_row_rejects_a_gap_inside_the_period():
+    with pytest.raises(blocks.BlockError):
+        blocks.fill_row([-300, 0, 300], [0, 300], [10, -10], 1000, margin=15)
+    with pytest.raises(blocks.BlockError):
+        blocks.fill_row([-300, 0, 300], [-300, 0, 300], [10, math.nan, -10], 1000, margin=15)
+
+
+def test_row_thetas_keeps_clear_of_the_period_ends():
+    assert blocks.row_thetas([-500, -490, 0, 480, 490], 1000, margin=15) == [0.0, 480.0]
+
+
+# Paths
+
+def test_pair_before_known_delays_and_limit():
+    early = np.array([1, 2, 3, 4]) * NS
+    late = early + np.array([300, 310, 320, 330]) * PS
+    assert blocks.pair_before(late, early, 500 * PS) == pytest.approx(np.array([300, 310, 320, 330]) * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.pair_before(late, early, 320 * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.pair_before(early[:1] - 1 * NS, early, 500 * PS)
+
+
+def test_settled_delays_takes_the_last():
+    early = np.arange(6) * NS
+    late = early + np.arange(6) * 10 * PS + 100 * PS
+    assert blocks.settled_delays(late, early, 500 * PS) == pytest.approx(np.array([130, 140, 150]) * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.settled_delays(late[:2], early, 500 * PS)
+
+
+def test_reference_figures_known_delays():
+    edges = 2 * NS + np.arange(18) * 10 * NS
+    ref = edges + 150 * PS
+    codes = [min(max((k - 3) // 2, 0), 7) for k in range(18)]
+    pulse = ref + (300 + 20 * np.array(codes)) * PS
+    t = np.arange(0, 180 * NS, 5 * PS)
+    wave = {"time": t, "v(ref)": pulses(t, ref, 5 * NS), "v(pulse)": pulses(t, pulse, 100 * PS),
+            "v(refd)": pulses(t, ref + 800 * PS, 5 * NS)}
+    figures = blocks.reference_figures(wave, 1.8)
+    assert figures["ref_to_pulse_ps"] == pytest.approx([300 + 20 * code for code in range(8)], abs=0.1)
+    assert figures["ref_to_refd_ps"] == pytest.approx(800, abs=0.1)
+
+
+def test_reference_figures_rejects_a_missing_pulse():
+    edges = 2 * NS + np.arange(18) * 10 * NS
+    t = np.arange(0, 180 * NS, 5 * PS)
+    wave = {"time": t, "v(ref)": pulses(t, edges, 5 * NS), "v(pulse)": pulses(t, edges[:9] + 300 * PS, 100 * PS),
+            "v(refd)": pulses(t, edges + 800 * PS, 5 * NS)}
+    with pytest.raises(blocks.BlockError):
+        blocks.reference_figures(wave, 1.8)
+
+
+def test_divider_path_from_its_parts():
+    converter = {"p1fall_to_divclk_ps": 300.0, "early_ps": 400.0}
+    flop = {"divclk_to_div_ps": 115.0, "early_ps": 394.0}
+    assert blocks.divider_path(converter, flop) == pytest.approx(409.0)
+
+
+def test_converter_delays_pair_the_fall_before_each_divclk_edge():
+    falls = 1 * NS + np.arange(30) * 1000 * PS
+    t = np.arange(0, 32 * NS, 5 * PS)
+    wave = {"time": t, "v(p1)": falling_node(t, list(falls)), "v(vring)": np.ones_like(t),
+            "v(divclk)": pulses(t, falls + 300 * PS, 500 * PS)}
+    delays = blocks.converter_delays(wave, 1.8, 10 * NS, 30 * NS)
+    assert delays == pytest.approx(np.full(delays.size, 300 * PS), abs=0.2 * PS)
+
+
+# PFD and pump
+
+def test_bisect_threshold_known_answer():
+    threshold = blocks.bisect_threshold(lambda skew: int(skew > 3.3), -40, 40, 10)
+    assert threshold == pytest.approx(3.3, abs=0.1)
+
+
+def test_bisect_threshold_rejects_a_lead_of_the_wrong_sense():
+    with pytest.raises(blocks.BlockError):
+        blocks.bisect_threshold(lambda skew: int(skew < 3.3), -40, 40, 10)
+    with pytest.raises(blocks.BlockError):
+        blocks.bisect_threshold(lambda skew: 1, -40, 40, 10)
+
+
+def test_logic_level():
+    assert blocks.logic_level(0.1, 1.8) == 0
+    assert blocks.logic_level(1.7, 1.8) == 1
+    for value in (0.9, math.nan):
+        with pytest.raises(blocks.BlockError):
+            blocks.logic_level(value, 1.8)
+
+
+def pump_wave(up_width, down_width, current):
+    t = np.arange(0, 33 * NS, 5 * PS)
+    edges = 2 * NS + np.arange(4) * 10 * NS + 300 * PS
+    up = pulses(t, edges, up_width)
+    down = pulses(t, edges, down_width)
+    meter = current * (up - down) / 1.8
+    return {"time": t, "i(vmeterp)": meter, "v(up)": up, "v(dn)": down}
+
+
+def test_pump_figures_known_offset_in_both_signs():
+    wave = pump_wave(380 * PS, 360 * PS, 15e-6)
+    figures = blocks.pump_figures(wave, 1.8, 15.0, 15.0)
+    assert figures["offset_ps"] == pytest.approx(20.0, abs=0.2)
+    assert figures["on_time_ps"] == pytest.approx(370.0, abs=0.5)
+    wave = pump_wave(360 * PS, 380 * PS, 15e-6)
+    assert blocks.pump_figures(wave, 1.8, 15.0, 15.0)["offset_ps"] == pytest.approx(-20.0, abs=0.2)
+
+
+def test_pump_figures_scales_with_the_pump_current():
+    wave = pump_wave(380 * PS, 360 * PS, 15e-6)
+    assert blocks.pump_figures(wave, 1.8, 30.0, 30.0)["offset_ps"] == pytest.approx(10.0, abs=0.1)
+
+
+def test_pump_figures_rejects_reversed_currents_and_missing_pulses():
+    wave = pump_wave(380 * PS, 360 * PS, 15e-6)
+    with pytest.raises(blocks.BlockError):
+        blocks.pump_figures(wave, 1.8, -15.0, 15.0)
+    wave["v(dn)"] = np.zeros_like(wave["time"])
+    with pytest.raises((blocks.BlockError, ValueError)):
+        blocks.pump_figures(wave, 1.8, 15.0, 15.0)
+
+
+# Figures printed by a deck
+
+def test_parse_figures():
+    text = "progress line\nr1_n5_kohm = 11.5\n  c1_pf = 1.0e2 \nother = 3\n"
+    assert blocks.parse_figures(text, ["r1_n5_kohm", "c1_pf"]) == {"r1_n5_kohm": 11.5, "c1_pf": 100.0}
+
+
+@pytest.mark.parametrize("text", [
+    "r1_n5_kohm = 11.5\n",
+    "r1_n5_kohm = 11.5\nc1_pf = abc\n",
+    "r1_n5_kohm = 11.5\nc1_pf = nan\n",
+    "r1_n5_kohm = 11.5\nc1_pf = 100\nc1_pf = 101\n",
+    "",
+])
+def test_parse_figures_rejects_missing_or_garbled_lines(text):
+    with pytest.raises(blocks.BlockError):
+        blocks.parse_figures(text, ["r1_n5_kohm", "c1_pf"])
+
+
+def test_bits_msb_first():
+    assert blocks.bits(4, 3) == "hi 0 0"
+    with pytest.raises(blocks.BlockError):
+        blocks.bits(8, 3)
+
+
+def test_pulse_edges_reads_the_rising_edge_and_width():
+    t = np.arange(0, 5 * NS, 2 * PS)
+    rise, width = blocks.pulse_edges({"time": t, "v(pulse)": pulses(t, [2 * NS], 110 * PS)})
+    assert rise == pytest.approx(2 * NS, abs=0.5 * PS)
+    assert width == pytest.approx(110 * PS, abs=0.5 * PS)
+
+
+@pytest.mark.parametrize("rises", [[], [1 * NS, 3 * NS]])
+def test_pulse_edges_needs_exactly_one_pulse(rises):
+    t = np.arange(0, 5 * NS, 2 * PS)
+    with pytest.raises(blocks.BlockError):
+        blocks.pulse_edges({"time": t, "v(pulse)": pulses(t, rises, 110 * PS)})
+
+
+def test_window_cycles_fits_the_window():
+    assert blocks.window_cycles(2e9) == 16
+    assert blocks.window_cycles(400e6) == 10
+    assert blocks.window_cycles(30e6) == 4
+
+
+def test_advancing_slope_skips_the_rising_edge():
+    theta = [-400, -200, -100, 0, 100, 200, 300, 400]
+    row = [-60, 40, 30, 10, 0, -1, -10, -45]
+    k, at = blocks.advancing_slope(theta, row)
+    assert k == pytest.approx(0.2)
+    assert at == pytest.approx(-50)
+
+
+@pytest.mark.parametrize("theta, row", [
+    ([0, 100, 200], [-5, -3, -1]),
+    ([0, 100, 200], [10, 5, 1]),
+    ([0, 100, 100], [10, 5, 0]),
+    ([0, 100, 200], [10, math.nan, 0]),
+    ([0, 100], [10, 5, 0]),
+])
+def test_advancing_slope_rejects_rows_without_an_advancing_side(theta, row):
+    with pytest.raises(blocks.BlockError):
+        blocks.advancing_slope(theta, row)
