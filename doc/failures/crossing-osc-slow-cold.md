@@ -1,0 +1,15 @@
+# Oscillator bench at slow and cold
+
+## Case
+
+The osc bench stops at the slow_cold crossing (ss, 1.71 V, -40 C, res and cap high) on its first run, band 0 at vctrl = 0.6 V, with "fewer than 12 cycles on divclk by 2.49e-06 s". It prints no figure, so the rows on range and band overlap are not measured there. At fast_hot_low the same bench finishes and meets them (158 MHz lowest, 3026 MHz highest, overlaps of 290 % or more).
+
+## Cause
+
+The waveform of that run shows the ring still oscillating, with vring at 0.606 V, p1 swinging from 0.05 to 0.60 V and divclk switching rail to rail, but at about 6.5 MHz (11 falling edges of p1 in the last 1.7 us). At ss and -40 C the lvt ring stages have little overdrive at 0.6 V. The bench sizes its runs from a typical-corner guess of about 130 MHz for band 0 at 0.6 V and triples the run twice, to 2.49 us, which holds fewer than the 12 cycles that it reads after the first third. The bench's run length ends the run, not a ring that has stopped. The slower bands at 0.6 V will run slower still.
+
+Two scratch runs with the bench's own functions and the slow_cold header gave 2585 MHz on divclk for band 0 at 1.3 V (200 ns run, read over its last 100 ns) and 1056 MHz for band 0 at 0.95 V. In the first of them divclk stayed low for 58 ns before the level converter began to switch, longer than the 30 ns that the bench allows for settling, so the bench needs its retries there as well. These scratch figures are not bench results, and the band overlaps at this crossing were not measured.
+
+## Fix
+
+None is applied, because bench/osc.py is not changed in this work. The bench needs a run length that keeps growing until it holds 12 cycles, and the crossing must then be run again. Until then the case is listed as open.
