@@ -27,6 +27,7 @@ set tcq_max = 0
 set tcq_min = 1e6
 set ok_1g8 = 1
 set ok_0g3 = 1
+set ok_2g0 = 1
 
 * A vector made after one tran is not seen after the next, so figures that span runs
 * are kept in variables and every figure is computed after its own tran.
@@ -125,6 +126,41 @@ foreach clock 0.5556n 3.333n
 end
 echo "ok_1g8 = $ok_1g8"
 echo "ok_0g3 = $ok_0g3"
+
+* divide by every N at 2.0 GHz, which band 0 reaches at vmid at the fast corner
+foreach n 5 6 7 8 9 10
+  let b3 = floor($n / 8)
+  let b2 = floor(($n - 8 * b3) / 4)
+  let b1 = floor(($n - 8 * b3 - 4 * b2) / 2)
+  let b0 = $n - 8 * b3 - 4 * b2 - 2 * b1
+  alterparam bit3 = $&b3
+  alterparam bit2 = $&b2
+  alterparam bit1 = $&b1
+  alterparam bit0 = $&b0
+  alterparam period = 0.5n
+  reset
+  let stop = (4 * $n + 7) * 0.5n
+  let step = 0.5n / 60
+  tran $&step $&stop
+  let clock_a = -1
+  let clock_b = -1
+  let div_a = -1
+  let div_b = -1
+  let last = 4 + 4 * $n
+  meas tran clock_a when v(divclk)=$&half rise=4 > /dev/null
+  meas tran clock_b when v(divclk)=$&half rise=$&last > /dev/null
+  meas tran div_a when v(div)=$&half rise=2 > /dev/null
+  meas tran div_b when v(div)=$&half rise=5 > /dev/null
+  let ratio = -1
+  if clock_a gt 0 & clock_b gt 0 & div_a gt 0 & div_b gt 0
+    let ratio = (div_b - div_a) / 3 / ((clock_b - clock_a) / (4 * $n))
+  end
+  echo "n{$n}_ratio_2g0 = $&ratio"
+  let good = abs(ratio - $n) lt 0.01
+  let both = $ok_2g0 * good
+  set ok_2g0 = "$&both"
+end
+echo "ok_2g0 = $ok_2g0"
 
 * reset while running at N = 7, release off the clock grid
 alterparam bit3 = 0

@@ -329,13 +329,19 @@ def test_pfd_stuck_lead_fails(tmp_path):
 
 # Check the divide ratio and delay
 
-def div_standin(tcq_base, tcq_slope, first=7, stuck=False, fast_slip=0):
-    """div rises tcq after every Nth divclk rise, sits at 50 mV in reset and restarts on the given edge."""
+def div_standin(tcq_base, tcq_slope, first=7, stuck=False, fast_slip=0, slip_below="0.6n", slip_n=0):
+    """div rises tcq after every Nth divclk rise, sits at 50 mV in reset and restarts on the given edge.
+
+    With fast_slip, the ratio gains that many counts for clock periods under slip_below, at every N
+    or at slip_n alone.
+    """
     running = "0" if stuck else ("pulse(0 {vdd} {0.35n + period - 10p + tcq} 20p 20p {ratio * period / 2} "
                                  "{ratio * period})")
+    only = "1" if slip_n == 0 else f"(code == {slip_n})"
     return f"""
 .param period=1n bit3=0 bit2=1 bit1=0 bit0=1 reset_at=1 release_at=2
-.param ratio={{8 * bit3 + 4 * bit2 + 2 * bit1 + bit0 + {fast_slip} * (period < 0.6n)}}
+.param code={{8 * bit3 + 4 * bit2 + 2 * bit1 + bit0}}
+.param ratio={{code + {fast_slip} * (period < {slip_below}) * {only}}}
 .param tcq={{({tcq_base} + {tcq_slope} * ratio) * 1p}}
 vdd vdd 0 {{vdd}}
 vclk divclk 0 pulse(0 {{vdd}} 0.3n 100p 100p {{period / 2 - 100p}} {{period}})
@@ -348,7 +354,8 @@ bdiv div 0 v = time < {{reset_at}} ? v(running) : (time < {{release_at}} + 50p ?
 
 DIV = ([f"n{n}_ratio" for n in range(5, 11)] + ["tcq_ps", "tcq_spread_ps"]
        + [f"n{n}_ratio_{speed}" for speed in ("1g8", "0g3") for n in (5, 10)]
-       + ["ok_1g8", "ok_0g3", "reset_div_v", "reset_restart_ratio", "reset_first_cycles"])
+       + [f"n{n}_ratio_2g0" for n in range(5, 11)]
+       + ["ok_1g8", "ok_0g3", "ok_2g0", "reset_div_v", "reset_restart_ratio", "reset_first_cycles"])
 
 
 @pytest.mark.parametrize("tcq_base, tcq_slope", [(150, 10), (300, -12)])
@@ -359,11 +366,13 @@ def test_div_ratio_and_delay(tmp_path, tcq_base, tcq_slope):
     check_clean(run, DIV)
     for n in range(5, 11):
         assert run[f"n{n}_ratio"] == pytest.approx(n, abs=1e-3)
+        assert run[f"n{n}_ratio_2g0"] == pytest.approx(n, abs=1e-3)
     assert run["tcq_ps"] == pytest.approx(max(delays), abs=0.5)
     assert run["tcq_spread_ps"] == pytest.approx(max(delays) - min(delays), abs=0.5)
     for speed in ("1g8", "0g3"):
         for n in (5, 10):
             assert run[f"n{n}_ratio_{speed}"] == pytest.approx(n, abs=1e-3)
+    for speed in ("1g8", "0g3", "2g0"):
         assert run[f"ok_{speed}"] == 1
     assert run["reset_div_v"] == pytest.approx(0.05, abs=1e-3)
     assert run["reset_restart_ratio"] == pytest.approx(7, abs=1e-3)
@@ -371,12 +380,25 @@ def test_div_ratio_and_delay(tmp_path, tcq_base, tcq_slope):
 
 
 def test_div_slip_at_1g8(tmp_path):
-    print("div: one extra count at 1.8 GHz only")
+    print("div: one extra count at 1.8 and 2.0 GHz")
     run = run_deck("div", div_standin(200, 0, fast_slip=1), tmp_path)
     check_clean(run, DIV)
     assert run["n5_ratio_1g8"] == pytest.approx(6, abs=1e-3)
     assert run["n10_ratio_1g8"] == pytest.approx(11, abs=1e-3)
     assert run["ok_1g8"] == 0
+    assert run["ok_2g0"] == 0
+    assert run["ok_0g3"] == 1
+
+
+@pytest.mark.parametrize("slip_n", [5, 10, 7])
+def test_div_slip_at_2g0_alone(tmp_path, slip_n):
+    print(f"div: one count short at 2.0 GHz and N = {slip_n} only")
+    run = run_deck("div", div_standin(200, 0, fast_slip=-1, slip_below="0.52n", slip_n=slip_n), tmp_path)
+    check_clean(run, DIV)
+    for n in range(5, 11):
+        assert run[f"n{n}_ratio_2g0"] == pytest.approx(n - (n == slip_n), abs=1e-3)
+    assert run["ok_2g0"] == 0
+    assert run["ok_1g8"] == 1
     assert run["ok_0g3"] == 1
 
 
@@ -385,6 +407,7 @@ def test_div_stuck_output_fails(tmp_path):
     run = run_deck("div", div_standin(200, 0, stuck=True), tmp_path)
     check_failed(run, "tcq_ps", 1, 1000)
     check_failed(run, "n5_ratio", 4.99, 5.01)
+    check_failed(run, "n5_ratio_2g0", 4.99, 5.01)
 
 
 # Check the regulator loop

@@ -1,0 +1,210 @@
+"""Buffered duty cycle bench"""
+
+import math
+import os
+import resource
+import sys
+
+import numpy as np
+
+import measure
+import ripple
+import simrun
+
+N = 10
+TRIM = 4
+FREF = 100e6
+TREF = 1 / FREF
+TARGET_MHZ = 1000.0
+
+# The free-running ring is set 1 MHz slow, so each pulse advances its edge by about 10 ps, near
+# the detuning that the trim leaves in lock. Its frequency is read from 70 ns, after the regulator
+# and converters have settled.
+DETUNE_MHZ = 1.0
+TOLERANCE_MHZ = 0.3
+VCTRL_SETTLE = 70e-9
+
+# Reference edges start once the ring runs, and injection is enabled before the third one
+FIRST_EDGE = 20e-9
+ENABLE_EDGE = 2
+LOCK_CYCLES = 5
+MEASURE_CYCLES = 4
+STEP = 10e-12
+
+# The first pulse is placed on p1's falling edge 80 ps after its gate's delayed edge (main_d3)
+# rises. A ring 1 MHz slow settles with that edge about 100 ps after main_d3 at tt and 130 ps at
+# slow, and is still pulling in by a few ps over N cycles when the window opens. A ring that runs
+# free shows its whole detuning of 7 to 13 ps there.
+PULSE_LAG = 80e-12
+LOCK_PS = 5.0
+
+PROBES = ["v(out)", "v(p1)", "v(xinj.main_d3)", "v(vring)", "v(pulse)"]
+
+
+class DutyError(RuntimeError):
+    pass
+
+
+def supply():
+    return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+# Duty of every cycle
+
+def cycle_duties(t, v, level, start, stop):
+    """Duty in percent of every whole cycle of v that begins at or after start and ends by stop.
+
+    A cycle runs from a rising edge to the next, and must hold exactly one falling edge.
+    """
+    if not (math.isfinite(start) and math.isfinite(stop) and start < stop):
+        raise DutyError(f"window {start} to {stop} s is not an interval")
+    rises = measure.crossings(t, v, level, "rise")
+    falls = measure.crossings(t, v, level, "fall")
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if rises.size < 2:
+        raise DutyError(f"fewer than two rising edges between {start:.4g} and {stop:.4g} s")
+    duties = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = falls[(falls > begin) & (falls < end)]
+        if inside.size != 1:
+            raise DutyError(f"the cycle from {begin:.5g} s holds {inside.size} falling edges")
+        duties.append(100 * (inside[0] - begin) / (end - begin))
+    return np.array(duties)
+
+
+def worst(duties):
+    """The duty farthest from 50 %; the first one where two tie."""
+    duties = np.asarray(duties, dtype=float)
+    if duties.ndim != 1 or duties.size == 0 or not np.all(np.isfinite(duties)):
+        raise DutyError("duties must be a finite, non-empty list")
+    if np.any((duties <= 0) | (duties >= 100)):
+        raise DutyError("a duty lies outside 0 to 100 %")
+    return float(duties[np.argmax(np.abs(duties - 50))])
+
+
+def lock_error(edges, start, stop, n=N, tref=TREF):
+    """Largest difference in seconds between N ring cycles and one reference period in the window."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[(edges >= start) & (edges <= stop)]
+    if edges.size < n + 1:
+        raise DutyError(f"fewer than {n + 1} edges between {start:.4g} and {stop:.4g} s")
+    return float(np.max(np.abs(edges[n:] - edges[:-n] - tref)))
+
+
+def alignment(t, gate, p1, level, after):
+    """Delay of the reference that puts the pulse of the first reference edge after `after` onto
+    a falling edge of p1, taken from a run with injection off; between 0 and one ring period."""
+    gates = measure.crossings(t, gate, supply() / 2, "rise")
+    gates = gates[gates >= after]
+    falls = measure.crossings(t, p1, level, "fall")
+    if gates.size == 0 or falls.size < 2:
+        raise DutyError(f"no pulse gate edge or ring edges after {after:.4g} s")
+    pulse = gates[0] + PULSE_LAG
+    later = falls[falls >= pulse]
+    if later.size == 0:
+        raise DutyError("no ring edge after the pulse")
+    period = float(np.median(np.diff(falls[-(N + 1):])))
+    return float((later[0] - pulse) % period)
+
+
+# Circuit
+
+def circuit(band, vctrl, inject, shift=0.0, enable_at=0.0):
+    """Bias, regulator, ring, injector and buffer at the given band and vctrl, trim at the middle code.
+
+    The reference starts at FIRST_EDGE plus shift. With inject, en rises at enable_at. The ring's
+    injection gate is driven by slitx_inj whether or not en is high, so the netlist and therefore
+    the mismatch draw are the same in every run of a sample.
+    """
+    vdd = supply()
+    first = FIRST_EDGE + shift
+    enable = f"pwl(0 0 {enable_at:.6g} 0 {enable_at + 100e-12:.6g} {vdd})" if inject else "0"
+    return f"""
+.include {simrun.ROOT}/bench/clkdrv.spice
+vsupply vdd 0 {vdd}
+vcontrol vctrl 0 {vctrl:.5f}
+venable en_inj 0 {enable}
+vref refsrc 0 pulse(0 {vdd} {first:.6g} 100p 100p {TREF / 2 - 100e-12:.6g} {TREF:.6g})
+xdrv vdd 0 refsrc ref clkdrv
+cw_ref ref 0 30f
+
+xbias vdd 0 vdd ibcp ibldo ibbuf vmid slitx_bias
+xldo vdd 0 vdd ibldo vctrl vring slitx_ldo
+xring vring 0 pulse {ripple.bits(band, 3)} p1 p2 p3 slitx_ring
+xbuf vdd 0 p1 p2 p3 ref 0 vdd out divclk slitx_buf
+xinj vdd 0 vring ref en_inj {ripple.bits(TRIM, 3)} pulse refd slitx_inj
+
+* pump input diode on ibcp
+xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+{ripple.LOADS}
+{ripple.start_state(band, vctrl)}
+"""
+
+
+def main():
+    print(f"duty bench: {TARGET_MHZ:.0f} MHz, injection on, trim {TRIM}, seed "
+          f"{os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
+    target = TARGET_MHZ - DETUNE_MHZ
+    cache = {}
+
+    def frequency(band, vctrl, coarse):
+        key = (band, round(vctrl, 6), coarse)
+        if key not in cache:
+            settle, cycles = ((ripple.COARSE_SETTLE, ripple.COARSE_CYCLES) if coarse
+                              else (VCTRL_SETTLE, ripple.SEARCH_CYCLES))
+            name = f"{'band' if coarse else 'vctrl'}{band}_{vctrl:.5f}"
+            cache[key] = ripple.ring_frequency(name, circuit(band, vctrl, False), band, settle, cycles,
+                                               PROBES)
+        return cache[key][0]
+
+    band, vctrl, found = ripple.lock_point(frequency, target, TOLERANCE_MHZ)
+    print(f"lock point: band {band}, vctrl {vctrl:.4f} V, {found:.2f} MHz free-running", flush=True)
+
+    # Place the first enabled pulse on a falling edge of p1, from the last run of the search
+    enable_edge = FIRST_EDGE + ENABLE_EDGE * TREF
+    free = cache[(band, round(vctrl, 6), False)][1]
+    if free["time"][-1] < enable_edge + 2e-9:
+        raise DutyError(f"the search runs end before {enable_edge + 2e-9:.3g} s")
+    level = float(np.mean(free["v(vring)"][free["time"] > enable_edge - 5e-9])) / 2
+    shift = alignment(free["time"], free["v(xinj.main_d3)"], free["v(p1)"], level, enable_edge - 1e-9)
+    print(f"reference delayed by {shift * 1e12:.0f} ps to meet p1", flush=True)
+
+    # Lock, then read every output cycle
+    start = enable_edge + shift + LOCK_CYCLES * TREF
+    stop = start + MEASURE_CYCLES * TREF
+    wave = ripple.simulate("duty", circuit(band, vctrl, True, shift, enable_edge + shift - 3e-9),
+                           stop + 1e-9, STEP, PROBES)
+    t = wave["time"]
+    out_edges = measure.crossings(t, wave["v(out)"], supply() / 2, "rise")
+    error = lock_error(out_edges, start, stop)
+    duties = cycle_duties(t, wave["v(out)"], supply() / 2, start, stop)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # Report where the last pulse peaked against p1, for the log only
+    last = t >= stop - TREF
+    peak = t[last][np.argmax(wave["v(pulse)"][last])]
+    falls = measure.crossings(t, wave["v(p1)"], level, "fall")
+    nearest = falls[np.argmin(np.abs(falls - peak))]
+    print(f"last pulse peaks {(nearest - peak) * 1e12:+.0f} ps before the falling edge of p1 nearest it", flush=True)
+
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"free_mhz = {found:.3f}")
+    print(f"lock_error_ps = {error * 1e12:.3f}")
+    print(f"cycles = {duties.size}")
+    print(f"duty_low_pct = {duties.min():.3f}")
+    print(f"duty_high_pct = {duties.max():.3f}")
+    print(f"duty_mean_pct = {duties.mean():.3f}")
+    if error * 1e12 > LOCK_PS:
+        raise DutyError(f"the ring is not injection-locked: {N} cycles differ from a reference period "
+                        f"by up to {error * 1e12:.1f} ps")
+    print(f"duty_pct = {worst(duties):.3f}")
+    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"duty bench failed: {error}", file=sys.stderr)
+        sys.exit(1)
