@@ -30,6 +30,20 @@ test: netlists rtl
 loop: netlists
 	signoff sim signoff/slitx.toml loop --corner tt
 
+.PHONY: model loop-long
+model: netlists
+	signoff sim signoff/slitx.toml model --corner tt
+
+# Whole-transistor loop from the presets to a settled drift, about two CPU hours at one corner
+CORNER ?= slow
+loop-long: netlists
+	signoff sim bench/loop_long.toml loop_long --corner $(CORNER)
+
+# Duty cycle under mismatch, 16 samples at one corner, about an hour of CPU
+.PHONY: duty
+duty: netlists
+	signoff sim bench/duty.toml duty --corner $(CORNER)
+
 clean:
 	rm -rf build
 
@@ -39,3 +53,8 @@ rtl:
 	@mkdir -p build/rtl
 	verilator --lint-only -Wall --top-module slitx_ctrl rtl/*.sv
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p 'read_slang rtl/*.sv; synth -top slitx_ctrl; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*; stat'
+
+# Run each block's shortest bench at the corner crossings, outside CI, one simulation at a time
+.PHONY: crossings
+crossings: netlists
+	$(PYTHON) bench/crossings.py

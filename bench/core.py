@@ -31,11 +31,11 @@ def bits(value, width):
     return " ".join("hi" if (value >> bit) & 1 else "0" for bit in reversed(range(width)))
 
 
-def reference(tstop, step_at=None, step=0.0):
-    """PWL of the 100 MHz reference with 100 ps edges and an optional phase step."""
+def reference(tstop, step_at=None, step=0.0, first_edge=FIRST_EDGE):
+    """PWL of the 100 MHz reference with 100 ps edges and an optional phase step (positive is later)."""
     high = supply()
     points = [(0.0, 0.0)]
-    rise = FIRST_EDGE
+    rise = first_edge
     while rise + TREF / 2 + EDGE < tstop:
         shift = step if step_at is not None and rise >= step_at else 0.0
         start = rise + shift
@@ -54,11 +54,13 @@ def logic_step(name, at):
 
 
 def circuit(n, band, trim, vctrl, tstop, inject=True, pump=True, step_at=None, step=0.0, pump_at=0.0,
-            release_at=0.0):
+            release_at=0.0, rsel=None, first_edge=FIRST_EDGE, vc1=None, ic=None):
     """The macro with its codes tied, the reference driven and vctrl preset.
 
     The divider's reset is released at release_at, which sets which ring edge the divider retimes,
-    and the pump is enabled at pump_at, as the sequencer does once the divider runs.
+    and the pump is enabled at pump_at, as the sequencer does once the divider runs. R1 takes the
+    code rsel (n when not given). vc1 presets the voltage across C1 (vctrl, so R1 carries no
+    current, when not given), and ic adds initial voltages of further nodes.
     """
     en_inj = "hi" if inject else "0"
     vdd = supply()
@@ -73,18 +75,25 @@ def circuit(n, band, trim, vctrl, tstop, inject=True, pump=True, step_at=None, s
     if release_at > 0:
         rstb = "rstb"
         steps += logic_step("rstb", release_at)
+
+    # Preset the filter, the ring supply and one ring state
+    top = 0.0 if vc1 is None else vctrl - vc1
+    nodes = {"xcore.vctrl": vctrl, "xcore.xlpf.top": top, "xcore.vring": vctrl,
+             "xcore.p1": 0.0, "xcore.p2": vctrl, "xcore.p3": 0.0}
+    nodes.update(ic or {})
+    initial = " ".join(f"v({node})={value:.6f}" for node, value in nodes.items())
     return f"""
 .include {simrun.ROOT}/bench/clkdrv.spice
 .include {simrun.ROOT}/spice/slitx_core.spice
 vsupply vdd 0 {vdd}
 vlogic hi 0 {vdd}
 vdriver vdrv 0 {vdd}
-vref refsrc 0 {reference(tstop, step_at, step)}
+vref refsrc 0 {reference(tstop, step_at, step, first_edge)}
 xdrv vdrv 0 refsrc ref clkdrv
 {steps}xcore vdd 0 ref {rstb} hi hi {en_cp} 0 {en_inj} hi 0
-+ {bits(n, 4)} {bits(n, 4)} {bits(band, 3)} {bits(trim, 3)} out div lead slitx_core
++ {bits(n, 4)} {bits(n if rsel is None else rsel, 4)} {bits(n, 4)} {bits(band, 3)} {bits(trim, 3)} out div lead slitx_core
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-.ic v(xcore.vctrl)={vctrl:.4f} v(xcore.vring)={vctrl:.4f} v(xcore.p1)=0 v(xcore.p2)={vctrl:.4f} v(xcore.p3)=0
+.ic {initial}
 """
 
 

@@ -5,7 +5,8 @@ The closed loop was brought up from the behavioural reference loop by putting th
 in one at a time, in signal order around the loop. Every step keeps the cells of the steps before
 it, so a loop fault shows up at the step whose cell brought it in, and that step is short enough to
 rerun while the cell is mended. The last step has every cell of the loop in transistors except
-slitx_inj. With slitx_inj added as well the deck is the ``loop`` bench.
+slitx_inj. With slitx_inj added as well the deck is the transistor run of the ``loop`` bench
+(``bench/pll.py``), and the long whole-transistor run of ``make loop-long``.
 
 The bring-up decks hold behavioural blocks (ngspice B sources) beside transistor cells. They are
 not product benches, they are not declared in ``signoff/slitx.toml``, and no row of the
@@ -236,6 +237,7 @@ Not covered
 
 The bring-up ran at tt only and with injection off. The ``div`` and ``ldo`` steps have no result
 yet, and the ``ring`` step has only the short schedule. slitx_inj, its replica path and the injection
-itself are first met in the ``align``, ``injk`` and ``loop`` benches. The ``ring`` step drives the
+itself are first met in the ``model`` and ``loop`` benches, which measure c(theta) and the
+alignment paths on the blocks. The ``ring`` step drives the
 PFD from the reference itself, so its offset contains the divider's clock-to-output delay and the
 converter delay, which the replica path will cancel.

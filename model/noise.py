@@ -80,6 +80,9 @@ def lock_point(params, target_mhz=F0 / 1e6):
     return {"band": band, "vctrl": lock, "kvco": kvco, "ring_ma": ring_ma}
 
 
+ROW_TOLERANCE = 0.01
+
+
 def injection_strength(params, ring_mhz, drift_ps=WORKING_DRIFT_PS):
     """Slope k of c(theta) where the correction first reaches the working drift.
 
@@ -89,7 +92,9 @@ def injection_strength(params, ring_mhz, drift_ps=WORKING_DRIFT_PS):
     rows = np.array(params["injection"]["ring_mhz"], dtype=float)
     theta = np.array(params["injection"]["theta_ps"], dtype=float)
     grid = np.array(params["injection"]["correction_ps"], dtype=float)
-    if not rows[0] <= ring_mhz <= rows[-1]:
+    # Take a row measured within 1 % of the ring's frequency as measured there, because the block
+    # measurements set each row's frequency by a search that stops within a fraction of a MHz
+    if not rows[0] * (1 - ROW_TOLERANCE) <= ring_mhz <= rows[-1] * (1 + ROW_TOLERANCE):
         raise NoiseError(f"c(theta) is measured from {rows[0]:g} to {rows[-1]:g} MHz, not at {ring_mhz:g} MHz")
     curve = np.array([np.interp(ring_mhz, rows, grid[:, column]) for column in range(theta.size)])
     for index in range(theta.size - 1, 0, -1):

@@ -31,6 +31,10 @@ class ModelError(RuntimeError):
     pass
 
 
+class NoLock(ModelError):
+    """The run ended without lock, for example in cal_fail."""
+
+
 # Parameter set as the model's include
 
 def _sv_real(value):
@@ -214,7 +218,7 @@ def lock_time_us(params, n, workdir, mode="inj"):
                      workdir / f"lock_n{n}_{mode}.log")
     ends = [line for line in lines if line.startswith("END ")]
     if not ends[0].startswith("END locked"):
-        raise ModelError(f"no lock at N = {n}, mode {mode}: {ends[0]}")
+        raise NoLock(f"no lock at N = {n}, mode {mode}: {ends[0]}")
     return _one(lines, "LOCK")[0] - _one(lines, "ENABLE")[0]
 
 

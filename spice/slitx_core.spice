@@ -1,7 +1,7 @@
 * slitx_core analog macro
 
 .subckt slitx_core vdd vss ref rstb en_bias en_ldo en_cp preset en_inj en_buf bypass
-+ n3 n2 n1 n0 icp3 icp2 icp1 icp0 band2 band1 band0 trim2 trim1 trim0 out div lead
++ n3 n2 n1 n0 r3 r2 r1 r0 icp3 icp2 icp1 icp0 band2 band1 band0 trim2 trim1 trim0 out div lead
 
 * bias and references
 xbias vdd vss en_bias ibcp ibldo ibbuf vmid slitx_bias
@@ -12,7 +12,8 @@ xinj vdd vss vring ref en_inj trim2 trim1 trim0 pulse refd slitx_inj
 * phase detector and pump
 xpfd vdd vss refd div up upb dn dnb lead slitx_pfd
 xcp vdd vss up upb dn dnb en_cp preset icp3 icp2 icp1 icp0 ibcp vmid vctrl slitx_cp
-xlpf vctrl vss n3 n2 n1 n0 slitx_lpf
+* R1 is selected apart from the divide ratio, because acquisition runs with the N = 10 values at every N
+xlpf vctrl vss r3 r2 r1 r0 slitx_lpf
 
 * ring supply and oscillator
 xldo vdd vss en_ldo ibldo vctrl vring slitx_ldo

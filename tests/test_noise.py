@@ -348,3 +348,11 @@ def test_budget_runs_without_matplotlib():
     result = subprocess.run([sys.executable, "-c", f"import sys; sys.path.insert(0, {str(ROOT / 'model')!r}); "
                              "import noise; print('matplotlib' in sys.modules)"], capture_output=True, text=True)
     assert result.stdout.strip() == "False"
+
+
+def test_injection_strength_takes_a_row_within_one_percent():
+    parameters = curve_set([20.0, 20.0, 10.0, 0.0, 0.0])
+    top = parameters["injection"]["ring_mhz"][-1]
+    assert noise.injection_strength(parameters, top * 1.005, 9.0) == pytest.approx(1 / 3)
+    with pytest.raises(noise.NoiseError):
+        noise.injection_strength(parameters, top * 1.02, 9.0)

@@ -1,4 +1,4 @@
-"""Tests of the loop bench's own arithmetic"""
+"""Presets and settle figure of the whole-transistor loop run"""
 
 import math
 import sys
@@ -9,7 +9,6 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import core  # noqa: E402
-import injk  # noqa: E402
 import loop  # noqa: E402
 
 PS = 1e-12
@@ -36,22 +35,6 @@ def test_best_trim_nearest_zero(skews, best):
 def test_sign_change(skews, change):
     print(f"sign change: {skews} -> {change}")
     assert core.sign_change([s * PS for s in skews]) == change
-
-
-# Injection strength
-
-@pytest.mark.parametrize("k, step", [(0.3, 50), (0.2, -50), (0.35, 80)])
-def test_strength_from_geometric_decay(k, step):
-    print(f"strength: k = {k}, step {step} ps")
-    final = -12 * PS
-    offsets = np.array([final] * 5 + [final + step * PS * (1 - k) ** n for n in range(40)])
-    assert injk.strength(offsets, 5) == pytest.approx(k, abs=1e-3)
-
-
-def test_strength_rejects_settled_record():
-    print("strength: a record with no step fails")
-    with pytest.raises(RuntimeError):
-        injk.strength(np.full(40, 3 * PS), 5)
 
 
 # Settling of the drift
