@@ -24,14 +24,14 @@ in ``signoff/pending``.
      - R1 = 57.5 kOhm / N from four binary-weighted res_high_po legs selected by n[3:0], C1 of
        100 pF, C2 of C1/150, pump unit current made from a voltage across res_high_po so that
        Icp x R1 tracks over corners.
-     - ``lpf`` bench (R1 at each N); bandwidth and peaking rows: open (model bench).
+     - ``lpf`` bench (R1 at each N); ``model`` bench (bandwidth and peaking rows at N = 5 and 10).
    * - R2
      - A kit flop clocked by div and sampling up reads "lead" only beyond 0.2 to 0.7 ns of skew,
        far outside the trim's reach, so every injection-assisted start would end in cal_fail.
      - blocker
      - Symmetric arbiter of cross-coupled kit NAND2 gates fed by up and dn, captured by a kit flop
        clocked from the reset-delay tap. Threshold within 10 ps of zero skew.
-     - ``pfd`` bench (skew swept in 2 ps steps); ``align`` bench prints lead at codes 0 and 7.
+     - ``pfd`` bench (skew swept in 2 ps steps); the model bench measures the threshold at each corner.
    * - R3
      - The replica path lacked the pulse gate and driver and gave the replica converter a sharper
        edge than node 1, so the systematic offset left the trim range at the slow corner.
@@ -40,7 +40,8 @@ in ``signoff/pending``.
        inverter on vring ahead of its converter. The whole-core alignment then showed the injected
        edge 85 ps ahead of the replica's, so the replica's delay line is fixed at code 0, not the
        middle code.
-     - ``align`` bench (skew against trim codes 0 to 7, sign change between codes 1 and 6).
+     - Block measurements of the ``model`` and ``loop`` benches (path delays of every trim code); the
+       trim's reach is open (``trim_onset_range``).
    * - R4
      - A sign search leaves up to one trim LSB, and the pump's balance offset is invisible to a
        trim done with the pump held. With k = 0.5 the drift reached 25 to 41 ps (-28 to -32 dBc).
@@ -48,14 +49,14 @@ in ``signoff/pending``.
      - LSB of 20 to 25 ps with a half-LSB offset during the search, pump match within 2 % and
        on-time under 0.5 ns (offset at most 10 ps), injection strength 0.2 to 0.35.
      - ``inj`` bench (LSB), ``cp`` bench (match, and the charge offset with slitx_pfd driving the
-       pump, which was -42 ps before the pump's switch drivers were retuned), ``injk`` bench (k),
-       ``loop`` bench (spur at the aligned code).
+       pump, which was -42 ps before the pump's switch drivers were retuned), the model bench's
+       c(θ) slope (k), ``loop`` bench (spur); ref_spur is open.
    * - R5
      - 20 mVpp of supply ripple through 20 dB of rejection moves the ring by 0.26 %, over the
        0.25 % limit.
      - major
      - LDO rejection of at least 30 dB at 1 MHz at the slow corner, 0.2 to 3 mA.
-     - ``ldo`` bench (PSRR at 1 MHz); ripple row: open (ripple bench).
+     - ``ldo`` bench (PSRR at 1 MHz); ``ripple`` bench (0.0084 % at slow).
    * - R6
      - With injection on, the pump sees only part of the drift, so vctrl settles with a time
        constant of several microseconds. A 2 us run from the PLL-only state reads the spur
@@ -63,7 +64,7 @@ in ``signoff/pending``.
      - major
      - Transistor runs start from the band, vctrl and trim measured at their corner and print a
        settle figure.
-     - ``loop`` bench (settle figure); long settling run: open.
+     - ``loop`` bench (settling run and settle figure); ``make loop-long``: open.
    * - R7
      - A missing-via fault in the drawn ring could never fail a check in a configuration of kind
        models.
@@ -76,19 +77,21 @@ in ``signoff/pending``.
      - major
      - One more window on the neighbouring code, keep the nearer; cal_fail only on a measured end
        code that still misses; step timeouts of 8 windows.
-     - open (logic bench).
+     - ``logic`` bench (N = 10 at slow on band 0, a ring too slow in every band, trim offsets of -60
+       and +65 ps).
    * - R9
      - Sampling the 100 MHz reference with the 50 MHz system clock aliases, so loss of lock fires
        while the reference runs.
      - major
      - A reference-domain flop toggling every four reference cycles, synchronised into clk_sys.
-     - open (logic bench).
+     - ``logic`` bench (2:1 with coincident edges, 100 ppm fast for 200 us, reference stopped high
+       and low); ``tests/test_counter.py``.
    * - R10
      - A write to DIV while locked kept the old band and drove vctrl out of the window.
      - major
      - Any write to CTRL, DIV or an override while enabled restarts the sequence; N outside 5 to
        10 raises cal_fail.
-     - open (logic bench).
+     - ``logic`` bench (DIV 5 to 10 and 10 to 5 while locked, DIV = 11); sequencer slip fault.
    * - C1
      - The replica's 100 ps pulse through a ring-slope inverter becomes a runt at N = 5, and a 1 %
        duty signal parks the self-biased converter at its trip point, so it switches at the foot
@@ -96,14 +99,14 @@ in ``signoff/pending``.
      - major
      - The replica pulse is stretched to about half a reference period, keeping its leading
        edge, before the vring inverter; the converter's coupling time constant is far above 5 ns.
-     - ``inj`` bench (refd delay), ``align`` bench.
+     - ``inj`` bench (refd delay); the model bench's path delays.
    * - C2
      - The trim step starts before C1 has settled, so with the pump held the ring runs up to
        0.7 % off and the trim measures frequency error instead of delay.
      - major
      - Acquisition uses the N = 10 values of R1 and Icp at every N, and the pump is held only
        after about seven time constants.
-     - open (logic bench, model).
+     - ``logic`` bench (lock point 50 mV under vmid at N = 5, hold drift in every lock case).
    * - C3
      - Injection slows the settling of C1 (about 2.4 us at N = 10, k = 0.35), so a 2 us run can
        pass the spur row before the drift has settled.
@@ -117,17 +120,114 @@ in ``signoff/pending``.
      - major
      - On loss of lock the sequencer drops lock, turns the pump and injection off, presets vctrl
        to vmid and restarts when reference-monitor edges return.
-     - open (logic bench).
+     - ``logic`` bench (10 us reference pause while locked).
    * - C5
      - Changing to PLL-only after a failed trim, or during one, leaves the pump off, so lock never
        comes.
      - major
      - The no-restart exception holds only in the locked state; elsewhere a change to PLL-only
        restarts the sequence and clears cal_fail.
-     - open (logic bench).
+     - ``logic`` bench (PLL-only after a failed trim and during the trim).
    * - C6
      - A 10-count limit on an end band rejects rings that the control window could still lock
        (for example a fastest band at 1170 MHz against a 1000 MHz target at N = 10).
      - major
      - The end-band limit follows what the control window can correct (16 counts).
-     - open (logic bench).
+     - ``logic`` bench (target midway between the end band and its neighbour).
+   * - L1
+     - Injection only removes charge from node 1, so its correction is a curve c(θ) with a dead
+       zone, not a constant fraction of the error. The first alignment runs were read before the
+       ring had locked, and the closed loop settled with 15 ps of drift a cycle (-31.1 dBc).
+     - blocker
+     - c(θ) is measured at each corner and drives the model and the settling run. The trim is made
+       with the pump held after one extra down charge, so the ring locks on the advancing side.
+     - ``model`` and ``loop`` benches (c(θ) sweep in the block measurements); ``logic`` bench
+       (hold drift and trim cases); ref_spur: open.
+   * - L2
+     - The plates of switched-off bank capacitors float, so the ring period drifts by about 0.2 %
+       over the first 300 ns and early readings are off.
+     - major
+     - Not fixed in the ring yet. The ripple and duty benches start each floating plate at its
+       node's voltage, and the block measurements log each band's period change.
+     - open (``ring_plate_drift``).
+   * - L3
+     - With the pump held, vctrl moved by 1.5 mV in 20 ns, worth 7 ps a cycle at 2.92 GHz/V, of
+       the order of the locking range.
+     - major
+     - The sequencer holds the pump only after the loop has settled for six windows, and the
+       extra down charge detunes the ring by about 8 ps a cycle, above the hold error.
+     - ``logic`` bench (hold drift under 0.6 ps a cycle in every injection-assisted case).
+   * - L4
+     - The loop values were sized for 2 GHz/V, but the whole core gives 2.92 GHz/V at tt.
+     - major
+     - The model takes the measured band curves at each corner and recomputes bandwidth and
+       peaking at N = 5 and 10.
+     - ``model`` bench (bandwidth and peaking rows).
+   * - L5
+     - CI took 104 of its 120 minutes, because the loop bench ran whole-core settling runs and
+       ``align`` and ``injk`` repeated its presets.
+     - blocker
+     - One script serves the ``model`` and ``loop`` benches. The loop uses the two-run form: a
+       settling run with a behavioural ring and divider, then a short transistor run started in
+       lock. Every command bench prints cpu_min.
+     - CI wall time and each bench's cpu_min; ``make loop-long`` keeps the whole transistor
+       settling run; the settle figure and the two runs' agreement are open (``loop_settle``,
+       ``loop_two_run_start``).
+   * - L6
+     - Decks run outside signoff missed its ngspice initialisation, so the ring ran 2.3 % slower
+       at tt.
+     - major
+     - Scratch runs write signoff's initialisation beside each deck.
+     - ``bench/simrun.py`` (scratch runs); the failure note on the replica offset is corrected.
+   * - L7
+     - The pump's charge offset moves by about -220 ps/V around vmid and is -26 ps at icp 5.
+     - major
+     - The model takes the offset measured at icp 5 and 10 at each corner, and the trim is made at
+       the programmed N's pump current.
+     - ``model`` bench (offset at icp 5 and 10); circuit fix: open (``pump_balance_offset``).
+   * - L8
+     - Band 0 runs at about 2.0 GHz at vmid at the fast corner, so the divider and the counter
+       must work there.
+     - major
+     - The divider bench runs at 2.0 GHz at every corner, and the counter is tested at 400 MHz.
+     - ``div`` bench; ``tests/test_counter.py``; flow slack: open.
+   * - L9
+     - The fixed steps added to 19.9 us at the slow corner.
+     - major
+     - C1 is preset directly, the band search uses 32-cycle windows, and the sequence is timed in
+       the model.
+     - ``model`` bench (lock_time rows); ``logic`` bench (14.5 us in every lock case).
+   * - L10
+     - A failure note named a schematic generator that the project does not hold.
+     - minor
+     - The note is corrected.
+     - reading the tree.
+   * - L11
+     - The replica's ring-stage copy on vring draws a charge packet once per reference cycle, so
+       vring carries 1.43 mV of 100 MHz ripple (about -33.5 dBc alone).
+     - blocker
+     - The copy takes its own follower of vctrl (not built yet).
+     - open (``replica_supply``); ref_spur.
+   * - L12
+     - Trimming at icp 10 and running at icp 5 moves θ by 29 ps.
+     - major
+     - The trim is made at the programmed N's icp and R1.
+     - ``logic`` bench (trim at N = 5 with icp 5).
+   * - L13
+     - A reference that starts after enable, or pauses during calibration, ended in cal_fail.
+     - major
+     - The reference monitor is watched in every state, and the sequence restarts when edges
+       return.
+     - ``logic`` bench (reference 20 us late, gap during the trim).
+   * - L14
+     - The ripple bench could not run at 1.0 GHz at both ends of the middle half of the window at
+       slow.
+     - minor
+     - The ripple bench runs at the slow corner's 1.0 GHz lock point, which it finds itself.
+     - ``ripple`` bench.
+   * - L15
+     - The README's main command ends in a make error while rows are open, which reads as a broken
+       install.
+     - minor
+     - The README says what the exit status means.
+     - the README's two commands on a clean clone.

@@ -1,6 +1,6 @@
 # slitx_div
 
-slitx_div is the feedback divider of Slitx. It counts rising edges of divclk and gives one rising edge of div every N divclk cycles, for N = 5 to 10 and divclk from 0.3 to 1.8 GHz. Every flop is a positive-edge true single-phase clock (TSPC) flop with an active-low clear.
+slitx_div is the feedback divider of Slitx. It counts rising edges of divclk and gives one rising edge of div every N divclk cycles, for N = 5 to 10 and divclk from 0.3 to 2.0 GHz, the fastest band at vmid at the fast corner. Every flop is a positive-edge true single-phase clock (TSPC) flop with an active-low clear.
 
 The counter is a Johnson counter of five flops whose length m is selected by n[3:0]. For even N the inverted last stage is fed back, which divides by 2m. For odd N the NOR of the last two stages is fed back, so the counter skips one state and divides by 2m - 1. The taps are chosen by pass gates with static selects, and the feedback gate is a kit a21o cell.
 
@@ -60,6 +60,7 @@ The figures come from the div bench on the schematic (kit cells and transistors,
 | n5_ratio to n10_ratio | divclk cycles per div cycle at 1 GHz, N = 5 to 10 | 5 to 10 exactly | 5 to 10 exactly | 5 to 10 exactly |
 | ok_1g8 | N = 5 and 10 divide right at 1.8 GHz | 1 | 1 | 1 |
 | ok_0g3 | N = 5 and 10 divide right at 0.3 GHz | 1 | 1 | 1 |
+| ok_2g0, n5_ratio_2g0 to n10_ratio_2g0 | N = 5 to 10 divide right at 2.0 GHz | 1 | 1 | 1 |
 | tcq_ps | divclk rising to div rising at 1 GHz, both at half supply | 115.1 | 146.3 | 91.5 |
 | tcq_spread_ps | largest minus smallest of that delay over N = 5 to 10 | below 0.01 | below 0.01 | below 0.01 |
 | reset_div_v | highest div while rstb is held low, V | 0.001 | 0.001 | 0.001 |
@@ -70,10 +71,9 @@ A ratio is right when it lies within 0.01 of N. The runs at 1.8 and 0.3 GHz use 
 
 Scratch runs with the same netlist and the same corner headers, outside the bench, gave the following.
 
-- N = 5, 7 and 9 divide right at 2.0 GHz at the slow corner, about 10% above the required 1.8 GHz. The first period after release is N - 1 there.
 - At 1 GHz, N = 10 and the typical corner, the divider with its kit buffer and the two load flops draws 0.44 mW from vdd.
 - With a 1 ps time step the delay was 116.66 ps at both N = 6 and N = 8 (typical corner, 50 ps source edges).
 
 ## Limits of this work
 
-The divider has been simulated as a schematic only, with an ideal supply and no mismatch. The corner crossings (slow and cold, fast and hot at low supply) have not been run. While a counter flop holds a 0, its output dips at each clock edge, by more than 0.5 V on q4 at 2.0 GHz at the slow corner, where q4 is not in the loop. The division was right in every run, but no margin figure for these dips is printed.
+The divider has been simulated as a schematic only, with an ideal supply and no mismatch. The corner crossings are in doc/crossings.rst, where the divider divides right at slow and cold and at fast and hot at low supply, 2.0 GHz included. While a counter flop holds a 0, its output dips at each clock edge, by more than 0.5 V on q4 at 2.0 GHz at the slow corner, where q4 is not in the loop. The division was right in every run, but no margin figure for these dips is printed.

@@ -12,4 +12,4 @@ Not established. The behavioural ring's timing against the pulse (theta from the
 
 ## Fix
 
-Open. The theta of the macro in lock must be measured against the settling run's before the two runs can agree; until then the loop rows at every corner stand in signoff/pending.
+Open. The theta of the macro in lock must be measured against the settling run's before the two runs can agree. Until then the lock row (missed at fast), ref_spur and model_agreement stand in signoff/pending.
