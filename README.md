@@ -5,7 +5,8 @@ integer N from 5 to 10 and gives a 500 MHz to 1.0 GHz transmit clock for a seria
 PLL holds the free-running frequency of a three-inverter ring, and a short pulse made from each
 reference edge turns on an NMOS in parallel with the pull-down of the first stage, so the ring's
 edge is pulled back into line once per reference cycle. The IP ships as hard IP with its start-up
-logic, modes, model and datasheet; this tree holds the analog macro built so far.
+logic, modes, model and datasheet; this tree holds the analog macro, the start-up logic and the model
+built so far.
 
 ```
  ref ─┬─> slitx_inj ── pulse ──────────────────────────┐
@@ -21,23 +22,36 @@ logic, modes, model and datasheet; this tree holds the analog macro built so far
 ```
 
 The leaf cells are xschem schematics in `cells/`, and `spice/slitx_core.spice` connects them into the
-analog macro. The start-up logic (slitx_ctrl), the real-number model and the layout are not built
-yet; `signoff/pending` lists every part and row that is still open.
+analog macro. slitx_ctrl, the start-up logic, is SystemVerilog in `rtl/` (its sequence and registers
+are in `doc/sequencer.rst`). The real-number model of the macro around slitx_ctrl and the noise budget
+are in `model/` (`doc/model.rst`). The layout, the logic's flow and the datasheet are not built yet;
+`signoff/pending` lists every part and row that is still open.
 
 ## Results
 
-Every figure below comes from the schematic netlists (no layout is extracted yet), from the bench
-named in the table, at the corner given.
+Every transistor figure below comes from the schematic netlists (no layout is extracted yet), and
+every model figure from the real-number model on block measurements of the schematics made at the same
+corner. Each names its bench.
 
 | Figure | tt | slow | fast | Limit or budget | Bench |
 |---|---|---|---|---|---|
-| Closed-loop lock, injection on (lock_ps) | 1.64 ps | 3.86 ps | 0.09 ps | at most 5 ps | loop |
-| Reference spur, injection on (spur_dbc) | -31.1 dBc | -32.6 dBc | -33.7 dBc | at most -35 dBc | loop |
-| Power at 1.0 GHz, locked (power_mw) | 4.75 mW | 3.88 mW | 5.67 mW | at most 12 mW | loop |
-| Settle figure (settle_pct) and final drift | 3.8 % (drift -15.0 ps) | 0.47 % (drift -14.6 ps) | 2.2 % (drift -16.1 ps) | | loop |
-| PLL-only lock after the step (lock_pllonly_ps) | 1.23 ps | 5.71 ps | 0.15 ps | | loop |
+| Lock from enable, N = 5 (lock_time_n5_us) | 14.52 us | cal_fail at 12.41 us | 13.98 us | at most 20 us | model |
+| Lock from enable, N = 10 (lock_time_n10_us) | 14.52 us | 14.52 us | 14.52 us | at most 20 us | model |
+| PLL-only bandwidth, N = 5 / 10 | 5.69 / 5.13 MHz | 6.42 / 5.49 MHz | 5.75 / 4.79 MHz | 2 to 8 MHz | model |
+| PLL-only peaking, N = 5 / 10 | 0.25 / 0.46 dB | 0.20 / 0.37 dB | 0.30 / 0.61 dB | at most 1.5 dB | model |
+| Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 2.93 / 3.81 ps | | | at most 8 ps | model |
+| Jitter of PLL-only over injection-assisted (estimate) | 2.28 dB | | | stretch, at least 3 dB | model |
+| Lock, transistor run (lock_ps) | 4.61 ps | 4.09 ps | 8.52 ps | at most 5 ps | loop |
+| Reference spur, transistor run (spur_dbc) | -31.7 dBc | -33.1 dBc | -32.9 dBc | at most -35 dBc | loop |
+| Power at 1.0 GHz, transistor run (power_mw) | 4.75 mW | 3.89 mW | 6.07 mW | at most 12 mW at tt | loop |
+| Model against transistors after a 30 ps step (step_error_pct) | 65.7 % | 178 % | 30.3 % | at most 20 % | loop |
+| Settling run, drift from its final value (settle_pct) | 6.91 % | 0.009 % | 2.72 % | 2 % | loop |
 | Lowest frequency, window bottom (fmin_mhz) | 32.1 | 30.7 | 43.9 | at most 500 MHz | osc |
 | Highest frequency, window top (fmax_mhz) | 2833 | 2204 | 3739 | at least 1000 MHz | osc |
+| Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0084 % | | at most 0.25 % | ripple |
+| Buffered duty under mismatch, worst cycle (duty_pct) | 50.5 to 52.7 % | 50.7 to 54.2 % (15 samples) | 49.7 to 51.1 % (6 samples) | 46 to 54 % | duty (make duty) |
+| Logic bench failures / cases | 0 / 29 | | | 0 / at least 6 | logic |
+| Unknown outputs after reset | 0 | | | 0 | reset |
 | Band 1 at vmid | 1016 MHz | 773 MHz | 1409 MHz | | osc |
 | LDO unity-gain bandwidth, 0.2 / 3 mA | 71.5 / 183.5 MHz | 45.0 / 126.1 MHz | 117.1 / 263.5 MHz | at least 40 MHz | ldo |
 | LDO phase margin, 0.2 / 3 mA | 66.0 / 58.4 deg | 64.6 / 62.5 deg | 66.6 / 54.3 deg | at least 50 deg | ldo |
@@ -51,29 +65,41 @@ named in the table, at the corner given.
 | PFD on-time at zero skew | 360 ps | 506 ps | 265 ps | under 500 ps at slow | pfd |
 | Trim LSB (mean, min, max) | 22.4, 21.3, 23.8 ps | 21.4, 19.7, 25.5 ps | 22.4, 20.8, 24.1 ps | 20 to 25 ps | inj |
 | Injection pulse width | 113 ps | 134 ps | 101 ps | 80 to 150 ps | inj |
-| Divider, N = 5 to 10 at 1.0 GHz and 1.8 GHz | divides right | divides right | divides right | | div |
+| Divider, N = 5 to 10 at 1.0, 1.8 and 2.0 GHz | divides right | divides right | divides right | | div |
 | Buffered duty, ring drive, no mismatch | 51.7 % | 52.8 % | 50.4 % | 46 to 54 % | buf |
 | Bias vmid | 0.950 V | 0.904 V | 0.997 V | about 0.95 V | bias |
 
-The loop figures at tt and slow and the osc figures come from one clean-clone run of `signoff run`, and
-the loop figures at fast from one `signoff sim signoff/slitx.toml loop --corner fast` run, which used 146
-CPU minutes. The other block figures come from one `signoff sim` run of each bench at each corner. All
-are on the schematics. The spur is measured by FFT over whole reference periods, and no loop run settles its drift
-to zero, so the spur row is still open at every corner.
-Injection strength k was estimated at 0.29 at tt with a 100 ps pulse from scratch runs of the ring
-alone, and the `injk` bench measures it on the whole core. No figure here is random jitter.
+The loop figures come from one `signoff sim signoff/slitx.toml loop` run at each corner of the loop
+bench in its two-run form: a settling run of 2.4 us with the ring and divider behavioural, fitted at
+the corner, and every other block in transistors, then a transistor run of the whole macro started from
+its final state, about 42 reference cycles with a 30 ps reference step. Lock, spur and power come from
+the transistor run, and the transistor run does not yet start where the macro locks, so its corrections
+have the wrong sign and the lock row is missed at fast (see `doc/failures/loop-two-run-start.md`).
+The model figures come from one `signoff sim signoff/slitx.toml model` run at each corner, which
+measured the blocks (13.5 to 22 CPU minutes with two workers) and ran the model around slitx_ctrl; the
+jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
+an assumed reference floor of -150 dBc/Hz. The duty figures come from `signoff sim` runs of the duty bench, which
+CI leaves to `make duty` because its 48 samples take about 160 CPU minutes. The osc, ripple and block
+figures come from one `signoff sim` run of each bench at each corner, and the logic and reset figures
+from Icarus. `doc/crossings.rst` holds the block benches at the crossings of the corners
+(`make crossings`). No figure here is random jitter, except the jitter estimates, which say so.
 
 ## Running it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Python 3 with NumPy, and `signoff`, the
-project's sign-off tool. Only the last line of a `signoff run`, `SIGNOFF PASS`, is signed off; any
-other verdict means some row is still open.
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Icarus Verilog, Verilator, Yosys with
+read_slang, Python 3 with NumPy, and `signoff`, the project's sign-off tool. Only the last line of a
+`signoff run`, `SIGNOFF PASS`, is signed off; any other verdict means some row is still open.
 
-Set up and run the closed loop on transistors at the typical corner, printing its figures:
+Set up and run the closed loop at the typical corner, printing its figures:
 
 ```
 make setup loop
 ```
+
+`signoff sim` exits non-zero while any row of the bench is missed or not measured, so while
+ref_spur and model_agreement stand in `signoff/pending` this command prints every figure and then
+ends with make's error line. That exit status means an open row, not a broken install; a failed
+simulation says so in its own message above the figures.
 
 Run the unit tests:
 
@@ -81,35 +107,44 @@ Run the unit tests:
 make test
 ```
 
-`make netlists` writes the cell netlists to `build/xschem/`. Any bench declared in
-`signoff/slitx.toml` runs alone at one corner with
+`make netlists` writes the cell netlists to `build/xschem/`, and `make rtl` lints and synthesises
+slitx_ctrl. Any bench declared in `signoff/slitx.toml` runs alone at one corner with
 `signoff sim signoff/slitx.toml BENCH --corner tt` (or `slow`, `fast`), and CI runs
-`signoff run signoff/slitx.toml` over every corner.
+`signoff run signoff/slitx.toml` over every corner. The longer sweeps are make targets outside CI:
+`make duty CORNER=slow`, `make loop-long CORNER=slow` (the whole-transistor settling run,
+`doc/loop_long.rst`) and `make crossings`.
 
 ## Benches
 
 | Bench | What it prints |
 |---|---|
-| loop | presets, then the closed loop at N = 10 with injection on and PLL-only after a reference phase step: lock_ps, spur_dbc, power_mw, settle_pct, lock_pllonly_ps |
-| align | divider-to-reference skew at trim codes 0 to 7, pump held, injection on, and lead at codes 0 and 7 |
-| injk | injection strength k from the decay of a 50 ps reference step, pump held |
+| model | block measurements at the corner (band curves, c(θ), pump, filter, LDO, arbiter, path delays), then from the model: lock time from enable at N = 5 and 10, PLL-only bandwidth and peaking at N = 5 and 10, and at tt the jitter estimates |
+| loop | the same block measurements and the model's settled state, the settling run, then the transistor run: lock_ps, count, corrections, drift, spur_dbc, power_mw, step_error_pct |
 | osc | band frequencies over the control window, range and overlap |
+| ripple | ring deviation for 20 mVpp at 1 MHz on the rail, at the slow corner's 1.0 GHz lock point |
+| duty | duty of every buffered output cycle at 1.0 GHz, injection on, no trim (make duty) |
+| logic | self-checking cases of slitx_ctrl around the model: failures and cases |
+| reset | outputs of slitx_ctrl that are unknown after reset, in Icarus |
 | ldo | unity-gain bandwidth, phase margin, PSRR at 1 MHz, dropout |
 | cp | up and down currents, match, balance offset |
 | lpf | R1 at every N, C1 and C2 |
 | bias | bias currents, vmid, start-up with 10 us and 10 ms ramps |
 | pfd | lead threshold (skew swept in 2 ps steps), on-time, dead zone |
-| div | division at every N, 1.8 GHz operation, clock-to-output |
+| div | division at every N, 1.8 and 2.0 GHz operation, clock-to-output |
 | inj | trim LSB, pulse width, refd delay |
 | buf | duty, delay, power, bypass |
 
-`bench/loop_behav.sp` is the behavioural reference loop kept for the two-run fallback, and
-`bench/bringup.py` replaces its blocks by transistor cells one at a time (`doc/bringup.rst`). Neither
-is product circuitry, and no specification row reads them.
+`bench/loop_behav.sp` is the behavioural reference loop of the bring-up, and `bench/bringup.py`
+replaces its blocks by transistor cells one at a time (`doc/bringup.rst`). Neither is product
+circuitry, and no specification row reads them.
 
 ## Documents
 
 - `doc/design_review.rst`: the review's failing cases, their fixes and the benches that cover them.
-- `doc/sequencer.rst`: rules the start-up logic must follow.
+- `doc/sequencer.rst`: the start-up sequence, registers and restart rules of slitx_ctrl.
+- `doc/model.rst`: the real-number model and its runner.
+- `doc/crossings.rst`: the block benches at the crossings of the corners.
+- `doc/loop_long.rst`: the whole-transistor settling run.
 - `doc/bringup.rst`: the loop's bring-up from behavioural blocks to transistors.
+- `doc/phase_noise.png`: phase noise by source, an estimate from the noise budget.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
