@@ -58,3 +58,9 @@ rtl:
 .PHONY: crossings
 crossings: netlists
 	$(PYTHON) bench/crossings.py
+
+# Ring period from 30 to 300 ns after a start from the operating point, outside CI, about 6 CPU minutes
+.PHONY: ring-drift
+ring-drift: netlists
+	signoff sim bench/ring_drift.toml ring_drift --corner tt
+	signoff sim bench/ring_drift.toml ring_drift --corner slow

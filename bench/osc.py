@@ -3,6 +3,7 @@
 import math
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -175,6 +176,12 @@ def sweep(header, netlist, base, vctrls, workers=WORKERS):
         return dict(zip(jobs, pool.map(one, jobs)))
 
 
+def cpu_minutes():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
 def main():
     header, netlist = simrun.header(), simrun.netlist()
     base = os.environ.get("SIGNOFF_DIR") or str(simrun.workdir("osc"))
@@ -189,6 +196,7 @@ def main():
         print(f"overlap_pct = {value:.2f}")
     for band in BANDS:
         print(f"f_b{band}_mv950_mhz = {result[(band, VMID)]:.2f}")
+    print(f"cpu_min = {cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -82,3 +83,13 @@ def test_missing_output_fails(tmp_path):
 def test_run_length_guess_falls_with_band():
     guesses = [osc.guess_mhz(band, osc.VMID) for band in osc.BANDS]
     assert all(a > b for a, b in zip(guesses, guesses[1:]))
+
+
+# CPU time
+
+def test_cpu_minutes_count_a_child_once():
+    before = osc.cpu_minutes()
+    burn = "import time\nwhile time.process_time() < 0.6: pass"
+    subprocess.run([sys.executable, "-c", burn], check=True)
+    spent = osc.cpu_minutes() - before
+    assert 0.55 / 60 <= spent <= 1.0 / 60

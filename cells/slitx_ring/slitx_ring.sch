@@ -172,3 +172,57 @@ C {devices/lab_pin.sym} 5700 130 0 0 {name=l96 sig_type=std_logic lab=vss}
 C {devices/capa.sym} 1700 400 0 0 {name=cw_inj m=1 value=3f}
 C {devices/lab_pin.sym} 1700 370 0 0 {name=l97 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 1700 430 0 0 {name=l98 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 400 0 0 {name=MT1_0 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 500 370 0 0 {name=l201 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 460 400 0 0 {name=l202 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 500 430 0 0 {name=l203 sig_type=std_logic lab=plate1_0}
+C {devices/lab_pin.sym} 500 400 0 0 {name=l204 sig_type=std_logic lab=vring}
+T {lvt min L and W, gate C loads node while on} 520 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 880 400 0 0 {name=MT1_1 W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 900 370 0 0 {name=l205 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 860 400 0 0 {name=l206 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 900 430 0 0 {name=l207 sig_type=std_logic lab=plate1_1}
+C {devices/lab_pin.sym} 900 400 0 0 {name=l208 sig_type=std_logic lab=vring}
+T {W follows plate C, tau near 6 ns} 920 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1280 400 0 0 {name=MT1_2 W=1.68 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1300 370 0 0 {name=l209 sig_type=std_logic lab=p1}
+C {devices/lab_pin.sym} 1260 400 0 0 {name=l210 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 1300 430 0 0 {name=l211 sig_type=std_logic lab=plate1_2}
+C {devices/lab_pin.sym} 1300 400 0 0 {name=l212 sig_type=std_logic lab=vring}
+T {W follows plate C, tau near 6 ns} 1320 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2480 400 0 0 {name=MT2_0 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2500 370 0 0 {name=l213 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 2460 400 0 0 {name=l214 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 2500 430 0 0 {name=l215 sig_type=std_logic lab=plate2_0}
+C {devices/lab_pin.sym} 2500 400 0 0 {name=l216 sig_type=std_logic lab=vring}
+T {lvt min L and W, gate C loads node while on} 2520 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2880 400 0 0 {name=MT2_1 W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2900 370 0 0 {name=l217 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 2860 400 0 0 {name=l218 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 2900 430 0 0 {name=l219 sig_type=std_logic lab=plate2_1}
+C {devices/lab_pin.sym} 2900 400 0 0 {name=l220 sig_type=std_logic lab=vring}
+T {W follows plate C, tau near 6 ns} 2920 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3280 400 0 0 {name=MT2_2 W=1.68 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 3300 370 0 0 {name=l221 sig_type=std_logic lab=p2}
+C {devices/lab_pin.sym} 3260 400 0 0 {name=l222 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 3300 430 0 0 {name=l223 sig_type=std_logic lab=plate2_2}
+C {devices/lab_pin.sym} 3300 400 0 0 {name=l224 sig_type=std_logic lab=vring}
+T {W follows plate C, tau near 6 ns} 3320 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4480 400 0 0 {name=MT3_0 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4500 370 0 0 {name=l225 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 4460 400 0 0 {name=l226 sig_type=std_logic lab=band0}
+C {devices/lab_pin.sym} 4500 430 0 0 {name=l227 sig_type=std_logic lab=plate3_0}
+C {devices/lab_pin.sym} 4500 400 0 0 {name=l228 sig_type=std_logic lab=vring}
+T {lvt min L and W, gate C loads node while on} 4520 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 4880 400 0 0 {name=MT3_1 W=0.84 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 4900 370 0 0 {name=l229 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 4860 400 0 0 {name=l230 sig_type=std_logic lab=band1}
+C {devices/lab_pin.sym} 4900 430 0 0 {name=l231 sig_type=std_logic lab=plate3_1}
+C {devices/lab_pin.sym} 4900 400 0 0 {name=l232 sig_type=std_logic lab=vring}
+T {W follows plate C, tau near 6 ns} 4920 380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 5280 400 0 0 {name=MT3_2 W=1.68 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 5300 370 0 0 {name=l233 sig_type=std_logic lab=p3}
+C {devices/lab_pin.sym} 5260 400 0 0 {name=l234 sig_type=std_logic lab=band2}
+C {devices/lab_pin.sym} 5300 430 0 0 {name=l235 sig_type=std_logic lab=plate3_2}
+C {devices/lab_pin.sym} 5300 400 0 0 {name=l236 sig_type=std_logic lab=vring}
+T {W follows plate C, tau near 6 ns} 5320 380 0 0 0.2 0.2 {}

@@ -4,6 +4,8 @@ slitx_ring is the three-stage ring oscillator of Slitx. Each stage is a CMOS inv
 
 Every node carries the same bank of three MIM capacitors (1, 2 and 4 units) behind NMOS switches at the capacitor's ground side. A band bit at 1.8 V connects its capacitors on all three nodes at once. Band 0 has no capacitor connected and is the fastest, and each step of the code adds about 0.32 ns to the period at vmid and tt.
 
+While a band bit is low, a PMOS tie connects the lower plate of each of its capacitors to the plate's own ring node. The capacitor then holds no DC voltage, and the plate swings with its node (0.04 to 1.0 V in band 1 at tt with vring at 0.96 V), so the off switch keeps its drain above ground and stays off. No plate floats, and the period does not drift while plates settle. Both ends of a tie move together, so no signal current flows through it. While the bit is high, the tie's gate at 1.8 V is above any voltage on its source or drain and the tie is off.
+
 An NMOS from p1 to vss, gated by inj, pulls the falling edge of p1 earlier while the injection pulse is high. Nodes p2 and p3 carry an identical NMOS with its gate at vss, so the three nodes see the same load.
 
 ## Ports
@@ -26,6 +28,9 @@ An NMOS from p1 to vss, gated by inj, pulls the falling edge of p1 earlier while
 | MINJ, MDUM2, MDUM3 | nfet_01v8, 1.5/0.15 um | injection device and its dummies |
 | CBn_0, CBn_1, CBn_2 | cap_mim_m3_1, 5.5 x 5.5 um, MF 1, 2, 4 | bank of node n |
 | MSn_0, MSn_1, MSn_2 | nfet_01v8, 4, 8 and 16 um at 0.15 um | bank switches, 4 um fingers |
+| MTn_0, MTn_1, MTn_2 | pfet_01v8_lvt, 0.42, 0.84 and 1.68 um at 0.35 um | plate ties, n-well on vring |
+
+The ties have the minimum length of the lvt PMOS, and their width follows the plate capacitance. A tie's gate capacitance loads the node while the tie is on, and that load grows with the square of the length for a given settling time. With the width in proportion to the plate, every plate settles with the same time constant, which was about 6 ns for the 2 and 4 unit plates at tt in the band change run below. A tie to vring was not used, because its plate would swing up to 1.5 times vring and forward bias the PMOS drain into its n-well.
 
 The schematic also carries wire loads of 4.5 fF on p1, p2 and p3 and 3 fF on inj.
 
@@ -43,24 +48,26 @@ The figures below come from the osc bench on the schematics of slitx_bias, slitx
 
 | Band at vctrl = 0.95 V | tt (MHz) | slow (MHz) | fast (MHz) |
 |---|---|---|---|
-| 0 | 1482 | 1165 | 1991 |
-| 1 | 1014 | 775 | 1408 |
-| 2 | 762 | 573 | 1078 |
-| 3 | 613 | 456 | 877 |
-| 4 | 510 | 377 | 735 |
-| 5 | 438 | 322 | 635 |
-| 6 | 383 | 281 | 558 |
-| 7 | 341 | 249 | 498 |
+| 0 | 1414 | 1105 | 1902 |
+| 1 | 986 | 750 | 1368 |
+| 2 | 748 | 561 | 1058 |
+| 3 | 605 | 449 | 865 |
+| 4 | 506 | 373 | 728 |
+| 5 | 436 | 320 | 631 |
+| 6 | 382 | 279 | 555 |
+| 7 | 340 | 248 | 497 |
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lowest frequency, band 7 at 0.6 V (MHz) | 32.0 | 30.9 | 44.2 |
-| highest frequency, band 0 at 1.3 V (MHz) | 2832 | 2204 | 3738 |
-| smallest band overlap (%) | 1135 | 835 | 1186 |
+| lowest frequency, band 7 at 0.6 V (MHz) | 32.1 | 30.6 | 43.7 |
+| highest frequency, band 0 at 1.3 V (MHz) | 2703 | 2098 | 3569 |
+| smallest band overlap (%) | 1157 | 861 | 1215 |
 
-Note that an extracted ring runs at 0.45 to 0.8 of its schematic. The band overlap leaves ample room for that loss, but at the slow corner a loss of 0.45 would bring band 0 at 1.3 V down to about 990 MHz.
+The osc bench took 6.0, 6.5 and 12.1 CPU minutes at tt, slow and fast in these runs. The plate ties slowed the ring by about 3 % in band 1 and 5 % in band 0 against the runs before them (band 1 at 0.95 V and tt went from 1014 to 986 MHz).
 
-The ring draws about 0.52 mA from vring at vmid in every band, because the frequency falls in proportion to the switched capacitance. At 1.3 V it draws about 1.5 mA, and at 0.6 V about 30 uA. These currents come from scratch runs of the ring alone with 15 fF on each node.
+Note that an extracted ring runs at 0.45 to 0.8 of its schematic. The band overlap leaves ample room for that loss, but at the slow corner a loss of 0.45 would bring band 0 at 1.3 V down to about 940 MHz.
+
+The ring draws about 0.52 mA from vring at vmid in every band, because the frequency falls in proportion to the switched capacitance. At 1.3 V it draws about 1.5 mA, and at 0.6 V about 30 uA. These currents come from scratch runs of the ring alone with 15 fF on each node, made before the plate ties were added.
 
 ## Injection strength
 
@@ -76,10 +83,20 @@ MINJ was sized so that one pulse removes a fraction k of 0.2 to 0.35 of the timi
 | fast | 100 | 0.30 |
 | fast | 150 | 0.33 |
 
-A second scratch run at tt locked the ring to a train of 100 ps pulses every ten ring periods, with the ring 2.7 ps a period slower than the train. The timing error decayed by a factor of about 0.71 each reference cycle near alignment, which gives the same k of 0.29. The ring period was read between pulses in that run, because it drifts during start-up (see below).
+A second scratch run at tt locked the ring to a train of 100 ps pulses every ten ring periods, with the ring 2.7 ps a period slower than the train. The timing error decayed by a factor of about 0.71 each reference cycle near alignment, which gives the same k of 0.29. The ring period was read between pulses in that run, because it drifted during start-up before the plate ties were added.
 
-No project bench prints k yet, so these figures are not checked in CI.
+These k figures were measured before the plate ties were added and have not been measured again since. No project bench prints k yet, so they are not checked in CI.
 
-## Start-up drift
+## Period stability
 
-When a bank switch is off, its capacitor plate floats and settles slowly through the off switch. Until it has settled, the ring period drifts. In a free-running scratch run of band 0 at tt (15 fF on each node), the period fell from 691.8 ps at 10 ns to 691.3 ps at 40 ns and 690.3 ps at 290 ns, and it was still falling. Band 7, with every switch on, showed no drift in a run with injection. At vmid the osc bench reads its last 12 cycles, which end about 50 ns after start, so its figures can read 0.1% or more below the settled frequency. Note this when you measure small frequency or phase errors early in a run.
+`make ring-drift` runs the circuit of the osc bench (bias, regulator, ring and the three converters of slitx_buf, vctrl at 0.95 V) for 300 ns with the ring started from its operating point, and reads the mean period of p1 in 30 ns windows from 30 to 300 ns. A 200 ns seed run first gives the regulator's nodes and the charge on each converter's coupling capacitor, and the measured run starts them there, because from a cold start they move the period by about 0.03 % over the first 100 ns. The figures below come from that target on the schematics (bench/ring_drift.toml through signoff sim).
+
+| Corner | Band | Period at 30 to 60 ns (ps) | Change to 270 to 300 ns (%) | Spread of the windows (%) |
+|---|---|---|---|---|
+| tt | 1 | 1014.907 | +0.00006 | 0.00012 |
+| slow | 1 | 1335.040 | +0.00012 | 0.00028 |
+| slow | 6 | 3584.045 | +0.00043 | 0.00061 |
+
+The period must stay within 0.01 % from 30 to 300 ns. The same target on the schematic without the ties gave a change of -0.102 % at tt and -0.128 % at slow in band 1, and -0.008 % at slow in band 6. The target took 2.2 to 2.5 CPU minutes at tt and 2.7 to 3.2 at slow in two runs.
+
+After a band change a released plate starts at vss with its capacitor charged, and its tie brings it to its working level. In a scratch run at tt (vctrl 0.95 V, band 7 to band 1 at 40 ns, regulator and converters from a cold start) the released plates of node 1 reached that level about 40 ns after the change, and the period was within 0.01 % of its final value about 30 ns after it.

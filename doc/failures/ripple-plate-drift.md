@@ -6,4 +6,4 @@ The first ripple run at the slow corner (band 0, vctrl 0.904 V, schematic) start
 
 ## Fix
 
-Both benches now start each floating plate at the voltage of its ring node, which leaves the capacitor uncharged as it is on average in steady oscillation. In a scratch run of the ripple circuit without ripple (slow corner, band 0, vctrl 0.904 V) the ring then ran at 1025.74 MHz at 80 ns and 1025.75 MHz at 150, 220 and 280 ns. The ring itself still lets these plates float, so in the chip the drift returns after every band change until the plates settle. The ring's own fix is to tie each plate to a defined level while its switch is off.
+Both benches now start each floating plate at the voltage of its ring node, which leaves the capacitor uncharged as it is on average in steady oscillation. In a scratch run of the ripple circuit without ripple (slow corner, band 0, vctrl 0.904 V) the ring then ran at 1025.74 MHz at 80 ns and 1025.75 MHz at 150, 220 and 280 ns. The ring now ties each off plate to its own node through a PMOS (see the note on floating bank plates in slitx_ring), so its operating point puts the plates at these start values anyway, and a band change no longer leaves a plate floating.
