@@ -132,7 +132,8 @@ xbias vdd 0 vdd ibcp ibldo ibbuf vmid slitx_bias
 xldo vdd 0 vdd ibldo vctrl vring slitx_ldo
 xring vring 0 pulse {ripple.bits(band, 3)} p1 p2 p3 slitx_ring
 xbuf vdd 0 p1 p2 p3 ref 0 vdd out divclk slitx_buf
-xinj vdd 0 vring ref en_inj {ripple.bits(TRIM, 3)} pulse refd slitx_inj
+xinj vdd 0 vrep ref en_inj {ripple.bits(TRIM, 3)} pulse refd slitx_inj
+xrepldo vdd 0 vdd ibbuf vctrl vrep slitx_ldo
 
 * pump input diode on ibcp
 xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -7,7 +7,8 @@
 xbias vdd vss en_bias ibcp ibldo ibbuf vmid slitx_bias
 
 * reference path and injection
-xinj vdd vss vring ref en_inj trim2 trim1 trim0 pulse refd slitx_inj
+* The replica's ring-stage copy runs on vrep, so its charge packet each reference cycle stays off vring
+xinj vdd vss vrep ref en_inj trim2 trim1 trim0 pulse refd slitx_inj
 
 * phase detector and pump
 xpfd vdd vss refd div up upb dn dnb lead slitx_pfd
@@ -17,6 +18,9 @@ xlpf vctrl vss r3 r2 r1 r0 slitx_lpf
 
 * ring supply and oscillator
 xldo vdd vss en_ldo ibldo vctrl vring slitx_ldo
+* Replica supply on ibbuf, following vctrl like xldo, so the copy's delay tracks the ring's.
+* Its bleeder keeps it stable with only the stage copy as load.
+xrepldo vdd vss en_ldo ibbuf vctrl vrep slitx_ldo
 xring vring vss pulse band2 band1 band0 p1 p2 p3 slitx_ring
 
 * converters, output and feedback divider
@@ -26,5 +30,4 @@ xdiv vdd vss divclk n3 n2 n1 n0 rstb div slitx_div
 * reference route across the macro, 0.15 fF/um; the cells carry their own output routes
 cw_ref ref vss 30f
 
-* ibbuf has no user yet: its mirror output idles at vdd
 .ends slitx_core

@@ -18,8 +18,8 @@ L 4 -100 -90 -80 -90 {}
 B 5 -102.5 -92.5 -97.5 -87.5 {name=vss dir=inout}
 T {vss} -75 -96 0 0 0.15 0.15 {}
 L 4 -100 -60 -80 -60 {}
-B 5 -102.5 -62.5 -97.5 -57.5 {name=vring dir=inout}
-T {vring} -75 -66 0 0 0.15 0.15 {}
+B 5 -102.5 -62.5 -97.5 -57.5 {name=vrep dir=inout}
+T {vrep} -75 -66 0 0 0.15 0.15 {}
 L 4 -100 -30 -80 -30 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=ref dir=in}
 T {ref} -75 -36 0 0 0.15 0.15 {}
