@@ -28,7 +28,12 @@ CODES = 8
 N_RANGE = range(5, 11)
 
 # Band curves: control points, settling and whole cycles read
-VCTRL_POINTS = (0.6, 0.75, 0.85, 0.95, 1.05, 1.3)
+# Every band is measured at the core points around vmid, where the band search and the locked loop
+# work. The window edges are measured on the seed band and on the bands that the band search picks
+# for a row at the pump's vmid. The other bands get them scaled from the seed band's curve, and the
+# parameter set lists those points.
+VCTRL_POINTS = (0.6, 0.85, 0.95, 1.05, 1.3)
+CORE_POINTS = (0.85, 0.95, 1.05)
 SEED_BAND = 7
 SEED_SETTLE = 40e-9
 BAND_SETTLE = 6e-9
@@ -45,7 +50,9 @@ CORNER_SPEED = {"tt": 1.0, "slow": 0.76, "fast": 1.39}
 # Injection: one reference edge per run, read against a run with the reference held low
 INJ_TRIM = 4
 INJ_ROWS_MHZ = (500.0, 1000.0)
-INJ_PULSE_AT = 6e-9
+# The pulse comes 4 ns after the start. At tt, pulses at 3.5 and 6 ns gave c(theta) within 0.7 ps
+# of each other on seven points of the 1000 MHz row.
+INJ_PULSE_AT = 4e-9
 INJ_SKIP = 2
 INJ_READ = 5
 INJ_MAX_STEP = 20e-12
@@ -53,6 +60,10 @@ THETA_MARGIN = 15.0
 THETA_SLACK = 5.0
 THETA_PS = (-700, -560, -440, -340, -280, -230, -190, -155, -125, -100, -80, -60, -40, -20, 0, 20, 40, 60, 80,
             100, 120, 160, 220, 320, 420, 500)
+
+# Axis points left out of a row where its c(theta) is nearly straight, and filled by interpolation.
+# The full rows of the tt, slow and fast corners differ from that interpolation by at most 1.0 ps.
+THETA_SKIP_PS = {500.0: (-280, -125, -80, 320, 420), 1000.0: (-125, 120)}
 
 # Pump codes, and the window in which the net charge of the PFD-driven pump is read
 PUMP_CODES = (5, 10)
@@ -287,6 +298,13 @@ def advancing_slope(theta_axis, row):
     return float(slopes[index]), float(0.5 * (theta[peak + index] + theta[peak + index + 1]))
 
 
+def measured_thetas(theta_axis, period, row_mhz, skip=None, margin=THETA_MARGIN):
+    """Axis points within the row's period that get a run of their own."""
+    skip = THETA_SKIP_PS if skip is None else skip
+    left_out = skip.get(float(row_mhz), ())
+    return [theta for theta in row_thetas(theta_axis, period, margin) if theta not in left_out]
+
+
 def row_thetas(theta_axis, period, margin=THETA_MARGIN):
     """Axis points within one ring period centred on the falling edge, kept margin clear of its ends.
 
@@ -510,6 +528,36 @@ def window_cycles(freq):
     return int(min(BAND_CYCLES, max(4, 2 * (BAND_WINDOW * freq // 2))))
 
 
+def fill_edges(points, curves, seed_band=SEED_BAND, bands=BANDS):
+    """Frequency and current grids over points, and the (band, vctrl) pairs that were not measured.
+
+    curves maps (band, vctrl) to (MHz, mA). A missing point takes the band's value at its nearest
+    measured point, scaled by the seed band's ratio between the two points.
+    """
+    missing_seed = [vctrl for vctrl in points if (seed_band, vctrl) not in curves]
+    if missing_seed:
+        raise BlockError(f"the seed band has no point at {missing_seed[0]:g} V")
+    freq, current, filled = [], [], []
+    for band in range(bands):
+        measured = [vctrl for vctrl in points if (band, vctrl) in curves]
+        if not measured:
+            raise BlockError(f"band {band} has no measured point")
+        freq_row, current_row = [], []
+        for vctrl in points:
+            if (band, vctrl) in curves:
+                value = curves[(band, vctrl)]
+            else:
+                near = min(measured, key=lambda point: abs(point - vctrl))
+                scale = [curves[(seed_band, vctrl)][k] / curves[(seed_band, near)][k] for k in (0, 1)]
+                value = [curves[(band, near)][k] * scale[k] for k in (0, 1)]
+                filled.append([band, float(vctrl)])
+            freq_row.append(float(value[0]))
+            current_row.append(float(value[1]))
+        freq.append(freq_row)
+        current.append(current_row)
+    return freq, current, filled
+
+
 def interpolate_state(states, vctrl):
     """Regulator state at a control voltage, interpolated between the seed runs' states."""
     points = sorted(states)
@@ -533,7 +581,10 @@ def injection_circuit(band, vctrl, enable, edges, state=None):
         source = "vref ref_src 0 0\nxref vdrv 0 ref_src ref clkdrv\n"
     extra = f"""
 {source}cw_ref ref 0 30f
-xinj vdd 0 vring ref {'hi' if enable else '0'} {bits(INJ_TRIM, 3)} pulse refd slitx_inj
+xinj vdd 0 vrep ref {'hi' if enable else '0'} {bits(INJ_TRIM, 3)} pulse refd slitx_inj
+* Replica supply on a bias copy of its own, because IDLE_BIAS sinks this deck's ibbuf
+xbiasrep vdd 0 hi ibcprep ibldorep ibbufrep vmidrep slitx_bias
+xrepldo vdd 0 hi ibbufrep vctrl vrep slitx_ldo
 {DIVIDER_INPUT}"""
     return ring_circuit(band, vctrl, inj="pulse", extra=extra, state=state)
 
@@ -833,7 +884,10 @@ xldo vdd 0 hi ibldo vctrl vring slitx_ldo
 {IDLE_BIAS}
 {clock_source("ref", edges, vdd)}cw_ref ref 0 30f
 {trims}
-xinj vdd 0 vring ref hi trim2 trim1 trim0 pulse refd slitx_inj
+xinj vdd 0 vrep ref hi trim2 trim1 trim0 pulse refd slitx_inj
+* Replica supply on a bias copy of its own, because IDLE_BIAS sinks this deck's ibbuf
+xbiasrep vdd 0 hi ibcprep ibldorep ibbufrep vmidrep slitx_bias
+xrepldo vdd 0 hi ibbufrep vctrl vrep slitx_ldo
 xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cw_inj pulse 0 3f
 xpfdpin refd hi vdd 0 0 vdd vdd refd_q sky130_fd_sc_hd__dfrtp_1
@@ -969,6 +1023,20 @@ def injection_tstop(target_mhz):
     return INJ_PULSE_AT + max(THETA_PS) * 1e-12 + (INJ_SKIP + INJ_READ + 2) / (target_mhz * 1e6)
 
 
+def kick_stop(falls, pulse, period, limit, skip=INJ_SKIP, read=INJ_READ):
+    """End of one pulse run: one and a half ring periods after the last free-running fall that its
+    reading uses, so the reading still fits if the pulse meets the neighbouring fall. Never later
+    than limit, the common end of the row's runs.
+    """
+    falls = waveform._edges(falls, "free edges")
+    if not (np.isfinite(period) and period > 0):
+        raise BlockError(f"ring period {period} is not positive")
+    last = nearest_edge(falls, pulse) + skip + read - 1
+    if last >= falls.size:
+        return float(limit)
+    return float(min(falls[last] + 1.5 * period, limit))
+
+
 def free_run(target, band, vctrl, state):
     """Free-running ring up to the end of the pulse runs, then one reference edge to time the pulse."""
     probe = injection_tstop(target)
@@ -999,16 +1067,17 @@ def injection_sweep(workers, rows, free):
         jobs.append(lambda name=f"replica{target:.0f}", band=band, vctrl=vctrl, edge=start, level=run["level"],
                     target=target, stop=stop, state=run["state"]:
                     injection_run(name, band, vctrl, target, stop, [edge], False, level, state))
-        for theta in row_thetas(THETA_PS, run["period"] * 1e12):
+        for theta in measured_thetas(THETA_PS, run["period"] * 1e12, target):
             edge = start + theta * 1e-12
             plan.append((target, theta, edge))
+            end = kick_stop(run["falls"], edge + run["delay"], run["period"], stop)
             jobs.append(lambda name=f"kick{target:.0f}_{round(theta)}".replace("-", "m"), band=band, vctrl=vctrl,
-                        edge=edge, level=run["level"], target=target, stop=stop, state=run["state"]:
+                        edge=edge, level=run["level"], target=target, stop=end, state=run["state"]:
                         injection_run(name, band, vctrl, target, stop, [edge], True, level, state))
     log(f"injection: {len(jobs)} runs with one reference edge each")
     results = pool_map(workers, jobs)
 
-    correction_rows, ring_mhz, widths = [], [], []
+    correction_rows, ring_mhz, widths, measured = [], [], [], []
     for (target, band, vctrl, _), run in zip(rows, free):
         mine = [(theta, edge, result) for (row, theta, edge), result in zip(plan, results) if row == target]
         _, replica_edge, replica = mine[0]
@@ -1024,11 +1093,12 @@ def injection_sweep(workers, rows, free):
                 log(f"injection: {target:.0f} MHz, theta {theta * 1e12:.1f} ps: advances spread by "
                     f"{spread * 1e12:.2f} ps")
         correction_rows.append(fill_row(THETA_PS, thetas, values, run["period"] * 1e12))
+        measured.append(sorted(thetas))
         ring_mhz.append(1e-6 / run["period"])
         log(f"injection: {target:.0f} MHz row (band {band}, {vctrl:.4f} V): the reference edge alone moves later "
             f"edges by {floor * 1e12:+.2f} ps through the supply; c(theta) "
             + ", ".join(f"{theta:.0f}:{value:.2f}" for theta, value in sorted(zip(thetas, values))))
-    return float(np.median(widths)), ring_mhz, correction_rows
+    return float(np.median(widths)), ring_mhz, correction_rows, measured
 
 
 # Whole measurement
@@ -1040,36 +1110,52 @@ def pool_map(workers, jobs):
         return [future.result() for future in futures]
 
 
-def measure_all(workers):
+def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
+    """Parameter set of the corner for the given injection rows and pump codes, and key figures."""
     started = time.time()
     corner = simrun.corner()
-    log(f"blocks: {corner}, {workers} workers, bands at {', '.join(f'{v:g}' for v in VCTRL_POINTS)} V")
+    log(f"blocks: {corner}, {workers} workers, rows at {', '.join(f'{row:g}' for row in rows_mhz)} MHz, "
+        f"pump codes {', '.join(str(code) for code in pump_codes)}, bands at {', '.join(f'{v:g}' for v in CORE_POINTS)} V "
+        f"and band {SEED_BAND} at {', '.join(f'{v:g}' for v in VCTRL_POINTS)} V")
 
-    # Seed band, then the other bands from the seed's regulator state, with pump, PFD and filter
-    seeds = pool_map(workers, [lambda vctrl=vctrl: band_run(SEED_BAND, vctrl) for vctrl in VCTRL_POINTS])
-    states = {vctrl: seed[2] for vctrl, seed in zip(VCTRL_POINTS, seeds)}
-    curves = {(SEED_BAND, vctrl): seed for vctrl, seed in zip(VCTRL_POINTS, seeds)}
-    points = sorted(((band, vctrl) for band in range(BANDS) for vctrl in VCTRL_POINTS if band != SEED_BAND),
-                    key=lambda point: -guess_mhz(*point))
-    jobs = [lambda: lead_threshold(), lambda: filter_run()]
-    jobs += [lambda code=code: pump_run(code) for code in PUMP_CODES]
-    jobs += [lambda point=point: band_run(*point, states[point[1]]) for point in points]
-    results = pool_map(workers, jobs)
-    threshold, lpf = results[0], results[1]
-    pumps = dict(zip(PUMP_CODES, results[2:2 + len(PUMP_CODES)]))
-    curves.update(zip(points, results[2 + len(PUMP_CODES):]))
-    freq = [[curves[(band, vctrl)][0] for vctrl in VCTRL_POINTS] for band in range(BANDS)]
-    ring = [[curves[(band, vctrl)][1] for vctrl in VCTRL_POINTS] for band in range(BANDS)]
+    # Seed band with PFD, filter and pump, then the other bands from the seed's regulator state
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        seeds = [pool.submit(band_run, SEED_BAND, vctrl) for vctrl in VCTRL_POINTS]
+        lead = pool.submit(lead_threshold)
+        lpf = pool.submit(filter_run)
+        pumps = {code: pool.submit(pump_run, code) for code in pump_codes}
+        states = {vctrl: seed.result()[2] for vctrl, seed in zip(VCTRL_POINTS, seeds)}
+        curves = {(SEED_BAND, vctrl): seed.result()[:2] for vctrl, seed in zip(VCTRL_POINTS, seeds)}
+        points = sorted(((band, vctrl) for band in range(BANDS) for vctrl in CORE_POINTS if band != SEED_BAND),
+                        key=lambda point: -guess_mhz(*point))
+        core = [pool.submit(band_run, *point, states[point[1]]) for point in points]
+        curves.update((point, future.result()[:2]) for point, future in zip(points, core))
+
+        # Window edges of the bands that the model's band search picks at the pump's vmid
+        pumps = {code: future.result() for code, future in pumps.items()}
+        vmid = pumps[max(pump_codes)]["vmid_v"]
+        freq, _, _ = fill_edges(VCTRL_POINTS, curves)
+        lock_bands = sorted({lock_point(VCTRL_POINTS, freq, target, vmid)[0] for target in rows_mhz} - {SEED_BAND})
+        edges = [(band, vctrl) for band in lock_bands for vctrl in VCTRL_POINTS if (band, vctrl) not in curves]
+        edge_runs = [pool.submit(band_run, *point, states[point[1]]) for point in edges]
+        curves.update((point, future.result()[:2]) for point, future in zip(edges, edge_runs))
+        threshold, lpf = lead.result(), lpf.result()
+    freq, ring, filled = fill_edges(VCTRL_POINTS, curves)
+    log(f"blocks: {len(curves)} band points measured, {len(filled)} scaled from band {SEED_BAND}, "
+        f"window edges measured on band {', '.join(str(band) for band in sorted({SEED_BAND, *lock_bands}))} "
+        f"(vmid {vmid:.4f} V)")
     for code, figures in pumps.items():
         log(f"pump: icp {code}: up {figures['up_ua']:.3f} uA, down {figures['dn_ua']:.3f} uA, "
             f"offset {figures['offset_ps']:+.2f} ps, on-time {figures['on_time_ps']:.1f} ps")
     log(f"blocks: bands, pump, PFD and filter done after {(time.time() - started) / 60:.1f} minutes, "
         f"{cpu_minutes():.1f} CPU minutes")
 
-    # Lock points of the injection rows
+    # Lock points of the injection rows, which must not rest on scaled points
     rows = []
-    for target in INJ_ROWS_MHZ:
+    for target in rows_mhz:
         band, vctrl, gain = lock_point(VCTRL_POINTS, freq, target)
+        if not CORE_POINTS[0] <= vctrl <= CORE_POINTS[-1] and [band, VCTRL_POINTS[0]] in filled:
+            raise BlockError(f"{target:.0f} MHz locks band {band} at {vctrl:.4f} V, outside its measured points")
         rows.append((target, band, vctrl, gain))
         log(f"lock: {target:.0f} MHz on band {band} at {vctrl:.4f} V, gain {gain:.1f} MHz/V")
     _, band10, vctrl10, _ = rows[-1]
@@ -1084,7 +1170,7 @@ def measure_all(workers):
     paths["p1fall_to_div_ps"] = divider_path(results[1], results[2])
     free, ugb = results[3:-1], results[-1]
     log(f"blocks: paths, regulator and free-running rings done, {cpu_minutes():.1f} CPU minutes")
-    width, ring_mhz, correction_rows = injection_sweep(workers, rows, free)
+    width, ring_mhz, correction_rows, measured_thetas_ps = injection_sweep(workers, rows, free)
 
     source = "signoff's corner header and cell netlist" if os.environ.get("SIGNOFF_NETLIST") else "a scratch header"
     params = {
@@ -1092,19 +1178,20 @@ def measure_all(workers):
         "corner": corner,
         "vdd": supply(),
         "temp": temperature(),
-        "vmid_v": pumps[max(PUMP_CODES)]["vmid_v"],
-        "band": {"vctrl_v": list(VCTRL_POINTS), "freq_mhz": freq, "ring_ma": ring},
+        "vmid_v": pumps[max(pump_codes)]["vmid_v"],
+        "band": {"vctrl_v": list(VCTRL_POINTS), "freq_mhz": freq, "ring_ma": ring, "scaled": filled},
         "injection": {
             "width_ps": width,
             "ring_mhz": ring_mhz,
             "theta_ps": [float(theta) for theta in THETA_PS],
             "correction_ps": correction_rows,
+            "measured_theta_ps": measured_thetas_ps,
         },
         "pump": {
-            "icp": list(PUMP_CODES),
-            "up_ua": [pumps[code]["up_ua"] for code in PUMP_CODES],
-            "dn_ua": [pumps[code]["dn_ua"] for code in PUMP_CODES],
-            "offset_ps": [pumps[code]["offset_ps"] for code in PUMP_CODES],
+            "icp": list(pump_codes),
+            "up_ua": [pumps[code]["up_ua"] for code in pump_codes],
+            "dn_ua": [pumps[code]["dn_ua"] for code in pump_codes],
+            "offset_ps": [pumps[code]["offset_ps"] for code in pump_codes],
         },
         "filter": {
             "r1_kohm": {str(n): lpf[f"r1_n{n}_kohm"] for n in N_RANGE},
@@ -1112,7 +1199,7 @@ def measure_all(workers):
             "c2_pf": lpf["c2_pf"],
         },
         "ldo": {"ugb_mhz": ugb},
-        "pfd": {"lead_threshold_ps": threshold, "on_time_ps": pumps[max(PUMP_CODES)]["on_time_ps"]},
+        "pfd": {"lead_threshold_ps": threshold, "on_time_ps": pumps[max(pump_codes)]["on_time_ps"]},
         "paths": {
             "ref_to_pulse_ps": paths["ref_to_pulse_ps"],
             "ref_to_refd_ps": paths["ref_to_refd_ps"],
@@ -1123,11 +1210,11 @@ def measure_all(workers):
     return params, {"gain10": rows[-1][3], "current10": current10}
 
 
-def measure(workers):
+def measure(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
     """Parameter set of the corner, measured on the blocks; it passes the model's check."""
     from model import params as parameter_set
 
-    return parameter_set.check(measure_all(workers)[0])
+    return parameter_set.check(measure_all(workers, rows_mhz, pump_codes)[0])
 
 
 def main():

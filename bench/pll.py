@@ -19,7 +19,9 @@ N = 10
 FREF = core.FREF
 TREF = core.TREF
 EDGE = core.EDGE
-WORKERS = int(os.environ.get("SLITX_WORKERS", "4"))
+# Loop bench: more block workers, because its serial runs that follow set CI's wall time
+DEFAULT_WORKERS = {"model": 3, "loop": 6}
+WORKERS = int(os.environ.get("SLITX_WORKERS", "0"))
 MODEL_DIR = simrun.ROOT / "model"
 
 # Settling run: behavioural ring and divider, every other block in transistors
@@ -258,14 +260,12 @@ cw_ref ref 0 30f
 
 * Transistor blocks of the macro
 xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias
-xinj vdd 0 vring ref hi {core.bits(trim, 3)} pulse refd slitx_inj
+xinj vdd 0 vrep ref hi {core.bits(trim, 3)} pulse refd slitx_inj
 xpfd vdd 0 refd div up upb dn dnb lead slitx_pfd
 xcp vdd 0 up upb dn dnb en_cp 0 {core.bits(N, 4)} ibcp vmid vctrl slitx_cp
 xlpf vctrl 0 {core.bits(N, 4)} slitx_lpf
 xldo vdd 0 hi ibldo vctrl vring slitx_ldo
-
-* The buffer's bias has no user in the macro either
-xibbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xrepldo vdd 0 hi ibbuf vctrl vrep slitx_ldo
 
 * Ring's injection gate as the pulse load
 xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -286,10 +286,11 @@ xringcap vring 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 * The phase is held until the reference starts, so the regulator's start-up does not move it.
 bphase 0 excess i = 1p * v(dfring) * 1e6 * u(time - {first_edge - 2e-9:.6e})
 cphase excess 0 1p
-bfrac frac 0 v = {N * FREF:.6g} * time + v(excess) - floor({N * FREF:.6g} * time + v(excess))
 
 * Pulse timing against the last fall of p1, in ps, wrapped one ring period around the steepest part of c(theta)
-btheta theta 0 v = 1e6 * v(frac) / {fring} - 1e6 / {fring} * floor((1e6 * v(frac) / {fring} - {centre - ring_ps / 2:.4f}) * {fring} / 1e6)
+* The phase is wrapped here alone, far from the fall of p1, because a wrap at the fall itself stalled the
+* solver whenever a pulse arrived on that edge.
+btheta theta 0 v = 1e6 / {fring} * ({N * FREF:.6g} * time + v(excess) - floor({N * FREF:.6g} * time + v(excess) - {centre - ring_ps / 2:.4f} * {fring} / 1e6))
 
 * Each rising pulse edge moves every later ring edge earlier by c(theta)
 bwindow window 0 v = 0.5 * (1 + tanh((v(pulse) - {vdd / 2:.4f}) / {WINDOW_WIDTH * vdd:.4f}))
@@ -738,6 +739,9 @@ def transistor_figures(wave, plan, settled):
         raise BenchError("fewer than three paired cycles before the step")
     before = float(np.mean(offsets[first - 3:first]))
     expected = 1 if settled["drift_ps"] > 0 else -1
+    log(f"transistor run: the lock figure covers paired cycles {offsets.size - TAIL - first} to "
+        f"{offsets.size - 1 - first} after the step (cycle 0 is the first after it), {first} paired cycles "
+        f"come before the step")
     return {
         "lock_ps": lock * 1e12,
         "offset_ps": float(np.mean(offsets[-TAIL:])) * 1e12,
@@ -755,11 +759,20 @@ def transistor_figures(wave, plan, settled):
 
 # Bench
 
-def measure_blocks(workdir):
+def block_subset(mode):
+    """Injection rows (MHz) and pump codes that a bench reads: the model bench runs N = 5 and 10,
+    the loop bench N = 10 alone."""
+    if mode == "loop":
+        return (N * FREF / 1e6,), (N,)
+    return (5 * FREF / 1e6, 10 * FREF / 1e6), (5, 10)
+
+
+def measure_blocks(workdir, mode="model"):
     blocks = load_module("slitx_blocks", simrun.ROOT / "bench" / "blocks.py")
     params_module = load_module("slitx_params", MODEL_DIR / "params.py")
+    rows_mhz, pump_codes = block_subset(mode)
     log(f"blocks: measuring at {simrun.corner()} with {WORKERS} workers")
-    params = blocks.measure(WORKERS)
+    params = blocks.measure(WORKERS, rows_mhz, pump_codes)
     params_module.check(params)
     path = workdir / "params.json"
     params_module.save(params, path)
@@ -776,11 +789,13 @@ def print_figures(figures, source):
 
 
 def main(mode):
+    global WORKERS
     started = time.time()
+    WORKERS = WORKERS or DEFAULT_WORKERS[mode]
     corner = simrun.corner()
     workdir = simrun.workdir("pll")
     log(f"{mode} bench at {corner}: N = {N}")
-    params = measure_blocks(workdir)
+    params = measure_blocks(workdir, mode)
     model = load_module("slitx_model_run", MODEL_DIR / "run.py")
     state, figures = model_state(model, params, workdir)
 

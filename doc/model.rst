@@ -63,6 +63,46 @@ Each failed assertion prints a line that starts with ``ASSERTION`` and counts in
    * - slitx_core_model
      - no div edge is placed late while the pump is on
 
+Parameter set
+-------------
+
+The model bench measures the parameter set of its corner on the schematic blocks
+(``bench/blocks.py``) before every model run, and the loop bench measures it again for itself.
+The model interpolates every table linearly and holds it flat past its last point.
+
+Every band is measured at 0.85, 0.95 and 1.05 V, which covers the band search at vmid (0.90 to
+1.00 V over the three corners) and the locked loop. The window edges 0.6 and 1.3 V are measured
+on band 7, whose runs also seed the regulator's state for the other bands, and on each band that
+the band search picks at the pump's vmid for a row. Every other band gets its edge values from
+its nearest measured point, scaled by band 7's ratio between the two points, and ``band.scaled``
+lists those points. The model only reaches them if vctrl leaves the core points on a band that
+does not lock a row.
+
+c(theta) is measured on a shared theta axis, one run for each point within the row's ring
+period. Where the row is nearly straight some points are left out and filled by interpolation,
+and ``injection.measured_theta_ps`` lists the points that were run. On the full rows of the three
+corners the interpolation lies within 1.0 ps of the measured value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Measurement
+     - Model bench
+     - Loop bench
+   * - c(theta) rows
+     - 500 and 1000 MHz
+     - 1000 MHz
+   * - Pump codes
+     - icp 5 and 10
+     - icp 10
+   * - Model runs
+     - N = 5 and 10
+     - N = 10
+
+A parameter set with one row or one pump code is valid. ``write_include`` then writes the point
+twice, one MHz or one code apart, so that the model holds it flat at every ring frequency or code.
+
 Running it
 ----------
 

@@ -12,6 +12,9 @@ Signs:
 - theta_ps is the injection pulse's rising edge minus the free-running falling edge of p1 that it
   meets, both at half swing;
 - correction_ps is how far one pulse moves every later ring edge earlier (positive advances).
+
+The loop bench measures only the 1.0 GHz row of c(theta) and the pump at its own code, so
+injection.ring_mhz and pump.icp may hold a single point, which the model holds flat.
 """
 
 import json
@@ -37,10 +40,10 @@ SCHEMA = {
     "band.freq_mhz": "band grid",
     "band.ring_ma": "band grid",
     "injection.width_ps": "number",
-    "injection.ring_mhz": "rising list",
+    "injection.ring_mhz": "rising points",
     "injection.theta_ps": "rising list",
     "injection.correction_ps": "injection grid",
-    "pump.icp": "rising list",
+    "pump.icp": "rising points",
     "pump.up_ua": "icp list",
     "pump.dn_ua": "icp list",
     "pump.offset_ps": "icp list",
@@ -97,10 +100,11 @@ def check(params):
                 raise ParamsError(f"{key} must be a name")
         elif shape == "number":
             _number(value, key)
-        elif shape == "rising list":
+        elif shape in ("rising list", "rising points"):
             values = _numbers(value, key)
-            if len(values) < 2 or any(b <= a for a, b in zip(values, values[1:])):
-                raise ParamsError(f"{key} must rise through at least two values")
+            least = 2 if shape == "rising list" else 1
+            if len(values) < least or any(b <= a for a, b in zip(values, values[1:])):
+                raise ParamsError(f"{key} must rise through at least {least} values")
             sizes[key] = len(values)
         elif shape == "band grid":
             _grid(value, key, BANDS, sizes["band.vctrl_v"])

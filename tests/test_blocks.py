@@ -234,6 +234,74 @@ def test_row_thetas_keeps_clear_of_the_period_ends():
     assert blocks.row_thetas([-500, -490, 0, 480, 490], 1000, margin=15) == [0.0, 480.0]
 
 
+def test_measured_thetas_leave_out_only_their_own_row():
+    axis = [-700, -300, -100, 0, 100, 300, 700]
+    skip = {500.0: (-100, 300), 1000.0: (100,)}
+    assert blocks.measured_thetas(axis, 2000, 500, skip) == [-700.0, -300.0, 0.0, 100.0, 700.0]
+    assert blocks.measured_thetas(axis, 1000, 1000, skip) == [-300.0, -100.0, 0.0, 300.0]
+    assert blocks.measured_thetas(axis, 1000, 750, skip) == [-300.0, -100.0, 0.0, 100.0, 300.0]
+
+
+def test_every_left_out_theta_is_filled_inside_its_row():
+    for row_mhz, left_out in blocks.THETA_SKIP_PS.items():
+        period = 1e6 / row_mhz
+        kept = blocks.measured_thetas(blocks.THETA_PS, period, row_mhz)
+        inside = blocks.row_thetas(blocks.THETA_PS, period)
+        print(f"{row_mhz:g} MHz row: {len(kept)} of {len(inside)} thetas run")
+        assert set(left_out) <= set(inside)
+        assert kept[0] == inside[0] and kept[-1] == inside[-1]
+        straight = blocks.fill_row(blocks.THETA_PS, kept, [2.0 * theta for theta in kept], period)
+        assert straight[blocks.THETA_PS.index(left_out[0])] == pytest.approx(2.0 * left_out[0])
+
+
+def test_kick_stop_is_one_and_a_half_periods_after_the_last_edge_read():
+    falls = np.arange(20) * 2 * NS
+    stop = blocks.kick_stop(falls, 6.3 * NS, 2 * NS, 40 * NS, skip=2, read=5)
+    assert stop == pytest.approx((3 + 6) * 2 * NS + 3 * NS)
+    early = blocks.kick_stop(falls, 5.7 * NS, 2 * NS, 40 * NS, skip=2, read=5)
+    assert early == pytest.approx(stop)
+    assert blocks.kick_stop(falls, 6.3 * NS, 2 * NS, 15 * NS, skip=2, read=5) == pytest.approx(15 * NS)
+    assert blocks.kick_stop(falls, 37 * NS, 2 * NS, 50 * NS, skip=2, read=5) == pytest.approx(50 * NS)
+
+
+def test_kick_stop_rejects_garbled_edges():
+    with pytest.raises(blocks.waveform.MeasureError):
+        blocks.kick_stop(np.array([3.0, 2.0, 1.0]) * NS, 2 * NS, NS, 10 * NS)
+    with pytest.raises(blocks.BlockError):
+        blocks.kick_stop(np.arange(5) * NS, 2 * NS, -NS, 10 * NS)
+
+
+# Window edges of the band curves
+
+def seed_and_band():
+    """Seed band 7 over the whole window and band 3 at the core points alone."""
+    points = (0.6, 0.85, 0.95, 1.05, 1.3)
+    curves = {(7, v): (f, i) for v, f, i in zip(points, (40, 350, 500, 650, 1000), (0.04, 0.4, 0.7, 1.0, 2.0))}
+    curves.update({(3, v): (f, i) for v, f, i in zip(points[1:4], (700, 1000, 1300), (0.5, 0.8, 1.1))})
+    return points, curves
+
+
+def test_fill_edges_scales_the_seed_band_at_each_edge():
+    points, curves = seed_and_band()
+    curves.update({(band, v): (1.0 + band, 1.0) for band in (0, 1, 2, 4, 5, 6) for v in points})
+    freq, current, filled = blocks.fill_edges(points, curves, seed_band=7)
+    print(f"band 3: {freq[3]} MHz, {current[3]} mA")
+    assert freq[3] == pytest.approx([700 * 40 / 350, 700, 1000, 1300, 1300 * 1000 / 650])
+    assert current[3] == pytest.approx([0.5 * 0.04 / 0.4, 0.5, 0.8, 1.1, 1.1 * 2.0 / 1.0])
+    assert filled == [[3, 0.6], [3, 1.3]]
+    assert freq[7] == [40.0, 350.0, 500.0, 650.0, 1000.0]
+
+
+def test_fill_edges_needs_the_seed_band_and_a_point_in_every_band():
+    points, curves = seed_and_band()
+    others = {(b, 0.95): (1.0 + b, 1.0) for b in (0, 1, 2, 4, 5, 6)}
+    without_seed_edge = {key: value for key, value in {**curves, **others}.items() if key != (7, 1.3)}
+    with pytest.raises(blocks.BlockError, match="seed band"):
+        blocks.fill_edges(points, without_seed_edge, seed_band=7)
+    with pytest.raises(blocks.BlockError, match="band 0"):
+        blocks.fill_edges(points, curves, seed_band=7)
+
+
 # Paths
 
 def test_pair_before_known_delays_and_limit():

@@ -88,6 +88,30 @@ def test_include_holds_every_value(tt, tmp_path):
     assert f"band_freq_mhz[7][0] = {float(tt['band']['freq_mhz'][7][0])!r};" in text
 
 
+def test_single_points_are_held_flat_in_the_include(tt, tmp_path):
+    subset = copy.deepcopy(tt)
+    subset["injection"]["ring_mhz"] = subset["injection"]["ring_mhz"][-1:]
+    subset["injection"]["correction_ps"] = subset["injection"]["correction_ps"][-1:]
+    for key in ("icp", "up_ua", "dn_ua", "offset_ps"):
+        subset["pump"][key] = subset["pump"][key][-1:]
+    include = tmp_path / "slitx_params.svh"
+    run.write_include(subset, include)
+    text = include.read_text()
+    code = float(subset["pump"]["icp"][0])
+    offset = float(subset["pump"]["offset_ps"][0])
+    row = subset["injection"]["correction_ps"][0]
+    assert "localparam int ICP_POINTS = 2;" in text and "localparam int RING_POINTS = 2;" in text
+    assert f"pump_icp[0] = {code!r};" in text and f"pump_icp[1] = {code + 1.0!r};" in text
+    assert f"pump_offset_ps[0] = {offset!r};" in text and f"pump_offset_ps[1] = {offset!r};" in text
+    assert f"inj_correction_ps[1][3] = {float(row[3])!r};" in text
+    assert run._pump_offset_ps(subset, 10) == pytest.approx(offset)
+
+
+def test_held_flat_keeps_two_points_as_they_are():
+    assert run.held_flat([5, 10], [1.0, 2.0]) == [[5, 10], [1.0, 2.0]]
+    assert run.held_flat([10], [2.0]) == [[10, 11.0], [2.0, 2.0]]
+
+
 # Icarus failures
 
 def _image(tmp_path, body):
@@ -122,6 +146,17 @@ def test_tt_case_locks(tt, tmp_path):
         time_us = run.lock_time_us(tt, 10, tmp_path / mode, mode)
         print(f"N = 10, {mode}: lock after {time_us:.2f} us")
         assert 2.0 < time_us < 20.0
+
+
+def test_n10_subset_locks(tt, tmp_path):
+    subset = copy.deepcopy(tt)
+    subset["injection"]["ring_mhz"] = subset["injection"]["ring_mhz"][-1:]
+    subset["injection"]["correction_ps"] = subset["injection"]["correction_ps"][-1:]
+    for key in ("icp", "up_ua", "dn_ua", "offset_ps"):
+        subset["pump"][key] = subset["pump"][key][-1:]
+    time_us = run.lock_time_us(subset, 10, tmp_path)
+    print(f"N = 10 from the loop's subset: lock after {time_us:.2f} us")
+    assert 2.0 < time_us < 20.0
 
 
 def _doubled_pump(params):

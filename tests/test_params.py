@@ -69,6 +69,23 @@ def test_garbled_shape_fails(change):
         params.check(bad)
 
 
+def test_single_row_and_pump_code_pass():
+    subset = copy.deepcopy(example())
+    subset["injection"].update(ring_mhz=[1000.0], correction_ps=[[0.0, 15.0, 0.0]])
+    subset["pump"].update(icp=[10], up_ua=[15.0], dn_ua=[15.0], offset_ps=[3.3])
+    params.check(subset)
+    subset["pump"].update(icp=[], up_ua=[], dn_ua=[], offset_ps=[])
+    with pytest.raises(params.ParamsError, match="at least 1"):
+        params.check(subset)
+
+
+def test_band_points_still_need_two_values():
+    bad = copy.deepcopy(example())
+    bad["band"].update(vctrl_v=[0.95], freq_mhz=[[100.0]] * 8, ring_ma=[[0.5]] * 8)
+    with pytest.raises(params.ParamsError, match="at least 2"):
+        params.check(bad)
+
+
 def test_missing_or_garbled_file_fails(tmp_path):
     with pytest.raises(params.ParamsError, match="missing"):
         params.load(tmp_path / "none.json")

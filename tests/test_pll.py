@@ -578,3 +578,9 @@ def test_settle_deck_places_the_first_pulse(error_ps):
     fall = phase - placement["theta0_ps"] * PS * pll.N * pll.FREF
     assert fall == pytest.approx(round(fall), abs=1e-6)
     assert placement["select"] == round(fall) % pll.N
+
+
+def test_loop_bench_measures_the_n10_subset_alone():
+    assert pll.block_subset("loop") == ((1000.0,), (10,))
+    rows, codes = pll.block_subset("model")
+    assert rows == (500.0, 1000.0) and codes == (5, 10)
