@@ -453,7 +453,7 @@ def ring_circuit(band, vctrl, inj="0", extra="", state=None):
     """Bias, regulator and ring loaded by the buffer's converters, with vctrl driven.
 
     A 0 V meter in the ring's supply wire reads the ring current. The ring starts from the same
-    node voltages as in the whole-core runs, so its bank plates start discharged. state presets
+    node voltages as in the whole-core runs. state presets
     the regulator's inner nodes and vring to their values under the ring's load, which saves the
     30 ns that the regulator otherwise takes to pick up the load.
     """
@@ -522,8 +522,7 @@ def band_run(band, vctrl, state=None):
 def window_cycles(freq):
     """Even number of cycles, 4 to 16, that fits the reading window at a frequency in Hz.
 
-    The bank plates that float in a band make a slow ring's period drift by some 0.1 % over
-    100 ns, so a slow ring is read over fewer cycles rather than over a longer time.
+    A slow ring is read over fewer cycles rather than over a longer time, to keep its runs short.
     """
     return int(min(BAND_CYCLES, max(4, 2 * (BAND_WINDOW * freq // 2))))
 

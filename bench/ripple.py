@@ -154,9 +154,8 @@ def deviation_pct(edges, start, span, average=AVERAGE):
 def start_state(band, vctrl):
     """.ic line for the ring nodes near mid-swing and the plates of the switched-off bank capacitors.
 
-    A plate whose switch is off settles through leakage alone, over microseconds, and the ring
-    speeds up while it does. The plates therefore start at their node's voltage, which leaves the
-    capacitor uncharged as in steady oscillation.
+    The plates start at their node's voltage, which is where the ring's plate ties hold the
+    capacitor of a switched-off band, so the run skips the ties' few nanoseconds of settling.
     """
     nodes = {1: vctrl / 2, 2: vctrl / 2 - 0.05, 3: vctrl / 2 + 0.05}
     terms = [f"v(vring)={vctrl:.5f}"] + [f"v(p{node})={value:.5f}" for node, value in nodes.items()]

@@ -40,8 +40,9 @@ in ``signoff/pending``.
        inverter on vring ahead of its converter. The whole-core alignment then showed the injected
        edge 85 ps ahead of the replica's, so the replica's delay line is fixed at code 0, not the
        middle code.
-     - Block measurements of the ``model`` and ``loop`` benches (path delays of every trim code); the
-       trim's reach is open (``trim_onset_range``).
+     - Block measurements of the ``model`` and ``loop`` benches (path delays of every trim code);
+       ``model`` bench (lock_time_n5 at every corner, after an offset pair in the injection line
+       moved the codes later); the one-code margin at the ends is open (``trim_onset_range``).
    * - R4
      - A sign search leaves up to one trim LSB, and the pump's balance offset is invisible to a
        trim done with the pump held. With k = 0.5 the drift reached 25 to 41 ps (-28 to -32 dBc).
@@ -50,7 +51,7 @@ in ``signoff/pending``.
        on-time under 0.5 ns (offset at most 10 ps), injection strength 0.2 to 0.35.
      - ``inj`` bench (LSB), ``cp`` bench (match, and the charge offset with slitx_pfd driving the
        pump, which was -42 ps before the pump's switch drivers were retuned), the model bench's
-       c(θ) slope (k), ``loop`` bench (spur); ref_spur is open.
+       c(θ) slope (k), ``loop`` bench (spur).
    * - R5
      - 20 mVpp of supply ripple through 20 dB of rejection moves the ring by 0.26 %, over the
        0.25 % limit.
@@ -142,14 +143,15 @@ in ``signoff/pending``.
      - c(θ) is measured at each corner and drives the model and the settling run. The trim is made
        with the pump held after one extra down charge, so the ring locks on the advancing side.
      - ``model`` and ``loop`` benches (c(θ) sweep in the block measurements); ``logic`` bench
-       (hold drift and trim cases); ref_spur: open.
+       (hold drift and trim cases); ``loop`` bench (ref_spur at every corner).
    * - L2
      - The plates of switched-off bank capacitors float, so the ring period drifts by about 0.2 %
        over the first 300 ns and early readings are off.
      - major
-     - Not fixed in the ring yet. The ripple and duty benches start each floating plate at its
-       node's voltage, and the block measurements log each band's period change.
-     - open (``ring_plate_drift``).
+     - Each plate has a PMOS tie to its own ring node, gated by the band bit, so a switched-off
+       capacitor holds no DC voltage and carries no signal current. The ring is 3 to 5 % slower.
+     - ``make ring-drift`` (outside CI: period within 0.0006 % from 30 to 300 ns at tt and slow,
+       against 0.13 % before); ``osc`` bench (range and overlap).
    * - L3
      - With the pump held, vctrl moved by 1.5 mV in 20 ns, worth 7 ps a cycle at 2.92 GHz/V, of
        the order of the locking range.
@@ -169,10 +171,11 @@ in ``signoff/pending``.
      - blocker
      - One script serves the ``model`` and ``loop`` benches. The loop uses the two-run form: a
        settling run with a behavioural ring and divider, then a short transistor run started in
-       lock. Every command bench prints cpu_min.
+       lock. Every command bench prints cpu_min. The loop bench measures only the N = 10 blocks
+       that it reads, and the band and c(θ) runs are thinned.
      - CI wall time and each bench's cpu_min; ``make loop-long`` keeps the whole transistor
-       settling run; the settle figure and the two runs' agreement are open (``loop_settle``,
-       ``loop_two_run_start``).
+       settling run; the settle figure and the CPU budgets are open (``loop_settle``,
+       ``model_blocks_cpu``, ``loop_bench_cpu``).
    * - L6
      - Decks run outside signoff missed its ngspice initialisation, so the ring ran 2.3 % slower
        at tt.
@@ -206,8 +209,10 @@ in ``signoff/pending``.
      - The replica's ring-stage copy on vring draws a charge packet once per reference cycle, so
        vring carries 1.43 mV of 100 MHz ripple (about -33.5 dBc alone).
      - blocker
-     - The copy takes its own follower of vctrl (not built yet).
-     - open (``replica_supply``); ref_spur.
+     - The copy runs on vrep, the output of a second slitx_ldo on the bias cell's ibbuf, so vring
+       carries 0.46 mV at 100 MHz instead of 1.72 mV (200 ns whole-core runs at tt).
+     - ``loop`` bench (spur at every corner); ``tests/test_replica_supply.py``; the spur against
+       the drift at two trim codes is open (``spur_drift_curve``).
    * - L12
      - Trimming at icp 10 and running at icp 5 moves θ by 29 ps.
      - major

@@ -35,24 +35,24 @@ corner. Each names its bench.
 
 | Figure | tt | slow | fast | Limit or budget | Bench |
 |---|---|---|---|---|---|
-| Lock from enable, N = 5 (lock_time_n5_us) | 14.52 us | cal_fail at 12.41 us | 13.98 us | at most 20 us | model |
+| Lock from enable, N = 5 (lock_time_n5_us) | 14.52 us | 14.52 us | 13.98 us | at most 20 us | model |
 | Lock from enable, N = 10 (lock_time_n10_us) | 14.52 us | 14.52 us | 14.52 us | at most 20 us | model |
-| PLL-only bandwidth, N = 5 / 10 | 5.69 / 5.13 MHz | 6.42 / 5.49 MHz | 5.75 / 4.79 MHz | 2 to 8 MHz | model |
-| PLL-only peaking, N = 5 / 10 | 0.25 / 0.46 dB | 0.20 / 0.37 dB | 0.30 / 0.61 dB | at most 1.5 dB | model |
-| Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 2.93 / 3.81 ps | | | at most 8 ps | model |
-| Jitter of PLL-only over injection-assisted (estimate) | 2.28 dB | | | stretch, at least 3 dB | model |
-| Lock, transistor run (lock_ps) | 4.61 ps | 4.09 ps | 8.52 ps | at most 5 ps | loop |
-| Reference spur, transistor run (spur_dbc) | -31.7 dBc | -33.1 dBc | -32.9 dBc | at most -35 dBc | loop |
-| Power at 1.0 GHz, transistor run (power_mw) | 4.75 mW | 3.89 mW | 6.07 mW | at most 12 mW at tt | loop |
-| Model against transistors after a 30 ps step (step_error_pct) | 65.7 % | 178 % | 30.3 % | at most 20 % | loop |
-| Settling run, drift from its final value (settle_pct) | 6.91 % | 0.009 % | 2.72 % | 2 % | loop |
-| Lowest frequency, window bottom (fmin_mhz) | 32.1 | 30.7 | 43.9 | at most 500 MHz | osc |
-| Highest frequency, window top (fmax_mhz) | 2833 | 2204 | 3739 | at least 1000 MHz | osc |
+| PLL-only bandwidth, N = 5 / 10 | 5.62 / 5.08 MHz | 6.25 / 5.18 MHz | 5.73 / 4.72 MHz | 2 to 8 MHz | model |
+| PLL-only peaking, N = 5 / 10 | 0.25 / 0.47 dB | 0.20 / 0.38 dB | 0.30 / 0.62 dB | at most 1.5 dB | model |
+| Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 2.87 / 3.75 ps | | | at most 8 ps | model |
+| Jitter of PLL-only over injection-assisted (estimate) | 2.33 dB | | | stretch, at least 3 dB | model |
+| Lock, transistor run (lock_ps) | 1.28 ps | 1.81 ps | 1.66 ps | at most 5 ps | loop |
+| Reference spur, transistor run (spur_dbc) | -40.5 dBc | -41.8 dBc | -36.7 dBc | at most -35 dBc | loop |
+| Power at 1.0 GHz, transistor run (power_mw) | 6.44 mW | 5.20 mW | 8.26 mW | at most 12 mW at tt | loop |
+| Model against transistors after a 30 ps step (step_error_pct) | 23.3 % | 25.7 % | 17.1 % | at most 20 % | loop |
+| Settling run, drift from its final value (settle_pct) | 1.42 % | 2.73 % | 4.98 % | 2 % | loop |
+| Lowest frequency, window bottom (fmin_mhz) | 32.1 | 30.6 | 43.7 | at most 500 MHz | osc |
+| Highest frequency, window top (fmax_mhz) | 2703 | 2098 | 3569 | at least 1000 MHz | osc |
 | Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0084 % | | at most 0.25 % | ripple |
 | Buffered duty under mismatch, worst cycle (duty_pct) | 50.5 to 52.7 % | 50.7 to 54.2 % (15 samples) | 49.7 to 51.1 % (6 samples) | 46 to 54 % | duty (make duty) |
 | Logic bench failures / cases | 0 / 29 | | | 0 / at least 6 | logic |
 | Unknown outputs after reset | 0 | | | 0 | reset |
-| Band 1 at vmid | 1016 MHz | 773 MHz | 1409 MHz | | osc |
+| Band 1 at vmid | 986 MHz | 750 MHz | 1368 MHz | | osc |
 | LDO unity-gain bandwidth, 0.2 / 3 mA | 71.5 / 183.5 MHz | 45.0 / 126.1 MHz | 117.1 / 263.5 MHz | at least 40 MHz | ldo |
 | LDO phase margin, 0.2 / 3 mA | 66.0 / 58.4 deg | 64.6 / 62.5 deg | 66.6 / 54.3 deg | at least 50 deg | ldo |
 | LDO PSRR at 1 MHz, 0.2 / 3 mA | 48.4 / 45.4 dB | 46.0 / 43.0 dB | 50.0 / 46.9 dB | at least 30 dB | ldo |
@@ -63,7 +63,7 @@ corner. Each names its bench.
 | C1 | 100.6 pF | 109.7 pF | 89.7 pF | about 100 pF | lpf |
 | PFD lead threshold | -0.63 ps | -1.13 ps | -0.38 ps | within 10 ps | pfd |
 | PFD on-time at zero skew | 360 ps | 506 ps | 265 ps | under 500 ps at slow | pfd |
-| Trim LSB (mean, min, max) | 22.4, 21.3, 23.8 ps | 21.4, 19.7, 25.5 ps | 22.4, 20.8, 24.1 ps | 20 to 25 ps | inj |
+| Trim LSB (mean, min, max) | 22.4, 21.2, 23.7 ps | 21.3, 19.6, 25.5 ps | 22.4, 20.8, 24.1 ps | 20 to 25 ps | inj |
 | Injection pulse width | 113 ps | 134 ps | 101 ps | 80 to 150 ps | inj |
 | Divider, N = 5 to 10 at 1.0, 1.8 and 2.0 GHz | divides right | divides right | divides right | | div |
 | Buffered duty, ring drive, no mismatch | 51.7 % | 52.8 % | 50.4 % | 46 to 54 % | buf |
@@ -73,16 +73,20 @@ The loop figures come from one `signoff sim signoff/slitx.toml loop` run at each
 bench in its two-run form: a settling run of 2.4 us with the ring and divider behavioural, fitted at
 the corner, and every other block in transistors, then a transistor run of the whole macro started from
 its final state, about 42 reference cycles with a 30 ps reference step. Lock, spur and power come from
-the transistor run, and the transistor run does not yet start where the macro locks, so its corrections
-have the wrong sign and the lock row is missed at fast (see `doc/failures/loop-two-run-start.md`).
+the transistor run. The runs were made with the ring's plate ties, the replica's own supply follower
+and the injection line's offset pair in place; the tt and fast runs wrapped the behavioural ring's
+phase as the deck did before the slow corner's settling run stalled on that wrap
+(`doc/failures/loop-settle-theta-wrap.md`), and the slow run used the corrected deck.
 The model figures come from one `signoff sim signoff/slitx.toml model` run at each corner, which
-measured the blocks (13.5 to 22 CPU minutes with two workers) and ran the model around slitx_ctrl; the
+measured the blocks and ran the model around slitx_ctrl (13 to 20 CPU minutes with two workers); the
 jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
-an assumed reference floor of -150 dBc/Hz. The duty figures come from `signoff sim` runs of the duty bench, which
-CI leaves to `make duty` because its 48 samples take about 160 CPU minutes. The osc, ripple and block
-figures come from one `signoff sim` run of each bench at each corner, and the logic and reset figures
-from Icarus. `doc/crossings.rst` holds the block benches at the crossings of the corners
-(`make crossings`). No figure here is random jitter, except the jitter estimates, which say so.
+an assumed reference floor of -150 dBc/Hz. The duty figures come from `signoff sim` runs of the duty
+bench made before the ring's plate ties, which CI leaves to `make duty` because its 48 samples take
+about 160 CPU minutes. The osc, ripple and block figures come from one `signoff sim` run of each bench
+at each corner (the ripple and buf figures before the ring's plate ties and the replica's follower,
+the osc and inj figures after them), and the logic and reset figures from Icarus. `doc/crossings.rst` holds the block
+benches at the crossings of the corners (`make crossings`), run before the plate ties and the offset
+pair. No figure here is random jitter, except the jitter estimates, which say so.
 
 ## Running it
 
@@ -97,7 +101,7 @@ make setup loop
 ```
 
 `signoff sim` exits non-zero while any row of the bench is missed or not measured, so while
-ref_spur and model_agreement stand in `signoff/pending` this command prints every figure and then
+model_agreement stands in `signoff/pending` this command prints every figure and then
 ends with make's error line. That exit status means an open row, not a broken install; a failed
 simulation says so in its own message above the figures.
 
@@ -112,7 +116,8 @@ slitx_ctrl. Any bench declared in `signoff/slitx.toml` runs alone at one corner 
 `signoff sim signoff/slitx.toml BENCH --corner tt` (or `slow`, `fast`), and CI runs
 `signoff run signoff/slitx.toml` over every corner. The longer sweeps are make targets outside CI:
 `make duty CORNER=slow`, `make loop-long CORNER=slow` (the whole-transistor settling run,
-`doc/loop_long.rst`) and `make crossings`.
+`doc/loop_long.rst`), `make crossings` and `make ring-drift` (the ring's period from 30 to 300 ns
+after a start, which must hold within 0.01 %).
 
 ## Benches
 
@@ -148,3 +153,4 @@ circuitry, and no specification row reads them.
 - `doc/bringup.rst`: the loop's bring-up from behavioural blocks to transistors.
 - `doc/phase_noise.png`: phase noise by source, an estimate from the noise budget.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
+- `doc/attempts/`: the recorded attempts at each row still missed.

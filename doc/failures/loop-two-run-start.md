@@ -12,4 +12,4 @@ Not established. The behavioural ring's timing against the pulse (theta from the
 
 ## Fix
 
-Open. The theta of the macro in lock must be measured against the settling run's before the two runs can agree. Until then the lock row (missed at fast), ref_spur and model_agreement stand in signoff/pending.
+Two causes were found and mended. The switched-off bank plates floated, so the macro's ring ran up to 0.13 % away from the band curves read early in the block measurements (doc/failures/ring-plate-float.md), and the replica's ring-stage copy put a 100 MHz ripple on vring (doc/failures/replica-supply-packets.md). With the plate ties and the copy on its own follower, the transistor run's corrections have the settling run's sign at every corner (+7.8 to +8.4 ps a cycle at tt and +8.0 to +9.4 ps at fast, `signoff sim` of the loop bench), and lock_ps is 1.28 ps at tt and 1.66 ps at fast. After the 30 ps step the transistors still hold about 6 ps from their start at tt while the model returns within 1 ps, which keeps the model agreement row open.
