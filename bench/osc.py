@@ -8,6 +8,8 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 import measure
 import simrun
 
@@ -125,6 +127,14 @@ def cycle_frequency(t, v, level, edge, start):
     return CYCLES / (times[-1] - times[0])
 
 
+def swing_middle(t, v, start):
+    """Level halfway between the lowest and highest value after start."""
+    window = np.asarray(v, dtype=float)[np.asarray(t) >= start]
+    if window.size < 2 or not np.all(np.isfinite(window)):
+        raise OscError("no finite samples to read a swing from")
+    return float(window.min() + window.max()) / 2
+
+
 def frequency(header, netlist, workdir, band, vctrl):
     """Ring frequency in MHz for one band and control voltage, read from divclk and checked on p1."""
     tstop = SETTLE + 2.0 * (CYCLES + 4) / (guess_mhz(band, vctrl) * 1e6)
@@ -138,13 +148,17 @@ def frequency(header, netlist, workdir, band, vctrl):
             continue
 
         # Cross-check the ring node itself: divclk rises on the falling edge of p1
-        vring = float(wave["v(vring)"][t >= start].mean())
-        ring = cycle_frequency(t, wave["v(p1)"], vring / 2, "fall", start)
-        if ring is None or abs(ring - buffered) > AGREEMENT * ring:
+        # p1 is read at the middle of its own swing, because a weak stage need not reach vring / 2.
+        ring = cycle_frequency(t, wave["v(p1)"], swing_middle(t, wave["v(p1)"], start), "fall", start)
+        if ring is None:
+            # p1 leads divclk by the converter's delay, so it can lose its first whole cycle to start
+            tstop *= 1.5
+            continue
+        if abs(ring - buffered) > AGREEMENT * ring:
             raise OscError(f"band {band} at {vctrl:.3f} V: divclk gives {buffered / 1e6:.2f} MHz "
-                           f"but p1 gives {ring and ring / 1e6:.2f} MHz")
+                           f"but p1 gives {ring / 1e6:.2f} MHz")
         return buffered / 1e6
-    raise OscError(f"band {band} at {vctrl:.3f} V: fewer than {CYCLES} cycles on divclk by {tstop / 3:.3g} s")
+    raise OscError(f"band {band} at {vctrl:.3f} V: fewer than {CYCLES} whole cycles on divclk or p1 by {tstop:.3g} s")
 
 
 def overlaps(bottom, top):

@@ -93,3 +93,25 @@ def test_cpu_minutes_count_a_child_once():
     subprocess.run([sys.executable, "-c", burn], check=True)
     spent = osc.cpu_minutes() - before
     assert 0.55 / 60 <= spent <= 1.0 / 60
+
+
+def test_swing_middle_known_answer():
+    t = np.linspace(0, 10e-9, 2001)
+    v = 0.6 + 0.4 * np.sin(2 * np.pi * 1e9 * t)
+    assert osc.swing_middle(t, v, 2e-9) == pytest.approx(0.6, abs=1e-3)
+    assert osc.swing_middle(t, 0.2 + 0.3 * (v > 0.6), 0.0) == pytest.approx(0.35, abs=1e-9)
+
+
+def test_swing_middle_reads_after_start_only():
+    t = np.linspace(0, 10e-9, 1001)
+    v = np.where(t < 5e-9, 1.8, 0.5 + 0.1 * np.sin(2 * np.pi * 1e9 * t))
+    assert osc.swing_middle(t, v, 6e-9) == pytest.approx(0.5, abs=1e-3)
+
+
+def test_swing_middle_rejects_garbled_wave():
+    t = np.linspace(0, 10e-9, 101)
+    v = np.full(t.size, np.nan)
+    with pytest.raises(osc.OscError):
+        osc.swing_middle(t, v, 0.0)
+    with pytest.raises(osc.OscError):
+        osc.swing_middle(t, np.ones(t.size), 20e-9)
