@@ -4,7 +4,6 @@ import argparse
 import os
 import pathlib
 import re
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -110,12 +109,6 @@ def temperature():
 
 def speed():
     return CORNER_SPEED.get(simrun.corner(), max(CORNER_SPEED.values()))
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def bits(value, width):
@@ -1147,7 +1140,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
         log(f"pump: icp {code}: up {figures['up_ua']:.3f} uA, down {figures['dn_ua']:.3f} uA, "
             f"offset {figures['offset_ps']:+.2f} ps, on-time {figures['on_time_ps']:.1f} ps")
     log(f"blocks: bands, pump, PFD and filter done after {(time.time() - started) / 60:.1f} minutes, "
-        f"{cpu_minutes():.1f} CPU minutes")
+        f"{simrun.cpu_minutes():.1f} CPU minutes")
 
     # Lock points of the injection rows, which must not rest on scaled points
     rows = []
@@ -1168,7 +1161,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
     paths = dict(results[0])
     paths["p1fall_to_div_ps"] = divider_path(results[1], results[2])
     free, ugb = results[3:-1], results[-1]
-    log(f"blocks: paths, regulator and free-running rings done, {cpu_minutes():.1f} CPU minutes")
+    log(f"blocks: paths, regulator and free-running rings done, {simrun.cpu_minutes():.1f} CPU minutes")
     width, ring_mhz, correction_rows, measured_thetas_ps = injection_sweep(workers, rows, free)
 
     source = "signoff's corner header and cell netlist" if os.environ.get("SIGNOFF_NETLIST") else "a scratch header"
@@ -1205,7 +1198,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
             "p1fall_to_div_ps": paths["p1fall_to_div_ps"],
         },
     }
-    log(f"blocks: done after {(time.time() - started) / 60:.1f} minutes wall, {cpu_minutes():.1f} CPU minutes")
+    log(f"blocks: done after {(time.time() - started) / 60:.1f} minutes wall, {simrun.cpu_minutes():.1f} CPU minutes")
     return params, {"gain10": rows[-1][3], "current10": current10}
 
 
@@ -1249,7 +1242,7 @@ def main():
     print(f"lead_threshold_ps = {params['pfd']['lead_threshold_ps']:.6g}")
     for code, offset in zip(params["pump"]["icp"], params["pump"]["offset_ps"]):
         print(f"pump_offset_icp{code}_ps = {offset:.6g}")
-    print(f"cpu_min = {cpu_minutes():.3g}")
+    print(f"cpu_min = {simrun.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

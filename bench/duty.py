@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import sys
 
 import numpy as np
@@ -38,7 +37,7 @@ STEP = 10e-12
 PULSE_LAG = 80e-12
 LOCK_PS = 5.0
 
-PROBES = ["v(out)", "v(p1)", "v(xinj.main_d3)", "v(vring)", "v(pulse)"]
+PROBES = ["v(out)", "v(divclk)", "v(p1)", "v(xinj.main_d3)", "v(vring)", "v(pulse)"]
 
 
 class DutyError(RuntimeError):
@@ -179,7 +178,7 @@ def main():
     out_edges = measure.crossings(t, wave["v(out)"], supply() / 2, "rise")
     error = lock_error(out_edges, start, stop)
     duties = cycle_duties(t, wave["v(out)"], supply() / 2, start, stop)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    divider = cycle_duties(t, wave["v(divclk)"], supply() / 2, start, stop)
 
     # Report where the last pulse peaked against p1, for the log only
     last = t >= stop - TREF
@@ -196,11 +195,12 @@ def main():
     print(f"duty_low_pct = {duties.min():.3f}")
     print(f"duty_high_pct = {duties.max():.3f}")
     print(f"duty_mean_pct = {duties.mean():.3f}")
+    print(f"divclk_mean_pct = {divider.mean():.3f}")
     if error * 1e12 > LOCK_PS:
         raise DutyError(f"the ring is not injection-locked: {N} cycles differ from a reference period "
                         f"by up to {error * 1e12:.1f} ps")
     print(f"duty_pct = {worst(duties):.3f}")
-    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}")
+    print(f"cpu_min = {simrun.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

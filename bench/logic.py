@@ -6,7 +6,6 @@ import copy
 import json
 import os
 import pathlib
-import resource
 import subprocess
 import sys
 import time
@@ -15,6 +14,8 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from model import params as model_params  # noqa: E402
 from model import run as model_run  # noqa: E402
+
+import simrun  # noqa: E402
 
 CASES_DIR = ROOT / "tests" / "cases"
 BENCH = ROOT / "bench" / "logic_tb.sv"
@@ -225,12 +226,9 @@ def main():
                 failures += 1
                 print(f"case {name}: FAIL, {why} ({seconds:.1f} s)", flush=True)
 
-    self_usage = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = self_usage.ru_utime + self_usage.ru_stime + children.ru_utime + children.ru_stime
     print(f"failures = {failures}")
     print(f"cases = {len(CASES)}")
-    print(f"cpu_min = {cpu / 60:.2f}")
+    print(f"cpu_min = {simrun.cpu_minutes():.2f}")
     return 1 if crashed else 0
 
 

@@ -1,6 +1,5 @@
 """Closed loop on transistors"""
 
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -8,6 +7,7 @@ import numpy as np
 
 import core
 import measure
+import simrun
 
 N = 10
 TARGET_MHZ = 1000.0
@@ -97,7 +97,6 @@ def main():
 
     inj = figures(waves["inj"], "injection on")
     pll = figures(waves["pll"], "PLL-only")
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vlock:.4f}")
     print(f"preset_trim = {trim}")
@@ -105,7 +104,7 @@ def main():
         print(f"{key} = {value:.4g}")
     print(f"lock_pllonly_ps = {pll['lock_ps']:.4g}")
     print(f"spur_pllonly_dbc = {pll['spur_dbc']:.4g}")
-    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}")
+    print(f"cpu_min = {simrun.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import math
 import os
 import pathlib
-import resource
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -138,27 +137,27 @@ def swing_middle(t, v, start):
 def frequency(header, netlist, workdir, band, vctrl):
     """Ring frequency in MHz for one band and control voltage, read from divclk and checked on p1."""
     tstop = SETTLE + 2.0 * (CYCLES + 4) / (guess_mhz(band, vctrl) * 1e6)
-    for _ in range(3):
-        wave = simulate(header, netlist, workdir, band, vctrl, tstop)
+    for _ in range(4):
+        ran = tstop
+        wave = simulate(header, netlist, workdir, band, vctrl, ran)
         t = wave["time"]
         start = max(SETTLE, t[-1] / 3)
         buffered = cycle_frequency(t, wave["v(divclk)"], supply() / 2, "rise", start)
-        if buffered is None:
-            tstop *= 3
-            continue
 
         # Cross-check the ring node itself: divclk rises on the falling edge of p1
         # p1 is read at the middle of its own swing, because a weak stage need not reach vring / 2.
         ring = cycle_frequency(t, wave["v(p1)"], swing_middle(t, wave["v(p1)"], start), "fall", start)
-        if ring is None:
-            # p1 leads divclk by the converter's delay, so it can lose its first whole cycle to start
-            tstop *= 1.5
+
+        # Lengthen a run that the guess made too short; p1 can also lose a whole cycle to start,
+        # because it leads divclk by the converter's delay
+        if buffered is None or ring is None:
+            tstop *= 2
             continue
         if abs(ring - buffered) > AGREEMENT * ring:
             raise OscError(f"band {band} at {vctrl:.3f} V: divclk gives {buffered / 1e6:.2f} MHz "
                            f"but p1 gives {ring / 1e6:.2f} MHz")
         return buffered / 1e6
-    raise OscError(f"band {band} at {vctrl:.3f} V: fewer than {CYCLES} whole cycles on divclk or p1 by {tstop:.3g} s")
+    raise OscError(f"band {band} at {vctrl:.3f} V: fewer than {CYCLES} whole cycles on divclk or p1 by {ran:.3g} s")
 
 
 def overlaps(bottom, top):
@@ -190,13 +189,8 @@ def sweep(header, netlist, base, vctrls, workers=WORKERS):
         return dict(zip(jobs, pool.map(one, jobs)))
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def main():
+    simrun.yield_cores()
     header, netlist = simrun.header(), simrun.netlist()
     base = os.environ.get("SIGNOFF_DIR") or str(simrun.workdir("osc"))
     print(f"osc bench: 8 bands at {VCTRL_LOW}, {VMID} and {VCTRL_HIGH} V in {base}", flush=True)
@@ -210,7 +204,7 @@ def main():
         print(f"overlap_pct = {value:.2f}")
     for band in BANDS:
         print(f"f_b{band}_mv950_mhz = {result[(band, VMID)]:.2f}")
-    print(f"cpu_min = {cpu_minutes():.3g}")
+    print(f"cpu_min = {simrun.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

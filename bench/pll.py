@@ -4,7 +4,6 @@ import importlib.util
 import json
 import math
 import os
-import resource
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -25,8 +24,10 @@ WORKERS = int(os.environ.get("SLITX_WORKERS", "0"))
 MODEL_DIR = simrun.ROOT / "model"
 
 # Settling run: behavioural ring and divider, every other block in transistors
+# It ends at 2.0 us because C1 then lies within 0.01 mV of where a 2.4 us run leaves it at every
+# corner, while the drift windows wander by about 0.1 ps from cycle noise alone.
 SETTLE_ERROR = 50e-12
-SETTLE_TSTOP = 2.4e-6
+SETTLE_TSTOP = 2.0e-6
 SETTLE_FIRST_EDGE = 40e-9
 SETTLE_WINDOWS = 3
 SETTLE_WINDOW = 0.35e-6
@@ -36,13 +37,14 @@ SETTLE_MAX_STEP = 1e-9
 
 # Transistor run: whole macro started in lock, with a reference phase step
 PRE_TSTOP = 30e-9
+CONVERTER_TSTOP = 9e-9
 PRE_RELEASE = 8.3e-9
 PRE_REF_EDGE = 22e-9
 START_AFTER = 5e-9
 PUMP_LEAD = 1
-STEP_CYCLE = 6
+STEP_CYCLE = 3
 STEP = 30e-12
-STEP_SETTLE = 12
+STEP_SETTLE = 7
 TAIL = 20
 RUN_MAX_STEP = 20e-12
 
@@ -58,12 +60,6 @@ class BenchError(RuntimeError):
 
 def log(text):
     print(text, flush=True)
-
-
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
 def load_module(name, path):
@@ -414,17 +410,16 @@ xpfd vdd 0 0 div up upb dn dnb lead slitx_pfd
 def divider_then_settle(params, state):
     """The macro's own divider delay from a free-running start, then the settling run with it.
 
-    A first start finds the converters' coupling offsets, and a second one with them preset reads
-    the divider's delay as it is once the converters have settled.
+    A short first start finds the converters' coupling offsets, and a second one with them preset
+    reads the divider's delay as it is once the converters have settled.
     """
     state = dict(state)
     state["ldo"] = regulator_state(params, state)
-    first = pre_run(state, "pre_converters")
+    first = converter_run(state)
     second = pre_run(state, "pre_divider", first["converter_ic"])
     delay_ps = second["p1fall_to_div"] * 1e12
-    log(f"transistor run: the macro's div follows the fall of p1 by {delay_ps:.1f} ps "
-        f"({first['p1fall_to_div'] * 1e12:.1f} ps before the converters settle), "
-        f"the parameter set says {float(params['paths']['p1fall_to_div_ps']):.1f} ps")
+    log(f"transistor run: the macro's div follows the fall of p1 by {delay_ps:.1f} ps once the converters "
+        f"have settled, the parameter set says {float(params['paths']['p1fall_to_div_ps']):.1f} ps")
     settled = settle_run(params, state, p1fall_to_div_ps=delay_ps, driver_ps=driver_delay())
     settled["p1fall_to_div_ps"] = delay_ps
     settled["converter_ic"] = first["converter_ic"]
@@ -516,16 +511,49 @@ def pre_run(state, name="pre", converters=None):
     converters presets the converters' coupling nodes; without them the nodes start at their operating
     point and the divider's delay reads as it is before the converters settle.
     """
-    log(f"transistor run: free-running start ({name}), injection and pump off")
-    ic = regulator_ic(state)
-    ic.update(converters or {})
-    wave = core.run_core(name, PRE_TSTOP, probes=PRE_PROBES, n=N, band=int(state["band"]), trim=int(state["trim"]),
-                         vctrl=float(state["vctrl_v"]), vc1=float(state["vc1_v"]), inject=False, pump=False,
-                         release_at=PRE_RELEASE, first_edge=PRE_REF_EDGE, ic=ic)
+    wave = free_start(state, name, PRE_TSTOP, converters)
     result = pre_figures(wave)
     if converters:
         result["converter_ic"] = dict(converters)
     return result
+
+
+def free_start(state, name, tstop, converters=None):
+    """Waveforms of the macro running free from a state, injection and pump off."""
+    log(f"transistor run: free-running start ({name}), injection and pump off")
+    ic = regulator_ic(state)
+    ic.update(converters or {})
+    return core.run_core(name, tstop, probes=PRE_PROBES, n=N, band=int(state["band"]), trim=int(state["trim"]),
+                         vctrl=float(state["vctrl_v"]), vc1=float(state["vc1_v"]), inject=False, pump=False,
+                         release_at=PRE_RELEASE, first_edge=PRE_REF_EDGE, ic=ic)
+
+
+def converter_run(state):
+    """Converter coupling offsets from the first nanoseconds of a free-running start."""
+    nodes, coupling = converter_offsets(free_start(state, "pre_converters", CONVERTER_TSTOP))
+    return {"converter_ic": nodes, "coupling": coupling}
+
+
+def converter_offsets(wave):
+    """Start of each converter coupling node at its operating point less the step that the swinging
+    ring gives it, and that step as a share of the ring node's own."""
+    t = wave["time"]
+    early = (t > 3e-9) & (t < 8e-9)
+    if t[-1] < 8e-9 or np.count_nonzero(early) < 2:
+        raise BenchError("the free-running start ends before the converters' coupling window")
+    nodes = {}
+    shifts = []
+    for index in (1, 2, 3):
+        node = f"v(xcore.xbuf.a{index})"
+        start = float(wave[node][0])
+        shift = float(np.mean(wave[node][early])) - start
+        swing = float(np.mean(wave[f"v(xcore.p{index})"][early])) - float(wave[f"v(xcore.p{index})"][0])
+        nodes[f"xcore.xbuf.a{index}"] = start - shift
+        if abs(swing) > 0.05:
+            shifts.append(shift / swing)
+    if not shifts:
+        raise BenchError("no ring node moved far enough from its preset to scale the converter coupling")
+    return nodes, float(np.mean(shifts))
 
 
 def pre_figures(wave):
@@ -550,23 +578,10 @@ def pre_figures(wave):
     delay = float(np.median(lags))
     freq = (min(p1.size, 16) - 1) / (p1[-1] - p1[-min(p1.size, 16)]) / 1e6
 
-    # Converter coupling nodes: start each at its operating point less the step that the swinging ring gives it
-    early = (t > 3e-9) & (t < 8e-9)
-    nodes = {}
-    shifts = []
-    for index in (1, 2, 3):
-        node = f"v(xcore.xbuf.a{index})"
-        start = float(wave[node][0])
-        shift = float(np.mean(wave[node][early])) - start
-        swing = float(np.mean(wave[f"v(xcore.p{index})"][early])) - float(wave[f"v(xcore.p{index})"][0])
-        nodes[f"xcore.xbuf.a{index}"] = start - shift
-        if abs(swing) > 0.05:
-            shifts.append(shift / swing)
-    if not shifts:
-        raise BenchError("no ring node moved far enough from its preset to scale the converter coupling")
+    nodes, coupling = converter_offsets(wave)
     return {"falls": p1, "period": period, "freq_mhz": freq, "p1fall_to_div": delay, "div": div, "release": release, "first_after": first_after,
             "ref_to_pin": float(measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")[0]) - PRE_REF_EDGE,
-            "release_to_pin": release - PRE_RELEASE, "converter_ic": nodes, "coupling": float(np.mean(shifts)),
+            "release_to_pin": release - PRE_RELEASE, "converter_ic": nodes, "coupling": coupling,
             "vn0": float(wave["v(xcore.xinj.vn)"][0]), "ca0": float(wave["v(xcore.xinj.ca)"][0])}
 
 
@@ -767,12 +782,12 @@ def block_subset(mode):
     return (5 * FREF / 1e6, 10 * FREF / 1e6), (5, 10)
 
 
-def measure_blocks(workdir, mode="model"):
+def measure_blocks(workdir, mode, workers):
     blocks = load_module("slitx_blocks", simrun.ROOT / "bench" / "blocks.py")
     params_module = load_module("slitx_params", MODEL_DIR / "params.py")
     rows_mhz, pump_codes = block_subset(mode)
-    log(f"blocks: measuring at {simrun.corner()} with {WORKERS} workers")
-    params = blocks.measure(WORKERS, rows_mhz, pump_codes)
+    log(f"blocks: measuring at {simrun.corner()} with {workers} workers")
+    params = blocks.measure(workers, rows_mhz, pump_codes)
     params_module.check(params)
     path = workdir / "params.json"
     params_module.save(params, path)
@@ -789,23 +804,24 @@ def print_figures(figures, source):
 
 
 def main(mode):
-    global WORKERS
     started = time.time()
-    WORKERS = WORKERS or DEFAULT_WORKERS[mode]
+    workers = WORKERS or DEFAULT_WORKERS[mode]
+    if mode == "model":
+        simrun.yield_cores()
     corner = simrun.corner()
     workdir = simrun.workdir("pll")
     log(f"{mode} bench at {corner}: N = {N}")
-    params = measure_blocks(workdir, mode)
+    params = measure_blocks(workdir, mode, workers)
     model = load_module("slitx_model_run", MODEL_DIR / "run.py")
     state, figures = model_state(model, params, workdir)
 
     # Model runs of the model bench's rows; the loop bench needs only the model's settled state and
     # step response, so its rows never fail for a model row
     if mode == "model":
-        jobs = model_jobs(model, params, workdir, corner, WORKERS)
+        jobs = model_jobs(model, params, workdir, corner, workers)
     else:
         jobs = [lambda: divider_then_settle(params, state)]
-    with ThreadPoolExecutor(max_workers=max(WORKERS, 2)) as pool:
+    with ThreadPoolExecutor(max_workers=max(workers, 2)) as pool:
         futures = [pool.submit(job) for job in jobs]
         results = [future.result() for future in futures]
     if mode == "loop":
@@ -824,6 +840,8 @@ def main(mode):
         (workdir / "settled.json").write_text(json.dumps(settled["state"], indent=1) + "\n")
 
         # Transistor run from the settled state, placed by a short free-running start of the macro
+        # The start runs at the settled state with its regulator nodes, because a start at the presets
+        # read the ring 0.27 MHz further from the band curve at slow and began the run off lock.
         pre = pre_run(settled["state"], "pre", settled["converter_ic"])
         pre["coupling"] = settled["coupling"]
         pre, start = rescale(pre, params, settled["state"], settled["state"])
@@ -858,5 +876,5 @@ if __name__ == "__main__":
     except Exception as error:
         print(f"{sys.argv[1]} bench failed: {error}", file=sys.stderr)
         status = 1
-    print(f"cpu_min = {cpu_minutes():.3g}")
+    print(f"cpu_min = {simrun.cpu_minutes():.3g}")
     sys.exit(status)

@@ -4,9 +4,10 @@ import argparse
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
+
+import simrun
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 TESTBENCH = ROOT / "bench" / "reset_tb.sv"
@@ -74,10 +75,7 @@ def main():
     figures = reset_test(args.testbench, sources, workdir)
     print(f"checked_outputs = {figures['checked_outputs']}")
     print(f"unknown_outputs = {figures['unknown_outputs']}")
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
-    print(f"cpu_min = {cpu / 60:.3g}")
+    print(f"cpu_min = {simrun.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

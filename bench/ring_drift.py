@@ -3,7 +3,6 @@
 import os
 import pathlib
 import re
-import resource
 import sys
 
 import numpy as np
@@ -152,12 +151,6 @@ def simulate(header, netlist, folder, band, stop, probes, state=None):
     return simrun.read_wrdata(folder / "out.dat", probes)
 
 
-def cpu_minutes():
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
-
-
 def main():
     header, netlist = simrun.header(), simrun.netlist()
     corner = simrun.corner()
@@ -200,7 +193,7 @@ def main():
                 print(f"plate1_{bit}_min_b{band}_v = {plate.min():.4f}")
                 print(f"plate1_{bit}_max_b{band}_v = {plate.max():.4f}")
 
-    print(f"cpu_min = {cpu_minutes():.3g}")
+    print(f"cpu_min = {simrun.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

@@ -2,7 +2,6 @@
 
 import math
 import os
-import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -230,6 +229,7 @@ def lock_point(frequency, target=TARGET_MHZ, tolerance=TOLERANCE_MHZ):
 
 
 def main():
+    simrun.yield_cores()
     print(f"ripple bench: {RIPPLE_VPP * 1e3:.0f} mVpp at {RIPPLE_HZ / 1e6:.0f} MHz on the rail, "
           f"ring at {TARGET_MHZ:.0f} MHz", flush=True)
     cache = {}
@@ -253,7 +253,6 @@ def main():
     rail = float(np.ptp(wave["v(vdd)"][span]))
     vring = float(np.ptp(wave["v(vring)"][span]))
     drift = float(wave["v(vctrl)"][-1] - wave["v(vctrl)"][np.argmax(span)])
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     print(f"band = {band}")
     print(f"vctrl_v = {vctrl:.4f}")
@@ -262,7 +261,7 @@ def main():
     print(f"vring_ripple_mvpp = {vring * 1e3:.4f}")
     print(f"vctrl_drift_mv = {drift * 1e3:.4f}")
     print(f"fdev_pct = {peak:.4f}")
-    print(f"cpu_min = {(cpu.ru_utime + cpu.ru_stime) / 60:.3g}")
+    print(f"cpu_min = {simrun.cpu_minutes():.3g}")
 
 
 if __name__ == "__main__":

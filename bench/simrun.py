@@ -2,6 +2,7 @@
 
 import os
 import pathlib
+import resource
 import subprocess
 from concurrent.futures import ThreadPoolExecutor
 
@@ -24,6 +25,22 @@ FATAL = (
 
 class SimError(RuntimeError):
     pass
+
+
+def cpu_minutes():
+    """CPU minutes of this process and of every simulator run it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
+
+
+def yield_cores():
+    """Run below normal priority.
+
+    The loop bench's settling and transistor runs are serial and set the wall time of a whole
+    sign-off run, so benches with time to spare leave the cores to them.
+    """
+    os.nice(5)
 
 
 def corner():

@@ -5,7 +5,8 @@ The plan was reviewed before any circuit was designed, and a second time later, 
 read only the requirements and the plan. They worked concrete cases by hand and reported only
 faults they could show. Each case below changed the design. The last column names the bench or run
 that covers it; "open" means the part that will cover it is not built yet, and the case is listed
-in ``signoff/pending``.
+in ``signoff/pending``. Rows marked B were found by the project's own benches rather than by a
+review.
 
 .. list-table::
    :header-rows: 1
@@ -172,7 +173,10 @@ in ``signoff/pending``.
      - One script serves the ``model`` and ``loop`` benches. The loop uses the two-run form: a
        settling run with a behavioural ring and divider, then a short transistor run started in
        lock. Every command bench prints cpu_min. The loop bench measures only the N = 10 blocks
-       that it reads, and the band and c(θ) runs are thinned.
+       that it reads, and the band and c(θ) runs are thinned. The settling run ends at 2.0 us,
+       the transistor run is 34 reference cycles, the converters' start stops at 9 ns, CI starts
+       every bench at once, and the benches beside the loop run at lower priority
+       (``doc/failures/ci-wall-time.md``).
      - CI wall time and each bench's cpu_min; ``make loop-long`` keeps the whole transistor
        settling run; the settle figure and the CPU budgets are open (``loop_settle``,
        ``model_blocks_cpu``, ``loop_bench_cpu``).
@@ -236,3 +240,12 @@ in ``signoff/pending``.
      - minor
      - The README says what the exit status means.
      - the README's two commands on a clean clone.
+   * - B1
+     - Under mismatch at slow the buffered duty reached 54.20 %, and with the output driver
+       skewed to centre it, 44.90 %, because the minimum-size second converter inverter turned
+       the slow edges of its input into a duty error that the converter's feedback does not see.
+     - major
+     - Not fixed. Wider second and third converter inverters met the row at every corner but
+       put the loop's lock figure at 7.47 ps at fast, so the buffer keeps its first sizes
+       (``slitx:spec:duty`` in ``signoff/pending``).
+     - ``duty`` bench (``make duty``, outside CI); ``buf`` bench.

@@ -88,10 +88,10 @@ def test_run_length_guess_falls_with_band():
 # CPU time
 
 def test_cpu_minutes_count_a_child_once():
-    before = osc.cpu_minutes()
+    before = simrun.cpu_minutes()
     burn = "import time\nwhile time.process_time() < 0.6: pass"
     subprocess.run([sys.executable, "-c", burn], check=True)
-    spent = osc.cpu_minutes() - before
+    spent = simrun.cpu_minutes() - before
     assert 0.55 / 60 <= spent <= 1.0 / 60
 
 

@@ -371,6 +371,32 @@ def test_pre_figures_known_answer():
     assert pre["converter_ic"]["xcore.xbuf.a2"] == pytest.approx(0.9 + 0.7 * 0.475, abs=1e-3)
 
 
+def test_converter_offsets_from_a_short_start():
+    print("converter offsets: a 9 ns start gives the same coupling and presets as the whole one")
+    wave, _ = pre_wave(coupling=0.4)
+    short = {key: values[wave["time"] <= pll.CONVERTER_TSTOP] for key, values in wave.items()}
+    nodes, coupling = pll.converter_offsets(short)
+    assert coupling == pytest.approx(0.4, rel=1e-3)
+    assert nodes["xcore.xbuf.a1"] == pytest.approx(0.9 - 0.4 * 0.475, abs=1e-3)
+    assert nodes["xcore.xbuf.a2"] == pytest.approx(0.9 + 0.4 * 0.475, abs=1e-3)
+    assert nodes["xcore.xbuf.a3"] == pytest.approx(0.9 - 0.4 * 0.475, abs=1e-3)
+
+
+def test_converter_offsets_fail_on_a_start_too_short():
+    wave, _ = pre_wave()
+    short = {key: values[wave["time"] <= 6e-9] for key, values in wave.items()}
+    with pytest.raises(pll.BenchError):
+        pll.converter_offsets(short)
+
+
+def test_converter_offsets_fail_on_a_still_ring():
+    wave, _ = pre_wave()
+    for index in (1, 2, 3):
+        wave[f"v(xcore.p{index})"] = np.full(wave["time"].size, 0.4)
+    with pytest.raises(pll.BenchError):
+        pll.converter_offsets(wave)
+
+
 def test_pre_figures_late_divider():
     print("free-running start: a divider delay past one ring period reads as the next fall's")
     wave, _ = pre_wave(lag=1150 * PS, latency=1)

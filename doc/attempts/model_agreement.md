@@ -11,3 +11,5 @@ The row asks that the model and the transistors agree within 20 % on the respons
 ## What is left
 
 In attempt 2 at tt the transistors follow the model for the first three cycles after the step (-30.3, -21.4, -14.6 ps against -30.0, -19.1, -11.0 ps). The model then returns to within 1 ps by the seventh cycle, while the transistors stop near -6.3 ps and recover only with the loop's own time constant. The injection therefore pulls the transistor ring back to a timing about 6 ps from where it started, which points to a difference in c(θ) near the lock point or in the pump's charge in the cycles after the step, neither of which has been isolated. The row stays in `signoff/pending`.
+
+The loop bench's transistor run has since been shortened to 34 reference cycles, with the step three cycles after the pump starts and the settling run ending at 2.0 us. This changes no circuit, so it is not counted as an attempt. One `signoff sim` run of the loop bench at each corner then gave 26.1 / 20.7 / 22.4 %, with the same hold of 4 to 7 ps after the step.

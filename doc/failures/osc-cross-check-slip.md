@@ -8,4 +8,4 @@ The bench reads the frequency on divclk and checks it against p1's falling edges
 
 ## Fix
 
-When p1 has too few whole cycles, the run is made 1.5 times longer and read again, as the bench already did for divclk. p1 is read at the middle of its own swing rather than at vring / 2, so a weak stage is still counted. The message names both nodes when neither gives enough cycles.
+When p1 or divclk has too few whole cycles, the run is made twice as long and read again, up to three times. p1 is read at the middle of its own swing rather than at vring / 2, so a weak stage is still counted. The message names both nodes when neither gives enough cycles.
