@@ -806,9 +806,12 @@ def print_figures(figures, source):
 def main(mode):
     started = time.time()
     workers = WORKERS or DEFAULT_WORKERS[mode]
+    corner = simrun.corner()
     if mode == "model":
         simrun.yield_cores()
-    corner = simrun.corner()
+    elif corner != "fast":
+        # The loop benches' block measurements all start at once; the fast corner's go first
+        simrun.yield_cores(simrun.NICE_LOOP_SHORT)
     workdir = simrun.workdir("pll")
     log(f"{mode} bench at {corner}: N = {N}")
     params = measure_blocks(workdir, mode, workers)

@@ -4,6 +4,7 @@ import os
 import pathlib
 import resource
 import subprocess
+import time
 from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
@@ -34,13 +35,17 @@ def cpu_minutes():
     return (own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime) / 60
 
 
-def yield_cores():
-    """Run below normal priority.
+# Priorities under a whole sign-off run, as nice increments. The fast corner's loop bench has the
+# longest serial runs and sets the wall time; the other loop benches have a few minutes to spare, and
+# the model, osc and ripple benches have many. At nice 19 a bench takes about 1.5 % of a core that a
+# bench at nice 0 also wants, so the serial runs keep their cores (at nice 5 they kept about 60 %).
+NICE_BACKGROUND = 19
+NICE_LOOP_SHORT = 4
 
-    The loop bench's settling and transistor runs are serial and set the wall time of a whole
-    sign-off run, so benches with time to spare leave the cores to them.
-    """
-    os.nice(5)
+
+def yield_cores(increment=NICE_BACKGROUND):
+    """Run below normal priority by the given nice increment."""
+    os.nice(increment)
 
 
 def corner():
@@ -176,8 +181,10 @@ def run(name, circuit, analysis, vectors, options="", extra_control=""):
     text = deck(name, circuit, analysis, vectors, datafile, options, extra_control)
     (folder / "run.sp").write_text(text)
     (folder / datafile).unlink(missing_ok=True)
+    started = time.monotonic()
     code, log = ngspice("run.sp", folder)
     (folder / "run.log").write_text(log)
+    (folder / "wall_s.txt").write_text(f"{time.monotonic() - started:.1f}\n")
     check_log(name, folder, code, log)
     return read_wrdata(folder / datafile, vectors)
 
