@@ -4,6 +4,7 @@ import importlib.util
 import json
 import math
 import os
+import pathlib
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -34,6 +35,11 @@ SETTLE_WINDOW = 0.35e-6
 SETTLE_LIMIT_PCT = 2.0
 DRIFT_FLOOR = 0.5e-12
 SETTLE_MAX_STEP = 1e-9
+# The transistor run's free-running start runs from the settling run's state this long before its
+# end, while the settling run finishes: C1 then lies within 0.01 mV of its final value, and the
+# start takes about as long as the settling run's last 0.25 us.
+SETTLE_EARLY = 0.25e-6
+EARLY_POLL = 2.0
 
 # Transistor run: whole macro started in lock, with a reference phase step
 PRE_TSTOP = 30e-9
@@ -348,12 +354,36 @@ def settle_check(windows, limit_pct=SETTLE_LIMIT_PCT, floor=DRIFT_FLOOR):
     return final, 100 * abs(last - final) / max(abs(final), floor)
 
 
-def settle_run(params, state, tstop=SETTLE_TSTOP, p1fall_to_div_ps=None, driver_ps=0.0):
-    """Settling run from the model's presets with a phase error; returns the final state and figures."""
+def early_analysis(tran, early_at, probes, datafile="early.dat", flag="early.ok"):
+    """Control lines that halt a transient at early_at, write the waveforms so far and a flag file,
+    and let the run go on to its end."""
+    return "\n".join([f"stop when time > {early_at:.6g}", tran, f"wrdata {datafile} " + " ".join(probes),
+                      f"shell touch {flag}", "delete all", "resume"])
+
+
+def wait_early(folder, future, poll=EARLY_POLL, datafile="early.dat", flag="early.ok", probes=None):
+    """Early waveforms of a run going on in future, once its flag file appears; None if the run ends first."""
+    folder = pathlib.Path(folder)
+    while not (folder / flag).exists():
+        if future.done():
+            future.result()
+            return None
+        time.sleep(poll)
+    return simrun.read_wrdata(folder / datafile, probes or SETTLE_PROBES)
+
+
+def settle_run(params, state, tstop=SETTLE_TSTOP, p1fall_to_div_ps=None, driver_ps=0.0, early_at=None):
+    """Settling run from the model's presets with a phase error; returns the final state and figures.
+
+    With early_at, the run also writes its waveforms up to that time to early.dat and then early.ok,
+    so that other work can start from the state there while the run finishes.
+    """
     body, placement = settle_circuit(params, state, tstop, p1fall_to_div_ps=p1fall_to_div_ps, driver_ps=driver_ps)
     log(f"settling run: band {state['band']}, trim {state['trim']}, vctrl {state['vctrl_v']:.4f} V, "
         f"first pulse {placement['theta0_ps']:.1f} ps from the fall of p1, {tstop * 1e6:.1f} us")
     analysis = f"tran {SETTLE_MAX_STEP:.3g} {tstop:.6g} 0 {SETTLE_MAX_STEP:.3g}"
+    if early_at is not None:
+        analysis = early_analysis(analysis, early_at, SETTLE_PROBES)
     # Tighten the truncation error control: the default lets the replica's and the pump's edges
     # wander by 10 to 20 ps from cycle to cycle, which is larger than the drift that is measured.
     wave = simrun.run("settle", body, analysis, SETTLE_PROBES, options="rshunt=1e12 trtol=1")
@@ -420,7 +450,30 @@ def divider_then_settle(params, state):
     delay_ps = second["p1fall_to_div"] * 1e12
     log(f"transistor run: the macro's div follows the fall of p1 by {delay_ps:.1f} ps once the converters "
         f"have settled, the parameter set says {float(params['paths']['p1fall_to_div_ps']):.1f} ps")
-    settled = settle_run(params, state, p1fall_to_div_ps=delay_ps, driver_ps=driver_delay())
+    driver_ps = driver_delay()
+
+    # The transistor run's free-running start runs from the state SETTLE_EARLY before the end, while
+    # the settling run finishes
+    early_at = SETTLE_TSTOP - SETTLE_EARLY
+    folder = simrun.workdir("settle")
+    for name in ("early.dat", "early.ok"):
+        (folder / name).unlink(missing_ok=True)
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        future = pool.submit(settle_run, params, state, p1fall_to_div_ps=delay_ps, driver_ps=driver_ps,
+                             early_at=early_at)
+        early_wave = wait_early(folder, future)
+        if early_wave is None:
+            raise BenchError("the settling run ended without writing its early waveforms")
+        if early_wave["time"][-1] < early_at:
+            raise BenchError(f"the settling run's early waveforms end at {early_wave['time'][-1]:.4g} s, "
+                             f"before {early_at:.4g} s")
+        early = settle_figures(early_wave, params, state, early_at)["state"]
+        log(f"transistor run: free-running start from the settling run's state at {early_at * 1e6:.2f} us")
+        pre = pre_run(early, "pre", first["converter_ic"])
+        pre["coupling"] = first["coupling"]
+        settled = future.result()
+    settled["early_state"] = early
+    settled["pre"] = pre
     settled["p1fall_to_div_ps"] = delay_ps
     settled["converter_ic"] = first["converter_ic"]
     settled["coupling"] = first["coupling"]
@@ -843,11 +896,10 @@ def main(mode):
         (workdir / "settled.json").write_text(json.dumps(settled["state"], indent=1) + "\n")
 
         # Transistor run from the settled state, placed by a short free-running start of the macro
-        # The start runs at the settled state with its regulator nodes, because a start at the presets
-        # read the ring 0.27 MHz further from the band curve at slow and began the run off lock.
-        pre = pre_run(settled["state"], "pre", settled["converter_ic"])
-        pre["coupling"] = settled["coupling"]
-        pre, start = rescale(pre, params, settled["state"], settled["state"])
+        # The start ran at the settling run's state SETTLE_EARLY before its end, with its regulator
+        # nodes, because a start at the presets read the ring 0.27 MHz further from the band curve at
+        # slow and began the run off lock; rescale moves it onto the final state.
+        pre, start = rescale(settled["pre"], params, settled["early_state"], settled["state"])
         wave, plan = transistor_run(params, start, pre)
         result, response = transistor_figures(wave, plan, start)
 

@@ -175,11 +175,13 @@ review.
        lock. Every command bench prints cpu_min. The loop bench measures only the N = 10 blocks
        that it reads, and the band and c(θ) runs are thinned. The settling run ends at 2.0 us,
        the transistor run is 34 reference cycles, the converters' start stops at 9 ns, CI starts
-       every bench at once, and the benches beside the loop run at lower priority
-       (``doc/failures/ci-wall-time.md``).
+       every bench at once, the benches beside the loop run at nice 19 and the tt and slow loop
+       benches at nice 4, and the free-running start that places the transistor run runs from the
+       settling run's state 0.25 us before its end while that run finishes
+       (``doc/failures/ci-wall-time.md``). CI still takes 64 minutes here (``ci_wall_time``).
      - CI wall time and each bench's cpu_min; ``make loop-long`` keeps the whole transistor
-       settling run; the settle figure and the CPU budgets are open (``loop_settle``,
-       ``model_blocks_cpu``, ``loop_bench_cpu``).
+       settling run; the settle figure, the CPU budgets and the wall time are open
+       (``loop_settle``, ``model_blocks_cpu``, ``loop_bench_cpu``, ``ci_wall_time``).
    * - L6
      - Decks run outside signoff missed its ngspice initialisation, so the ring ran 2.3 % slower
        at tt.
@@ -249,3 +251,15 @@ review.
        put the loop's lock figure at 7.47 ps at fast, so the buffer keeps its first sizes
        (``slitx:spec:duty`` in ``signoff/pending``).
      - ``duty`` bench (``make duty``, outside CI); ``buf`` bench.
+   * - T1
+     - After a 30 ps reference step the transistor run held the offset 4 to 7 ps short of its
+       start, and over 40 ns at fast its step control put the ring's edges 24 ps late against
+       5 ps steps.
+     - major
+     - Not fixed in CI. With truncation tolerance 1 the same deck at tt returns to its start
+       and gives step_error_pct 17.3 to 17.4 % and lock_ps 2.45 to 4.23 ps, but takes 1.4 to
+       2.3 times as long, and the block measurements have not been checked for the same error
+       (``transistor_run_timestep`` in ``signoff/pending``,
+       ``doc/failures/transistor-run-timestep.md``).
+     - ``loop`` bench (transistor run); scratch runs of its deck recorded in
+       ``doc/attempts/model_agreement.md``.

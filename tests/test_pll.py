@@ -610,3 +610,56 @@ def test_loop_bench_measures_the_n10_subset_alone():
     assert pll.block_subset("loop") == ((1000.0,), (10,))
     rows, codes = pll.block_subset("model")
     assert rows == (500.0, 1000.0) and codes == (5, 10)
+
+
+# Early waveforms of the settling run
+
+def test_early_analysis_halts_writes_and_resumes_in_order():
+    print("early: stop, run, write, flag, clear the stop, resume")
+    lines = pll.early_analysis("tran 1n 2u 0 1n", 1.75e-6, ["v(a)", "v(b)"]).splitlines()
+    assert lines == ["stop when time > 1.75e-06", "tran 1n 2u 0 1n", "wrdata early.dat v(a) v(b)",
+                     "shell touch early.ok", "delete all", "resume"]
+
+
+class Finished:
+    """A future that has already ended, with a result or an error."""
+
+    def __init__(self, error=None):
+        self.error = error
+
+    def done(self):
+        return True
+
+    def result(self):
+        if self.error:
+            raise self.error
+        return {}
+
+
+def test_wait_early_reads_the_flagged_waveforms(tmp_path):
+    print("early: the flag file is there, so the early waveforms are read")
+    (tmp_path / "early.dat").write_text("time v(a)\n0 1.0\n1e-9 2.0\n")
+    (tmp_path / "early.ok").write_text("")
+    wave = pll.wait_early(tmp_path, Finished(), poll=0.01, probes=["v(a)"])
+    assert list(wave["v(a)"]) == [1.0, 2.0]
+    assert wave["time"][-1] == pytest.approx(1e-9)
+
+
+def test_wait_early_gives_none_when_the_run_ends_without_its_flag(tmp_path):
+    print("early: a run that ends with no flag gives no early waveforms")
+    (tmp_path / "early.dat").write_text("time v(a)\n0 1.0\n1e-9 2.0\n")
+    assert pll.wait_early(tmp_path, Finished(), poll=0.01, probes=["v(a)"]) is None
+
+
+def test_wait_early_passes_on_a_failed_run(tmp_path):
+    print("early: a run that failed before its flag raises its own error")
+    with pytest.raises(RuntimeError, match="ngspice failed"):
+        pll.wait_early(tmp_path, Finished(RuntimeError("ngspice failed")), poll=0.01, probes=["v(a)"])
+
+
+def test_wait_early_fails_on_a_garbled_file(tmp_path):
+    print("early: a flagged but garbled file fails")
+    (tmp_path / "early.dat").write_text("time v(a)\n0 1.0 3.0\nnot numbers\n")
+    (tmp_path / "early.ok").write_text("")
+    with pytest.raises(Exception):
+        pll.wait_early(tmp_path, Finished(), poll=0.01, probes=["v(a)"])

@@ -72,9 +72,13 @@ corner. Each names its bench.
 The loop figures come from one `signoff sim signoff/slitx.toml loop` run at each corner of the loop
 bench in its two-run form: a settling run of 2.0 us with the ring and divider behavioural, fitted at
 the corner, and every other block in transistors, then a transistor run of the whole macro started from
-its final state, 34 reference cycles with a 30 ps reference step three cycles after the pump starts.
+its final state, 34 reference cycles with a 30 ps reference step three cycles after the pump starts,
+placed by a free-running start of the macro from the settling run's state 0.25 us before its end.
 Lock, spur and power come from the transistor run, and the lock figure covers cycles 8 to 27 after the
-step. The settle figure is the drift's distance from its extrapolated final value, and its three
+step. The transistor run's step control (the default truncation tolerance and a 20 ps step limit) is
+not converged: the same deck at tt with tolerance 1 and 5 ps steps gives lock_ps 4.23 ps and
+step_error_pct 17.4 % against 0.99 ps and 26.1 % (scratch runs; `transistor_run_timestep` in
+`signoff/pending`). The settle figure is the drift's distance from its extrapolated final value, and its three
 0.35 us windows wander by about 0.1 ps from cycle to cycle, which is 2 % of the settled drift at tt.
 The model figures come from one `signoff sim signoff/slitx.toml model` run at each corner, which
 measured the blocks and ran the model around slitx_ctrl (13 to 20 CPU minutes with two workers); the

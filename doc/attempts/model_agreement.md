@@ -7,9 +7,25 @@ The row asks that the model and the transistors agree within 20 % on the respons
 | 1 | Two-run loop bench: settling run with the ring and divider behavioural, then about 42 reference cycles of the whole transistor macro from its final state | `signoff run` on a clean clone (the last CI before this page) | 65.7 / 178 / 30.3 % |
 | 2 | The replica's ring-stage copy on its own follower of vctrl, so vring no longer carries the replica's 100 MHz packets | `signoff sim ... loop --corner tt` | 24.2 % (tt only) |
 | 3 | Attempt 2 with the ring's plate ties, the injection line's offset pair and the loop's N = 10 block subset | `signoff sim ... loop` at each corner | 23.3 / 25.7 / 17.1 % |
+| 4 | No circuit change: the clean-clone CI's transistor run at tt run again from the same deck with tighter step control, truncation tolerance 1 and a 100 ps or a 5 ps step limit, in place of the default tolerance (7) and a 20 ps limit | scratch ngspice runs of the CI deck, with signoff's initialisation, read by the loop bench's own functions against the CI run's model response | 17.3 % (100 ps) and 17.4 % (5 ps) at tt, against 26.1 % in CI |
 
 ## What is left
 
 In attempt 2 at tt the transistors follow the model for the first three cycles after the step (-30.3, -21.4, -14.6 ps against -30.0, -19.1, -11.0 ps). The model then returns to within 1 ps by the seventh cycle, while the transistors stop near -6.3 ps and recover only with the loop's own time constant. The injection therefore pulls the transistor ring back to a timing about 6 ps from where it started, which points to a difference in c(θ) near the lock point or in the pump's charge in the cycles after the step, neither of which has been isolated. The row stays in `signoff/pending`.
 
 The loop bench's transistor run has since been shortened to 34 reference cycles, with the step three cycles after the pump starts and the settling run ending at 2.0 us. This changes no circuit, so it is not counted as an attempt. One `signoff sim` run of the loop bench at each corner then gave 26.1 / 20.7 / 22.4 %, with the same hold of 4 to 7 ps after the step.
+
+## Attempt 4: the transistor run's step control
+
+The hold of 4 to 7 ps after the step is mostly numerical. The clean-clone CI's transistor deck at tt, run again with truncation tolerance 1, recovers to within about 1 ps of its start with a 100 ps step limit and to 0.1 ps by the 28th cycle with a 5 ps limit, where the CI run, with the default tolerance and a 20 ps limit, holds near -6.5 ps:
+
+| Cycle after the step | 0 | 2 | 4 | 6 | 8 | 12 | 16 | 20 | 27 |
+|---|---|---|---|---|---|---|---|---|---|
+| CI run (20 ps, tolerance 7), ps | -25.1 | -12.5 | -6.5 | -5.8 | -6.2 | -6.6 | -7.2 | -6.6 | -6.4 |
+| 100 ps, tolerance 1, ps | -26.1 | -13.3 | -6.7 | -4.0 | -3.2 | -2.0 | -0.8 | -1.4 | -1.1 |
+| 5 ps, tolerance 1, ps | -26.8 | -14.5 | -8.0 | -5.4 | -4.3 | -3.2 | -2.4 | -1.5 | -0.1 |
+| Model, ps | -30.0 | -10.8 | -2.8 | -0.3 | +0.4 | +0.7 | +0.7 | +0.6 | +0.6 |
+
+With either tighter run step_error_pct is 17.3 to 17.4 % at tt, its largest difference five cycles after the step, inside the row's 20 %. The same runs move the other figures of the transistor run: lock_ps 0.99 (CI), 2.45 and 4.23 ps, the mean offset -14.0, -20.5 and -27.1 ps, the drift 7.73, 7.35 and 5.73 ps, the spur -40.9, -40.8 and -42.1 dBc, and power 6.44, 6.43 and 6.43 mW. With the 5 ps limit the lock figure is large because the recovery's tail, with a time constant of about ten reference cycles, lies in the lock window. Over the first 40 ns of the fast corner's deck the CI step control put the ring's edges 24 ps and refd 10 ps late against a 5 ps run, and tolerance 1 put them 6.5 and 1.6 ps late.
+
+The tighter control is not in CI yet. The 5 ps run took 32 minutes of one core at tt against about 14 for the CI run, and the 100 ps run 20, so at the fast corner the loop bench alone would outlast CI's 60 minutes; the block measurements that fit the settling run (the band and c(θ) runs) use the same kind of step control and have not been checked for the same error; and slow and fast have not been run. The row stays unmet in `signoff/pending` with the CI figures, and this attempt records the cause that the next one must act on.

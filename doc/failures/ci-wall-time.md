@@ -1,6 +1,6 @@
 # Clean-clone CI over its 60 minutes
 
-The clean-clone CI of the loop, model and logic work took 71 minutes on the CI machine (63 minutes in a clean-clone run here), against the 60 minutes that the project allows and the 30 it aims at. Every row was met or listed, so the time alone kept the work from landing.
+The clean-clone CI of the loop, model and logic work took 71 minutes on the CI machine (63 minutes in a clean-clone run here), against the 60 minutes that the project allows and the 30 it aims at. Every row was met or listed, so the time alone kept the loop, model and logic work open.
 
 ## Cause
 
@@ -21,3 +21,23 @@ CI gives signoff twelve job slots, so all twelve benches start at once. The mode
 Reusing the second free-running start, made at the presets, to place the transistor run was tried as well and dropped. At slow it read the ring 0.27 MHz further from the band curve than a start at the settled state with the settling run's regulator nodes, so the transistor run began off lock, its offset crept by up to 0.25 ps a cycle, and lock_ps came to 5.01 ps (`signoff sim` of the loop bench at slow).
 
 A first clean-clone run with these changes shared the machine with three other loop and model runs and a duty sweep. At nice 10 the model benches at tt and fast, the osc bench at fast and the ripple bench then ran past their 40- and 30-minute time-outs, and the run failed. The benches beside the loop now run at nice 5, and a timed CI run needs the machine to itself.
+
+## Second round
+
+A clean-clone CI with these changes, with the machine to itself for most of its run, took 64 minutes here: 47.5 minutes of spec and 15.7 of faults. A timeline of every ngspice run, read every 30 seconds, showed where the fast corner's loop bench spent its 47.5 minutes:
+
+| Part | Fast corner | Note |
+|---|---|---|
+| Block measurements | 4.5 minutes | the bands, then the reference path, then the c(theta) runs |
+| Converter and divider starts, the model | 3.5 minutes | serial |
+| Settling run, 2.0 us | 20.6 minutes | one core; 49 000 time points at tt, 23 ms each |
+| Free-running start after the settling run | 2.3 minutes | serial |
+| Transistor run, 34 reference cycles | 16.1 minutes | one core |
+
+The settling run's points gather at the reference's and the divider's edges, about 250 a reference cycle, and each takes about four Newton iterations of the transistor blocks. Looser step control does not pay: over the first 300 ns at tt, the truncation tolerance of 1 that the run uses put refd 2.4 ps and the pulse 5.2 ps late against a run with 10 ps steps, while the default tolerance (7) or a 25 to 50 ps step limit put them 13 to 33 ps late; device bypass doubled the cycle-to-cycle noise of theta. So the settling run's cost is in the circuit and its length.
+
+The faults phase runs the model and osc benches at three corners at once, about 107 CPU minutes in this run, so it is bound by the CPU of those two benches, not by their priority. Under that load every bench took 20 to 35 % more CPU than when run alone (the model bench at fast 25.6 against 21.4 CPU minutes, the osc bench at fast 17.9 against 13.0).
+
+Two changes came from it. The benches beside the loop now run at nice 19 and the tt and slow loop benches at nice 4, so the fast corner's block measurements go first. The free-running start that places the transistor run now runs from the settling run's state 0.25 us before its end, written by the running simulator, while the settling run finishes, which takes its 2.3 minutes off the serial path.
+
+Shortening the settling run was weighed and not done. The mean voltage across R1, vctrl less C1, still decays with a time constant of about 1.3 us (0.122, 0.063 and 0.041 mV in the 100 ns before 0.6, 1.4 and 2.0 us at tt), so C1 is still charging, theta moves from 6.0 to 8.6 ps between 1.4 and 2.0 us, and the settle figure read at 1.4 us is 20 % at tt and 14 % at slow against 0.44 and 0.15 % at 2.0 us (the same run's waveforms read at the earlier times).
