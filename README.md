@@ -41,14 +41,14 @@ corner. Each names its bench.
 | PLL-only peaking, N = 5 / 10 | 0.25 / 0.47 dB | 0.20 / 0.38 dB | 0.30 / 0.62 dB | at most 1.5 dB | model |
 | Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 2.87 / 3.75 ps | | | at most 8 ps | model |
 | Jitter of PLL-only over injection-assisted (estimate) | 2.33 dB | | | stretch, at least 3 dB | model |
-| Lock, transistor run (lock_ps) | 0.99 ps | 2.45 ps | 1.88 ps | at most 5 ps | loop |
-| Reference spur, transistor run (spur_dbc) | -40.9 dBc | -42.3 dBc | -36.7 dBc | at most -35 dBc | loop |
+| Lock, transistor run (lock_ps) | 0.98 ps | 2.38 ps | 1.39 ps | at most 5 ps | loop |
+| Reference spur, transistor run (spur_dbc) | -41.0 dBc | -42.2 dBc | -36.7 dBc | at most -35 dBc | loop |
 | Power at 1.0 GHz, transistor run (power_mw) | 6.44 mW | 5.20 mW | 8.26 mW | at most 12 mW at tt | loop |
-| Model against transistors after a 30 ps step (step_error_pct) | 26.1 % | 20.7 % | 22.4 % | at most 20 % | loop |
-| Settling run, drift from its final value (settle_pct) | 0.44 % | 0.15 % | 4.14 % | 2 % | loop |
+| Model against transistors after a 30 ps step (step_error_pct) | 25.4 % | 21.1 % | 23.8 % | at most 20 % | loop |
+| Settling run, drift from its final value (settle_pct) | 0.44 % | 0.15 % | 4.74 % | 2 % | loop |
 | Lowest frequency, window bottom (fmin_mhz) | 32.1 | 30.6 | 43.7 | at most 500 MHz | osc |
 | Highest frequency, window top (fmax_mhz) | 2703 | 2098 | 3569 | at least 1000 MHz | osc |
-| Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0084 % | | at most 0.25 % | ripple |
+| Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0078 % | | at most 0.25 % | ripple |
 | Buffered duty under mismatch, worst cycle (duty_pct) | 50.5 to 52.7 % | 50.7 to 54.2 % (15 samples) | 49.7 to 51.1 % (6 samples) | 46 to 54 % | duty (make duty) |
 | Logic bench failures / cases | 0 / 29 | | | 0 / at least 6 | logic |
 | Unknown outputs after reset | 0 | | | 0 | reset |
@@ -69,25 +69,26 @@ corner. Each names its bench.
 | Buffered duty, ring drive, no mismatch | 51.7 % | 52.8 % | 50.4 % | 46 to 54 % | buf |
 | Bias vmid | 0.950 V | 0.904 V | 0.997 V | about 0.95 V | bias |
 
-The loop figures come from one `signoff sim signoff/slitx.toml loop` run at each corner of the loop
-bench in its two-run form: a settling run of 2.0 us with the ring and divider behavioural, fitted at
+The loop figures come from the loop bench at each corner in a clean-clone run of `bash .ci/run`, in
+its two-run form: a settling run of 2.0 us with the ring and divider behavioural, fitted at
 the corner, and every other block in transistors, then a transistor run of the whole macro started from
 its final state, 34 reference cycles with a 30 ps reference step three cycles after the pump starts,
 placed by a free-running start of the macro from the settling run's state 0.25 us before its end.
 Lock, spur and power come from the transistor run, and the lock figure covers cycles 8 to 27 after the
 step. The transistor run's step control (the default truncation tolerance and a 20 ps step limit) is
 not converged: the same deck at tt with tolerance 1 and 5 ps steps gives lock_ps 4.23 ps and
-step_error_pct 17.4 % against 0.99 ps and 26.1 % (scratch runs; `transistor_run_timestep` in
+step_error_pct 17.4 % against 0.99 ps and 26.1 % in the CI run that wrote the deck (scratch runs; `transistor_run_timestep` in
 `signoff/pending`). The settle figure is the drift's distance from its extrapolated final value, and its three
 0.35 us windows wander by about 0.1 ps from cycle to cycle, which is 2 % of the settled drift at tt.
-The model figures come from one `signoff sim signoff/slitx.toml model` run at each corner, which
-measured the blocks and ran the model around slitx_ctrl (13 to 20 CPU minutes with two workers); the
+The model figures come from the model bench at each corner in the same CI run, which
+measured the blocks and ran the model around slitx_ctrl (18 to 25 CPU minutes with three workers in CI); the
 jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
 an assumed reference floor of -150 dBc/Hz. The duty figures come from `signoff sim` runs of the duty
 bench made before the ring's plate ties, which CI leaves to `make duty` because its 48 samples take
-160 to 240 CPU minutes. The osc, ripple and block figures come from one `signoff sim` run of each bench
-at each corner (the ripple and buf figures before the ring's plate ties and the replica's follower,
-the osc and inj figures after them), and the logic and reset figures from Icarus. `doc/crossings.rst` holds the block
+160 to 240 CPU minutes. The osc and ripple figures come from the same CI run as the
+loop figures, the block figures from one `signoff sim` run of each block bench at each corner (the buf
+figures before the ring's plate ties and the replica's follower, the inj figures after them), and the
+logic and reset figures from Icarus. `doc/crossings.rst` holds the block
 benches at the crossings of the corners (`make crossings`), run before the plate ties and the offset
 pair. No figure here is random jitter, except the jitter estimates, which say so.
 

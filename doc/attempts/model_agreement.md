@@ -7,7 +7,7 @@ The row asks that the model and the transistors agree within 20 % on the respons
 | 1 | Two-run loop bench: settling run with the ring and divider behavioural, then about 42 reference cycles of the whole transistor macro from its final state | `signoff run` on a clean clone (the last CI before this page) | 65.7 / 178 / 30.3 % |
 | 2 | The replica's ring-stage copy on its own follower of vctrl, so vring no longer carries the replica's 100 MHz packets | `signoff sim ... loop --corner tt` | 24.2 % (tt only) |
 | 3 | Attempt 2 with the ring's plate ties, the injection line's offset pair and the loop's N = 10 block subset | `signoff sim ... loop` at each corner | 23.3 / 25.7 / 17.1 % |
-| 4 | No circuit change: the clean-clone CI's transistor run at tt run again from the same deck with tighter step control, truncation tolerance 1 and a 100 ps or a 5 ps step limit, in place of the default tolerance (7) and a 20 ps limit | scratch ngspice runs of the CI deck, with signoff's initialisation, read by the loop bench's own functions against the CI run's model response | 17.3 % (100 ps) and 17.4 % (5 ps) at tt, against 26.1 % in CI |
+| 4 | No circuit change: the clean-clone CI's transistor run at tt run again from the same deck with tighter step control, truncation tolerance 1 and a 100 ps or a 5 ps step limit, in place of the default tolerance (7) and a 20 ps limit | scratch ngspice runs of the CI deck, with signoff's initialisation, read by the loop bench's own functions against the CI run's model response | 17.3 % (100 ps) and 17.4 % (5 ps) at tt, against 26.1 % in the CI run that wrote the deck |
 
 ## What is left
 

@@ -41,3 +41,5 @@ The faults phase runs the model and osc benches at three corners at once, about 
 Two changes came from it. The benches beside the loop now run at nice 19 and the tt and slow loop benches at nice 4, so the fast corner's block measurements go first. The free-running start that places the transistor run now runs from the settling run's state 0.25 us before its end, written by the running simulator, while the settling run finishes, which takes its 2.3 minutes off the serial path.
 
 Shortening the settling run was weighed and not done. The mean voltage across R1, vctrl less C1, still decays with a time constant of about 1.3 us (0.122, 0.063 and 0.041 mV in the 100 ns before 0.6, 1.4 and 2.0 us at tt), so C1 is still charging, theta moves from 6.0 to 8.6 ps between 1.4 and 2.0 us, and the settle figure read at 1.4 us is 20 % at tt and 14 % at slow against 0.44 and 0.15 % at 2.0 us (the same run's waveforms read at the earlier times).
+
+The clean-clone CI with both changes took 64 minutes here again: 44.3 minutes of spec, against 47.5, and 18.8 of faults, against 15.7. At fast the settling run took 22.3 minutes and the transistor run 15.1, and the free-running start ran beside the settling run's end as intended. Under the pump ratio fault the model bench took 14.9 to 18.7 minutes wall at the three corners, beside the osc bench under the ring slip, which takes 13 to 19 CPU minutes a corner because the slipped ring needs longer runs. The faults phase now costs as much as the spec phase saved, so CI stays over its 60 minutes (ci_wall_time in signoff/pending). What is left is the model bench's CPU, which the faults phase pays three times, and the serial settling and transistor runs at fast.
