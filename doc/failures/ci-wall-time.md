@@ -38,7 +38,7 @@ The settling run's points gather at the reference's and the divider's edges, abo
 
 The faults phase runs the model and osc benches at three corners at once, about 107 CPU minutes in this run, so it is bound by the CPU of those two benches, not by their priority. Under that load every bench took 20 to 35 % more CPU than when run alone (the model bench at fast 25.6 against 21.4 CPU minutes, the osc bench at fast 17.9 against 13.0).
 
-Two changes came from it. The benches beside the loop now run at nice 19 and the tt and slow loop benches at nice 4, so the fast corner's block measurements go first. The free-running start that places the transistor run now runs from the settling run's state 0.25 us before its end, written by the running simulator, while the settling run finishes, which takes its 2.3 minutes off the serial path.
+That run already had the benches beside the loop at nice 19 and the tt and slow loop benches at nice 4, so that the fast corner's block measurements go first. One change came from the timeline: the free-running start that places the transistor run now runs from the settling run's state 0.25 us before its end, written by the running simulator, while the settling run finishes, which takes its 2.3 minutes off the serial path.
 
 Shortening the settling run was weighed and not done. The mean voltage across R1, vctrl less C1, still decays with a time constant of about 1.3 us (0.122, 0.063 and 0.041 mV in the 100 ns before 0.6, 1.4 and 2.0 us at tt), so C1 is still charging, theta moves from 6.0 to 8.6 ps between 1.4 and 2.0 us, and the settle figure read at 1.4 us is 20 % at tt and 14 % at slow against 0.44 and 0.15 % at 2.0 us (the same run's waveforms read at the earlier times).
 
