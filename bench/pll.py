@@ -467,8 +467,9 @@ def divider_then_settle(params, state):
         if early_wave["time"][-1] < early_at:
             raise BenchError(f"the settling run's early waveforms end at {early_wave['time'][-1]:.4g} s, "
                              f"before {early_at:.4g} s")
-        early = settle_figures(early_wave, params, state, early_at)["state"]
+        # The settling run's lines that follow read its waveforms up to early_at, not its end
         log(f"transistor run: free-running start from the settling run's state at {early_at * 1e6:.2f} us")
+        early = settle_figures(early_wave, params, state, early_at)["state"]
         pre = pre_run(early, "pre", first["converter_ic"])
         pre["coupling"] = first["coupling"]
         settled = future.result()
