@@ -178,8 +178,8 @@ review.
        every bench at once, the benches beside the loop run at nice 19 and the tt and slow loop
        benches at nice 4, and the free-running start that places the transistor run runs from the
        settling run's state 0.25 us before its end while that run finishes
-       (``doc/failures/ci-wall-time.md``). CI still takes 64 minutes here, 44 of spec and 19 of
-       faults (``ci_wall_time``).
+       (``doc/failures/ci-wall-time.md``). CI takes 55 to 64 minutes here, 39 to 44 of spec and
+       15 to 19 of faults (``ci_wall_time``).
      - CI wall time and each bench's cpu_min; ``make loop-long`` keeps the whole transistor
        settling run; the settle figure, the CPU budgets and the wall time are open
        (``loop_settle``, ``model_blocks_cpu``, ``loop_bench_cpu``, ``ci_wall_time``).

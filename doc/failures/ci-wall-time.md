@@ -43,3 +43,5 @@ That run already had the benches beside the loop at nice 19 and the tt and slow 
 Shortening the settling run was weighed and not done. The mean voltage across R1, vctrl less C1, still decays with a time constant of about 1.3 us (0.122, 0.063 and 0.041 mV in the 100 ns before 0.6, 1.4 and 2.0 us at tt), so C1 is still charging, theta moves from 6.0 to 8.6 ps between 1.4 and 2.0 us, and the settle figure read at 1.4 us is 20 % at tt and 14 % at slow against 0.44 and 0.15 % at 2.0 us (the same run's waveforms read at the earlier times).
 
 The clean-clone CI with both changes took 64 minutes here again: 44.3 minutes of spec, against 47.5, and 18.8 of faults, against 15.7. At fast the settling run took 22.3 minutes and the transistor run 15.1, and the free-running start ran beside the settling run's end as intended. Under the pump ratio fault the model bench took 14.9 to 18.7 minutes wall at the three corners, beside the osc bench under the ring slip, which takes 13 to 19 CPU minutes a corner because the slipped ring needs longer runs. The faults phase now costs as much as the spec phase saved, so CI stays over its 60 minutes (ci_wall_time in signoff/pending). What is left is the model bench's CPU, which the faults phase pays three times, and the serial settling and transistor runs at fast.
+
+A last clean-clone CI of the same benches, with nothing else on the machine, took 55 minutes: 38.7 of spec and 15.2 of faults, with the same figures. Of the two 64-minute runs above, the first shared the machine with scratch simulations and the second only with unit-test runs, so the spread from 55 to 64 minutes is mostly the machine's own.
