@@ -39,6 +39,11 @@ CORNER ?= slow
 loop-long: netlists
 	signoff sim bench/loop_long.toml loop_long --corner $(CORNER)
 
+# Spur against the drift at the model's trim code and a neighbour, outside CI, about 25 CPU minutes at tt
+.PHONY: spur-drift
+spur-drift: netlists
+	signoff sim bench/spur_drift.toml spur_drift --corner $(CORNER) --out build/signoff/spur_drift/$(CORNER)
+
 # Duty cycle under mismatch, 16 samples at one corner, about an hour of CPU
 .PHONY: duty
 duty: netlists
@@ -64,3 +69,10 @@ crossings: netlists
 ring-drift: netlists
 	signoff sim bench/ring_drift.toml ring_drift --corner tt
 	signoff sim bench/ring_drift.toml ring_drift --corner slow
+
+# Step-control convergence of the loop bench's runs at one corner, outside CI, about 35 CPU minutes
+# with the fast ngspice of a working shell:
+# make convergence CORNER=tt. Each corner writes a folder of its own, so corners can run side by side.
+.PHONY: convergence
+convergence: netlists
+	signoff sim bench/convergence.toml convergence --corner $(CORNER) --out build/signoff/convergence/$(CORNER)

@@ -372,7 +372,8 @@ def wait_early(folder, future, poll=EARLY_POLL, datafile="early.dat", flag="earl
     return simrun.read_wrdata(folder / datafile, probes or SETTLE_PROBES)
 
 
-def settle_run(params, state, tstop=SETTLE_TSTOP, p1fall_to_div_ps=None, driver_ps=0.0, early_at=None):
+def settle_run(params, state, tstop=SETTLE_TSTOP, p1fall_to_div_ps=None, driver_ps=0.0, early_at=None, name="settle",
+               max_step=SETTLE_MAX_STEP):
     """Settling run from the model's presets with a phase error; returns the final state and figures.
 
     With early_at, the run also writes its waveforms up to that time to early.dat and then early.ok,
@@ -381,12 +382,12 @@ def settle_run(params, state, tstop=SETTLE_TSTOP, p1fall_to_div_ps=None, driver_
     body, placement = settle_circuit(params, state, tstop, p1fall_to_div_ps=p1fall_to_div_ps, driver_ps=driver_ps)
     log(f"settling run: band {state['band']}, trim {state['trim']}, vctrl {state['vctrl_v']:.4f} V, "
         f"first pulse {placement['theta0_ps']:.1f} ps from the fall of p1, {tstop * 1e6:.1f} us")
-    analysis = f"tran {SETTLE_MAX_STEP:.3g} {tstop:.6g} 0 {SETTLE_MAX_STEP:.3g}"
+    analysis = f"tran {max_step:.3g} {tstop:.6g} 0 {max_step:.3g}"
     if early_at is not None:
         analysis = early_analysis(analysis, early_at, SETTLE_PROBES)
     # Tighten the truncation error control: the default lets the replica's and the pump's edges
     # wander by 10 to 20 ps from cycle to cycle, which is larger than the drift that is measured.
-    wave = simrun.run("settle", body, analysis, SETTLE_PROBES, options="rshunt=1e12 trtol=1")
+    wave = simrun.run(name, body, analysis, SETTLE_PROBES, options="rshunt=1e12 trtol=1")
     result = settle_figures(wave, params, state, tstop)
     result["placement"] = placement
     return result
@@ -723,7 +724,7 @@ def place(pre, settled, params):
             "tstop": tstop, "latency": latency, "retimed": retimed, "first_fall": index}
 
 
-def transistor_run(params, settled, pre):
+def transistor_run(params, settled, pre, name="transistor", max_step=RUN_MAX_STEP, options=""):
     plan = place(pre, settled, params)
     ic = dict(pre["converter_ic"])
     ic.update(regulator_ic(settled))
@@ -733,7 +734,7 @@ def transistor_run(params, settled, pre):
     log(f"transistor run: reference from {plan['first_edge'] * 1e9:.3f} ns, divider released at "
         f"{plan['release_at'] * 1e9:.3f} ns (latency {plan['latency']} falls), pump on at {plan['pump_at'] * 1e9:.2f} ns, "
         f"{STEP * 1e12:.0f} ps step at {plan['step_at'] * 1e9:.1f} ns, {plan['tstop'] * 1e9:.0f} ns")
-    wave = core.run_core("transistor", plan["tstop"], probes=RUN_PROBES, max_step=RUN_MAX_STEP, n=N,
+    wave = core.run_core(name, plan["tstop"], probes=RUN_PROBES, max_step=max_step, options=options, n=N,
                          band=int(settled["band"]), trim=int(settled["trim"]), vctrl=float(settled["vctrl_v"]),
                          vc1=float(settled["vc1_v"]), inject=True, pump=True, pump_at=plan["pump_at"],
                          release_at=plan["release_at"], step_at=plan["step_at"], step=STEP,

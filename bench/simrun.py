@@ -1,5 +1,7 @@
 """ngspice deck runner"""
 
+import contextlib
+import fcntl
 import os
 import pathlib
 import resource
@@ -194,3 +196,28 @@ def run_many(jobs, workers=4):
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, **job) for job in jobs]
         return [future.result() for future in futures]
+
+
+@contextlib.contextmanager
+def slot(folder, count, poll=0.5):
+    """Hold one of count lock files in folder, waiting until one is free; yields its index.
+
+    Scripts that run several processes side by side share these to cap their simulators.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    while True:
+        for index in range(count):
+            handle = open(folder / f"slot{index}.lock", "a")
+            try:
+                fcntl.flock(handle, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            except BlockingIOError:
+                handle.close()
+                continue
+            try:
+                yield index
+            finally:
+                fcntl.flock(handle, fcntl.LOCK_UN)
+                handle.close()
+            return
+        time.sleep(poll)

@@ -194,7 +194,10 @@ review.
      - major
      - The model takes the offset measured at icp 5 and 10 at each corner, and the trim is made at
        the programmed N's pump current.
-     - ``model`` bench (offset at icp 5 and 10); circuit fix: open (``pump_balance_offset``).
+     - ``model`` bench (offset at icp 5 and 10); ``make spur-drift`` (Spur against drift,
+       ``doc/spur_drift.rst``): the spur holds at the model's lock points at N = 5 and 10 at every
+       corner, and at N = 5 with one trim step more drift; circuit fix: open
+       (``pump_balance_offset``).
    * - L8
      - Band 0 runs at about 2.0 GHz at vmid at the fast corner, so the divider and the counter
        must work there.
@@ -218,8 +221,10 @@ review.
      - blocker
      - The copy runs on vrep, the output of a second slitx_ldo on the bias cell's ibbuf, so vring
        carries 0.46 mV at 100 MHz instead of 1.72 mV (200 ns whole-core runs at tt).
-     - ``loop`` bench (spur at every corner); ``tests/test_replica_supply.py``; the spur against
-       the drift at two trim codes is open (``spur_drift_curve``).
+     - ``loop`` bench (spur at every corner); ``tests/test_replica_supply.py``; ``make spur-drift``
+       (Spur against drift, ``doc/spur_drift.rst``): the spur against the drift at two trim codes at
+       every corner, which sets the drift budget at 6.65 ps per cycle (fast corner); the drift over
+       that budget is open (``drift_budget``).
    * - L12
      - Trimming at icp 10 and running at icp 5 moves θ by 29 ps.
      - major
@@ -263,4 +268,8 @@ review.
        (``transistor_run_timestep`` in ``signoff/pending``,
        ``doc/failures/transistor-run-timestep.md``).
      - ``loop`` bench (transistor run); scratch runs of its deck recorded in
-       ``doc/attempts/model_agreement.md``.
+       ``doc/attempts/model_agreement.md``; ``make convergence`` at tt, slow and fast
+       (``doc/convergence.rst``) confirms the transistor run at truncation tolerance 1 with 5 ps,
+       the lock band and c(θ) at 2.5 ps and the paths at 5 ps, and confirms no settling-run
+       control; the loop bench on these controls is open (``block_runs_timestep``,
+       ``settle_run_timestep``).

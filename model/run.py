@@ -264,7 +264,8 @@ def settle(params, n, workdir):
     }
 
 
-def _core_run(params, workdir, name, state, step_ps, cycles, step_cycle, injection):
+def core_run(params, workdir, name, state, step_ps, cycles, step_cycle, injection):
+    """Per-cycle rows of the core model from a locked state, with an optional reference step."""
     image = compile_model(params, workdir, [CORE, CORE_TB])
     plusargs = {
         "n": state["n"], "rsel": state.get("rsel", state["n"]), "icp": state.get("icp", state["n"]),
@@ -287,7 +288,7 @@ def step(params, state, step_ps, cycles, workdir):
     """
     params = _load(params)
     lead_in = 2
-    rows = _core_run(params, pathlib.Path(workdir), "step", state, step_ps, cycles + lead_in,
+    rows = core_run(params, pathlib.Path(workdir), "step", state, step_ps, cycles + lead_in,
                      lead_in, True)
     return [row[1] for row in rows[lead_in:lead_in + cycles]]
 
@@ -304,9 +305,9 @@ def response(params, n, workdir):
     state = {"n": n, "rsel": n, "icp": n, "band": band, "trim": 0, "vctrl_v": vctrl,
              "vc1_v": vctrl, "skew_ps": -_pump_offset_ps(params, n)}
     cycles = RESPONSE_SETTLE_CYCLES + RESPONSE_CYCLES
-    still = _core_run(params, workdir / f"response_n{n}", "still", state, 0.0, cycles,
+    still = core_run(params, workdir / f"response_n{n}", "still", state, 0.0, cycles,
                       RESPONSE_SETTLE_CYCLES, False)
-    moved = _core_run(params, workdir / f"response_n{n}", "moved", state, RESPONSE_STEP_PS, cycles,
+    moved = core_run(params, workdir / f"response_n{n}", "moved", state, RESPONSE_STEP_PS, cycles,
                       RESPONSE_SETTLE_CYCLES, False)
     count = min(len(still), len(moved))
 

@@ -121,7 +121,11 @@ slitx_ctrl. Any bench declared in `signoff/slitx.toml` runs alone at one corner 
 `signoff run signoff/slitx.toml` over every corner. The longer sweeps are make targets outside CI:
 `make duty CORNER=slow`, `make loop-long CORNER=slow` (the whole-transistor settling run,
 `doc/loop_long.rst`), `make crossings` and `make ring-drift` (the ring's period from 30 to 300 ns
-after a start, which must hold within 0.01 %).
+after a start, which must hold within 0.01 %). `make spur-drift CORNER=fast` measures the reference
+spur against the drift at the model's trim code and one neighbour, and sets the drift budget from it
+(`doc/spur_drift.rst`). `make convergence CORNER=tt` runs the loop bench's band, c(θ), path,
+settling and transistor runs at finer step controls and prints how far each figure moves
+(`doc/convergence.rst`).
 
 ## Benches
 
@@ -154,6 +158,8 @@ circuitry, and no specification row reads them.
 - `doc/model.rst`: the real-number model and its runner.
 - `doc/crossings.rst`: the block benches at the crossings of the corners.
 - `doc/loop_long.rst`: the whole-transistor settling run.
+- `doc/convergence.rst`: the step-control convergence study of the loop bench's runs (`make convergence CORNER=tt`) and the control each run kind should adopt.
+- `doc/spur_drift.rst`: the spur against the drift at two trim codes, the drift budget and the lock-point check.
 - `doc/bringup.rst`: the loop's bring-up from behavioural blocks to transistors.
 - `doc/phase_noise.png`: phase noise by source, an estimate from the noise budget.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
