@@ -178,11 +178,11 @@ review.
        every bench at once, the benches beside the loop run at nice 19 and the tt and slow loop
        benches at nice 4, and the free-running start that places the transistor run runs from the
        settling run's state 0.25 us before its end while that run finishes
-       (``doc/failures/ci-wall-time.md``). CI takes 55 to 64 minutes here, 39 to 44 of spec and
-       15 to 19 of faults (``ci_wall_time``).
+       (``doc/failures/ci-wall-time.md``). The last clean-clone CI took 22 minutes on the stock
+       ngspice, 16 of spec and 5.4 of faults.
      - CI wall time and each bench's cpu_min; ``make loop-long`` keeps the whole transistor
-       settling run; the settle figure, the CPU budgets and the wall time are open
-       (``loop_settle``, ``model_blocks_cpu``, ``loop_bench_cpu``, ``ci_wall_time``).
+       settling run; the settle figure and the osc bench's CPU at fast are open
+       (``loop_settle``, ``osc_bench_cpu``).
    * - L6
      - Decks run outside signoff missed its ngspice initialisation, so the ring ran 2.3 % slower
        at tt.

@@ -81,7 +81,7 @@ step_error_pct 17.4 % against 0.99 ps and 26.1 % in the CI run that wrote the de
 `signoff/pending`). The settle figure is the drift's distance from its extrapolated final value, and its three
 0.35 us windows wander by about 0.1 ps from cycle to cycle, which is 2 % of the settled drift at tt.
 The model figures come from the model bench at each corner in the same CI run, which
-measured the blocks and ran the model around slitx_ctrl (18 to 25 CPU minutes with three workers in CI); the
+measured the blocks and ran the model around slitx_ctrl (7.0 to 9.7 CPU minutes with three workers in the last clean-clone CI); the
 jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
 an assumed reference floor of -150 dBc/Hz. The duty figures come from `signoff sim` runs of the duty
 bench made before the ring's plate ties, which CI leaves to `make duty` because its 48 samples take

@@ -42,6 +42,11 @@ That run already had the benches beside the loop at nice 19 and the tt and slow 
 
 Shortening the settling run was weighed and not done. The mean voltage across R1, vctrl less C1, still decays with a time constant of about 1.3 us (0.122, 0.063 and 0.041 mV in the 100 ns before 0.6, 1.4 and 2.0 us at tt), so C1 is still charging, theta moves from 6.0 to 8.6 ps between 1.4 and 2.0 us, and the settle figure read at 1.4 us is 20 % at tt and 14 % at slow against 0.44 and 0.15 % at 2.0 us (the same run's waveforms read at the earlier times).
 
-The clean-clone CI with both changes took 64 minutes here again: 44.3 minutes of spec, against 47.5, and 18.8 of faults, against 15.7. At fast the settling run took 22.3 minutes and the transistor run 15.1, and the free-running start ran beside the settling run's end as intended. Under the pump ratio fault the model bench took 14.9 to 18.7 minutes wall at the three corners, beside the osc bench under the ring slip, which takes 13 to 19 CPU minutes a corner because the slipped ring needs longer runs. The faults phase now costs as much as the spec phase saved, so CI stays over its 60 minutes (ci_wall_time in signoff/pending). What is left is the model bench's CPU, which the faults phase pays three times, and the serial settling and transistor runs at fast.
+The clean-clone CI with both changes took 64 minutes here again: 44.3 minutes of spec, against 47.5, and 18.8 of faults, against 15.7. At fast the settling run took 22.3 minutes and the transistor run 15.1, and the free-running start ran beside the settling run's end as intended. Under the pump ratio fault the model bench took 14.9 to 18.7 minutes wall at the three corners, beside the osc bench under the ring slip, which takes 13 to 19 CPU minutes a corner because the slipped ring needs longer runs. The faults phase now costs as much as the spec phase saved, so CI stayed over its 60 minutes. What is left is the model bench's CPU, which the faults phase pays three times, and the serial settling and transistor runs at fast.
 
 A last clean-clone CI of the same benches, with nothing else on the machine, took 55 minutes: 38.7 of spec and 15.2 of faults, with the same figures. Of the two 64-minute runs above, the first shared the machine with scratch simulations and the second only with unit-test runs, so the spread from 55 to 64 minutes is mostly the machine's own.
+
+## Third round
+
+The next clean-clone CI ran the same loop, model, osc and ripple decks with the stock ngspice and nothing else on the machine, and took 22 minutes: 16.0 of spec and 5.4 of faults, with the same figures. Every bench took about 2.5 times less CPU than in the 55-minute run (the loop bench 16.9 / 15.6 / 20.9 CPU minutes at tt / slow / fast against 41.4 / 39.5 / 53.9, the model bench 9.65 / 6.99 / 9.35 against 25.4 / 18.0 / 25.3). At fast the settling run took 7.3 minutes and the transistor run 5.6. No deck changed between the two runs, so the spread is the machine's, and a run on a machine like the earlier one would take about as long as before.
+
