@@ -188,7 +188,7 @@ def neighbour_state(model, params, state, trim, workdir):
     """The model's settled state with the trim moved to another code from the base lock."""
     start = dict(state, trim=int(trim))
     folder = pathlib.Path(workdir) / f"model_code{trim}"
-    # The runner's core run is called directly, because its public step() returns the skew alone
+    # Run the core model on from the base lock; step() would return the skew alone
     rows = model.core_run(params, folder, "neighbour", start, 0.0, NEIGHBOUR_CYCLES, 1, True)
     final = settled_cycles(rows)
     if not final["settled"]:
