@@ -308,12 +308,18 @@ def blocks_worker(control):
     (workdir / "result.json").write_text(json.dumps({"params": params, "seconds": seconds}, indent=1) + "\n")
 
 
-def settle_worker(params_path):
+def model_worker(params_path):
+    """Parameter set, run folder, model runner and the model's settled state of one worker."""
     limit_ngspice()
     params = json.loads(pathlib.Path(params_path).read_text())
     workdir = own_folder()
     model = pll.load_module("slitx_model_run", pll.MODEL_DIR / "run.py")
-    state, model_figures = pll.model_state(model, params, workdir)
+    state, figures = pll.model_state(model, params, workdir)
+    return params, workdir, model, state, figures
+
+
+def settle_worker(params_path):
+    params, workdir, _, state, model_figures = model_worker(params_path)
 
     # Divider and driver delays as the loop bench takes them
     state["ldo"] = pll.regulator_state(params, state)
@@ -340,11 +346,7 @@ def settle_worker(params_path):
 
 
 def transistor_worker(params_path):
-    limit_ngspice()
-    params = json.loads(pathlib.Path(params_path).read_text())
-    workdir = own_folder()
-    model = pll.load_module("slitx_model_run", pll.MODEL_DIR / "run.py")
-    state, _ = pll.model_state(model, params, workdir)
+    params, workdir, model, state, _ = model_worker(params_path)
 
     # The loop bench's own path to the transistor run's start
     settled = pll.divider_then_settle(params, state)

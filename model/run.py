@@ -289,7 +289,7 @@ def step(params, state, step_ps, cycles, workdir):
     params = _load(params)
     lead_in = 2
     rows = core_run(params, pathlib.Path(workdir), "step", state, step_ps, cycles + lead_in,
-                     lead_in, True)
+                    lead_in, True)
     return [row[1] for row in rows[lead_in:lead_in + cycles]]
 
 
@@ -306,9 +306,9 @@ def response(params, n, workdir):
              "vc1_v": vctrl, "skew_ps": -_pump_offset_ps(params, n)}
     cycles = RESPONSE_SETTLE_CYCLES + RESPONSE_CYCLES
     still = core_run(params, workdir / f"response_n{n}", "still", state, 0.0, cycles,
-                      RESPONSE_SETTLE_CYCLES, False)
+                     RESPONSE_SETTLE_CYCLES, False)
     moved = core_run(params, workdir / f"response_n{n}", "moved", state, RESPONSE_STEP_PS, cycles,
-                      RESPONSE_SETTLE_CYCLES, False)
+                     RESPONSE_SETTLE_CYCLES, False)
     count = min(len(still), len(moved))
 
     # Output phase: div edge time difference between the two runs, as a share of the step
