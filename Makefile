@@ -39,6 +39,12 @@ CORNER ?= slow
 loop-long: netlists
 	signoff sim bench/loop_long.toml loop_long --corner $(CORNER)
 
+# Loop bench at N = 5, the other end of the divide range, outside CI, about 15 CPU minutes at one
+# corner with the fast ngspice of a working shell
+.PHONY: loop-n5
+loop-n5: netlists
+	signoff sim bench/loop_n5.toml loop_n5 --corner $(CORNER) --out build/signoff/loop_n5/$(CORNER)
+
 # Spur against the drift at the model's trim code and a neighbour, outside CI, about 25 CPU minutes at tt
 .PHONY: spur-drift
 spur-drift: netlists

@@ -43,6 +43,13 @@ STEADY_MV = 0.5
 DRIFT_PCT = 0.1
 LDO_NODES = ("xldo.pgate", "xldo.lag", "vring")
 
+# Step control of the runs that feed edge timing: trap with truncation tolerance 1 and these limits,
+# each of which moves its figures by less than the loop's tolerances when halved (make convergence).
+# Of the band runs only the lock bands' feed edge timing, through the settling run's ring; the
+# others only choose a band, so they keep a step of a 48th of the period.
+TIMING_OPTIONS = "trtol=1"
+BAND_MAX_STEP = 2.5e-12
+
 # Band frequency against tt, for run lengths and time steps only
 CORNER_SPEED = {"tt": 1.0, "slow": 0.76, "fast": 1.39}
 
@@ -54,7 +61,7 @@ INJ_ROWS_MHZ = (500.0, 1000.0)
 INJ_PULSE_AT = 4e-9
 INJ_SKIP = 2
 INJ_READ = 5
-INJ_MAX_STEP = 20e-12
+INJ_MAX_STEP = 2.5e-12
 THETA_MARGIN = 15.0
 THETA_SLACK = 5.0
 THETA_PS = (-700, -560, -440, -340, -280, -230, -190, -155, -125, -100, -80, -60, -40, -20, 0, 20, 40, 60, 80,
@@ -83,7 +90,7 @@ LEAD_TSTOP = 8e-9
 # Path run: trim code k from 18 + 20 k ns, read on the second reference edge after it
 PATH_TSTOP = 176e-9
 PATH_FROM = 40e-9
-PATH_MAX_STEP = 20e-12
+PATH_MAX_STEP = 5e-12
 FLOP_TSTOP = 30e-9
 EARLY_FROM = 8e-9
 
@@ -477,21 +484,27 @@ BAND_PROBES = ["v(p1)", "v(vring)", "i(vmeter)"]
 SEED_PROBES = BAND_PROBES + [f"v({node})" for node in LDO_NODES[:-1]]
 
 
-def band_run(band, vctrl, state=None):
+def band_run(band, vctrl, state=None, timing=False):
     """Frequency and ring current of one band at one control voltage, and the regulator's state.
 
-    Without a preset state the run waits for the regulator to settle under the load.
+    Without a preset state the run waits for the regulator to settle under the load. A timing run
+    takes the step control of the runs that feed edge timing; the others need only pick a band.
     """
     guess = guess_mhz(band, vctrl) * 1e6
     settle = max(BAND_SETTLE, 2 / guess) if state else SEED_SETTLE
     probes = BAND_PROBES if state else SEED_PROBES
     cycles = window_cycles(guess)
     step = 1.0 / (guess * STEPS_PER_CYCLE)
+    options = ""
+    if timing:
+        step = min(step, BAND_MAX_STEP)
+        options = TIMING_OPTIONS
     tstop = settle + (cycles + 3) / guess
+    name = f"band{band}_mv{round(vctrl * 1000)}" + ("_timing" if timing else "")
     for _ in range(3):
-        wave = simrun.run(f"band{band}_mv{round(vctrl * 1000)}",
-                          ring_circuit(band, vctrl, extra=DIVIDER_INPUT, state=state),
-                          f"tran {step:.4g} {tstop:.6g} 0 {step:.4g}", probes)
+        analysis = timed_analysis(step, tstop) if timing else f"tran {step:.4g} {tstop:.6g} 0 {step:.4g}"
+        wave = simrun.run(name, ring_circuit(band, vctrl, extra=DIVIDER_INPUT, state=state), analysis, probes,
+                          options=options)
         try:
             freq, current, change, supply_change = ring_point(wave["time"], wave["v(p1)"], wave["v(vring)"],
                                                               wave["i(vmeter)"], settle, cycles)
@@ -510,6 +523,18 @@ def band_run(band, vctrl, state=None):
         held = {node: window_mean(t, wave[f"v({node})"], settle, t[-1]) for node in LDO_NODES} if not state else state
         return freq, current, held
     raise BlockError(f"band {band} at {vctrl:.3f} V: too few cycles by {tstop:.3g} s")
+
+
+def timed_analysis(step, tstop):
+    """tran line of a timing run, its stop rounded up to a whole number of steps.
+
+    A slow-corner band run at 5 ps stopped with a vanishing step at its stop time, and ran through
+    once the stop fell on a whole step.
+    """
+    if not (step > 0 and tstop > step and np.isfinite(tstop)):
+        raise BlockError(f"step {step} and stop {tstop} do not make a run")
+    steps = int(np.ceil(tstop / step * (1 - 1e-12)))
+    return f"tran {step:.6g} {steps * step:.12g} 0 {step:.6g}"
 
 
 def window_cycles(freq):
@@ -586,7 +611,7 @@ def injection_run(name, band, vctrl, target_mhz, tstop, edges=(), enable=True, l
     # The pulse's edges need the step of the fastest row at every row
     step = INJ_MAX_STEP
     wave = simrun.run(name, injection_circuit(band, vctrl, enable, list(edges), state),
-                      f"tran {step:.3g} {tstop:.6g} 0 {step:.3g}", INJ_PROBES)
+                      timed_analysis(step, tstop), INJ_PROBES, options=TIMING_OPTIONS)
     t = wave["time"]
     if level is None:
         level = 0.5 * window_mean(t, wave["v(vring)"], INJ_PULSE_AT / 2, t[-1])
@@ -981,7 +1006,8 @@ def path_runs(band, vctrl, state):
     """
     def reference():
         circuit, _ = reference_circuit(vctrl)
-        wave = simrun.run("refpath", circuit, f"tran {PATH_MAX_STEP:.3g} {PATH_TSTOP:.6g} 0 {PATH_MAX_STEP:.3g}", REF_PROBES)
+        wave = simrun.run("refpath", circuit, timed_analysis(PATH_MAX_STEP, PATH_TSTOP), REF_PROBES,
+                          options=TIMING_OPTIONS)
         figures = reference_figures(wave, supply())
         log("paths: ref to pulse " + ", ".join(f"{value:.1f}" for value in figures["ref_to_pulse_ps"])
             + f" ps; ref to refd {figures['ref_to_refd_ps']:.1f} ps, still moving {figures['refd_walk_ps']:+.2f} ps"
@@ -991,7 +1017,7 @@ def path_runs(band, vctrl, state):
     def converter():
         step = PATH_MAX_STEP
         wave = simrun.run("convpath", divider_circuit(band, vctrl, state, False),
-                          f"tran {step:.3g} {PATH_TSTOP:.6g} 0 {step:.3g}", CONVERTER_PROBES)
+                          timed_analysis(step, PATH_TSTOP), CONVERTER_PROBES, options=TIMING_OPTIONS)
         figures = converter_figures(wave, supply())
         log(f"paths: p1 fall to divclk {figures['p1fall_to_divclk_ps']:.1f} ps, still moving "
             f"{figures['divclk_walk_ps']:+.2f} ps over its last three edges ({figures['early_ps']:.1f} ps before the "
@@ -1001,7 +1027,7 @@ def path_runs(band, vctrl, state):
     def flop():
         step = PATH_MAX_STEP
         wave = simrun.run("flop", divider_circuit(band, vctrl, state, True),
-                          f"tran {step:.3g} {FLOP_TSTOP:.6g} 0 {step:.3g}", FLOP_PROBES)
+                          timed_analysis(step, FLOP_TSTOP), FLOP_PROBES, options=TIMING_OPTIONS)
         figures = flop_figures(wave, supply())
         log(f"paths: divclk to div {figures['divclk_to_div_ps']:.1f} ps, p1 fall to divclk {figures['early_ps']:.1f} ps "
             f"before the converter settles")
@@ -1132,7 +1158,14 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
         edge_runs = [pool.submit(band_run, *point, states[point[1]]) for point in edges]
         curves.update((point, future.result()[:2]) for point, future in zip(edges, edge_runs))
         threshold, lpf = lead.result(), lpf.result()
+        # Lock bands again at the timing control, from the seed's regulator states
+        freq, _, _ = fill_edges(VCTRL_POINTS, curves)
+        lock_bands = sorted({lock_point(VCTRL_POINTS, freq, target)[0] for target in rows_mhz})
+        timing = [(band, vctrl) for band in lock_bands for vctrl in VCTRL_POINTS]
+        timing_runs = [pool.submit(band_run, *point, states[point[1]], True) for point in timing]
+        curves.update((point, future.result()[:2]) for point, future in zip(timing, timing_runs))
     freq, ring, filled = fill_edges(VCTRL_POINTS, curves)
+    log(f"blocks: lock bands {', '.join(str(band) for band in lock_bands)} measured again at the timing control")
     log(f"blocks: {len(curves)} band points measured, {len(filled)} scaled from band {SEED_BAND}, "
         f"window edges measured on band {', '.join(str(band) for band in sorted({SEED_BAND, *lock_bands}))} "
         f"(vmid {vmid:.4f} V)")

@@ -17,11 +17,11 @@ import blocks
 import pll
 import simrun
 
-# Controls from today's to the finest; None keeps a deck's own step and truncation tolerance
-BLOCK_CONTROLS = (("today", None, None), ("trtol1_5ps", 1, 5e-12), ("trtol1_2p5ps", 1, 2.5e-12),
+# Controls from the bench's own to the finest; None keeps a deck's own step and truncation tolerance
+BLOCK_CONTROLS = (("bench", None, None), ("trtol1_5ps", 1, 5e-12), ("trtol1_2p5ps", 1, 2.5e-12),
                   ("trtol1_1p25ps", 1, 1.25e-12))
-RUN_CONTROLS = (("today", None, pll.RUN_MAX_STEP), ("trtol1_5ps", 1, 5e-12), ("trtol1_2p5ps", 1, 2.5e-12))
-SETTLE_CONTROLS = (("today", pll.SETTLE_MAX_STEP), ("half", pll.SETTLE_MAX_STEP / 2), ("quarter", pll.SETTLE_MAX_STEP / 4))
+RUN_CONTROLS = (("trtol1_5ps", 1, 5e-12), ("trtol1_2p5ps", 1, 2.5e-12))
+SETTLE_CONTROLS = (("bench", pll.SETTLE_MAX_STEP), ("half", pll.SETTLE_MAX_STEP / 2), ("quarter", pll.SETTLE_MAX_STEP / 4))
 
 # The settling runs take the parameter set of this block control
 SETTLE_PARAMS = "trtol1_2p5ps"
@@ -339,7 +339,7 @@ def settle_worker(params_path):
     with ThreadPoolExecutor(max_workers=len(SETTLE_CONTROLS)) as pool:
         runs = dict(pool.map(one, SETTLE_CONTROLS))
     xs, freqs, _ = pll.band_curve(params, int(state["band"]))
-    gain = pll.band_gain(xs, freqs, runs["today"]["settle_vctrl_v"])
+    gain = pll.band_gain(xs, freqs, runs["bench"]["settle_vctrl_v"])
     k = model_figures["inj_k"]
     result = {"runs": runs, "gain_mhz_per_v": gain, "inj_k": k, "band": int(state["band"]), "trim": int(state["trim"])}
     (workdir / "result.json").write_text(json.dumps(result, indent=1) + "\n")
@@ -354,19 +354,22 @@ def transistor_worker(params_path):
 
     def one(control):
         name, trtol, step = control
-        options = "" if trtol is None else f"trtol={trtol:g}"
-        wave, plan = pll.transistor_run(params, start, pre, name=f"transistor_{name}", max_step=step, options=options)
-        figures, response = pll.transistor_figures(wave, plan, start)
+        names = (f"lock_{name}", f"step_{name}")
+        lock_wave, step_wave, plan = pll.lock_and_step_runs(params, start, pre, names=names, max_step=step,
+                                                            options=f"trtol={trtol:g}")
+        figures = pll.transistor_figures(lock_wave, start)
+        response = pll.step_response(lock_wave, step_wave, plan)
         cycles = int(response.size)
         stepped = model.step(params, settled["state"], pll.STEP * 1e12, cycles,
                              pll.folder_of(workdir, f"model_step_{name}"))
         still = model.step(params, settled["state"], 0.0, cycles, pll.folder_of(workdir, f"model_still_{name}"))
         predicted = np.asarray(stepped, dtype=float) - np.asarray(still, dtype=float)
         figures["step_error_pct"] = pll.step_error(predicted, response, pll.STEP * 1e12)
-        figures["seconds"] = run_seconds(workdir / f"transistor_{name}")
-        log(f"transistor run ({name}): lock {figures['lock_ps']:.2f} ps, offset {figures['offset_ps']:+.2f} ps, "
-            f"spur {figures['spur_dbc']:.2f} dBc, drift {figures['drift_ps']:+.2f} ps, "
-            f"step error {figures['step_error_pct']:.1f} %, {figures['seconds']:.0f} s")
+        figures["seconds"] = max(run_seconds(workdir / folder) for folder in names)
+        log(f"transistor runs ({name}): lock {figures['lock_ps']:.2f} ps, offset {figures['offset_ps']:+.2f} ps, "
+            f"walk {figures['offset_walk_ps']:+.2f} ps, spur {figures['spur_dbc']:.2f} dBc, "
+            f"drift {figures['drift_ps']:+.2f} ps, step error {figures['step_error_pct']:.1f} %, "
+            f"{figures['seconds']:.0f} s")
         return name, figures
 
     with ThreadPoolExecutor(max_workers=len(RUN_CONTROLS)) as pool:
@@ -459,7 +462,7 @@ def block_report(sets, k):
 
 
 def cost_table(sets, settle, transistor):
-    """Wall seconds of each run kind at each control and the ratio to today's control."""
+    """Wall seconds of each run kind at each control and the ratio to the bench's own control."""
     table = {}
     for kind in BLOCK_KINDS:
         seconds = {name: sets[name]["seconds"][kind]["seconds"] for name in sets}
@@ -469,13 +472,13 @@ def cost_table(sets, settle, transistor):
     if transistor:
         table["transistor"] = {name: run["seconds"] for name, run in transistor["runs"].items()}
     for kind, seconds in table.items():
-        base = seconds.get("today")
+        base = seconds.get("bench") or seconds.get(RUN_CONTROLS[0][0])
         log(f"{kind}: " + ", ".join(f"{name} {value:.0f} s" + (f" ({value / base:.2f}x)" if base else "")
                                     for name, value in seconds.items()))
     return table
 
 
-TRANSISTOR_FIGURES = ("lock_ps", "offset_ps", "spur_dbc", "drift_ps", "step_error_pct")
+TRANSISTOR_FIGURES = ("lock_ps", "offset_ps", "offset_walk_ps", "spur_dbc", "drift_ps", "step_error_pct")
 TRANSISTOR_TOLERANCES = {"lock_ps": LOCK_TOL_PS, "offset_ps": OFFSET_TOL_PS, "spur_dbc": SPUR_TOL_DB}
 SETTLE_FIGURES = ("theta_ps", "settle_skew_ps", "settle_drift_ps", "settle_vctrl_v", "settle_pct")
 
@@ -549,7 +552,7 @@ def study():
     base = simrun.workdir("convergence")
     log(f"convergence study at {corner}: N = {pll.N}, at most {SLOTS} ngspice runs at once (slots in {slot_folder()})")
 
-    # Block runs at every control, then the transistor run from today's parameter set and the settling run
+    # Block runs at every control, then the transistor runs from the bench's parameter set and the settling run
     # from SETTLE_PARAMS
     pending = {name: Child(base, f"blocks_{name}", "blocks", name) for name, _, _ in BLOCK_CONTROLS}
     results, failures = {}, []
@@ -566,7 +569,7 @@ def study():
                 failures.append(str(error))
                 continue
             path = child.folder / "params.json"
-            if name == "today":
+            if name == "bench":
                 later["transistor"] = Child(base, "transistor", "transistor", str(path))
             if name == SETTLE_PARAMS:
                 later["settle"] = Child(base, "settle", "settle", str(path))

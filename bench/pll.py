@@ -41,18 +41,35 @@ SETTLE_MAX_STEP = 1e-9
 SETTLE_EARLY = 0.25e-6
 EARLY_POLL = 2.0
 
-# Transistor run: whole macro started in lock, with a reference phase step
-PRE_TSTOP = 30e-9
+# Transistor runs: the whole macro started in lock, a lock run and a step run side by side
+PRE_TSTOP = 50e-9
 CONVERTER_TSTOP = 9e-9
-PRE_RELEASE = 8.3e-9
+
+# The converters' coupling nodes settle with a time constant of about 40 ns, so the divider's delay
+# and the nodes' final means are extrapolated from three 20 ns windows at the end of a 120 ns start,
+# and the nodes' error at the start from a window just after it.
+DIVIDER_TSTOP = 120e-9
+
+# The injection-locked start reads its last cycles, after the ring has pulled in to the pulses
+INJECTED_TSTOP = 80e-9
+INJECTED_REF_EDGE = 5e-9
+INJECTED_CYCLES = 3
+SETTLING_WINDOW = 20e-9
+START_WINDOW = (5e-9, 15e-9)
+PRE_RELEASE = 3.3e-9
 PRE_REF_EDGE = 22e-9
-START_AFTER = 5e-9
+START_AFTER = 4.5e-9
 PUMP_LEAD = 1
+LOCK_CYCLES = 22
 STEP_CYCLE = 3
 STEP = 30e-12
-STEP_SETTLE = 7
 TAIL = 20
-RUN_MAX_STEP = 20e-12
+WALK_LIMIT_PS = 1.0
+
+# Step control of every whole-macro run: trap, truncation tolerance 1 and a 5 ps limit, which
+# halving moves by 0.13 to 0.21 ps in lock_ps and under 0.8 ps in offset (make convergence)
+RUN_MAX_STEP = 5e-12
+RUN_OPTIONS = "trtol=1"
 
 # Width of the injection window's edge, in shares of vdd, and of the behavioural divider's edges,
 # in divider cycles (0.0045 gives 10 to 90 % in 100 ps at 100 MHz)
@@ -311,7 +328,8 @@ cw_div div 0 30f
 
 
 SETTLE_PROBES = ["v(ref)", "v(refd)", "v(div)", "v(pulse)", "v(vctrl)", "v(vring)", "v(xlpf.top)",
-                 "v(excess)", "v(dfring)", "v(theta)", "v(xinj.vn)", "v(xinj.ca)", "v(xldo.pgate)", "v(xldo.lag)"]
+                 "v(excess)", "v(dfring)", "v(theta)", "v(xinj.vn)", "v(xinj.ca)", "v(xldo.pgate)", "v(xldo.lag)",
+                 "v(vrep)", "v(xrepldo.pgate)", "v(xrepldo.lag)"]
 
 
 def cycle_means(t, v, edges):
@@ -327,8 +345,9 @@ def cycle_means(t, v, edges):
     return np.array(means)
 
 
-def drift_from_frequency(freq_mhz, n=N):
+def drift_from_frequency(freq_mhz, n=None):
     """Drift per reference cycle, N T_free - Tref, from the free-running frequency; positive when the ring is slow."""
+    n = N if n is None else n
     freq = np.asarray(freq_mhz, dtype=float)
     if freq.size == 0 or not np.all(np.isfinite(freq)) or np.any(freq <= 0):
         raise BenchError("ring frequencies must be positive and finite")
@@ -428,7 +447,7 @@ xdivdrv vdrv 0 divsrc div clkdrv
 cw_div div 0 30f
 xpfd vdd 0 0 div up upb dn dnb lead slitx_pfd
 """
-    wave = simrun.run("driver", body, "tran 5p 25n 0 5p", ["v(div)", "v(divsrc)"])
+    wave = simrun.run("driver", body, "tran 5p 25n 0 5p", ["v(div)", "v(divsrc)"], options=RUN_OPTIONS)
     source = measure.crossings(wave["time"], wave["v(divsrc)"], vdd / 2, "rise")
     pin = measure.crossings(wave["time"], wave["v(div)"], vdd / 2, "rise")
     if source.size < 2 or pin.size < 2:
@@ -441,16 +460,20 @@ xpfd vdd 0 0 div up upb dn dnb lead slitx_pfd
 def divider_then_settle(params, state):
     """The macro's own divider delay from a free-running start, then the settling run with it.
 
-    A short first start finds the converters' coupling offsets, and a second one with them preset
-    reads the divider's delay as it is once the converters have settled.
+    A short first start finds the converters' coupling offsets, and a long second one with them
+    preset reads the divider's delay and the converters' presets as they are once settled.
     """
     state = dict(state)
     state["ldo"] = regulator_state(params, state)
     first = converter_run(state)
-    second = pre_run(state, "pre_divider", first["converter_ic"])
-    delay_ps = second["p1fall_to_div"] * 1e12
-    log(f"transistor run: the macro's div follows the fall of p1 by {delay_ps:.1f} ps once the converters "
-        f"have settled, the parameter set says {float(params['paths']['p1fall_to_div_ps']):.1f} ps")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        long_start = pool.submit(divider_run, state, first["converter_ic"])
+        shift = pool.submit(injected_run, state, first["converter_ic"])
+        second, shift = long_start.result(), shift.result()
+    delay_ps = (second["p1fall_to_div"] + shift) * 1e12
+    log(f"transistor run: the macro's div follows an injected fall of p1 by {delay_ps:.1f} ps once the converters "
+        f"have settled ({second['p1fall_to_div'] * 1e12:.1f} ps for a free-running fall), the parameter set says "
+        f"{float(params['paths']['p1fall_to_div_ps']):.1f} ps")
     driver_ps = driver_delay()
 
     # The transistor run's free-running start runs from the state SETTLE_EARLY before the end, while
@@ -471,15 +494,48 @@ def divider_then_settle(params, state):
         # The settling run's lines that follow read its waveforms up to early_at, not its end
         log(f"transistor run: free-running start from the settling run's state at {early_at * 1e6:.2f} us")
         early = settle_figures(early_wave, params, state, early_at)["state"]
-        pre = pre_run(early, "pre", first["converter_ic"])
-        pre["coupling"] = first["coupling"]
+        pre = pre_run(early, "pre", second["converter_ic"])
+        pre["p1fall_to_div"] = delay_ps * 1e-12
         settled = future.result()
     settled["early_state"] = early
     settled["pre"] = pre
     settled["p1fall_to_div_ps"] = delay_ps
-    settled["converter_ic"] = first["converter_ic"]
-    settled["coupling"] = first["coupling"]
+    settled["converter_ic"] = second["converter_ic"]
     return settled
+
+
+def low_phase(t, values, rise, ref_falls, guard=0.5e-9, spacing=0.25e-9):
+    """A node's course over the low phase of the reference ahead of a rise, as times before the rise
+    and values, from the rise back to guard after the fall.
+
+    The replica converter's coupling node moves only through its feedback resistor while the
+    reference is low, so a run whose reference stays low until its first edge can start the node
+    where this course puts it.
+    """
+    earlier = np.asarray(ref_falls, dtype=float)
+    earlier = earlier[earlier < rise]
+    if earlier.size == 0:
+        raise BenchError("no reference fall precedes the last rise")
+    length = rise - earlier[-1] - guard
+    if length < 4 * spacing:
+        raise BenchError("the low phase ahead of the last reference rise is too short")
+    before = np.arange(0.0, length, spacing)
+    return [float(value) for value in before], [float(np.interp(rise - lead, t, values)) for lead in before]
+
+
+def replica_preset(before, values, lead):
+    """Value of the replica's coupling node lead seconds before the first reference rise, on the
+    settled low-phase course, carried on at its earliest slope where the lead is longer."""
+    before = np.asarray(before, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if before.size < 4 or before.shape != values.shape or np.any(np.diff(before) <= 0) or not np.all(np.isfinite(values)):
+        raise BenchError("the replica's low-phase course is garbled")
+    if lead < 0:
+        raise BenchError("the first reference rise comes before the run starts")
+    if lead <= before[-1]:
+        return float(np.interp(lead, before, values))
+    slope = (values[-1] - values[-4]) / (before[-1] - before[-4])
+    return float(values[-1] + slope * (lead - before[-1]))
 
 
 def settle_figures(wave, params, state, tstop):
@@ -528,8 +584,10 @@ def settle_figures(wave, params, state, tstop):
         "ref_to_refd_ps": float(np.mean(refd[-TAIL:] - ref[np.searchsorted(ref, refd[-TAIL:]) - 1])) * 1e12,
         "replica_vn_v": float(np.mean(cycle_means(t, wave["v(xinj.vn)"], ref[-TAIL - 1:]))),
         "replica_ca_v": float(np.mean(cycle_means(t, wave["v(xinj.ca)"], ref[-TAIL - 1:]))),
+        **dict(zip(("replica_ca_before_s", "replica_ca_course_v"),
+                   low_phase(t, wave["v(xinj.ca)"], ref[-1], measure.crossings(t, wave["v(ref)"], vdd / 2, "fall")))),
         "ldo": {node: float(np.mean(cycle_means(t, wave[f"v({node})"], ref[-TAIL - 1:])))
-                for node in ("xldo.pgate", "xldo.lag", "vring")},
+                for node in ("xldo.pgate", "xldo.lag", "vring", "xrepldo.pgate", "xrepldo.lag", "vrep")},
     })
     log(f"settling run: ends at vctrl {vctrl:.5f} V, C1 {vctrl - top:.5f} V, skew {final_state['skew_ps']:+.1f} ps, "
         f"theta {final_state['theta_ps']:.1f} ps, settle {settle_pct:.2f} %")
@@ -549,6 +607,7 @@ RUN_PROBES = ["v(ref)", "v(xcore.refd)", "v(div)", "v(out)", "v(xcore.p1)", "v(x
               "v(xcore.vctrl)", "v(xcore.vring)"]
 PRE_PROBES = ["v(ref)", "v(rstb)", "v(xcore.p1)", "v(xcore.p2)", "v(xcore.p3)", "v(div)", "v(xcore.vring)",
               "v(xcore.xbuf.a1)", "v(xcore.xbuf.a2)", "v(xcore.xbuf.a3)", "v(xcore.xinj.vn)", "v(xcore.xinj.ca)"]
+INJECTED_PROBES = ["v(xcore.divclk)", "v(xcore.pulse)"]
 
 
 def falls(t, v, level):
@@ -560,27 +619,149 @@ def regulator_ic(state):
     return {f"xcore.{node}": value for node, value in state.get("ldo", {}).items()}
 
 
-def pre_run(state, name="pre", converters=None):
+def pre_run(state, name="pre", converters=None, tstop=PRE_TSTOP):
     """Free-running start of the macro from a state: ring falls, divider latency and delay, converter offsets.
 
     converters presets the converters' coupling nodes; without them the nodes start at their operating
     point and the divider's delay reads as it is before the converters settle.
     """
-    wave = free_start(state, name, PRE_TSTOP, converters)
+    wave = free_start(state, name, tstop, converters)
     result = pre_figures(wave)
     if converters:
         result["converter_ic"] = dict(converters)
     return result
 
 
-def free_start(state, name, tstop, converters=None):
-    """Waveforms of the macro running free from a state, injection and pump off."""
-    log(f"transistor run: free-running start ({name}), injection and pump off")
+def divider_run(state, converters):
+    """Settled divider delay and converter presets from a long free-running start.
+
+    The start runs with the presets that converter_run found, which leave each coupling node tens
+    of millivolts from where it settles. The delay and each node's mean are extrapolated to their
+    final values, and each preset moves by the node's error at the start, so that a later run with
+    the moved presets starts settled.
+    """
+    wave = free_start(state, "pre_divider", DIVIDER_TSTOP, converters)
+    result = pre_figures(wave)
+    t = wave["time"]
+    vring = float(np.mean(wave["v(xcore.vring)"][t > 5e-9]))
+    p1 = falls(t, wave["v(xcore.p1)"], vring / 2)
+    div = measure.crossings(t, wave["v(div)"], core.supply() / 2, "rise")
+    delays = np.array([edge - p1[np.searchsorted(p1, edge) - 1] for edge in div if np.searchsorted(p1, edge) > 0])
+    delay = settled_value(div[-delays.size:], delays, t[-1], "the divider's delay")
+    moved = {}
+    for node, value in converters.items():
+        trace = wave[f"v({node})"]
+        windows = window_means(t, trace, t[-1])
+        final = settled_value(None, windows, t[-1], node)
+        start = window_means(t, trace, START_WINDOW[1], START_WINDOW[1] - START_WINDOW[0], 1)[0]
+        moved[node] = value + start_error(windows, final, start)
+        log(f"free-running start: {node} settles at {final:.4f} V, {final - start:+.4f} V from its mean over "
+            f"{START_WINDOW[0] * 1e9:.0f} to {START_WINDOW[1] * 1e9:.0f} ns, so its preset moves "
+            f"{moved[node] - value:+.4f} V")
+    log(f"free-running start: the divider's delay settles at {delay * 1e12:.1f} ps "
+        f"({result['p1fall_to_div'] * 1e12:.1f} ps over the whole start)")
+    result["p1fall_to_div"] = delay
+    result["converter_ic"] = moved
+    return result
+
+
+def window_means(t, values, end, width=SETTLING_WINDOW, count=3):
+    """Means of a waveform over count consecutive windows of the given width that end at end."""
+    bounds = [end - width * k for k in range(count, -1, -1)]
+    if bounds[0] < t[0]:
+        raise BenchError(f"the run starts after {bounds[0]:.4g} s, where its first window begins")
+    return [float(np.mean(cycle_means(t, values, np.array(pair)))) for pair in zip(bounds[:-1], bounds[1:])]
+
+
+def settled_value(times, values, end, what):
+    """Final value of a settling quantity from three equal windows at the end of a run.
+
+    With times, values are samples at those times and are averaged over each window; without, values
+    are the three window means already. A quantity that has stopped moving keeps its last window.
+    """
+    if times is not None:
+        times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
+        bounds = [end - SETTLING_WINDOW * k for k in range(3, -1, -1)]
+        windows = []
+        for low, high in zip(bounds[:-1], bounds[1:]):
+            keep = (times >= low) & (times < high)
+            if not np.any(keep):
+                raise BenchError(f"{what} has no sample between {low:.4g} and {high:.4g} s")
+            windows.append(float(np.mean(values[keep])))
+    else:
+        windows = [float(value) for value in values]
+    try:
+        return measure.final_value(*windows)
+    except measure.MeasureError as error:
+        raise BenchError(f"{what} does not settle over the run's last windows: {error}") from None
+
+
+def start_error(windows, final, start):
+    """Error of a settling node at the run's start, from its window means and final value.
+
+    The error decays by the same ratio from window to window, so the one read over the start window
+    is carried back to the start by that ratio.
+    """
+    first, second, third = windows
+    if first == second or (third - second) / (second - first) <= 0 or (third - second) / (second - first) >= 1:
+        return final - start
+    ratio = (third - second) / (second - first)
+    centre = 0.5 * (START_WINDOW[0] + START_WINDOW[1])
+    return (final - start) * ratio ** (-centre / SETTLING_WINDOW)
+
+
+def free_start(state, name, tstop, converters=None, inject=False, first_edge=PRE_REF_EDGE):
+    """Waveforms of the macro started from a state with the pump held, injection off unless asked for."""
+    log(f"transistor run: {'injection-locked' if inject else 'free-running'} start ({name}), pump held")
     ic = regulator_ic(state)
     ic.update(converters or {})
-    return core.run_core(name, tstop, probes=PRE_PROBES, n=N, band=int(state["band"]), trim=int(state["trim"]),
-                         vctrl=float(state["vctrl_v"]), vc1=float(state["vc1_v"]), inject=False, pump=False,
-                         release_at=PRE_RELEASE, first_edge=PRE_REF_EDGE, ic=ic)
+    probes = PRE_PROBES + (INJECTED_PROBES if inject else [])
+    return core.run_core(name, tstop, probes=probes, max_step=RUN_MAX_STEP, options=RUN_OPTIONS, n=N,
+                         band=int(state["band"]), trim=int(state["trim"]), vctrl=float(state["vctrl_v"]),
+                         vc1=float(state["vc1_v"]), inject=inject, pump=False, release_at=PRE_RELEASE,
+                         first_edge=first_edge, ic=ic)
+
+
+def injected_run(state, converters):
+    """How much sooner the converter's clock follows a fall of p1 that a pulse has pulled in.
+
+    The ring locks to the pulses with the pump held, so each reference cycle holds one injected
+    fall. The divider retimes that fall in the loop, and its sharper edge crosses the converter
+    sooner than a free-running one, which the free-running starts cannot show.
+    """
+    wave = free_start(state, "pre_injected", INJECTED_TSTOP, converters, inject=True, first_edge=INJECTED_REF_EDGE)
+    vdd = core.supply()
+    t = wave["time"]
+    vring = float(np.mean(wave["v(xcore.vring)"][t > 5e-9]))
+    p1 = falls(t, wave["v(xcore.p1)"], vring / 2)
+    clocks = measure.crossings(t, wave["v(xcore.divclk)"], vdd / 2, "rise")
+    pulses = measure.crossings(t, wave["v(xcore.pulse)"], vdd / 2, "rise")
+    shift = injected_shift(p1, clocks, pulses[-INJECTED_CYCLES:])
+    log(f"injection-locked start: the converter's clock follows an injected fall {shift * 1e12:+.2f} ps later "
+        f"than a free-running one, over the last {INJECTED_CYCLES} reference cycles")
+    return shift
+
+
+def injected_shift(p1_falls, clocks, pulses):
+    """Delay from each injected fall of p1 to the next clock edge, less that of the free-running falls
+    of the same cycles, as a median. A fall next to an injected one is left out, because the pulse
+    disturbs the ring node for about a period."""
+    p1_falls = np.asarray(p1_falls, dtype=float)
+    clocks = np.asarray(clocks, dtype=float)
+    pulses = np.asarray(pulses, dtype=float)
+    if pulses.size < 1 or p1_falls.size < 4 or clocks.size < 4:
+        raise BenchError("the injection-locked start shows too few pulses, falls or clock edges")
+    injected = sorted({int(np.argmin(np.abs(p1_falls - pulse))) for pulse in pulses})
+    late = p1_falls < clocks[-1]
+    delays = np.full(p1_falls.size, np.nan)
+    after = np.searchsorted(clocks, p1_falls[late])
+    delays[late] = clocks[after] - p1_falls[late]
+    free = [index for index in range(injected[0] - 1, min(injected[-1] + 9, p1_falls.size))
+            if all(abs(index - mark) > 1 for mark in injected) and np.isfinite(delays[index])]
+    marked = [index for index in injected if np.isfinite(delays[index])]
+    if not marked or len(free) < 3:
+        raise BenchError("no injected fall or too few free-running falls have a clock edge after them")
+    return float(np.median(delays[marked]) - np.median(delays[free]))
 
 
 def converter_run(state):
@@ -699,17 +880,18 @@ def place(pre, settled, params):
     p1fall_to_div = pre["p1fall_to_div"]
     latency = divider_latency(pre, p1fall_to_div)
 
-    # First reference edge whose pulse meets a free-running fall at the settled theta
+    # First reference edge whose pulse meets a free-running fall at the settled theta, and whose refd
+    # the divider can already answer: the fall that div retimes lies the settled skew from refd, and
+    # the divider is released no earlier than in the free-running start. A first refd without a div
+    # edge held up on for a whole cycle, and its charge moved vctrl by 0.3 mV with the pump off.
     index = 0
-    while fall_time(pre, index) + theta - ref_to_pulse - pre["ref_to_pin"] < START_AFTER:
+    while True:
+        first_edge = fall_time(pre, index) + theta - ref_to_pulse - pre["ref_to_pin"]
+        target = first_edge + pre["ref_to_pin"] + ref_to_refd + settled["skew_ps"] * 1e-12 - p1fall_to_div
+        retimed = index + int(round((target - fall_time(pre, index)) / pre["period"]))
+        if first_edge >= START_AFTER and retimed - latency - 1 >= pre["first_after"]:
+            break
         index += 1
-    first_edge = fall_time(pre, index) + theta - ref_to_pulse - pre["ref_to_pin"]
-
-    # The fall that div must retime lies the settled skew from refd
-    target = first_edge + pre["ref_to_pin"] + ref_to_refd + settled["skew_ps"] * 1e-12 - p1fall_to_div
-    retimed = index + int(round((target - fall_time(pre, index)) / pre["period"]))
-    while retimed - latency - 1 < pre["first_after"]:
-        retimed += N
     phase = pre["release"] - fall_time(pre, pre["first_after"] - 1)
     release = fall_time(pre, retimed - latency - 1) + phase - pre["release_to_pin"]
 
@@ -717,29 +899,41 @@ def place(pre, settled, params):
     first_div = fall_time(pre, retimed) + p1fall_to_div
     cycles = int(math.ceil((first_div - first_edge) / TREF))
     pump_at = first_edge + (cycles + PUMP_LEAD - 0.5) * TREF
-    step_cycle = cycles + PUMP_LEAD + STEP_CYCLE
-    step_at = first_edge + (step_cycle - 0.5) * TREF
-    tstop = first_edge + (step_cycle + STEP_SETTLE + TAIL + 1) * TREF
+    step_at = first_edge + (cycles + PUMP_LEAD + STEP_CYCLE - 0.5) * TREF
+    tstop = first_edge + (cycles + PUMP_LEAD + LOCK_CYCLES + 1) * TREF
     return {"first_edge": first_edge, "release_at": release, "pump_at": pump_at, "step_at": step_at,
             "tstop": tstop, "latency": latency, "retimed": retimed, "first_fall": index}
 
 
-def transistor_run(params, settled, pre, name="transistor", max_step=RUN_MAX_STEP, options=""):
+def transistor_run(params, settled, pre, name="lock", step=0.0, max_step=RUN_MAX_STEP, options=RUN_OPTIONS):
+    """Whole macro from the settled state, with a reference step of the given size or none."""
     plan = place(pre, settled, params)
     ic = dict(pre["converter_ic"])
     ic.update(regulator_ic(settled))
-    ic["xcore.vring"] = settled["ldo"]["vring"] + settled["vctrl_v"] - settled["settled_vctrl_v"]
-    swing = settled["replica_vn_v"] - pre["vn0"]
-    ic["xcore.xinj.ca"] = settled["replica_ca_v"] - pre["coupling"] * swing
-    log(f"transistor run: reference from {plan['first_edge'] * 1e9:.3f} ns, divider released at "
+    for node in ("vring", "vrep"):
+        ic[f"xcore.{node}"] = settled["ldo"][node] + settled["vctrl_v"] - settled["settled_vctrl_v"]
+    # The replica's coupling node starts where the settled low phase has it, that long before the first edge
+    ic["xcore.xinj.ca"] = replica_preset(settled["replica_ca_before_s"], settled["replica_ca_course_v"],
+                                         plan["first_edge"] + pre["ref_to_pin"])
+    what = f"{step * 1e12:.0f} ps step at {plan['step_at'] * 1e9:.1f} ns" if step else "no step"
+    log(f"{name} run: reference from {plan['first_edge'] * 1e9:.3f} ns, divider released at "
         f"{plan['release_at'] * 1e9:.3f} ns (latency {plan['latency']} falls), pump on at {plan['pump_at'] * 1e9:.2f} ns, "
-        f"{STEP * 1e12:.0f} ps step at {plan['step_at'] * 1e9:.1f} ns, {plan['tstop'] * 1e9:.0f} ns")
+        f"{what}, {plan['tstop'] * 1e9:.0f} ns")
     wave = core.run_core(name, plan["tstop"], probes=RUN_PROBES, max_step=max_step, options=options, n=N,
                          band=int(settled["band"]), trim=int(settled["trim"]), vctrl=float(settled["vctrl_v"]),
                          vc1=float(settled["vc1_v"]), inject=True, pump=True, pump_at=plan["pump_at"],
-                         release_at=plan["release_at"], step_at=plan["step_at"], step=STEP,
+                         release_at=plan["release_at"], step_at=plan["step_at"], step=step,
                          first_edge=plan["first_edge"], ic=ic)
     return wave, plan
+
+
+def lock_and_step_runs(params, settled, pre, names=("lock", "step"), max_step=RUN_MAX_STEP, options=RUN_OPTIONS):
+    """The lock run and the step run from the same start, side by side."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        runs = [pool.submit(transistor_run, params, settled, pre, name, step, max_step, options)
+                for name, step in zip(names, (0.0, STEP))]
+        (lock_wave, plan), (step_wave, _) = [run.result() for run in runs]
+    return lock_wave, step_wave, plan
 
 
 def ring_counts(ref_edges, ring_edges):
@@ -756,8 +950,8 @@ def ring_counts(ref_edges, ring_edges):
 def step_error(model_offsets, transistor_offsets, step):
     """Largest per-cycle difference between the model's and the transistors' response, as a share of the step in percent.
 
-    Both responses are offsets after the step less the offset settled before it, cycle by cycle
-    from the first cycle after the step.
+    Both responses are the stepped run's offsets less the unstepped run's, cycle by cycle from the
+    first cycle after the step.
     """
     model = np.asarray(model_offsets, dtype=float)
     transistor = np.asarray(transistor_offsets, dtype=float)
@@ -771,14 +965,37 @@ def step_error(model_offsets, transistor_offsets, step):
     return float(100 * np.max(np.abs(model[:cycles] - transistor[:cycles])) / abs(step))
 
 
-def transistor_figures(wave, plan, settled):
-    """Lock, count, corrections, drift, spur and power of the transistor run."""
+def offset_walk(offsets):
+    """Change of the offset over a window, from the least-squares line through it.
+
+    The line removes the pattern that repeats from cycle to cycle, so what is left is the walk of
+    a start that lies off the transistors' own lock point.
+    """
+    values = np.asarray(offsets, dtype=float)
+    if values.ndim != 1 or values.size < 3:
+        raise BenchError("the offset walk needs three cycles at least")
+    if not np.all(np.isfinite(values)):
+        raise BenchError("an offset is not finite")
+    cycles = np.arange(values.size, dtype=float)
+    slope = np.polyfit(cycles, values, 1)[0]
+    return float(slope * (values.size - 1))
+
+
+def paired_offsets(wave):
+    """refd edges paired with div, and each pair's offset (positive when div is late)."""
     vdd = core.supply()
     t = wave["time"]
     refd = measure.crossings(t, wave["v(xcore.refd)"], vdd / 2, "rise")
     div = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
-    paired, offsets = measure.pair_edges(refd, div)
-    if offsets.size < TAIL + STEP_SETTLE + 2:
+    return measure.pair_edges(refd, div)
+
+
+def transistor_figures(wave, settled):
+    """Lock, walk, count, corrections, drift, spur and power of the lock run."""
+    vdd = core.supply()
+    t = wave["time"]
+    _, offsets = paired_offsets(wave)
+    if offsets.size < TAIL + 2:
         raise BenchError(f"only {offsets.size} reference cycles were paired")
     lock = measure.peak_to_peak(offsets, TAIL)
 
@@ -794,7 +1011,7 @@ def transistor_figures(wave, plan, settled):
     p1 = p1[p1 > t[-1] - TAIL * TREF - 0.5 * TREF / N]
     corrections = measure.drift_per_cycle(p1, N)
     for index, value in enumerate(corrections):
-        log(f"transistor run: cycle {index - corrections.size}: correction {value * 1e12:+.2f} ps")
+        log(f"lock run: cycle {index - corrections.size}: correction {value * 1e12:+.2f} ps")
 
     # Spur and power over the last whole reference periods
     t1 = t[-1]
@@ -802,19 +1019,11 @@ def transistor_figures(wave, plan, settled):
     keep = t >= t0 - 1e-9
     spur = measure.spur_dbc(t[keep], wave["v(out)"][keep], FREF, N * FREF)
     power = measure.average_power(t, -wave["i(vsupply)"], vdd, t0, t1)
-
-    # Offsets after the step against those settled before it
-    first = int(np.searchsorted(paired, plan["step_at"] + 0.5 * TREF))
-    if first < 3:
-        raise BenchError("fewer than three paired cycles before the step")
-    before = float(np.mean(offsets[first - 3:first]))
     expected = 1 if settled["drift_ps"] > 0 else -1
-    log(f"transistor run: the lock figure covers paired cycles {offsets.size - TAIL - first} to "
-        f"{offsets.size - 1 - first} after the step (cycle 0 is the first after it), {first} paired cycles "
-        f"come before the step")
     return {
         "lock_ps": lock * 1e12,
         "offset_ps": float(np.mean(offsets[-TAIL:])) * 1e12,
+        "offset_walk_ps": offset_walk(offsets[-TAIL:]) * 1e12,
         "count_min": int(np.min(counts)),
         "count_max": int(np.max(counts)),
         "correction_min_ps": float(np.min(corrections)) * 1e12,
@@ -824,7 +1033,28 @@ def transistor_figures(wave, plan, settled):
         "correction_sign_expected": expected,
         "spur_dbc": spur,
         "power_mw": power,
-    }, (offsets[first:] - before) * 1e12
+    }
+
+
+def step_response(lock_wave, step_wave, plan):
+    """Offsets of the step run less the lock run's, in ps, cycle by cycle from the first cycle after the step.
+
+    The two runs share every edge up to the step, so the cycles are paired by their order, and a
+    reference cycle of one run must lie within half a period of the other's.
+    """
+    lock_refd, lock_offsets = paired_offsets(lock_wave)
+    step_refd, step_offsets = paired_offsets(step_wave)
+    cycles = min(lock_offsets.size, step_offsets.size)
+    if cycles < 2:
+        raise BenchError("the lock and step runs pair fewer than two cycles")
+    if np.any(np.abs(lock_refd[:cycles] - step_refd[:cycles]) > 0.5 * TREF):
+        raise BenchError("the lock and step runs' reference cycles do not line up")
+    first = int(np.searchsorted(lock_refd[:cycles], plan["step_at"] + 0.5 * TREF))
+    if first < 3 or first >= cycles:
+        raise BenchError("fewer than three paired cycles before the step, or none after it")
+    before = (step_offsets[:first] - lock_offsets[:first]) * 1e12
+    log(f"step run: the two runs differ by at most {np.max(np.abs(before)):.3f} ps before the step")
+    return (step_offsets[first:cycles] - lock_offsets[first:cycles]) * 1e12
 
 
 # Bench
@@ -858,7 +1088,9 @@ def print_figures(figures, source):
         print(f"{key} = {text}", flush=True)
 
 
-def main(mode):
+def main(mode, n=N):
+    global N
+    N = n
     started = time.time()
     workers = WORKERS or DEFAULT_WORKERS[mode]
     corner = simrun.corner()
@@ -902,34 +1134,41 @@ def main(mode):
         # nodes, because a start at the presets read the ring 0.27 MHz further from the band curve at
         # slow and began the run off lock; rescale moves it onto the final state.
         pre, start = rescale(settled["pre"], params, settled["early_state"], settled["state"])
-        wave, plan = transistor_run(params, start, pre)
-        result, response = transistor_figures(wave, plan, start)
+        lock_wave, step_wave, plan = lock_and_step_runs(params, start, pre)
+        result = transistor_figures(lock_wave, start)
+        response = step_response(lock_wave, step_wave, plan)
+        if abs(result["offset_walk_ps"]) >= WALK_LIMIT_PS:
+            log(f"lock run: the offset walks {result['offset_walk_ps']:+.2f} ps over its last {TAIL} cycles, "
+                f"{WALK_LIMIT_PS:g} ps or more, so the start lies off the transistors' own lock point")
+        if result["count_min"] != N or result["count_max"] != N:
+            log(f"lock run: ring edges per reference cycle run from {result['count_min']} to {result['count_max']}")
+        if result["correction_sign"] != result["correction_sign_expected"]:
+            log("lock run: the corrections have the opposite sign to the settling run's drift")
+        print_figures(result, f"lock run at {corner}")
 
-        # Model from the same state, with and without the step, so that its own drift from the state cancels
+        # Model from the settled state, with and without the step, so that its own drift from the state cancels
         cycles = int(response.size)
         stepped = model.step(params, settled["state"], STEP * 1e12, cycles, folder_of(workdir, "model_step"))
         still = model.step(params, settled["state"], 0.0, cycles, folder_of(workdir, "model_still"))
         if len(stepped) != cycles or len(still) != cycles:
             raise BenchError(f"the model gave {len(stepped)} and {len(still)} cycles, not {cycles}")
         predicted = np.asarray(stepped, dtype=float) - np.asarray(still, dtype=float)
-        result["step_error_pct"] = step_error(predicted, response, STEP * 1e12)
         for index, (tr, mo) in enumerate(zip(response, predicted)):
-            log(f"transistor run: after the step, cycle {index}: transistors {tr:+.2f} ps, model {mo:+.2f} ps")
-        if result["count_min"] != N or result["count_max"] != N:
-            log(f"transistor run: ring edges per reference cycle run from {result['count_min']} to {result['count_max']}")
-        if result["correction_sign"] != result["correction_sign_expected"]:
-            log("transistor run: the corrections have the opposite sign to the settling run's drift")
-        print_figures(result, f"transistor run at {corner}")
+            log(f"step run: cycle {index} after the step: transistors {tr:+.2f} ps, model {mo:+.2f} ps")
+        print_figures({"step_error_pct": step_error(predicted, response, STEP * 1e12)},
+                      f"step run less lock run against the model at {corner}")
     log(f"{mode} bench: done in {(time.time() - started) / 60:.1f} minutes wall")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "loop"):
-        print("usage: pll.py model|loop", file=sys.stderr)
+    # The loop bench runs at N = 10; a loop run at another divide ratio is a recorded make target
+    if not (len(sys.argv) == 2 and sys.argv[1] in ("model", "loop")
+            or len(sys.argv) == 3 and sys.argv[1] == "loop" and sys.argv[2] in ("5", "10")):
+        print("usage: pll.py model | loop [5|10]", file=sys.stderr)
         sys.exit(2)
     status = 0
     try:
-        main(sys.argv[1])
+        main(sys.argv[1], int(sys.argv[2]) if len(sys.argv) == 3 else N)
     except Exception as error:
         print(f"{sys.argv[1]} bench failed: {error}", file=sys.stderr)
         status = 1

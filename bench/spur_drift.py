@@ -229,8 +229,8 @@ def chain(params_path, state_path, result_path):
 
     settled = pll.divider_then_settle(params, state)
     pre, start = pll.rescale(settled["pre"], params, settled["early_state"], settled["state"])
-    wave, plan = pll.transistor_run(params, start, pre)
-    figures, _ = pll.transistor_figures(wave, plan, start)
+    wave, _ = pll.transistor_run(params, start, pre)
+    figures = pll.transistor_figures(wave, start)
 
     result = {
         "trim": int(state["trim"]),

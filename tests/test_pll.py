@@ -274,7 +274,8 @@ def test_place_starts_on_the_settled_timing(skew_ps):
     assert (plan["retimed"] - plan["first_fall"]) % 10 == 0
     assert plan["pump_at"] > div
     assert plan["step_at"] > plan["pump_at"]
-    assert plan["tstop"] >= plan["step_at"] + (pll.STEP_SETTLE + pll.TAIL) * pll.TREF
+    assert plan["tstop"] >= plan["pump_at"] + pll.LOCK_CYCLES * pll.TREF
+    assert plan["step_at"] == pytest.approx(plan["pump_at"] + pll.STEP_CYCLE * pll.TREF)
 
 
 # Measurement helpers reused from measure
@@ -448,6 +449,9 @@ def settle_wave(detuning, tstop=2e-6):
         "v(xinj.ca)": constant(0.85),
         "v(xldo.pgate)": constant(1.3),
         "v(xldo.lag)": constant(1.3),
+        "v(vrep)": constant(0.96),
+        "v(xrepldo.pgate)": constant(1.3),
+        "v(xrepldo.lag)": constant(1.3),
         "v(vring)": constant(0.956),
     }
 
@@ -497,16 +501,18 @@ def test_settle_figures_fail_without_reference_edges():
 
 # Transistor run figures
 
-def transistor_wave(correction=20 * PS, step=30 * PS, k=0.3, cycles=40, current=2.5e-3):
+def transistor_wave(correction=20 * PS, step=0.0, k=0.3, cycles=26, current=2.5e-3, walk=0.0, step_cycle=5):
+    """Lock or step run: refd 850 ps after ref, div 3 ps early plus a walk of `walk` a cycle, and a
+    reference step that decays by (1 - k) a cycle."""
     first = 5 * NS
-    step_cycle = 8
     tstop = first + (cycles + 1) * pll.TREF
     t = np.arange(0.0, tstop, 5 * PS)
     ref = first + pll.TREF * np.arange(cycles + 1)
     ref = ref + np.where(np.arange(ref.size) >= step_cycle, step, 0.0)
     refd = ref + 850 * PS
     after = np.arange(ref.size) - step_cycle
-    div = refd - 3 * PS + np.where(after >= 0, -step * (1 - k) ** np.maximum(after, 0), 0.0)
+    div = (refd - 3 * PS + walk * np.arange(ref.size)
+           + np.where(after >= 0, -step * (1 - k) ** np.maximum(after, 0), 0.0))
 
     # Ring periods: nine free-running ones and one pulled in by the correction every reference cycle
     free = (pll.TREF + correction) / 10
@@ -529,9 +535,9 @@ def transistor_wave(correction=20 * PS, step=30 * PS, k=0.3, cycles=40, current=
 
 
 def test_transistor_figures_known_answer():
-    print("transistor run: 10 edges a cycle, +20 ps corrections, a 30 ps step decaying by 0.7 a cycle")
-    wave, plan = transistor_wave()
-    result, response = pll.transistor_figures(wave, plan, {"drift_ps": 15.0})
+    print("lock run: 10 edges a cycle, +20 ps corrections, div 3 ps early and still")
+    wave, _ = transistor_wave()
+    result = pll.transistor_figures(wave, {"drift_ps": 15.0})
     assert result["count_min"] == 10 and result["count_max"] == 10
     assert result["correction_min_ps"] == pytest.approx(20.0, abs=0.2)
     assert result["correction_max_ps"] == pytest.approx(20.0, abs=0.2)
@@ -539,33 +545,80 @@ def test_transistor_figures_known_answer():
     assert result["correction_sign"] == 1 and result["correction_sign_expected"] == 1
     assert result["power_mw"] == pytest.approx(4.5, rel=1e-6)
     assert result["spur_dbc"] < 0
-    tail = -30.0 * 0.7 ** np.arange(41 - 8)
-    assert result["lock_ps"] == pytest.approx(np.ptp(tail[-20:]), abs=0.05)
-    assert response[:5] == pytest.approx(tail[:5], abs=0.1)
+    assert result["lock_ps"] == pytest.approx(0.0, abs=0.05)
+    assert result["offset_ps"] == pytest.approx(-3.0, abs=0.05)
+    assert result["offset_walk_ps"] == pytest.approx(0.0, abs=0.05)
+
+
+@pytest.mark.parametrize("walk_ps", [0.25, -0.5])
+def test_transistor_figures_read_a_walking_start(walk_ps):
+    print(f"lock run: div walking {walk_ps} ps a cycle reads a lock figure and a walk of 19 times that")
+    wave, _ = transistor_wave(walk=walk_ps * PS)
+    result = pll.transistor_figures(wave, {"drift_ps": 15.0})
+    assert result["lock_ps"] == pytest.approx(19 * abs(walk_ps), abs=0.05)
+    assert result["offset_walk_ps"] == pytest.approx(19 * walk_ps, abs=0.05)
 
 
 def test_transistor_figures_negative_corrections():
-    print("transistor run: a fast ring delayed by 20 ps each cycle reads -20 ps, against a slow settling run")
-    wave, plan = transistor_wave(correction=-20 * PS)
-    result, _ = pll.transistor_figures(wave, plan, {"drift_ps": 15.0})
+    print("lock run: a fast ring delayed by 20 ps each cycle reads -20 ps, against a slow settling run")
+    wave, _ = transistor_wave(correction=-20 * PS)
+    result = pll.transistor_figures(wave, {"drift_ps": 15.0})
     assert result["drift_ps"] == pytest.approx(-20.0, abs=0.2)
     assert result["correction_sign"] == -1 and result["correction_sign_expected"] == 1
 
 
-def test_transistor_figures_unlocked_tail():
-    print("transistor run: a step that does not decay leaves the lock figure wide")
-    wave, plan = transistor_wave(k=0.0)
-    result, _ = pll.transistor_figures(wave, plan, {"drift_ps": 15.0})
-    assert result["lock_ps"] == pytest.approx(0.0, abs=0.05)
-    wave, plan = transistor_wave(k=0.05)
-    result, _ = pll.transistor_figures(wave, plan, {"drift_ps": 15.0})
-    assert result["lock_ps"] > 5.0
-
-
 def test_transistor_figures_fail_on_a_short_run():
-    wave, plan = transistor_wave(cycles=20)
+    wave, _ = transistor_wave(cycles=18)
     with pytest.raises(pll.BenchError):
-        pll.transistor_figures(wave, plan, {"drift_ps": 15.0})
+        pll.transistor_figures(wave, {"drift_ps": 15.0})
+
+
+def test_step_response_cancels_the_common_walk():
+    print("step run less lock run: a 30 ps step decaying by 0.7 a cycle, with a 0.4 ps walk in both runs")
+    lock, plan = transistor_wave(walk=0.4 * PS)
+    stepped, _ = transistor_wave(walk=0.4 * PS, step=30 * PS)
+    response = pll.step_response(lock, stepped, plan)
+    expected = -30.0 * 0.7 ** np.arange(response.size)
+    assert response.size == 27 - 5
+    assert response == pytest.approx(expected, abs=0.05)
+
+
+def test_step_response_sign_of_an_early_reference():
+    print("step run less lock run: an earlier reference puts div late by the step")
+    lock, plan = transistor_wave()
+    stepped, _ = transistor_wave(step=-30 * PS)
+    response = pll.step_response(lock, stepped, plan)
+    assert response[0] == pytest.approx(30.0, abs=0.05)
+
+
+def test_step_response_fails_on_runs_that_do_not_line_up():
+    lock, plan = transistor_wave()
+    stepped, _ = transistor_wave(step=30 * PS)
+    early = stepped["time"] < 5 * NS + pll.TREF
+    stepped["v(xcore.refd)"][early] = 0.0
+    stepped["v(div)"][early] = 0.0
+    with pytest.raises(pll.BenchError):
+        pll.step_response(lock, stepped, plan)
+
+
+def test_step_response_fails_without_cycles_before_the_step():
+    lock, plan = transistor_wave(step_cycle=1)
+    stepped, _ = transistor_wave(step=30 * PS, step_cycle=1)
+    with pytest.raises(pll.BenchError):
+        pll.step_response(lock, stepped, plan)
+
+
+def test_offset_walk_removes_the_repeating_pattern():
+    print("walk: a 1 ps a cycle ramp under a +-2 ps alternation reads 9 ps over ten cycles")
+    pattern = 2.0 * (-1.0) ** np.arange(10)
+    assert pll.offset_walk(np.arange(10) * 1.0 + pattern) == pytest.approx(9.0, abs=1.5)
+    assert pll.offset_walk(-np.arange(10) * 1.0) == pytest.approx(-9.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("values", [[1.0, 2.0], [1.0, float("nan"), 2.0, 3.0], [[1.0, 2.0, 3.0]]])
+def test_offset_walk_rejects_garbled_input(values):
+    with pytest.raises(pll.BenchError):
+        pll.offset_walk(values)
 
 
 def test_settle_figures_ignore_a_short_glitch():
@@ -663,3 +716,60 @@ def test_wait_early_fails_on_a_garbled_file(tmp_path):
     (tmp_path / "early.ok").write_text("")
     with pytest.raises(Exception):
         pll.wait_early(tmp_path, Finished(), poll=0.01, probes=["v(a)"])
+
+
+# Converter settling in the long free-running start
+
+def exponential_windows(final, error, tau, end=120 * NS):
+    t = np.arange(0.0, end + 1e-15, 10 * PS)
+    values = final + error * np.exp(-t / tau)
+    return t, values
+
+
+@pytest.mark.parametrize("error", [0.065, -0.04])
+def test_settled_value_and_start_error_of_an_exponential(error):
+    print(f"converter settling: a node {error:+} V off, settling with 40 ns, reads its final value and start error")
+    t, values = exponential_windows(0.909, error, 40 * NS)
+    windows = pll.window_means(t, values, t[-1])
+    final = pll.settled_value(None, windows, t[-1], "node")
+    assert final == pytest.approx(0.909, abs=1e-4)
+    start = pll.window_means(t, values, pll.START_WINDOW[1], pll.START_WINDOW[1] - pll.START_WINDOW[0], 1)[0]
+    assert pll.start_error(windows, final, start) == pytest.approx(-error, rel=0.01)
+
+
+def test_settled_value_of_sampled_edges():
+    print("converter settling: a delay falling from 421 ps to 398 ps with 40 ns reads 398 ps")
+    times = np.arange(6 * NS, 120 * NS, 10 * NS)
+    delays = 398 * PS + 23 * PS * np.exp(-times / (40 * NS))
+    assert pll.settled_value(times, delays, 120 * NS, "delay") == pytest.approx(398 * PS, abs=0.2 * PS)
+
+
+def test_settled_value_fails_on_a_quantity_that_does_not_settle():
+    times = np.arange(6 * NS, 120 * NS, 10 * NS)
+    with pytest.raises(pll.BenchError):
+        pll.settled_value(times, 400 * PS + 0.1 * times, 120 * NS, "delay")
+    with pytest.raises(pll.BenchError):
+        pll.settled_value(times[times < 70 * NS], 400 * PS + 0.0 * times[times < 70 * NS], 120 * NS, "delay")
+
+
+def test_window_means_fail_before_the_run():
+    t, values = exponential_windows(0.9, 0.05, 40 * NS, end=50 * NS)
+    with pytest.raises(pll.BenchError):
+        pll.window_means(t, values, t[-1])
+
+
+def test_low_phase_course_and_preset():
+    print("replica node: falling 10 mV/ns over the low phase, 1.228 V at the rise, preset 3 and 6 ns ahead")
+    t = np.arange(0.0, 20 * NS, 10 * PS)
+    rise, fall = 15 * NS, 10 * NS
+    values = np.where(t < fall, 0.45, 1.2784 - 0.01e9 * (t - fall))
+    before, course = pll.low_phase(t, values, rise, [0.0, fall, 20 * NS])
+    assert before[0] == 0.0 and course[0] == pytest.approx(1.2284, abs=1e-3)
+    assert pll.replica_preset(before, course, 3 * NS) == pytest.approx(1.2584, abs=1e-3)
+    assert pll.replica_preset(before, course, 6 * NS) == pytest.approx(1.2884, abs=1e-3)
+    with pytest.raises(pll.BenchError):
+        pll.low_phase(t, values, rise, [16 * NS])
+    with pytest.raises(pll.BenchError):
+        pll.replica_preset(before, course, -1 * NS)
+    with pytest.raises(pll.BenchError):
+        pll.replica_preset(before[:3], course[:3], 1 * NS)
