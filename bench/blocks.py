@@ -246,6 +246,36 @@ def correction(free, kicked, pulse, replica=None, shift=0.0, skip=INJ_SKIP, read
     return float(theta), float(np.mean(values)), float(np.ptp(values))
 
 
+def met_advance(free, kicked, pulse, replica=None, shift=0.0):
+    """How much earlier the free-running fall that the pulse meets comes in the kicked run, in seconds.
+
+    In lock the divider retimes this fall. A pulse that comes before it moves it by far less than
+    c(theta), which is read on the later edges. The replica run is subtracted as in correction().
+    """
+    free = waveform._edges(free, "free edges")
+    kicked = waveform._edges(kicked, "kicked edges")
+    met = nearest_edge(free, pulse)
+    if met < 1 or met + 1 >= free.size:
+        raise BlockError("the pulse does not have a free edge on each side of the one it meets")
+    if kicked[-1] < free[met] + 0.5 * (free[met + 1] - free[met]):
+        raise BlockError("the kicked run ends before the met fall")
+    _, values = advances(free, kicked, met, 1)
+    value = float(values[0])
+    if replica is not None:
+        replica = waveform._edges(replica, "replica edges")
+        period = float(free[met + 1] - free[met])
+        start = max(met - 2, 0)
+        covered = np.count_nonzero(free[start:] <= replica[-1] + 0.25 * period)
+        moment = free[met] - shift
+        if covered < 2:
+            raise BlockError("the replica run does not cover the met fall")
+        floor_times, floor = advances(free, replica, start, min(5, covered))
+        if not floor_times[0] <= moment <= floor_times[-1]:
+            raise BlockError("the replica run does not cover the met fall")
+        value -= float(np.interp(moment, floor_times, floor))
+    return value
+
+
 def fill_row(theta_axis, thetas, values, period, margin=THETA_MARGIN):
     """c(theta) on the shared axis: interpolated within the row's own period, held flat beyond it."""
     axis = np.asarray(theta_axis, dtype=float)
@@ -1069,28 +1099,32 @@ def injection_sweep(workers, rows, free):
     log(f"injection: {len(jobs)} runs with one reference edge each")
     results = pool_map(workers, jobs)
 
-    correction_rows, ring_mhz, widths, measured = [], [], [], []
+    correction_rows, met_rows, ring_mhz, widths, measured = [], [], [], [], []
     for (target, band, vctrl, _), run in zip(rows, free):
         mine = [(theta, edge, result) for (row, theta, edge), result in zip(plan, results) if row == target]
         _, replica_edge, replica = mine[0]
         _, floor, _ = correction(run["falls"], replica[1], replica_edge + run["delay"])
-        thetas, values = [], []
+        thetas, values, own = [], [], []
         for _, edge, (wave, kicked, _) in mine[1:]:
             rise, width = pulse_edges(wave)
             theta, advance, spread = correction(run["falls"], kicked, rise, replica[1], edge - replica_edge)
             thetas.append(theta * 1e12)
             values.append(advance * 1e12)
+            own.append(met_advance(run["falls"], kicked, rise, replica[1], edge - replica_edge) * 1e12)
             widths.append(width * 1e12)
             if spread > 1e-12:
                 log(f"injection: {target:.0f} MHz, theta {theta * 1e12:.1f} ps: advances spread by "
                     f"{spread * 1e12:.2f} ps")
         correction_rows.append(fill_row(THETA_PS, thetas, values, run["period"] * 1e12))
+        met_rows.append(fill_row(THETA_PS, thetas, own, run["period"] * 1e12))
         measured.append(sorted(thetas))
         ring_mhz.append(1e-6 / run["period"])
         log(f"injection: {target:.0f} MHz row (band {band}, {vctrl:.4f} V): the reference edge alone moves later "
             f"edges by {floor * 1e12:+.2f} ps through the supply; c(theta) "
             + ", ".join(f"{theta:.0f}:{value:.2f}" for theta, value in sorted(zip(thetas, values))))
-    return float(np.median(widths)), ring_mhz, correction_rows, measured
+        log(f"injection: {target:.0f} MHz row: the met fall's own advance "
+            + ", ".join(f"{theta:.0f}:{value:.2f}" for theta, value in sorted(zip(thetas, own))))
+    return float(np.median(widths)), ring_mhz, correction_rows, met_rows, measured
 
 
 # Whole measurement
@@ -1162,7 +1196,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
     paths["p1fall_to_div_ps"] = divider_path(results[1], results[2])
     free, ugb = results[3:-1], results[-1]
     log(f"blocks: paths, regulator and free-running rings done, {simrun.cpu_minutes():.1f} CPU minutes")
-    width, ring_mhz, correction_rows, measured_thetas_ps = injection_sweep(workers, rows, free)
+    width, ring_mhz, correction_rows, met_rows, measured_thetas_ps = injection_sweep(workers, rows, free)
 
     source = "signoff's corner header and cell netlist" if os.environ.get("SIGNOFF_NETLIST") else "a scratch header"
     params = {
@@ -1177,6 +1211,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
             "ring_mhz": ring_mhz,
             "theta_ps": [float(theta) for theta in THETA_PS],
             "correction_ps": correction_rows,
+            "met_ps": met_rows,
             "measured_theta_ps": measured_thetas_ps,
         },
         "pump": {

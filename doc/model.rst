@@ -27,7 +27,10 @@ The events are placed at their exact times:
 * Each reference rise starts refd after ``ref_to_refd_ps`` and, with ``en_inj`` high, the injection
   pulse after ``ref_to_pulse_ps[trim]``.
 * The pulse finds theta, its time minus the free-running fall of p1 that it meets, and advances
-  the ring's phase by c(theta), interpolated against ring frequency and theta.
+  every later fall by c(theta), interpolated against ring frequency and theta. When the met fall
+  is still to come (theta below zero), that fall moves by its own measured advance instead, never
+  past the pulse. In lock the divider retimes the met fall, so the first cycle after a phase step
+  follows this advance and not c(theta).
 * The tristate PFD sets up at refd and dn at div, and resets both after the measured on-time.
   While both are on, the net current carries the measured charge offset, Icp x ``offset_ps`` per
   cycle. lead is the skew div - refd of the last comparison against ``lead_threshold_ps``.
@@ -82,6 +85,37 @@ c(theta) is measured on a shared theta axis, one run for each point within the r
 period. Where the row is nearly straight some points are left out and filled by interpolation,
 and ``injection.measured_theta_ps`` lists the points that were run. On the full rows of the three
 corners the interpolation lies within 1.0 ps of the measured value.
+
+The same runs give ``injection.met_ps``, how far the pulse moves the fall that it meets. A pulse
+ahead of that fall moves it far less than it moves the later falls, as the 1000 MHz rows of the
+convergence study's block measurements at trtol 1 with 2.5 ps steps show (schematic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - theta (ps)
+     - slow: met fall / c(theta) (ps)
+     - tt: met fall / c(theta) (ps)
+     - fast: met fall / c(theta) (ps)
+   * - −60
+     - 13.1 / 22.2
+     - 15.8 / 23.8
+     - 18.8 / 28.0
+   * - −40
+     - 7.0 / 17.0
+     - 9.2 / 18.9
+     - 11.5 / 22.8
+   * - −20
+     - 2.0 / 12.2
+     - 3.2 / 14.0
+     - 4.6 / 17.3
+   * - 0
+     - −0.4 / 8.1
+     - −0.3 / 9.6
+     - −0.2 / 12.0
+
+For theta above zero the met fall has already passed, and the row lies within 0.5 ps of zero.
 
 .. list-table::
    :header-rows: 1

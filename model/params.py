@@ -11,7 +11,9 @@ Signs:
 - lead is 1 while the skew lies above lead_threshold_ps;
 - theta_ps is the injection pulse's rising edge minus the free-running falling edge of p1 that it
   meets, both at half swing;
-- correction_ps is how far one pulse moves every later ring edge earlier (positive advances).
+- correction_ps is how far one pulse moves every later ring edge earlier (positive advances);
+- met_ps is how far it moves the fall that it meets, the one the divider retimes in lock, on the
+  same axis and with the same sign.
 
 The loop bench measures only the 1.0 GHz row of c(theta) and the pump at its own code, so
 injection.ring_mhz and pump.icp may hold a single point, which the model holds flat.
@@ -43,6 +45,7 @@ SCHEMA = {
     "injection.ring_mhz": "rising points",
     "injection.theta_ps": "rising list",
     "injection.correction_ps": "injection grid",
+    "injection.met_ps": "injection grid",
     "pump.icp": "rising points",
     "pump.up_ua": "icp list",
     "pump.dn_ua": "icp list",

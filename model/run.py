@@ -52,8 +52,9 @@ def write_include(params, path):
     """Write the parameter set as SystemVerilog declarations and a load_params task."""
     params = model_params.check(params)
     band = params["band"]
-    ring_mhz, correction = held_flat(params["injection"]["ring_mhz"], params["injection"]["correction_ps"])
-    injection = dict(params["injection"], ring_mhz=ring_mhz, correction_ps=correction)
+    ring_mhz, correction, met = held_flat(params["injection"]["ring_mhz"], params["injection"]["correction_ps"],
+                                          params["injection"]["met_ps"])
+    injection = dict(params["injection"], ring_mhz=ring_mhz, correction_ps=correction, met_ps=met)
     icp, up, down, offset = held_flat(params["pump"]["icp"], params["pump"]["up_ua"], params["pump"]["dn_ua"],
                                       params["pump"]["offset_ps"])
     pump = {"icp": icp, "up_ua": up, "dn_ua": down, "offset_ps": offset}
@@ -69,6 +70,7 @@ def write_include(params, path):
         "real inj_ring_mhz [0:RING_POINTS-1];",
         "real inj_theta_ps [0:THETA_POINTS-1];",
         "real inj_correction_ps [0:RING_POINTS-1][0:THETA_POINTS-1];",
+        "real inj_met_ps [0:RING_POINTS-1][0:THETA_POINTS-1];",
         "real pump_icp [0:ICP_POINTS-1];",
         "real pump_up_ua [0:ICP_POINTS-1];",
         "real pump_dn_ua [0:ICP_POINTS-1];",
@@ -95,6 +97,7 @@ def write_include(params, path):
     vector("inj_ring_mhz", injection["ring_mhz"])
     vector("inj_theta_ps", injection["theta_ps"])
     grid("inj_correction_ps", injection["correction_ps"])
+    grid("inj_met_ps", injection["met_ps"])
     vector("pump_icp", pump["icp"])
     vector("pump_up_ua", pump["up_ua"])
     vector("pump_dn_ua", pump["dn_ua"])

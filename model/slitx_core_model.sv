@@ -34,8 +34,9 @@ module slitx_core_model (
   localparam real TICK_PS = 1000.0;
   localparam real MIN_TICK_PS = 20.0;
 
-  // Analog state: C1 and C2 voltages, ring supply, ring phase in cycles (p1 falls at integers)
-  real v1 = 0.0, v2 = 0.0, vring = 0.0, phase = 0.0, last_fall = 0.0;
+  // Analog state: C1 and C2 voltages, ring supply, ring phase in cycles (p1 falls at integers),
+  // and the share of a pulse's advance that waits for the fall it met
+  real v1 = 0.0, v2 = 0.0, vring = 0.0, phase = 0.0, last_fall = 0.0, held_advance = 0.0;
   real t_state = 0.0;
   real freq_hz = 0.0;
   real c1 = 1.0, c2 = 1.0, tau_ldo_ps = 1.0;
@@ -91,24 +92,28 @@ module slitx_core_model (
                 band_freq_mhz[b][vctrl_segment], band_freq_mhz[b][vctrl_segment+1]) * 1e6;
   endfunction
 
-  // c(theta) of one measured ring frequency, flat outside the theta axis
-  function real correction_row(input integer r, input real theta);
-    if (theta <= inj_theta_ps[0]) return inj_correction_ps[r][0];
-    if (theta >= inj_theta_ps[THETA_POINTS-1]) return inj_correction_ps[r][THETA_POINTS-1];
+  // One measured row against theta, flat outside the axis: c(theta) of the later edges (which 0)
+  // or the met fall's own advance (which 1)
+  function real injection_row(input integer r, input real theta, input integer which);
+    real y0, y1;
+    if (theta <= inj_theta_ps[0]) return which ? inj_met_ps[r][0] : inj_correction_ps[r][0];
+    if (theta >= inj_theta_ps[THETA_POINTS-1])
+      return which ? inj_met_ps[r][THETA_POINTS-1] : inj_correction_ps[r][THETA_POINTS-1];
     while (theta_segment > 0 && theta < inj_theta_ps[theta_segment]) theta_segment--;
     while (theta_segment < THETA_POINTS - 2 && theta > inj_theta_ps[theta_segment+1]) theta_segment++;
-    return lerp(theta, inj_theta_ps[theta_segment], inj_theta_ps[theta_segment+1],
-                inj_correction_ps[r][theta_segment], inj_correction_ps[r][theta_segment+1]);
+    y0 = which ? inj_met_ps[r][theta_segment] : inj_correction_ps[r][theta_segment];
+    y1 = which ? inj_met_ps[r][theta_segment+1] : inj_correction_ps[r][theta_segment+1];
+    return lerp(theta, inj_theta_ps[theta_segment], inj_theta_ps[theta_segment+1], y0, y1);
   endfunction
 
-  // c(theta) interpolated against ring frequency, flat outside the measured rows
-  function real correction_ps(input real f_mhz, input real theta);
-    if (f_mhz <= inj_ring_mhz[0]) return correction_row(0, theta);
-    if (f_mhz >= inj_ring_mhz[RING_POINTS-1]) return correction_row(RING_POINTS-1, theta);
+  // A row interpolated against ring frequency, flat outside the measured rows
+  function real injection_ps(input real f_mhz, input real theta, input integer which);
+    if (f_mhz <= inj_ring_mhz[0]) return injection_row(0, theta, which);
+    if (f_mhz >= inj_ring_mhz[RING_POINTS-1]) return injection_row(RING_POINTS-1, theta, which);
     while (ring_segment > 0 && f_mhz < inj_ring_mhz[ring_segment]) ring_segment--;
     while (ring_segment < RING_POINTS - 2 && f_mhz > inj_ring_mhz[ring_segment+1]) ring_segment++;
     return lerp(f_mhz, inj_ring_mhz[ring_segment], inj_ring_mhz[ring_segment+1],
-                correction_row(ring_segment, theta), correction_row(ring_segment + 1, theta));
+                injection_row(ring_segment, theta, which), injection_row(ring_segment + 1, theta, which));
   endfunction
 
   // Pump figures against the icp code, linear through the measured codes
@@ -230,6 +235,9 @@ module slitx_core_model (
     while (last_fall + 1.0 <= phase_next) begin
       last_fall = last_fall + 1.0;
       p1_fall(t_state + (last_fall - phase) / freq_hz * 1e12, now);
+      phase = phase + held_advance;
+      phase_next = phase_next + held_advance;
+      held_advance = 0.0;
     end
     phase = phase_next;
     t_state = t_state + dt_ps;
@@ -316,26 +324,49 @@ module slitx_core_model (
 
   // Injection: theta is taken from the falling edge nearest the middle of the measured axis
   always @(pulse_event) begin
-    real period_ps, theta, middle, c;
+    real period_ps, theta, middle, c, own;
+    integer fell;
     advance($realtime);
     if (freq_hz > 1e6) begin
       period_ps = 1e12 / freq_hz;
       middle = 0.5 * (inj_theta_ps[0] + inj_theta_ps[THETA_POINTS-1]);
+      phase = phase + held_advance;
+      held_advance = 0.0;
       theta = (phase - last_fall) * period_ps;
       while (theta >= middle + 0.5 * period_ps) theta = theta - period_ps;
       while (theta < middle - 0.5 * period_ps) theta = theta + period_ps;
-      c = correction_ps(freq_hz * 1e-6, theta);
-      phase = phase + c / period_ps;
+      c = injection_ps(freq_hz * 1e-6, theta, 0);
 
-      // An edge pulled in past the pulse falls now. An edge pushed back is counted again when it
+      // A fall still to come moves by its own measured advance, at most to the pulse, and the
+      // falls after it by c(theta). The divider retimes that fall in lock, so the first cycle
+      // after a phase step follows the met fall, not c(theta).
+      if (theta < 0.0) begin
+        own = injection_ps(freq_hz * 1e-6, theta, 1);
+        if (own >= -theta) begin
+          own = -theta;
+          phase = last_fall + 1.0;
+        end else phase = phase + own / period_ps;
+        held_advance = (c - own) / period_ps;
+      end else phase = phase + c / period_ps;
+
+      // An edge pulled in to the pulse falls now. An edge pushed back is counted again when it
       // falls, unless its div edge has already gone out.
+      fell = 0;
       while (last_fall + 1.0 <= phase) begin
         last_fall = last_fall + 1.0;
         p1_fall($realtime, $realtime);
+        fell = 1;
       end
       while (last_fall > phase) begin
         last_fall = last_fall - 1.0;
         if (div_count > 0) div_count = div_count - 1;
+      end
+
+      // The rest of the advance moves only the falls after the one that fell now, so it may leave
+      // the phase short of that fall without counting it again
+      if (fell) begin
+        phase = phase + held_advance;
+        held_advance = 0.0;
       end
       last_theta_ps = theta;
       last_correction_ps = c;

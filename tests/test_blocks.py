@@ -217,6 +217,59 @@ def test_correction_rejects_a_pulse_without_edges_to_read():
         blocks.correction(FREE[::-1], FREE, FREE[8])
 
 
+# Own advance of the met fall
+
+def kicked_with_met(pulse, met, own, later):
+    """Free edges with the one nearest the pulse moved by own and every later one by later."""
+    index = blocks.nearest_edge(FREE, pulse)
+    kicked = FREE.copy()
+    kicked[index] += own
+    kicked[index + 1:] += later
+    return kicked
+
+
+def test_met_advance_known_answer_beside_c_theta():
+    pulse = FREE[8] + 40 * PS
+    kicked = kicked_with_met(pulse, 8, -5 * PS, -20 * PS)
+    own = blocks.met_advance(FREE, kicked, pulse)
+    _, advance, _ = blocks.correction(FREE, kicked, pulse)
+    print(f"met fall {own / PS:.2f} ps, later edges {advance / PS:.2f} ps")
+    assert own == pytest.approx(5 * PS)
+    assert advance == pytest.approx(20 * PS)
+
+
+def test_met_advance_delay_is_negative():
+    pulse = FREE[8] - 30 * PS
+    assert blocks.met_advance(FREE, kicked_with_met(pulse, 8, 3 * PS, 0.0), pulse) == pytest.approx(-3 * PS)
+
+
+def test_met_advance_subtracts_what_the_reference_edge_does_alone():
+    def floor(edges, reference):
+        return edges + np.where(edges > reference, 2e-3 * (edges - reference), 0.0)
+
+    reference = FREE[8] - 1 * NS
+    pulse = FREE[8] - 40 * PS
+    shift = -40 * PS
+    kicked = floor(kicked_with_met(pulse, 8, -6 * PS, -20 * PS), reference)
+    replica = floor(FREE, reference - shift)
+    own = blocks.met_advance(FREE, kicked, pulse, replica, shift)
+    plain = blocks.met_advance(FREE, kicked, pulse)
+    print(f"met fall {own / PS:.2f} ps with the replica subtracted, {plain / PS:.2f} ps without")
+    assert own == pytest.approx(6 * PS, abs=0.05 * PS)
+    assert plain < 5 * PS
+
+
+def test_met_advance_rejects_missing_or_garbled_edges():
+    with pytest.raises(blocks.BlockError):
+        blocks.met_advance(FREE, FREE, FREE[-1])
+    with pytest.raises(blocks.BlockError):
+        blocks.met_advance(FREE, FREE[:8], FREE[8])
+    with pytest.raises(blocks.BlockError):
+        blocks.met_advance(FREE, FREE, FREE[8], FREE[:3], 0.0)
+    with pytest.raises(ValueError):
+        blocks.met_advance(FREE[::-1], FREE, FREE[8])
+
+
 def test_fill_row_interpolates_and_holds_beyond_the_period():
     axis = [-700, -300, -100, 0, 100, 300, 700]
     row = blocks.fill_row(axis, [-300, 0, 300], [30, 10, -10], 1000, margin=15)

@@ -91,7 +91,8 @@ def test_include_holds_every_value(tt, tmp_path):
 def test_single_points_are_held_flat_in_the_include(tt, tmp_path):
     subset = copy.deepcopy(tt)
     subset["injection"]["ring_mhz"] = subset["injection"]["ring_mhz"][-1:]
-    subset["injection"]["correction_ps"] = subset["injection"]["correction_ps"][-1:]
+    for key in ("correction_ps", "met_ps"):
+        subset["injection"][key] = subset["injection"][key][-1:]
     for key in ("icp", "up_ua", "dn_ua", "offset_ps"):
         subset["pump"][key] = subset["pump"][key][-1:]
     include = tmp_path / "slitx_params.svh"
@@ -104,6 +105,8 @@ def test_single_points_are_held_flat_in_the_include(tt, tmp_path):
     assert f"pump_icp[0] = {code!r};" in text and f"pump_icp[1] = {code + 1.0!r};" in text
     assert f"pump_offset_ps[0] = {offset!r};" in text and f"pump_offset_ps[1] = {offset!r};" in text
     assert f"inj_correction_ps[1][3] = {float(row[3])!r};" in text
+    met = subset["injection"]["met_ps"][0]
+    assert f"inj_met_ps[0][5] = {float(met[5])!r};" in text and f"inj_met_ps[1][5] = {float(met[5])!r};" in text
     assert run._pump_offset_ps(subset, 10) == pytest.approx(offset)
 
 
@@ -151,7 +154,8 @@ def test_tt_case_locks(tt, tmp_path):
 def test_n10_subset_locks(tt, tmp_path):
     subset = copy.deepcopy(tt)
     subset["injection"]["ring_mhz"] = subset["injection"]["ring_mhz"][-1:]
-    subset["injection"]["correction_ps"] = subset["injection"]["correction_ps"][-1:]
+    for key in ("correction_ps", "met_ps"):
+        subset["injection"][key] = subset["injection"][key][-1:]
     for key in ("icp", "up_ua", "dn_ua", "offset_ps"):
         subset["pump"][key] = subset["pump"][key][-1:]
     time_us = run.lock_time_us(subset, 10, tmp_path)
@@ -210,6 +214,7 @@ def _linear_injection(params, k):
     thetas = params["injection"]["theta_ps"]
     row = [-k * max(-300.0, min(300.0, t)) for t in thetas]
     params["injection"]["correction_ps"] = [list(row) for _ in params["injection"]["ring_mhz"]]
+    params["injection"]["met_ps"] = [list(row) for _ in params["injection"]["ring_mhz"]]
     return params
 
 
@@ -232,6 +237,41 @@ def test_step_decays_by_one_minus_k(tt, tmp_path):
     assert len(ratios) >= 5
     for ratio in ratios[:5]:
         assert ratio == pytest.approx(1 - k, abs=0.03)
+
+
+@pytest.mark.parametrize("share", [0.0, 0.5, 1.0])
+def test_met_fall_moves_by_its_own_advance(tt, tmp_path, share):
+    # An early reference puts the pulse 40 ps ahead of the fall that div retimes. That fall moves by
+    # share x c(theta), the falls after it by c(theta), so the next pulse meets a 28 ps error.
+    k = 0.3
+    params = _linear_injection(tt, k)
+    params["injection"]["met_ps"] = [[share * value for value in row] for row in params["injection"]["met_ps"]]
+    band, vctrl = run.lock_point(params, 10)
+    paths = params["paths"]
+    skew = paths["ref_to_pulse_ps"][0] + paths["p1fall_to_div_ps"] - paths["ref_to_refd_ps"]
+    state = {"n": 10, "band": band, "trim": 0, "icp": 10, "rsel": 10, "vctrl_v": vctrl,
+             "vc1_v": vctrl, "skew_ps": skew}
+    offsets = run.step(params, state, -40.0, 4, tmp_path)
+    errors = [o - skew for o in offsets]
+    print(f"met share {share}: errors", [round(e, 2) for e in errors])
+    assert errors[0] == pytest.approx(40.0 * (1 - share * k), abs=0.3)
+    assert errors[1] == pytest.approx(40.0 * (1 - k) * (1 - share * k), abs=0.3)
+
+
+def test_met_fall_stops_at_the_pulse(tt, tmp_path):
+    # An own advance of 1.2 times the error would pull the fall ahead of the pulse, so it falls there
+    params = _linear_injection(tt, 0.3)
+    params["injection"]["met_ps"] = [[4 * value for value in row] for row in params["injection"]["met_ps"]]
+    band, vctrl = run.lock_point(params, 10)
+    paths = params["paths"]
+    skew = paths["ref_to_pulse_ps"][0] + paths["p1fall_to_div_ps"] - paths["ref_to_refd_ps"]
+    state = {"n": 10, "band": band, "trim": 0, "icp": 10, "rsel": 10, "vctrl_v": vctrl,
+             "vc1_v": vctrl, "skew_ps": skew}
+    offsets = run.step(params, state, -40.0, 3, tmp_path)
+    errors = [o - skew for o in offsets]
+    print("errors", [round(e, 2) for e in errors])
+    assert errors[0] == pytest.approx(0.0, abs=0.3)
+    assert errors[1] == pytest.approx(0.0, abs=0.3)
 
 
 # Assertions of the model

@@ -19,7 +19,8 @@ def example():
                  "freq_mhz": [[100.0 / (1 + 0.45 * band) * (1 + 10 * (v - 0.6)) for v in vctrl] for band in range(8)],
                  "ring_ma": [[0.5] * 3 for _ in range(8)]},
         "injection": {"width_ps": 113.0, "ring_mhz": [500.0, 1000.0], "theta_ps": [-100.0, 0.0, 100.0],
-                      "correction_ps": [[0.0, 20.0, 0.0], [0.0, 15.0, 0.0]]},
+                      "correction_ps": [[0.0, 20.0, 0.0], [0.0, 15.0, 0.0]],
+                      "met_ps": [[0.0, 0.0, 0.0], [0.0, 0.0, 0.0]]},
         "pump": {"icp": [5, 10], "up_ua": [7.5, 15.0], "dn_ua": [7.5, 15.0], "offset_ps": [-26.0, 3.3]},
         "filter": {"r1_kohm": {str(n): 57.5 / n for n in range(5, 11)}, "c1_pf": 100.0, "c2_pf": 0.66},
         "ldo": {"ugb_mhz": 70.0},
@@ -37,8 +38,8 @@ def test_example_passes_and_round_trips(tmp_path):
     assert loaded["filter"]["r1_kohm"]["10"] == pytest.approx(5.75)
 
 
-@pytest.mark.parametrize("key", ["corner", "band.freq_mhz", "injection.correction_ps", "paths.p1fall_to_div_ps",
-                                 "filter.r1_kohm"])
+@pytest.mark.parametrize("key", ["corner", "band.freq_mhz", "injection.correction_ps", "injection.met_ps",
+                                 "paths.p1fall_to_div_ps", "filter.r1_kohm"])
 def test_missing_key_fails(key):
     bad = example()
     *path, last = key.split(".")
@@ -54,6 +55,8 @@ def test_missing_key_fails(key):
     lambda p: p["band"]["freq_mhz"].pop(),
     lambda p: p["band"]["ring_ma"][3].append(0.5),
     lambda p: p["injection"]["correction_ps"][0].pop(),
+    lambda p: p["injection"]["met_ps"].pop(),
+    lambda p: p["injection"]["met_ps"][1].append(0.0),
     lambda p: p["pump"].update(up_ua=[15.0]),
     lambda p: p["paths"].update(ref_to_pulse_ps=[337.0] * 7),
     lambda p: p["filter"]["r1_kohm"].pop("7"),
@@ -71,7 +74,7 @@ def test_garbled_shape_fails(change):
 
 def test_single_row_and_pump_code_pass():
     subset = copy.deepcopy(example())
-    subset["injection"].update(ring_mhz=[1000.0], correction_ps=[[0.0, 15.0, 0.0]])
+    subset["injection"].update(ring_mhz=[1000.0], correction_ps=[[0.0, 15.0, 0.0]], met_ps=[[0.0, 0.0, 0.0]])
     subset["pump"].update(icp=[10], up_ua=[15.0], dn_ua=[15.0], offset_ps=[3.3])
     params.check(subset)
     subset["pump"].update(icp=[], up_ua=[], dn_ua=[], offset_ps=[])

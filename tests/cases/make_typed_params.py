@@ -114,7 +114,7 @@ def make(name, corner):
             "ends (f ~ (v - vt)^alpha / v through those three points), the pump at icp 5 (half of "
             "icp 10; the offset at icp 5 is the tt scratch figure at slow), the ring current, "
             "c(theta) (one-sided, onset at +10 ps, slope k from the ring README's scratch runs, "
-            "30 ps locking range at 1 GHz) and ref_to_refd_ps, set so that the trim's sign change "
+            "30 ps locking range at 1 GHz), the met fall's own advance (taken equal to c(theta)) and ref_to_refd_ps, set so that the trim's sign change "
             "lies near code 3.5."
         ),
         "corner": name,
@@ -127,6 +127,7 @@ def make(name, corner):
             "ring_mhz": RING_MHZ,
             "theta_ps": THETA,
             "correction_ps": [correction_row(1e6 / f, corner["width"], corner["k"]) for f in RING_MHZ],
+            "met_ps": [correction_row(1e6 / f, corner["width"], corner["k"]) for f in RING_MHZ],
         },
         "pump": {
             "icp": [5, 10],

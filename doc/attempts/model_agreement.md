@@ -29,3 +29,16 @@ The hold of 4 to 7 ps after the step is mostly numerical. The clean-clone CI's t
 With either tighter run step_error_pct is 17.3 to 17.4 % at tt, its largest difference five cycles after the step, inside the row's 20 %. The same runs move the other figures of the transistor run: lock_ps 0.99 (CI), 2.45 and 4.23 ps, the mean offset -14.0, -20.5 and -27.1 ps, the drift 7.73, 7.35 and 5.73 ps, the spur -40.9, -40.8 and -42.1 dBc, and power 6.44, 6.43 and 6.43 mW. With the 5 ps limit the lock figure is large because the recovery's tail, with a time constant of about ten reference cycles, lies in the lock window. Over the first 40 ns of the fast corner's deck the CI step control put the ring's edges 24 ps and refd 10 ps late against a 5 ps run, and tolerance 1 put them 6.5 and 1.6 ps late.
 
 The tighter control is not in CI yet. The 5 ps run took 32 minutes of one core at tt against about 14 for the CI run, and the 100 ps run 20, so at the fast corner the loop bench alone would outlast CI's 60 minutes; the block measurements that fit the settling run (the band and c(θ) runs) use the same kind of step control and have not been checked for the same error; and slow and fast have not been run. The row stays unmet in `signoff/pending` with the CI figures, and this attempt records the cause that the next one must act on.
+
+## Attempt 5: the met fall in the model
+
+At slow the model's first cycle after the step read 4.7 ps short of the transistors' (−23.4 against −28.1 ps), where at tt and fast it read 2.7 and 3.3 ps beyond them. The model moved the fall of p1 that the pulse meets by the whole of c(θ), while the block measurement's kick runs show that a pulse ahead of a fall moves that fall far less (see the failure note "Model: the fall that the pulse meets"). The block measurement now reads the met fall's own advance from the same runs, and the model uses it. The transistor response below is the convergence study's transistor run at trtol 1 with 5 ps steps less a scratch copy of its deck without the step (schematic, fast ngspice), and the model runs start from the study's settled state on the study's parameter sets with `met_ps` read again from their kick runs.
+
+| Cycle after the step | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| Transistors, slow, ps | −28.1 | −22.5 | −14.9 | −8.7 | −4.6 | −2.3 | −1.0 | −0.2 |
+| Model before, CI's block control, ps | −23.4 | −16.8 | −10.5 | −6.4 | −4.0 | −2.2 | −0.9 | −0.2 |
+| Model after, CI's block control, ps | −29.7 | −20.3 | −11.6 | −6.0 | −2.9 | −1.2 | −0.3 | +0.2 |
+| Model after, block runs at trtol 1 and 2.5 ps, ps | −30.0 | −21.2 | −13.0 | −7.4 | −4.0 | −1.9 | −0.7 | −0.1 |
+
+step_error_pct at slow falls from 19.1 to 10.8 % on CI's block control and from 6.8 to 6.4 % on the 2.5 ps block runs. At tt and fast the model's θ lies above zero at the step and both stay at 8.9 and 10.9 %. The largest difference left on the 2.5 ps set is the first cycle at every corner, where the transistors' divider path is 1.9, 2.8 and 3.3 ps longer with the pulse 30 ps later after the fall (slow, tt, fast), a dependence the model's single p1fall_to_div_ps does not carry. The loop bench has not been run with this model, so the row keeps its CI figures.
