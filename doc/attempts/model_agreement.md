@@ -41,4 +41,4 @@ At slow the model's first cycle after the step read 4.7 ps short of the transist
 | Model after, CI's block control, ps | −29.7 | −20.3 | −11.6 | −6.0 | −2.9 | −1.2 | −0.3 | +0.2 |
 | Model after, block runs at trtol 1 and 2.5 ps, ps | −30.0 | −21.2 | −13.0 | −7.4 | −4.0 | −1.9 | −0.7 | −0.1 |
 
-step_error_pct at slow falls from 19.1 to 10.8 % on CI's block control and from 6.8 to 6.4 % on the 2.5 ps block runs. At tt and fast the model's θ lies above zero at the step and both stay at 8.9 and 10.9 %. The largest difference left on the 2.5 ps set is the first cycle at every corner, where the transistors' divider path is 1.9, 2.8 and 3.3 ps longer with the pulse 30 ps later after the fall (slow, tt, fast), a dependence the model's single p1fall_to_div_ps does not carry. The loop bench has not been run with this model, so the row keeps its CI figures.
+step_error_pct at slow falls from 19.1 to 10.8 % on CI's block control and from 6.8 to 6.4 % on the 2.5 ps block runs. At tt and fast the model's θ lies above zero at the step and both stay at 8.9 and 10.9 %. The largest difference left on the 2.5 ps set is the first cycle at every corner, where the transistors' divider path is 1.9, 2.8 and 3.3 ps longer with the pulse 30 ps later after the fall (slow, tt, fast), a dependence the model's single p1fall_to_div_ps does not carry. One `signoff sim` of the loop bench at slow with this model, on CI's block and transistor controls (fast ngspice), reads 21.9 %. Its first cycles are −27.7, −22.2 and −16.2 ps in the transistors against −29.8, −20.4 and −11.7 ps in the model, and its largest difference, 6.6 ps at cycle 6 (cycle 0 is the first after the step), comes where that transistor run stops 5 to 7 ps short of its start (attempt 4). The row keeps its CI figures.

@@ -6,7 +6,9 @@ At the slow corner the model's first two cycles after a 30 ps reference step wer
 
 The model moved the fall of p1 that the pulse meets by the whole of c(θ), and at most to the pulse. c(θ) is read on the later edges, and in lock the met fall is the one the divider retimes. In the study's unstepped model run at slow the pulse came 6.6 ps ahead of that fall, and c(θ) of 9.4 ps held the fall at the pulse in every cycle, so the skew stayed at −11.6 ps whatever θ did. The step moved the pulse 23.4 ps after the fall, which released the fall by 6.6 ps, and the first cycle read −23.4 ps instead of about −30 ps.
 
-The kick runs of the block measurement show that a pulse ahead of a fall moves it by much less than c(θ): 2.0 ps against 12.2 ps at θ = −20 ps at slow (the table in the model's page). At tt and fast the model's unstepped θ was +2.7 and +10.4 ps at the step, so the rule did not enter there.
+The kick runs of the block measurement show that a pulse ahead of a fall moves it by much less than c(θ): 2.0 ps against 12.2 ps at θ = −20 ps at slow (see Real-number model, Parameter set). At tt and fast the model's unstepped θ was +2.7 and +10.4 ps at the step, so the rule did not enter there.
+
+The PFD's on-time and the pump do not enter the first cycle, because the pump acts only after the comparison that the first cycle reads. On the 2.5 ps block set an on-time of 450 ps in place of 503 ps moved no cycle of the model by more than 0.003 ps. The pump's charge offset and charge gain at the slow lock point's vctrl of 0.9145 V are +7.9 ps and 12.59 µA, against 0.38 ps and 12.12 µA in the parameter set, which measures them at 0.95 V (scratch copies of the block measurement's pump deck with div 30 ps either side of refd). Taken into the model they moved step_error by at most 0.2 %.
 
 The same rule set the model's own lock. At slow and tt the model locks with the pulse ahead of the fall, and the met fall taken as c(θ) put θ at −25.7 and −16.0 ps with a drift of 13.6 and 13.1 ps a cycle.
 
@@ -14,7 +16,7 @@ The same rule set the model's own lock. At slow and tt the model locks with the 
 
 The block measurement reads the met fall's own advance from the c(θ) runs (`injection.met_ps`), and the model moves a fall still to come by that advance and every later fall by c(θ). The parameter sets below are the study's, with `met_ps` read again from their own kick runs.
 
-| Corner | Block runs | Met fall as c(θ) | Met fall measured |
+| Corner | Block runs | step_error, met fall as c(θ) | step_error, met fall measured |
 |---|---|---|---|
 | slow | CI's control | 19.1 % | 10.8 % |
 | slow | trtol 1, 2.5 ps | 6.8 % | 6.4 % |
