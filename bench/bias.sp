@@ -10,7 +10,7 @@ iload vmid 0 0
 
 * Load ibcp with the pump, parked, and ibldo with a copy of the LDO's input diode
 vddp vddp 0 {vdd}
-xcp vddp 0 0 vddp 0 vddp 0 0 vddp 0 vddp 0 dcp vcp vcp slitx_cp
+xcp vddp 0 0 vddp 0 vddp 0 0 0 vddp 0 vddp 0 dcp vcp vcp 0 slitx_cp
 vcp vcp 0 0.95
 xdldo dldo dldo 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
 
@@ -36,8 +36,8 @@ vddc vddc 0 {vdd}
 xbc vddc 0 vddc ibc ilc ibbc midc slitx_bias
 xdlc ilc ilc 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
 xdbc ibbc ibbc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 m=1
-xcpc vddc 0 0 vddc 0 vddc 0 vddc vddc 0 vddc 0 ibc midc vc slitx_cp
-xlpc vc 0 vddc 0 vddc 0 slitx_lpf
+xcpc vddc 0 0 vddc 0 vddc 0 0 vddc vddc 0 vddc 0 ibc midc vc c1bc slitx_cp
+xlpc vc c1bc 0 vddc 0 vddc 0 slitx_lpf
 .ic v(vc)=0.25
 
 .control

@@ -626,7 +626,7 @@ def pump(tag, inputs, icp, vctrl):
 xbias{tag} vdd 0 hi ibcp{tag} ibldo{tag} ibbuf{tag} vmid{tag} slitx_bias
 xibldo{tag} ibldo{tag} ibldo{tag} 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xibbuf{tag} ibbuf{tag} ibbuf{tag} 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xcp{tag} vdd 0 {inputs} hi 0 {bits(icp, 4)} ibcp{tag} vmid{tag} vctrl{tag} slitx_cp
+xcp{tag} vdd 0 {inputs} 0 hi 0 {bits(icp, 4)} ibcp{tag} vmid{tag} vctrl{tag} 0 slitx_cp
 vmeter{tag} vctrl{tag} 0 {vctrl:.4f}
 """
 
@@ -763,7 +763,7 @@ end
 def filter_run():
     """R1 at every N, C1 and C2 from the admittance at two frequencies."""
     circuit = """
-xdut vctrl 0 n3 n2 n1 n0 slitx_lpf
+xdut vctrl c1b 0 n3 n2 n1 n0 slitx_lpf
 vn3 n3 0 0
 vn2 n2 0 0
 vn1 n1 0 0

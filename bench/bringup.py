@@ -74,8 +74,8 @@ def blocks(step):
 
     # Filter; C1 of the cell sits above R1, so its resistor node starts at ground
     if level >= STEPS.index("lpf"):
-        parts.append(f"xlpf vctrl 0 {code} slitx_lpf")
-        top, vtop = "xlpf.top", 0.0
+        parts.append(f"xlpf vctrl c1b 0 {code} slitx_lpf")
+        top, vtop = "c1b", 0.0
     else:
         parts += ["r1 vctrl c1top 5.75k", "c1 c1top 0 100p", "c2 vctrl 0 0.67p"]
         top, vtop = "c1top", VSTART
@@ -84,7 +84,7 @@ def blocks(step):
     if level >= STEPS.index("cp"):
         parts += [
             "xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias",
-            f"xcp vdd 0 up upb dn dnb hi 0 {code} ibcp vmid vctrl slitx_cp",
+            f"xcp vdd 0 up upb dn dnb 0 hi 0 {code} ibcp vmid vctrl 0 slitx_cp",
             "xibbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58",
         ]
     else:

@@ -78,7 +78,7 @@ def circuit(n, band, trim, vctrl, tstop, inject=True, pump=True, step_at=None, s
 
     # Preset the filter, the ring supply and one ring state
     top = 0.0 if vc1 is None else vctrl - vc1
-    nodes = {"xcore.vctrl": vctrl, "xcore.xlpf.top": top, "xcore.vring": vctrl,
+    nodes = {"xcore.vctrl": vctrl, "xcore.c1b": top, "xcore.vring": vctrl,
              "xcore.p1": 0.0, "xcore.p2": vctrl, "xcore.p3": 0.0}
     nodes.update(ic or {})
     initial = " ".join(f"v({node})={value:.6f}" for node, value in nodes.items())
@@ -90,7 +90,7 @@ vlogic hi 0 {vdd}
 vdriver vdrv 0 {vdd}
 vref refsrc 0 {reference(tstop, step_at, step, first_edge)}
 xdrv vdrv 0 refsrc ref clkdrv
-{steps}xcore vdd 0 ref {rstb} hi hi {en_cp} 0 {en_inj} hi 0
+{steps}xcore vdd 0 ref {rstb} hi hi {en_cp} 0 {en_inj} hi 0 0
 + {bits(n, 4)} {bits(n if rsel is None else rsel, 4)} {bits(n, 4)} {bits(band, 3)} {bits(trim, 3)} out div lead slitx_core
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 .ic {initial}

@@ -1,7 +1,7 @@
 Slitx loop filter bench
 
 * Filter under test, codes static from the controller
-xdut vctrl 0 n3 n2 n1 n0 slitx_lpf
+xdut vctrl c1b 0 n3 n2 n1 n0 slitx_lpf
 vn3 n3 0 0
 vn2 n2 0 0
 vn1 n1 0 0

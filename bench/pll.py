@@ -264,8 +264,8 @@ cw_ref ref 0 30f
 xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias
 xinj vdd 0 vrep ref hi {core.bits(trim, 3)} pulse refd slitx_inj
 xpfd vdd 0 refd div up upb dn dnb lead slitx_pfd
-xcp vdd 0 up upb dn dnb en_cp 0 {core.bits(N, 4)} ibcp vmid vctrl slitx_cp
-xlpf vctrl 0 {core.bits(N, 4)} slitx_lpf
+xcp vdd 0 up upb dn dnb 0 en_cp 0 {core.bits(N, 4)} ibcp vmid vctrl c1b slitx_cp
+xlpf vctrl c1b 0 {core.bits(N, 4)} slitx_lpf
 xldo vdd 0 hi ibldo vctrl vring slitx_ldo
 xrepldo vdd 0 hi ibbuf vctrl vrep slitx_ldo
 
@@ -305,12 +305,12 @@ bdivsrc divsrc 0 v = {vdd / 4:.4f} * (1 + tanh(v(dphase) / {DIV_EDGE:.5f})) * (1
 xdivdrv vdrv 0 divsrc div clkdrv
 cw_div div 0 30f
 
-.ic v(vctrl)={vctrl:.6f} v(xlpf.top)={vctrl - vc1:.6f} v(vring)={vctrl:.6f} v(offset)=0 v(excess)={excess:.6f}
+.ic v(vctrl)={vctrl:.6f} v(c1b)={vctrl - vc1:.6f} v(vring)={vctrl:.6f} v(offset)=0 v(excess)={excess:.6f}
 """
     return body, {"theta0_ps": theta0 * 1e12, "excess0": excess, "select": select}
 
 
-SETTLE_PROBES = ["v(ref)", "v(refd)", "v(div)", "v(pulse)", "v(vctrl)", "v(vring)", "v(xlpf.top)",
+SETTLE_PROBES = ["v(ref)", "v(refd)", "v(div)", "v(pulse)", "v(vctrl)", "v(vring)", "v(c1b)",
                  "v(excess)", "v(dfring)", "v(theta)", "v(xinj.vn)", "v(xinj.ca)", "v(xldo.pgate)", "v(xldo.lag)"]
 
 
@@ -516,7 +516,7 @@ def settle_figures(wave, params, state, tstop):
     # Final state at the quiet point ahead of the last reference edge
     quiet = ref[-1] - 2e-9
     vctrl = float(np.interp(quiet, t, wave["v(vctrl)"]))
-    top = float(np.interp(quiet, t, wave["v(xlpf.top)"]))
+    top = float(np.interp(quiet, t, wave["v(c1b)"]))
     final_state = dict(state)
     final_state.update({
         "vctrl_v": vctrl,

@@ -175,8 +175,8 @@ vrail rail 0 dc {vdd} sin({vdd} {ripple / 2:.6g} {RIPPLE_HZ:.6g})
 rroute rail vdd sky130_fd_pr__res_generic_m1 w=4 l=32
 
 xbias vdd 0 vdd ibcp ibldo ibbuf vmid slitx_bias
-xcp vdd 0 0 vdd 0 vdd 0 0 {bits(N, 4)} ibcp vmid vctrl slitx_cp
-xlpf vctrl 0 {bits(N, 4)} slitx_lpf
+xcp vdd 0 0 vdd 0 vdd 0 0 0 {bits(N, 4)} ibcp vmid vctrl c1b slitx_cp
+xlpf vctrl c1b 0 {bits(N, 4)} slitx_lpf
 xldo vdd 0 vdd ibldo vctrl vring slitx_ldo
 xring vring 0 0 {bits(band, 3)} p1 p2 p3 slitx_ring
 xbuf vdd 0 p1 p2 p3 0 0 vdd out divclk slitx_buf

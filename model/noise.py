@@ -589,7 +589,7 @@ vicp3 icp3 0 {bits[0]}
 vicp2 icp2 0 {bits[1]}
 vicp1 icp1 0 {bits[2]}
 vicp0 icp0 0 {bits[3]}
-xcp vdd 0 up upb dn dnb en preset icp3 icp2 icp1 icp0 ibcp vmid vctrl slitx_cp
+xcp vdd 0 up upb dn dnb 0 en preset icp3 icp2 icp1 icp0 ibcp vmid vctrl 0 slitx_cp
 vhold vctrl 0 dc {lock['vctrl']:.6f} ac 1
 hsense sense 0 vhold 1
 """

@@ -1,6 +1,6 @@
 * slitx_core analog macro
 
-.subckt slitx_core vdd vss ref rstb en_bias en_ldo en_cp preset en_inj en_buf bypass
+.subckt slitx_core vdd vss ref rstb en_bias en_ldo en_cp preset en_inj en_buf bypass dnx
 + n3 n2 n1 n0 r3 r2 r1 r0 icp3 icp2 icp1 icp0 band2 band1 band0 trim2 trim1 trim0 out div lead
 
 * bias and references
@@ -12,9 +12,10 @@ xinj vdd vss vrep ref en_inj trim2 trim1 trim0 pulse refd slitx_inj
 
 * phase detector and pump
 xpfd vdd vss refd div up upb dn dnb lead slitx_pfd
-xcp vdd vss up upb dn dnb en_cp preset icp3 icp2 icp1 icp0 ibcp vmid vctrl slitx_cp
+* dnx moves its charge from vctrl onto c1b, C1's lower plate, so that it bypasses R1
+xcp vdd vss up upb dn dnb dnx en_cp preset icp3 icp2 icp1 icp0 ibcp vmid vctrl c1b slitx_cp
 * R1 is selected apart from the divide ratio, because acquisition runs with the N = 10 values at every N
-xlpf vctrl vss r3 r2 r1 r0 slitx_lpf
+xlpf vctrl c1b vss r3 r2 r1 r0 slitx_lpf
 
 * ring supply and oscillator
 xldo vdd vss en_ldo ibldo vctrl vring slitx_ldo

@@ -129,12 +129,17 @@ def test_lpf_without_c1_fails(tmp_path):
 CP = """
 .csparam vlogic = {vdd}
 vdd vdd 0 {vdd}
-ven en 0 {vdd}
+ven en 0 dc {vdd} pwl(0 {vdd} 66.5n {vdd} 66.6n 0 146.5n 0 146.6n {vdd})
+vdnx dnx 0 dc 0 pwl(0 0 106.5n 0 106.6n {vdd} 126.5n {vdd} 126.6n 0)
 vupin upin 0 dc 0 pulse(0 {vdd} 2n 100p 100p 0.4n 10n)
 vupbin upbin 0 dc {vdd} pulse({vdd} 0 2n 100p 100p 0.4n 10n)
 vdnin dnin 0 dc 0 pulse(0 {vdd} 2n 100p 100p 0.4n 10n)
 vdnbin dnbin 0 dc {vdd} pulse({vdd} 0 2n 100p 100p 0.4n 10n)
 vmeter vctrl 0 0.95
+vmeterb c1b 0 0
+bmove vctrl c1b i = {move} * v(dnx) / {vdd}
+iedges 0 vctrl pwl(0 0 66.6n 0 67.1n {enf} 67.6n 0 106.6n 0 107.1n {dxr} 107.6n 0
++ 126.6n 0 127.1n {dxf} 127.6n 0 146.6n 0 147.1n {enr} 147.6n 0)
 bpump 0 vctrl i = v(en) / {vdd} * (v(upin) / {vdd} * {iup} * (1 + {kup} * (v(vctrl) - 0.95))
 + - v(dnin) / {vdd} * {idn} * (1 + {kdn} * (v(vctrl) - 0.95))) + {leak} * (1 - v(en) / {vdd})
 vuppin upp 0 pulse(0 {vdd} 2n 100p 100p {wup} 10n)
@@ -144,11 +149,16 @@ bpumpp 0 pctrl i = v(upp) / {vdd} * {iup} - v(dnp) / {vdd} * {idn}
 """
 
 
-CP_FIGURES = ["iup_ua", "idn_ua", "match_pct", "offset_ps", "en_off_na", "charge_offset_ps"]
+CP_FIGURES = ["iup_ua", "idn_ua", "match_pct", "offset_ps", "en_off_na", "charge_offset_ps", "dnx_charge_fc",
+              "en_fall_fc", "en_rise_fc", "dnx_rise_fc", "dnx_fall_fc", "hold_na"]
 
 
-def cp_standin(iup, idn, kup, kdn, leak, wup=0.4e-9, wdn=0.4e-9):
-    return f".param iup={iup} idn={idn} kup={kup} kdn={kdn} leak={leak} wup={wup} wdn={wdn}\n" + CP
+def cp_standin(iup, idn, kup, kdn, leak, wup=0.4e-9, wdn=0.4e-9, move=1.5e-6, edges=(0.4e-6, 0.8e-6, -0.6e-6, 0.2e-6)):
+    """Behavioural pump; move is the dnx current across C1, edges the peaks of 1 ns triangles of current
+    into vctrl after the en fall, dnx rise, dnx fall and en rise."""
+    enf, dxr, dxf, enr = edges
+    return (f".param iup={iup} idn={idn} kup={kup} kdn={kdn} leak={leak} wup={wup} wdn={wdn} move={move}\n"
+            f".param enf={enf} dxr={dxr} dxf={dxf} enr={enr}\n" + CP)
 
 
 @pytest.mark.parametrize("iup, idn, kup, kdn", [
@@ -179,6 +189,34 @@ def test_cp_charge_offset_from_widths(tmp_path, wup, wdn):
     run = run_deck("cp", cp_standin(15e-6, 15e-6, 0, 0, 3e-9, wup, wdn), tmp_path)
     check_clean(run, CP_FIGURES)
     assert run["charge_offset_ps"] == pytest.approx((wup - wdn) * 1e12, rel=0.01)
+
+
+@pytest.mark.parametrize("move, edges, leak", [
+    (1.5e-6, (0.4e-6, 0.8e-6, -0.6e-6, 0.2e-6), 3e-9),
+    (0.75e-6, (-0.6e-6, 0.2e-6, 0.4e-6, 0.8e-6), -1e-9),
+])
+def test_cp_held_pump_figures(tmp_path, move, edges, leak):
+    print(f"cp: dnx moves {move * 1e6:g} uA for 20 ns, edge peaks {edges} A, {leak * 1e9:g} nA while held")
+    run = run_deck("cp", cp_standin(15e-6, 15e-6, 0, 0, leak, move=move, edges=edges), tmp_path)
+    check_clean(run, CP_FIGURES)
+    assert run["dnx_charge_fc"] == pytest.approx(move * 20e-9 * 1e15, rel=1e-3)
+    for name, peak in zip(("en_fall_fc", "dnx_rise_fc", "dnx_fall_fc", "en_rise_fc"), edges):
+        print(f"  {name} = {run[name]:.4f}, expected {peak * 0.5e-9 * 1e15:.4f}")
+        assert run[name] == pytest.approx(peak * 0.5e-9 * 1e15, abs=0.005)
+    assert run["hold_na"] == pytest.approx(leak * 1e9, rel=0.01)
+
+
+def test_cp_reversed_dnx_fails(tmp_path):
+    print("cp: a dnx path that moves its charge the wrong way across C1")
+    run = run_deck("cp", cp_standin(15e-6, 15e-6, 0, 0, 3e-9, move=-1.5e-6), tmp_path)
+    check_failed(run, "dnx_charge_fc", 0, 100)
+
+
+def test_cp_without_plate_meter_fails(tmp_path):
+    print("cp: no meter on C1's lower plate")
+    standin = cp_standin(15e-6, 15e-6, 0, 0, 3e-9).replace("vmeterb c1b 0 0", "rplate c1b 0 1")
+    run = run_deck("cp", standin, tmp_path)
+    check_failed(run, "dnx_charge_fc", 0, 100)
 
 
 def test_cp_dead_pump_fails(tmp_path):

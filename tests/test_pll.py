@@ -443,7 +443,7 @@ def settle_wave(detuning, tstop=2e-6):
         "v(theta)": constant(20.0),
         "v(dfring)": detuning(t),
         "v(vctrl)": constant(0.95),
-        "v(xlpf.top)": constant(0.001),
+        "v(c1b)": constant(0.001),
         "v(xinj.vn)": constant(0.9),
         "v(xinj.ca)": constant(0.85),
         "v(xldo.pgate)": constant(1.3),

@@ -21,6 +21,8 @@ C {devices/ipin.sym} 40 -720 0 0 {name=p12 lab=icp0}
 C {devices/ipin.sym} 40 -680 0 0 {name=p13 lab=ibcp}
 C {devices/ipin.sym} 40 -640 0 0 {name=p14 lab=vmid}
 C {devices/iopin.sym} 40 -600 0 0 {name=p15 lab=vctrl}
+C {devices/ipin.sym} 40 -560 0 0 {name=p16 lab=dnx}
+C {devices/iopin.sym} 40 -520 0 0 {name=p17 lab=c1b}
 C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=Rn
 W=0.69
 L=60
@@ -1208,3 +1210,208 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 2000 0 0 {name=Cns model=cap_mim_m3_1 W=2
 C {devices/lab_pin.sym} 1500 1970 0 0 {name=l283 lab=nsum}
 C {devices/lab_pin.sym} 1500 2030 0 0 {name=l284 lab=vss}
 T {1 pF pins nsum through the edges} 1520 2040 0 0 0.2 0.2 {}
+T {extra down charge: one unit moved from vctrl onto C1's lower plate while dnx is high} 200 2140 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2200 0 0 {name=Mxs
+L=2
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2170 0 0 {name=l285 lab=xm}
+C {devices/lab_pin.sym} 220 2230 0 0 {name=l286 lab=xs}
+C {devices/lab_pin.sym} 180 2200 0 0 {name=l287 lab=nb}
+C {devices/lab_pin.sym} 220 2200 0 0 {name=l288 lab=vss}
+T {1 x 1.5 uA, 30 fC in a 20 ns dnx} 240 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2200 0 0 {name=Mxc
+L=0.5
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 2170 0 0 {name=l289 lab=xd}
+C {devices/lab_pin.sym} 480 2230 0 0 {name=l290 lab=xm}
+C {devices/lab_pin.sym} 440 2200 0 0 {name=l291 lab=ibcp}
+C {devices/lab_pin.sym} 480 2200 0 0 {name=l292 lab=vss}
+T {cascode, as the code legs} 500 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 2200 0 0 {name=Mxv
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 2170 0 0 {name=l293 lab=vctrl}
+C {devices/lab_pin.sym} 740 2230 0 0 {name=l294 lab=xd}
+C {devices/lab_pin.sym} 700 2200 0 0 {name=l295 lab=xon}
+C {devices/lab_pin.sym} 740 2200 0 0 {name=l296 lab=vss}
+T {minimum: little gate charge on vctrl} 760 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 2200 0 0 {name=Mxu
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 2170 0 0 {name=l297 lab=vdd}
+C {devices/lab_pin.sym} 1000 2230 0 0 {name=l298 lab=xd}
+C {devices/lab_pin.sym} 960 2200 0 0 {name=l299 lab=xoff}
+C {devices/lab_pin.sym} 1000 2200 0 0 {name=l300 lab=vss}
+T {matches Mxv, idle current from vdd} 1020 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 2200 0 0 {name=Mxt
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 2170 0 0 {name=l301 lab=c1b}
+C {devices/lab_pin.sym} 1260 2230 0 0 {name=l302 lab=xs}
+C {devices/lab_pin.sym} 1220 2200 0 0 {name=l303 lab=xon}
+C {devices/lab_pin.sym} 1260 2200 0 0 {name=l304 lab=vss}
+T {returns it to C1's lower plate} 1280 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2200 0 0 {name=Mxg
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 2170 0 0 {name=l305 lab=vss}
+C {devices/lab_pin.sym} 1520 2230 0 0 {name=l306 lab=xs}
+C {devices/lab_pin.sym} 1480 2200 0 0 {name=l307 lab=xoff}
+C {devices/lab_pin.sym} 1520 2200 0 0 {name=l308 lab=vss}
+T {idle current to vss} 1540 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2400 0 0 {name=Mxip
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 2370 0 0 {name=l309 lab=vdd}
+C {devices/lab_pin.sym} 220 2430 0 0 {name=l310 lab=dnxb}
+C {devices/lab_pin.sym} 180 2400 0 0 {name=l311 lab=dnx}
+C {devices/lab_pin.sym} 220 2400 0 0 {name=l312 lab=vdd}
+T {dnx inverter} 240 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 460 2400 0 0 {name=Mxin
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 2370 0 0 {name=l313 lab=dnxb}
+C {devices/lab_pin.sym} 480 2430 0 0 {name=l314 lab=vss}
+C {devices/lab_pin.sym} 440 2400 0 0 {name=l315 lab=dnx}
+C {devices/lab_pin.sym} 480 2400 0 0 {name=l316 lab=vss}
+T {matches Menn} 500 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 720 2400 0 0 {name=Mxop
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 740 2370 0 0 {name=l317 lab=vdd}
+C {devices/lab_pin.sym} 740 2430 0 0 {name=l318 lab=xon}
+C {devices/lab_pin.sym} 700 2400 0 0 {name=l319 lab=dnxb}
+C {devices/lab_pin.sym} 740 2400 0 0 {name=l320 lab=vdd}
+T {strong P: fast turn-on} 760 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 980 2400 0 0 {name=Mxon
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1000 2370 0 0 {name=l321 lab=xon}
+C {devices/lab_pin.sym} 1000 2430 0 0 {name=l322 lab=vss}
+C {devices/lab_pin.sym} 960 2400 0 0 {name=l323 lab=dnxb}
+C {devices/lab_pin.sym} 1000 2400 0 0 {name=l324 lab=vss}
+T {weak N: slow turn-off, overlap} 1020 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1240 2400 0 0 {name=Mxfp
+L=0.15
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1260 2370 0 0 {name=l325 lab=vdd}
+C {devices/lab_pin.sym} 1260 2430 0 0 {name=l326 lab=xoff}
+C {devices/lab_pin.sym} 1220 2400 0 0 {name=l327 lab=dnx}
+C {devices/lab_pin.sym} 1260 2400 0 0 {name=l328 lab=vdd}
+T {matches Mxop} 1280 2440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 2400 0 0 {name=Mxfn
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1520 2370 0 0 {name=l329 lab=xoff}
+C {devices/lab_pin.sym} 1520 2430 0 0 {name=l330 lab=vss}
+C {devices/lab_pin.sym} 1480 2400 0 0 {name=l331 lab=dnx}
+C {devices/lab_pin.sym} 1520 2400 0 0 {name=l332 lab=vss}
+T {matches Mxon} 1540 2440 0 0 0.2 0.2 {}

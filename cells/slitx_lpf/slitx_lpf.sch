@@ -7,6 +7,7 @@ S {}
 E {}
 T {Slitx loop filter} 40 -1300 0 0 0.6 0.6 {}
 C {devices/iopin.sym} 40 -1160 0 0 {name=p1 lab=vctrl}
+C {devices/iopin.sym} 40 -920 0 0 {name=p7 lab=c1b}
 C {devices/iopin.sym} 40 -1120 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -1080 0 0 {name=p3 lab=n3}
 C {devices/ipin.sym} 40 -1040 0 0 {name=p4 lab=n2}
@@ -14,7 +15,7 @@ C {devices/ipin.sym} 40 -1000 0 0 {name=p5 lab=n1}
 C {devices/ipin.sym} 40 -960 0 0 {name=p6 lab=n0}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 200 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=56 spiceprefix=X}
 C {devices/lab_pin.sym} 200 170 0 0 {name=l1 lab=vctrl}
-C {devices/lab_pin.sym} 200 230 0 0 {name=l2 lab=top}
+C {devices/lab_pin.sym} 200 230 0 0 {name=l2 lab=c1b}
 T {56 x 1.8 pF for 100 pF} 220 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 460 200 0 0 {name=C2 model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 460 170 0 0 {name=l3 lab=vctrl}
@@ -34,7 +35,7 @@ L=29.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 980 170 0 0 {name=l7 lab=top}
+C {devices/lab_pin.sym} 980 170 0 0 {name=l7 lab=c1b}
 C {devices/lab_pin.sym} 980 230 0 0 {name=l8 lab=leg3}
 C {devices/lab_pin.sym} 960 200 0 0 {name=l9 lab=vss}
 T {unit 7.17k, n3 leg = 1 unit} 1000 240 0 0 0.2 0.2 {}
@@ -61,7 +62,7 @@ L=29.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1500 170 0 0 {name=l14 lab=top}
+C {devices/lab_pin.sym} 1500 170 0 0 {name=l14 lab=c1b}
 C {devices/lab_pin.sym} 1500 230 0 0 {name=l15 lab=leg2a}
 C {devices/lab_pin.sym} 1480 200 0 0 {name=l16 lab=vss}
 T {n2 leg = 2 units} 1520 240 0 0 0.2 0.2 {}
@@ -98,7 +99,7 @@ L=29.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 200 370 0 0 {name=l24 lab=top}
+C {devices/lab_pin.sym} 200 370 0 0 {name=l24 lab=c1b}
 C {devices/lab_pin.sym} 200 430 0 0 {name=l25 lab=leg1a}
 C {devices/lab_pin.sym} 180 400 0 0 {name=l26 lab=vss}
 T {n1 leg = 4 units} 220 440 0 0 0.2 0.2 {}
@@ -155,7 +156,7 @@ L=29.75
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 1500 370 0 0 {name=l40 lab=top}
+C {devices/lab_pin.sym} 1500 370 0 0 {name=l40 lab=c1b}
 C {devices/lab_pin.sym} 1500 430 0 0 {name=l41 lab=leg0a}
 C {devices/lab_pin.sym} 1480 400 0 0 {name=l42 lab=vss}
 T {n0 leg = 8 units} 1520 440 0 0 0.2 0.2 {}

@@ -28,6 +28,21 @@ In each inverter the device that turns its switch on is strong and the one that 
 
 The replica amplifier is a five-transistor OTA with an lvt NMOS pair (8/0.5 um), so it works with vctrl down to 0.6 V. It has a 30 uA tail, more than the 22.5 uA full-scale current that it must absorb when only one side is steered into vdum. A 1 pF MIM capacitor on vdum keeps it stable and absorbs the switching charge.
 
+### Extra down charge
+
+dnx moves one pump unit from vctrl onto C1's lower plate (c1b, the node above R1 in slitx_lpf) while it is high. The charge leaves C1's upper plate and arrives on its lower plate, so C1's voltage drops by Q/C1 and vctrl follows through R1 and C2 without the phase kick of Q x R1 x Kvco that a down pulse into vctrl gives (see the failure note "Extra down pulse: phase kick through R1"). A sink from c1b to vss would not do, because it lies in parallel with R1.
+
+The unit is a copy of a code leg (Mxs, Mxc, 1.5 uA) that never turns off. Two pairs of switches steer it at both ends:
+
+- Mxv and Mxt connect its drain to vctrl and its source to c1b while dnx is high.
+- Mxu and Mxg connect them to vdd and vss while dnx is low.
+
+The same current therefore leaves vctrl and enters c1b, and the charge is Q = 1.5 uA x the dnx pulse. slitx_ctrl raises dnx for exactly one clk_sys cycle, and clk_sys is the chip's 50 MHz clock, so the pulse is 20 ns and Q is 30 fC at the nominal unit current. Q follows the unit current over the corners (23 to 36 fC), as Icp does. The idle current is drawn from vdd. A steady 1.5 uA on the replica amplifier moved the pump's balance by 10 ps, and on the vmid buffer it slowed the preset (see the failure note "Extra down unit idling into vdum").
+
+The four switches are minimum size (0.42/0.15 um) to keep their gate charge off vctrl and c1b. Their drivers repeat the steering drivers' strong turn-on and weak turn-off, so one switch of each pair conducts before the other lets go. dnx works whether en is high or low.
+
+### Preset
+
 preset high ties vctrl to vmid through a transmission gate (NMOS 4 um, PMOS 8 um, under 1 kOhm at 0.95 V). Only the vmid buffer in slitx_bias limits how fast C1 is charged.
 
 The schematic and symbol are edited in xschem.
@@ -39,12 +54,14 @@ The schematic and symbol are edited in xschem.
 | vdd, vss | inout | 1.8 V supply and ground |
 | up, upb | in | up pulse and its complement from slitx_pfd |
 | dn, dnb | in | down pulse and its complement from slitx_pfd |
+| dnx | in | high: one unit current moved from vctrl onto c1b |
 | en | in | high: pump on. Low: both currents into vdum |
 | preset | in | high: vctrl tied to vmid |
 | icp3 to icp0 | in | pump code, Icp = icp x 1.5 uA |
 | ibcp | in | 6 uA sourced by slitx_bias into this cell's diode |
 | vmid | in | 0.95 V from slitx_bias |
 | vctrl | inout | filter node |
+| c1b | inout | C1's lower plate in slitx_lpf |
 
 Keep en low while preset is high, or the pump fights the vmid buffer.
 
@@ -58,10 +75,18 @@ The testbench bench/cp.sp uses slitx_bias for ibcp and vmid and the real filter 
 | idn_ua | down current at vctrl = 0.95 V | 14.98 | 12.13 | 18.69 |
 | match_pct | worst up/down mismatch, vctrl 0.775 to 1.125 V | 0.18 | 0.16 | 0.17 |
 | offset_ps | 0.5 ns x worst mismatch fraction | 0.88 | 0.79 | 0.83 |
-| en_off_na | vctrl current with en low and up high | 0.0004 | 0.0065 | 0.00004 |
-| charge_offset_ps | net charge per reference cycle with slitx_pfd at zero skew, divided by Icp | +3.3 | -0.6 | +3.5 |
+| en_off_na | vctrl current with en low and up high | 0.0013 | 0.0040 | 0.0010 |
+| charge_offset_ps | net charge per reference cycle with slitx_pfd at zero skew, divided by Icp | +3.26 | -0.73 | +3.39 |
+| dnx_charge_fc | charge moved onto c1b by one 20 ns dnx pulse | 28.60 | 23.02 | 35.69 |
+| en_fall_fc | charge of en's falling edge | +0.373 | +0.008 | +0.552 |
+| en_rise_fc | charge of en's rising edge | -0.029 | -0.015 | -0.049 |
+| dnx_rise_fc | charge of dnx's rising edge | +1.107 | +0.932 | +1.356 |
+| dnx_fall_fc | charge of dnx's falling edge | -0.315 | -0.446 | -0.122 |
+| hold_na | vctrl current with the pump held | -0.683 | -0.279 | -0.617 |
 
 A positive charge_offset_ps means that up wins.
+
+The held-pump figures come from the first pump. Its en falls at 66.5 ns and rises at 146.5 ns, and dnx is high from 106.5 to 126.5 ns, each edge between two up and down pulses, which go on every 10 ns as they do from the PFD during the trim. A second meter holds c1b at 0 V. The edge charges and the hold current are the charge into vctrl and c1b together, which the transfer across C1 leaves unchanged, positive when it charges vctrl. Each edge is read over its own window, less the hold current over the held part of that window. The hold current is read over two whole reference cycles with only up and dn switching. The en edges come from the pump's en switches. dnx's rising edge also carries the charge of the unit's drain, which rests about 0.2 V above vctrl while the unit idles. Over the trim's 3.2 us hold the edges and the hold current move vctrl by at most 0.012, 0.004 and 0.020 mV at tt, slow and fast (computed from these figures with C1 and C2 from the lpf bench), against the 0.1 mV that the architecture allows.
 
 The vctrl and icp dependence was explored in a scratch testbench with the same PFD drive (refd and div from two-inverter clock drivers, vctrl held by a meter source, charge integrated over three reference cycles) while the up-side pull-up length was 0.6 um. At slow, that testbench used a copy of slitx_bias whose startup device XMsup had L = 10 um in place of 20 um, because the ss model stopped on a negative Pclm for the 20 um device at 105 C in that deck.
 

@@ -4,9 +4,9 @@ slitx_lpf is the loop filter. It is a series RC (R1, C1) from vctrl to vss with 
 
 ## Design
 
-C1 is 56 cap_mim_m3_1 units of 30 x 30 um (50,400 um2) from vctrl to the node top. C2 is one 17 x 17 um unit from vctrl to vss, about C1/150.
+C1 is 56 cap_mim_m3_1 units of 30 x 30 um (50,400 um2) from vctrl to its lower plate c1b, which is a port so that slitx_cp can move the trim's extra down charge across C1 with R1 bypassed. C2 is one 17 x 17 um unit from vctrl to vss, about C1/150.
 
-R1 is four legs from top to vss in parallel. Each leg is a string of identical res_high_po units (W = 1.41 um, L = 29.75 um, about 7.17 kOhm) in series with an NMOS switch at the vss end, because the cell has no vdd. The legs hold 8, 4, 2 and 1 units for n0, n1, n2 and n3, and their switches are 1, 2, 4 and 8 parallel devices of W = 2 um. The switch resistance therefore scales with the leg, so every leg, switch included, is an exact binary multiple of the n3 leg, and R1 stays in proportion to 1/N. The switch sources sit at vss and their drains within about 90 mV of it, so each switch is fully on with its gate at 1.8 V.
+R1 is four legs from c1b to vss in parallel. Each leg is a string of identical res_high_po units (W = 1.41 um, L = 29.75 um, about 7.17 kOhm) in series with an NMOS switch at the vss end, because the cell has no vdd. The legs hold 8, 4, 2 and 1 units for n0, n1, n2 and n3, and their switches are 1, 2, 4 and 8 parallel devices of W = 2 um. The switch resistance therefore scales with the leg, so every leg, switch included, is an exact binary multiple of the n3 leg, and R1 stays in proportion to 1/N. The switch sources sit at vss and their drains within about 90 mV of it, so each switch is fully on with its gate at 1.8 V.
 
 The schematic and symbol are edited in xschem.
 
@@ -15,6 +15,7 @@ The schematic and symbol are edited in xschem.
 | Port | Direction | Function |
 |---|---|---|
 | vctrl | inout | filter node, driven by slitx_cp, read by slitx_ldo |
+| c1b | inout | C1's lower plate and the top of R1, driven by slitx_cp's dnx path |
 | vss | inout | ground |
 | n3, n2, n1, n0 | in | divider code N, 1.8 V levels from slitx_ctrl |
 

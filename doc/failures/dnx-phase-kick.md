@@ -10,4 +10,4 @@ With the pump left on after the pulse, as slitx_ctrl's KICK step does for three 
 
 ## Fix
 
-The extra down charge must reach C1's top plate with R1 bypassed, so that it detunes the ring without a phase step. The model takes it there (model/slitx_core_model.sv), and slitx_core has to be built the same way when dnx is added to it. With that model the trim at N = 10, tt, sees a detune of 7.1 ps a cycle: the three pump-on cycles of KICK still return about 1 ps of the 8.2 ps that the charge gives at the lock point.
+The extra down charge must be moved across C1, from vctrl's plate to the plate above R1, so that it detunes the ring without a phase step. A sink from that lower plate to vss would not do, because it lies in parallel with R1 and gives the same kick. slitx_cp therefore draws one pump unit from vctrl and returns it to C1's lower plate (port c1b of slitx_lpf) while dnx is high, and the model moves its measured charge the same way. With the model's first 30 fC, taken there over 2 ns, the trim at N = 10, tt, sees a detune of 7.1 ps a cycle: the three pump-on cycles of KICK still return about 1 ps of the 8.2 ps that the charge gives at the lock point.
