@@ -72,6 +72,16 @@ PUMP_CYCLES = 2
 PUMP_TSTOP = 32.5e-9
 PUMP_STEP = 5e-12
 
+# Held pump: en low from 66.5 to 146.5 ns with one 20 ns dnx pulse inside, edges between PFD pulses.
+# Each window gives (figure, start, stop, held time in the window); the hold current comes from two
+# whole reference cycles with nothing switching but the PFD.
+HOLD_CHANGES = {"en": ((0.0, True), (66.5e-9, False), (146.5e-9, True)), "dnx": ((106.5e-9, True), (126.5e-9, False))}
+HOLD_TSTOP = 151.5e-9
+HOLD_QUIET = (86e-9, 106e-9)
+HOLD_WINDOWS = (("en_fall_fc", 66e-9, 86e-9, 19.5e-9), ("dnx_rise_fc", 106e-9, 116.5e-9, 10.5e-9),
+                ("dnx_fall_fc", 116.5e-9, 146e-9, 29.5e-9), ("en_rise_fc", 146e-9, 151.5e-9, 0.5e-9))
+HOLD_DNX = (106e-9, 146e-9)
+
 # PFD lead threshold search
 LEAD_SPAN_PS = 40.0
 LEAD_STEPS = 7
@@ -681,6 +691,59 @@ def pump_figures(wave, vdd, up, down, start=PUMP_FROM, cycles=PUMP_CYCLES):
     return {"offset_ps": offset, "on_time_ps": float(np.mean(widths)) * 1e12}
 
 
+def held_pump_circuit(icp):
+    """The pump at one code driven by slitx_pfd at zero skew, held by en with one dnx pulse, with
+    vctrl and C1's lower plate held by meters."""
+    vdd = supply()
+    edges = [PUMP_FIRST + k * TREF for k in range(int((HOLD_TSTOP - PUMP_FIRST) / TREF) + 1)]
+    return (supplies() + clock_source("refd", edges, vdd) + clock_source("div", edges, vdd)
+            + logic_source("en", HOLD_CHANGES["en"], vdd) + logic_source("dnx", HOLD_CHANGES["dnx"], vdd)
+            + "cw_refd refd 0 30f\ncw_div div 0 30f\n"
+            + "xpfd vdd 0 refd div up upb dn dnb lead slitx_pfd\n"
+            + "xleadin lead 0 0 vdd vdd lead_in sky130_fd_sc_hd__buf_1\n"
+            + f"""
+xbiash vdd 0 hi ibcph ibldoh ibbufh vmidh slitx_bias
+xibldoh ibldoh ibldoh 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xibbufh ibbufh ibbufh 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xcph vdd 0 up upb dn dnb dnx en 0 {bits(icp, 4)} ibcph vmidh vctrlh c1bh slitx_cp
+vmeterh vctrlh 0 {VMID:.4f}
+vmeterb c1bh 0 0
+""")
+
+
+def held_pump_figures(wave):
+    """dnx charge (fC), the charge of each en and dnx edge (fC) and the hold current (nA) of a held pump.
+
+    Edge charges and the hold current are the charge into vctrl and C1's lower plate together, which a
+    transfer across C1 leaves unchanged, positive when it charges vctrl. Each edge's window loses the
+    hold current over its held part. The dnx charge is what reaches the lower plate.
+    """
+    t = wave["time"]
+    pair = np.asarray(wave["i(vmeterh)"], dtype=float) + np.asarray(wave["i(vmeterb)"], dtype=float)
+    plate = np.asarray(wave["i(vmeterb)"], dtype=float)
+    hold = window_mean(t, pair, *HOLD_QUIET)
+    figures = {"hold_na": hold * 1e9}
+    for name, start, stop, held in HOLD_WINDOWS:
+        figures[name] = (window_mean(t, pair, start, stop) * (stop - start) - hold * held) * 1e15
+    start, stop = HOLD_DNX
+    moved = (window_mean(t, plate, start, stop) - window_mean(t, plate, *HOLD_QUIET)) * (stop - start) * 1e15
+    if not moved > 0:
+        raise BlockError(f"dnx moved {moved:.4g} fC onto C1's lower plate, not a positive charge")
+    figures["dnx_charge_fc"] = moved
+    return figures
+
+
+def held_pump_run(icp):
+    """Held pump figures at one code, vctrl at vmid."""
+    wave = simrun.run(f"held{icp}", held_pump_circuit(icp), f"tran {PUMP_STEP:.3g} {HOLD_TSTOP:.4g} 0 {PUMP_STEP:.3g}",
+                      ["i(vmeterh)", "i(vmeterb)"])
+    figures = held_pump_figures(wave)
+    log(f"held pump: icp {icp}: dnx {figures['dnx_charge_fc']:.2f} fC, edges en {figures['en_fall_fc']:+.3f} / "
+        f"{figures['en_rise_fc']:+.3f} fC, dnx {figures['dnx_rise_fc']:+.3f} / {figures['dnx_fall_fc']:+.3f} fC, "
+        f"hold {figures['hold_na']:+.3f} nA")
+    return figures
+
+
 # Input inverters of slitx_cp, as the PFD's load in the lead runs
 PUMP_INPUTS = """
 xugn upg up 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -1116,6 +1179,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
         lead = pool.submit(lead_threshold)
         lpf = pool.submit(filter_run)
         pumps = {code: pool.submit(pump_run, code) for code in pump_codes}
+        held = pool.submit(held_pump_run, max(pump_codes))
         states = {vctrl: seed.result()[2] for vctrl, seed in zip(VCTRL_POINTS, seeds)}
         curves = {(SEED_BAND, vctrl): seed.result()[:2] for vctrl, seed in zip(VCTRL_POINTS, seeds)}
         points = sorted(((band, vctrl) for band in range(BANDS) for vctrl in CORE_POINTS if band != SEED_BAND),
@@ -1131,7 +1195,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
         edges = [(band, vctrl) for band in lock_bands for vctrl in VCTRL_POINTS if (band, vctrl) not in curves]
         edge_runs = [pool.submit(band_run, *point, states[point[1]]) for point in edges]
         curves.update((point, future.result()[:2]) for point, future in zip(edges, edge_runs))
-        threshold, lpf = lead.result(), lpf.result()
+        threshold, lpf, held = lead.result(), lpf.result(), held.result()
     freq, ring, filled = fill_edges(VCTRL_POINTS, curves)
     log(f"blocks: {len(curves)} band points measured, {len(filled)} scaled from band {SEED_BAND}, "
         f"window edges measured on band {', '.join(str(band) for band in sorted({SEED_BAND, *lock_bands}))} "
@@ -1184,6 +1248,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
             "up_ua": [pumps[code]["up_ua"] for code in pump_codes],
             "dn_ua": [pumps[code]["dn_ua"] for code in pump_codes],
             "offset_ps": [pumps[code]["offset_ps"] for code in pump_codes],
+            **held,
         },
         "filter": {
             "r1_kohm": {str(n): lpf[f"r1_n{n}_kohm"] for n in N_RANGE},

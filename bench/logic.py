@@ -22,10 +22,6 @@ BENCH = ROOT / "bench" / "logic_tb.sv"
 SOURCES = [model_run.CORE, model_run.IP] + model_run.RTL + [BENCH]
 RUN_TIMEOUT_S = 300
 
-# Extra down charge of the sequence, taken from C1 before the trim
-DNX_CHARGE_FC = 30.0
-
-
 # Parameter edits of the cases
 
 def corner(name):
@@ -74,7 +70,7 @@ def lock_theta_ps(params, n, detune_ps):
 def detune_ps(params, n):
     """Slow drift per reference cycle that the extra down charge gives at the static lock point."""
     band, vctrl = model_run.lock_point(params, n)
-    step_v = DNX_CHARGE_FC * 1e-3 / (params["filter"]["c1_pf"] + params["filter"]["c2_pf"])
+    step_v = params["pump"]["dnx_charge_fc"] * 1e-3 / (params["filter"]["c1_pf"] + params["filter"]["c2_pf"])
     before = model_run.ring_freq_mhz(params, band, vctrl)
     after = model_run.ring_freq_mhz(params, band, vctrl - step_v)
     return n * 1e6 * (1 / after - 1 / before)

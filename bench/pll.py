@@ -162,10 +162,11 @@ def model_state(model, params, workdir):
         "inj_k": k,
         "inj_k_theta_ps": theta_k,
         "inj_range_ps": float(np.max(np.abs(row))),
+        "hold_error_mv": load_module("slitx_hold", MODEL_DIR / "hold.py").hold_error_mv(params),
     }
     log(f"model: settled on band {state['band']}, trim {state['trim']}, vctrl {state['vctrl_v']:.4f} V, "
         f"theta {figures['align_theta_ps']:.1f} ps, drift {state['drift_ps']:.2f} ps, "
-        f"injection k {k:.3f} at {theta_k:.0f} ps")
+        f"injection k {k:.3f} at {theta_k:.0f} ps, held pump error over the trim {figures['hold_error_mv']:+.4f} mV")
     return state, figures
 
 

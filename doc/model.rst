@@ -31,8 +31,11 @@ The events are placed at their exact times:
 * The tristate PFD sets up at refd and dn at div, and resets both after the measured on-time.
   While both are on, the net current carries the measured charge offset, Icp x ``offset_ps`` per
   cycle. lead is the skew div - refd of the last comparison against ``lead_threshold_ps``.
-* dnx takes 30 fC from C1's top plate over 2 ns, so that it detunes the ring without a phase step
-  through R1 (see the failure note on the extra down pulse).
+* While dnx is high, a steady current moves ``dnx_charge_fc`` per 20 ns across C1, from vctrl's
+  plate to the lower one, so that it detunes the ring without a phase step through R1 (see the
+  failure note on the extra down pulse).
+* Each edge of en and dnx puts its measured charge (``en_fall_fc``, ``en_rise_fc``, ``dnx_rise_fc``,
+  ``dnx_fall_fc``) on vctrl, and the held pump leaks ``hold_na`` into vctrl.
 * preset ties vctrl and C1 to vmid through a 75 uA, 1.33 kOhm source, the budget of the vmid buffer.
 
 ``out`` follows the reference in bypass. Otherwise it is a clock at the ring's present frequency
@@ -144,6 +147,12 @@ folder and raises on any Icarus error, assertion or missing output line.
      - div - refd per reference cycle after a reference phase step, from a saved state, injection on
 
 ``python3 model/run.py PARAMS.json`` prints the model bench's figures.
+
+``hold_error_mv(params)`` in ``model/hold.py`` gives the held pump's worst error on vctrl over the
+trim's 3.2 us hold, in millivolts and signed. It adds the charges of dnx's two edges and en's falling
+edge, which are on C1 and C2 when the hold starts, to the hold current over the hold, and divides by
+C1 + C2. en's rising edge comes after the trim's last sample and is left out. The model bench prints
+it as ``hold_error_mv``, which must stay within 0.1 mV.
 
 Results on the typed parameter sets
 -----------------------------------

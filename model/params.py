@@ -11,7 +11,10 @@ Signs:
 - lead is 1 while the skew lies above lead_threshold_ps;
 - theta_ps is the injection pulse's rising edge minus the free-running falling edge of p1 that it
   meets, both at half swing;
-- correction_ps is how far one pulse moves every later ring edge earlier (positive advances).
+- correction_ps is how far one pulse moves every later ring edge earlier (positive advances);
+- dnx_charge_fc is the charge that one 20 ns dnx pulse moves from vctrl onto C1's lower plate;
+- the edge charges (fC) and hold_na go into vctrl and C1's lower plate together while the pump is
+  held, positive when they charge vctrl.
 
 The loop bench measures only the 1.0 GHz row of c(theta) and the pump at its own code, so
 injection.ring_mhz and pump.icp may hold a single point, which the model holds flat.
@@ -47,6 +50,12 @@ SCHEMA = {
     "pump.up_ua": "icp list",
     "pump.dn_ua": "icp list",
     "pump.offset_ps": "icp list",
+    "pump.dnx_charge_fc": "positive number",
+    "pump.en_fall_fc": "number",
+    "pump.en_rise_fc": "number",
+    "pump.dnx_rise_fc": "number",
+    "pump.dnx_fall_fc": "number",
+    "pump.hold_na": "number",
     "filter.r1_kohm": "n list",
     "filter.c1_pf": "number",
     "filter.c2_pf": "number",
@@ -100,6 +109,9 @@ def check(params):
                 raise ParamsError(f"{key} must be a name")
         elif shape == "number":
             _number(value, key)
+        elif shape == "positive number":
+            if _number(value, key) <= 0:
+                raise ParamsError(f"{key} must be positive, got {value!r}")
         elif shape in ("rising list", "rising points"):
             values = _numbers(value, key)
             least = 2 if shape == "rising list" else 1

@@ -73,6 +73,7 @@ def write_include(params, path):
         "real pump_up_ua [0:ICP_POINTS-1];",
         "real pump_dn_ua [0:ICP_POINTS-1];",
         "real pump_offset_ps [0:ICP_POINTS-1];",
+        "real pump_dnx_charge_fc, pump_en_fall_fc, pump_en_rise_fc, pump_dnx_rise_fc, pump_dnx_fall_fc, pump_hold_na;",
         "real filter_r1_kohm [5:10];",
         "real filter_c1_pf, filter_c2_pf, ldo_ugb_mhz;",
         "real pfd_lead_threshold_ps, pfd_on_time_ps;",
@@ -102,7 +103,8 @@ def write_include(params, path):
     lines.extend(f"  filter_r1_kohm[{n}] = {_sv_real(params['filter']['r1_kohm'][str(n)])};"
                  for n in model_params.N_RANGE)
     for key in ("filter.c1_pf", "filter.c2_pf", "ldo.ugb_mhz", "pfd.lead_threshold_ps",
-                "pfd.on_time_ps", "paths.ref_to_refd_ps", "paths.p1fall_to_div_ps"):
+                "pfd.on_time_ps", "paths.ref_to_refd_ps", "paths.p1fall_to_div_ps", "pump.dnx_charge_fc",
+                "pump.en_fall_fc", "pump.en_rise_fc", "pump.dnx_rise_fc", "pump.dnx_fall_fc", "pump.hold_na"):
         group, name = key.split(".")
         lines.append(f"  {group}_{name} = {_sv_real(params[group][name])};")
     vector("paths_ref_to_pulse_ps", params["paths"]["ref_to_pulse_ps"])

@@ -25,8 +25,9 @@ module slitx_core_model (
   // The vmid buffer is budgeted at 75 uA and settles like a 1.33 kOhm source below 0.1 V of error.
   localparam real PRESET_CURRENT = 75e-6;
   localparam real PRESET_RESISTANCE = 1.33e3;
-  localparam real DNX_CHARGE = 30e-15;
-  localparam real DNX_WIDTH_PS = 2000.0;
+  // The pump bench measures the dnx charge over a 20 ns pulse, one clk_sys cycle, and the circuit
+  // moves it as a steady current while dnx is high
+  localparam real DNX_WIDTH_PS = 20000.0;
   localparam real RING_OFF_TAU_PS = 60e3;
   localparam real REPLICA_MIN_V = 0.4;
   localparam real VCTRL_WINDOW_LOW = 0.6;
@@ -52,8 +53,8 @@ module slitx_core_model (
   integer div_count = 0;
   logic up = 1'b0, dn = 1'b0;
   real t_up = 0.0, t_dn = 0.0;
-  logic refd_event = 1'b0, pulse_event = 1'b0, pfd_reset_event = 1'b0, dnx_end_event = 1'b0;
-  logic dnx_on = 1'b0;
+  logic refd_event = 1'b0, pulse_event = 1'b0, pfd_reset_event = 1'b0;
+  logic dnx_on = 1'b0, en_cp_on = 1'b0;
   logic pfd_reset_pending = 1'b0;
   real en_cp_rise_ps = 0.0;
 
@@ -154,9 +155,11 @@ module slitx_core_model (
   endfunction
 
   // Net pump current into vctrl. During the PFD's on-time both sources conduct, and the net
-  // current there carries the measured charge offset of Icp x offset_ps per cycle.
+  // current there carries the measured charge offset of Icp x offset_ps per cycle. Held, the pump
+  // leaks its measured hold current.
   function real pump_current();
-    if (!(en_bias === 1'b1 && en_cp === 1'b1)) return 0.0;
+    if (en_bias !== 1'b1) return 0.0;
+    if (en_cp !== 1'b1) return pump_hold_na * 1e-9;
     if (up && dn) return 0.5 * (i_up + i_dn) * offset_ps / pfd_on_time_ps;
     return (up ? i_up : 0.0) - (dn ? i_dn : 0.0);
   endfunction
@@ -189,7 +192,7 @@ module slitx_core_model (
     real dt, i, i_preset, q, d, e, target, tau, vring_next, phase_next, v2_before, i_c1;
     dt = dt_ps * 1e-12;
     i = pump_current();
-    i_c1 = (dnx_on && en_bias === 1'b1) ? -DNX_CHARGE / (DNX_WIDTH_PS * 1e-12) : 0.0;
+    i_c1 = (dnx_on && en_bias === 1'b1) ? -pump_dnx_charge_fc * 1e-15 / (DNX_WIDTH_PS * 1e-12) : 0.0;
     v2_before = v2;
 
     // Filter: preset ties vctrl and C1 to vmid, otherwise R1 C1 parallel to C2, with the pump
@@ -379,21 +382,36 @@ module slitx_core_model (
     lead <= (last_skew_ps > pfd_lead_threshold_ps);
   end
 
-  // Extra down charge, taken from C1's top plate so that it detunes the ring without the phase
-  // kick of Q x R1 x Kvco (about half a ring cycle at N = 10) that it would give through R1
-  always @(posedge dnx) begin
+  // Extra down charge, moved across C1 so that it detunes the ring without the phase kick of
+  // Q x R1 x Kvco (about half a ring cycle at N = 10) that it would give through R1
+  always @(dnx) begin
     advance($realtime);
-    dnx_on = 1'b1;
-    dnx_end_event <= #(DNX_WIDTH_PS) ~dnx_end_event;
+    if ((dnx === 1'b1) != dnx_on) begin
+      dnx_on = dnx === 1'b1;
+      edge_charge(dnx_on ? pump_dnx_rise_fc : pump_dnx_fall_fc);
+    end
   end
 
-  always @(dnx_end_event) begin
-    advance($realtime);
-    dnx_on = 1'b0;
-  end
+  // Put the measured charge of an en or dnx edge on vctrl. It lands on C2 and reaches C1 through R1.
+  task edge_charge(input real q_fc);
+    if (en_bias !== 1'b1) return;
+    if (preset === 1'b1) begin
+      v2 = v2 + q_fc * 1e-15 / (c1 + c2);
+      v1 = v2;
+    end else v2 = v2 + q_fc * 1e-15 / c2;
+    vctrl = v2;
+  endtask
 
   // Settle the state before any control input changes the equations
-  always @(en_bias or en_ldo or en_cp or preset) advance($realtime);
+  always @(en_bias or en_ldo or preset) advance($realtime);
+
+  always @(en_cp) begin
+    advance($realtime);
+    if ((en_cp === 1'b1) != en_cp_on) begin
+      en_cp_on = en_cp === 1'b1;
+      edge_charge(en_cp_on ? pump_en_rise_fc : pump_en_fall_fc);
+    end
+  end
 
   // Checks
   always @(posedge en_cp) en_cp_rise_ps = $realtime;

@@ -413,6 +413,51 @@ def test_pump_figures_rejects_reversed_currents_and_missing_pulses():
         blocks.pump_figures(wave, 1.8, 15.0, 15.0)
 
 
+# Held pump
+
+def held_wave(move, edges, hold, plate_leak=0.0):
+    """Meter currents of a held pump: a steady transfer of move (A) across C1 while dnx is high,
+    1 ns triangles of charge edges (C) into vctrl just after the en fall, dnx rise, dnx fall and en
+    rise, and hold (A) into vctrl while en is low."""
+    t = np.arange(0.0, 151.5e-9 + 1e-13, 5e-12)
+    vctrl = np.where((t > 66.55e-9) & (t < 146.55e-9), hold, 0.0)
+    dnx = (t > 106.55e-9) & (t < 126.55e-9)
+    vctrl = vctrl - np.where(dnx, move, 0.0)
+    plate = np.where(dnx, move, 0.0) + plate_leak
+    for at, charge in zip((66.6e-9, 106.6e-9, 126.6e-9, 146.6e-9), edges):
+        vctrl = vctrl + charge / 0.5e-9 * np.clip(1.0 - np.abs(t - at - 0.5e-9) / 0.5e-9, 0.0, None)
+    return {"time": t, "i(vmeterh)": vctrl, "i(vmeterb)": plate}
+
+
+@pytest.mark.parametrize("edges", [(0.4e-15, 0.7e-15, -0.3e-15, -0.05e-15), (-0.3e-15, -0.05e-15, 0.4e-15, 0.7e-15)])
+def test_held_pump_known_charges_in_both_orders(edges):
+    figures = blocks.held_pump_figures(held_wave(1.5e-6, edges, -0.7e-9, plate_leak=2e-12))
+    print(f"held pump: {figures}")
+    assert figures["dnx_charge_fc"] == pytest.approx(30.0, abs=0.01)
+    assert figures["hold_na"] == pytest.approx(-0.7, abs=0.002)
+    for name, charge in zip(("en_fall_fc", "dnx_rise_fc", "dnx_fall_fc", "en_rise_fc"), edges):
+        assert figures[name] == pytest.approx(charge * 1e15, abs=0.002)
+
+
+def test_held_pump_dnx_charge_scales_and_ignores_the_transfer():
+    half = blocks.held_pump_figures(held_wave(0.75e-6, (0, 0, 0, 0), 0.0))
+    assert half["dnx_charge_fc"] == pytest.approx(15.0, abs=0.01)
+    assert abs(half["dnx_rise_fc"]) < 1e-3 and abs(half["dnx_fall_fc"]) < 1e-3
+
+
+def test_held_pump_rejects_a_reversed_transfer_and_a_missing_meter():
+    with pytest.raises(blocks.BlockError, match="not a positive charge"):
+        blocks.held_pump_figures(held_wave(-1.5e-6, (0, 0, 0, 0), 0.0))
+    wave = held_wave(1.5e-6, (0, 0, 0, 0), 0.0)
+    del wave["i(vmeterb)"]
+    with pytest.raises(KeyError):
+        blocks.held_pump_figures(wave)
+    wave = held_wave(1.5e-6, (0, 0, 0, 0), 0.0)
+    short = wave["time"] < 140e-9
+    with pytest.raises(blocks.BlockError, match="outside the record"):
+        blocks.held_pump_figures({key: value[short] for key, value in wave.items()})
+
+
 # Figures printed by a deck
 
 def test_parse_figures():

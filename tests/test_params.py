@@ -20,7 +20,9 @@ def example():
                  "ring_ma": [[0.5] * 3 for _ in range(8)]},
         "injection": {"width_ps": 113.0, "ring_mhz": [500.0, 1000.0], "theta_ps": [-100.0, 0.0, 100.0],
                       "correction_ps": [[0.0, 20.0, 0.0], [0.0, 15.0, 0.0]]},
-        "pump": {"icp": [5, 10], "up_ua": [7.5, 15.0], "dn_ua": [7.5, 15.0], "offset_ps": [-26.0, 3.3]},
+        "pump": {"icp": [5, 10], "up_ua": [7.5, 15.0], "dn_ua": [7.5, 15.0], "offset_ps": [-26.0, 3.3],
+                 "dnx_charge_fc": 28.6, "en_fall_fc": 0.37, "en_rise_fc": -0.03, "dnx_rise_fc": 0.68,
+                 "dnx_fall_fc": -0.34, "hold_na": -0.68},
         "filter": {"r1_kohm": {str(n): 57.5 / n for n in range(5, 11)}, "c1_pf": 100.0, "c2_pf": 0.66},
         "ldo": {"ugb_mhz": 70.0},
         "pfd": {"lead_threshold_ps": -0.6, "on_time_ps": 360.0},
@@ -38,7 +40,7 @@ def test_example_passes_and_round_trips(tmp_path):
 
 
 @pytest.mark.parametrize("key", ["corner", "band.freq_mhz", "injection.correction_ps", "paths.p1fall_to_div_ps",
-                                 "filter.r1_kohm"])
+                                 "filter.r1_kohm", "pump.dnx_charge_fc", "pump.hold_na", "pump.en_fall_fc"])
 def test_missing_key_fails(key):
     bad = example()
     *path, last = key.split(".")
@@ -61,6 +63,9 @@ def test_missing_key_fails(key):
     lambda p: p.update(vdd="1.8"),
     lambda p: p.update(vdd=float("nan")),
     lambda p: p["ldo"].update(ugb_mhz=True),
+    lambda p: p["pump"].update(dnx_charge_fc=0.0),
+    lambda p: p["pump"].update(dnx_charge_fc=-28.6),
+    lambda p: p["pump"].update(dnx_rise_fc="0.68"),
 ])
 def test_garbled_shape_fails(change):
     bad = copy.deepcopy(example())
