@@ -41,6 +41,7 @@ corner. Each names its bench.
 | PLL-only peaking, N = 5 / 10 | 0.25 / 0.47 dB | 0.20 / 0.38 dB | 0.30 / 0.62 dB | at most 1.5 dB | model |
 | Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 2.87 / 3.75 ps | | | at most 8 ps | model |
 | Jitter of PLL-only over injection-assisted (estimate) | 2.33 dB | | | stretch, at least 3 dB | model |
+| Held pump's error on vctrl over the trim (hold_error_mv) | -0.013 mV | -0.008 mV | +0.019 mV | within 0.1 mV | model |
 | Lock, transistor run (lock_ps) | 0.98 ps | 2.38 ps | 1.39 ps | at most 5 ps | loop |
 | Reference spur, transistor run (spur_dbc) | -41.0 dBc | -42.2 dBc | -36.7 dBc | at most -35 dBc | loop |
 | Power at 1.0 GHz, transistor run (power_mw) | 6.44 mW | 5.20 mW | 8.26 mW | at most 12 mW at tt | loop |
@@ -58,7 +59,8 @@ corner. Each names its bench.
 | LDO PSRR at 1 MHz, 0.2 / 3 mA | 48.4 / 45.4 dB | 46.0 / 43.0 dB | 50.0 / 46.9 dB | at least 30 dB | ldo |
 | Pump up / down current, icp = 10 | 14.96 / 14.98 uA | 12.12 / 12.13 uA | 18.66 / 18.69 uA | 15 uA | cp |
 | Pump match, middle half of the window | 0.18 % | 0.16 % | 0.17 % | at most 2 % | cp |
-| Pump charge offset, driven by slitx_pfd | +3.3 ps | -0.6 ps | +3.5 ps | at most 10 ps | cp |
+| Pump charge offset, driven by slitx_pfd | +3.3 ps | -0.7 ps | +3.4 ps | at most 10 ps | cp |
+| Trim's extra down charge, one 20 ns dnx pulse | 28.6 fC | 23.0 fC | 35.7 fC | about 30 fC | cp |
 | R1 at N = 5 / N = 10 | 11.51 / 5.75 kOhm | 13.60 / 6.79 kOhm | 9.62 / 4.81 kOhm | 57.5 kOhm / N | lpf |
 | C1 | 100.6 pF | 109.7 pF | 89.7 pF | about 100 pF | lpf |
 | PFD lead threshold | -0.63 ps | -1.13 ps | -0.38 ps | within 10 ps | pfd |
@@ -83,7 +85,7 @@ step_error_pct 17.4 % against 0.99 ps and 26.1 % in the CI run that wrote the de
 The model figures come from the model bench at each corner in the same CI run, which
 measured the blocks and ran the model around slitx_ctrl (7.0 to 9.7 CPU minutes with three workers in the last clean-clone CI); the
 jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
-an assumed reference floor of -150 dBc/Hz. The duty figures come from `signoff sim` runs of the duty
+an assumed reference floor of -150 dBc/Hz. The held pump's error and the cp figures come from `signoff sim` runs of the model and cp benches after dnx was added to slitx_cp, not from that CI run. The duty figures come from `signoff sim` runs of the duty
 bench made before the ring's plate ties, which CI leaves to `make duty` because its 48 samples take
 160 to 240 CPU minutes. The osc and ripple figures come from the same CI run as the
 loop figures, the block figures from one `signoff sim` run of each block bench at each corner (the buf
@@ -131,7 +133,7 @@ settling and transistor runs at finer step controls and prints how far each figu
 
 | Bench | What it prints |
 |---|---|
-| model | block measurements at the corner (band curves, c(θ), pump, filter, LDO, arbiter, path delays), then from the model: lock time from enable at N = 5 and 10, PLL-only bandwidth and peaking at N = 5 and 10, and at tt the jitter estimates |
+| model | block measurements at the corner (band curves, c(θ), pump, held pump, filter, LDO, arbiter, path delays), the held pump's error over the trim, then from the model: lock time from enable at N = 5 and 10, PLL-only bandwidth and peaking at N = 5 and 10, and at tt the jitter estimates |
 | loop | the same block measurements and the model's settled state, the settling run, then the transistor run: lock_ps, count, corrections, drift, spur_dbc, power_mw, step_error_pct |
 | osc | band frequencies over the control window, range and overlap |
 | ripple | ring deviation for 20 mVpp at 1 MHz on the rail, at the slow corner's 1.0 GHz lock point |
@@ -139,7 +141,7 @@ settling and transistor runs at finer step controls and prints how far each figu
 | logic | self-checking cases of slitx_ctrl around the model: failures and cases |
 | reset | outputs of slitx_ctrl that are unknown after reset, in Icarus |
 | ldo | unity-gain bandwidth, phase margin, PSRR at 1 MHz, dropout |
-| cp | up and down currents, match, balance offset |
+| cp | up and down currents, match, balance offset, dnx charge, edge charges and current of the held pump |
 | lpf | R1 at every N, C1 and C2 |
 | bias | bias currents, vmid, start-up with 10 us and 10 ms ramps |
 | pfd | lead threshold (skew swept in 2 ps steps), on-time, dead zone |
