@@ -184,3 +184,207 @@ the model around slitx_ctrl as committed, through ``lock_time_us`` and ``respons
 At the slow corner and N = 10 the trim starts before C1 has settled and ends in cal_fail (see the
 failure note on the trim before settling), so ``python3 model/run.py`` stops there with an error.
 The lock times fall on whole numbers of the sequencer's windows, which is why several are equal.
+
+Noise budget
+------------
+
+``model/noise.py`` estimates the output's integrated jitter from 10 kHz to 50 MHz at 1.0 GHz
+(N = 10), with injection on and PLL-only. The model bench runs it at tt after the block
+measurements and prints ``jitter_inj_ps``, ``jitter_pll_ps`` and ``jitter_gain_db``. Every figure
+it gives is an estimate from small-signal noise, not a simulated jitter.
+
+The ring's own noise comes from .noise at 40 bias points through one cycle of the loaded ring,
+weighted by the impulse sensitivity that 40 charge kicks on node 1 give in one pair of transients.
+The regulator, R1 and the pump come from .noise of their cells at the lock point. The reference is
+an assumed flat floor of -150 dBc/Hz at 100 MHz, because the reference source is not part of the
+macro.
+
+Sources outside the ring
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every other in-band source is a chain of gates whose noise moves one edge. Two short transients
+give the chains' bias points: slitx_inj at trim code 1 on its replica regulator, driven by the
+reference through the bench's clock driver, with slitx_pfd into copies of the pump's input gates
+(15 ns), and the ring on its regulator with slitx_buf and slitx_div at N = 10 (32 ns), both with
+steps of at most 4 ps. Halving the step moved no source's edge jitter by more than 1.5 % (scratch
+runs on the parameter set below). Each chain is traced back from its last rising edge, node by
+node, and a node whose edge is missing, late or of the wrong sense stops the budget.
+
+For each node on a chain, every node of the deck is held at its voltage at two instants of the
+node's edge (10 % and 50 % of its swing), and .noise reads the current noise into the node through
+its holding source. Because every node is held, each device's noise flows straight into the
+holding sources. A charge q on the node during its edge moves the edge by q / (C s), where C is the
+node's capacitance and s its slew at mid-swing, so the white variance of the edge is the sum over
+the chain's nodes of
+
+.. code-block:: text
+
+   sigma^2 = (1 / (C s)^2) * integral over the edge of S_i(t) / 2 dt
+
+and each node's flicker adds as the amplitude sqrt(S_f(t, f)) over its edge, which bounds it from
+above where two devices take turns. The flicker part is the total less its value at 10 GHz. C is
+read from the same run, as the rise of the node's admittance between 1 and 10 GHz. A variance
+sigma^2 on an edge that comes f_e times a second is a flat spectrum of 2 sigma^2 / f_e below f_e / 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 50 12 24
+
+   * - Source
+     - Nodes and devices
+     - Moves
+     - Transfer to out
+   * - common
+     - slitx_inj's reference inverter (refb), ahead of the split into the two lines
+     - pulse, refd
+     - (G + I) / D
+   * - injection
+     - slitx_inj's offset pair, delay line, pulse gate and driver
+     - pulse
+     - I / D
+   * - injector
+     - the ring's injection device while the pulse is high
+     - node 1
+     - 1 / D
+   * - replica
+     - slitx_inj's replica line, stretcher, ring-stage copy, converter copy and flop copy, and vrep
+     - refd
+     - G / D
+   * - pfd
+     - slitx_pfd's two flops and their output inverters to up and dn
+     - up, dn
+     - G / D
+   * - divider
+     - slitx_buf's divclk inverters and slitx_div's output flop
+     - div
+     - G / D
+   * - converter
+     - slitx_buf's first level converter, which clocks both divclk and out
+     - div, out
+     - (1 + I) / D
+   * - buffer
+     - slitx_buf's output multiplexer and drivers
+     - out
+     - 1
+
+The replica's ring-stage copy also reads vrep. A rise of vrep starts the copy's fall higher and,
+through its coupling capacitor, lifts the converter copy's trip point by half as much, so refd
+moves by the rise over twice the copy's slew. vrep's noise comes from .noise of the second
+slitx_ldo with its bleeder as the only load, folded below 50 MHz because refd reads it once a
+reference cycle.
+
+The injection device is held with its gate at vdd and its drain at node 1's mid-swing. Its noise
+charge over the measured pulse width moves the ring by the charge times the impulse sensitivity at
+node 1's falling mid-swing, once a reference cycle, and these moves add up as the ring's own
+walk does.
+
+Transfers
+~~~~~~~~~
+
+Each source reaches the output through the model's per-cycle linear map. Per reference cycle the
+output's time error e moves by the ring's own walk w, injection removes k of (e - p), where p is
+the pulse's error, and the PLL corrects refd's error r less div's error d = e + delta:
+
+.. code-block:: text
+
+   E (1 + G + I) = W + I P + G (R - delta)
+
+   I = k z^-1 / (1 - z^-1),   z = exp(j 2 pi f / fref)
+   G = Icp Z(f) L(f) Kvco / (N j 2 pi f)
+   D = 1 + G + I
+
+Here k is the slope of c(theta) where the correction first reaches the working drift, Z the
+filter's impedance and L the regulator's lag, so G is the PLL's open-loop gain in output time over
+output time. A delay ahead of the split moves P and R alike, so it passes as (G + I) / D and
+counts once: it passes one for one at low offsets, as the reference does. The pulse's own path
+passes as I / D, which the PLL's integrator removes at low offsets, and refd's and div's paths as
+G / D (the sign drops out of the power). The converter moves div and out together, so out moves
+by 1 - G / D = (1 + I) / D. Its white noise is new on every edge, so out sees it at 2 sigma^2 / f0
+and div, read once a reference cycle, at 2 sigma^2 / fref through G / D, with the cross term left
+out. The output buffer lies outside both loops, so its transfer is 1. With injection off, I = 0,
+and the pulse path and the injector carry no noise.
+
+Results at tt
+~~~~~~~~~~~~~
+
+The figures below come from one ``signoff sim signoff/slitx.toml model --corner tt`` run
+(schematic netlists, fast ngspice build), with the parameter set that the run measured. They are
+estimates. ``doc/phase_noise.png`` shows the spectra by source and was written by
+``python3 model/noise.py`` on the same parameter set, model header and cell netlist, which gave the
+same figures to the last digit printed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Source
+     - Injection on (ps rms)
+     - PLL-only (ps rms)
+   * - ring
+     - 0.920
+     - 1.208
+   * - ldo (vring)
+     - 1.043
+     - 1.300
+   * - r1
+     - 2.169
+     - 2.843
+   * - pump
+     - 1.239
+     - 1.684
+   * - reference (assumed floor)
+     - 0.247
+     - 0.184
+   * - common
+     - 0.032
+     - 0.025
+   * - injection
+     - 0.045
+     - 0
+   * - injector
+     - 0.039
+     - 0
+   * - replica
+     - 0.058
+     - 0.077
+   * - pfd
+     - 0.135
+     - 0.177
+   * - divider
+     - 0.026
+     - 0.034
+   * - converter
+     - 0.114
+     - 0.130
+   * - buffer
+     - 0.027
+     - 0.027
+   * - total (``jitter_inj_ps``, ``jitter_pll_ps``)
+     - 2.877
+     - 3.762
+
+``jitter_gain_db`` is 2.33 dB, short of the 3 dB stretch figure. The sources outside the ring add
+0.20 ps rms in quadrature with injection and move the total by 0.01 ps, because R1, the pump, the
+regulator and the ring dominate. Their runs (two short transients and three noise decks) took
+0.77 CPU minutes of the budget's 3.54 with the stock ngspice build that CI runs, and 0.23 to 0.42
+of 0.83 to 1.34 with the fast build as the machine's load varied, in runs of ``model/noise.py`` on
+the same parameter set, header and netlist that gave the same figures. The short transients take
+most of it.
+
+The estimate leaves out the supply's own noise (vdd is taken as clean), takes the injection
+device's noise through the ring's free-running impulse sensitivity, and reads the converters from
+a 32 ns run, while their coupling nodes settle over 100 to 200 ns (a 24 ns run gave the converter
+14 % more edge jitter). The PFD's reset path moves up and dn alike and is left out.
+
+Running it
+~~~~~~~~~~
+
+You can run the budget on any parameter set, and write the plot with the run's name in its title:
+
+.. code-block:: sh
+
+   python3 model/noise.py PARAMS.json --workers 2 --plot doc/phase_noise.png --run "RUN NAME"
+
+Outside signoff it calls the kit's library and the netlists in ``build/xschem``. Set
+``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST`` to a bench's ``header.spice`` and ``cells.spice`` to
+reproduce that bench's figures. The plot needs matplotlib, which the model bench does not import.

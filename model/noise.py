@@ -612,6 +612,496 @@ def pump_average(total, flicker, duty):
     return duty * white + duty ** 2 * np.asarray(flicker)
 
 
+# Edge paths outside the ring
+
+# Trim code that the model keeps at N = 10 at tt
+REFERENCE_TRIM = 1
+
+# Edge noise sweep, whose last two points also give each node's capacitance
+EDGE_SWEEP = "dec 1 1e3 1e10"
+EDGE_LEVELS = (0.1, 0.5)
+
+# Edge search; a node can pass its mid-swing just after the node it drives through a coupling
+# capacitor, so each search reaches OVERLAP past the later edge
+STAGE_LIMIT = 1.5e-9
+OVERLAP = 100e-12
+
+# Short transients for the bias points; halving the step to 2 ps moves no source's edge jitter by
+# more than 1.5 %, but a ring run cut to 24 ns moves the converter's by 14 %, because its coupling
+# node is still settling
+EDGE_STEP = 4e-12
+REFERENCE_EDGES = 2
+RING_FROM = 18e-9
+RING_TSTOP = 32e-9
+
+# The kit flop's clock-to-Q path: clock inverted, clock, slave node, Q inverted
+FLOP_PATH = "a_27_47# fall, a_193_47# rise, a_1108_47# rise, a_1283_21# fall"
+
+
+def _path(text, prefix=""):
+    """Nodes and their edges from 'node edge, node edge, ...'."""
+    return [(prefix + item.split()[0], item.split()[1]) for item in text.split(",")]
+
+
+# Traces: deck, trigger node and edge, then each node and its edge up to the edge that matters
+TRACES = {
+    "ref_to_pulse": ("reference", "ref", "rise", _path(
+        "xinj.refb fall, xinj.main_offset1 rise, xinj.main_offset2 fall, xinj.main_d1 rise, xinj.main_d2 fall, "
+        "xinj.main_d3a rise, xinj.main_d3b fall, xinj.main_d3 rise, xinj.main_nb fall, pulse rise")),
+    "ref_to_refd": ("reference", "ref", "rise", _path(
+        "xinj.refb fall, xinj.rep_d1 rise, xinj.rep_d2 fall, xinj.rep_d3a rise, xinj.rep_d3b fall, "
+        "xinj.rep_d3 rise, xinj.rep_nb fall, xinj.pr rise, xinj.qb fall, xinj.q rise, xinj.vn fall, "
+        "xinj.ca fall, xinj.cb rise, xinj.cc fall, xinj.conv rise, xinj.clock_b fall, xinj.clock rise, "
+        "xinj.f_outb fall, refd rise")),
+    "refd_to_up": ("reference", "refd", "rise",
+                   _path(FLOP_PATH, "xpfd.xfu.") + _path("xpfd.upq rise, xpfd.upn fall, up rise")),
+    "div_to_dn": ("reference", "div", "rise",
+                  _path(FLOP_PATH, "xpfd.xfd.") + _path("xpfd.dnq rise, xpfd.dnn fall, dn rise")),
+    "p1_to_div": ("ring", "p1", "fall", _path(
+        "xbuf.a1 fall, xbuf.b1 rise, xbuf.c1 fall, xbuf.conv1 rise, xbuf.divb1 fall, divclk rise, "
+        "xdiv.out_outb fall, div rise")),
+    "p1_to_out": ("ring", "p1", "fall", _path(
+        "xbuf.a1 fall, xbuf.b1 rise, xbuf.c1 fall, xbuf.conv1 rise, xbuf.mux_a fall, xbuf.mux_out rise, "
+        "xbuf.out_b fall, out rise")),
+}
+
+
+def _nodes(trace, first=0, last=None):
+    return [node for node, _ in TRACES[trace][3][first:last]]
+
+
+# Budget sources: the traces each is read on and its nodes there
+EDGE_SOURCES = {
+    "common": [("ref_to_pulse", _nodes("ref_to_pulse", 0, 1))],
+    "injection": [("ref_to_pulse", _nodes("ref_to_pulse", 1))],
+    "replica": [("ref_to_refd", _nodes("ref_to_refd", 1))],
+    "pfd": [("refd_to_up", _nodes("refd_to_up")), ("div_to_dn", _nodes("div_to_dn"))],
+    "converter": [("p1_to_out", _nodes("p1_to_out", 0, 4))],
+    "divider": [("p1_to_div", _nodes("p1_to_div", 4))],
+    "buffer": [("p1_to_out", _nodes("p1_to_out", 4))],
+}
+
+PUMP_INPUTS = """
+* copy of the pump's input gates
+xupgn upg up 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupgp upg up vdd vdd sky130_fd_pr__pfet_01v8 l=0.62 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xupbn upbg upb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupbp upbg upb vdd vdd sky130_fd_pr__pfet_01v8 l=0.62 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdngp dng dnb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdngn dng dnb 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xdnbp dnbg dn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnbn dnbg dn 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
+"""
+
+
+def _clock(name, edges, vdd, width=0.5 / FREF, rise=100e-12):
+    points = [(0.0, 0.0)]
+    for at in edges:
+        points += [(at, 0.0), (at + rise, vdd), (at + width, vdd), (at + width + rise, 0.0)]
+    text = " ".join(f"{t:.6e} {v:.4f}" for t, v in points)
+    return f"v{name} {name}_src 0 pwl({text})\nx{name} vdrv 0 {name}_src {name} clkdrv\n"
+
+
+def reference_circuit(params, lock):
+    """Injector at the kept trim code, its replica supply, and the PFD into copies of the pump's gates.
+
+    div reaches the PFD from the bench's driver ref_to_refd after each reference edge, as in lock.
+    """
+    vdd = float(params["vdd"])
+    edges = [2e-9 + index / FREF for index in range(REFERENCE_EDGES)]
+    delay = float(params["paths"]["ref_to_refd_ps"]) * 1e-12
+    trim = " ".join("hi" if (REFERENCE_TRIM >> bit) & 1 else "0" for bit in (2, 1, 0))
+    text = f"""
+.include {ROOT / 'bench' / 'clkdrv.spice'}
+vsupply vdd 0 {vdd}
+vlogic hi 0 {vdd}
+vdriver vdrv 0 {vdd}
+vcontrol vctrl 0 {lock['vctrl']:.5f}
+xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias
+xrepldo vdd 0 hi ibbuf vctrl vrep slitx_ldo
+xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xibldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+{_clock("ref", edges, vdd)}cw_ref ref 0 30f
+xinj vdd 0 vrep ref hi {trim} pulse refd slitx_inj
+* the ring's injection device as the pulse's load
+xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+cw_inj pulse 0 3f
+* the logic's counter clock pins on refd and div
+xcountref refd hi vdd 0 0 vdd vdd count_ref sky130_fd_sc_hd__dfrtp_1
+{_clock("div", [edge + delay for edge in edges], vdd)}
+xcountdiv div hi vdd 0 0 vdd vdd count_div sky130_fd_sc_hd__dfrtp_1
+cw_div div 0 30f
+xpfd vdd 0 refd div up upb dn dnb lead slitx_pfd
+{PUMP_INPUTS}
+"""
+    return text, edges[-1] - 2e-9, edges[-1] + 3e-9
+
+
+def ring_circuit(lock):
+    """The osc bench's ring and buffer at the lock point, with the divider at N = 10 into a PFD flop."""
+    bits = " ".join("hi" if (lock["band"] >> bit) & 1 else "0" for bit in (2, 1, 0))
+    ratio = " ".join("hi" if (N >> bit) & 1 else "0" for bit in (3, 2, 1, 0))
+    return f"""
+vsupply vdd 0 {{vdd}}
+vlogic hi 0 {{vdd}}
+vcontrol vctrl 0 {lock['vctrl']:.5f}
+xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias
+xldo vdd 0 hi ibldo vctrl vring slitx_ldo
+xring vring 0 0 {bits} p1 p2 p3 slitx_ring
+xbuf vdd 0 p1 p2 p3 0 0 hi out divclk slitx_buf
+xdiv vdd 0 divclk {ratio} hi div slitx_div
+xpfdpin div hi vdd 0 0 vdd vdd div_q sky130_fd_sc_hd__dfrtp_1
+xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xibbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+.ic v(vring)={lock['vctrl']:.4f} v(p1)=0 v(p2)={lock['vctrl']:.4f} v(p3)=0
+""", RING_FROM, RING_TSTOP
+
+
+def edge_transient(name, circuit, start, stop, folder):
+    """Every node voltage of one short transient, from start on."""
+    control = "\n".join([f"tran {EDGE_STEP:.3g} {stop:.6g} {start:.6g} {EDGE_STEP:.3g}", "write tran.raw"])
+    text = _noise_deck(f"{name} edges for the noise budget", circuit + "\n.options method=trap", control)
+    _ngspice(folder, text, ["tran.raw"])
+    vectors = read_raw(pathlib.Path(folder) / "tran.raw")
+    if "time" not in vectors:
+        raise NoiseError(f"{name} transient wrote no time vector")
+
+    # Keep node voltages by node name; m. names are the models' own body nodes
+    wave = {"time": vectors["time"]}
+    wave.update({key[2:-1]: values for key, values in vectors.items()
+                 if key.startswith("v(") and not key.startswith("v(m.")})
+    print(f"noise: {name} edges simulated", flush=True)
+    return wave
+
+
+def crossing(time, wave, level, before, direction=None):
+    """Last crossing of level before a time, its direction and the slope there (V/s)."""
+    above = wave > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[time[index + 1] <= before]
+    if direction is not None:
+        rising = ~above[index]
+        index = index[rising if direction == "rise" else ~rising]
+    if index.size == 0:
+        return None
+    last = index[-1]
+    share = (level - wave[last]) / (wave[last + 1] - wave[last])
+    at = time[last] + share * (time[last + 1] - time[last])
+    slope = (wave[last + 1] - wave[last]) / (time[last + 1] - time[last])
+    return at, "rise" if slope > 0 else "fall", slope
+
+
+def node_edge(time, wave, before, direction=None, name="node"):
+    """One node's edge before a time: instants at EDGE_LEVELS of its swing, and the slope at mid-swing."""
+    low, high = float(np.min(wave)), float(np.max(wave))
+    if high - low < 0.05:
+        raise NoiseError(f"{name} swings only {1e3 * (high - low):.1f} mV")
+    middle = crossing(time, wave, (low + high) / 2, before, direction)
+    if middle is None:
+        raise NoiseError(f"no edge of {name} before {before:.4g} s")
+    at, edge, slope = middle
+    instants = []
+    for share in EDGE_LEVELS:
+        level = low + share * (high - low) if edge == "rise" else high - share * (high - low)
+        found = crossing(time, wave, level, at + EDGE_STEP * 5, edge)
+        if found is None:
+            raise NoiseError(f"no {share:.0%} point before the node's {edge}")
+        instants.append(found[0])
+    return {"time": at, "edge": edge, "slew": abs(slope), "instants": instants}
+
+
+def trace(wave, trigger, trigger_edge, path):
+    """Edges along a path of (node, edge), traced back from the last edge of its last node."""
+    time = wave["time"]
+    for name in [trigger] + [node for node, _ in path]:
+        if name not in wave:
+            raise NoiseError(f"the transient holds no node {name}")
+    edges = {}
+    before = time[-1]
+    for position, (name, direction) in enumerate(reversed(path)):
+        reach = before if position == 0 else before + OVERLAP
+        edge = node_edge(time, wave[name], reach, direction, name)
+        if position > 0 and before - edge["time"] > STAGE_LIMIT:
+            raise NoiseError(f"{name} switches {1e12 * (before - edge['time']):.0f} ps before the next node")
+        edges[name] = edge
+        before = edge["time"]
+    first = node_edge(time, wave[trigger], before + OVERLAP, trigger_edge, trigger)
+    if before - first["time"] > STAGE_LIMIT:
+        raise NoiseError(f"no {trigger_edge} of {trigger} starts the path to {path[-1][0]}")
+    return {name: edges[name] for name, _ in path}
+
+
+def _total(vectors):
+    """Frequencies and total output noise (V^2/Hz) of a noise run that wrote its total alone."""
+    if "onoise_spectrum" not in vectors or "frequency" not in vectors:
+        raise NoiseError("noise output lacks onoise_spectrum or frequency")
+    total = vectors["onoise_spectrum"] ** 2
+    if not np.all(total > 0):
+        raise NoiseError("noise output is not positive")
+    return vectors["frequency"], total
+
+
+def driven_nodes(circuit):
+    """Nodes that a voltage source sets, which cannot be held again."""
+    nodes = {"0"}
+    for line in circuit.lower().splitlines():
+        words = line.split()
+        if words and words[0].startswith("v"):
+            nodes.update(words[1:3])
+    return nodes
+
+
+def held_noise(circuit, wave, edges, folder):
+    """Current noise into each node at its edge's instants, and the node's capacitance, every node held.
+
+    Every node is held at its voltage at the instant, so each device's noise flows straight into
+    the holding sources and one node's source reads the noise that charges it. The flicker part is
+    the total less its value at the sweep's top. The same run's gain from the node's own source to
+    its current is the node's admittance g + j w C, and its rise between the last two points gives C.
+    """
+    driven = driven_nodes(circuit)
+    held = [name for name in wave if name != "time" and name not in driven]
+    index = {name: number for number, name in enumerate(held)}
+    for name in edges:
+        if name not in index:
+            raise NoiseError(f"{name} cannot be held")
+    lines = [f"vh{number} {name} 0 dc 0 ac 0" for name, number in index.items()]
+    lines += [f"hs{index[name]} s{index[name]} 0 vh{index[name]} 1" for name in edges]
+
+    # Hold every node at each instant, altering only what moved
+    control, outputs, runs = [], [], 0
+    previous = {}
+    for name, edge in edges.items():
+        number = index[name]
+        control.append(f"alter vh{number} acmag = 1")
+        for step, instant in enumerate(edge["instants"]):
+            for other in held:
+                value = float(np.interp(instant, wave["time"], wave[other]))
+                if abs(previous.get(other, math.inf) - value) > 1e-5:
+                    control.append(f"alter vh{index[other]} dc = {value:.6f}")
+                    previous[other] = value
+            output = f"n{number}_{step}.raw"
+            control += [f"noise v(s{number}) vh{number} {EDGE_SWEEP}", f"setplot noise{2 * runs + 1}",
+                        f"write {output} onoise_spectrum inoise_spectrum"]
+            outputs.append(output)
+            runs += 1
+        control.append(f"alter vh{number} acmag = 0")
+    _ngspice(folder, _noise_deck("edge noise with every node held", circuit + "\n" + "\n".join(lines),
+                                 "\n".join(control)), outputs)
+
+    result = {}
+    for name, edge in edges.items():
+        white, flicker, freq = [], [], None
+        for step in range(len(edge["instants"])):
+            vectors = read_raw(pathlib.Path(folder) / f"n{index[name]}_{step}.raw")
+            freq, total = _total(vectors)
+            white.append(float(total[-1]))
+            flicker.append(np.maximum(total - total[-1], 0.0))
+        if "inoise_spectrum" not in vectors or not np.all(vectors["inoise_spectrum"] > 0):
+            raise NoiseError(f"no input noise to read the admittance of {name}")
+        admittance = vectors["onoise_spectrum"] / vectors["inoise_spectrum"]
+        omega = 2 * np.pi * freq[-2:]
+        squared = (admittance[-1] ** 2 - admittance[-2] ** 2) / (omega[1] ** 2 - omega[0] ** 2)
+        if not squared > 0:
+            raise NoiseError(f"the admittance of {name} does not rise with frequency")
+        result[name] = {**edge, "cap": math.sqrt(squared), "white": white, "flicker": flicker, "freq": freq}
+    print(f"noise: edge noise read at {len(edges)} nodes", flush=True)
+    return result
+
+
+def edge_parts(freq, nodes):
+    """White variance (s^2) and flicker spectrum (s^2/Hz) of one edge's time error from its nodes.
+
+    A charge on a node during its edge moves the edge by the charge over the node's capacitance
+    and slew. White noise adds as charge variance over the edge. Flicker is slow, so its amplitude
+    adds over the edge, which bounds it from above where different devices take turns.
+    """
+    white = 0.0
+    flicker = np.zeros(len(freq))
+    for name, node in nodes.items():
+        instants = np.asarray(node["instants"], dtype=float)
+        if np.any(np.diff(instants) < 0) or not node["cap"] > 0 or not node["slew"] > 0:
+            raise NoiseError(f"{name} has unordered instants, or no capacitance or slew")
+        if np.any(np.asarray(node["white"]) < 0) or np.any(np.asarray(node["flicker"]) < 0):
+            raise NoiseError(f"{name} has negative noise")
+        charging = node["cap"] * node["slew"]
+        white += np.trapezoid(np.asarray(node["white"]) / 2, instants) / charging ** 2
+        amplitude = np.trapezoid(np.sqrt(np.asarray(node["flicker"])), instants, axis=0) / charging
+        flicker += loglog_interp(freq, node["freq"], amplitude ** 2)
+    return float(white), flicker
+
+
+def edge_psd(freq, nodes, rate):
+    """Time-error spectrum (s^2/Hz) of an edge once per 1/rate: a variance s^2 gives 2 s^2 / rate."""
+    white, flicker = edge_parts(freq, nodes)
+    return 2 * white / rate + flicker
+
+
+def supply_and_injector_noise(lock, vring, folder):
+    """vrep noise of the replica's regulator, and the injection device's current noise while on.
+
+    The injection device is held with its gate at vdd and its drain at node 1's mid-swing, where
+    the pulse meets the ring.
+    """
+    circuit = f"""
+vsupply vdd 0 {{vdd}}
+vlogic hi 0 {{vdd}}
+vcontrol vctrl 0 dc {lock['vctrl']:.6f} ac 1
+xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias
+xrepldo vdd 0 hi ibbuf vctrl vrep slitx_ldo
+xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xibldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vgate gate 0 {{vdd}}
+vdrain drain 0 dc {vring / 2:.6f} ac 1
+xinjector drain gate 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+hsense sense 0 vdrain 1
+"""
+    control = "\n".join([f"noise v(vrep) vcontrol {NOISE_SWEEP}", "setplot noise1", "write vrep.raw onoise_spectrum",
+                         f"noise v(sense) vdrain {NOISE_SWEEP}", "setplot noise3",
+                         "write injector.raw onoise_spectrum"])
+    _ngspice(folder, _noise_deck("replica supply and injection device noise", circuit, control),
+             ["vrep.raw", "injector.raw"])
+    vrep_freq, vrep = _total(read_raw(pathlib.Path(folder) / "vrep.raw"))
+    injector_freq, injector = _total(read_raw(pathlib.Path(folder) / "injector.raw"))
+    print("noise: replica supply and injection device noise read", flush=True)
+    return {"vrep_freq": vrep_freq, "vrep": vrep, "injector_freq": injector_freq, "injector": injector}
+
+
+def sampled(freq, known_freq, known_psd, rate):
+    """Spectrum of a noise read once per 1/rate: every band folds onto the offsets below rate / 2."""
+    known_freq = np.asarray(known_freq, dtype=float)
+    total = np.zeros(len(freq))
+    for shift in range(-int(known_freq[-1] / rate) - 1, int(known_freq[-1] / rate) + 2):
+        image = np.abs(np.asarray(freq, dtype=float) + shift * rate)
+        inside = (image >= known_freq[0]) & (image <= known_freq[-1])
+        total[inside] += loglog_interp(image[inside], known_freq, known_psd)
+    return total
+
+
+def pulse_phase(bias_phases, p1, vring):
+    """Phase of node 1's falling mid-swing in the cycle, where the pulse meets it."""
+    p1 = np.asarray(p1, dtype=float)
+    level = float(np.mean(vring)) / 2
+    for index in range(len(p1)):
+        after = (index + 1) % len(p1)
+        if p1[index] >= level > p1[after]:
+            share = (p1[index] - level) / (p1[index] - p1[after])
+            step = (bias_phases[after] - bias_phases[index]) % 1.0
+            return float((bias_phases[index] + share * step) % 1.0)
+    raise NoiseError("node 1 never falls through its mid-swing in the bias cycle")
+
+
+def injector_psd(freq, white, flicker, width, sensitivity, fref=FREF):
+    """Free-running time-jitter spectrum (s^2/Hz) from the injection device's noise while on.
+
+    Each pulse lets a noise charge onto node 1 for its width, which moves the ring by the charge
+    times the impulse sensitivity there. White charge is new each cycle, flicker charge is slow,
+    and the moves add up as the ring's own phase walk does.
+    """
+    if not width > 0 or white < 0 or np.any(np.asarray(flicker) < 0):
+        raise NoiseError("injector noise needs a positive width and non-negative noise")
+    per_cycle = sensitivity ** 2 * white * width / 2
+    slow = (fref * sensitivity * width) ** 2 * np.asarray(flicker, dtype=float)
+    return (2 * fref * per_cycle + slow) / (2 * np.pi * np.asarray(freq, dtype=float)) ** 2
+
+
+# Transfers to the output
+
+def transfers(freq, gain, k, fref=FREF):
+    """Transfer of a time error at each point of the loops to the output's time error.
+
+    Per reference cycle the output error e moves by the ring's own walk w, injection removes k of
+    (e - p) where p is the pulse's error, and the PLL adds its correction of (r - d), where r is
+    refd's error and d = e + delta is div's. With I = k z^-1 / (1 - z^-1) and the PLL's open-loop
+    gain G, both in output time over output time,
+
+        E (1 + G + I) = W + I P + G (R - delta)
+
+    A delay on the reference side ahead of the split (the reference buffer) moves P and R alike,
+    so it passes as (G + I) / D and is counted once, with D = 1 + G + I. The pulse's own path
+    passes as I / D, refd's and div's as G / D (the sign drops out of the power). The converter
+    moves div and out alike, so out moves by 1 - G / D = (1 + I) / D, and the output buffer lies
+    outside both loops.
+    """
+    injection = injection_gain(freq, k, fref)
+    denominator = 1 + np.asarray(gain) + injection
+    return {
+        "ring": 1 / denominator,
+        "common": (gain + injection) / denominator,
+        "injection": injection / denominator,
+        "loop": gain / denominator,
+        "converter": (1 + injection) / denominator,
+        "buffer": np.ones(len(freq), dtype=complex),
+    }
+
+
+EDGE_NAMES = ("common", "injection", "injector", "replica", "pfd", "converter", "divider", "buffer")
+
+
+def edge_spectra(freq, edges, values, k):
+    """Output time-jitter spectra of the edge sources, for injection on (k) and PLL-only.
+
+    edges holds, on freq: common, injection, replica, pfd and divider (edge errors once a reference
+    cycle), injector (free-running), buffer (edge errors once an output cycle), and for the
+    converter its white variance per edge (s^2) and its flicker spectrum. The injection path and
+    the injector carry nothing with injection off.
+    """
+    for name in EDGE_NAMES:
+        if name not in edges:
+            raise NoiseError(f"edge sources lack {name}")
+    white, flicker = edges["converter"]
+    parts = {name: np.asarray(edges[name], dtype=float) for name in EDGE_NAMES if name != "converter"}
+    parts["converter"] = np.asarray(flicker, dtype=float)
+    for name, psd in parts.items():
+        if psd.shape != np.shape(freq) or not np.all(np.isfinite(psd)) or np.any(psd < 0):
+            raise NoiseError(f"edge source {name} is not a finite, non-negative spectrum on the grid")
+    if not white >= 0:
+        raise NoiseError("converter white variance must not be negative")
+
+    gain = loop_gain(freq, **values)
+    result = {}
+    for mode, strength in (("inj", k), ("pll", 0.0)):
+        through = {name: np.abs(value) ** 2 for name, value in transfers(freq, gain, strength).items()}
+        spectra = {
+            "common": parts["common"] * through["common"],
+            "injection": parts["injection"] * through["injection"],
+            "injector": parts["injector"] * through["ring"] if mode == "inj" else np.zeros(len(freq)),
+            "replica": parts["replica"] * through["loop"],
+            "pfd": parts["pfd"] * through["loop"],
+            "divider": parts["divider"] * through["loop"],
+            "converter": (2 * white / F0 * through["buffer"] + 2 * white / FREF * through["loop"]
+                          + parts["converter"] * through["converter"]),
+            "buffer": parts["buffer"] * through["buffer"],
+        }
+        result[mode] = spectra
+    return result
+
+
+def edge_sources(freq, held, supply, sensitivity, width):
+    """Spectra of the edge sources at their own points, as edge_spectra takes them."""
+    def nodes(name):
+        return {node: held[node] for _, names in EDGE_SOURCES[name] for node in names}
+
+    result = {name: edge_psd(freq, nodes(name), FREF) for name in ("common", "injection", "replica", "pfd", "divider")}
+    result["buffer"] = edge_psd(freq, nodes("buffer"), F0)
+    result["converter"] = edge_parts(freq, nodes("converter"))
+
+    # vrep lifts the start of the copy's fall and, through the coupling capacitor, half its trip point
+    slew = held["xinj.vn"]["slew"]
+    result["replica"] = result["replica"] + sampled(freq, supply["vrep_freq"], supply["vrep"], FREF) / (2 * slew) ** 2
+
+    # Injection device while on, at node 1's falling mid-swing
+    bias = sensitivity["bias"]
+    phase = pulse_phase(sensitivity["bias_phases"], bias["v(p1)"], bias["v(vring)"])
+    gamma = float((periodic_weights([phase], sensitivity["phases"]) @ np.asarray(sensitivity["isf"]))[0])
+    total = supply["injector"]
+    white = float(total[-1])
+    flicker = loglog_interp(freq, supply["injector_freq"], np.maximum(total - white, 0.0))
+    result["injector"] = injector_psd(freq, white, flicker, width, gamma)
+    return result
+
+
 # Budget
 
 def budget(params, workers=1, workdir=None, drift_ps=WORKING_DRIFT_PS):
@@ -647,9 +1137,38 @@ def budget(params, workers=1, workdir=None, drift_ps=WORKING_DRIFT_PS):
     }
     spectra = output_spectra(freq, sources, values, k)
 
+    # Edges outside the ring: a short transient for the bias points, then noise with every node held
+    edges_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    decks = {"reference": reference_circuit(params, lock), "ring": ring_circuit(lock)}
+    pool_size = max(1, min(2, workers))
+    with ThreadPoolExecutor(max_workers=pool_size) as pool:
+        waves = dict(zip(decks, pool.map(lambda name: edge_transient(name, *decks[name], folder / f"edges_{name}"),
+                                         decks)))
+    # Nodes that two traces share keep the later trace's edge
+    found = {name: {} for name in decks}
+    for deck, trigger, edge, path in TRACES.values():
+        found[deck].update(trace(waves[deck], trigger, edge, path))
+    held = {}
+    with ThreadPoolExecutor(max_workers=pool_size) as pool:
+        for part in pool.map(lambda name: held_noise(decks[name][0], waves[name], found[name], folder / f"held_{name}"),
+                             decks):
+            held.update(part)
+    vring = float(np.mean(sensitivity["bias"]["v(vring)"]))
+    supply = supply_and_injector_noise(lock, vring, folder / "supply")
+    extra = edge_spectra(freq, edge_sources(freq, held, supply, sensitivity, params["injection"]["width_ps"] * 1e-12),
+                         values, k)
+    for mode in spectra:
+        spectra[mode].update(extra[mode])
+    edges_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    edge_cpu = (edges_after.ru_utime + edges_after.ru_stime - edges_before.ru_utime - edges_before.ru_stime) / 60
+    print(f"noise: edges outside the ring took {edge_cpu:.2f} CPU minutes in child processes", flush=True)
+
     # Integrate over the band
     jitter = {mode: jitter_rms(freq, sum(spectra[mode].values())) for mode in spectra}
     by_source = {mode: {name: jitter_rms(freq, psd) * 1e12 for name, psd in spectra[mode].items()} for mode in spectra}
+    for mode in ("inj", "pll"):
+        parts = ", ".join(f"{name} {value:.3f}" for name, value in by_source[mode].items())
+        print(f"noise: {mode} by source (ps rms): {parts}", flush=True)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     cpu = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     return {
@@ -668,6 +1187,7 @@ def budget(params, workers=1, workdir=None, drift_ps=WORKING_DRIFT_PS):
         "freq": freq,
         "spectra": spectra,
         "cpu_min": cpu,
+        "edge_cpu_min": edge_cpu,
     }
 
 
@@ -680,8 +1200,12 @@ def plot(result, path, run):
     freq = result["freq"]
     figure, axes = plt.subplots(1, 2, figsize=(8.0, 3.4), sharey=True, dpi=90)
     for axis, mode, label in ((axes[0], "inj", "injection on"), (axes[1], "pll", "PLL-only")):
-        for name in SOURCES:
-            axis.semilogx(freq, phase_noise_dbc(result["spectra"][mode][name]), linewidth=1, label=name)
+        # Draw the sources outside the ring dashed, because the colours repeat past ten
+        for name in SOURCES + EDGE_NAMES:
+            if np.any(result["spectra"][mode][name] > 0):
+                style = "--" if name in EDGE_NAMES else "-"
+                axis.semilogx(freq, phase_noise_dbc(np.maximum(result["spectra"][mode][name], 1e-40)), style,
+                              linewidth=1, label=name)
         total = sum(result["spectra"][mode].values())
         jitter = result[f"jitter_{mode}_ps"]
         axis.semilogx(freq, phase_noise_dbc(total), "k", linewidth=1.6, label=f"total, {jitter:.2f} ps rms")
@@ -689,9 +1213,9 @@ def plot(result, path, run):
         axis.set_xlabel("offset (Hz)", fontsize=8)
         axis.grid(True, which="major", linewidth=0.3)
         axis.tick_params(labelsize=7)
-        axis.legend(fontsize=6, loc="lower left")
+        axis.legend(fontsize=5, loc="lower left", ncol=3)
     axes[0].set_ylabel("L(f) at 1.0 GHz (dBc/Hz)", fontsize=8)
-    axes[0].set_ylim(-170, -60)
+    axes[0].set_ylim(-200, -60)
     figure.suptitle(f"Phase noise estimate, {run}", fontsize=8)
     figure.tight_layout()
     figure.savefig(path)
@@ -710,9 +1234,6 @@ def main(argv=None):
 
     params = paramset.load(args.params)
     result = budget(params, args.workers, args.workdir, args.drift_ps)
-    for mode in ("inj", "pll"):
-        parts = ", ".join(f"{name} {value:.2f}" for name, value in result["by_source_ps"][mode].items())
-        print(f"noise: {mode} by source (ps rms): {parts}")
     print("noise: these figures are estimates from .noise and the ring's impulse sensitivity, "
           f"with an assumed reference floor of {REFERENCE_DBC:g} dBc/Hz; they are not simulated jitter")
     print(f"jitter_inj_ps = {result['jitter_inj_ps']:.3f}")

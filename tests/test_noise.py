@@ -356,3 +356,197 @@ def test_injection_strength_takes_a_row_within_one_percent():
     assert noise.injection_strength(parameters, top * 1.005, 9.0) == pytest.approx(1 / 3)
     with pytest.raises(noise.NoiseError):
         noise.injection_strength(parameters, top * 1.02, 9.0)
+
+
+# Transfers of the edge sources
+
+def typed_gain(freq):
+    parameters = typed()
+    return noise.loop_gain(freq, **noise.loop_values(parameters, noise.lock_point(parameters)))
+
+
+def test_full_injection_passes_a_pulse_error_one_for_one_without_the_pll():
+    freq = noise.frequency_grid(points=41)
+    through = noise.transfers(freq, np.zeros(freq.size), 0.999)
+    assert np.abs(through["injection"]) == pytest.approx(np.ones(freq.size), rel=2e-3)
+    weak = noise.transfers(freq, np.zeros(freq.size), 0.2)
+    assert abs(weak["injection"][0]) == pytest.approx(1.0, rel=1e-3)
+    assert abs(weak["injection"][-1]) == pytest.approx(0.2 / 1.8, rel=1e-3)
+
+
+def test_the_pll_removes_a_slow_pulse_error():
+    freq = np.array([1e3, 1e4])
+    through = noise.transfers(freq, typed_gain(freq), 0.29)
+    # The integrator outgrows injection as 1/f, so what is left rises tenfold a decade
+    assert abs(through["injection"][0]) < 0.01
+    assert abs(through["injection"][1] / through["injection"][0]) == pytest.approx(10, rel=0.05)
+    assert np.abs(through["loop"]) == pytest.approx([1.0, 1.0], rel=5e-3)
+
+
+def test_a_common_delay_counts_once():
+    freq = noise.frequency_grid(points=61)
+    through = noise.transfers(freq, typed_gain(freq), 0.29)
+    assert through["common"] == pytest.approx(through["injection"] + through["loop"])
+    assert abs(through["common"][0]) ** 2 == pytest.approx(1.0, rel=1e-3)
+    apart = np.abs(through["injection"]) ** 2 + np.abs(through["loop"]) ** 2
+    assert np.any(np.abs(np.abs(through["common"]) ** 2 - apart) > 0.05)
+
+
+def test_buffer_is_all_pass_and_converter_is_buffer_less_loop():
+    freq = noise.frequency_grid(points=61)
+    through = noise.transfers(freq, typed_gain(freq), 0.29)
+    assert through["buffer"] == pytest.approx(np.ones(freq.size))
+    assert through["converter"] == pytest.approx(through["buffer"] - through["loop"])
+    assert abs(through["converter"][0]) < 0.05
+
+
+def edge_set(freq, level=1e-30):
+    flat = np.full(freq.shape, level)
+    edges = {name: flat.copy() for name in noise.EDGE_NAMES if name != "converter"}
+    edges["converter"] = (0.0, flat.copy())
+    return edges
+
+
+def test_edge_spectra_modes():
+    freq = noise.frequency_grid(points=61)
+    parameters = typed()
+    values = noise.loop_values(parameters, noise.lock_point(parameters))
+    spectra = noise.edge_spectra(freq, edge_set(freq), values, 0.29)
+    assert np.all(spectra["pll"]["injection"] == 0) and np.all(spectra["pll"]["injector"] == 0)
+    assert np.all(spectra["inj"]["injection"] > 0)
+    for mode in ("inj", "pll"):
+        assert spectra[mode]["buffer"] == pytest.approx(np.full(freq.size, 1e-30))
+    assert spectra["pll"]["common"] == pytest.approx(spectra["pll"]["replica"])
+
+
+def test_converter_white_reaches_out_and_div():
+    freq = noise.frequency_grid(points=61)
+    parameters = typed()
+    values = noise.loop_values(parameters, noise.lock_point(parameters))
+    edges = edge_set(freq, 0.0)
+    edges["converter"] = (1e-26, np.zeros(freq.size))
+    spectra = noise.edge_spectra(freq, edges, values, 0.29)
+    # Below the loop's bandwidth div's share passes at 2 s^2 / fref, and out's own at 2 s^2 / f0
+    assert spectra["inj"]["converter"][0] == pytest.approx(2e-26 / 1e9 + 2e-26 / 1e8, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["missing", "nan", "negative", "short"])
+def test_edge_spectra_reject_garbled_sources(garble):
+    freq = noise.frequency_grid(points=61)
+    parameters = typed()
+    values = noise.loop_values(parameters, noise.lock_point(parameters))
+    edges = edge_set(freq)
+    if garble == "missing":
+        del edges["pfd"]
+    elif garble == "nan":
+        edges["divider"][3] = math.nan
+    elif garble == "negative":
+        edges["replica"][3] = -1e-30
+    else:
+        edges["buffer"] = edges["buffer"][:-1]
+    with pytest.raises(noise.NoiseError):
+        noise.edge_spectra(freq, edges, values, 0.29)
+
+
+# Edge noise from held nodes
+
+def held_node(white=1e-23, flicker=0.0, cap=10e-15, slew=10e9):
+    freq = np.array([1e3, 1e5, 1e7, 1e9])
+    return {"instants": [0.0, 20e-12], "cap": cap, "slew": slew, "white": [white, white],
+            "flicker": [flicker / freq, flicker / freq], "freq": freq}
+
+
+def test_edge_white_noise_known_answer():
+    freq = noise.frequency_grid(points=21)
+    white, _ = noise.edge_parts(freq, {"a": held_node()})
+    assert white == pytest.approx(1e-23 / 2 * 20e-12 / (10e-15 * 10e9) ** 2)
+    faster, _ = noise.edge_parts(freq, {"a": held_node(slew=20e9)})
+    assert faster == pytest.approx(white / 4)
+    both, _ = noise.edge_parts(freq, {"a": held_node(), "b": held_node()})
+    assert both == pytest.approx(2 * white)
+    assert noise.edge_psd(freq, {"a": held_node()}, 1e8) == pytest.approx(np.full(freq.size, 2 * white / 1e8))
+
+
+def test_edge_flicker_adds_as_amplitude():
+    freq = noise.frequency_grid(points=21)
+    _, flicker = noise.edge_parts(freq, {"a": held_node(white=0.0, flicker=1e-20)})
+    assert flicker == pytest.approx(1e-20 / freq * (20e-12 / (10e-15 * 10e9)) ** 2, rel=1e-6)
+
+
+@pytest.mark.parametrize("field, value", [("cap", 0.0), ("slew", -1.0), ("instants", [20e-12, 0.0]),
+                                          ("white", [1e-23, -1e-23])])
+def test_edge_parts_reject_garbled_nodes(field, value):
+    node = held_node()
+    node[field] = value
+    with pytest.raises(noise.NoiseError):
+        noise.edge_parts(noise.frequency_grid(points=21), {"a": node})
+
+
+def ramps(edges, time):
+    """A node that steps between 0 and 1 V over 100 ps at each (time, 'rise' or 'fall')."""
+    wave = np.zeros(time.size) if edges[0][1] == "rise" else np.ones(time.size)
+    for at, edge in edges:
+        shape = np.clip((time - at) / 100e-12 + 0.5, 0.0, 1.0)
+        wave = np.where(time >= at - 50e-12, shape if edge == "rise" else 1 - shape, wave)
+    return wave
+
+
+def chain():
+    time = np.arange(0, 6e-9, 1e-12)
+    return {"time": time,
+            "a": ramps([(1e-9, "rise"), (2e-9, "fall"), (4e-9, "rise")], time),
+            "b": ramps([(1.2e-9, "fall"), (2.2e-9, "rise"), (4.2e-9, "fall")], time),
+            "c": ramps([(1.5e-9, "rise"), (2.5e-9, "fall"), (4.5e-9, "rise")], time)}
+
+
+def test_trace_finds_the_edges_that_lead_to_the_last_rise():
+    found = noise.trace(chain(), "a", "rise", [("b", "fall"), ("c", "rise")])
+    assert found["c"]["time"] == pytest.approx(4.5e-9, abs=1e-12)
+    assert found["b"]["time"] == pytest.approx(4.2e-9, abs=1e-12)
+    assert found["c"]["slew"] == pytest.approx(1e10, rel=1e-3)
+    assert found["b"]["instants"] == pytest.approx([4.2e-9 - 40e-12, 4.2e-9], abs=1e-12)
+
+
+@pytest.mark.parametrize("trigger_edge, path", [("fall", [("b", "fall"), ("c", "rise")]),
+                                                ("rise", [("b", "fall"), ("d", "rise")])])
+def test_trace_with_a_swapped_edge_or_missing_node_fails(trigger_edge, path):
+    with pytest.raises(noise.NoiseError):
+        noise.trace(chain(), "a", trigger_edge, path)
+
+
+def test_driven_nodes_cannot_be_held():
+    assert noise.driven_nodes("vsupply vdd 0 1.8\nxinj vdd 0 a b slitx_inj\nVref ref_src 0 pwl(0 0)") == {
+        "0", "vdd", "ref_src"}
+
+
+# Replica supply and injector
+
+def test_sampling_folds_every_image():
+    known = np.geomspace(1e3, 1e9, 61)
+    folded = noise.sampled(np.array([20e6]), known, np.full(known.size, 1e-20), 1e8)
+    assert folded[0] == pytest.approx(20 * 1e-20, rel=1e-6)
+
+
+def test_pulse_phase_known_answer():
+    phases = np.arange(40) / 40
+    p1 = 0.9 + 0.9 * np.cos(2 * np.pi * phases)
+    assert noise.pulse_phase(phases, p1, np.full(40, 1.8)) == pytest.approx(0.25, abs=0.005)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_phase(phases, np.full(40, 1.5), np.full(40, 1.8))
+
+
+def test_injector_known_answer():
+    freq = np.array([1e5, 1e6])
+    psd = noise.injector_psd(freq, 1e-22, np.zeros(2), 100e-12, 1e3)
+    per_cycle = 1e6 * 1e-22 * 100e-12 / 2
+    assert psd == pytest.approx(2 * 1e8 * per_cycle / (2 * np.pi * freq) ** 2)
+    assert noise.injector_psd(freq, 1e-22, np.zeros(2), 200e-12, 1e3) == pytest.approx(2 * psd)
+    with pytest.raises(noise.NoiseError):
+        noise.injector_psd(freq, 1e-22, np.zeros(2), 0.0, 1e3)
+
+
+def test_noise_total_rejects_missing_or_negative(tmp_path):
+    with pytest.raises(noise.NoiseError):
+        noise._total({"frequency": np.array([1.0])})
+    with pytest.raises(noise.NoiseError):
+        noise._total({"frequency": np.array([1.0, 2.0]), "onoise_spectrum": np.array([1e-12, 0.0])})

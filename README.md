@@ -39,7 +39,7 @@ corner. Each names its bench.
 | Lock from enable, N = 10 (lock_time_n10_us) | 14.52 us | 14.52 us | 14.52 us | at most 20 us | model |
 | PLL-only bandwidth, N = 5 / 10 | 5.62 / 5.08 MHz | 6.25 / 5.18 MHz | 5.73 / 4.72 MHz | 2 to 8 MHz | model |
 | PLL-only peaking, N = 5 / 10 | 0.25 / 0.47 dB | 0.20 / 0.38 dB | 0.30 / 0.62 dB | at most 1.5 dB | model |
-| Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 2.87 / 3.75 ps | | | at most 8 ps | model |
+| Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 2.88 / 3.76 ps | | | at most 8 ps | model |
 | Jitter of PLL-only over injection-assisted (estimate) | 2.33 dB | | | stretch, at least 3 dB | model |
 | Lock, transistor run (lock_ps) | 0.98 ps | 2.38 ps | 1.39 ps | at most 5 ps | loop |
 | Reference spur, transistor run (spur_dbc) | -41.0 dBc | -42.2 dBc | -36.7 dBc | at most -35 dBc | loop |
@@ -83,7 +83,9 @@ step_error_pct 17.4 % against 0.99 ps and 26.1 % in the CI run that wrote the de
 The model figures come from the model bench at each corner in the same CI run, which
 measured the blocks and ran the model around slitx_ctrl (7.0 to 9.7 CPU minutes with three workers in the last clean-clone CI); the
 jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
-an assumed reference floor of -150 dBc/Hz. The duty figures come from `signoff sim` runs of the duty
+an assumed reference floor of -150 dBc/Hz, and come from one `signoff sim` run of the model bench at tt
+made once the budget counted the injection path, divider, PFD, replica path and output buffer
+(`doc/model.rst`). The duty figures come from `signoff sim` runs of the duty
 bench made before the ring's plate ties, which CI leaves to `make duty` because its 48 samples take
 160 to 240 CPU minutes. The osc and ripple figures come from the same CI run as the
 loop figures, the block figures from one `signoff sim` run of each block bench at each corner (the buf
