@@ -206,6 +206,14 @@ def lock_point(vctrls, freq_grid, target, vmid=VMID):
     return band, vctrl, gain
 
 
+def bracketing_points(vctrls, freq_grid, target):
+    """The lock band's two control points on either side of the target's lock point."""
+    band, vctrl, _ = lock_point(vctrls, freq_grid, target)
+    points = sorted(float(value) for value in vctrls)
+    upper = min(max(int(np.searchsorted(points, vctrl)), 1), len(points) - 1)
+    return [(band, points[upper - 1]), (band, points[upper])]
+
+
 def nearest_edge(edges, moment):
     """Index of the edge nearest a moment."""
     edges = np.asarray(edges, dtype=float)
@@ -1256,14 +1264,14 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
         edge_runs = [pool.submit(band_run, *point, states[point[1]]) for point in edges]
         curves.update((point, future.result()[:2]) for point, future in zip(edges, edge_runs))
         threshold, lpf, held = lead.result(), lpf.result(), held.result()
-        # Lock bands again at the timing control, from the seed's regulator states
+        # The points of each lock band that bracket its lock point again at the timing control
         freq, _, _ = fill_edges(VCTRL_POINTS, curves)
-        lock_bands = sorted({lock_point(VCTRL_POINTS, freq, target)[0] for target in rows_mhz})
-        timing = [(band, vctrl) for band in lock_bands for vctrl in VCTRL_POINTS]
+        timing = sorted({point for target in rows_mhz for point in bracketing_points(VCTRL_POINTS, freq, target)})
+        lock_bands = sorted({band for band, _ in timing})
         timing_runs = [pool.submit(band_run, *point, states[point[1]], True) for point in timing]
         curves.update((point, future.result()[:2]) for point, future in zip(timing, timing_runs))
     freq, ring, filled = fill_edges(VCTRL_POINTS, curves)
-    log(f"blocks: lock bands {', '.join(str(band) for band in lock_bands)} measured again at the timing control")
+    log("blocks: measured again at the timing control: " + ", ".join(f"band {band} at {vctrl:g} V" for band, vctrl in timing))
     log(f"blocks: {len(curves)} band points measured, {len(filled)} scaled from band {SEED_BAND}, "
         f"window edges measured on band {', '.join(str(band) for band in sorted({SEED_BAND, *lock_bands}))} "
         f"(vmid {vmid:.4f} V)")

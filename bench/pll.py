@@ -56,11 +56,14 @@ INJECTED_REF_EDGE = 5e-9
 INJECTED_CYCLES = 3
 SETTLING_WINDOW = 20e-9
 START_WINDOW = (5e-9, 15e-9)
-PRE_RELEASE = 3.3e-9
+PRE_RELEASE = 2.3e-9
 PRE_REF_EDGE = 22e-9
-START_AFTER = 4.5e-9
+START_AFTER = 3.5e-9
 PUMP_LEAD = 1
-LOCK_CYCLES = 22
+# The lock run's first 12 or so cycles hold the start of the regulators and converters from their
+# presets, so it runs 35 cycles and reads the last 20; the step run stops 20 cycles after its step.
+LOCK_CYCLES = 35
+STEP_RESPONSE = 20
 STEP_CYCLE = 3
 STEP = 30e-12
 TAIL = 20
@@ -330,7 +333,11 @@ cw_div div 0 30f
 
 SETTLE_PROBES = ["v(ref)", "v(refd)", "v(div)", "v(pulse)", "v(vctrl)", "v(vring)", "v(c1b)",
                  "v(excess)", "v(dfring)", "v(theta)", "v(xinj.vn)", "v(xinj.ca)", "v(xldo.pgate)", "v(xldo.lag)",
-                 "v(vrep)", "v(xrepldo.pgate)", "v(xrepldo.lag)"]
+                 "v(vrep)", "v(xrepldo.pgate)", "v(xrepldo.lag)", "v(xinj.cr1)", "v(xinj.cr2)", "v(xinj.cr3)"]
+
+# The replica converter's coupling node and its feedback resistor's inner nodes, whose end
+# capacitances hold them for some 100 ns
+REPLICA_NODES = ("xinj.ca", "xinj.cr1", "xinj.cr2", "xinj.cr3")
 
 
 def cycle_means(t, v, edges):
@@ -495,7 +502,7 @@ def divider_then_settle(params, state):
         # The settling run's lines that follow read its waveforms up to early_at, not its end
         log(f"transistor run: free-running start from the settling run's state at {early_at * 1e6:.2f} us")
         early = settle_figures(early_wave, params, state, early_at)["state"]
-        pre = pre_run(early, "pre", second["converter_ic"])
+        pre = quiet_start(early, second)
         pre["p1fall_to_div"] = delay_ps * 1e-12
         settled = future.result()
     settled["early_state"] = early
@@ -505,7 +512,7 @@ def divider_then_settle(params, state):
     return settled
 
 
-def low_phase(t, values, rise, ref_falls, guard=0.5e-9, spacing=0.25e-9):
+def low_phase(t, values, rise, ref_falls, guard=0.3e-9, spacing=0.25e-9):
     """A node's course over the low phase of the reference ahead of a rise, as times before the rise
     and values, from the rise back to guard after the fall.
 
@@ -585,8 +592,9 @@ def settle_figures(wave, params, state, tstop):
         "ref_to_refd_ps": float(np.mean(refd[-TAIL:] - ref[np.searchsorted(ref, refd[-TAIL:]) - 1])) * 1e12,
         "replica_vn_v": float(np.mean(cycle_means(t, wave["v(xinj.vn)"], ref[-TAIL - 1:]))),
         "replica_ca_v": float(np.mean(cycle_means(t, wave["v(xinj.ca)"], ref[-TAIL - 1:]))),
-        **dict(zip(("replica_ca_before_s", "replica_ca_course_v"),
-                   low_phase(t, wave["v(xinj.ca)"], ref[-1], measure.crossings(t, wave["v(ref)"], vdd / 2, "fall")))),
+        "replica_course": {node: low_phase(t, wave[f"v({node})"], ref[-1],
+                                           measure.crossings(t, wave["v(ref)"], vdd / 2, "fall"))
+                           for node in REPLICA_NODES},
         "ldo": {node: float(np.mean(cycle_means(t, wave[f"v({node})"], ref[-TAIL - 1:])))
                 for node in ("xldo.pgate", "xldo.lag", "vring", "xrepldo.pgate", "xrepldo.lag", "vrep")},
     })
@@ -609,6 +617,7 @@ RUN_PROBES = ["v(ref)", "v(xcore.refd)", "v(div)", "v(out)", "v(xcore.p1)", "v(x
 PRE_PROBES = ["v(ref)", "v(rstb)", "v(xcore.p1)", "v(xcore.p2)", "v(xcore.p3)", "v(div)", "v(xcore.vring)",
               "v(xcore.xbuf.a1)", "v(xcore.xbuf.a2)", "v(xcore.xbuf.a3)", "v(xcore.xinj.vn)", "v(xcore.xinj.ca)"]
 INJECTED_PROBES = ["v(xcore.divclk)", "v(xcore.pulse)"]
+QUIET_PROBES = ["v(xcore.p1)", "v(xcore.vring)"]
 
 
 def falls(t, v, level):
@@ -630,6 +639,35 @@ def pre_run(state, name="pre", converters=None, tstop=PRE_TSTOP):
     result = pre_figures(wave)
     if converters:
         result["converter_ic"] = dict(converters)
+    return result
+
+
+def quiet_start(state, divider):
+    """Ring falls and frequency of the macro from a state with the divider held in reset and no
+    reference, so that the PFD stays idle, and the divider's timing from the long free-running start.
+
+    With the divider running against a reference of arbitrary phase, the PFD's long pulses moved vctrl
+    through the held pump's switches and the ring's period by up to 3 ps from cycle to cycle. Both
+    starts share their first nanoseconds, so the divider's release and latency carry over.
+    """
+    log("transistor run: free-running start (pre) with the divider held and no reference")
+    ic = regulator_ic(state)
+    ic.update(divider["converter_ic"])
+    wave = core.run_core("pre", PRE_TSTOP, probes=QUIET_PROBES, max_step=RUN_MAX_STEP, options=RUN_OPTIONS, n=N,
+                         band=int(state["band"]), trim=int(state["trim"]), vctrl=float(state["vctrl_v"]),
+                         vc1=float(state["vc1_v"]), inject=False, pump=False, release_at=2 * PRE_TSTOP,
+                         first_edge=2 * PRE_TSTOP, ic=ic)
+    t = wave["time"]
+    vring = float(np.mean(wave["v(xcore.vring)"][t > 5e-9]))
+    p1 = falls(t, wave["v(xcore.p1)"], vring / 2)
+    if p1.size < 17:
+        raise BenchError("the quiet start shows too few ring falls")
+    result = dict(divider)
+    result["falls"] = p1
+    result["period"] = float(np.median(np.diff(p1[-8:])))
+    result["freq_mhz"] = 16 / (p1[-1] - p1[-17]) / 1e6
+    log(f"transistor run: the macro's ring runs free at {result['freq_mhz']:.3f} MHz over the quiet start's "
+        f"last 16 periods")
     return result
 
 
@@ -902,8 +940,9 @@ def place(pre, settled, params):
     pump_at = first_edge + (cycles + PUMP_LEAD - 0.5) * TREF
     step_at = first_edge + (cycles + PUMP_LEAD + STEP_CYCLE - 0.5) * TREF
     tstop = first_edge + (cycles + PUMP_LEAD + LOCK_CYCLES + 1) * TREF
+    step_tstop = step_at + (STEP_RESPONSE + 1.5) * TREF
     return {"first_edge": first_edge, "release_at": release, "pump_at": pump_at, "step_at": step_at,
-            "tstop": tstop, "latency": latency, "retimed": retimed, "first_fall": index}
+            "tstop": tstop, "step_tstop": step_tstop, "latency": latency, "retimed": retimed, "first_fall": index}
 
 
 def transistor_run(params, settled, pre, name="lock", step=0.0, max_step=RUN_MAX_STEP, options=RUN_OPTIONS):
@@ -913,14 +952,15 @@ def transistor_run(params, settled, pre, name="lock", step=0.0, max_step=RUN_MAX
     ic.update(regulator_ic(settled))
     for node in ("vring", "vrep"):
         ic[f"xcore.{node}"] = settled["ldo"][node] + settled["vctrl_v"] - settled["settled_vctrl_v"]
-    # The replica's coupling node starts where the settled low phase has it, that long before the first edge
-    ic["xcore.xinj.ca"] = replica_preset(settled["replica_ca_before_s"], settled["replica_ca_course_v"],
-                                         plan["first_edge"] + pre["ref_to_pin"])
+    # The replica converter's slow nodes start where the settled low phase has them, that long before the first edge
+    for node, (before, values) in settled["replica_course"].items():
+        ic[f"xcore.{node}"] = replica_preset(before, values, plan["first_edge"] + pre["ref_to_pin"])
     what = f"{step * 1e12:.0f} ps step at {plan['step_at'] * 1e9:.1f} ns" if step else "no step"
     log(f"{name} run: reference from {plan['first_edge'] * 1e9:.3f} ns, divider released at "
         f"{plan['release_at'] * 1e9:.3f} ns (latency {plan['latency']} falls), pump on at {plan['pump_at'] * 1e9:.2f} ns, "
-        f"{what}, {plan['tstop'] * 1e9:.0f} ns")
-    wave = core.run_core(name, plan["tstop"], probes=RUN_PROBES, max_step=max_step, options=options, n=N,
+        f"{what}, {(plan['step_tstop'] if step else plan['tstop']) * 1e9:.0f} ns")
+    wave = core.run_core(name, plan["step_tstop"] if step else plan["tstop"], probes=RUN_PROBES, max_step=max_step,
+                         options=options, n=N,
                          band=int(settled["band"]), trim=int(settled["trim"]), vctrl=float(settled["vctrl_v"]),
                          vc1=float(settled["vc1_v"]), inject=True, pump=True, pump_at=plan["pump_at"],
                          release_at=plan["release_at"], step_at=plan["step_at"], step=step,

@@ -574,3 +574,17 @@ def test_advancing_slope_skips_the_rising_edge():
 def test_advancing_slope_rejects_rows_without_an_advancing_side(theta, row):
     with pytest.raises(blocks.BlockError):
         blocks.advancing_slope(theta, row)
+
+
+@pytest.mark.parametrize("target, expected", [(1000.0, [(1, 0.95), (1, 1.05)]), (960.0, [(1, 0.85), (1, 0.95)])])
+def test_bracketing_points_of_the_lock_band(target, expected):
+    print(f"timing points: {target} MHz locks band 1 between {expected[0][1]} and {expected[1][1]} V")
+    vctrls = [0.6, 0.85, 0.95, 1.05, 1.3]
+    grid = [[400.0, 700.0, 800.0, 900.0, 1200.0], [600.0, 900.0, 990.0, 1080.0, 1400.0],
+            [900.0, 1300.0, 1400.0, 1500.0, 1800.0]]
+    assert blocks.bracketing_points(vctrls, grid, target) == expected
+
+
+def test_bracketing_points_at_the_window_end():
+    grid = [[600.0, 900.0, 990.0, 1080.0, 1400.0]]
+    assert blocks.bracketing_points([0.6, 0.85, 0.95, 1.05, 1.3], grid, 610.0) == [(0, 0.6), (0, 0.85)]

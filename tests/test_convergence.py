@@ -65,12 +65,12 @@ def test_settle_run_default_deck_lines(monkeypatch):
 def test_transistor_run_default_deck_lines(monkeypatch):
     print("decks: the lock run takes trtol 1 with a 5 ps step and its folder name")
     calls = capture(monkeypatch)
-    plan = {"first_edge": 5e-9, "release_at": 8e-9, "pump_at": 30e-9, "step_at": 60e-9, "tstop": 300e-9,
+    plan = {"first_edge": 5e-9, "release_at": 8e-9, "pump_at": 30e-9, "step_at": 60e-9, "tstop": 300e-9, "step_tstop": 275e-9,
             "latency": 3, "retimed": 10, "first_fall": 1}
     monkeypatch.setattr(pll, "place", lambda pre, settled, params: plan)
     pre = {"converter_ic": {"xcore.xbuf.a1": 0.5}, "ref_to_pin": 0.1e-9}
     settled = {"band": 1, "trim": 4, "vctrl_v": 0.95, "settled_vctrl_v": 0.95, "vc1_v": 0.95, "ldo": {"vring": 0.96, "vrep": 0.96},
-               "replica_ca_before_s": [0.0, 1e-9, 2e-9, 3e-9], "replica_ca_course_v": [1.2, 1.21, 1.22, 1.23]}
+               "replica_course": {"xinj.ca": ([0.0, 1e-9, 2e-9, 3e-9], [1.2, 1.21, 1.22, 1.23])}}
     with pytest.raises(Stop):
         pll.transistor_run(loop_params(), settled, pre)
     assert calls == [{"name": "lock", "analysis": "tran 5e-12 3e-07 0 5e-12", "options": "trtol=1"}]

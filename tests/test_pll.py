@@ -275,6 +275,7 @@ def test_place_starts_on_the_settled_timing(skew_ps):
     assert plan["pump_at"] > div
     assert plan["step_at"] > plan["pump_at"]
     assert plan["tstop"] >= plan["pump_at"] + pll.LOCK_CYCLES * pll.TREF
+    assert plan["step_tstop"] >= plan["step_at"] + pll.STEP_RESPONSE * pll.TREF
     assert plan["step_at"] == pytest.approx(plan["pump_at"] + pll.STEP_CYCLE * pll.TREF)
 
 
@@ -452,6 +453,9 @@ def settle_wave(detuning, tstop=2e-6):
         "v(vrep)": constant(0.96),
         "v(xrepldo.pgate)": constant(1.3),
         "v(xrepldo.lag)": constant(1.3),
+        "v(xinj.cr1)": constant(0.9),
+        "v(xinj.cr2)": constant(0.9),
+        "v(xinj.cr3)": constant(0.9),
         "v(vring)": constant(0.956),
     }
 
