@@ -44,10 +44,14 @@ loop-long: netlists
 spur-drift: netlists
 	signoff sim bench/spur_drift.toml spur_drift --corner $(CORNER) --out build/signoff/spur_drift/$(CORNER)
 
-# Duty cycle under mismatch, 16 samples at one corner, about an hour of CPU
-.PHONY: duty
+# Duty cycle under mismatch at one corner as CI runs it, 16 samples of about 1.2 CPU minutes
+.PHONY: duty duty-point
 duty: netlists
-	signoff sim bench/duty.toml duty --corner $(CORNER)
+	signoff sim signoff/slitx.toml duty --corner $(CORNER)
+
+# Nominal lock point of the duty bench at one corner, for POINTS in bench/duty.py
+duty-point: netlists
+	SLITX_WORKERS=1 signoff sim bench/duty.toml duty_point --corner $(CORNER) --out build/signoff/duty_point/$(CORNER)
 
 clean:
 	rm -rf build

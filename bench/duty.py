@@ -141,10 +141,101 @@ xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 p
 """
 
 
-def main():
-    print(f"duty bench: {TARGET_MHZ:.0f} MHz, injection on, trim {TRIM}, seed "
-          f"{os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
+# Lock points
+
+# Nominal lock point of each corner: band, vctrl in V, the free-running frequency's slope in MHz/V
+# and the reference delay's slope in ps/mV around that vctrl. They come from this bench's point mode
+# on nominal devices (make duty-point CORNER=..., schematic); run it again and copy its figures here
+# after any change to the ring, regulator, injector or buffer.
+POINTS = {
+    "tt": (1, 0.9549, 2847.3, -115.89),
+    "slow": (0, 0.9150, 2948.7, -115.79),
+    "fast": (2, 0.9309, 3049.4, -123.30),
+}
+
+# Mismatch moves the ring by about 1 % at a fixed vctrl (986 to 1008 MHz over 16 samples against
+# 999 MHz nominal), far more than the pulses hold, and in the loop vctrl takes that offset out. A
+# sample therefore reads its own ring once at the nominal vctrl and steps vctrl once along the
+# nominal slope, in place of a search. The reference delay that the free run gives is moved along its nominal slope too,
+# because the step shifts the ring's phase by some 100 ps a mV by the time the pulses start.
+SLOPE_STEP_V = 0.002
+STEP_LIMIT_V = 0.02
+
+
+def point(name, points=POINTS):
+    """Band, vctrl in V, frequency slope in MHz/V and delay slope in s/V of a corner."""
+    if name not in points:
+        raise DutyError(f"no lock point for corner {name!r}")
+    band, vctrl, gain, delay_slope = points[name]
+    if not (isinstance(band, int) and 0 <= band < 8):
+        raise DutyError(f"corner {name}: band {band!r} is not a code of 0 to 7")
+    if not ripple.WINDOW[0] <= vctrl <= ripple.WINDOW[1]:
+        raise DutyError(f"corner {name}: vctrl {vctrl!r} V lies outside the control window")
+    if not (1000 < gain < 10000 and math.isfinite(delay_slope)):
+        raise DutyError(f"corner {name}: slopes {gain!r} MHz/V and {delay_slope!r} ps/mV out of range")
+    return band, vctrl, gain, delay_slope * 1e-9
+
+
+def corrected_vctrl(vctrl, measured, target, gain, limit=STEP_LIMIT_V):
+    """vctrl that moves a ring read at `measured` MHz to `target` MHz along the slope `gain` MHz/V."""
+    values = np.array([vctrl, measured, target, gain], dtype=float)
+    if not np.all(np.isfinite(values)) or gain <= 0 or measured <= 0:
+        raise DutyError(f"cannot correct vctrl from {values.tolist()}")
+    step = (target - measured) / gain
+    if abs(step) > limit:
+        raise DutyError(f"the ring runs at {measured:.2f} MHz against {target:.2f} MHz, "
+                        f"a vctrl step of {step * 1e3:.1f} mV, over {limit * 1e3:.0f} mV")
+    return vctrl + step
+
+
+def moved_delay(delay, step, slope, period):
+    """Reference delay after a vctrl step, from its slope in s/V, within 0 to one period."""
+    values = np.array([delay, step, slope, period], dtype=float)
+    if not np.all(np.isfinite(values)) or period <= 0 or not 0 <= delay < period:
+        raise DutyError(f"cannot move the delay from {values.tolist()}")
+    return float((delay + slope * step) % period)
+
+
+def wrapped(difference, period):
+    """A difference of two delays taken modulo period, within half a period of zero."""
+    return (difference + period / 2) % period - period / 2
+
+
+def delay_move(delays, period):
+    """Move of a reference delay read at three evenly spaced vctrl, added up in two halves.
+
+    Over the whole span the move comes near half a period, where its sign is lost to the wrap.
+    """
+    delays = np.asarray(delays, dtype=float)
+    if delays.shape != (3,) or not np.all(np.isfinite(delays)) or not period > 0:
+        raise DutyError(f"need three finite delays and a period, got {delays.tolist()} and {period}")
+    halves = wrapped(np.diff(delays), period)
+    if np.max(np.abs(halves)) > 0.4 * period:
+        raise DutyError(f"the delay moves {halves[0] * 1e12:+.0f} and {halves[1] * 1e12:+.0f} ps, "
+                        f"too near half a period to tell the sign")
+    return float(np.sum(halves))
+
+
+def reference_delay(wave):
+    """Delay of the reference that places the first enabled pulse on a falling edge of p1."""
+    enable_edge = FIRST_EDGE + ENABLE_EDGE * TREF
+    t = wave["time"]
+    if t[-1] < enable_edge + 2e-9:
+        raise DutyError(f"the free run ends before {enable_edge + 2e-9:.3g} s")
+    level = float(np.mean(wave["v(vring)"][t > enable_edge - 5e-9])) / 2
+    return alignment(t, wave["v(xinj.main_d3)"], wave["v(p1)"], level, enable_edge - 1e-9)
+
+
+def free_run(name, band, vctrl):
+    """Frequency in MHz after the regulator has settled, and the run, with injection off."""
+    return ripple.ring_frequency(name, circuit(band, vctrl, False), band, VCTRL_SETTLE,
+                                 ripple.SEARCH_CYCLES, PROBES)
+
+
+def search():
+    """Band and vctrl search and both slopes on the corner's devices."""
     target = TARGET_MHZ - DETUNE_MHZ
+    print(f"duty lock point: {target:.0f} MHz free-running, trim {TRIM}", flush=True)
     cache = {}
 
     def frequency(band, vctrl, coarse):
@@ -158,18 +249,45 @@ def main():
         return cache[key][0]
 
     band, vctrl, found = ripple.lock_point(frequency, target, TOLERANCE_MHZ)
+    vctrl = round(vctrl, 4)
     print(f"lock point: band {band}, vctrl {vctrl:.4f} V, {found:.2f} MHz free-running", flush=True)
 
-    # Place the first enabled pulse on a falling edge of p1, from the last run of the search
-    enable_edge = FIRST_EDGE + ENABLE_EDGE * TREF
-    free = cache[(band, round(vctrl, 6), False)][1]
-    if free["time"][-1] < enable_edge + 2e-9:
-        raise DutyError(f"the search runs end before {enable_edge + 2e-9:.3g} s")
-    level = float(np.mean(free["v(vring)"][free["time"] > enable_edge - 5e-9])) / 2
-    shift = alignment(free["time"], free["v(xinj.main_d3)"], free["v(p1)"], level, enable_edge - 1e-9)
-    print(f"reference delayed by {shift * 1e12:.0f} ps to meet p1", flush=True)
+    # Slopes of frequency and reference delay, 2 mV either side
+    low, low_wave = free_run("slope_low", band, vctrl - SLOPE_STEP_V)
+    _, middle_wave = free_run("slope_middle", band, vctrl)
+    high, high_wave = free_run("slope_high", band, vctrl + SLOPE_STEP_V)
+    gain = (high - low) / (2 * SLOPE_STEP_V)
+
+    period = 1e-6 / target
+    moved = delay_move([reference_delay(wave) for wave in (low_wave, middle_wave, high_wave)], period)
+    delay_slope = moved / (2 * SLOPE_STEP_V)
+    print(f"{low:.2f} / {high:.2f} MHz and reference delays {moved * 1e12:+.0f} ps apart "
+          f"at {SLOPE_STEP_V * 1e3:.0f} mV either side", flush=True)
+
+    print(f"band = {band}")
+    print(f"vctrl_v = {vctrl:.4f}")
+    print(f"free_mhz = {found:.3f}")
+    print(f"gain_mhz_per_v = {gain:.1f}")
+    print(f"delay_ps_per_mv = {delay_slope * 1e9:.2f}")
+    print(f"cpu_min = {simrun.cpu_minutes():.3g}")
+
+
+def sample():
+    """A free run, one vctrl step, a locked run and the duty of every output cycle."""
+    band, nominal, gain, delay_slope = point(simrun.corner())
+    target = TARGET_MHZ - DETUNE_MHZ
+    print(f"duty bench: {TARGET_MHZ:.0f} MHz, injection on, trim {TRIM}, band {band}, "
+          f"seed {os.environ.get('SIGNOFF_SEED', 'none')}", flush=True)
+
+    # Read the sample's ring at the nominal vctrl, then step vctrl and the reference delay once
+    free, wave = free_run("free", band, nominal)
+    vctrl = corrected_vctrl(nominal, free, target, gain)
+    shift = moved_delay(reference_delay(wave), vctrl - nominal, delay_slope, 1e-6 / target)
+    print(f"ring runs free at {free:.2f} MHz at {nominal:.4f} V; vctrl set to {vctrl:.4f} V, "
+          f"reference delayed {shift * 1e12:.0f} ps", flush=True)
 
     # Lock, then read every output cycle
+    enable_edge = FIRST_EDGE + ENABLE_EDGE * TREF
     start = enable_edge + shift + LOCK_CYCLES * TREF
     stop = start + MEASURE_CYCLES * TREF
     wave = ripple.simulate("duty", circuit(band, vctrl, True, shift, enable_edge + shift - 3e-9),
@@ -181,15 +299,16 @@ def main():
     divider = cycle_duties(t, wave["v(divclk)"], supply() / 2, start, stop)
 
     # Report where the last pulse peaked against p1, for the log only
+    level = float(np.mean(wave["v(vring)"][t >= start])) / 2
     last = t >= stop - TREF
     peak = t[last][np.argmax(wave["v(pulse)"][last])]
     falls = measure.crossings(t, wave["v(p1)"], level, "fall")
     nearest = falls[np.argmin(np.abs(falls - peak))]
     print(f"last pulse peaks {(nearest - peak) * 1e12:+.0f} ps before the falling edge of p1 nearest it", flush=True)
 
-    print(f"band = {band}")
+    print(f"free_mhz = {free:.3f}")
     print(f"vctrl_v = {vctrl:.4f}")
-    print(f"free_mhz = {found:.3f}")
+    print(f"shift_ps = {shift * 1e12:.0f}")
     print(f"lock_error_ps = {error * 1e12:.3f}")
     print(f"cycles = {duties.size}")
     print(f"duty_low_pct = {duties.min():.3f}")
@@ -203,9 +322,20 @@ def main():
     print(f"cpu_min = {simrun.cpu_minutes():.3g}")
 
 
+def main(argv):
+    if argv == ["point"]:
+        search()
+    elif argv == []:
+        # Run below the loop benches, whose serial runs set CI's wall time
+        simrun.yield_cores()
+        sample()
+    else:
+        raise DutyError(f"unknown arguments {argv}; give none, or point")
+
+
 if __name__ == "__main__":
     try:
-        main()
+        main(sys.argv[1:])
     except Exception as error:
         print(f"duty bench failed: {error}", file=sys.stderr)
         sys.exit(1)

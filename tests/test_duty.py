@@ -136,3 +136,127 @@ def test_alignment_without_a_gate_edge_fails():
     p1 = (np.sin(2 * np.pi * 1e9 * t) > 0).astype(float)
     with pytest.raises((duty.DutyError, measure.MeasureError)):
         duty.alignment(t, np.zeros(t.size), p1, 0.5, 30e-9)
+
+
+# One vctrl step and the reference delay
+
+def test_vctrl_step_known_answer():
+    print("duty: a ring 10 MHz fast at 2000 MHz/V gets 5 mV less")
+    assert duty.corrected_vctrl(0.95, 1009.0, 999.0, 2000.0) == pytest.approx(0.945, abs=1e-12)
+
+
+def test_vctrl_step_raises_a_slow_ring():
+    print("duty: a ring 10 MHz slow at 2000 MHz/V gets 5 mV more")
+    assert duty.corrected_vctrl(0.95, 989.0, 999.0, 2000.0) == pytest.approx(0.955, abs=1e-12)
+
+
+@pytest.mark.parametrize("measured, gain", [(1200.0, 2000.0), (1000.0, 0.0), (1000.0, -2000.0),
+                                            (math.nan, 2000.0), (1000.0, math.inf), (-5.0, 2000.0)])
+def test_vctrl_step_rejects_a_large_or_garbled_step(measured, gain):
+    with pytest.raises(duty.DutyError):
+        duty.corrected_vctrl(0.95, measured, 999.0, gain)
+
+
+def test_delay_moves_along_its_slope():
+    print("duty: 3 mV at -100 ps/mV takes 300 ps off a 700 ps delay")
+    assert duty.moved_delay(700e-12, 0.003, -100e-9, 1e-9) == pytest.approx(400e-12, abs=1e-18)
+
+
+def test_delay_wraps_into_one_period():
+    print("duty: a 200 ps delay less 300 ps reads 900 ps in a 1 ns period")
+    assert duty.moved_delay(200e-12, 0.003, -100e-9, 1e-9) == pytest.approx(900e-12, abs=1e-18)
+    assert duty.moved_delay(900e-12, -0.003, -100e-9, 1e-9) == pytest.approx(200e-12, abs=1e-18)
+
+
+@pytest.mark.parametrize("delay, step, slope, period", [
+    (1.2e-9, 0.001, -100e-9, 1e-9),
+    (-1e-12, 0.001, -100e-9, 1e-9),
+    (0.5e-9, math.nan, -100e-9, 1e-9),
+    (0.5e-9, 0.001, -100e-9, 0.0),
+])
+def test_delay_rejects_garbled_input(delay, step, slope, period):
+    with pytest.raises(duty.DutyError):
+        duty.moved_delay(delay, step, slope, period)
+
+
+@pytest.mark.parametrize("difference, expected", [
+    (300e-12, 300e-12),
+    (-300e-12, -300e-12),
+    (700e-12, -300e-12),
+    (-700e-12, 300e-12),
+])
+def test_delay_difference_wraps_to_half_a_period(difference, expected):
+    assert duty.wrapped(difference, 1e-9) == pytest.approx(expected, abs=1e-18)
+
+
+@pytest.mark.parametrize("delays, expected", [
+    ([700e-12, 468e-12, 236e-12], -464e-12),
+    ([100e-12, 869e-12, 637e-12], -464e-12),
+    ([236e-12, 468e-12, 700e-12], 464e-12),
+    ([637e-12, 869e-12, 100e-12], 464e-12),
+])
+def test_delay_move_adds_up_both_halves(delays, expected):
+    print(f"duty: delays {[round(d * 1e12) for d in delays]} ps move {expected * 1e12:+.0f} ps")
+    assert duty.delay_move(delays, 1001e-12) == pytest.approx(expected, abs=1e-15)
+
+
+@pytest.mark.parametrize("delays", [
+    [100e-12, 550e-12, 700e-12],
+    [100e-12, 200e-12],
+    [100e-12, math.nan, 300e-12],
+    None,
+])
+def test_delay_move_rejects_an_ambiguous_or_garbled_reading(delays):
+    with pytest.raises((duty.DutyError, TypeError, ValueError)):
+        duty.delay_move(delays, 1001e-12)
+
+
+def test_reference_delay_from_a_free_run():
+    print("duty: p1 falls 300 ps after the pulse of the third reference edge would peak")
+    t = np.arange(0, 60e-9, 2e-12)
+    gate_at = duty.FIRST_EDGE + duty.ENABLE_EDGE * duty.TREF + 0.2e-9
+    falls = gate_at + duty.PULSE_LAG + 0.3e-9 + np.arange(-40, 18) * 1e-9
+    p1 = np.where(((t[:, None] - falls[None, :]) % 1e-9 < 0.5e-9).any(axis=1), 0.0, 1.0)
+    wave = {"time": t, "v(xinj.main_d3)": np.where(t >= gate_at, 1.8, 0.0), "v(p1)": p1,
+            "v(vring)": np.full(t.size, 1.0)}
+    assert duty.reference_delay(wave) == pytest.approx(0.3e-9, abs=5e-12)
+
+
+def test_reference_delay_needs_a_run_past_the_enable():
+    t = np.arange(0, 30e-9, 2e-12)
+    wave = {"time": t, "v(xinj.main_d3)": np.zeros(t.size), "v(p1)": np.zeros(t.size),
+            "v(vring)": np.ones(t.size)}
+    with pytest.raises(duty.DutyError):
+        duty.reference_delay(wave)
+
+
+# Lock points
+
+def test_every_corner_has_a_lock_point():
+    for name in ("tt", "slow", "fast"):
+        band, vctrl, gain, slope = duty.point(name)
+        print(f"duty: {name} band {band}, vctrl {vctrl} V, {gain} MHz/V, {slope * 1e9:.1f} ps/mV")
+        assert slope < 0
+
+
+@pytest.mark.parametrize("entry", [
+    (9, 0.95, 3000.0, -115.0),
+    (1.0, 0.95, 3000.0, -115.0),
+    (1, 0.2, 3000.0, -115.0),
+    (1, 0.95, -3000.0, -115.0),
+    (1, 0.95, 3.0, -115.0),
+    (1, 0.95, 3000.0, math.nan),
+])
+def test_lock_point_rejects_a_garbled_entry(entry):
+    with pytest.raises(duty.DutyError):
+        duty.point("tt", {"tt": entry})
+
+
+def test_lock_point_of_an_unknown_corner_fails():
+    with pytest.raises(duty.DutyError):
+        duty.point("typical")
+
+
+def test_unknown_arguments_fail():
+    with pytest.raises(duty.DutyError):
+        duty.main(["search"])

@@ -1,8 +1,49 @@
 # Buffered duty under mismatch
 
-The row asks for 50 ± 4 % duty in every buffered output cycle at 1.0 GHz, injection on, no trim, under mismatch at every corner. The duty bench (bench/duty.py) runs the regulator, ring, injector and buffer with one mismatch sample a run. It takes 2.7 to 6.6 CPU minutes a sample, so it runs as `make duty` outside CI and the row is not measured there.
+The row asks for 50 ± 4 % duty in every buffered output cycle at 1.0 GHz, injection on, no trim, under mismatch at every corner. The duty bench (bench/duty.py) runs the bias, regulator, ring, injector and buffer, and CI runs it as the bench `duty` of signoff/slitx.toml with 16 mismatch samples at tt, slow and fast. You can run one corner with `make duty CORNER=slow`.
 
-Every figure below is from the schematic. The duty bench runs are `signoff sim bench/duty.toml duty --corner X --samples N`, and the buf bench runs are `signoff sim signoff/slitx.toml buf --corner X` with nominal devices.
+## How the bench runs
+
+A sample makes two runs, both from the nominal lock point of its corner, which is held in POINTS in bench/duty.py:
+
+1. A free run with injection off at the nominal band and vctrl reads the ring's frequency on divclk after 70 ns, and where the pulse of the third reference edge falls against p1.
+2. vctrl is stepped once along the nominal slope to put the ring 1 MHz slow of 1.0 GHz, and the reference delay is moved along its own nominal slope. The locked run then enables injection before the third reference edge, waits five reference periods and reads every output cycle of the next four.
+
+A sample fails if ten ring cycles differ from a reference period by more than 5 ps in that window, because the ring is then not locked. Seeds are signoff's fixed seeds 1 to 16, and the row holds the worst cycle of every sample.
+
+The earlier bench searched band and vctrl in every sample, which cost 2.7 to 6.6 CPU minutes a sample. A search at the nominal point alone is not enough. Mismatch moves the free-running ring by -1.3 to +0.9 % at the nominal vctrl (986.5 to 1007.6 MHz over the 16 samples at every corner, against 999 MHz nominal), and the pulses hold only about 1 MHz. Without the step, at tt, the sample of seed 2 (11.6 MHz slow) did not lock, with a lock error of 200 ps, and the sample of seed 1 (4.5 MHz fast) locked with its pulse peaking 471 ps after p1's falling edge and read 54.04 % duty, against 52.69 % with the step. In the loop, vctrl takes that offset out, so the step stands in for the loop. The sample's own devices still set the ring, the converters and the pull of every pulse. The step's size (up to 4.3 mV) and its delay move (about -116 ps/mV, from the phase that the ring gains by the time the pulses start) come from the nominal slopes, because a sample's slope differs from the nominal one far less than its offset. With the step, every sample of the runs below locked within 0.46 to 3.73 ps, and its last pulse peaked 62 to 90 ps after p1's falling edge, against 77 and 68 ps in nominal runs at tt and slow.
+
+The lock points must be measured again after any change to the ring, regulator, injector or buffer:
+
+```
+make duty-point CORNER=tt
+```
+
+It runs the band and vctrl search of the earlier bench on nominal devices, then free runs at the point and 2 mV either side, and prints band, vctrl_v, gain_mhz_per_v and delay_ps_per_mv for POINTS.
+
+| Corner | Band | vctrl | Frequency slope | Delay slope |
+|---|---|---|---|---|
+| tt | 1 | 0.9549 V | 2847 MHz/V | -115.9 ps/mV |
+| slow | 0 | 0.9150 V | 2949 MHz/V | -115.8 ps/mV |
+| fast | 2 | 0.9309 V | 3049 MHz/V | -123.3 ps/mV |
+
+One step is enough. Scratch reruns of the free run at the stepped vctrl, for the four samples furthest from nominal with the sizes of attempt 1 (seeds 2 and 5 at tt, 14 at slow and 5 at fast, 986.5 to 1006.7 MHz at the nominal vctrl), read 998.97 to 999.07 MHz against the 999 MHz target, closer than the 0.3 MHz tolerance of the earlier search.
+
+### CPU time
+
+A sample takes these CPU minutes with the stock ngspice that CI runs (`FARM_NGSPICE=0`, two samples a corner, `signoff sim signoff/slitx.toml duty --samples 2`, beside other work on the machine):
+
+| Corner | Stock build, per sample | Fast build, 16 samples |
+|---|---|---|
+| tt | 1.12, 1.14 | 0.24 to 0.33 (4.33 in all) |
+| slow | 1.04, 1.15 | 0.21 to 0.38 (3.93 in all) |
+| fast | 1.13, 1.25 | 0.24 to 0.33 (4.44 in all) |
+
+The 48 samples therefore cost about 55 CPU minutes in CI. The bench runs at the lowest priority beside the loop benches, and its time-out is 15 minutes a sample. Its effect on CI's wall time has not been measured, because no CI run was made with it.
+
+## Attempts
+
+Every figure below is from the schematic. The first three attempts were run on the earlier bench (`signoff sim bench/duty.toml duty --corner X --samples N`, with its own search in each sample), and the buf bench runs are `signoff sim signoff/slitx.toml buf --corner X` with nominal devices.
 
 | Attempt | What changed | Buf bench duty (tt / slow / fast) | Duty bench samples (tt / slow / fast) | Worst duty (tt / slow / fast) |
 |---|---|---|---|---|
@@ -24,7 +65,17 @@ I2 and I3 were widened in all three converters, which lowers their offset with a
 
 Over 16 samples at each corner the worst cycle lay between 48.06 and 51.31 % at tt, 48.48 and 52.34 % at slow and 47.42 and 50.24 % at fast, so the row is met at every corner with at least 1.4 % to either limit. The standard deviation of the sample means at slow fell from 1.95 to 0.99 %. What is left comes mostly from the offset of I1, which sets the duty at node b through the feedback resistor. The runs took 3.6 to 6.6 CPU minutes a sample (71.7, 85.5 and 81.5 CPU minutes in all at tt, slow and fast).
 
-The converter copy in slitx_inj was then redrawn with the same I2 and I3 sizes, so that the replica's delay followed the converter's. The model bench at tt, slow and fast and the loop bench at slow still met their rows with it (`signoff sim`, schematic). The clean-clone CI with attempt 3 in place then gave lock_ps = 7.47 ps at fast, over the 5 ps limit, and step_error_pct of 31 to 56 %. The loop at fast had not been run with the wider converter before that CI, and there was no time left to find why its lock figure grew, so attempt 3 is not adopted. The buffer and the converter copy are back at the sizes of attempt 1, and the row stays unmet at slow with its best adoptable figure of 54.20 %.
+The converter copy in slitx_inj was then redrawn with the same I2 and I3 sizes, so that the replica's delay followed the converter's. The model bench at tt, slow and fast and the loop bench at slow still met their rows with it (`signoff sim`, schematic). The clean-clone CI with attempt 3 in place then gave lock_ps = 7.47 ps at fast, over the 5 ps limit, and step_error_pct of 31 to 56 %. The loop at fast had not been run with the wider converter before that CI, and there was no time left to find why its lock figure grew, so attempt 3 is not adopted. The buffer and the converter copy went back to the sizes of attempt 1.
+
+## Runs on the CI bench
+
+These runs are `signoff sim signoff/slitx.toml duty --corner X` with 16 samples (fast ngspice, schematic), and `signoff sim signoff/slitx.toml buf --corner tt,slow,fast` with nominal devices, both on the present ring.
+
+| Sizes | Buf bench duty (tt / slow / fast) | Worst duty over 16 samples (tt / slow / fast) | Samples outside 46 to 54 % |
+|---|---|---|---|
+| Attempt 1, as drawn | 51.64 / 52.79 / 50.30 % | 53.70 / 55.54 / 47.45 % | 0 / 4 / 0 |
+
+With the sizes of attempt 1 the worst cycles spread from 47.67 to 53.70 % at tt, 47.10 to 55.54 % at slow and 47.45 to 52.04 % at fast. At slow, samples 1, 6, 9 and 16 read 54.32, 54.81, 55.54 and 54.13 %, so the row is unmet there. The spread is wider than on the earlier bench (52.74 % worst at tt and 54.20 % at slow), which was run before the ring's plate ties and on fewer samples at slow and fast.
 
 ## What is left
 
