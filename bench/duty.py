@@ -148,9 +148,9 @@ xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 p
 # on nominal devices (make duty-point CORNER=..., schematic); run it again and copy its figures here
 # after any change to the ring, regulator, injector or buffer.
 POINTS = {
-    "tt": (1, 0.9549, 2847.3, -115.89),
-    "slow": (0, 0.9150, 2948.7, -115.79),
-    "fast": (2, 0.9309, 3049.4, -123.30),
+    "tt": (1, 0.9544, 2864.1, -116.17),
+    "slow": (0, 0.9142, 2954.8, -115.92),
+    "fast": (2, 0.9307, 3008.3, -123.58),
 }
 
 # Mismatch moves the ring by about 1 % at a fixed vctrl (986 to 1008 MHz over 16 samples against

@@ -27,10 +27,12 @@ You will find the converter drawn three times in the schematic, each inside a da
 | I1 | nfet_01v8 0.84/0.15, pfet_01v8 2.6/0.15 | a to b |
 | RF1 to RF4 | res_high_po_0p35, four 300 um legs in series (about 1.2 MOhm) | b to a |
 | MOFF | nfet_01v8 0.42/0.15, gate convoff | a to vss |
-| I2 | nfet_01v8 0.42/0.15, pfet_01v8 1.26/0.15 | b to c |
-| I3 | nfet_01v8 0.84/0.15, pfet_01v8 2.5/0.15 | c to conv |
+| I2 | nfet_01v8 1.68/0.15, pfet_01v8 5.04/0.15 | b to c |
+| I3 | nfet_01v8 1.68/0.15, pfet_01v8 5.0/0.15 | c to conv |
 
 The feedback resistor holds the average of a equal to the average of b, because no DC current flows through the coupling capacitor. The first inverter therefore settles near the duty cycle that makes its output average equal to its trip point, and the trip point is set near vdd/2 by the 3.1:1 width ratio. This pulls the duty toward 50% whatever the ring's own duty, but the shape of the ring waveform still moves it by about 2% (ring drive against pulse drive at tt, below). Mismatch of I1 moves the duty by roughly its trip-point shift divided by vdd.
+
+I2 and I3 are wide for their load (I2's NMOS is four times the minimum width) to keep their offset low. Node b has 100 to 140 ps edges at the slow corner, so a trip-point offset of I2 or I3 becomes tens of picoseconds of duty error, and the feedback around I1 does not see it. At the minimum size, I2 alone moved one mismatch sample's duty by 4.7 % of the period. The output driver's pull-down MO2N is drawn at 3 x 2.5/0.15 um, wider than a 3:1 ratio to its pull-up gives, to take out the converter's nominal duty offset with the ring drive.
 
 The large-signal coupling time constant is about 100 ns at tt. With a 100 MHz square wave on p1, node a droops by 50 mV in a 5 ns half period and divclk keeps 49.7% duty, so the replica switches at mid-swing. In the testbench, with p1 started at its average, the duty settled within 30 ns. From other starting points, allow several time constants after en rises before you measure duty.
 
@@ -54,24 +56,23 @@ divclk is sized for the divider's clock input (5 to 10 fF) plus 50 um of route, 
 
 The testbench (bench/buf.sp) drives the cell from slitx_ring on band 1 with injection off, loads divclk with slitx_div at N = 10 and out with a 100 fF MIM capacitor, and drives ref, bypass and en through kit buffers. Three short runs first set the ring supply for 1.0 GHz. Duty cycle, delay, input capacitance and power are then taken over 20 or more whole cycles from 38 ns, bypass is checked from 75 to 95 ns and en from 105 to 115 ns. Duty and delay are time fractions of thresholded waveforms, so the transient step is held at 2 ps.
 
-Schematic, nominal devices, signoff sim of bench buf:
+Schematic, nominal devices, `signoff sim signoff/slitx.toml buf --corner tt,slow,fast`:
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| vring_v (tuned for 1.0 GHz) | 0.955 | 1.064 | 0.851 |
-| freq_mhz | 1002 | 1003 | 984 |
-| duty_pct | 51.7 | 52.8 | 50.4 |
-| duty_divclk_pct | 51.6 | 52.0 | 50.8 |
-| delay_ps (p1 falling to divclk rising) | 293 | 375 | 230 |
-| cin_ff (one converter input) | 10.3 | 11.3 | 9.4 |
-| power_uw (vdd of this cell) | 1214 | 1180 | 1237 |
-| power_off_uw (en low) | 12.0 | 10.1 | 14.8 |
+| vring_v (tuned for 1.0 GHz) | 0.962 | 1.072 | 0.857 |
+| freq_mhz | 1000 | 1001 | 986 |
+| duty_pct | 50.0 | 50.8 | 49.1 |
+| duty_divclk_pct | 52.2 | 53.2 | 51.0 |
+| delay_ps (p1 falling to divclk rising) | 291 | 357 | 234 |
+| cin_ff (one converter input) | 10.3 | 11.2 | 9.4 |
+| power_uw (vdd of this cell) | 1391 | 1346 | 1425 |
+| power_off_uw (en low) | 11.8 | 9.8 | 14.7 |
 | bypass_ok | 1 | 1 | 1 |
 | en_ok | 1 | 1 | 1 |
 
-The fast column was run before the deck gained its rshunt option, and is otherwise from the same deck. freq_mhz shows what the three tuning runs reached.
+freq_mhz shows what the three tuning runs reached. The duty at out lies within 1 % of 50 % at every corner, because MO2N takes out the converter's offset. divclk is taken ahead of the mux and keeps 1.0 to 3.2 % above 50 %.
 
-With the ring drive the duty sits above 50% at every corner, by 2.8% at slow. A mismatch spread like the one below would leave little margin to the 54% limit at slow, so the offset should come down before the duty bench is run with mismatch.
+The duty cycle depends on the shape of the ring waveform. An earlier version of the testbench drove the nodes from pulse sources through inverters on 0.95 V at exactly 1.0 GHz, and gave 49.8% at tt, 50.6% at slow and 49.6% at fast with the first, narrower I2 and I3.
 
-The duty cycle depends on the shape of the ring waveform. An earlier version of the testbench drove the nodes from pulse sources through inverters on 0.95 V at exactly 1.0 GHz, and gave 49.8% at tt, 50.6% at slow and 49.6% at fast. With mismatch on (scratch runs of that version, 5 ps step, 3 samples at tt and fast and 8 at slow) the duty stayed between 49.0% and 52.0%. Mismatch has not been run with the ring drive. The duty bench, with injection on, is the one that the limit applies to.
-
+Under mismatch, the duty bench (bench/duty.py, 16 samples at each corner, injection on, `signoff sim signoff/slitx.toml duty --corner X`, schematic) gave worst cycles of 48.06 to 51.30 % at tt, 48.49 to 52.34 % at slow and 47.47 to 50.25 % at fast. With the first I2 and I3 (0.42/1.26 and 0.84/2.5 um) and MO2N at 3 x 1.68/0.15 um it gave up to 55.54 % at slow. The record of these sizings is in the attempts on the buffered duty under mismatch.

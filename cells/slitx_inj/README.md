@@ -20,7 +20,7 @@ The replica path contains, in order:
 2. A dummy injection device (nfet_01v8 1.5/0.15, drain and source at vss) and a 2.2 x 2.2 um MIM capacitor in place of the pulse route.
 3. A stretcher. A single NMOS gated by the replica pulse sets `qb` low, and a PMOS gated by `ref` clears it while `ref` is low. The stretched signal therefore keeps the pulse's leading edge and lasts until the falling edge of `ref`, about half a reference period.
 4. A copy of one ring stage on `vrep` (lvt devices, 14/0.15 and 28/0.35 um), loaded like node 1 with a next-stage gate, an injection drain and 4.5 fF of route. Its output falls with node 1's swing and slope.
-5. A copy of one slitx_buf level converter and its two divclk inverters, with MOFF held off and the divider's clock tap as the load.
+5. A copy of one slitx_buf level converter and its two divclk inverters, with MOFF held off and the divider's clock tap as the load. Its I2 and I3 are as wide as slitx_buf's (1.68/0.15 and 5.04/0.15 um, 1.68/0.15 and 5.0/0.15 um), so that its delay follows node 1's converter.
 6. A copy of the slitx_div output flop with D tied high. It is clocked by the converter copy and cleared while `ref` is low, so `refd` rises once per reference period and falls half a period later.
 
 The loop places the divider's retimed ring edge onto `refd`. Because `refd` has the same gates as the path from `pulse` to `div`, that edge lands on the injection pulse at every N and corner. The trim then covers where the injection locks the ring against its pulse, which lies two to four codes later at N = 5 than at N = 10, and mismatch.
@@ -45,19 +45,19 @@ The figures come from the bench `inj` (bench/inj.sp) on the schematic netlist wi
 | Figure | Target | tt | slow | fast |
 |---|---|---|---|---|
 | lsb_ps, mean step over codes 0 to 7 | 20 to 25 | 22.36 | 21.34 | 22.42 |
-| lsb_min_ps | 20 or more | 21.24 | 19.60 | 20.78 |
+| lsb_min_ps | 20 or more | 21.23 | 19.60 | 20.78 |
 | lsb_max_ps | 25 or less | 23.74 | 25.51 | 24.10 |
 | width_ps | 80 to 150 | 113.0 | 134.0 | 100.9 |
 | delay_code0_ps, ref to pulse | | 378.5 | 510.5 | 289.6 |
-| refd_delay_ps, ref to refd, 4th edge | | 805.5 | 1084.9 | 613.3 |
+| refd_delay_ps, ref to refd, 4th edge | | 801.2 | 1067.0 | 615.4 |
 | en_low_pulse_mv, peak of pulse with en low | | 3.7 | 3.6 | 3.8 |
-| en_low_refd_delay_ps, 20th edge | | 825.6 | 1105.8 | 629.5 |
+| en_low_refd_delay_ps, 20th edge | | 829.9 | 1095.7 | 639.2 |
 
-At the slow corner the smallest and largest steps miss the target by 0.4 ps and 0.5 ps. The failure note on the trim step over corners records how the bank and A3 were sized. The refd delay grows by 16 to 21 ps between the 4th and the 20th edge because the converter copy's coupling node is still settling (its time constant is about 100 ns), so compare `refd` with `div` only after the same settling time. Mismatch has not been simulated.
+At the slow corner the smallest and largest steps miss the target by 0.4 ps and 0.5 ps. The failure note on the trim step over corners records how the bank and A3 were sized. The refd delay grows by 24 to 29 ps between the 4th and the 20th edge because the converter copy's coupling node is still settling (its time constant is about 100 ns), so compare `refd` with `div` only after the same settling time. Mismatch has not been simulated.
 
 ### Trim against the lock points
 
-The model bench (`signoff sim signoff/slitx.toml model --corner CORNER`, schematic) measures the paths with settled converters and runs the real-number model with the sequencer. The pulse timing of a code, theta, is ref_to_pulse at that code minus ref_to_refd plus p1fall_to_div, with div on refd. The table gives the range that the codes reach and the code that the pump-held trim keeps at each N.
+The model bench (`signoff sim signoff/slitx.toml model --corner CORNER`, schematic) measures the paths with settled converters and runs the real-number model with the sequencer. The pulse timing of a code, theta, is ref_to_pulse at that code minus ref_to_refd plus p1fall_to_div, with div on refd. The table gives the range that the codes reach and the code that the pump-held trim keeps at each N. It was run with the converter copy and slitx_buf at their earlier, narrower I2 and I3, and the model bench has not been run again since they were widened.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

@@ -11,7 +11,7 @@ A sample makes two runs, both from the nominal lock point of its corner, which i
 
 A sample fails if ten ring cycles differ from a reference period by more than 5 ps in that window, because the ring is then not locked. Seeds are signoff's fixed seeds 1 to 16, and the row holds the worst cycle of every sample.
 
-The earlier bench searched band and vctrl in every sample, which cost 2.7 to 6.6 CPU minutes a sample. A search at the nominal point alone is not enough. Mismatch moves the free-running ring by -1.3 to +0.9 % at the nominal vctrl (986.5 to 1007.6 MHz over the 16 samples at every corner, against 999 MHz nominal), and the pulses hold only about 1 MHz. Without the step, at tt, the sample of seed 2 (11.6 MHz slow) did not lock, with a lock error of 200 ps, and the sample of seed 1 (4.5 MHz fast) locked with its pulse peaking 471 ps after p1's falling edge and read 54.04 % duty, against 52.69 % with the step. In the loop, vctrl takes that offset out, so the step stands in for the loop. The sample's own devices still set the ring, the converters and the pull of every pulse. The step's size (up to 4.3 mV) and its delay move (about -116 ps/mV, from the phase that the ring gains by the time the pulses start) come from the nominal slopes, because a sample's slope differs from the nominal one far less than its offset. With the step, every sample of the runs below locked within 0.46 to 3.73 ps, and its last pulse peaked 62 to 90 ps after p1's falling edge, against 77 and 68 ps in nominal runs at tt and slow.
+The earlier bench searched band and vctrl in every sample, which cost 2.7 to 6.6 CPU minutes a sample. A search at the nominal point alone is not enough. Mismatch moves the free-running ring by -1.3 to +0.9 % at the nominal vctrl (986.4 to 1007.6 MHz over the 16 samples at every corner and both sizings, against 999 MHz nominal), and the pulses hold only about 1 MHz. Without the step, at tt, the sample of seed 2 (11.6 MHz slow) did not lock, with a lock error of 200 ps, and the sample of seed 1 (4.5 MHz fast) locked with its pulse peaking 471 ps after p1's falling edge and read 54.04 % duty, against 52.69 % with the step. In the loop, vctrl takes that offset out, so the step stands in for the loop. The sample's own devices still set the ring, the converters and the pull of every pulse. The step's size (up to 4.3 mV) and its delay move (about -116 ps/mV, from the phase that the ring gains by the time the pulses start) come from the nominal slopes, because a sample's slope differs from the nominal one far less than its offset. With the step, every sample of the runs below locked within 0.41 to 3.80 ps (the largest at slow), and its last pulse peaked 62 to 98 ps after p1's falling edge, against 77 and 68 ps in nominal runs at tt and slow.
 
 The lock points must be measured again after any change to the ring, regulator, injector or buffer:
 
@@ -23,9 +23,11 @@ It runs the band and vctrl search of the earlier bench on nominal devices, then 
 
 | Corner | Band | vctrl | Frequency slope | Delay slope |
 |---|---|---|---|---|
-| tt | 1 | 0.9549 V | 2847 MHz/V | -115.9 ps/mV |
-| slow | 0 | 0.9150 V | 2949 MHz/V | -115.8 ps/mV |
-| fast | 2 | 0.9309 V | 3049 MHz/V | -123.3 ps/mV |
+| tt | 1 | 0.9544 V | 2864 MHz/V | -116.2 ps/mV |
+| slow | 0 | 0.9142 V | 2955 MHz/V | -115.9 ps/mV |
+| fast | 2 | 0.9307 V | 3008 MHz/V | -123.6 ps/mV |
+
+These points were measured with the sizes of attempt 3, with which the ring runs 0.6 to 2.4 MHz faster at a fixed vctrl (from the points' vctrl and slopes). With the sizes of attempt 1 the points were 0.9549, 0.9150 and 0.9309 V, and the slopes lay within 1.4 % of these.
 
 One step is enough. Scratch reruns of the free run at the stepped vctrl, for the four samples furthest from nominal with the sizes of attempt 1 (seeds 2 and 5 at tt, 14 at slow and 5 at fast, 986.5 to 1006.7 MHz at the nominal vctrl), read 998.97 to 999.07 MHz against the 999 MHz target, closer than the 0.3 MHz tolerance of the earlier search.
 
@@ -39,7 +41,7 @@ A sample takes these CPU minutes with the stock ngspice that CI runs (`FARM_NGSP
 | slow | 1.04, 1.15 | 0.21 to 0.38 (3.93 in all) |
 | fast | 1.13, 1.25 | 0.24 to 0.33 (4.44 in all) |
 
-The 48 samples therefore cost about 55 CPU minutes in CI. The bench runs at the lowest priority beside the loop benches, and its time-out is 15 minutes a sample. Its effect on CI's wall time has not been measured, because no CI run was made with it.
+With the sizes of attempt 3 (and attempt 1's lock points) the same stock runs took 0.93 and 0.93 (tt), 0.84 and 0.88 (slow) and 0.97 and 0.98 (fast) CPU minutes a sample. The 48 samples therefore cost about 45 to 55 CPU minutes in CI. The bench runs at the lowest priority beside the loop benches, and its time-out is 15 minutes a sample. Its effect on CI's wall time has not been measured, because no CI run was made with it.
 
 ## Attempts
 
@@ -73,10 +75,13 @@ These runs are `signoff sim signoff/slitx.toml duty --corner X` with 16 samples 
 
 | Sizes | Buf bench duty (tt / slow / fast) | Worst duty over 16 samples (tt / slow / fast) | Samples outside 46 to 54 % |
 |---|---|---|---|
-| Attempt 1, as drawn | 51.64 / 52.79 / 50.30 % | 53.70 / 55.54 / 47.45 % | 0 / 4 / 0 |
+| Attempt 1, as drawn | 51.64 / 52.79 / 50.30 % | 53.699 / 55.543 / 47.447 % | 0 / 4 / 0 |
+| Attempt 3 | 50.03 / 50.79 / 49.05 % | 48.057 / 52.338 / 47.465 % | 0 / 0 / 0 |
 
 With the sizes of attempt 1 the worst cycles spread from 47.67 to 53.70 % at tt, 47.10 to 55.54 % at slow and 47.45 to 52.04 % at fast. At slow, samples 1, 6, 9 and 16 read 54.32, 54.81, 55.54 and 54.13 %, so the row is unmet there. The spread is wider than on the earlier bench (52.74 % worst at tt and 54.20 % at slow), which was run before the ring's plate ties and on fewer samples at slow and fast.
 
+With the sizes of attempt 3 in both cells, the worst cycles spread from 48.06 to 51.30 % at tt, 48.49 to 52.34 % at slow and 47.47 to 50.25 % at fast, so the row is met at every corner with at least 1.4 % to either limit. These ranges agree within 0.05 % with the earlier bench's runs of attempt 3 (48.06 to 51.31 %, 48.48 to 52.34 % and 47.42 to 50.24 %), which searched band and vctrl in every sample, so the step in place of the search does not move the figure. A first run of the same samples, made with attempt 1's lock points still in POINTS (0.2 to 0.8 mV away), gave worst cycles within 0.02 % of these, so the start point does not move it either. With attempt 3 the buf bench's delay from p1 falling to divclk rising is 291.4, 357.5 and 233.7 ps at tt, slow and fast (+0.5, -15.7 and +5.0 ps), and the cell's power rises by 179, 168 and 186 uW.
+
 ## What is left
 
-Attempt 3 shows that the row can be met by lowering the offset of the converter's second and third inverters. What has to be found is why the fast corner's transistor run locks 7.47 ps peak to peak with the wider converter, whether from the converter's delay against the replica's or from the transistor run's start.
+With attempt 3 the row is met at every corner. What has to be found before it is adopted is why the fast corner's transistor run locked 7.47 ps peak to peak with the wider converter in the clean-clone CI, whether from the converter's delay against the replica's or from the transistor run's start.
