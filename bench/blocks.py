@@ -101,7 +101,9 @@ LEAD_TSTOP = 8e-9
 PATH_TSTOP = 176e-9
 PATH_FROM = 40e-9
 PATH_MAX_STEP = 5e-12
-FLOP_TSTOP = 30e-9
+# At slow the converter's clock starts 19 ns after a start from the operating point, and the flop
+# run needs two div edges after it
+FLOP_TSTOP = 40e-9
 EARLY_FROM = 8e-9
 
 # Filter and regulator

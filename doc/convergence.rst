@@ -23,7 +23,7 @@ from ``signoff``, as the loop bench does in CI. Each corner writes to
 ``build/signoff/convergence/<corner>/``, and the study's own results sit under
 ``spec/convergence/<corner>/convergence/`` there: one folder for each worker with its
 ``worker.log`` and ``result.json``, and ``summary.json`` with every table below. In folder and
-control names, ``today`` is the loop bench's own control.
+control names, ``bench`` is the loop bench's own control.
 
 You can run the three corners side by side. Every process of the study holds one of five lock files
 in ``build/convergence_slots`` while ngspice runs, so the corners together never run more than five
@@ -629,3 +629,44 @@ their window, so their reading must settle before their control can be judged on
 The settling run needs to settle (the bench's 2 % rule) on the converged parameter set before its
 control can be judged, and a tighter truncation tolerance, not a lower limit, is the control to try
 then.
+
+Controls of the loop and model benches
+--------------------------------------
+
+The benches now run on the controls that the study confirmed. The tables above were made before
+that, when the bench's own control was the default truncation tolerance with a 20 ps limit, or a 48th
+of the period for the bands (the column headed "bench to 5 ps"). In the study's code the bench's own control is now the one below,
+so a new run of ``make convergence`` compares it with the finer ones.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 30 36
+
+   * - Run
+     - Control
+     - Confirmed by
+   * - c(θ) runs (kick, replica and free-running injection runs)
+     - trtol 1, 2.5 ps
+     - halving to 1.25 ps moves the 1000 MHz row by 0.056 to 0.109 ps, within k × 1 ps
+   * - path runs (reference, converter, flop)
+     - trtol 1, 5 ps
+     - halving to 2.5 ps moves the sum in θ by 0.12 to 0.90 ps, within 1 ps
+   * - band runs at the two points of the lock band around each row's lock point
+     - trtol 1, 2.5 ps
+     - halving to 1.25 ps moves them by 0.0010 to 0.0018 %, within 0.005 %, while the ring in
+       these runs still drifts by that much a nanosecond (``band_run_settling``)
+   * - other band runs
+     - a 48th of the period, default tolerance
+     - not confirmed; they only choose the band that a row locks on
+   * - every whole-macro run (converter, divider, injection-locked and quiet starts, lock and
+       step runs)
+     - trtol 1, 5 ps
+     - halving moves lock_ps by 0.13 to 0.21 ps, the offset by 0.67 to 0.77 ps and the spur by at
+       most 0.12 dB (the study's transistor runs, made before the lock and step runs replaced
+       the single transistor run)
+   * - settling run
+     - trtol 1, 1 ns
+     - no control confirmed (``settle_run_timestep``)
+
+The lock and step runs, the quiet start and the divider's long start have not been rerun at half
+the step since they took their present form.

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was designed, and a second time later, by reviewers who
 read only the requirements and the plan. They worked concrete cases by hand and reported only
-faults they could show. Each case below changed the design. The last column names the bench or run
+faults they could show. A third review reran the loop bench's decks after the logic and the model
+had landed; its findings are rows V1 to V10. Each case below changed the design. The last column names the bench or run
 that covers it; "open" means the part that will cover it is not built yet, and the case is listed
 in ``signoff/pending``. Rows marked B were found by the project's own benches rather than by a
 review.
@@ -273,3 +274,85 @@ review.
        the lock band and c(θ) at 2.5 ps and the paths at 5 ps, and confirms no settling-run
        control; the loop bench on these controls is open (``block_runs_timestep``,
        ``settle_run_timestep``).
+   * - V1
+     - The transistor runs' step control was not converged: the tt lock figure read 0.98 ps with
+       the default truncation tolerance and a 20 ps limit and 4.34 ps with tolerance 1 and 5 ps,
+       and the band, c(θ) and path runs behind the settling run moved by 0.07 to 0.14 %, 2.4 to
+       4.8 ps and 0.5 to 3.0 ps.
+     - blocker
+     - Every whole-macro run takes truncation tolerance 1 and a 5 ps limit, the c(θ) runs and the
+       lock band's two points around the lock point 2.5 ps, the path runs 5 ps, each the control
+       that halving confirmed (``doc/convergence.rst``). The other band points only choose a band
+       and keep a 48th of the period. The settling run has no confirmed control
+       (``settle_run_timestep``).
+     - ``loop`` and ``model`` benches on these controls; ``make convergence`` for the half-step
+       confirmation.
+   * - V2
+     - The transistor run did not start in lock: without a step its offset walked 14 to 18 ps
+       over 33 cycles, so the lock figure measured a relaxation.
+     - blocker
+     - The handoff is made in frequency from a start with the PFD idle, the converters and the
+       replica start from their settled state, the first reference edge comes when the divider
+       can answer it, and the settling run and placement use the divider's delay from an
+       injected fall (``doc/failures/loop-handoff-start.md``). The lock run reads its last 20 of
+       35 cycles. Its offset now walks under 1 ps over the window at every corner, and the
+       transistors lock 1.7 to 4.3 ps a cycle from the settling run's drift
+       (``loop_handoff_walk``).
+     - ``loop`` bench lock run at every corner (offset_walk_ps).
+   * - V3
+     - The lock window held the step's recovery and the handoff's walk, and so did the model
+       comparison.
+     - major
+     - A lock run without a step and a step run from the same start, side by side; the
+       transistors' response is the step run less the lock run, the model's its stepped run less
+       its unstepped run.
+     - ``loop`` bench (lock_ps from the lock run, step_error_pct from the difference).
+   * - V4
+     - At slow the model's first two cycles after the step were 5 to 6 ps short of the
+       transistors'.
+     - major
+     - The model moved the fall that the pulse meets by the whole of c(θ); it now moves it by that
+       fall's own measured advance (``doc/failures/model-met-fall.md``). The step comparison still
+       misses at tt and fast, where the settling run's behavioural ring places θ about 8 ps from
+       the transistors' lock point (``slitx:spec:model_agreement``, ``settle_met_fall``).
+     - ``loop`` bench at every corner; ``make loop-n5`` for N = 5.
+   * - V5
+     - The duty row was not run in CI, because every mismatch sample repeated a band search.
+     - major
+     - Each sample makes one free run and one vctrl and reference-delay step from the corner's
+       nominal lock point; the converter sizes of the third duty attempt are judged again on
+       the converged loop.
+     - ``duty`` bench, 16 samples at every corner.
+   * - V6
+     - The trim's extra down charge existed only in the model.
+     - major
+     - slitx_cp moves one unit current from vctrl onto C1's lower plate while dnx is high, with R1
+       bypassed; slitx_lpf exposes that plate and slitx_core wires dnx.
+     - ``cp`` bench (dnx charge per corner); ``model`` and ``logic`` benches.
+   * - V7
+     - The noise budget left out the injection path, divider, PFD, replica path and buffer.
+     - major
+     - Each source from .noise at its edge's bias point, through its own transfer from the
+       model's per-cycle map, with a common delay counted once and the buffer all-pass.
+     - ``model`` bench noise budget at tt; ``doc/phase_noise.png``.
+   * - V8
+     - Timings taken with the faster ngspice of a working shell understate CI's by 4 to 9 times.
+     - major
+     - CI's time and each bench's time-out come from runs with the stock build.
+     - ``.ci/run`` with ``FARM_NGSPICE=0``.
+   * - V9
+     - The converged control costs 2 to 3 times the old one, so CI could not hold its budget
+       unchanged.
+     - blocker
+     - Block runs in parallel, the lock and step runs side by side, the step run stopped 20
+       cycles after its step, band points that only choose a band at their old control, and
+       time-outs from stock-build runs. The model and osc benches stay over their budgets
+       (``model_bench_cpu``, ``osc_bench_cpu``).
+     - ``.ci/run`` wall time and each bench's cpu_min with the stock build.
+   * - V10
+     - The trim's held pump was checked only where it could not fail.
+     - major
+     - The block measurements read the dnx charge, the charges of the en and dnx edges and the
+       held pump's current at every corner, and the model prints the error they put on vctrl
+       over the trim.
+     - ``cp`` bench; ``model`` bench (hold_error_mv).
