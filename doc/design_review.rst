@@ -254,26 +254,20 @@ review.
        skewed to centre it, 44.90 %, because the minimum-size second converter inverter turned
        the slow edges of its input into a duty error that the converter's feedback does not see.
      - major
-     - Not fixed. Wider second and third converter inverters met the row at every corner but
-       put the loop's lock figure at 7.47 ps at fast, so the buffer keeps its first sizes
-       (``slitx:spec:duty`` in ``signoff/pending``).
-     - ``duty`` bench (``make duty``, outside CI); ``buf`` bench.
+     - The second and third converter inverters are wider (I2 1.68/0.15 and 5.04/0.15 um, I3
+       1.68/0.15 and 5.0/0.15 um) in every converter and in the replica's copy, and MO2N is
+       3 x 2.5/0.15 um. The loop on the converged control keeps its rows with them (V2,
+       ``doc/attempts/duty.md``).
+     - ``duty`` bench (16 samples at every corner); ``buf`` bench.
    * - T1
      - After a 30 ps reference step the transistor run held the offset 4 to 7 ps short of its
        start, and over 40 ns at fast its step control put the ring's edges 24 ps late against
        5 ps steps.
      - major
-     - Not fixed in CI. With truncation tolerance 1 the same deck at tt returns to its start
-       and gives step_error_pct 17.3 to 17.4 % and lock_ps 2.45 to 4.23 ps, but takes 1.4 to
-       2.3 times as long, and the block measurements have not been checked for the same error
-       (``transistor_run_timestep`` in ``signoff/pending``,
+     - Every whole-macro run takes truncation tolerance 1 and a 5 ps limit, and the step response
+       is the step run less a lock run from the same start (V1, V3,
        ``doc/failures/transistor-run-timestep.md``).
-     - ``loop`` bench (transistor run); scratch runs of its deck recorded in
-       ``doc/attempts/model_agreement.md``; ``make convergence`` at tt, slow and fast
-       (``doc/convergence.rst``) confirms the transistor run at truncation tolerance 1 with 5 ps,
-       the lock band and c(θ) at 2.5 ps and the paths at 5 ps, and confirms no settling-run
-       control; the loop bench on these controls is open (``block_runs_timestep``,
-       ``settle_run_timestep``).
+     - ``loop`` bench (lock and step runs); ``make convergence``.
    * - V1
      - The transistor runs' step control was not converged: the tt lock figure read 0.98 ps with
        the default truncation tolerance and a 20 ps limit and 4.34 ps with tolerance 1 and 5 ps,
@@ -295,9 +289,8 @@ review.
        replica start from their settled state, the first reference edge comes when the divider
        can answer it, and the settling run and placement use the divider's delay from an
        injected fall (``doc/failures/loop-handoff-start.md``). The lock run reads its last 20 of
-       35 cycles. Its offset now walks under 1 ps over the window at every corner, and the
-       transistors lock 1.7 to 4.3 ps a cycle from the settling run's drift
-       (``loop_handoff_walk``).
+       35 cycles. Its offset now walks 0.38 to 0.53 ps over the window, and the transistors lock
+       0.8 to 4.0 ps a cycle from the settling run's drift (``loop_handoff_walk``).
      - ``loop`` bench lock run at every corner (offset_walk_ps).
    * - V3
      - The lock window held the step's recovery and the handoff's walk, and so did the model
@@ -312,9 +305,10 @@ review.
        transistors'.
      - major
      - The model moved the fall that the pulse meets by the whole of c(θ); it now moves it by that
-       fall's own measured advance (``doc/failures/model-met-fall.md``). The step comparison still
-       misses at tt and fast, where the settling run's behavioural ring places θ about 8 ps from
-       the transistors' lock point (``slitx:spec:model_agreement``, ``settle_met_fall``).
+       fall's own measured advance (``doc/failures/model-met-fall.md``), and slow reads 15.3 %.
+       The step comparison misses at fast by 0.14 % (20.1 %), where the model's first cycle
+       after the step moves 6 ps further than the transistors' (``slitx:spec:model_agreement``,
+       ``settle_met_fall``).
      - ``loop`` bench at every corner; ``make loop-n5`` for N = 5.
    * - V5
      - The duty row was not run in CI, because every mismatch sample repeated a band search.
@@ -346,8 +340,9 @@ review.
      - blocker
      - Block runs in parallel, the lock and step runs side by side, the step run stopped 20
        cycles after its step, band points that only choose a band at their old control, and
-       time-outs from stock-build runs. The model and osc benches stay over their budgets
-       (``model_bench_cpu``, ``osc_bench_cpu``).
+       time-outs from stock-build runs. The clean-clone CI took 51 minutes on the stock build;
+       the loop, model, osc and ripple benches stay over their CPU budgets (``loop_bench_cpu``,
+       ``model_bench_cpu``, ``osc_bench_cpu``, ``ripple_bench_cpu``).
      - ``.ci/run`` wall time and each bench's cpu_min with the stock build.
    * - V10
      - The trim's held pump was checked only where it could not fail.

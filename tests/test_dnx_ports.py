@@ -4,6 +4,7 @@ import pathlib
 import re
 
 import pytest
+from test_replica_supply import instances
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "slitx_core.spice"
@@ -14,17 +15,6 @@ def symbol_pins(cell):
     """Pin names of a cell's symbol in netlist order."""
     text = (ROOT / "cells" / cell / f"{cell}.sym").read_text()
     return re.findall(r"^B 5 .*\{name=(\w+) dir=\w+\}", text, re.M)
-
-
-def instances(text, cell):
-    """Node lists of every instance of a subcircuit, continuation lines joined."""
-    joined = re.sub(r"\n\+", " ", text)
-    found = []
-    for line in joined.splitlines():
-        words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] == cell:
-            found.append(words[1:-1])
-    return found
 
 
 def check_pin_counts(text, cells=("slitx_cp", "slitx_lpf")):

@@ -31,7 +31,9 @@ are in `model/` (`doc/model.rst`). The layout, the logic's flow and the datashee
 
 Every transistor figure below comes from the schematic netlists (no layout is extracted yet), and
 every model figure from the real-number model on block measurements of the schematics made at the same
-corner. Each names its bench.
+corner. Each names its bench, and the loop, model, osc, ripple, duty, logic and reset figures come from
+the clean-clone CI of the converged loop bench (51 minutes on the stock ngspice), whose runs and
+step controls the text under the table gives.
 
 | Figure | tt | slow | fast | Limit or budget | Bench |
 |---|---|---|---|---|---|
@@ -42,15 +44,16 @@ corner. Each names its bench.
 | Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 2.88 / 3.76 ps | | | at most 8 ps | model |
 | Jitter of PLL-only over injection-assisted (estimate) | 2.33 dB | | | stretch, at least 3 dB | model |
 | Held pump's error on vctrl over the trim (hold_error_mv) | -0.013 mV | -0.008 mV | +0.019 mV | within 0.1 mV | model |
-| Lock, transistor run (lock_ps) | 0.98 ps | 2.38 ps | 1.39 ps | at most 5 ps | loop |
-| Reference spur, transistor run (spur_dbc) | -41.0 dBc | -42.2 dBc | -36.7 dBc | at most -35 dBc | loop |
-| Power at 1.0 GHz, transistor run (power_mw) | 6.44 mW | 5.20 mW | 8.26 mW | at most 12 mW at tt | loop |
-| Model against transistors after a 30 ps step (step_error_pct) | 25.4 % | 21.1 % | 23.8 % | at most 20 % | loop |
-| Settling run, drift from its final value (settle_pct) | 0.44 % | 0.15 % | 4.74 % | 2 % | loop |
-| Lowest frequency, window bottom (fmin_mhz) | 32.1 | 30.6 | 43.7 | at most 500 MHz | osc |
-| Highest frequency, window top (fmax_mhz) | 2703 | 2098 | 3569 | at least 1000 MHz | osc |
-| Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0078 % | | at most 0.25 % | ripple |
-| Buffered duty under mismatch, worst cycle (duty_pct) | 50.5 to 52.7 % | 50.7 to 54.2 % (15 samples) | 49.7 to 51.1 % (6 samples) | 46 to 54 % | duty (make duty) |
+| Lock, lock run, last 20 of 35 cycles (lock_ps) | 0.40 ps | 0.51 ps | 0.37 ps | at most 5 ps | loop |
+| Offset walk over the same cycles (offset_walk_ps) | -0.40 ps | +0.53 ps | +0.38 ps | under 1 ps | loop |
+| Reference spur, lock run (spur_dbc) | -35.9 dBc | -41.9 dBc | -36.0 dBc | at most -35 dBc | loop |
+| Power at 1.0 GHz, lock run (power_mw) | 6.62 mW | 5.37 mW | 8.45 mW | at most 12 mW at tt | loop |
+| Model against transistors after a 30 ps step, step run less lock run (step_error_pct) | 17.8 % | 15.3 % | 20.1 % | at most 20 % | loop |
+| Settling run, drift from its final value (settle_pct) | 5.53 % | 1.46 % | 1.92 % | 2 % | loop |
+| Lowest frequency, window bottom (fmin_mhz) | 32.1 | 30.6 | 43.8 | at most 500 MHz | osc |
+| Highest frequency, window top (fmax_mhz) | 2708 | 2100 | 3574 | at least 1000 MHz | osc |
+| Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0075 % | | at most 0.25 % | ripple |
+| Buffered duty under mismatch, worst cycle of each of 16 samples (duty_pct) | 48.06 to 51.30 % | 48.49 to 52.34 % | 47.47 to 50.25 % | 46 to 54 % | duty |
 | Logic bench failures / cases | 0 / 29 | | | 0 / at least 6 | logic |
 | Unknown outputs after reset | 0 | | | 0 | reset |
 | Band 1 at vmid | 986 MHz | 750 MHz | 1368 MHz | | osc |
@@ -68,30 +71,33 @@ corner. Each names its bench.
 | Trim LSB (mean, min, max) | 22.4, 21.2, 23.7 ps | 21.3, 19.6, 25.5 ps | 22.4, 20.8, 24.1 ps | 20 to 25 ps | inj |
 | Injection pulse width | 113 ps | 134 ps | 101 ps | 80 to 150 ps | inj |
 | Divider, N = 5 to 10 at 1.0, 1.8 and 2.0 GHz | divides right | divides right | divides right | | div |
-| Buffered duty, ring drive, no mismatch | 51.7 % | 52.8 % | 50.4 % | 46 to 54 % | buf |
+| Buffered duty, ring drive, no mismatch | 50.0 % | 50.8 % | 49.1 % | 46 to 54 % | buf |
 | Bias vmid | 0.950 V | 0.904 V | 0.997 V | about 0.95 V | bias |
 
-The loop figures come from the loop bench at each corner in a clean-clone run of `bash .ci/run`, in
-its two-run form: a settling run of 2.0 us with the ring and divider behavioural, fitted at
-the corner, and every other block in transistors, then a transistor run of the whole macro started from
-its final state, 34 reference cycles with a 30 ps reference step three cycles after the pump starts,
-placed by a free-running start of the macro from the settling run's state 0.25 us before its end.
-Lock, spur and power come from the transistor run, and the lock figure covers cycles 8 to 27 after the
-step. The transistor run's step control (the default truncation tolerance and a 20 ps step limit) is
-not converged: the same deck at tt with tolerance 1 and 5 ps steps gives lock_ps 4.23 ps and
-step_error_pct 17.4 % against 0.99 ps and 26.1 % in the CI run that wrote the deck (scratch runs; `transistor_run_timestep` in
-`signoff/pending`). The settle figure is the drift's distance from its extrapolated final value, and its three
-0.35 us windows wander by about 0.1 ps from cycle to cycle, which is 2 % of the settled drift at tt.
+The loop figures come from the loop bench at each corner in a clean-clone run of `bash .ci/run` on
+the stock ngspice, in its two-run form. A settling run of 2.0 us has the ring and divider
+behavioural, fitted at the corner, and every other block in transistors (trap, truncation tolerance
+1, 1 ns limit). The lock run and the step run then start the whole macro from its final state side
+by side, on truncation tolerance 1 with a 5 ps limit, the control that halving confirmed
+(`doc/convergence.rst`). The handoff takes the ring's frequency from a start with the PFD idle, and
+presets the converters and the replica from a 120 ns start and the settling run
+(`doc/failures/loop-handoff-start.md`). Lock, offset walk, spur and power come from the lock run, 35
+reference cycles without a step, read over the last 20. The step run has a 30 ps reference step
+three cycles after the pump starts, and step_error_pct compares the step run less the lock run with
+the model's stepped run less its unstepped run, cycle by cycle. The block measurements behind both
+runs take 2.5 ps for c(θ) and the lock band's points and 5 ps for the path delays. The settle figure
+is the drift's distance from its extrapolated final value over three 0.35 us windows. `doc/loop_n5.rst`
+holds the same bench at N = 5, outside CI.
+
 The model figures come from the model bench at each corner in the same CI run, which
-measured the blocks and ran the model around slitx_ctrl (7.0 to 9.7 CPU minutes with three workers in the last clean-clone CI); the
+measured the blocks on the same step controls and ran the model around slitx_ctrl; the
 jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
-an assumed reference floor of -150 dBc/Hz, and come from one `signoff sim` run of the model bench at tt
-made once the budget counted the injection path, divider, PFD, replica path and output buffer
-(`doc/model.rst`). The held pump's error and the cp figures come from `signoff sim` runs of the model and cp benches after dnx was added to slitx_cp, not from that CI run. The duty figures come from `signoff sim` runs of the duty
-bench made before the ring's plate ties, which CI leaves to `make duty` because its 48 samples take
-160 to 240 CPU minutes. The osc and ripple figures come from the same CI run as the
-loop figures, the block figures from one `signoff sim` run of each block bench at each corner (the buf
-figures before the ring's plate ties and the replica's follower, the inj figures after them), and the
+an assumed reference floor of -150 dBc/Hz, and count the injection path, divider, PFD, replica path
+and output buffer (`doc/model.rst`). The held pump's error comes from the model bench in the same CI run, and the cp figures from
+`signoff sim` runs of the cp bench after dnx was added to slitx_cp. The duty figures come from the
+duty bench in the same CI run, 16 mismatch samples at each corner. The osc and ripple figures come from the same CI run as the
+loop figures, the block figures from one `signoff sim` run of each block bench at each corner (the buf figures
+with the third duty attempt's converter sizes), and the
 logic and reset figures from Icarus. `doc/crossings.rst` holds the block
 benches at the crossings of the corners (`make crossings`), run before the plate ties and the offset
 pair. No figure here is random jitter, except the jitter estimates, which say so.
@@ -123,12 +129,14 @@ make test
 slitx_ctrl. Any bench declared in `signoff/slitx.toml` runs alone at one corner with
 `signoff sim signoff/slitx.toml BENCH --corner tt` (or `slow`, `fast`), and CI runs
 `signoff run signoff/slitx.toml` over every corner. The longer sweeps are make targets outside CI:
-`make duty CORNER=slow`, `make loop-long CORNER=slow` (the whole-transistor settling run,
+`make loop-n5 CORNER=slow` (the loop bench at N = 5, `doc/loop_n5.rst`),
+`make duty-point CORNER=slow` (the duty bench's nominal lock point, to be measured again after any
+change to the ring, regulator, injector or buffer), `make loop-long CORNER=slow` (the whole-transistor settling run,
 `doc/loop_long.rst`), `make crossings` and `make ring-drift` (the ring's period from 30 to 300 ns
 after a start, which must hold within 0.01 %). `make spur-drift CORNER=fast` measures the reference
 spur against the drift at the model's trim code and one neighbour, and sets the drift budget from it
 (`doc/spur_drift.rst`). `make convergence CORNER=tt` runs the loop bench's band, c(θ), path,
-settling and transistor runs at finer step controls and prints how far each figure moves
+settling, lock and step runs at finer step controls and prints how far each figure moves
 (`doc/convergence.rst`).
 
 ## Benches
@@ -136,10 +144,10 @@ settling and transistor runs at finer step controls and prints how far each figu
 | Bench | What it prints |
 |---|---|
 | model | block measurements at the corner (band curves, c(θ), pump, held pump, filter, LDO, arbiter, path delays), the held pump's error over the trim, then from the model: lock time from enable at N = 5 and 10, PLL-only bandwidth and peaking at N = 5 and 10, and at tt the jitter estimates |
-| loop | the same block measurements and the model's settled state, the settling run, then the transistor run: lock_ps, count, corrections, drift, spur_dbc, power_mw, step_error_pct |
+| loop | the same block measurements and the model's settled state, the settling run, then the lock run (lock_ps, offset_walk_ps, count, corrections, drift, spur_dbc, power_mw) and the step run (step_error_pct) |
 | osc | band frequencies over the control window, range and overlap |
 | ripple | ring deviation for 20 mVpp at 1 MHz on the rail, at the slow corner's 1.0 GHz lock point |
-| duty | duty of every buffered output cycle at 1.0 GHz, injection on, no trim (make duty) |
+| duty | duty of every buffered output cycle at 1.0 GHz, injection on, no trim, one mismatch sample a run |
 | logic | self-checking cases of slitx_ctrl around the model: failures and cases |
 | reset | outputs of slitx_ctrl that are unknown after reset, in Icarus |
 | ldo | unity-gain bandwidth, phase margin, PSRR at 1 MHz, dropout |

@@ -67,7 +67,7 @@ I2 and I3 were widened in all three converters, which lowers their offset with a
 
 Over 16 samples at each corner the worst cycle lay between 48.06 and 51.31 % at tt, 48.48 and 52.34 % at slow and 47.42 and 50.24 % at fast, so the row is met at every corner with at least 1.4 % to either limit. The standard deviation of the sample means at slow fell from 1.95 to 0.99 %. What is left comes mostly from the offset of I1, which sets the duty at node b through the feedback resistor. The runs took 3.6 to 6.6 CPU minutes a sample (71.7, 85.5 and 81.5 CPU minutes in all at tt, slow and fast).
 
-The converter copy in slitx_inj was then redrawn with the same I2 and I3 sizes, so that the replica's delay followed the converter's. The model bench at tt, slow and fast and the loop bench at slow still met their rows with it (`signoff sim`, schematic). The clean-clone CI with attempt 3 in place then gave lock_ps = 7.47 ps at fast, over the 5 ps limit, and step_error_pct of 31 to 56 %. The loop at fast had not been run with the wider converter before that CI, and there was no time left to find why its lock figure grew, so attempt 3 is not adopted. The buffer and the converter copy went back to the sizes of attempt 1.
+The converter copy in slitx_inj was then redrawn with the same I2 and I3 sizes, so that the replica's delay followed the converter's. The model bench at tt, slow and fast and the loop bench at slow still met their rows with it (`signoff sim`, schematic). The clean-clone CI with attempt 3 in place then gave lock_ps = 7.47 ps at fast, over the 5 ps limit, and step_error_pct of 31 to 56 %. The loop at fast had not been run with the wider converter before that CI, and there was no time left to find why its lock figure grew, so attempt 3 was not adopted then. The buffer and the converter copy went back to the sizes of attempt 1 until the loop ran on a converged control (below).
 
 ## Runs on the CI bench
 
@@ -82,6 +82,20 @@ With the sizes of attempt 1 the worst cycles spread from 47.67 to 53.70 % at tt,
 
 With the sizes of attempt 3 in both cells, the worst cycles spread from 48.06 to 51.30 % at tt, 48.49 to 52.34 % at slow and 47.47 to 50.25 % at fast, so the row is met at every corner with at least 1.4 % to either limit. These ranges agree within 0.05 % with the earlier bench's runs of attempt 3 (48.06 to 51.31 %, 48.48 to 52.34 % and 47.42 to 50.24 %), which searched band and vctrl in every sample, so the step in place of the search does not move the figure. A first run of the same samples, made with attempt 1's lock points still in POINTS (0.2 to 0.8 mV away), gave worst cycles within 0.02 % of these, so the start point does not move it either. With attempt 3 the buf bench's delay from p1 falling to divclk rising is 291.4, 357.5 and 233.7 ps at tt, slow and fast (+0.5, -15.7 and +5.0 ps), and the cell's power rises by 179, 168 and 186 uW.
 
-## What is left
+## Attempt 3 adopted
 
-With attempt 3 the row is met at every corner. What has to be found before it is adopted is why the fast corner's transistor run locked 7.47 ps peak to peak with the wider converter in the clean-clone CI, whether from the converter's delay against the replica's or from the transistor run's start.
+The 7.47 ps lock figure at fast came from a transistor run on an unconverged step control that
+started off the transistors' own lock point. On the converged control, with the lock run started
+from a settled converter and replica (doc/failures/loop-handoff-start.md), the loop bench kept its
+rows with the sizes of attempt 3 at every corner (`signoff sim` of the loop bench, schematic, tt and
+slow on the fast ngspice, fast on the stock ngspice):
+
+| Sizes | lock_ps (tt / slow / fast) | spur_dbc | power_mw | step_error_pct |
+|---|---|---|---|---|
+| Attempt 1 | 0.51 / 0.48 / 0.20 ps | -37.9 / -43.0 / -36.7 dBc | 6.43 / 5.20 / 8.25 mW | 21.5 / 14.3 / 21.7 % |
+| Attempt 3 | 0.40 / 0.51 / 0.37 ps | -35.9 / -41.9 / -36.0 dBc | 6.62 / 5.37 / 8.45 mW | 18.1 / 15.3 / 20.1 % |
+
+The sizes of attempt 3 are therefore in both cells, and the duty row is met at every corner. The
+spur at tt keeps 0.9 dB to its limit, because the wider converter copy moves the replica's delay
+and the trim then leaves 14.4 ps of drift a cycle (`drift_budget` in `signoff/pending`). The model
+agreement row misses at fast with either sizing.

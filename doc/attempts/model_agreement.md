@@ -8,6 +8,8 @@ The row asks that the model and the transistors agree within 20 % on the respons
 | 2 | The replica's ring-stage copy on its own follower of vctrl, so vring no longer carries the replica's 100 MHz packets | `signoff sim ... loop --corner tt` | 24.2 % (tt only) |
 | 3 | Attempt 2 with the ring's plate ties, the injection line's offset pair and the loop's N = 10 block subset | `signoff sim ... loop` at each corner | 23.3 / 25.7 / 17.1 % |
 | 4 | No circuit change: the clean-clone CI's transistor run at tt run again from the same deck with tighter step control, truncation tolerance 1 and a 100 ps or a 5 ps step limit, in place of the default tolerance (7) and a 20 ps limit | scratch ngspice runs of the CI deck, with signoff's initialisation, read by the loop bench's own functions against the CI run's model response | 17.3 % (100 ps) and 17.4 % (5 ps) at tt, against 26.1 % in the CI run that wrote the deck |
+| 5 | The model moves the fall that the pulse meets by its own measured advance | the convergence study's transistor runs less scratch copies without the step, against the model | 8.9 / 6.4 / 10.9 % on the 2.5 ps block sets |
+| 6 | The converged loop bench: every timing run on its confirmed control, the handoff from a settled converter and replica start, and a lock run and a step run side by side, with the step run less the lock run against the model's stepped less unstepped run | `signoff run` on a clean clone with the stock ngspice, with the third duty attempt's converter sizes | 17.8 / 15.3 / 20.1 % in the clean-clone CI |
 
 ## What is left
 
@@ -42,3 +44,25 @@ At slow the model's first cycle after the step read 4.7 ps short of the transist
 | Model after, block runs at trtol 1 and 2.5 ps, ps | −30.0 | −21.2 | −13.0 | −7.4 | −4.0 | −1.9 | −0.7 | −0.1 |
 
 step_error_pct at slow falls from 19.1 to 10.8 % on CI's block control and from 6.8 to 6.4 % on the 2.5 ps block runs. At tt and fast the model's θ lies above zero at the step and both stay at 8.9 and 10.9 %. The largest difference left on the 2.5 ps set is the first cycle at every corner, where the transistors' divider path is 1.9, 2.8 and 3.3 ps longer with the pulse 30 ps later after the fall (slow, tt, fast), a dependence the model's single p1fall_to_div_ps does not carry. One `signoff sim` of the loop bench at slow with this model, on CI's block and transistor controls (fast ngspice), reads 21.9 %. Its first cycles are −27.7, −22.2 and −16.2 ps in the transistors against −29.8, −20.4 and −11.7 ps in the model, and its largest difference, 6.6 ps at cycle 6 (cycle 0 is the first after the step), comes where that transistor run stops 5 to 7 ps short of its start (attempt 4). The row keeps its CI figures.
+
+## Attempt 6: the converged loop bench
+
+The loop bench now runs every whole-macro run at truncation tolerance 1 with a 5 ps limit, starts
+its lock run from a settled converter and replica state, and reads the transistors' response as the
+step run less the lock run (doc/failures/loop-handoff-start.md, doc/convergence.rst). The first
+cycles after the step at fast, in ps (`signoff sim` on the stock ngspice):
+
+| Corner | Source | 0 | 1 | 2 | 3 | 4 |
+|---|---|---|---|---|---|---|
+| fast | transistors | -23.49 | -14.33 | -8.08 | -4.37 | -2.22 |
+| fast | model | -29.53 | -16.71 | -8.69 | -4.31 | -1.95 |
+
+The largest difference is the first cycle at every corner, where the transistors' div edge follows
+the later pulse by 4 to 7 ps and the model's not at all. The transistors lock with θ some 2 to 9 ps
+of skew away from where the settling run put the model's state (`loop_handoff_walk`), and at θ
+below zero the settling run's behavioural ring moves the met fall by c(θ) where the model moves it
+by its own advance (`settle_met_fall`). The step run less the lock run removes the start of the
+run, so what is left is where the model's state lies against the transistors' lock point. With the
+converter sizes of attempt 1 the same bench read 21.5 / 14.3 / 21.7 %. The row stays in
+`signoff/pending` with its figures from the clean-clone CI.
+

@@ -50,3 +50,7 @@ A last clean-clone CI of the same benches, with nothing else on the machine, too
 
 The next clean-clone CI ran the same loop, model, osc and ripple decks with the stock ngspice and nothing else on the machine, and took 22 minutes: 16.0 of spec and 5.4 of faults, with the same figures. Every bench took about 2.5 times less CPU than in the 55-minute run (the loop bench 16.9 / 15.6 / 20.9 CPU minutes at tt / slow / fast against 41.4 / 39.5 / 53.9, the model bench 9.65 / 6.99 / 9.35 against 25.4 / 18.0 / 25.3). At fast the settling run took 7.3 minutes and the transistor run 5.6. No deck changed between the two runs, so the spread is the machine's, and a run on a machine like the earlier one would take about as long as before.
 
+
+## Converged control
+
+The loop and model benches then moved to the converged step control, the loop bench to a lock run of 35 reference cycles and a step run side by side, and the duty bench into CI with 16 samples at every corner. A clean-clone CI with the stock ngspice and nothing else on the machine took 51 minutes: 41.3 of spec and 9.6 of faults. The loop bench took 54.5 / 52.3 / 55.5 CPU minutes at tt / slow / fast, the model bench 28.3 / 25.5 / 27.5, the osc bench 2.95 / 3.01 / 6.02, the ripple bench 5.03, and a duty sample 1.03 to 1.52. All three loop benches finished about 33 minutes into the spec phase, and the model benches and duty samples, which run at the lowest priority, filled the cores until 41 minutes. A `signoff sim` of the loop bench alone at fast took 33.7 minutes wall: 4.3 for the block measurements, 5.8 for the converter and divider starts, 6 for the settling run and 16.5 for the lock run. The rows `loop_bench_cpu`, `model_bench_cpu`, `osc_bench_cpu` and `ripple_bench_cpu` in `signoff/pending` hold the benches that stay over their CPU budgets.

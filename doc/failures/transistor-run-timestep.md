@@ -8,4 +8,8 @@ The step control of the transistor run. The run uses the default truncation tole
 
 ## Fix
 
-Not made yet. The tighter runs move lock_ps at tt from 0.99 to 2.45 ps (100 ps limit) and 4.23 ps (5 ps limit), the mean offset from -14.0 to -27.1 ps and the drift from 7.7 to 5.7 ps, so the lock rows, met in CI, stand with less margin than CI shows. The 5 ps run takes 2.3 times as long as CI's, the block measurements behind the settling run use the same kind of step control, and slow and fast have not been run. The next step is a convergence study of the transistor run and of the band and c(θ) runs (steps of 10, 5 and 2.5 ps with tolerance 1), then the loop bench on the converged control at every corner. The pending row transistor_run_timestep holds it.
+The convergence study (`make convergence`, doc/convergence.rst) confirmed truncation tolerance 1
+with a 5 ps limit for the whole-macro runs, 2.5 ps for the c(θ) runs and the lock band's points
+around the lock point, and 5 ps for the path runs, and the loop and model benches now run on those
+controls. On them the lock run first showed that it did not start in lock, which the failure note on
+the lock run's start records.
