@@ -323,8 +323,7 @@ def settle_worker(params_path):
 
     # Divider and driver delays as the loop bench takes them
     state["ldo"] = pll.regulator_state(params, state)
-    first = pll.converter_run(state)
-    delay_ps = pll.pre_run(state, "pre_divider", first["converter_ic"])["p1fall_to_div"] * 1e12
+    _, delay_ps = pll.macro_divider(params, state)
     driver_ps = pll.driver_delay()
 
     def one(control):

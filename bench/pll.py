@@ -49,13 +49,13 @@ CONVERTER_TSTOP = 9e-9
 # and the nodes' final means are extrapolated from three 20 ns windows at the end of a 120 ns start,
 # and the nodes' error at the start from a window just after it.
 DIVIDER_TSTOP = 120e-9
+SETTLING_WINDOW = 20e-9
+START_WINDOW = (5e-9, 15e-9)
 
 # The injection-locked start reads its last cycles, after the ring has pulled in to the pulses
 INJECTED_TSTOP = 80e-9
 INJECTED_REF_EDGE = 5e-9
 INJECTED_CYCLES = 3
-SETTLING_WINDOW = 20e-9
-START_WINDOW = (5e-9, 15e-9)
 PRE_RELEASE = 2.3e-9
 PRE_REF_EDGE = 22e-9
 START_AFTER = 3.5e-9
@@ -465,14 +465,14 @@ xpfd vdd 0 0 div up upb dn dnb lead slitx_pfd
     return delay
 
 
-def divider_then_settle(params, state):
-    """The macro's own divider delay from a free-running start, then the settling run with it.
+def macro_divider(params, state):
+    """The macro's divider delay from an injected fall, once its converters have settled, and the
+    long free-running start that found it.
 
     A short first start finds the converters' coupling offsets, and a long second one with them
-    preset reads the divider's delay and the converters' presets as they are once settled.
+    preset reads the divider's delay and the converters' presets as they are once settled, beside
+    an injection-locked start that reads how much sooner an injected fall gets through.
     """
-    state = dict(state)
-    state["ldo"] = regulator_state(params, state)
     first = converter_run(state)
     with ThreadPoolExecutor(max_workers=2) as pool:
         long_start = pool.submit(divider_run, state, first["converter_ic"])
@@ -482,6 +482,14 @@ def divider_then_settle(params, state):
     log(f"transistor run: the macro's div follows an injected fall of p1 by {delay_ps:.1f} ps once the converters "
         f"have settled ({second['p1fall_to_div'] * 1e12:.1f} ps for a free-running fall), the parameter set says "
         f"{float(params['paths']['p1fall_to_div_ps']):.1f} ps")
+    return second, delay_ps
+
+
+def divider_then_settle(params, state):
+    """The macro's own divider delay, then the settling run with it."""
+    state = dict(state)
+    state["ldo"] = regulator_state(params, state)
+    second, delay_ps = macro_divider(params, state)
     driver_ps = driver_delay()
 
     # The transistor run's free-running start runs from the state SETTLE_EARLY before the end, while
@@ -532,7 +540,7 @@ def low_phase(t, values, rise, ref_falls, guard=0.3e-9, spacing=0.25e-9):
 
 
 def replica_preset(before, values, lead):
-    """Value of the replica's coupling node lead seconds before the first reference rise, on the
+    """Value of a replica converter node lead seconds before the first reference rise, on the
     settled low-phase course, carried on at its earliest slope where the lead is longer."""
     before = np.asarray(before, dtype=float)
     values = np.asarray(values, dtype=float)
@@ -590,8 +598,6 @@ def settle_figures(wave, params, state, tstop):
         "drift_ps": windows[-1] * 1e12,
         "ref_to_pulse_ps": float(np.mean(ref_pulse)) * 1e12,
         "ref_to_refd_ps": float(np.mean(refd[-TAIL:] - ref[np.searchsorted(ref, refd[-TAIL:]) - 1])) * 1e12,
-        "replica_vn_v": float(np.mean(cycle_means(t, wave["v(xinj.vn)"], ref[-TAIL - 1:]))),
-        "replica_ca_v": float(np.mean(cycle_means(t, wave["v(xinj.ca)"], ref[-TAIL - 1:]))),
         "replica_course": {node: low_phase(t, wave[f"v({node})"], ref[-1],
                                            measure.crossings(t, wave["v(ref)"], vdd / 2, "fall"))
                            for node in REPLICA_NODES},
@@ -627,19 +633,6 @@ def falls(t, v, level):
 def regulator_ic(state):
     """Regulator nodes at their loaded values from the settling run, so the ring starts on a steady supply."""
     return {f"xcore.{node}": value for node, value in state.get("ldo", {}).items()}
-
-
-def pre_run(state, name="pre", converters=None, tstop=PRE_TSTOP):
-    """Free-running start of the macro from a state: ring falls, divider latency and delay, converter offsets.
-
-    converters presets the converters' coupling nodes; without them the nodes start at their operating
-    point and the divider's delay reads as it is before the converters settle.
-    """
-    wave = free_start(state, name, tstop, converters)
-    result = pre_figures(wave)
-    if converters:
-        result["converter_ic"] = dict(converters)
-    return result
 
 
 def quiet_start(state, divider):
@@ -856,8 +849,7 @@ def pre_figures(wave):
     nodes, coupling = converter_offsets(wave)
     return {"falls": p1, "period": period, "freq_mhz": freq, "p1fall_to_div": delay, "div": div, "release": release, "first_after": first_after,
             "ref_to_pin": float(measure.crossings(t, wave["v(ref)"], vdd / 2, "rise")[0]) - PRE_REF_EDGE,
-            "release_to_pin": release - PRE_RELEASE, "converter_ic": nodes, "coupling": coupling,
-            "vn0": float(wave["v(xcore.xinj.vn)"][0]), "ca0": float(wave["v(xcore.xinj.ca)"][0])}
+            "release_to_pin": release - PRE_RELEASE, "converter_ic": nodes, "coupling": coupling}
 
 
 def band_gain(xs, freqs, vctrl, span=0.01):
