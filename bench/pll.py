@@ -630,6 +630,20 @@ def falls(t, v, level):
     return measure.crossings(t, v, level, "fall")
 
 
+def ring_falls(wave):
+    """Falls of p1 in a whole-macro run, at half of vring's mean once the regulator has started."""
+    t = wave["time"]
+    vring = float(np.mean(wave["v(xcore.vring)"][t > 5e-9]))
+    return falls(t, wave["v(xcore.p1)"], vring / 2)
+
+
+def divider_lags(p1_falls, div_edges):
+    """div edges that follow a fall of p1, and each one's delay from the latest such fall."""
+    after = np.searchsorted(p1_falls, div_edges)
+    keep = after > 0
+    return div_edges[keep], div_edges[keep] - p1_falls[after[keep] - 1]
+
+
 def regulator_ic(state):
     """Regulator nodes at their loaded values from the settling run, so the ring starts on a steady supply."""
     return {f"xcore.{node}": value for node, value in state.get("ldo", {}).items()}
@@ -650,9 +664,7 @@ def quiet_start(state, divider):
                          band=int(state["band"]), trim=int(state["trim"]), vctrl=float(state["vctrl_v"]),
                          vc1=float(state["vc1_v"]), inject=False, pump=False, release_at=2 * PRE_TSTOP,
                          first_edge=2 * PRE_TSTOP, ic=ic)
-    t = wave["time"]
-    vring = float(np.mean(wave["v(xcore.vring)"][t > 5e-9]))
-    p1 = falls(t, wave["v(xcore.p1)"], vring / 2)
+    p1 = ring_falls(wave)
     if p1.size < 17:
         raise BenchError("the quiet start shows too few ring falls")
     result = dict(divider)
@@ -675,11 +687,8 @@ def divider_run(state, converters):
     wave = free_start(state, "pre_divider", DIVIDER_TSTOP, converters)
     result = pre_figures(wave)
     t = wave["time"]
-    vring = float(np.mean(wave["v(xcore.vring)"][t > 5e-9]))
-    p1 = falls(t, wave["v(xcore.p1)"], vring / 2)
-    div = measure.crossings(t, wave["v(div)"], core.supply() / 2, "rise")
-    delays = np.array([edge - p1[np.searchsorted(p1, edge) - 1] for edge in div if np.searchsorted(p1, edge) > 0])
-    delay = settled_value(div[-delays.size:], delays, t[-1], "the divider's delay")
+    edges, delays = divider_lags(result["falls"], result["div"])
+    delay = settled_value(edges, delays, t[-1], "the divider's delay")
     moved = {}
     for node, value in converters.items():
         trace = wave[f"v({node})"]
@@ -764,8 +773,7 @@ def injected_run(state, converters):
     wave = free_start(state, "pre_injected", INJECTED_TSTOP, converters, inject=True, first_edge=INJECTED_REF_EDGE)
     vdd = core.supply()
     t = wave["time"]
-    vring = float(np.mean(wave["v(xcore.vring)"][t > 5e-9]))
-    p1 = falls(t, wave["v(xcore.p1)"], vring / 2)
+    p1 = ring_falls(wave)
     clocks = measure.crossings(t, wave["v(xcore.divclk)"], vdd / 2, "rise")
     pulses = measure.crossings(t, wave["v(xcore.pulse)"], vdd / 2, "rise")
     shift = injected_shift(p1, clocks, pulses[-INJECTED_CYCLES:])
@@ -827,8 +835,7 @@ def converter_offsets(wave):
 def pre_figures(wave):
     vdd = core.supply()
     t = wave["time"]
-    vring = float(np.mean(wave["v(xcore.vring)"][t > 5e-9]))
-    p1 = falls(t, wave["v(xcore.p1)"], vring / 2)
+    p1 = ring_falls(wave)
     div = measure.crossings(t, wave["v(div)"], vdd / 2, "rise")
     release = measure.crossings(t, wave["v(rstb)"], vdd / 2, "rise")
     if p1.size < 10 or div.size < 1 or release.size < 1:
@@ -840,8 +847,8 @@ def pre_figures(wave):
     period = float(np.median(np.diff(p1[-8:])))
 
     # Divider delay from the latest fall of p1 ahead of each div edge
-    lags = [float(edge - p1[np.searchsorted(p1, edge) - 1]) for edge in div if np.searchsorted(p1, edge) > 0]
-    if not lags:
+    _, lags = divider_lags(p1, div)
+    if lags.size == 0:
         raise BenchError("no div edge follows a fall of p1")
     delay = float(np.median(lags))
     freq = (min(p1.size, 16) - 1) / (p1[-1] - p1[-min(p1.size, 16)]) / 1e6

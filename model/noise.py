@@ -18,6 +18,7 @@ import measure  # noqa: E402
 import osc  # noqa: E402
 import params as paramset  # noqa: E402
 import simrun  # noqa: E402
+from blocks import PUMP_INPUTS  # noqa: E402
 
 N = 10
 FREF = 100e6
@@ -681,17 +682,6 @@ EDGE_SOURCES = {
     "buffer": [("p1_to_out", _nodes("p1_to_out", 4))],
 }
 
-PUMP_INPUTS = """
-* copy of the pump's input gates
-xupgn upg up 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupgp upg up vdd vdd sky130_fd_pr__pfet_01v8 l=0.62 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xupbn upbg upb 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xupbp upbg upb vdd vdd sky130_fd_pr__pfet_01v8 l=0.62 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdngp dng dnb vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdngn dng dnb 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xdnbp dnbg dn vdd vdd sky130_fd_pr__pfet_01v8 l=0.15 w=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdnbn dnbg dn 0 0 sky130_fd_pr__nfet_01v8 l=1 w=0.42 ad=0.12 as=0.12 pd=1.42 ps=1.42
-"""
 
 
 def _clock(name, edges, vdd, width=0.5 / FREF, rise=100e-12):

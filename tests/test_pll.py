@@ -777,3 +777,12 @@ def test_low_phase_course_and_preset():
         pll.replica_preset(before, course, -1 * NS)
     with pytest.raises(pll.BenchError):
         pll.replica_preset(before[:3], course[:3], 1 * NS)
+
+
+def test_divider_lags_pair_each_edge_with_the_fall_before_it():
+    print("divider lags: div 450 ps after each fall, an edge before the first fall left out")
+    falls = 1 * NS + 10 * NS * np.arange(5)
+    div = np.concatenate([[0.5 * NS], falls + 450 * PS])
+    edges, lags = pll.divider_lags(falls, div)
+    assert edges.tolist() == pytest.approx((falls + 450 * PS).tolist())
+    assert lags == pytest.approx(np.full(5, 450 * PS), abs=1e-18)
