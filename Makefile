@@ -12,7 +12,7 @@ all: netlists
 # Install the Python packages and check the tools the benches call
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in ngspice xschem signoff iverilog vvp verilator yosys; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem signoff iverilog vvp verilator yosys magic netgen klayout; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
 netlists: $(NETLISTS)
@@ -61,6 +61,21 @@ duty-point: netlists
 
 clean:
 	rm -rf build
+
+# The drawn ring's GDS, written by its Magic script; never committed
+MAGICRC ?= $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: gds
+gds: build/gds/slitx_ring.gds
+build/gds/slitx_ring.gds: layout/slitx_ring.tcl
+	@mkdir -p build/gds
+	SLITX_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< >build/gds/slitx_ring.log 2>&1 </dev/null
+	@test -s $@ || { echo "magic wrote no GDS, see build/gds/slitx_ring.log"; exit 1; }
+
+# Picture of the drawn ring for the documents, drawn from the GDS by KLayout
+PYTHON_EXE ?= python3
+.PHONY: layout-png
+layout-png: build/gds/slitx_ring.gds
+	$(PYTHON_EXE) layout/plot_layout.py $< doc/slitx_ring_layout.png
 
 # Lint the logic and synthesise it; any latch or error fails
 .PHONY: rtl

@@ -23,10 +23,12 @@ DETUNE_MHZ = 1.0
 TOLERANCE_MHZ = 0.3
 VCTRL_SETTLE = 70e-9
 
-# Reference edges start once the ring runs, and injection is enabled before the third one
+# Reference edges start once the ring runs, and injection is enabled before the third one. Twelve
+# cycles then pass before the window, because at slow a pulse removes only about 14 % of the drawn
+# ring's timing error in band 0, and after five cycles the ring was still 5.3 ps from lock.
 FIRST_EDGE = 20e-9
 ENABLE_EDGE = 2
-LOCK_CYCLES = 5
+LOCK_CYCLES = 12
 MEASURE_CYCLES = 4
 STEP = 10e-12
 
@@ -145,12 +147,12 @@ xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 p
 
 # Nominal lock point of each corner: band, vctrl in V, the free-running frequency's slope in MHz/V
 # and the reference delay's slope in ps/mV around that vctrl. They come from this bench's point mode
-# on nominal devices (make duty-point CORNER=..., schematic); run it again and copy its figures here
+# on nominal devices (make duty-point CORNER=..., extracted ring); run it again and copy its figures here
 # after any change to the ring, regulator, injector or buffer.
 POINTS = {
-    "tt": (1, 0.9544, 2864.1, -116.17),
-    "slow": (0, 0.9142, 2954.8, -115.92),
-    "fast": (2, 0.9307, 3008.3, -123.58),
+    "tt": (0, 0.9271, 3066.2, -123.86),
+    "slow": (0, 1.0185, 2356.1, -93.15),
+    "fast": (2, 0.9871, 2683.9, -110.05),
 }
 
 # Mismatch moves the ring by about 1 % at a fixed vctrl (986 to 1008 MHz over 16 samples against

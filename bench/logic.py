@@ -109,6 +109,11 @@ def slow_band7_n5(params, below_v):
     return scale_bands(params, 500.0 / f)
 
 
+def band0_share_n10(params, share):
+    """Every band scaled so that band 0 at vmid runs at share of 1.0 GHz."""
+    return scale_bands(params, share * 1000.0 / model_run.ring_freq_mhz(params, 0, params["vmid_v"]))
+
+
 def midway_n10(params):
     """Every band scaled so that 1.0 GHz lies midway between bands 0 and 1 at vmid."""
     vmid = params["vmid_v"]
@@ -133,6 +138,9 @@ CASES = [
     ("bypass", "bypass", lambda: corner("tt"), 10, {}),
     ("r8_slow_n10_band0", "lock_inj_n10", lambda: corner("slow"), 10, {"expect_band": 0}),
     ("r8_ring_too_slow", "cal_fail_slow_ring", lambda: scale_bands(corner("slow"), 0.45), 10, {}),
+    ("band0_slow_by_30pct", "lock_inj_n10", lambda: band0_share_n10(corner("slow"), 0.70), 10,
+     {"expect_band": 0}),
+    ("band0_slow_by_45pct", "cal_fail_slow_ring", lambda: band0_share_n10(corner("slow"), 0.55), 10, {}),
     ("r8_trim_minus60", "lock_inj_n10", lambda: r8_trim(-60.0, 3.25), 10, {"expect_trim": 0}),
     ("r8_trim_plus65", "lock_inj_n10", lambda: r8_trim(65.0, 3.5), 10, {"expect_trim": 7}),
     ("r9_clk_coincident", "clk_coincident", lambda: corner("tt"), 10, {"coincident": None}),

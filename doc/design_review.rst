@@ -351,3 +351,14 @@ review.
        held pump's current at every corner, and the model prints the error they put on vctrl
        over the trim.
      - ``cp`` bench; ``model`` bench (hold_error_mv).
+   * - B2
+     - The extracted ring's band 0 runs 28 % under 1.0 GHz at vmid at the slow corner (715 MHz),
+       past the 8 counts that the band search allowed an end band, so every start at slow and
+       N = 10 ended in cal_fail. At fast, band 7 lies 7 % over 500 MHz at vmid, so the range
+       cannot be met near vmid at every corner on the drawn ring.
+     - blocker
+     - The band search lets an end band miss by 12 counts of 32, and acquisition moves vctrl to
+       the lock point (1.02 V at slow). The layout went from three plate columns a slice to two,
+       with shorter tracks.
+     - ``logic`` bench (band 0 at 70 % locks, at 55 % ends in cal_fail); ``model`` and ``loop``
+       benches at slow on the extracted ring.

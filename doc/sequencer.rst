@@ -573,10 +573,11 @@ Calibration failure
 cal_fail rises, with the pump and injection off and the preset on, in any of these cases:
 
 * N outside 5 to 10 when the sequence starts.
-* The band search ends on band 0 with a count more than 8 below the target (the ring is too slow
-  in every band), or on band 7 with a count more than 8 above it. The 8 counts of a 32-cycle band
-  window are the 16 counts of a 64-cycle window that the control window can correct, so a target
-  midway between an end band and its neighbour still locks.
+* The band search ends on band 0 with a count more than 12 below the target (the ring is too slow
+  in every band), or on band 7 with a count more than 12 above it. The drawn ring cannot bring
+  both ends of the range near vmid at every corner: at slow, band 0 runs 28 % under 1.0 GHz at
+  vmid and locks at 1.02 V, and at fast band 7 runs 7 % over 500 MHz. Acquisition moves vctrl to
+  such a lock point, so an end band may miss by up to 12 counts of 32.
 * The trim ends on code 0 with lead late at both measured codes, or on code 7 with lead early at
   the measured end code. The trim fails only on a sign that never changes over measured end codes.
 * Acquire or locking runs 8 windows without meeting its condition, or the settle step runs 13.

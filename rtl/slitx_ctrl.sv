@@ -52,7 +52,9 @@ module slitx_ctrl (
 
   // Counts of one window at the target frequency, and the tolerances on them
   localparam int BAND_TARGET  = 32;
-  localparam int BAND_END_MISS = 8;    // 16 counts of a 64-cycle window, scaled to 32
+  // An end band may miss by 12 of 32 counts: the drawn ring's band 0 at vmid runs 28 % under
+  // 1.0 GHz at the slow corner, and acquisition pulls vctrl up to its lock point at 1.02 V
+  localparam int BAND_END_MISS = 12;
   localparam int LOCK_TARGET  = 64;
   localparam int LEAD_HALF    = 16;    // half of the 32 lead samples of a trim window
 

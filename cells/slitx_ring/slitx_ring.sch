@@ -62,9 +62,6 @@ C {devices/lab_pin.sym} 1260 200 0 0 {name=l28 sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 1300 230 0 0 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1300 200 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {4 um a unit, RC near 15 ps} 1320 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1700 100 0 0 {name=cw_p1 m=1 value=4.5f}
-C {devices/lab_pin.sym} 1700 70 0 0 {name=l31 sig_type=std_logic lab=p1}
-C {devices/lab_pin.sym} 1700 130 0 0 {name=l32 sig_type=std_logic lab=vss}
 T {STAGE 2} 1960 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 0 0 0 {name=MP2 W=28 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 2020 -30 0 0 {name=l33 sig_type=std_logic lab=vring}
@@ -114,9 +111,6 @@ C {devices/lab_pin.sym} 3260 200 0 0 {name=l60 sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 3300 230 0 0 {name=l61 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3300 200 0 0 {name=l62 sig_type=std_logic lab=vss}
 T {4 um a unit, RC near 15 ps} 3320 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 3700 100 0 0 {name=cw_p2 m=1 value=4.5f}
-C {devices/lab_pin.sym} 3700 70 0 0 {name=l63 sig_type=std_logic lab=p2}
-C {devices/lab_pin.sym} 3700 130 0 0 {name=l64 sig_type=std_logic lab=vss}
 T {STAGE 3} 3960 -140 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 4000 0 0 0 {name=MP3 W=28 L=0.35 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 4020 -30 0 0 {name=l65 sig_type=std_logic lab=vring}
@@ -166,12 +160,6 @@ C {devices/lab_pin.sym} 5260 200 0 0 {name=l92 sig_type=std_logic lab=band2}
 C {devices/lab_pin.sym} 5300 230 0 0 {name=l93 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5300 200 0 0 {name=l94 sig_type=std_logic lab=vss}
 T {4 um a unit, RC near 15 ps} 5320 180 0 0 0.2 0.2 {}
-C {devices/capa.sym} 5700 100 0 0 {name=cw_p3 m=1 value=4.5f}
-C {devices/lab_pin.sym} 5700 70 0 0 {name=l95 sig_type=std_logic lab=p3}
-C {devices/lab_pin.sym} 5700 130 0 0 {name=l96 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1700 400 0 0 {name=cw_inj m=1 value=3f}
-C {devices/lab_pin.sym} 1700 370 0 0 {name=l97 sig_type=std_logic lab=inj}
-C {devices/lab_pin.sym} 1700 430 0 0 {name=l98 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 480 400 0 0 {name=MT1_0 W=0.42 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 500 370 0 0 {name=l201 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 460 400 0 0 {name=l202 sig_type=std_logic lab=band0}

@@ -24,8 +24,10 @@ built so far.
 The leaf cells are xschem schematics in `cells/`, and `spice/slitx_core.spice` connects them into the
 analog macro. slitx_ctrl, the start-up logic, is SystemVerilog in `rtl/` (its sequence and registers
 are in `doc/sequencer.rst`). The real-number model of the macro around slitx_ctrl and the noise budget
-are in `model/` (`doc/model.rst`). The layout, the logic's flow and the datasheet are not built yet;
-`signoff/pending` lists every part and row that is still open.
+are in `model/` (`doc/model.rst`). The ring, its injection device and its bank are drawn by a Magic
+script (`layout/slitx_ring.tcl`, described in `cells/slitx_ring/README.md`), and every bench simulates
+their extraction. The logic's flow and the datasheet are not built yet; `signoff/pending` lists every
+part and row that is still open.
 
 ## Results
 
@@ -104,8 +106,8 @@ pair. No figure here is random jitter, except the jitter estimates, which say so
 
 ## Running it
 
-You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Icarus Verilog, Verilator, Yosys with
-read_slang, Python 3 with NumPy, and `signoff`, the project's sign-off tool. Only the last line of a
+You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
+Verilator, Yosys with read_slang, Python 3 with NumPy, and `signoff`, the project's sign-off tool. Only the last line of a
 `signoff run`, `SIGNOFF PASS`, is signed off; any other verdict means some row is still open.
 
 Set up and run the closed loop at the typical corner, printing its figures:
@@ -125,8 +127,9 @@ Run the unit tests:
 make test
 ```
 
-`make netlists` writes the cell netlists to `build/xschem/`, and `make rtl` lints and synthesises
-slitx_ctrl. Any bench declared in `signoff/slitx.toml` runs alone at one corner with
+`make netlists` writes the cell netlists to `build/xschem/`, `make gds` writes the ring's GDS to
+`build/gds/`, and `make rtl` lints and synthesises slitx_ctrl. `signoff run signoff/slitx_ring.toml`
+checks the drawn ring alone (DRC, LVS, extraction and its frequency row). Any bench declared in `signoff/slitx.toml` runs alone at one corner with
 `signoff sim signoff/slitx.toml BENCH --corner tt` (or `slow`, `fast`), and CI runs
 `signoff run signoff/slitx.toml` over every corner. The longer sweeps are make targets outside CI:
 `make loop-n5 CORNER=slow` (the loop bench at N = 5, `doc/loop_n5.rst`),
@@ -146,6 +149,7 @@ settling, lock and step runs at finer step controls and prints how far each figu
 | model | block measurements at the corner (band curves, c(θ), pump, held pump, filter, LDO, arbiter, path delays), the held pump's error over the trim, then from the model: lock time from enable at N = 5 and 10, PLL-only bandwidth and peaking at N = 5 and 10, and at tt the jitter estimates |
 | loop | the same block measurements and the model's settled state, the settling run, then the lock run (lock_ps, offset_walk_ps, count, corrections, drift, spur_dbc, power_mw) and the step run (step_error_pct) |
 | osc | band frequencies over the control window, range and overlap |
+| ring | the drawn ring alone, extracted, band 0 at vring = 1.3 V (signoff/slitx_ring.toml) |
 | ripple | ring deviation for 20 mVpp at 1 MHz on the rail, at the slow corner's 1.0 GHz lock point |
 | duty | duty of every buffered output cycle at 1.0 GHz, injection on, no trim, one mismatch sample a run |
 | logic | self-checking cases of slitx_ctrl around the model: failures and cases |
@@ -174,5 +178,6 @@ circuitry, and no specification row reads them.
 - `doc/spur_drift.rst`: the spur against the drift at two trim codes, the drift budget and the lock-point check.
 - `doc/bringup.rst`: the loop's bring-up from behavioural blocks to transistors.
 - `doc/phase_noise.png`: phase noise by source, an estimate from the noise budget.
+- `doc/slitx_ring_layout.png`: the ring's layout, drawn from its GDS by `layout/plot_layout.py`.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
 - `doc/attempts/`: the recorded attempts at each row still missed.

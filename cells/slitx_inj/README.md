@@ -19,7 +19,7 @@ The replica path contains, in order:
 1. A second delay line and pulse gate identical to the injection line, with the trim fixed at code 0 and the enable tied high, and without the offset pair. With the replica at code 4 and no offset, the first alignment runs of the whole core at tt gave a skew of -169 to -73 ps over the eight codes, so the replica was moved to code 0 (see the failure note on the replica offset). The offset pair then places the codes on the lock points.
 2. A dummy injection device (nfet_01v8 1.5/0.15, drain and source at vss) and a 2.2 x 2.2 um MIM capacitor in place of the pulse route.
 3. A stretcher. A single NMOS gated by the replica pulse sets `qb` low, and a PMOS gated by `ref` clears it while `ref` is low. The stretched signal therefore keeps the pulse's leading edge and lasts until the falling edge of `ref`, about half a reference period.
-4. A copy of one ring stage on `vrep` (lvt devices, 14/0.15 and 28/0.35 um), loaded like node 1 with a next-stage gate, an injection drain and 4.5 fF of route. Its output falls with node 1's swing and slope.
+4. A copy of one ring stage on `vrep` (lvt devices, 14/0.15 and 28/0.35 um), loaded like node 1 with a next-stage gate, an injection drain and 29.9 fF of wiring (cw_vn). That is the capacitance of p1 in the drawn ring's extraction, leaving out the coupling to node 1's own MIM plates, and a unit test (tests/test_layout.py) holds cw_vn within 3 % of it. Its output falls with node 1's swing and slope.
 5. A copy of one slitx_buf level converter and its two divclk inverters, with MOFF held off and the divider's clock tap as the load. Its I2 and I3 are as wide as slitx_buf's (1.68/0.15 and 5.04/0.15 um, 1.68/0.15 and 5.0/0.15 um), so that its delay follows node 1's converter.
 6. A copy of the slitx_div output flop with D tied high. It is clocked by the converter copy and cleared while `ref` is low, so `refd` rises once per reference period and falls half a period later.
 

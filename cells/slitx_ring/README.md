@@ -32,8 +32,6 @@ An NMOS from p1 to vss, gated by inj, pulls the falling edge of p1 earlier while
 
 The ties have the minimum length of the lvt PMOS, and their width follows the plate capacitance. A tie's gate capacitance loads the node while the tie is on, and that load grows with the square of the length for a given settling time. With the width in proportion to the plate, every plate settles with the same time constant, which was about 6 ns for the 2 and 4 unit plates at tt in the band change run below. A tie to vring was not used, because its plate would swing up to 1.5 times vring and forward bias the PMOS drain into its n-well.
 
-The schematic also carries wire loads of 4.5 fF on p1, p2 and p3 and 3 fF on inj.
-
 The schematic is edited in xschem; netlist it again with `make build/xschem/slitx_ring.spice`.
 
 ## Loads
@@ -42,32 +40,44 @@ Each node must carry the same load. In the Slitx core every node drives one leve
 
 The inj net must be held at vss whenever injection is off.
 
+## Layout
+
+The ring is drawn by layout/slitx_ring.tcl, a Magic script, and `make gds` writes build/gds/slitx_ring.gds. The cell is 43.5 x 56.5 um (2458 um2). The three stages sit side by side in identical 14.5 um slices. From the bottom, each slice holds its node's MIM plates (4 units of bit 2 in one column, 2 units of bit 1 and 1 unit of bit 0 in the other), the vss rail on a p-tap strip, the NMOS row (stage NMOS, injection device or dummy, three band switches), eight met3 tracks, the PMOS row (stage PMOS and three plate ties) and the vring rail on an n-tap strip. The tracks run across all three slices in the order inj, band2, p1, band1, p2, band0, p3 and a vss shield, 0.9 um apart, so every ring node has a track of the same length between two quiet lines. Each slice taps its own node and the node before it in the same places. The MIM top plates face the node through met4, and the bottom plates sit on the switch side.
+
+![Layout of slitx_ring](../../doc/slitx_ring_layout.png)
+
+The picture is drawn from the GDS by layout/plot_layout.py (`make layout-png`).
+
+`signoff run signoff/slitx_ring.toml` checks the layout: DRC in the kit's KLayout deck and Magic's full rules, LVS against the schematic with Netgen, extraction (capacitance only), and the ring bench on the extracted netlist. The ring bench (bench/ring.py) holds vring at 1.3 V with band 0 and loads each node with its converter of slitx_buf, as in slitx_core. It read 2115 / 1640 / 2810 MHz at tt / slow / fast against the 1000 MHz limit, and the bare schematic gave 2776 / 2153 / 3673 MHz (signoff sim with --schematic), so the extracted ring runs at 0.762 / 0.762 / 0.765 of its schematic there.
+
+The extraction adds 54.7, 54.1 and 53.0 fF to p1, p2 and p3 (layout/extracted.py on build/extracted/slitx_ring.spice). About 24 fF of each is the coupling between the node's top plates and their own bottom plates, which only adds to a bank that is switched in. Of the rest, 11 to 14 fF goes to vss, 5 fF to vring and 6 to 9 fF to the band tracks. While a band bit is low its plate floats at the ring's frequency, so the bottom plates' 18 fF to the substrate still loads the node in band 0. The replica's ring-stage copy in slitx_inj carries the p1 wiring outside the bank (29.9 fF), and tests/test_layout.py holds that value and the balance of the three nodes within 3 % and 5 % of the extraction.
+
 ## Frequency
 
-The figures below come from the osc bench on the schematics of slitx_bias, slitx_ldo, slitx_ring and slitx_buf (`signoff sim signoff/slitx.toml osc --corner CORNER`). The bench drives vctrl and reads the frequency from divclk, checked against p1.
+The osc bench drives vctrl through the regulator and reads the frequency from divclk, checked against p1 (`signoff sim signoff/slitx.toml osc --corner CORNER`, and `--schematic` for the bare schematic, which no longer carries wire loads). The table compares the extracted ring with its schematic at vctrl = 0.95 V, the vmid of tt.
 
-| Band at vctrl = 0.95 V | tt (MHz) | slow (MHz) | fast (MHz) |
-|---|---|---|---|
-| 0 | 1414 | 1105 | 1902 |
-| 1 | 986 | 750 | 1368 |
-| 2 | 748 | 561 | 1058 |
-| 3 | 605 | 449 | 865 |
-| 4 | 506 | 373 | 728 |
-| 5 | 436 | 320 | 631 |
-| 6 | 382 | 279 | 555 |
-| 7 | 340 | 248 | 497 |
+| Band | tt schematic (MHz) | tt extracted (MHz) | ratio | slow schematic | slow extracted | ratio | fast schematic | fast extracted | ratio |
+|---|---|---|---|---|---|---|---|---|---|
+| 0 | 1467 | 1070 | 0.730 | 1143 | 840 | 0.735 | 1976 | 1440 | 0.729 |
+| 1 | 1011 | 812 | 0.803 | 768 | 621 | 0.809 | 1406 | 1122 | 0.798 |
+| 2 | 763 | 640 | 0.839 | 570 | 482 | 0.845 | 1080 | 900 | 0.834 |
+| 3 | 614 | 539 | 0.878 | 456 | 402 | 0.882 | 879 | 768 | 0.874 |
+| 4 | 512 | 457 | 0.893 | 377 | 338 | 0.897 | 738 | 656 | 0.889 |
+| 5 | 440 | 401 | 0.911 | 323 | 295 | 0.914 | 639 | 580 | 0.909 |
+| 6 | 385 | 355 | 0.921 | 282 | 260 | 0.923 | 561 | 515 | 0.918 |
+| 7 | 343 | 321 | 0.936 | 250 | 235 | 0.937 | 501 | 469 | 0.935 |
+
+Band 0 loses the most, because it carries no bank capacitance to dilute the wiring. On the extracted ring the osc bench gave these range figures.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
-| lowest frequency, band 7 at 0.6 V (MHz) | 32.1 | 30.6 | 43.7 |
-| highest frequency, band 0 at 1.3 V (MHz) | 2703 | 2098 | 3569 |
-| smallest band overlap (%) | 1157 | 861 | 1215 |
+| lowest frequency, band 7 at 0.6 V (MHz) | 29.3 | 27.9 | 40.4 |
+| highest frequency, band 0 at 1.3 V (MHz) | 2128 | 1654 | 2824 |
+| smallest band overlap (%) | 1433 | 1056 | 1512 |
 
-The osc bench took 6.0, 6.5 and 12.1 CPU minutes at tt, slow and fast in these runs. The plate ties slowed the ring by about 3 % in band 1 and 5 % in band 0 against the runs before them (band 1 at 0.95 V and tt went from 1014 to 986 MHz).
+The band search runs at vmid, which is 0.950 / 0.904 / 0.997 V at tt / slow / fast. At slow, band 0 runs 28 % under 1.0 GHz there, and at fast band 7 runs 7 % over 500 MHz, so the loop acquires lock points away from vmid (see the failure note "Band search fails on the extracted ring at slow"). The oscillator gain that the loop sees at its 1.0 GHz lock point is 3032 MHz/V on band 0 at 0.928 V (tt), 2354 MHz/V on band 0 at 1.019 V (slow) and 2700 MHz/V on band 2 at 0.987 V (fast), and at 500 MHz it is 1446 MHz/V on band 2 at 0.963 V (slow). These come from the band curves of the loop and model benches' block measurements on the extracted ring (signoff sim, fast ngspice).
 
-Note that an extracted ring runs at 0.45 to 0.8 of its schematic. The band overlap leaves ample room for that loss, but at the slow corner a loss of 0.45 would bring band 0 at 1.3 V down to about 940 MHz.
-
-The ring draws about 0.52 mA from vring at vmid in every band, because the frequency falls in proportion to the switched capacitance. At 1.3 V it draws about 1.5 mA, and at 0.6 V about 30 uA. These currents come from scratch runs of the ring alone with 15 fF on each node, made before the plate ties were added.
+The ring draws about 0.52 mA from vring at vmid in every band, because the frequency falls in proportion to the switched capacitance. At 1.3 V it draws about 1.5 mA, and at 0.6 V about 30 uA. These currents come from scratch runs of the ring alone with 15 fF on each node, made before the plate ties were added and before the layout.
 
 ## Injection strength
 
