@@ -66,3 +66,11 @@ run, so what is left is where the model's state lies against the transistors' lo
 converter sizes of attempt 1 the same bench read 21.5 / 14.3 / 21.7 %. The row stays in
 `signoff/pending` with its figures from the clean-clone CI.
 
+
+## On the extracted ring
+
+With the ring drawn and every bench simulating its extraction, the loop bench read 19.21 / 13.17 /
+19.72 % at tt / slow / fast (whole `signoff run` of signoff/slitx.toml, extracted ring), so the row
+is met and has left `signoff/pending`. No change to the model or the bench made this; the lock
+points moved (band 0 at 1.02 V at slow, band 0 at tt, band 2 at fast) and with them c(θ) and the
+injection strength. The margin at fast is 0.28 %, so the causes above still stand.
