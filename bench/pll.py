@@ -164,26 +164,39 @@ def folder_of(workdir, name):
     return str(folder)
 
 
-def model_state(model, params, workdir):
-    """Settled state of the model at N = 10 with injection on, its presets and the injection strength."""
-    state = model.settle(params, N, folder_of(workdir, "model_settle"))
-    state.pop("trace", None)
-    for key in ("band", "trim", "vctrl_v", "vc1_v", "skew_ps", "drift_ps"):
-        if key not in state:
-            raise BenchError(f"the model's settled state has no {key}")
+def model_state(model, params, workdir, required=True):
+    """Settled state of the model at N = 10 with injection on, its presets and the injection strength.
+
+    Where the model does not lock and the state is not required, the state is None and only the
+    figures that the parameter set alone gives come back; the model bench then still prints its
+    other figures, and its N = 10 lock row reads as not measured.
+    """
     row = correction_row(params, N * FREF / 1e6)
     k, theta_k = injection_strength(params["injection"]["theta_ps"], row)
     figures = {
-        "preset_band": int(state["band"]),
-        "preset_trim": int(state["trim"]),
-        "preset_vctrl_v": float(state["vctrl_v"]),
-        "model_drift_ps": float(state["drift_ps"]),
-        "align_theta_ps": lock_theta(params, state),
         "inj_k": k,
         "inj_k_theta_ps": theta_k,
         "inj_range_ps": float(np.max(np.abs(row))),
         "hold_error_mv": load_module("slitx_hold", MODEL_DIR / "hold.py").hold_error_mv(params),
     }
+    try:
+        state = model.settle(params, N, folder_of(workdir, "model_settle"))
+    except model.NoLock as error:
+        if required:
+            raise
+        log(f"model: {error}; the settled state's figures are not printed")
+        return None, figures
+    state.pop("trace", None)
+    for key in ("band", "trim", "vctrl_v", "vc1_v", "skew_ps", "drift_ps"):
+        if key not in state:
+            raise BenchError(f"the model's settled state has no {key}")
+    figures.update({
+        "preset_band": int(state["band"]),
+        "preset_trim": int(state["trim"]),
+        "preset_vctrl_v": float(state["vctrl_v"]),
+        "model_drift_ps": float(state["drift_ps"]),
+        "align_theta_ps": lock_theta(params, state),
+    })
     log(f"model: settled on band {state['band']}, trim {state['trim']}, vctrl {state['vctrl_v']:.4f} V, "
         f"theta {figures['align_theta_ps']:.1f} ps, drift {state['drift_ps']:.2f} ps, "
         f"injection k {k:.3f} at {theta_k:.0f} ps, held pump error over the trim {figures['hold_error_mv']:+.4f} mV")
@@ -1143,7 +1156,7 @@ def main(mode, n=N):
     log(f"{mode} bench at {corner}: N = {N}")
     params = measure_blocks(workdir, mode, workers)
     model = load_module("slitx_model_run", MODEL_DIR / "run.py")
-    state, figures = model_state(model, params, workdir)
+    state, figures = model_state(model, params, workdir, required=(mode == "loop"))
 
     # Model runs of the model bench's rows; the loop bench needs only the model's settled state and
     # step response, so its rows never fail for a model row

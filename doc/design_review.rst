@@ -306,9 +306,10 @@ review.
      - major
      - The model moved the fall that the pulse meets by the whole of c(θ); it now moves it by that
        fall's own measured advance (``doc/failures/model-met-fall.md``), and slow reads 15.3 %.
-       The step comparison misses at fast by 0.14 % (20.1 %), where the model's first cycle
-       after the step moves 6 ps further than the transistors' (``slitx:spec:model_agreement``,
-       ``settle_met_fall``).
+       On the schematic the step comparison missed at fast by 0.14 % (20.1 %), where the model's
+       first cycle after the step moved 6 ps further than the transistors'; on the extracted
+       ring it is met at every corner, with 0.28 % to spare at fast (``settle_met_fall`` keeps
+       the cause open).
      - ``loop`` bench at every corner; ``make loop-n5`` for N = 5.
    * - V5
      - The duty row was not run in CI, because every mismatch sample repeated a band search.

@@ -245,10 +245,10 @@ def settle(params, n, workdir):
     lines = simulate(image, {"n": n, "mode": 0, "limit_us": LOCK_LIMIT_US, "settle_us": SETTLE_US,
                              "trace": 1}, workdir / f"settle_n{n}.log")
     if not [line for line in lines if line.startswith("END locked")]:
-        raise ModelError(f"no lock at N = {n}")
+        raise NoLock(f"no lock at N = {n}")
     band, trim, vctrl, vc1, skew, theta, correction, freq, n_out, icp, rsel, lock = _one(lines, "STATE")
     if not lock:
-        raise ModelError(f"lock lost during the settling run at N = {n}")
+        raise NoLock(f"lock lost during the settling run at N = {n}")
     trace = [dict(zip(("t_ns", "skew_ps", "theta_ps", "correction_ps", "vctrl_v", "vc1_v"), row))
              for row in _fields(lines, "TRACE")]
     if len(trace) < 200:

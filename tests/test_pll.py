@@ -1,6 +1,7 @@
 """Model and loop bench measurements"""
 
 import math
+import types
 import sys
 from pathlib import Path
 
@@ -786,3 +787,48 @@ def test_divider_lags_pair_each_edge_with_the_fall_before_it():
     edges, lags = pll.divider_lags(falls, div)
     assert edges.tolist() == pytest.approx((falls + 450 * PS).tolist())
     assert lags == pytest.approx(np.full(5, 450 * PS), abs=1e-18)
+
+
+# The model's settled state
+
+class SettleModel:
+    """Stand-in for the model's module: settle gives a fixed state, or no lock when there is none."""
+
+    class NoLock(Exception):
+        pass
+
+    def __init__(self, state=None):
+        self.state = state
+
+    def settle(self, params, n, workdir):
+        if self.state is None:
+            raise self.NoLock(f"no lock at N = {n}")
+        return dict(self.state)
+
+
+def hold_stub(monkeypatch):
+    monkeypatch.setattr(pll, "load_module", lambda name, path: types.SimpleNamespace(hold_error_mv=lambda p: 0.02))
+
+
+def test_model_state_reads_the_settled_state(monkeypatch, tmp_path):
+    print("model state: a locked model gives its presets and the injection strength of the 1000 MHz row")
+    hold_stub(monkeypatch)
+    settled = {"band": 2, "trim": 3, "vctrl_v": 0.95, "vc1_v": 0.94, "skew_ps": 10.0, "drift_ps": 8.0}
+    state, figures = pll.model_state(SettleModel(settled), params(), tmp_path)
+    assert state["band"] == 2
+    assert figures["preset_band"] == 2 and figures["preset_trim"] == 3
+    assert figures["inj_k"] == pytest.approx(0.3)
+    # 300 + 3 x 22 ps to the pulse, less 800 ps to refd and the 10 ps skew, plus the 450 ps path
+    assert figures["align_theta_ps"] == pytest.approx(6.0)
+    assert figures["hold_error_mv"] == pytest.approx(0.02)
+
+
+def test_model_state_without_lock_fails_where_the_state_is_needed(monkeypatch, tmp_path):
+    print("model state: no lock raises for the loop bench, and leaves the presets out for the model bench")
+    hold_stub(monkeypatch)
+    with pytest.raises(SettleModel.NoLock):
+        pll.model_state(SettleModel(), params(), tmp_path)
+    state, figures = pll.model_state(SettleModel(), params(), tmp_path, required=False)
+    assert state is None
+    assert not {"preset_band", "preset_trim", "preset_vctrl_v", "model_drift_ps", "align_theta_ps"} & set(figures)
+    assert figures["inj_k"] == pytest.approx(0.3)
