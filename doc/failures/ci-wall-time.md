@@ -54,3 +54,7 @@ The next clean-clone CI ran the same loop, model, osc and ripple decks with the 
 ## Converged control
 
 The loop and model benches then moved to the converged step control, the loop bench to a lock run of 35 reference cycles and a step run side by side, and the duty bench into CI with 16 samples at every corner. A clean-clone CI with the stock ngspice and nothing else on the machine took 51 minutes: 41.3 of spec and 9.6 of faults. The loop bench took 54.5 / 52.3 / 55.5 CPU minutes at tt / slow / fast, the model bench 28.3 / 25.5 / 27.5, the osc bench 2.95 / 3.01 / 6.02, the ripple bench 5.03, and a duty sample 1.03 to 1.52. All three loop benches finished about 33 minutes into the spec phase, and the model benches and duty samples, which run at the lowest priority, filled the cores until 41 minutes. A `signoff sim` of the loop bench alone at fast took 33.7 minutes wall: 4.3 for the block measurements, 5.8 for the converter and divider starts, 6 for the settling run and 16.5 for the lock run. The rows `loop_bench_cpu`, `model_bench_cpu`, `osc_bench_cpu` and `ripple_bench_cpu` in `signoff/pending` hold the benches that stay over their CPU budgets.
+
+## Drawn ring
+
+With the extracted ring in every bench, two clean-clone CIs with the stock ngspice and nothing else on the machine took 59 minutes each. The second took 45.3 minutes of spec and 12.9 of faults. The loop bench took 49.2 / 51.1 / 51.8 CPU minutes and 30.8 / 31.5 / 28.1 minutes wall at tt / slow / fast. The model bench took 32.7 / 29.3 / 31.7 CPU minutes, the osc bench 3.48 / 3.26 / 7.25 and the ripple bench 7.32. The duty samples took 32.7 / 29.7 / 27.7 CPU minutes a corner over 16 samples. The loop benches no longer end the spec phase: the model benches and duty samples fill it for some 14 minutes after them. The run stays within the 60 minutes with about one minute to spare, so the next bench that CI gains must come with time taken out of the model bench or the duty samples.
