@@ -5,7 +5,7 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/slitx_ring.tcl
 # SLITX_GDS names the GDS to write.
 #
-# Each slice holds, from the bottom: its node's three MIM columns (4, 2 and 1 units), the vss rail on a
+# Each slice holds, from the bottom: its node's MIM units in two columns (4 of bit 2; 2 of bit 1 and 1 of bit 0), the vss rail on a
 # p-tap strip, the NMOS row (stage NMOS, injection device or dummy, three band switches), eight met3
 # tracks that run across all three slices, the PMOS row (stage PMOS, three plate ties) and the vring
 # rail on an n-tap strip. Every ring node has a track of the same length between two quiet neighbours,
@@ -148,7 +148,7 @@ for {set n 1} {$n <= $NS} {incr n} {
         set cx [expr {$X+$px+0.2}]
         r m4 [expr {$cx+0.19}] 0.69 [expr {$cx+$CAPW-0.19}] [expr {3*$CAPP+0.5+$CAPW-0.19}]
     }
-    # met4 across row 3 joins the three columns, and rises to the node track
+    # met4 across row 3 joins the two columns, and rises to the node track
     r m4 [expr {$X+0.69}] [expr {3*$CAPP+0.69}] [expr {$X+$SW-0.69}] [expr {3*$CAPP+0.5+$CAPW-0.19}]
     r m4 [expr {$X+$XNODE}] 25.0 [expr {$X+$XNODE+0.8}] [expr {[trk $node]+0.2}]
     r via3 [expr {$X+$XNODE+0.24}] [expr {[trk $node]-0.16}] [expr {$X+$XNODE+0.56}] [expr {[trk $node]+0.16}]
