@@ -71,6 +71,11 @@ THETA_PS = (-700, -560, -440, -340, -280, -230, -190, -155, -125, -100, -80, -60
 # The full rows of the tt, slow and fast corners differ from that interpolation by at most 1.0 ps.
 THETA_SKIP_PS = {500.0: (-280, -125, -80, 320, 420), 1000.0: (-125, 120)}
 
+# Axis points of a sparse row. The model bench's 500 MHz row serves only the model's lock from
+# enable at N = 5, and from these points the model gave the same lock times and settled state as
+# from the whole row at every corner (doc/ci_cost.rst). A loop bench at N = 5 measures it whole.
+THETA_SPARSE_PS = (-700, -440, -230, -100, -40, 20, 80, 160, 500)
+
 # Pump codes, and the window in which the net charge of the PFD-driven pump is read
 PUMP_CODES = (5, 10)
 PUMP_FIRST = 2e-9
@@ -348,11 +353,14 @@ def advancing_slope(theta_axis, row):
     return float(slopes[index]), float(0.5 * (theta[peak + index] + theta[peak + index + 1]))
 
 
-def measured_thetas(theta_axis, period, row_mhz, skip=None, margin=THETA_MARGIN):
+def measured_thetas(theta_axis, period, row_mhz, skip=None, margin=THETA_MARGIN, sparse=False):
     """Axis points within the row's period that get a run of their own."""
+    inside = row_thetas(theta_axis, period, margin)
+    if sparse:
+        return [theta for theta in inside if theta in THETA_SPARSE_PS]
     skip = THETA_SKIP_PS if skip is None else skip
     left_out = skip.get(float(row_mhz), ())
-    return [theta for theta in row_thetas(theta_axis, period, margin) if theta not in left_out]
+    return [theta for theta in inside if theta not in left_out]
 
 
 def row_thetas(theta_axis, period, margin=THETA_MARGIN):
@@ -1175,10 +1183,11 @@ def free_run(target, band, vctrl, state):
             "state": state}
 
 
-def injection_sweep(workers, rows, free):
+def injection_sweep(workers, rows, free, sparse_rows=()):
     """c(theta) rows from one pulse a run; returns the pulse width, the rows' frequencies and the rows.
 
-    rows holds (target MHz, band, vctrl, gain) and free the free-running runs of the rows.
+    rows holds (target MHz, band, vctrl, gain) and free the free-running runs of the rows; the rows
+    in sparse_rows run only the sparse axis points.
     """
     jobs, plan = [], []
     for (target, band, vctrl, _), run in zip(rows, free):
@@ -1188,7 +1197,7 @@ def injection_sweep(workers, rows, free):
         jobs.append(lambda name=f"replica{target:.0f}", band=band, vctrl=vctrl, edge=start, level=run["level"],
                     target=target, stop=stop, state=run["state"]:
                     injection_run(name, band, vctrl, target, stop, [edge], False, level, state))
-        for theta in measured_thetas(THETA_PS, run["period"] * 1e12, target):
+        for theta in measured_thetas(THETA_PS, run["period"] * 1e12, target, sparse=target in sparse_rows):
             edge = start + theta * 1e-12
             plan.append((target, theta, edge))
             end = kick_stop(run["falls"], edge + run["delay"], run["period"], stop)
@@ -1235,7 +1244,7 @@ def pool_map(workers, jobs):
         return [future.result() for future in futures]
 
 
-def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
+def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES, sparse_rows=()):
     """Parameter set of the corner for the given injection rows and pump codes, and key figures."""
     started = time.time()
     corner = simrun.corner()
@@ -1303,7 +1312,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
     paths["p1fall_to_div_ps"] = divider_path(results[1], results[2])
     free, ugb = results[3:-1], results[-1]
     log(f"blocks: paths, regulator and free-running rings done, {simrun.cpu_minutes():.1f} CPU minutes")
-    width, ring_mhz, correction_rows, met_rows, measured_thetas_ps = injection_sweep(workers, rows, free)
+    width, ring_mhz, correction_rows, met_rows, measured_thetas_ps = injection_sweep(workers, rows, free, sparse_rows)
 
     source = "signoff's corner header and cell netlist" if os.environ.get("SIGNOFF_NETLIST") else "a scratch header"
     params = {
@@ -1345,11 +1354,11 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
     return params, {"gain10": rows[-1][3], "current10": current10}
 
 
-def measure(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES):
+def measure(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES, sparse_rows=()):
     """Parameter set of the corner, measured on the blocks; it passes the model's check."""
     from model import params as parameter_set
 
-    return parameter_set.check(measure_all(workers, rows_mhz, pump_codes)[0])
+    return parameter_set.check(measure_all(workers, rows_mhz, pump_codes, sparse_rows)[0])
 
 
 def main():

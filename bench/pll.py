@@ -1113,19 +1113,19 @@ def step_response(lock_wave, step_wave, plan):
 # Bench
 
 def block_subset(mode):
-    """Injection rows (MHz) and pump codes that a bench reads: the model bench runs N = 5 and 10,
-    the loop bench N = 10 alone."""
+    """Injection rows (MHz), pump codes and sparse rows that a bench reads: the model bench runs
+    N = 5 and 10, with the 500 MHz row sparse, and the loop bench its own N alone."""
     if mode == "loop":
-        return (N * FREF / 1e6,), (N,)
-    return (5 * FREF / 1e6, 10 * FREF / 1e6), (5, 10)
+        return (N * FREF / 1e6,), (N,), ()
+    return (5 * FREF / 1e6, 10 * FREF / 1e6), (5, 10), (5 * FREF / 1e6,)
 
 
 def measure_blocks(workdir, mode, workers):
     blocks = load_module("slitx_blocks", simrun.ROOT / "bench" / "blocks.py")
     params_module = load_module("slitx_params", MODEL_DIR / "params.py")
-    rows_mhz, pump_codes = block_subset(mode)
+    rows_mhz, pump_codes, sparse_rows = block_subset(mode)
     log(f"blocks: measuring at {simrun.corner()} with {workers} workers")
-    params = blocks.measure(workers, rows_mhz, pump_codes)
+    params = blocks.measure(workers, rows_mhz, pump_codes, sparse_rows)
     params_module.check(params)
     path = workdir / "params.json"
     params_module.save(params, path)

@@ -295,6 +295,18 @@ def test_measured_thetas_leave_out_only_their_own_row():
     assert blocks.measured_thetas(axis, 1000, 750, skip) == [-300.0, -100.0, 0.0, 100.0, 300.0]
 
 
+def test_sparse_row_runs_its_own_points_and_reaches_both_ends():
+    period = 1e6 / 500.0
+    kept = blocks.measured_thetas(blocks.THETA_PS, period, 500.0, sparse=True)
+    inside = blocks.row_thetas(blocks.THETA_PS, period)
+    print(f"sparse 500 MHz row: {len(kept)} of {len(inside)} thetas run")
+    assert kept == [float(theta) for theta in blocks.THETA_SPARSE_PS]
+    assert kept[0] == inside[0] and kept[-1] == inside[-1]
+    straight = blocks.fill_row(blocks.THETA_PS, kept, [3.0 - 0.5 * theta for theta in kept], period)
+    assert straight[blocks.THETA_PS.index(-280)] == pytest.approx(3.0 + 140.0)
+    assert blocks.measured_thetas([-700, -100, 0, 20, 300], 2000, 1000.0, sparse=True) == [-700.0, -100.0, 20.0]
+
+
 def test_every_left_out_theta_is_filled_inside_its_row():
     for row_mhz, left_out in blocks.THETA_SKIP_PS.items():
         period = 1e6 / row_mhz

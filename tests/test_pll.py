@@ -665,9 +665,9 @@ def test_settle_deck_places_the_first_pulse(error_ps):
 
 
 def test_loop_bench_measures_the_n10_subset_alone():
-    assert pll.block_subset("loop") == ((1000.0,), (10,))
-    rows, codes = pll.block_subset("model")
-    assert rows == (500.0, 1000.0) and codes == (5, 10)
+    assert pll.block_subset("loop") == ((1000.0,), (10,), ())
+    rows, codes, sparse = pll.block_subset("model")
+    assert rows == (500.0, 1000.0) and codes == (5, 10) and sparse == (500.0,)
 
 
 # Early waveforms of the settling run
