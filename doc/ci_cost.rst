@@ -1,0 +1,108 @@
+CI cost of the benches
+======================
+
+CI runs every bench of ``signoff/slitx.toml`` at the three corners on the stock ngspice, and the
+hosts it lands on differ by up to 2.4 times in speed. This page records what each lever on that
+cost was measured to give, and which were taken. The cost of each bench in the last clean-clone CI
+is in the README, under the results.
+
+Each lever was judged by the figures it moves, against the tolerances of the step-control
+convergence study (``doc/convergence.rst``): c(θ) at 1000 MHz within k × 1 ps (0.14 to 0.22 ps on
+the extracted ring), settled θ and skew within 1 ps, settled vctrl within 17 to 20 µV, lock_ps
+within 0.3 ps, the offset within 1 ps and the spur within 0.5 dB. A figure that would move further
+was kept as it was.
+
+Pump fault on the pump's bench
+------------------------------
+
+The planted pump fault (the pump's reference diode at 2 units in place of 4) used to be caught on
+the model bench's bandwidth row, so the faults phase ran the whole model bench at three corners,
+about 90 CPU minutes, for one fault. The fault is now caught by the row ``pump_current`` of
+``signoff/slitx.toml``, the project's own, which holds the cp bench's up current at icp = 10 within
+10 to 20 µA. The bench reads 14.96, 12.12 and 18.66 µA at tt, slow and fast, and 28.7, 23.3 and
+36.0 µA on a copy with the fault's patch (``signoff sim`` of the cp bench at each corner,
+schematic). The cp bench takes about 3.4 CPU minutes a corner, most of it the PFD-driven pump's
+151.5 ns transient. Under the fault the model bench still misses bandwidth_n5 (13.2 MHz at fast),
+and the model bench keeps its own run in the spec phase.
+
+c(θ) kick runs
+--------------
+
+The model bench measures two c(θ) rows, at 500 and 1000 MHz, with one kick run for each point of
+the row. At tt these runs took 13.2 of the bench's 24.8 CPU minutes (``signoff sim`` of the model
+bench on the landed tree). Three ways to cut them were weighed on those runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Lever
+     - What it moved
+     - Taken
+   * - 500 MHz row from 9 of its 21 points (-700, -440, -230, -100, -40, 20, 80, 160 and 500 ps)
+     - Nothing that the model prints beyond 1 µV of preset vctrl and 0.001 ps of drift at
+       every corner. The row serves only the model's lock from enable at N = 5, and the lock times
+       (14.52, 14.52, 13.98 µs) and the settled state at N = 10 came out the same.
+     - Yes. A loop bench at N = 5 still measures the row whole.
+   * - 1000 MHz row with every second point of the lock region (40 ps apart)
+     - c(θ) by up to 0.54 ps at -80 ps, against 0.14 to 0.22 ps (linear interpolation, as the
+       model does); 0.13 ps with a monotone cubic, still near the tolerance
+     - No
+   * - 1000 MHz row without -340, -230, -155 and 320 ps
+     - No model figure at any corner, but c(θ) by 3.7 ps at -230 ps and 15 ps at 320 ps, near
+       the edges of the ring's period; the model would carry those errors wherever a start
+       reaches them
+     - No
+   * - Three edges read after each kick in place of five (shorter runs, about a fifth less)
+     - c(θ) by -0.07 ps at -20 ps and -0.15 ps at -100 ps at tt, because the kicked ring still
+       moves over the later edges
+     - No
+
+With the sparse 500 MHz row the model bench at tt took 19.0 CPU minutes against 22.7 for the landed
+tree, both run side by side on one host (``signoff sim`` of the model bench at tt, extracted ring),
+and printed the same figures to six digits but for preset_vctrl_v (1 µV) and model_drift_ps
+(0.001 ps). The model bench runs 32 kick and replica runs in place of 44.
+
+Lock run length
+---------------
+
+The lock run has 35 reference cycles and reads its last 20. Its offsets swing by up to 14 ps over
+the first ten cycles, while the pump's start settles, and then walk by about 0.04 ps a cycle to the
+end of the run (lock run of the loop bench at tt, landed tree). Read from the same run, a shorter
+lock run would give:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycles
+     - lock_ps
+     - offset_walk_ps
+     - offset_ps
+   * - 35 (as run)
+     - 0.831
+     - -0.825
+     - -3.697
+   * - 32
+     - 0.912
+     - -0.885
+     - -3.559
+   * - 30
+     - 1.061
+     - -0.976
+     - -3.454
+   * - 25
+     - 3.085
+     - -2.193
+     - -2.961
+
+At 32 cycles every figure stays within its tolerance, but the run is only 8 % shorter and the walk
+moves toward the 1 ps that the handoff allows, so the lock run keeps its 35 cycles.
+
+Serial chain of the loop bench
+------------------------------
+
+The loop bench's wall time is set by one chain of runs, each waiting for the one before it: the
+block measurements, the model's settled state, the converter start, the long free-running start
+and the injection-locked start beside it, the settling run, and the lock run (the step run runs
+beside it). The quiet start runs while the settling run finishes. The README gives what each part
+cost in the last clean-clone CI.
