@@ -50,7 +50,7 @@ loop-n5: netlists
 spur-drift: netlists
 	signoff sim bench/spur_drift.toml spur_drift --corner $(CORNER) --out build/signoff/spur_drift/$(CORNER)
 
-# Duty cycle under mismatch at one corner as CI runs it, 16 samples of about 1.2 CPU minutes
+# Duty cycle under mismatch at one corner as CI runs it, 16 samples of about 1.1 CPU minutes
 .PHONY: duty duty-point
 duty: netlists
 	signoff sim signoff/slitx.toml duty --corner $(CORNER)

@@ -17,11 +17,18 @@ TREF = 1 / FREF
 TARGET_MHZ = 1000.0
 
 # The free-running ring is set 1 MHz slow, so each pulse advances its edge by about 10 ps, near
-# the detuning that the trim leaves in lock. Its frequency is read from 70 ns, after the regulator
-# and converters have settled.
+# the detuning that the trim leaves in lock. Its frequency is read over the cycles after 26 ns,
+# when the preset regulator below has settled, and the run still passes the reference edge that
+# enables injection (42 ns), which the reference delay is read from. A slower bias tail still holds
+# the ring at slow up to 0.17 MHz faster than at 70 ns, which moves its worst duty by up to 0.08 %.
 DETUNE_MHZ = 1.0
 TOLERANCE_MHZ = 0.3
-VCTRL_SETTLE = 70e-9
+VCTRL_SETTLE = 26e-9
+
+# Preset the ring regulator's pass gate and compensation node this far below vdd, where they settle
+# at each corner's lock point. From the operating point they start 0.2 to 0.25 V low, and at slow
+# the ring still ran up to 1.9 MHz fast when read from 30 ns.
+PASS_GATE_V = {"tt": 0.50, "slow": 0.50, "fast": 0.54}
 
 # Reference edges start once the ring runs, and injection is enabled before the third one. Twelve
 # cycles then pass before the window, because at slow a pulse removes only about 14 % of the drawn
@@ -118,6 +125,9 @@ def circuit(band, vctrl, inject, shift=0.0, enable_at=0.0):
     the mismatch draw are the same in every run of a sample.
     """
     vdd = supply()
+    if simrun.corner() not in PASS_GATE_V:
+        raise DutyError(f"no regulator preset for corner {simrun.corner()!r}")
+    gate = vdd - PASS_GATE_V[simrun.corner()]
     first = FIRST_EDGE + shift
     enable = f"pwl(0 0 {enable_at:.6g} 0 {enable_at + 100e-12:.6g} {vdd})" if inject else "0"
     return f"""
@@ -140,6 +150,7 @@ xrepldo vdd 0 vdd ibbuf vctrl vrep slitx_ldo
 xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 {ripple.LOADS}
 {ripple.start_state(band, vctrl)}
+.ic v(xldo.lag)={gate:.5f} v(xldo.pgate)={gate:.5f}
 """
 
 

@@ -230,6 +230,22 @@ def test_reference_delay_needs_a_run_past_the_enable():
         duty.reference_delay(wave)
 
 
+# Regulator preset
+
+def test_regulator_starts_at_its_settled_gate(monkeypatch):
+    print("duty: the tt deck presets the pass gate and its compensation node 0.5 V below vdd")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    text = duty.circuit(0, 0.93, True)
+    assert ".ic v(xldo.lag)=1.30000 v(xldo.pgate)=1.30000" in text
+
+
+def test_regulator_preset_of_an_unknown_corner_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "typical")
+    with pytest.raises(duty.DutyError):
+        duty.circuit(0, 0.93, True)
+
+
 # Lock points
 
 def test_every_corner_has_a_lock_point():
