@@ -18,12 +18,18 @@ Pump fault on the pump's bench
 The planted pump fault (the pump's reference diode at 2 units in place of 4) used to be caught on
 the model bench's bandwidth row, so the faults phase ran the whole model bench at three corners,
 about 90 CPU minutes, for one fault. The fault is now caught by the row ``pump_current`` of
-``signoff/slitx.toml``, the project's own, which holds the cp bench's up current at icp = 10 within
-10 to 20 µA. The bench reads 14.96, 12.12 and 18.66 µA at tt, slow and fast, and 28.7, 23.3 and
-36.0 µA on a copy with the fault's patch (``signoff sim`` of the cp bench at each corner,
-schematic). The cp bench takes about 3.4 CPU minutes a corner, most of it the PFD-driven pump's
-151.5 ns transient. Under the fault the model bench still misses bandwidth_n5 (13.2 MHz at fast),
-and the model bench keeps its own run in the spec phase.
+``signoff/slitx.toml``, the project's own, which holds the pump bench's up current at icp = 10
+within 10 to 20 µA. The pump bench (``bench/pump.sp``) reads the up and down currents of the cp
+bench's first pump from two operating points and takes about two seconds for the three corners. It
+reads 14.96, 12.12 and 18.66 µA at tt, slow and fast, as the cp bench does, and 28.7, 23.3 and
+36.0 µA on a copy with the fault's patch (``signoff sim`` of the pump bench, schematic). Under the
+fault the model bench still misses bandwidth_n5 (13.2 MHz at fast), and the model bench keeps its
+own run in the spec phase.
+
+A first version put the row on the cp bench itself. signoff runs a deck bench in CI only where a
+row reads it, and it started the cp bench after every command bench and duty sample, so its
+3.4 CPU minutes a corner ran alone at the end of the spec phase and added 3.8 minutes of wall time
+to it (clean-clone CI of that version).
 
 c(θ) kick runs
 --------------

@@ -149,6 +149,8 @@ bpumpp 0 pctrl i = v(upp) / {vdd} * {iup} - v(dnp) / {vdd} * {idn}
 """
 
 
+PUMP_FIGURES = ["iup_ua", "idn_ua"]
+
 CP_FIGURES = ["iup_ua", "idn_ua", "match_pct", "offset_ps", "en_off_na", "charge_offset_ps", "dnx_charge_fc",
               "en_fall_fc", "en_rise_fc", "dnx_rise_fc", "dnx_fall_fc", "hold_na"]
 
@@ -223,6 +225,29 @@ def test_cp_dead_pump_fails(tmp_path):
     print("cp: a pump that gives no current")
     run = run_deck("cp", cp_standin(0, 0, 0, 0, 0), tmp_path)
     check_failed(run, "match_pct", 0, 100)
+
+
+@pytest.mark.parametrize("iup, idn", [(16e-6, 15e-6), (15e-6, 16e-6)])
+def test_pump_currents(tmp_path, iup, idn):
+    print(f"pump: up {iup * 1e6:g} uA and down {idn * 1e6:g} uA")
+    run = run_deck("pump", cp_standin(iup, idn, -0.2, 0.1, 3e-9), tmp_path)
+    check_only(run, PUMP_FIGURES)
+    assert run["iup_ua"] == pytest.approx(iup * 1e6, rel=1e-4)
+    assert run["idn_ua"] == pytest.approx(idn * 1e6, rel=1e-4)
+
+
+def test_pump_dead_reads_zero(tmp_path):
+    print("pump: a pump that gives no current reads zero, under the row's 10 uA")
+    run = run_deck("pump", cp_standin(0, 0, 0, 0, 0), tmp_path)
+    check_clean(run, PUMP_FIGURES)
+    assert abs(run["iup_ua"]) < 1e-6 and abs(run["idn_ua"]) < 1e-6
+
+
+def test_pump_without_meter_fails(tmp_path):
+    print("pump: no meter on vctrl")
+    standin = cp_standin(15e-6, 15e-6, 0, 0, 3e-9).replace("vmeter vctrl 0 0.95", "rload vctrl 0 1k")
+    run = run_deck("pump", standin, tmp_path)
+    assert not run.clean
 
 
 # Check the injector delays
@@ -672,6 +697,7 @@ def test_buf_dead_out_fails(tmp_path):
 FIGURES = [
     pytest.param("lpf", lambda: lpf_standin(57.5e3, 100e-12, 100e-12 / 150), LPF_FIGURES, id="lpf"),
     pytest.param("cp", lambda: cp_standin(16e-6, 15e-6, -0.2, 0.1, 3e-9), CP_FIGURES, id="cp"),
+    pytest.param("pump", lambda: cp_standin(16e-6, 15e-6, -0.2, 0.1, 3e-9), PUMP_FIGURES, id="pump"),
     pytest.param("inj", lambda: inj_standin(43.0 + 22.0 * np.arange(8), 117, 612, 0.012), INJ,
                  id="inj"),
     pytest.param("pfd", lambda: pfd_standin(3.3, 1.0, 80, 80, 50, 50, (0, 0, 0, 0), 0), PFD, id="pfd"),

@@ -8,7 +8,7 @@ from test_replica_supply import instances
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORE = ROOT / "spice" / "slitx_core.spice"
-DECKS = [ROOT / "bench" / name for name in ("cp.sp", "lpf.sp", "bias.sp")]
+DECKS = [ROOT / "bench" / name for name in ("cp.sp", "pump.sp", "lpf.sp", "bias.sp")]
 
 
 def symbol_pins(cell):

@@ -65,7 +65,7 @@ and step controls the text under the table gives.
 | LDO unity-gain bandwidth, 0.2 / 3 mA | 71.5 / 183.5 MHz | 45.0 / 126.1 MHz | 117.1 / 263.5 MHz | at least 40 MHz | ldo |
 | LDO phase margin, 0.2 / 3 mA | 66.0 / 58.4 deg | 64.6 / 62.5 deg | 66.6 / 54.3 deg | at least 50 deg | ldo |
 | LDO PSRR at 1 MHz, 0.2 / 3 mA | 48.4 / 45.4 dB | 46.0 / 43.0 dB | 50.0 / 46.9 dB | at least 30 dB | ldo |
-| Pump up / down current, icp = 10 (pump_current on the up current) | 14.96 / 14.98 uA | 12.12 / 12.13 uA | 18.66 / 18.69 uA | 10 to 20 uA, design value 15 uA | cp |
+| Pump up / down current, icp = 10 (pump_current on the up current) | 14.96 / 14.98 uA | 12.12 / 12.13 uA | 18.66 / 18.69 uA | 10 to 20 uA, design value 15 uA | pump, cp |
 | Pump match, middle half of the window | 0.18 % | 0.16 % | 0.17 % | at most 2 % | cp |
 | Pump charge offset, driven by slitx_pfd | +3.3 ps | -0.7 ps | +3.4 ps | at most 10 ps | cp |
 | Trim's extra down charge, one 20 ns dnx pulse | 28.6 fC | 23.0 fC | 35.7 fC | about 30 fC | cp |
@@ -159,6 +159,7 @@ settling, lock and step runs at finer step controls and prints how far each figu
 | reset | outputs of slitx_ctrl that are unknown after reset, in Icarus |
 | ldo | unity-gain bandwidth, phase margin, PSRR at 1 MHz, dropout |
 | cp | up and down currents, match, balance offset, dnx charge, edge charges and current of the held pump |
+| pump | up and down currents at icp = 10 from two operating points (the row pump_current) |
 | lpf | R1 at every N, C1 and C2 |
 | bias | bias currents, vmid, start-up with 10 us and 10 ms ramps |
 | pfd | lead threshold (skew swept in 2 ps steps), on-time, dead zone |

@@ -86,7 +86,7 @@ The testbench bench/cp.sp uses slitx_bias for ibcp and vmid and the real filter 
 
 A positive charge_offset_ps means that up wins.
 
-The row pump_current of signoff/slitx.toml, the project's own, holds iup_ua within 10 to 20 uA at every corner. The unit current is a voltage across res_high_po, so Icp moves with the resistor corner while R1 follows it and Icp x R1 holds. A mirror that is off by whole units moves Icp far outside that window, so the planted pump fault is caught here, in the pump's own bench, at every corner (28.7, 23.3 and 36.0 uA at tt, slow and fast on a copy with the fault's patch, `signoff sim` of the cp bench, schematic).
+The row pump_current of signoff/slitx.toml, the project's own, holds the up current within 10 to 20 uA at every corner. Its bench, bench/pump.sp, reads the up and down currents of the same pump, drive and filter at icp = 10 from two operating points, in seconds, and gives the same figures as iup_ua and idn_ua here. The unit current is a voltage across res_high_po, so Icp moves with the resistor corner while R1 follows it and Icp x R1 holds. A mirror that is off by whole units moves Icp far outside that window, so the planted pump fault is caught there at every corner (28.7, 23.3 and 36.0 uA at tt, slow and fast on a copy with the fault's patch, `signoff sim` of the pump bench, schematic).
 
 The held-pump figures come from the first pump. Its en falls at 66.5 ns and rises at 146.5 ns, and dnx is high from 106.5 to 126.5 ns, each edge between two up and down pulses, which go on every 10 ns as they do from the PFD during the trim. A second meter holds c1b at 0 V. The edge charges and the hold current are the charge into vctrl and c1b together, which the transfer across C1 leaves unchanged, positive when it charges vctrl. Each edge is read over its own window, less the hold current over the held part of that window. The hold current is read over two whole reference cycles with only up and dn switching. The en edges come from the pump's en switches. dnx's rising edge also carries the charge of the unit's drain, which rests about 0.2 V above vctrl while the unit idles. Over the trim's 3.2 us hold the edges and the hold current move vctrl by at most 0.012, 0.004 and 0.020 mV at tt, slow and fast (computed from these figures with C1 and C2 from the lpf bench), against the 0.1 mV that the architecture allows.
 
