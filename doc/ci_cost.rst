@@ -111,4 +111,25 @@ The loop bench's wall time is set by one chain of runs, each waiting for the one
 block measurements, the model's settled state, the converter start, the long free-running start
 and the injection-locked start beside it, the settling run, and the lock run (the step run runs
 beside it). The quiet start runs while the settling run finishes. The README gives what each part
-cost in the last clean-clone CI.
+cost in the last clean-clone CI: 26 to 28 minutes in all at each corner, of which the lock run takes
+10.4 to 11.6 and the settling run 5.0 to 6.4.
+
+Two ways to shorten it were weighed and not taken. The settling run could take the divider delay of
+the block measurements (406.6 ps at tt) in place of the long free-running start's (406.3 ps), so that
+the long start runs beside the settling run; that takes about a minute off the chain, and moves θ
+and the skew by the difference, which was not measured at slow and fast. The lock run's 35 cycles
+are above. Even with both, the chain alone would take more than 60 minutes on a host 2.64 times
+slower than the one where CI runs, so the lock and settling runs, which the proof fixes, set a
+floor under CI's wall time there.
+
+Duty samples
+------------
+
+Each duty sample makes a free run, which reads the sample's ring at the corner's nominal vctrl, and a
+locked run. The ring regulator's pass gate and compensation node now start at the voltages where
+they settle at each corner's lock point (1.30, 1.21 and 1.35 V at tt, slow and fast), so the free
+run is read over the cycles after 26 ns in place of 70 ns. Run side by side with the landed tree
+on one host, the 48 samples took 54.6 CPU minutes against 63.1, and every worst duty stayed within
+0.08 points (slow sample 1: 52.735 to 52.813 %) with every lock check met. Fewer lock cycles failed
+the lock check at slow (9 cycles: 5.01 ps), and a 20 ps step in the free run moved its reading by
+0.5 MHz, so neither was taken. The locked run is about 82 % of a sample's time points.

@@ -363,3 +363,16 @@ review.
        with shorter tracks.
      - ``logic`` bench (band 0 at 70 % locks, at 55 % ends in cal_fail); ``model`` and ``loop``
        benches at slow on the extracted ring.
+   * - V11
+     - A clean-clone CI of the drawn ring on a host of the same kind with only the stock ngspice
+       spent 2.2 to 2.4 times the CPU of the landing's own CI and ran 119 minutes. The model,
+       ripple and 15 duty runs passed their time-outs, and the pump fault failed as a fault
+       because its row had no value without it either.
+     - blocker
+     - The pump fault is caught by the row pump_current on a two-point pump bench, the model
+       bench measures its 500 MHz c(θ) row on 9 points, the duty bench presets its regulator and
+       reads its free run earlier, and every niced bench's time-out is at least 2.5 times its
+       wall time in CI (``doc/failures/ci-slow-host.md``, ``doc/ci_cost.rst``). The run still
+       does not fit 60 minutes on such a host (``ci_slow_host`` in ``signoff/pending``).
+     - ``.ci/run`` wall time, each bench's cpu_min and wall time (README cost table); the
+       ``pump`` bench under the pump fault.

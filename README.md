@@ -35,7 +35,7 @@ Every transistor figure below comes from the schematic netlists with the ring's 
 place of its schematic (the ring is the one drawn block; every other block is still its schematic),
 and every model figure from the real-number model on block measurements made on those netlists at
 the same corner. Each names its bench, and the loop, model, osc, ripple, duty, logic and reset
-figures come from the clean-clone CI of the drawn ring (59 minutes on the stock ngspice), whose runs
+figures come from the clean-clone CI of commit 76e310c (38 minutes on the stock ngspice), whose runs
 and step controls the text under the table gives.
 
 | Figure | tt | slow | fast | Limit or budget | Bench |
@@ -58,7 +58,7 @@ and step controls the text under the table gives.
 | Highest frequency, window top (fmax_mhz) | 2128 | 1654 | 2824 | at least 1000 MHz | osc |
 | Ring alone, band 0 at vring = 1.3 V (ring.fmax_mhz) | 2115 | 1640 | 2810 | at least 1000 MHz | ring |
 | Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0068 % | | at most 0.25 % | ripple |
-| Buffered duty under mismatch, worst cycle of each of 16 samples (duty_pct) | 48.13 to 51.59 % | 48.98 to 52.74 % | 47.72 to 50.52 % | 46 to 54 % | duty |
+| Buffered duty under mismatch, worst cycle of each of 16 samples (duty_pct) | 48.13 to 51.61 % | 48.97 to 52.81 % | 47.76 to 50.47 % | 46 to 54 % | duty |
 | Logic bench failures / cases | 0 / 31 | | | 0 / at least 6 | logic |
 | Unknown outputs after reset | 0 | | | 0 | reset |
 | Band 0 / band 1 at 0.95 V | 1071 / 812 MHz | 840 / 621 MHz | 1441 / 1122 MHz | | osc |
@@ -92,20 +92,69 @@ three cycles after the pump starts, and step_error_pct compares the step run les
 the model's stepped run less its unstepped run, cycle by cycle. The block measurements behind both
 runs take 2.5 ps for c(θ) and the lock band's points and 5 ps for the path delays. The settle figure
 is the drift's distance from its extrapolated final value over three 0.35 us windows. `doc/loop_n5.rst`
-holds the same bench at N = 5, outside CI.
+holds the same bench at N = 5, outside CI. The loop figures are the same to the last printed digit as
+those of the clean-clone CI of the drawn ring.
 
 The model figures come from the model bench at each corner in the same CI run, which
-measured the blocks on the same step controls and ran the model around slitx_ctrl; the
+measured the blocks on the same step controls, its 500 MHz c(θ) row on nine points
+(`doc/ci_cost.rst`), and ran the model around slitx_ctrl; the
 jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
 an assumed reference floor of -150 dBc/Hz, and count the injection path, divider, PFD, replica path
 and output buffer (`doc/model.rst`). The held pump's error comes from the model bench in the same CI run, and the cp figures from
 `signoff sim` runs of the cp bench after dnx was added to slitx_cp. The duty figures come from the
-duty bench in the same CI run, 16 mismatch samples at each corner. The osc and ripple figures come from the same CI run as the
+duty bench in the same CI run, 16 mismatch samples at each corner, with the free run read from
+26 ns on a preset regulator (each worst duty within 0.08 points of the drawn ring's CI). The osc and ripple figures come from the same CI run as the
 loop figures, the ring figure from `signoff run signoff/slitx_ring.toml` in that run, the block figures from one `signoff sim` run of each block bench at each corner (the buf figures
 with the third duty attempt's converter sizes), and the
 logic and reset figures from Icarus. `doc/crossings.rst` holds the block
 benches at the crossings of the corners (`make crossings`), run before the plate ties and the offset
 pair. No figure here is random jitter, except the jitter estimates, which say so.
+
+### Cost of a CI run
+
+The clean-clone CI behind the figures above (commit 76e310c, stock ngspice, eight cores, empty HOME)
+took 38 minutes: 2 minutes of setup, build and unit tests, 35.3 minutes for the spec phase of
+`signoff/slitx.toml`, 2.2 minutes for its faults and under a minute for `signoff/slitx_ring.toml`.
+Its tt lock run took 685 s of wall time, against 1807 s for the same run in a clean-clone CI on a
+host of the same kind that has only the stock ngspice, so that host is 2.64 times slower and would
+take about 100 minutes for this run. The 60 minutes asked of such a host are not met
+(`ci_slow_host` in `signoff/pending`).
+
+| Bench | cpu_min tt | slow | fast | Wall, minutes, tt / slow / fast | Time-out, minutes |
+|---|---|---|---|---|---|
+| loop | 44.4 | 42.6 | 46.4 | 27.7 / 26.5 / 26.9 | 100 |
+| model | 22.3 | 19.0 | 20.6 | 34.3 / 31.5 / 31.9 | 110 |
+| duty, 16 samples, summed (longest sample's wall) | 23.8 | 17.9 | 21.1 | 12.6 / 3.0 / 2.3 | 40 a sample |
+| osc | 3.59 | 3.27 | 7.46 | 10.3 / 10.0 / 13.4 | 60 |
+| ripple | | 6.34 | | 29.5 | 90 |
+| pump (deck, no cpu_min printed) | | | | under 0.01 each | signoff's own |
+| logic, reset (no corners) | 0.53, 0.004 | | | 0.54, 0.01 | signoff's own |
+| ring (`signoff/slitx_ring.toml`) | 0.13 | 0.13 | 0.14 | 0.13 / 0.13 / 0.14 | signoff's own |
+
+The benches printed 295 CPU minutes in all: 279 in the spec phase, 15.6 in the faults phase and 0.4
+for the drawn ring. The model, osc, ripple and duty benches run at nice 19 beside the loop benches,
+so their wall time is mostly waiting. Each time-out is at least 2.5 times its wall time in this run.
+
+| Fault | Bench it reruns | cpu_min tt / slow / fast | Wall, minutes |
+|---|---|---|---|
+| pump_ratio (pump mirror at 2 units of 4) | pump | deck, under 0.01 minutes a corner | 0.02 |
+| ring_slip (stage 1 PMOS at a tenth of its width) | osc | 4.78 / 6.29 / 3.99 | 2.17 |
+| sequencer_slip | logic | 0.54 | 0.55 |
+| fault_ring_via (`signoff/slitx_ring.toml`) | lvs | | 0.02 |
+
+The loop bench's wall time is one chain of runs, each waiting for the one before it. Its parts in
+the same run, in minutes of wall time:
+
+| Part | tt | slow | fast |
+|---|---|---|---|
+| Block measurements (CPU minutes) | 5.7 (12.1) | 5.7 (11.8) | 4.0 (12.5) |
+| Converter start, 9 ns | 0.37 | 0.30 | 0.37 |
+| Long free-running start, 120 ns (injection-locked start, 80 ns, beside it) | 4.38 (2.87) | 4.15 (2.56) | 3.82 (3.07) |
+| Settling run, 2.0 us (quiet start, 50 ns, during its end) | 4.98 (1.25) | 5.24 (1.16) | 6.44 (1.21) |
+| Lock run, 35 cycles (step run, 23 cycles, beside it) | 11.41 (7.31) | 10.37 (7.37) | 11.56 (7.32) |
+| Whole bench | 27.7 | 26.4 | 26.9 |
+
+`doc/ci_cost.rst` records what each lever on this cost was measured to give.
 
 ## Running it
 
@@ -179,6 +228,7 @@ circuitry, and no specification row reads them.
 - `doc/crossings.rst`: the block benches at the crossings of the corners.
 - `doc/loop_long.rst`: the whole-transistor settling run.
 - `doc/convergence.rst`: the step-control convergence study of the loop bench's runs (`make convergence CORNER=tt`) and the control each run kind should adopt.
+- `doc/ci_cost.rst`: what each lever on CI's cost was measured to give, and which were taken.
 - `doc/spur_drift.rst`: the spur against the drift at two trim codes, the drift budget and the lock-point check.
 - `doc/bringup.rst`: the loop's bring-up from behavioural blocks to transistors.
 - `doc/phase_noise.png`: phase noise by source, an estimate from the noise budget.

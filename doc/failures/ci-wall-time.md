@@ -58,3 +58,7 @@ The loop and model benches then moved to the converged step control, the loop be
 ## Drawn ring
 
 With the extracted ring in every bench, two clean-clone CIs with the stock ngspice and nothing else on the machine took 59 minutes each. The second took 45.3 minutes of spec and 12.9 of faults. The loop bench took 49.2 / 51.1 / 51.8 CPU minutes and 30.8 / 31.5 / 28.1 minutes wall at tt / slow / fast. The model bench took 32.7 / 29.3 / 31.7 CPU minutes, the osc bench 3.48 / 3.26 / 7.25 and the ripple bench 7.32. The duty samples took 32.7 / 29.7 / 27.7 CPU minutes a corner over 16 samples. The loop benches no longer end the spec phase: the model benches and duty samples fill it for some 14 minutes after them. The run stays within the 60 minutes with about one minute to spare, so the next bench that CI gains must come with time taken out of the model bench or the duty samples.
+
+## Slower host
+
+A clean-clone CI of the drawn ring on a host 2.2 to 2.4 times slower ran past its benches' time-outs after 119 minutes. That failure, its cause and its fix are in `doc/failures/ci-slow-host.md`.
