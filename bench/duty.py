@@ -20,7 +20,7 @@ TARGET_MHZ = 1000.0
 # the detuning that the trim leaves in lock. Its frequency is read over the cycles after 26 ns,
 # when the preset regulator below has settled, and the run still passes the reference edge that
 # enables injection (42 ns), which the reference delay is read from. A slower bias tail still holds
-# the ring at slow up to 0.17 MHz faster than at 70 ns, which moves its worst duty by up to 0.08 %.
+# the ring at slow up to 0.17 MHz faster than at 70 ns, which moves its worst duty by up to 0.08 points.
 DETUNE_MHZ = 1.0
 TOLERANCE_MHZ = 0.3
 VCTRL_SETTLE = 26e-9

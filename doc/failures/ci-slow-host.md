@@ -1,6 +1,6 @@
 # Benches timed out on a slower host
 
-A clean-clone run of `.ci/run` on the drawn ring's landed tree, on another host of the same kind with only the stock ngspice, failed after 119 minutes. The figures that finished were the same as those of the landing's own CI, but that host spent 2.2 to 2.4 times the CPU minutes on each bench (the loop bench 114 / 111 / 123 CPU minutes at tt / slow / fast against 49.2 / 51.1 / 51.8, and 1807 s of wall time for the tt lock run). The model bench at all three corners passed its 75-minute time-out, the ripple bench its 45 minutes, and 15 of the 48 duty samples their 15 minutes. The planted pump fault failed as a fault, because bandwidth_n5 had no value without it either.
+A clean-clone run of `.ci/run` on the drawn ring's landed tree, on another host of the same kind with only the stock ngspice, failed after 119 minutes. The figures that finished were the same as those of the landing's own CI, but that host spent 2.2 to 2.4 times the CPU minutes on each bench (the loop bench 114 / 111 / 123 CPU minutes at tt / slow / fast against 49.2 / 51.1 / 51.8, and 1807 s of wall time for the tt lock run). The model bench at all three corners ran past its 75-minute time-out, the ripple bench past its 45 minutes, and 15 of the 48 duty samples past their 15 minutes. The planted pump fault failed as a fault, because bandwidth_n5 had no value without it either.
 
 ## Cause
 
