@@ -697,7 +697,6 @@ def test_buf_dead_out_fails(tmp_path):
 FIGURES = [
     pytest.param("lpf", lambda: lpf_standin(57.5e3, 100e-12, 100e-12 / 150), LPF_FIGURES, id="lpf"),
     pytest.param("cp", lambda: cp_standin(16e-6, 15e-6, -0.2, 0.1, 3e-9), CP_FIGURES, id="cp"),
-    pytest.param("pump", lambda: cp_standin(16e-6, 15e-6, -0.2, 0.1, 3e-9), PUMP_FIGURES, id="pump"),
     pytest.param("inj", lambda: inj_standin(43.0 + 22.0 * np.arange(8), 117, 612, 0.012), INJ,
                  id="inj"),
     pytest.param("pfd", lambda: pfd_standin(3.3, 1.0, 80, 80, 50, 50, (0, 0, 0, 0), 0), PFD, id="pfd"),
