@@ -1,0 +1,335 @@
+Slitx datasheet
+===============
+
+Slitx is an injection-locked ring PLL for SKY130 at 1.8 V. It multiplies a 100 MHz reference by an
+integer N from 5 to 10 and gives a 500 MHz to 1.0 GHz transmit clock for a serializer. A charge-pump
+PLL holds the free-running frequency of a three-inverter ring, and a short pulse made from each
+reference edge turns on an NMOS in parallel with the pull-down of the first stage, so the ring's
+edge is pulled back into line once per reference cycle. You receive it as an analog macro
+(slitx_core), its start-up logic in synthesisable SystemVerilog (slitx_ctrl), and a real-number
+model of the macro for top-level simulation. The document Integrating Slitx tells you how to place,
+connect and bring it up.
+
+Features
+--------
+
+* Output of 500 MHz to 1.0 GHz from a 100 MHz reference, N = 5 to 10, into 100 fF.
+* Injection-assisted, PLL-only and reference bypass modes, chosen in one register.
+* Start-up with band search and delay trim run by slitx_ctrl, lock within 15.4 us of enable in the
+  model at every corner.
+* Ring on its own regulator, one 1.8 V supply.
+* Lock, sticky loss of lock, calibration failure and the found band and trim readable over an 8-bit
+  register bus on a 50 MHz clock.
+* Overrides for the band, the delay trim and the pump current.
+
+Where the figures come from
+---------------------------
+
+Unless a row says otherwise, every figure here comes from the clean-clone CI of 76e310c, which is
+the signoff run of ``signoff/slitx.toml`` at the tt, slow and fast corners on the stock ngspice. The
+source column names the bench and says what was simulated:
+
+* *model* is the real-number model around slitx_ctrl, on block measurements that the same bench made
+  at the same corner.
+* *transistors* is the schematic netlists of every block, with the ring's extracted layout in place
+  of its schematic. The ring, its injection device and its bank are the only drawn block.
+* *estimate* is the noise budget, built from .noise and the ring's impulse sensitivity. ngspice
+  simulates no device noise in a transient, so no figure here is a simulated random jitter.
+
+.. csv-table:: Corners
+   :header: Corner, Process, vdd, Temperature, Resistors and capacitors
+
+   tt, tt, 1.80 V, 27 °C, typical
+   slow, ss, 1.71 V, 105 °C, high
+   fast, ff, 1.89 V, −40 °C, low
+
+Blocks
+------
+
+.. csv-table::
+   :header: Block, Function, Netlist
+   :widths: 14, 64, 22
+
+   slitx_bias, "Pump unit current, regulator and buffer bias, vmid of about 0.95 V with its preset buffer", schematic
+   slitx_inj, "Reference inverter, delay line with the 3-bit trim, pulse gate and driver into the injection device, and the replica path to refd", schematic
+   slitx_pfd, "Tristate PFD with the lead arbiter", schematic
+   slitx_cp, "Current-steering pump with replica amplifier, Icp = icp × 1.5 uA, the trim's extra down pulse (dnx) and the preset", schematic
+   slitx_lpf, "Series R1 C1 with shunt C2, R1 = 57.5 kOhm / rsel", schematic
+   slitx_ldo, "Two-stage regulator, unity gain from vctrl to the ring supply vring (a second copy supplies the replica)", schematic
+   slitx_ring, "Three stages, injection NMOS on node 1, eight bands of MIM capacitors on every node", drawn and extracted
+   slitx_div, "TSPC divider, N = 5 to 10", schematic
+   slitx_buf, "Level converters on the three ring nodes, divider clock, bypass mux and output chain", schematic
+   slitx_ctrl, "Registers, sequencer, frequency counter, lead accumulator, reference monitor", SystemVerilog
+
+The reference drives the injector and, through the replica path, the PFD as refd. The divider's
+output div closes the loop at the PFD and also goes to slitx_ctrl, which counts it against the
+reference. The PFD's lead output tells slitx_ctrl which of refd and div came first. vctrl, vring and
+vmid stay inside the macro.
+
+Pins of slitx_core
+------------------
+
+The pins are listed in the order of the subcircuit. Every logic input other than ref is a 1.8 V
+level from slitx_ctrl, and every code input is static while the loop runs.
+
+.. csv-table::
+   :header: Pin, Direction, Domain, Description
+   :widths: 18, 10, 14, 58
+
+   vdd, supply, , 1.8 V supply of every block
+   vss, supply, , Ground
+   ref, in, reference, "100 MHz reference. Also passed to out in bypass."
+   rstb, in, clk_sys, "Divider reset, active low"
+   "en_bias, en_ldo", in, clk_sys, "Bias and regulator enables"
+   en_cp, in, clk_sys, "Pump enable. Low holds the pump with both currents in its dummy branch."
+   preset, in, clk_sys, "Drives vctrl and C1 to vmid with R1 bypassed"
+   en_inj, in, clk_sys, "Injection enable"
+   en_buf, in, clk_sys, "Level converters and output enable. Low holds out low."
+   bypass, in, clk_sys, "Selects ref at out"
+   dnx, in, clk_sys, "One extra down charge on C1, one clk_sys cycle wide"
+   n3 to n0, in, clk_sys, "Divide ratio, 5 to 10"
+   r3 to r0, in, clk_sys, "R1 select (rsel of slitx_ctrl)"
+   icp3 to icp0, in, clk_sys, "Pump current code"
+   band2 to band0, in, clk_sys, "Ring band, 0 is the fastest"
+   trim2 to trim0, in, clk_sys, "Injection delay trim, a higher code delays the pulse"
+   out, out, ring, "Buffered clock into 100 fF"
+   div, out, div, "Divider output, 100 MHz in lock"
+   lead, out, reference, "High when refd came before div in the last comparison"
+
+Ports of slitx_ctrl
+-------------------
+
+Every output except cfg_rdata comes straight from a flop on clk_sys.
+
+.. csv-table::
+   :header: Port, Direction, Domain, Description
+   :widths: 26, 10, 14, 50
+
+   clk_sys, in, , "50 MHz chip clock, asynchronous to the reference"
+   rst_n, in, async, "Reset, active low, released through a synchroniser in each domain"
+   refclk, in, reference, "The reference, from the same net as the macro's ref"
+   div, in, div, "From the macro's div"
+   lead, in, reference, "From the macro's lead"
+   "cfg_addr[2:0], cfg_wdata[7:0], cfg_we", in, clk_sys, "Register write, taken on the rising edge of clk_sys"
+   cfg_rdata[7:0], out, clk_sys, "Read data, decoded from cfg_addr without a flop"
+   "en_bias, en_ldo, en_cp, preset, en_inj, en_buf, bypass, rstb, dnx", out, clk_sys, "To the macro's pins of the same name"
+   "n[3:0], rsel[3:0], icp[3:0], band[2:0], trim[2:0]", out, clk_sys, "To n, r, icp, band and trim of the macro"
+   "lock, lol, cal_fail", out, clk_sys, "Lock, sticky loss of lock, calibration failure"
+
+Registers
+---------
+
+The bus is eight 8-bit registers. Unlisted bits read as zero and ignore writes.
+
+.. csv-table::
+   :header: Address, Register, Bits, Field, Reset, Access, Description
+   :widths: 8, 10, 6, 12, 7, 12, 45
+
+   0, CTRL, 0, enable, 0, read/write, "Starts the sequence when set, turns everything off when cleared"
+   , , 2:1, mode, 0, read/write, "0 injection-assisted, 1 PLL-only, 2 reference bypass (3 acts as 2)"
+   , , 3, restart, 0, write, "Forces a restart where a mode change would keep lock. Reads 0."
+   1, DIV, 3:0, n, 10, read/write, "Divide ratio, 5 to 10"
+   2, ICP, 3:0, icp, 10, read/write, "Pump code used while the override is set"
+   , , 7, override, 0, read/write, "When clear, icp follows N"
+   3, BAND, 2:0, band, 4, read/write, "Band used while the override is set. The band search is then skipped."
+   , , 7, override, 0, read/write,
+   4, TRIM, 2:0, trim, 4, read/write, "Trim used while the override is set. The kick and the trim search are then skipped."
+   , , 7, override, 0, read/write,
+   5, STATUS, 0, lock, 0, read,
+   , , 1, lol, 0, "read, write clears", "Set when a held lock is lost. Any write to STATUS clears it."
+   , , 2, cal_fail, 0, read,
+   , , 3, ref_missing, 1, read, "No reference edge seen by the monitor"
+   , , 7:4, state, 0, read, "Sequencer state, see below"
+   6, RESULT, 2:0, band found, 0, read, "Band chosen by the last band search"
+   , , 3, valid, 0, read, "Cleared when a sequence starts"
+   , , 6:4, trim found, 0, read, "Trim chosen by the last trim search"
+   , , 7, valid, 0, read, "Cleared when a sequence starts"
+   7, COUNT, 7:0, count, 0, read, "Count of the last counter window, 255 when higher"
+
+STATUS reads 0x08 after reset (state off, reference missing) and 0x81 in lock. A write to CTRL, DIV,
+ICP, BAND or TRIM while enabled restarts the sequence from regulator up and clears cal_fail. The one
+exception is a write that changes the mode from injection-assisted to PLL-only while locked, with
+restart clear. It only turns injection off, and lock stays up.
+
+Start-up sequence
+-----------------
+
+slitx_ctrl runs the steps below after you set enable. Frequency decisions use counter windows of the
+divider output against the reference. A window of W reference cycles counts W div edges when the
+ring runs at exactly N × 100 MHz. The durations are those of the shortest sequence, in which every
+step ends at its first chance. They come from the logic bench on the typed parameter sets (Start-up
+sequence and modes, section Normal operation).
+
+.. csv-table::
+   :header: Code, State, What it does, "Injection-assisted (us)", "PLL-only (us)"
+   :widths: 6, 14, 56, 12, 12
+
+   0, off, "Everything off, divider in reset", , 
+   1, regulator up, "Bias and regulators on, preset takes C1 to vmid, pump and injection off (70 clk_sys cycles)", 1.40, 1.40
+   2, band search, "Binary search over band[2:0] at vmid on 32-cycle windows, then one window on the neighbouring code", 2.16, 2.16
+   3, acquire, "Pump on at the N = 10 values of R1 and Icp until a window is within one count", 0.84, 0.84
+   4, settle, "Five more windows at the N = 10 values, then one at the programmed N's values", 5.04, 0.84
+   5, kick, "One extra down pulse (dnx), so the ring runs slow by a known amount", 0.08,
+   6, trim, "Pump held, injection on, binary search over trim[2:0] for the code where lead changes sign", 3.28,
+   7, locking, "Pump on, two windows in a row within one count raise lock", 1.68, 1.68
+   8, locked, "Windows back to back. A miss by two counts is loss of lock.", ,
+   9, reference wait, "Reference missing. Preset on, pump and injection off, no timer running.", ,
+   10, calibration failed, "Preset on, pump and injection off, waits for a register write", ,
+   11, bypass, "Ring and regulator off, reference at out", ,
+   , , "Total from the write to CTRL, with the first output flop", 14.52, 6.96
+
+The lock time that the specification limits is measured by the model bench at each corner.
+
+.. csv-table:: Lock from enable, band search and trim included
+   :header: Condition, tt, slow, fast, Unit, Source
+   :widths: 40, 10, 10, 10, 8, 22
+
+   "N = 5, injection-assisted", 14.52, 14.52, 13.98, us, "model bench, model"
+   "N = 10, injection-assisted", 14.52, 15.36, 14.52, us, "model bench, model"
+
+The specification's limit is 20 us, and the sequence was budgeted at 15 us. At slow and N = 10 the
+acquire step took two lock windows instead of one, which puts that case 0.84 us over the shortest
+sequence and 0.36 us over the budget. Band 0 runs well under 1.0 GHz at vmid there, so acquisition
+has to pull vctrl from 0.904 to 1.019 V. The step count was read from a rerun of the model on the
+same run's slow parameter set with the sequencer's state traced, which locked at the same time.
+
+Modes
+-----
+
+You select the mode in CTRL bits 2:1 with enable set.
+
+Injection-assisted (mode 0) is the normal mode. The sequence runs in full, and the locked loop keeps
+injection on with the trim code that the search found.
+
+PLL-only (mode 1) skips the kick and the trim and never turns injection on. The loop is then a plain
+charge-pump PLL with the bandwidth and peaking given below, its jitter estimate is higher, and the
+shortest sequence locks 7.56 us sooner. Changing from mode 0 to mode 1 while locked keeps lock.
+
+Reference bypass (mode 2) turns off the bias, the regulators and the ring, and the output buffer
+passes the reference to out. The reference monitor is ignored in bypass.
+
+The band, trim and pump overrides work in modes 0 and 1. A band override skips the band search, and
+a trim override skips the kick and the trim search.
+
+Electrical characteristics
+--------------------------
+
+Figures at 1.0 GHz are at N = 10 with injection on after the trim, unless the condition says
+otherwise.
+
+.. csv-table::
+   :header: Parameter, Condition, tt, slow, fast, Unit, Source
+   :widths: 24, 22, 9, 9, 9, 6, 21
+
+   Lowest frequency, "any band, vctrl 0.6 V", 29.3, 27.9, 40.4, MHz, "osc, transistors"
+   Highest frequency, "any band, vctrl 1.3 V", 2128, 1654, 2824, MHz, "osc, transistors"
+   Least overlap of adjacent bands, vctrl 0.6 to 1.3 V, 1433, 1056, 1512, %, "osc, transistors"
+   Band 0 / band 7 frequency, vctrl 0.95 V, 1071 / 321, 840 / 235, 1441 / 469, MHz, "osc, transistors"
+   "Lock point, 1.0 GHz", band and vctrl, "0, 0.927", "0, 1.019", "2, 0.987", V, "model bench, transistors"
+   "Lock point, 500 MHz", band and vctrl, "3, 0.925", "2, 0.963", "6, 0.940", V, "model bench, transistors"
+   Oscillator gain at the 1.0 GHz lock point, , 3046, 2354, 2704, MHz/V, "model bench, transistors"
+   "PLL-only -3 dB bandwidth", N = 5 / N = 10, 6.18 / 5.45, 7.06 / 3.94, 5.48 / 5.01, MHz, model bench
+   PLL-only peaking, N = 5 / N = 10, 0.24 / 0.44, 0.18 / 0.46, 0.31 / 0.59, dB, model bench
+   "Integrated jitter, 10 kHz to 50 MHz", injection on / PLL-only, 3.03 / 3.89, , , ps rms, "model bench, estimate"
+   "Divider-to-reference offset, peak to peak", "last 20 of 35 cycles, noiseless", 0.83, 0.04, 0.84, ps, "loop lock run, transistors"
+   Reference spur, , −37.5, −40.7, −36.7, dBc, "loop lock run, transistors"
+   Ring drift per reference cycle held by injection, , 11.4, 9.2, 7.4, ps, "loop lock run, transistors"
+   Supply power, locked, 6.54, 5.76, 8.43, mW, "loop lock run, transistors"
+   Model against transistors after a 30 ps reference step, largest per-cycle difference, 19.2, 13.2, 19.7, % of step, "loop step run, transistors and model"
+   Ring frequency deviation, "20 mVpp, 1 MHz on vdd", , 0.0068, , %, "ripple, transistors"
+   "Output duty, worst cycle of each sample", "16 mismatch samples, no trim", 48.1 to 51.6, 49.0 to 52.8, 47.8 to 50.5, %, "duty, transistors"
+   "Output edges, 20 to 80 %", "rise / fall, 100 fF", 71 / 50, 94 / 71, 54 / 36, ps, "loop lock run, transistors (1)"
+   Pump up current, "icp 10, 0.95 V", 14.96, 12.12, 18.66, uA, "pump, transistors"
+   Pump charge offset under slitx_pfd, icp 10 / icp 5, +3.8 / −21.7, +0.3 / −41.0, +2.5 / −13.0, ps, "model bench, transistors"
+   PFD on-time at zero skew, , 357, 503, 261, ps, "model bench, transistors"
+   Lead threshold, skew div − refd, −0.94, −0.94, −0.31, ps, "model bench, transistors"
+   R1, N = 5 / N = 10, 11.51 / 5.75, 13.60 / 6.80, 9.61 / 4.81, kOhm, "model bench, transistors"
+   C1 / C2, , 101.3 / 0.669, 112.2 / 0.755, 89.9 / 0.586, pF, "model bench, transistors"
+   Regulator unity-gain bandwidth, at the 1.0 GHz lock point's load, 91.6, 63.6, 167.4, MHz, "model bench, transistors"
+   Injection pulse width, , 108, 127, 100, ps, "model bench, transistors"
+   "Reference to pulse delay, trim 0 to 7", , 398 to 553, 536 to 683, 303 to 459, ps, "model bench, transistors"
+   Trim code found, N = 10, 1, 3, 1, , model bench
+   Held pump's error on vctrl over the trim, , −0.013, −0.008, +0.019, mV, model bench
+
+The regulator loads at the 1.0 GHz lock point are 0.509, 0.588 and 0.833 mA at tt, slow and fast.
+The offset figure is the lock figure of a noiseless transient. It shows how still the loop sits, and
+it is not random jitter. The jitter figures are estimates of the noise budget, which counts the
+ring, regulator, R1, pump, injection path, divider, PFD, replica path and output buffer, with the
+reference taken as a flat floor of −150 dBc/Hz. It leaves out noise on vdd. The budget's largest
+terms at tt with injection on are R1 (2.29 ps), the pump (1.30 ps), the regulator (1.11 ps) and the
+ring (0.97 ps).
+
+(1) The output edges were read from the lock run's saved waveform by a one-off script, not by a
+bench of the project, and no row judges them.
+
+At 500 MHz the loop bench has been run outside CI at N = 5 (``make loop-n5``, schematic ring, not
+the extracted one), which gave a spur of −45.3, −45.2 and −42.1 dBc and a power of 5.73, 4.55 and
+7.25 mW at tt, slow and fast.
+
+Power
+-----
+
+The macro draws 6.54 mW at 1.0 GHz and tt from the 1.8 V supply, locked with injection on, into the
+100 fF load (loop lock run, transistors). That is the only operating point at which CI measures
+power. Power in PLL-only mode, in bypass, during start-up and with the macro disabled has not been
+simulated.
+
+Area
+----
+
+Only the ring, its injection device and its bank are drawn. That cell is 43.5 × 56.5 um (2458 um²,
+the ``slitx_ring.area_um2`` figure of the same CI's run of ``signoff/slitx_ring.toml``, which also
+passed DRC, LVS and extraction). The rest of the macro is not drawn, so its area, outline and pin
+positions are not known yet.
+
+Open items
+----------
+
+These are the items that the project's pending list holds as not met, not built or not yet checked.
+Figures give tt / slow / fast where three are listed, and name their run.
+
+.. csv-table::
+   :header: Item, Status, Best figure and run, What is open
+   :widths: 18, 10, 36, 36
+
+   "route, setup_slow, hold_slow, setup_fast, hold_fast", not built, , "The OpenROAD flow script of slitx_ctrl"
+   long_settling_run, open, "Not run since the loop bench took its two-run form", "The whole-transistor settling run (make loop-long) stops short of four settling time constants"
+   loop_settle, unmet, "4.1 / 1.2 / 0.9 % (loop settling run, clean-clone CI)", "The settling run's drift is still more than 2 % from its final value after 2.0 us"
+   loop_handoff_walk, open, "−0.83 / +0.02 / +0.85 ps (loop lock run, clean-clone CI)", "The lock run's offset walk is inside 1 ps but near it"
+   block_runs_timestep, open, "Band points 0.07 to 0.14 % (make convergence)", "The 500 MHz c(θ) row has no half-step run of its own"
+   band_run_settling, open, "0.04 % over a band window (make convergence)", "The band runs read a ring still drifting by about 0.005 % a nanosecond"
+   settle_run_timestep, open, "θ moves 2.1 ps from 1 to 0.5 ns at tt (make convergence)", "No step limit of the settling run holds under halving"
+   converter_settling, open, "1 to 2 ps over the lock run at tt (loop bench)", "The level converters settle over about 40 ns, so the divider's delay is extrapolated"
+   trim_onset_range, open, "Codes 5 / 1, 6 / 3, 3 / 1 at N = 5 / 10 (model bench)", "The trim ends one code from the end of its range at tt N = 10 and slow N = 5"
+   settle_end_measured, open, "14.52 us to lock in the logic bench, 15.36 us at slow N = 10 (model bench, clean-clone CI)", "The settle step is a fixed run of windows, not a measured condition"
+   noise_budget_sources, open, "3.03 ps rms estimate (model bench, clean-clone CI)", "vdd noise is not counted and the reference is an assumed floor"
+   jitter_gain_stretch, "unmet, stretch", "2.15 dB estimate against 3 dB (model bench, clean-clone CI)", "PLL-only is not 3 dB worse than injection-assisted in the estimate"
+   model_preset_source, open, , "The model's preset is a budget source, not a measured one"
+   model_out_clock, open, , "The model's out has the ring's frequency but not its phase"
+   pump_balance_offset, unmet, "−21.7 / −41.0 / −13.0 ps at icp 5 (model bench, clean-clone CI)", "The pump's charge offset exceeds 10 ps at icp 5 and at the window's ends"
+   pfd_on_time_slow, unmet, "503 ps at slow (model bench, clean-clone CI)", "Over the 500 ps budget"
+   pfd_threshold_mismatch, unmet, "About 10 ps rms at tt (ten scratch samples)", "No mismatch row of the lead threshold is run yet"
+   inj_lsb_slow, unmet, "19.7 to 25.5 ps at slow (inj bench)", "Trim steps outside 20 to 25 ps"
+   vmid_preset_time, unmet, "2.3 us at tt (bias bench)", "The preset needs longer than the 1.4 us regulator-up step"
+   crossing_bias_slow_cold, unmet, "8.98 us (bias bench, make crossings)", "Preset time at ss, 1.71 V, −40 °C"
+   crossing_bias_preset, unmet, "1.60, 2.14, 2.29 us (bias bench, make crossings)", "Preset time at three other crossings"
+   crossing_cp_slow_cold, unmet, "−10.0 ps (cp bench, make crossings)", "Charge offset at slow and cold"
+   crossing_cp_fast_hot_low, unmet, "−14.4 ps (cp bench, make crossings)", "Charge offset at ff, 1.71 V, 105 °C"
+   crossing_inj_slow_cold, unmet, "35.1 ps trim step, 166.5 ps pulse (inj bench, make crossings)", "Trim step and pulse width at slow and cold"
+   crossing_inj_fast_hot_low, unmet, "16.4 ps trim step (inj bench, make crossings)", "Trim step at fast and hot at low supply"
+   crossing_inj_ss_rclow, unmet, "19.7 to 25.5 ps (inj bench, make crossings)", "Trim steps at ss with low passives"
+   crossing_osc_slow_cold, unmet, "Not measured", "The osc bench stops at band 0, 0.6 V at slow and cold"
+   crossing_osc_passives, not run, , "The osc bench at ss with low passives and ff with high passives"
+   osc_bench_cpu, unmet, "7.46 CPU minutes at fast (clean-clone CI)", "Over the bench's 5-minute budget"
+   model_bench_cpu, unmet, "22.3 / 19.0 / 20.6 CPU minutes (clean-clone CI)", "Over the bench's 10-minute budget"
+   ripple_bench_cpu, unmet, "6.34 CPU minutes (clean-clone CI)", "Over the bench's 5-minute budget"
+   loop_bench_cpu, unmet, "44.4 / 42.6 / 46.4 CPU minutes (clean-clone CI)", "Over the bench's 30-minute budget"
+   ci_slow_host, unmet, "38 minutes here, about 100 on a 2.64 times slower host (clean-clone CI)", "Over the 60 minutes asked of such a host"
+   drift_budget, open, "−36.7 dBc at fast, 7.4 ps drift (loop lock run, clean-clone CI)", "The spur against drift budget has not been measured on the extracted ring"
+   divider_path_theta, open, "1.9 ps at slow to 3.3 ps at fast (convergence study, schematic)", "The divider's delay moves with the pulse's timing, and the model takes one delay"
+   settle_met_fall, open, "2.0 against 12.2 ps at θ = −20 ps, slow (convergence study, schematic)", "The settling run's behavioural ring moves the met fall by c(θ)"
+   replica_supply_offset, open, "3 to 8.1 mV (scratch copies of the ldo bench)", "vrep sits above vring"
+   replica_vctrl_coupling, open, "0.57 to 0.73 mV at fast (scratch whole-core runs)", "vctrl's 100 MHz component grew with the replica's follower"
+   vctrl_follower_load, open, "0.36 pF beside C2 of 0.66 pF at tt", "Neither the model nor the filter bench counts the follower's gate load"
+   ring_drift_outside_ci, open, "0.00061 % at slow band 6 (make ring-drift)", "The ring's period stability is checked outside CI and not at fast"
+   ring_figures_before_ties, open, , "The ring's injection strength and supply currents in its cell notes predate the plate ties"
