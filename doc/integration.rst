@@ -24,7 +24,7 @@ Place slitx_ctrl within about 200 um of the macro's div and lead pins.
    div, macro, slitx_ctrl div, "30 fF of route (200 um) and two kit flop clock pins, one of them the PFD's"
    lead, macro, slitx_ctrl lead, "30 fF of route (200 um) and one logic input"
    out, macro, serializer, "100 fF in total, route included"
-   "codes, enables, rstb", slitx_ctrl, macro, "Static logic levels, no timing limit beyond one clk_sys cycle"
+   "codes, enables, rstb", slitx_ctrl, macro, "Change on clk_sys edges. Benches drive them with 100 ps edges, and none times them against each other."
    dnx, slitx_ctrl, macro, "One clk_sys cycle wide, kept that width"
 
 div needs the most care. Its edge reaches the PFD through the same net that goes to slitx_ctrl, and
