@@ -70,7 +70,7 @@ Pins of slitx_core
 ------------------
 
 The pins are listed in the order of the subcircuit. Every logic input other than ref is a 1.8 V
-level from slitx_ctrl, and every code input is static while the loop runs.
+level from slitx_ctrl, and the codes change only at the steps of the start-up sequence.
 
 .. csv-table::
    :header: Pin, Direction, Domain, Description
