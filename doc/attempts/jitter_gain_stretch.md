@@ -15,7 +15,7 @@ The sources on the control path dominate both totals. On the schematic at tt (th
 | Reference (assumed floor) | 0.247 | 0.184 | -2.56 |
 | All others | 0.20 together | | |
 
-Every one of these reaches the output as a walk of the ring, which injection and the PLL correct together through 1 / (1 + G + I). Injection removes a share k of the ring's error each reference cycle, so its correction crosses unity near k fref / 2 pi. With k = 0.218 at tt (inj_k of the model bench in the same CI) that is about 3.5 MHz, below the PLL's own bandwidth of 5.45 MHz at N = 10, so injection widens the correction by less than a factor of two and the in-band sources fall by 2 to 2.7 dB. This is an estimate from the recorded figures, and how large k would have to be for 3 dB has not been computed. The extracted ring lowered the gain from 2.33 to 2.15 dB without any change aimed at it.
+R1, the pump, the regulator and the ring reach the output as a walk of the ring, which injection and the PLL correct together through 1 / (1 + G + I). Injection removes a share k of the ring's error each reference cycle, so its correction crosses unity near k fref / 2 pi. With k = 0.218 at tt (inj_k of the model bench in the same CI) that is about 3.5 MHz, below the PLL's own bandwidth of 5.45 MHz at N = 10, so injection widens the correction by less than a factor of two and the in-band sources fall by 2 to 2.7 dB. This is an estimate from the recorded figures, and how large k would have to be for 3 dB has not been computed. The extracted ring lowered the gain from 2.33 to 2.15 dB without any change aimed at it.
 
 ## Attempts
 
