@@ -1,0 +1,33 @@
+# Settling of the level converters
+
+The level converters of slitx_buf and the converter copy in slitx_inj take the ring's swing at vring up to vdd through a coupling node and an inverter with a feedback resistor. After a start their coupling nodes settle over about 40 ns, and until then the delay from the fall of p1 to div moves by tens of picoseconds. The loop bench therefore extrapolates the divider's delay and each node's final mean from a 120 ns free-running start, presets the nodes from it, and takes the delay of an injected fall from an injection-locked start beside it. The model takes the block measurements' p1fall_to_div_ps, which is that of a free-running fall. The row is open because the model's figure is not the injected fall's.
+
+In the clean-clone CI of 76e310c (loop bench, extracted ring, stock ngspice) the delays were as follows.
+
+| Corner | Free-running fall, settled (ps) | Injected fall (ps) | Parameter set (ps) |
+|---|---|---|---|
+| tt | 406.3 | 398.0 | 406.6 |
+| slow | 501.7 | 503.2 | 502.1 |
+| fast | 322.2 | 322.6 | 322.5 |
+
+So the block measurements agree with the macro's free-running delay within 0.4 ps at every corner, and the injected fall differs from it by -8.3 ps at tt but only +1.5 and +0.4 ps at slow and fast. The row's figure of 7 to 8 ps holds at tt only on the extracted ring.
+
+## What sets the figure
+
+The coupling node settles through the feedback resistor, so a start from any preset that is not the node's own periodic mean takes tens of nanoseconds to reach it. A fall that the pulse pulls in has a different shape at the converter's input than a free-running one, so the two delays differ by what the pulse does to p1's tail (`divider_path_theta`).
+
+## Attempts
+
+| # | Change | Run | Figures | Kept |
+|---|---|---|---|---|
+| 1 | Converter nodes preset from their extrapolated final means, read from a 120 ns free-running start over three 20 ns windows | lock runs of the loop bench at tt, schematic, fast ngspice, before and after | p1 fall to div fell from 421 to 398 ps over 150 ns before; moves 1 to 2 ps over the lock run after | yes (commit 94a6365) |
+| 2 | The divider delay of an injected fall read from an injection-locked start and used by the settling run and the placement | the same runs | 7.5 ps sooner than a free-running fall at tt on the schematic | yes (commit 94a6365) |
+| 3 | The flop run of the block measurements lengthened from 30 to 40 ns, because the wider converter left divclk still until 19.2 ns at slow | `signoff sim` of the loop bench at slow, schematic | the block measurement ran through with its two div edges | yes |
+
+Attempts 1 and 2 are recorded in doc/failures/loop-handoff-start.md, and attempt 3 in doc/failures/flop-run-converter-start.md. Before attempt 1 the pending list recorded p1 fall to div moving from 544 to 433 ps at tt, 682 to 552 ps at slow and 395 to 340 ps at fast over the free-running starts of the loop bench after a start from the operating point, and the block measurements' delay 15 to 26 ps short of the settled macro's.
+
+## Not counted
+
+The first free-running start was cut from 30 to 9 ns for CI's time (doc/failures/ci-wall-time.md), which does not touch the settled delay. The model still takes the free-running figure, and no change has given it the injected one.
+
+Attempts recorded: 3 of 3.
