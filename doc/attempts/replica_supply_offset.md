@@ -12,7 +12,7 @@ These come from scratch copies of the ldo bench (schematic netlists, signoff's c
 
 ## What sets the figure
 
-The 12 mV is the regulator's own offset at light load (10.8 to 12.4 mV at slow in the ldo bench copies). Near the lock points 3 to 4 mV changes the copy's delay by about 1 % at 2.92 GHz/V. The largest figures come at 1.3 V on band 0, above 2 GHz, where no lock point lies. The trim absorbs a fixed error in refd, so what matters is how the offset moves between the trim and the lock and over the corners, which has not been measured.
+The 12 mV is the regulator's own offset at light load (10.8 to 12.4 mV at slow in the ldo bench copies). Near the lock points 3 to 4 mV changes the copy's delay by about 1 % at 2.92 GHz/V. The largest figures come at 1.3 V on band 0, above 2 GHz, where no lock point lies.
 
 ## Attempts
 

@@ -12,7 +12,7 @@ These come from pairs of 200 ns whole-core scratch runs at each corner (schemati
 
 ## What sets the figure
 
-vring's ripple follows vctrl, which carries the same ripple in both runs of a pair (at tt the difference vring less vctrl is 0.28 mV at 100 MHz). A larger vctrl component at fast therefore reaches the ring as frequency modulation. The fast corner is where the spur lies furthest above the sawtooth (4.6 to 6.5 dB, doc/spur_drift.rst) and where the spur has least margin (-36.7 dBc in the clean-clone CI of 76e310c, extracted ring). The follower's input pair also loads vctrl with about 0.36 pF beside C2's 0.66 pF (`vctrl_follower_load`), and 0.31 pF of it is gate to source, which is the coupling path named above.
+vring's ripple follows vctrl, which carries the same ripple in both runs of a pair (at tt the difference vring less vctrl is 0.28 mV at 100 MHz). A larger vctrl component at fast therefore reaches the ring as frequency modulation. The fast corner is where the spur lies furthest above the sawtooth (4.6 to 6.5 dB, doc/spur_drift.rst) and where the spur has least margin (-36.7 dBc in the clean-clone CI of 76e310c, extracted ring). The follower's input pair also loads vctrl with about 0.36 pF beside C2's 0.66 pF (`vctrl_follower_load`), 0.31 pF of it gate to source.
 
 ## Attempts
 
