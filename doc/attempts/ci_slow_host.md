@@ -1,6 +1,6 @@
 # CI wall time on a slower host
 
-CI must finish within 60 minutes on any host it lands on. The clean-clone CI of 76e310c took 38 minutes on the host where the project's CI runs (stock ngspice, eight cores, empty HOME). Its tt lock run took 685 s against 1807 s for the same run on another host of the same kind, so that host is 2.64 times slower and would take about 100 minutes (38 x 2.64). That is inside CI's 120-minute limit but not within the 60 asked of it, so the row is unmet. The 100 minutes is an estimate scaled from this run, because the slower host has not run 76e310c.
+The project budgets a CI run at 60 minutes of wall time on eight cores, and the row holds a slower host of the same kind to it. The clean-clone CI of 76e310c took 38 minutes on the host where the project's CI runs (stock ngspice, eight cores, empty HOME). Its tt lock run took 685 s against 1807 s for the same run on another host of the same kind, so that host is 2.64 times slower and would take about 100 minutes (38 x 2.64). That is inside CI's 120-minute limit but not within the 60 asked of it, so the row is unmet. The 100 minutes is an estimate scaled from this run, because the slower host has not run 76e310c.
 
 ## What sets the figure
 

@@ -27,6 +27,6 @@ All three are recorded in doc/failures/ci-wall-time.md, which also gives the tim
 
 ## Not counted
 
-Two more cuts of the chain were weighed on measured runs and not made (doc/ci_cost.rst): the settling run taking the block measurements' divider delay, so that the long free-running start runs beside it (about a minute, with θ and the skew moved by the difference, not measured at slow and fast), and a 32-cycle lock run read from the same run (8 % shorter, walk -0.885 against -0.825 ps). Commit 1d905ec made the loop bench measure only its N = 10 blocks and thinned the band and c(theta) runs, but the pending list's figures around it (44 / 42 / 59 and then 42.2 / 37.8 / 54.2 CPU minutes) span circuit changes too, so the saving was not isolated. Moving to the converged control (commit f118daa) raised the cost, to 54.5 / 52.3 / 55.5 CPU minutes in its clean-clone CI.
+Two more cuts of the chain were weighed on measured runs and not made (doc/ci_cost.rst): the settling run taking the block measurements' divider delay, so that the long free-running start runs beside it (about a minute, with theta and the skew moved by the difference, not measured at slow and fast), and a 32-cycle lock run read from the same run (8 % shorter, walk -0.885 against -0.825 ps). Commit 1d905ec made the loop bench measure only its N = 10 blocks and thinned the band and c(theta) runs, but the pending list's figures around it (44 / 42 / 59 and then 42.2 / 37.8 / 54.2 CPU minutes) span circuit changes too, so the saving was not isolated. Moving to the converged control (commit f118daa) raised the cost, to 54.5 / 52.3 / 55.5 CPU minutes in its clean-clone CI.
 
 Attempts recorded: 3 of 3.

@@ -4,7 +4,7 @@ The lock run of the loop bench starts the whole transistor macro from the settli
 
 ## What sets the figure
 
-A walk over the window means that the lock run did not start at the transistors' own lock point. The settling run's ring and divider are behavioural, fitted to the block measurements, so any error of the fit in c(theta), the band curve or the divider's delay places the state off the macro's lock. The regulators are preset from states taken under the settling run's behavioural ring load, and the first 12 or so cycles of the lock run hold that start. At tt the correction falls steadily from +11.47 to +11.24 ps over the window (CI of 76e310c), which is the walk that the row reads.
+A walk over the window means that the lock run did not start at the transistors' own lock point. The settling run's ring and divider are behavioural, fitted to the block measurements, so any error of the fit in c(theta), the band curve or the divider's delay places the state off the macro's lock. The regulators are preset from states taken under the settling run's behavioural ring load, and the first 12 or so cycles of the lock run hold that start. At tt the correction still falls steadily over the window, from +11.47 to +11.24 ps (CI of 76e310c), so the run has not reached a steady state when it is read.
 
 ## Attempts
 

@@ -12,13 +12,13 @@ The figure is also close to the run's cycle noise. At tt 2 % of a 12.8 ps drift 
 
 | # | Change | Run | settle_pct (tt / slow / fast) | Kept |
 |---|---|---|---|---|
-| 1 | Truncation tolerance 1 with a 1 ns limit in place of the default control with a fixed 10 to 100 ps limit, tanh-shaped divider edges, pump enabled half a period after the first reference edge | 0.3 us scratch runs at tt (typed tt parameter set) | not read; refd within 3 ps and theta within 2 ps of a 10 ps run, where the old control put refd 15 ps either way from cycle to cycle | yes |
+| 1 | Truncation tolerance 1 with a 1 ns limit in place of the default control with a fixed 10 to 100 ps limit, tanh-shaped divider edges, pump enabled half a period after the first reference edge | 0.3 us scratch runs at tt (typed tt parameter set) | not read; refd within 3 ps and theta within 2 ps of a 10 ps run, where the old control with 50 and 100 ps put refd up to 15 ps either way from cycle to cycle | yes |
 | 2 | Run length 2.4 us cut to 2.0 us, to shorten the loop bench's serial chain | `signoff sim` of the loop bench, schematic | 1.42 / 2.73 / 4.98 % at 2.4 us; 0.44 / 0.15 / 4.14 % at 2.0 us | yes (2.0 us) |
 | 3 | Step limit 0.5 and 0.25 ns in place of 1 ns | `make convergence` at each corner, schematic, fast ngspice | 8.38 / 0.10 / 1.52 % at 1 ns, 15.84 / 0.15 / 11.89 % at 0.5 ns, 12.13 / 12.93 / 0.04 % at 0.25 ns | no |
 
 Attempt 1 is recorded in doc/failures/loop-settle-time-step.md. It mended the cycle-to-cycle wander of the pump's charge that had made the drift unreadable, and it did not read the settle figure itself.
 
-Attempt 2 was made for CI's wall time (commit 64ccaa6). The 2.4 us figures come from the pending list of commit 18cbef8 and the 2.0 us figures from that of 64ccaa6, and the two runs lie on different trees. Note that the shorter run did not settle worse, because the figure swings with cycle noise more than with length. C1 at 2.0 us lay within 0.01 mV of its value at 2.4 us at every corner (doc/failures/ci-wall-time.md).
+Attempt 2 was made for CI's wall time (commit 64ccaa6). The 2.4 us figures come from the pending list of commit 18cbef8 and the 2.0 us figures from that of 64ccaa6, and the two runs lie on different trees. The pending row of 64ccaa6 notes that the figure moved between 0.2 and 4 % with the run's length while vctrl held within 0.01 mV from 1.2 us on. C1 at 2.0 us lay within 0.01 mV of its value at 2.4 us at every corner (doc/failures/ci-wall-time.md).
 
 Attempt 3 is the settling run section of doc/convergence.rst (commit b4d2955). It shows that the figure swings from 0.04 to 16 % with the limit alone, because small differences in the steps grow along the loop's slow mode.
 
