@@ -22,12 +22,15 @@ The coupling node settles through the feedback resistor, so a start from any pre
 |---|---|---|---|---|
 | 1 | Converter nodes preset from their extrapolated final means, read from a 120 ns free-running start over three 20 ns windows | lock runs of the loop bench at tt, schematic, fast ngspice, before and after | p1 fall to div fell from 421 to 398 ps over 150 ns before; moves 1 to 2 ps over the lock run after | yes (commit 94a6365) |
 | 2 | The divider delay of an injected fall read from an injection-locked start and used by the settling run and the placement | the same runs | 7.5 ps sooner than a free-running fall at tt on the schematic | yes (commit 94a6365) |
-| 3 | The flop run of the block measurements lengthened from 30 to 40 ns, because the wider converter left divclk still until 19.2 ns at slow | `signoff sim` of the loop bench at slow, schematic | the block measurement ran through with its two div edges | yes |
 
-Attempts 1 and 2 are recorded in doc/failures/loop-handoff-start.md, and attempt 3 in doc/failures/flop-run-converter-start.md. Before attempt 1 the pending list recorded p1 fall to div moving from 544 to 433 ps at tt, 682 to 552 ps at slow and 395 to 340 ps at fast over the free-running starts of the loop bench after a start from the operating point, and the block measurements' delay 15 to 26 ps short of the settled macro's.
+Both are recorded in doc/failures/loop-handoff-start.md. Before attempt 1 the pending list recorded p1 fall to div moving from 544 to 433 ps at tt, 682 to 552 ps at slow and 395 to 340 ps at fast over the free-running starts of the loop bench after a start from the operating point, and the block measurements' delay 15 to 26 ps short of the settled macro's.
 
 ## Not counted
 
-The first free-running start was cut from 30 to 9 ns for CI's time (doc/failures/ci-wall-time.md), which does not touch the settled delay. The model still takes the free-running figure, and no change has given it the injected one.
+The flop run of the block measurements was lengthened from 30 to 40 ns after the wider converter left divclk still until 19.2 ns at slow (doc/failures/flop-run-converter-start.md). The record gives no figure after the change, so it is not counted. The first free-running start was cut from 30 to 9 ns for CI's time (doc/failures/ci-wall-time.md), which does not touch the settled delay. The model still takes the free-running figure, and no change has given it the injected one.
 
-Attempts recorded: 3 of 3.
+## Next attempt
+
+Give the model the injected fall's delay. The block measurements would need an injection-locked start of their own at each corner, as the loop bench makes beside its long free-running start (2.6 to 3.1 minutes of one core in the CI of 76e310c on the stock ngspice), and the change would be judged by a model bench and a loop bench at every corner, about 200 CPU minutes on the stock ngspice.
+
+Attempts recorded: 2 of 3.
