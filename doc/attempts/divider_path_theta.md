@@ -1,6 +1,6 @@
 # Divider path against the pulse timing
 
-The model takes one delay from the fall of p1 to div (p1fall_to_div_ps). In the transistors that delay grows when the pulse comes later after the fall: by 1.9 / 2.8 / 3.3 ps at slow / tt / fast between the unstepped and stepped first cycles of a 30 ps reference step, with the pulse +34 / +22 / +15 ps after the fall against +64 / +52 / +45 ps. These figures come from the convergence study's transistor runs at trtol 1 with 5 ps steps less scratch copies of their decks without the step (schematic). The difference sets the model's largest per-cycle step difference at every corner, so it is the cause behind the model agreement row's margin (19.72 % at fast against 20 %, loop bench, clean-clone CI of 76e310c, extracted ring). The row is open.
+The model takes one delay from the fall of p1 to div (p1fall_to_div_ps). In the transistors that delay grows when the pulse comes later after the fall: by 1.9 / 2.8 / 3.3 ps at slow / tt / fast between the unstepped and stepped first cycles of a 30 ps reference step, with the pulse +34 / +22 / +15 ps after the fall against +64 / +52 / +45 ps. These figures come from the convergence study's transistor runs at trtol 1 with 5 ps steps less scratch copies of their decks without the step (schematic). On the schematic this difference set the model's largest per-cycle step difference at every corner. The model agreement row now reads 19.72 % at fast against its 20 % (loop bench, clean-clone CI of 76e310c, extracted ring), where the split has not been read again. The row is open.
 
 ## What sets the figure
 
