@@ -237,6 +237,29 @@ def lock_time_us(params, n, workdir, mode="inj"):
     return _one(lines, "LOCK")[0] - _one(lines, "ENABLE")[0]
 
 
+WAVE_FIELDS = ("t_ns", "vctrl_v", "band", "trim", "state", "lock")
+
+
+def lock_wave(params, n, workdir, mode="inj"):
+    """vctrl, codes, sequencer state and lock at every reference edge from enable to lock."""
+    workdir = pathlib.Path(workdir)
+    image = compile_model(params, workdir, [CORE, IP, IP_TB] + RTL)
+    mode_code = {"inj": 0, "pll": 1}[mode]
+    lines = simulate(image, {"n": n, "mode": mode_code, "limit_us": LOCK_LIMIT_US, "wave": 1},
+                     workdir / f"wave_n{n}_{mode}.log")
+    ends = [line for line in lines if line.startswith("END ")]
+    if not ends[0].startswith("END locked"):
+        raise NoLock(f"no lock at N = {n}, mode {mode}: {ends[0]}")
+    rows = [dict(zip(WAVE_FIELDS, row)) for row in _fields(lines, "WAVE")]
+    if any(len(row) != len(WAVE_FIELDS) for row in rows):
+        raise ModelError(f"a WAVE line at N = {n} does not hold {len(WAVE_FIELDS)} fields")
+    # lock is asserted on clk_sys, so the last reference edge dumped may precede it by a period
+    lock_us = _one(lines, "LOCK")[0]
+    if not rows or rows[-1]["t_ns"] < lock_us * 1e3 - 2e3 / REF_MHZ:
+        raise ModelError(f"the dump at N = {n} stops short of lock at {lock_us} us")
+    return {"enable_us": _one(lines, "ENABLE")[0], "lock_us": lock_us, "rows": rows}
+
+
 def settle(params, n, workdir):
     """Locked state after enable with injection on, settled for SETTLE_US after lock."""
     workdir = pathlib.Path(workdir)

@@ -21,8 +21,9 @@ module slitx_tb;
     .out, .lock, .lol, .cal_fail, .vctrl
   );
 
-  integer n, mode, limit_us, settle_us, trace;
+  integer n, mode, limit_us, settle_us, trace, wave;
   real    t_lock;
+  logic   enabled = 1'b0;
 
   always #(CLK_PERIOD_PS / 2.0) clk_sys = ~clk_sys;
   always #(REF_PERIOD_PS / 2.0) refclk = ~refclk;
@@ -53,6 +54,7 @@ module slitx_tb;
     if (!$value$plusargs("limit_us=%d", limit_us)) $fatal(1, "missing +limit_us");
     if (!$value$plusargs("settle_us=%d", settle_us)) settle_us = 0;
     if (!$value$plusargs("trace=%d", trace)) trace = 0;
+    if (!$value$plusargs("wave=%d", wave)) wave = 0;
 
     #1 rst_n = 1'b0;
     #(CLK_PERIOD_PS * 3.25) rst_n = 1'b1;
@@ -69,6 +71,7 @@ module slitx_tb;
     cfg_we = 1'b1;
     @(posedge clk_sys);
     $display("ENABLE %0.4f", $realtime / 1e6);
+    enabled = 1'b1;
     @(negedge clk_sys) cfg_we = 1'b0;
 
     fork
@@ -99,5 +102,10 @@ module slitx_tb;
     if (trace && lock)
       $display("TRACE %0.3f %0.4f %0.4f %0.4f %0.6f %0.6f", $realtime / 1e3, ip.core.last_skew_ps,
                ip.core.last_theta_ps, ip.core.last_correction_ps, ip.core.v2, ip.core.v1);
+
+  // Dump vctrl, codes and sequencer state at every reference edge from enable, for the datasheet's plot
+  always @(posedge refclk)
+    if (wave && enabled)
+      $display("WAVE %0.3f %0.6f %0d %0d %0d %0d", $realtime / 1e3, vctrl, ip.band, ip.trim, ip.ctrl.state, lock);
 
 endmodule
