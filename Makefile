@@ -11,7 +11,7 @@ all: netlists
 
 # Install the Python packages and check the tools the benches call
 setup:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest matplotlib
 	@for tool in ngspice xschem signoff iverilog vvp verilator yosys magic netgen klayout; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
 	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
@@ -101,3 +101,13 @@ ring-drift: netlists
 .PHONY: convergence
 convergence: netlists
 	signoff sim bench/convergence.toml convergence --corner $(CORNER) --out build/signoff/convergence/$(CORNER)
+
+# Datasheet plots from a signoff run folder; each script checks its figures against the run's logs
+RUN ?= build/signoff/slitx
+RUN_NAME ?= signoff run in $(RUN)
+.PHONY: plots
+plots: layout-png
+	$(PYTHON) plots/tuning.py $(RUN) --name "$(RUN_NAME)"
+	$(PYTHON) plots/model_lock.py $(RUN) --name "$(RUN_NAME)"
+	$(PYTHON) plots/phase_step.py $(RUN) --name "$(RUN_NAME)"
+	SLITX_WORKERS=2 $(PYTHON) plots/phase_noise.py $(RUN) --name "$(RUN_NAME)"

@@ -179,6 +179,10 @@ folder and raises on any Icarus error, assertion or missing output line.
        positive when slow) and the per-cycle trace
    * - ``step(params, state, step_ps, cycles, workdir)``
      - div - refd per reference cycle after a reference phase step, from a saved state, injection on
+   * - ``lock_wave(params, n, workdir, mode="inj")``
+     - The same run as ``lock_time_us`` with ``+wave=1``, which makes ``model/slitx_tb.sv`` print
+       vctrl, band, trim, the sequencer state and lock at each reference edge from enable. It
+       returns those rows with the enable and lock times, for the datasheet's lock plot
 
 ``python3 model/run.py PARAMS.json`` prints the model bench's figures.
 
@@ -350,11 +354,11 @@ and the pulse path and the injector carry no noise.
 Results at tt
 ~~~~~~~~~~~~~
 
-The figures below come from one ``signoff sim signoff/slitx.toml model --corner tt`` run
-(schematic netlists, fast ngspice build), with the parameter set that the run measured. They are
-estimates. ``doc/phase_noise.png`` shows the spectra by source and was written by
-``python3 model/noise.py`` on the same parameter set, model header and cell netlist, which gave the
-same figures to the last digit printed.
+The figures below come from the model bench at tt of the signoff run of the clean-clone CI of
+76e310c, in which slitx_ring is its extracted layout and the other cells are schematics, with the
+parameter set that the bench measured. They are estimates. ``doc/phase_noise.png`` shows the
+spectra by source and was written by ``plots/phase_noise.py``, which reran the budget on the same
+parameter set, header and cell netlist and gave the same figures to the last digit printed.
 
 .. list-table::
    :header-rows: 1
@@ -364,55 +368,53 @@ same figures to the last digit printed.
      - Injection on (ps rms)
      - PLL-only (ps rms)
    * - ring
-     - 0.920
-     - 1.208
+     - 0.969
+     - 1.242
    * - ldo (vring)
-     - 1.043
-     - 1.300
+     - 1.111
+     - 1.356
    * - r1
-     - 2.169
-     - 2.843
+     - 2.288
+     - 2.937
    * - pump
-     - 1.239
-     - 1.684
+     - 1.302
+     - 1.732
    * - reference (assumed floor)
-     - 0.247
-     - 0.184
+     - 0.250
+     - 0.190
    * - common
      - 0.032
-     - 0.025
+     - 0.026
    * - injection
-     - 0.045
+     - 0.043
      - 0
    * - injector
-     - 0.039
+     - 0.038
      - 0
    * - replica
-     - 0.058
+     - 0.060
      - 0.077
    * - pfd
-     - 0.135
-     - 0.177
+     - 0.142
+     - 0.183
    * - divider
      - 0.026
-     - 0.034
+     - 0.033
    * - converter
-     - 0.114
-     - 0.130
+     - 0.120
+     - 0.137
    * - buffer
-     - 0.027
-     - 0.027
+     - 0.026
+     - 0.026
    * - total (``jitter_inj_ps``, ``jitter_pll_ps``)
-     - 2.877
-     - 3.762
+     - 3.035
+     - 3.886
 
-``jitter_gain_db`` is 2.33 dB, short of the 3 dB stretch figure. The sources outside the ring add
-0.20 ps rms in quadrature with injection and move the total by 0.01 ps, because R1, the pump, the
+``jitter_gain_db`` is 2.15 dB, short of the 3 dB stretch figure. The sources outside the ring add
+0.21 ps rms in quadrature with injection and move the total by 0.01 ps, because R1, the pump, the
 regulator and the ring dominate. Their runs (two short transients and three noise decks) took
-0.77 CPU minutes of the budget's 3.54 with the stock ngspice build that CI runs, and 0.23 to 0.42
-of 0.83 to 1.34 with the fast build as the machine's load varied, in runs of ``model/noise.py`` on
-the same parameter set, header and netlist that gave the same figures. The short transients take
-most of it.
+0.84 CPU minutes in the bench, and 0.66 and 0.85 CPU minutes in two reruns that gave the same
+figures. The whole budget took 2.95 CPU minutes in the first rerun.
 
 The estimate leaves out the supply's own noise (vdd is taken as clean), takes the injection
 device's noise through the ring's free-running impulse sensitivity, and reads the converters from
@@ -431,3 +433,5 @@ You can run the budget on any parameter set, and write the plot with the run's n
 Outside signoff it calls the kit's library and the netlists in ``build/xschem``. Set
 ``SIGNOFF_HEADER`` and ``SIGNOFF_NETLIST`` to a bench's ``header.spice`` and ``cells.spice`` to
 reproduce that bench's figures. The plot needs matplotlib, which the model bench does not import.
+The committed ``doc/phase_noise.png`` is written by ``make plots`` from a signoff run folder
+instead (see the datasheet plots document).
