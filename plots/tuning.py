@@ -102,8 +102,8 @@ def plot(data, run_name, source, path):
         axis.tick_params(labelsize=7)
     axes[0].set_ylabel("ring frequency (MHz)", fontsize=8)
     axes[0].legend(fontsize=5, loc="lower right", ncol=2)
-    figure.suptitle(f"Tuning curves, osc bench (dots) and model bench blocks (triangles) of the {run_name}\n"
-                    f"{source}", fontsize=7)
+    figure.suptitle(f"Tuning curves on transistors, osc bench (dots) and the model bench's block measurements "
+                    f"(triangles)\nof the {run_name}, {source}", fontsize=7)
     figure.tight_layout()
     return runlog.save(figure, path)
 
