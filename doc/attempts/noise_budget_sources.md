@@ -1,6 +1,6 @@
 # Sources of the noise budget
 
-The noise budget (model/noise.py, doc/model.rst) estimates the output's integrated jitter at 1.0 GHz from .noise of the ring, regulator, R1 and pump, the ring's impulse sensitivity, an assumed reference floor and the edge sources outside the ring. In the clean-clone CI of 76e310c (model bench at tt, extracted ring, stock ngspice) it gave 3.03 ps with injection and 3.89 ps PLL-only. The sources outside the ring were last split on the schematic, where they added 0.20 ps rms in quadrature to 2.88 ps. The row stays open for three parts that the budget does not count from a measurement.
+The noise budget (model/noise.py, doc/model.rst) estimates the output's integrated jitter at 1.0 GHz from .noise of the ring, regulator, R1 and pump, the ring's impulse sensitivity, an assumed reference floor and the edge sources outside the ring. In the clean-clone CI of 76e310c (model bench at tt, extracted ring, stock ngspice) it gave 3.03 ps with injection and 3.89 ps PLL-only. The sources outside the ring add 0.21 ps rms in quadrature there (0.20 ps to 2.88 ps on the schematic). The row stays open for three parts that the budget does not count from a measurement.
 
 | Part | How the budget takes it |
 |---|---|
@@ -12,22 +12,25 @@ Every figure here is an estimate, not simulated random jitter.
 
 ## What sets the figure
 
-R1, the pump, the regulator and the ring make up nearly all of the total (2.17, 1.24, 1.04 and 0.92 ps with injection on the schematic). The edge sources, the injection device among them (0.039 ps), move the total by 0.01 ps. The three parts still open are therefore unlikely to move the jitter row (limit 8 ps) but could move the jitter gain (`jitter_gain_stretch`), because the reference floor passes with injection at a larger share than PLL-only (0.247 against 0.184 ps).
+R1, the pump, the regulator and the ring make up nearly all of the total (2.29, 1.30, 1.11 and 0.97 ps with injection on the extracted ring in the CI above, 2.17, 1.24, 1.04 and 0.92 ps on the schematic). The edge sources, the injection device among them (0.038 ps on the extracted ring), move the total by 0.01 ps. The three parts still open are therefore unlikely to move the jitter row (limit 8 ps) but could move the jitter gain (`jitter_gain_stretch`), because the reference floor passes with injection at a larger share than PLL-only (0.247 against 0.184 ps).
 
 ## Attempts
 
 | # | Change | Run | Figures | Kept |
 |---|---|---|---|---|
 | 1 | The injection path, injection device, replica path with vrep, PFD, divider with the converter, and output buffer counted as edge sources, each through its own transfer | `signoff sim` of the model bench at tt, schematic, fast ngspice | 0.20 ps rms together; totals 2.88 / 3.76 ps, 2.33 dB | yes (commit 0f13760) |
+| 2 | The injection device's noise taken through the ring's sensitivity with the pulse on, in place of the free-running one | Scratch pairs of ±2 fC kick runs at the pulse's centre, with the pulse at theta 0 ps (the working point) and without it, by the block bench's own injection runs on the extracted ring of the CI of 76e310c at tt (1.3 CPU minutes, fast ngspice); the budget recombined from that CI's noise runs with the device's noise scaled by the ratio | sensitivity 0.397 ps/fC with the pulse on against 0.503 ps/fC without it, a ratio of 0.79; the injection device 0.030 ps against 0.038 ps, totals 3.03 / 3.89 ps and 2.15 dB unchanged | no |
+
+In attempt 2 the free ring's sensitivity at the pulse's centre (0.50 ps/fC) lies below the one the budget reads at node 1's falling mid-swing (0.80 ps/fC, from the same CI's kick runs), because the centre comes later in the fall. With the measured 0.40 ps/fC in place of 0.80 ps/fC the device gives 0.019 ps. Either way the budget already counts this part high. The change was not made in model/noise.py because four more transients would raise the budget's cost by about a third for a part that moves the total by less than 0.001 ps.
 
 The checks made with attempt 1 (halving the chains' step moved no source by more than 1.5 %, and a 24 ns run in place of 32 ns gave the converter 14 % more edge jitter) are recorded in doc/model.rst. They test the new sources and are not counted as further attempts.
 
 ## Not counted
 
-The move to the extracted ring changed the totals to 3.03 and 3.89 ps without a change to the budget, and the sources were not split again on it.
+The move to the extracted ring changed the totals to 3.03 and 3.89 ps without a change to the budget. The CI's model bench log gives the split on it by source, where the edge sources add 0.21 ps rms together against 0.20 ps on the schematic.
 
 ## Next attempt
 
-The injection device's part is the one the budget can measure without an assumption: read the impulse sensitivity with the pulse on, from the same pair of charge-kick transients run during the pulse, in place of the free-running one. That costs about as much as the budget's ring part, a few CPU minutes at tt on the stock ngspice (the whole budget takes 3.54). Supply noise needs a figure for vdd's noise that the specification does not give, so it would stay an assumption like the reference.
+Supply noise needs a figure for vdd's noise that the specification does not give, so it would stay an assumption like the reference. Its path can still be measured: .noise of the regulator from vdd to vring at the lock point gives the rejection, and a stated vdd floor then gives a figure through the same transfer as the regulator's own noise. That costs one noise deck, under a CPU minute.
 
-Attempts recorded: 1 of 3.
+Attempts recorded: 2 of 3.
