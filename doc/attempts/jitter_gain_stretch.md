@@ -19,11 +19,11 @@ R1, the pump, the regulator and the ring reach the output as a walk of the ring,
 
 The budget's source spectra do not depend on k or on the loop values, so they can be recombined without new simulation. Recombined from the raw files of the CI's noise runs with model/noise.py's own functions (same parameter set, same figures to the last digit), the gain reaches 3 dB at k = 0.271 with the loop unchanged.
 
-That k is out of reach of the present injector at the working drift. On the CI's 1000 MHz row the steepest slope of c(theta) is 0.22 (between -40 and -20 ps), and the working point lies on the late tail, where the correction falls by a factor of about 1.6 to 1.7 every 20 ps. A stronger injector lifts the whole curve, so the working drift is met later on the tail, where the slope at a given correction hardly changes (attempt 1). A larger working drift would move the working point up the curve, but the spur limits the drift (the spur against drift record gives a budget of 6.65 ps per reference cycle at fast). The other handle is the loop: a lower PLL-only bandwidth leaves more of the in-band walk to injection (attempts 2 and 3).
+That k is out of reach of the present injector at the working drift. On the CI's 1000 MHz row the steepest slope of c(theta) is 0.22 (between -40 and -20 ps), and the working point lies on the late tail, where the correction falls by a factor of about 1.6 to 1.7 every 20 ps. A stronger injector lifts the whole curve, so the working drift is met later on the tail, where the slope at a given correction hardly changes (attempt 1). A larger working drift would move the working point up the curve, but the drift sets the reference spur, and the spur against drift record already limits it to 6.65 ps per reference cycle at fast. The other handle is the loop: a lower PLL-only bandwidth leaves more of the in-band walk to injection (attempts 2 and 3).
 
 ## Attempts
 
-Every figure below is a model estimate at tt on the CI's tt parameter set and model header, with the extracted ring's cell netlist of that CI. The recombinations cost under a second each. The ngspice runs used the fast build, one thread each, at most two at once.
+Every figure below is a model estimate at tt on the CI's tt parameter set and model header, with the extracted ring's cell netlist of that CI. The recombinations cost under a second each. The ngspice runs took signoff's initialisation through the benches' own run helper, one thread each and at most two at once.
 
 | # | Change | Run | Figures | Kept |
 |---|---|---|---|---|
