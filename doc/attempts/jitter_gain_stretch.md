@@ -19,7 +19,9 @@ R1, the pump, the regulator and the ring reach the output as a walk of the ring,
 
 The budget's source spectra do not depend on k or on the loop values, so they can be recombined without new simulation. Recombined from the raw files of the CI's noise runs with model/noise.py's own functions (same parameter set, same figures to the last digit), the gain reaches 3 dB at k = 0.271 with the loop unchanged.
 
-That k is out of reach of the present injector at the working drift. On the CI's 1000 MHz row the steepest slope of c(theta) is 0.22 (between -40 and -20 ps), and the working point lies on the late tail, where the correction falls by a factor of about 1.6 to 1.7 every 20 ps. A stronger injector lifts the whole curve, so the working drift is met later on the tail, where the slope at a given correction hardly changes (attempt 1). A larger working drift would move the working point up the curve, but the drift sets the reference spur, and the spur against drift record already limits it to 6.65 ps per reference cycle at fast. The other handle is the loop: a lower PLL-only bandwidth leaves more of the in-band walk to injection (attempts 2 and 3).
+The working drift of 9 ps lies below what the same CI's runs settle to at tt: 12.26 ps in the model bench and 11.36 ps in the loop bench's transistor lock run. Read at either, the CI's c(theta) gives k = 0.208 and a gain of 2.49 dB (recombined as above), and attempt 1's c(theta) gives k = 0.270 and 2.99 dB. The budget still reads k at 9 ps. These readings change no design and are not counted as attempts.
+
+That k is out of reach of the present injector at the working drift. On the CI's 1000 MHz row the steepest slope of c(theta) is 0.22 (between -40 and -20 ps), and the working point lies on the late tail, where the correction falls by a factor of about 1.6 to 1.7 every 20 ps. A stronger injector lifts the whole curve, so the working drift is met later on the tail, where the slope at a given correction hardly changes (attempt 1). A larger working drift would move the working point up the curve, but the drift also sets the reference spur, which the spur against drift record budgets at 6.65 ps per reference cycle at fast. The other handle is the loop: a lower PLL-only bandwidth leaves more of the in-band walk to injection (attempts 2 and 3).
 
 ## Attempts
 
@@ -31,7 +33,7 @@ Every figure below is a model estimate at tt on the CI's tt parameter set and mo
 | 2 | Pump code 6 at N = 10 through the ICP override, a PLL-only bandwidth setting the bandwidth row still allows | Budget recombined from the CI's noise runs with the pump's .noise deck run again at code 6 and its static currents measured (8.975 / 8.989 uA); the model's PLL-only step response at N = 10 (model/run.py's own core runs) on the CI's tt, slow and fast parameter sets | 3.27 / 4.70 ps, 3.16 dB; bandwidth 3.11 / 2.28 / 2.96 MHz and peaking 0.67 / 0.69 / 0.89 dB at tt / slow / fast, against 2 to 8 MHz and 1.5 dB | no |
 | 3 | Both: the widened injection device of attempt 1 and pump code 7 at N = 10 | The whole budget on attempt 1's netlist with k 0.194 and the pump at code 7 (3.65 CPU minutes, same run as attempt 1's budget); the model's step response at code 7 as in attempt 2 | 3.07 / 4.37 ps, 3.08 dB; bandwidth 3.65 / 2.67 / 3.44 MHz and peaking 0.59 / 0.61 / 0.79 dB at tt / slow / fast | no |
 
-Attempt 1 was not kept because its gain of 0.2 dB does not pay for a redrawn ring, whose larger injection device lowers the ring's frequency and changes the injection rows, the spur and the duty. Attempts 2 and 3 meet 3 dB mainly by making PLL-only worse (4.37 to 4.70 ps against 3.89 ps), while injection-on gets no better than now (3.07 and 3.27 ps against 3.03 ps). They were not kept because a lower pump code at N = 10 changes the lock time, settling, the trim and the model agreement at every corner, and none of these were run again. In attempt 3 the two parts were each measured on their own and the model's step response used the CI's band table, not the widened ring's.
+Attempt 1 was not kept because its gain of 0.2 dB does not pay for a redrawn ring, whose larger injection device lowers the ring's frequency and changes the injection rows, the spur and the duty. Attempts 2 and 3 meet 3 dB mainly by making PLL-only worse (4.37 to 4.70 ps against 3.89 ps), while injection-on gets no better than now (3.07 and 3.27 ps against 3.03 ps). They were not kept because a lower pump code at N = 10 changes the lock time, settling, the trim and the model agreement at every corner, and none of these were run again. In attempts 1 and 3 the budget kept the CI's lock control, where the widened ring runs at 997 MHz, and the model's step response used the CI's band table, not the widened ring's.
 
 ## Next attempt
 
