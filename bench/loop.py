@@ -1,7 +1,7 @@
 """Closed loop on transistors"""
 
+import os
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -11,13 +11,22 @@ import simrun
 
 N = 10
 TARGET_MHZ = 1000.0
-TSTOP = 1.5e-6
 STEP_AT = 0.3e-6
 PUMP_AT = 0.12e-6
 STEP = 100e-12
 TAIL = 20
 SETTLE_WINDOW = 0.4e-6
 DRIFT_FLOOR = 0.5e-12
+
+# The drift's slow tail with injection on decays with about 1.3 us (settling runs of the loop
+# bench), so the run goes four of those past the pump's start
+TAU = 1.3e-6
+TSTOP = PUMP_AT + 4 * TAU + 0.08e-6
+
+# Same step control as the loop bench's lock run, so that the two spurs compare
+MAX_STEP = 5e-12
+OPTIONS = "trtol=1"
+SPUR_AGREEMENT_DB = 1.0
 
 
 def window(wave, t0, t1):
@@ -46,11 +55,38 @@ def figures(wave, label):
         "power_mw": measure.average_power(wave["time"], -wave["i(vsupply)"], core.supply(), t0, t1),
     }
 
-    # Drift in three equal windows after the step
-    edges = [t1 - SETTLE_WINDOW * k for k in (3, 2, 1, 0)]
-    steps = [drift(wave, edges[k], edges[k + 1]) for k in range(3)]
-    result.update(settle(steps, result["spur_measured_dbc"], label))
+    # Drift in equal windows from the step to the end
+    count = int((t1 - STEP_AT) // SETTLE_WINDOW)
+    edges = [t1 - SETTLE_WINDOW * k for k in range(count, -1, -1)]
+    steps = [drift(wave, edges[k], edges[k + 1]) for k in range(count)]
+    for start, step in zip(edges, steps):
+        print(f"{label}: drift {step * 1e12:+.3f} ps a cycle from {start * 1e6:.2f} us", flush=True)
+    result.update(settle(steps[-3:], result["spur_measured_dbc"], label))
+    try:
+        tau = time_constant(steps[-3:], SETTLE_WINDOW)
+        result["tau_us"] = tau * 1e6
+        result["run_taus"] = (t1 - PUMP_AT) / tau
+    except measure.MeasureError as error:
+        print(f"{label}: no time constant from the last three windows ({error})", flush=True)
     return result
+
+
+def time_constant(steps, width):
+    """Time constant of an exponential settling from three samples spaced by width."""
+    first, second, third = steps
+    ratio = (third - second) / (second - first) if second != first else 0.0
+    if not 0 < ratio < 1:
+        raise measure.MeasureError(f"samples {first:.4g}, {second:.4g}, {third:.4g} do not settle exponentially")
+    return -width / float(np.log(ratio))
+
+
+def ci_spur():
+    """The loop bench's spur at this corner in CI, which the run is compared with."""
+    text = os.environ.get("LOOP_CI_SPUR_DBC", "")
+    try:
+        return float(text)
+    except ValueError:
+        raise RuntimeError(f"LOOP_CI_SPUR_DBC must give the CI run's spur in dBc, not {text!r}") from None
 
 
 def settle(steps, spur_measured, label="run"):
@@ -76,6 +112,7 @@ def settle(steps, spur_measured, label="run"):
 
 def main():
     print(f"loop bench: N = {N}, target {TARGET_MHZ} MHz", flush=True)
+    reference_spur = ci_spur()
     band, vlock, _ = core.presets(N, TARGET_MHZ)
     skews, slips, _, _ = core.align(N, band, vlock)
     trim = core.best_trim(skews)
@@ -84,26 +121,20 @@ def main():
     release = core.release_time(slips[trim], N)
     print(f"presets: band {band}, vctrl {vlock:.4f} V, trim {trim}", flush=True)
 
-    runs = {
-        "inj": dict(name="loop_inj", inject=True),
-        "pll": dict(name="loop_pll", inject=False),
-    }
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        futures = {key: pool.submit(core.run_core, tstop=TSTOP, n=N, band=band, trim=trim, vctrl=vlock,
-                                    pump=True, pump_at=PUMP_AT, release_at=release, step_at=STEP_AT, step=STEP,
-                                    **job)
-                   for key, job in runs.items()}
-        waves = {key: future.result() for key, future in futures.items()}
-
-    inj = figures(waves["inj"], "injection on")
-    pll = figures(waves["pll"], "PLL-only")
+    print(f"closed loop: {TSTOP * 1e6:.2f} us, injection on, step {MAX_STEP * 1e12:.1f} ps with {OPTIONS}", flush=True)
+    wave = core.run_core("loop_inj", tstop=TSTOP, max_step=MAX_STEP, options=OPTIONS, n=N, band=band, trim=trim,
+                         vctrl=vlock, inject=True, pump=True, pump_at=PUMP_AT, release_at=release, step_at=STEP_AT,
+                         step=STEP)
+    inj = figures(wave, "injection on")
+    gap = inj["spur_dbc"] - reference_spur
+    print(f"spur {inj['spur_dbc']:.2f} dBc against {reference_spur:.2f} dBc in CI: {gap:+.2f} dB, "
+          f"{'within' if abs(gap) <= SPUR_AGREEMENT_DB else 'outside'} {SPUR_AGREEMENT_DB:.0f} dB", flush=True)
     print(f"preset_band = {band}")
     print(f"preset_vctrl_v = {vlock:.4f}")
     print(f"preset_trim = {trim}")
     for key, value in inj.items():
         print(f"{key} = {value:.4g}")
-    print(f"lock_pllonly_ps = {pll['lock_ps']:.4g}")
-    print(f"spur_pllonly_dbc = {pll['spur_dbc']:.4g}")
+    print(f"spur_gap_db = {gap:.4g}")
     print(f"cpu_min = {simrun.cpu_minutes():.3g}")
 
 
