@@ -35,13 +35,17 @@ model: netlists
 	signoff sim signoff/slitx.toml model --corner tt
 
 # Whole-transistor loop from the presets to four settling time constants, about 2.5 CPU hours at one
-# corner. Its spur is compared with the loop bench's in the clean-clone CI of 76e310c.
+# corner. It takes the band and trim code that the model chose in the clean-clone CI of 76e310c and
+# compares its spur with that run's loop bench.
 CORNER ?= slow
 CI_SPUR_tt := -37.48
 CI_SPUR_slow := -40.75
 CI_SPUR_fast := -36.73
+CI_CODES_tt := 0 1
+CI_CODES_slow := 0 3
+CI_CODES_fast := 2 1
 loop-long: netlists gds
-	LOOP_CI_SPUR_DBC=$(CI_SPUR_$(CORNER)) signoff sim bench/loop_long.toml loop_long --corner $(CORNER) --out build/signoff/loop_long/$(CORNER)
+	LOOP_CI_SPUR_DBC=$(CI_SPUR_$(CORNER)) LOOP_CI_CODES="$(CI_CODES_$(CORNER))" signoff sim bench/loop_long.toml loop_long --corner $(CORNER) --out build/signoff/loop_long/$(CORNER)
 
 # Loop bench at N = 5, the other end of the divide range, outside CI, about 15 CPU minutes at one
 # corner with the fast ngspice of a working shell

@@ -175,16 +175,17 @@ def core_vctrl(n, band, guess, target_mhz, span=0.005):
     return vctrl, gain
 
 
-def presets(n, target_mhz):
-    """Band, free-running vctrl and gain for the target: band and a first guess from the oscillator
-    bench's deck, then the vctrl measured in the whole core, whose loading the oscillator deck lacks."""
-    band, _ = pick_band(target_mhz)
+def presets(n, target_mhz, band=None):
+    """Band, free-running vctrl and gain for the target: band (unless given) and a first guess from the
+    oscillator bench's deck, then the vctrl measured in the whole core, whose loading the oscillator deck lacks."""
+    if band is None:
+        band, _ = pick_band(target_mhz)
     guess, _ = lock_vctrl(band, target_mhz)
     vctrl, gain = core_vctrl(n, band, guess, target_mhz)
     return band, vctrl, gain
 
 
-def align(n, band, vctrl, tstop=200e-9, tail=8):
+def align(n, band, vctrl, tstop=200e-9, tail=8, codes=range(8)):
     """Skew and ring drift at each trim code, pump held and injection on.
 
     The divider retimes one of the N ring edges in each reference period, chosen by when its reset
@@ -193,12 +194,12 @@ def align(n, band, vctrl, tstop=200e-9, tail=8):
     move the divider onto the right edge in the closed-loop runs.
     """
     jobs = [dict(name=f"align{trim}", tstop=tstop, n=n, band=band, trim=trim, vctrl=vctrl,
-                 inject=True, pump=False, release_at=RELEASE) for trim in range(8)]
+                 inject=True, pump=False, release_at=RELEASE) for trim in codes]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         waves = list(pool.map(lambda job: run_core(**job), jobs))
     period = TREF / n
     skews, slips, leads, drifts = [], [], [], []
-    for trim, wave in enumerate(waves):
+    for trim, wave in zip(codes, waves):
         residue, slip = split_skew(float(np.mean(offsets(wave)[-tail:])), period)
         skews.append(residue)
         slips.append(slip)

@@ -110,15 +110,40 @@ def settle(steps, spur_measured, label="run"):
     }
 
 
+def ci_codes():
+    """Band and trim code that the model chose at this corner in CI, or None to search them here."""
+    text = os.environ.get("LOOP_CI_CODES", "")
+    if not text:
+        return None
+    try:
+        band, trim = (int(word) for word in text.split())
+    except ValueError:
+        raise RuntimeError(f"LOOP_CI_CODES must give a band and a trim code, not {text!r}") from None
+    if not (0 <= band < 8 and 0 <= trim < 8):
+        raise RuntimeError(f"LOOP_CI_CODES gives band {band} and trim {trim}, outside 0 to 7")
+    return band, trim
+
+
 def main():
     print(f"loop bench: N = {N}, target {TARGET_MHZ} MHz", flush=True)
     reference_spur = ci_spur()
-    band, vlock, _ = core.presets(N, TARGET_MHZ)
-    skews, slips, _, _ = core.align(N, band, vlock)
-    trim = core.best_trim(skews)
-    if core.sign_change(skews) is None:
-        print(f"the skew keeps its sign over every trim code; code {trim} lies nearest zero", flush=True)
-    release = core.release_time(slips[trim], N)
+    codes = ci_codes()
+
+    # Take the calibrated codes where given, so the run settles where the CI run locked
+    if codes is None:
+        band, vlock, _ = core.presets(N, TARGET_MHZ)
+        skews, slips, _, _ = core.align(N, band, vlock)
+        trim = core.best_trim(skews)
+        if core.sign_change(skews) is None:
+            print(f"the skew keeps its sign over every trim code; code {trim} lies nearest zero", flush=True)
+        slip = slips[trim]
+    else:
+        band, trim = codes
+        print(f"codes from CI: band {band}, trim {trim}", flush=True)
+        band, vlock, _ = core.presets(N, TARGET_MHZ, band=band)
+        _, slips, _, _ = core.align(N, band, vlock, codes=[trim])
+        slip = slips[0]
+    release = core.release_time(slip, N)
     print(f"presets: band {band}, vctrl {vlock:.4f} V, trim {trim}", flush=True)
 
     print(f"closed loop: {TSTOP * 1e6:.2f} us, injection on, step {MAX_STEP * 1e12:.1f} ps with {OPTIONS}", flush=True)
