@@ -80,3 +80,43 @@ def test_release_time_moves_the_divider_back():
     print("release: a divider 3 periods late is released 3 ns earlier, one 2 early 2 ns later")
     assert core.release_time(3, 10) == pytest.approx(core.RELEASE - 3e-9)
     assert core.release_time(-2, 10) == pytest.approx(core.RELEASE + 2e-9)
+
+
+# Time constant of the long run
+
+def test_time_constant_of_exponential():
+    print("time constant: drift settling with 1.3 us read from three 0.4 us windows")
+    steps = [(9 + 5 * math.exp(-t / 1.3)) * PS for t in (2.0, 2.4, 2.8)]
+    assert loop.time_constant(steps, 0.4) == pytest.approx(1.3, rel=1e-9)
+
+
+def test_time_constant_of_rising_drift():
+    print("time constant: drift rising towards its final value with 2.6 us")
+    steps = [(9 - 5 * math.exp(-t / 2.6)) * PS for t in (0.4, 0.8, 1.2)]
+    assert loop.time_constant(steps, 0.4) == pytest.approx(2.6, rel=1e-9)
+
+
+@pytest.mark.parametrize("steps", [[1.0, 2.0, 4.0], [1.0, 2.0, 1.5], [3.0, 3.0, 3.0], [1.0, 2.0, 3.0]])
+def test_time_constant_refuses_unsettled_drift(steps):
+    print(f"time constant: {steps} does not settle exponentially")
+    with pytest.raises(loop.measure.MeasureError):
+        loop.time_constant([s * PS for s in steps], 0.4)
+
+
+def test_ci_figures_from_environment(monkeypatch):
+    print("CI figures: spur and codes read from the environment")
+    monkeypatch.setenv("LOOP_CI_SPUR_DBC", "-40.75")
+    monkeypatch.setenv("LOOP_CI_CODES", "0 3")
+    assert loop.ci_spur() == -40.75
+    assert loop.ci_codes() == (0, 3)
+    monkeypatch.setenv("LOOP_CI_CODES", "")
+    assert loop.ci_codes() is None
+
+
+@pytest.mark.parametrize("name, text", [("LOOP_CI_SPUR_DBC", ""), ("LOOP_CI_SPUR_DBC", "spur"),
+                                        ("LOOP_CI_CODES", "3"), ("LOOP_CI_CODES", "0 8"), ("LOOP_CI_CODES", "a b")])
+def test_ci_figures_refuse_garbled_text(monkeypatch, name, text):
+    print(f"CI figures: {name}={text!r} is refused")
+    monkeypatch.setenv(name, text)
+    with pytest.raises(RuntimeError):
+        loop.ci_spur() if name == "LOOP_CI_SPUR_DBC" else loop.ci_codes()
