@@ -147,7 +147,8 @@ def main():
     print(f"presets: band {band}, vctrl {vlock:.4f} V, trim {trim}", flush=True)
 
     print(f"closed loop: {TSTOP * 1e6:.2f} us, injection on, step {MAX_STEP * 1e12:.1f} ps with {OPTIONS}", flush=True)
-    wave = core.run_core("loop_inj", tstop=TSTOP, max_step=MAX_STEP, options=OPTIONS, n=N, band=band, trim=trim,
+    # Keep only the probes in memory: every node of the macro over 5.4 us would take tens of GB
+    wave = core.run_core("loop_inj", tstop=TSTOP, max_step=MAX_STEP, options=OPTIONS, save_only=True, n=N, band=band, trim=trim,
                          vctrl=vlock, inject=True, pump=True, pump_at=PUMP_AT, release_at=release, step_at=STEP_AT,
                          step=STEP)
     inj = figures(wave, "injection on")

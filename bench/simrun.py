@@ -134,8 +134,8 @@ def check_log(name, folder, code, log):
         raise SimError(f"{name}: ngspice failed in {folder}: " + "; ".join(bad[:3] or [f"exit {code}"]))
 
 
-def deck(title, circuit, analysis, vectors, datafile, options="", extra_control=""):
-    """Full deck text with the corner's models and cells."""
+def deck(title, circuit, analysis, vectors, datafile, options="", extra_control="", save_only=False):
+    """Full deck text with the corner's models and cells; save_only keeps just the written vectors in memory."""
     return "\n".join([
         f"* {title}",
         f".include {header()}",
@@ -147,6 +147,7 @@ def deck(title, circuit, analysis, vectors, datafile, options="", extra_control=
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=12",
+        *(["save " + " ".join(vectors)] if save_only else []),
         analysis,
         extra_control,
         f"wrdata {datafile} " + " ".join(vectors),
@@ -176,11 +177,11 @@ def read_wrdata(path, vectors):
     return out
 
 
-def run(name, circuit, analysis, vectors, options="", extra_control=""):
+def run(name, circuit, analysis, vectors, options="", extra_control="", save_only=False):
     """Write, run and read one deck in its own folder."""
     folder = workdir(name)
     datafile = "out.dat"
-    text = deck(name, circuit, analysis, vectors, datafile, options, extra_control)
+    text = deck(name, circuit, analysis, vectors, datafile, options, extra_control, save_only)
     (folder / "run.sp").write_text(text)
     (folder / datafile).unlink(missing_ok=True)
     started = time.monotonic()

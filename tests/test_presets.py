@@ -120,3 +120,13 @@ def test_ci_figures_refuse_garbled_text(monkeypatch, name, text):
     monkeypatch.setenv(name, text)
     with pytest.raises(RuntimeError):
         loop.ci_spur() if name == "LOOP_CI_SPUR_DBC" else loop.ci_codes()
+
+
+def test_deck_saves_only_its_vectors_when_asked(monkeypatch):
+    print("deck: save_only puts a save of the written vectors ahead of the analysis")
+    monkeypatch.setattr(loop.simrun, "header", lambda: "header.spice")
+    monkeypatch.setattr(loop.simrun, "netlist", lambda: "cells.spice")
+    lines = loop.simrun.deck("t", "r1 a 0 1k", "tran 1n 10n", ["v(a)", "i(vsupply)"], "out.dat", save_only=True).splitlines()
+    assert lines.index("save v(a) i(vsupply)") == lines.index("tran 1n 10n") - 1
+    plain = loop.simrun.deck("t", "r1 a 0 1k", "tran 1n 10n", ["v(a)"], "out.dat")
+    assert not any(line.startswith("save") for line in plain.splitlines())
