@@ -222,6 +222,9 @@ circuitry, and no specification row reads them.
 
 ## Documents
 
+- `doc/datasheet.rst`: what the IP is, its pins, registers, start-up, modes and electrical figures at each corner, and the rows still open.
+- `doc/integration.rst`: how to place, supply, clock and bring up the macro and slitx_ctrl, and how to run the model in a top-level simulation.
+- `doc/plots.rst`: the plots below and the runs that made them (`make plots RUN=...`).
 - `doc/design_review.rst`: the review's failing cases, their fixes and the benches that cover them.
 - `doc/sequencer.rst`: the start-up sequence, registers and restart rules of slitx_ctrl.
 - `doc/model.rst`: the real-number model and its runner.
@@ -231,7 +234,10 @@ circuitry, and no specification row reads them.
 - `doc/ci_cost.rst`: what each lever on CI's cost was measured to give, and which were taken.
 - `doc/spur_drift.rst`: the spur against the drift at two trim codes, the drift budget and the lock-point check.
 - `doc/bringup.rst`: the loop's bring-up from behavioural blocks to transistors.
-- `doc/phase_noise.png`: phase noise by source, an estimate from the noise budget.
+- `doc/tuning_curves.png`: ring frequency against vctrl in every band at tt, slow and fast (osc bench and the model bench's block measurements).
+- `doc/model_lock.png`: the model's lock from enable at N = 10 and N = 5, tt.
+- `doc/phase_step.png`: the loop bench's lock and step runs on transistors at every corner, against the model's step response.
+- `doc/phase_noise.png`: phase noise by source at tt, an estimate from the noise budget.
 - `doc/slitx_ring_layout.png`: the ring's layout, drawn from its GDS by `layout/plot_layout.py`.
 - `doc/failures/`: one note for each design failure met so far, with its cause and fix.
 - `doc/attempts/`: the recorded attempts at each row still missed.
