@@ -1,6 +1,7 @@
 # Slitx build
 
 PDK_ROOT ?= /opt/pdk
+FLOW_HOME ?= /opt/orfs/flow
 XSCHEMRC ?= $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 PYTHON ?= python3
 CELLS := slitx_bias slitx_pfd slitx_cp slitx_lpf slitx_ldo slitx_ring slitx_inj slitx_div slitx_buf
@@ -12,7 +13,8 @@ all: netlists
 # Install the Python packages and check the tools the benches call
 setup:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy pytest
-	@for tool in ngspice xschem signoff iverilog vvp verilator yosys magic netgen klayout; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@for tool in ngspice xschem signoff iverilog vvp verilator yosys magic netgen klayout openroad sta; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+	@test -f $(FLOW_HOME)/Makefile || { echo "missing OpenROAD flow scripts under FLOW_HOME=$(FLOW_HOME)"; exit 1; }
 	@test -d $(PDK_ROOT)/sky130A || { echo "missing PDK under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 
 netlists: $(NETLISTS)
@@ -83,6 +85,11 @@ rtl:
 	@mkdir -p build/rtl
 	verilator --lint-only -Wall --top-module slitx_ctrl rtl/*.sv
 	TMPDIR=/tmp yosys -q -l build/rtl/yosys.log -p 'read_slang rtl/*.sv; synth -top slitx_ctrl; select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$sr t:$$_DLATCH_* t:$$_DLATCHSR_* t:$$_SR_*; stat'
+
+# Place and route the logic with the stock flow, outside CI, into build/flow
+.PHONY: flow
+flow:
+	flow/run.sh build/flow
 
 # Run each block's shortest bench at the corner crossings, outside CI, one simulation at a time
 .PHONY: crossings

@@ -222,7 +222,8 @@ Each window also carries about 18 reference cycles for the handshake. The sequen
 request, which reaches the reference domain through a two-flop synchroniser. There the counter is
 cleared, the settle cycles pass, and the gate opens for the gate cycles. The div domain sees the
 gate through its own two-flop synchroniser and counts div edges into a 9-bit binary counter with a
-Gray-coded copy. Four reference cycles after the gate closes, the reference domain returns an
+Gray-coded copy. The upper five bits step on a carry out of the low four that is registered one
+div edge early, so that the counter meets the 2.5 ns div period at the slow corner. Four reference cycles after the gate closes, the reference domain returns an
 acknowledge, and the sequencer takes the Gray count through a two-flop synchroniser. The count
 cannot wrap, because it would need div above 800 MHz, twice what the divider reaches at N = 5.
 The count is cleared asynchronously from the reference domain, so a ring that does not run reads

@@ -147,17 +147,25 @@ module slitx_counter (
   // Divider side: count div edges while the gate is seen open
   logic       gate_div;
   logic [8:0] binary_div, gray_div;
+  logic       low_full;
 
   slitx_sync gate_sync (.clk(div), .rst_n(rst_div_n), .d(gate), .q(gate_div));
 
-  // count_clear_n clears the count without a div edge, so a stopped ring reads zero
+  // The upper five bits step on a carry out of the low four that is registered one edge early
+  // (low_full: the low bits hold 15). A single 9-bit carry chain misses the 2.5 ns div period at
+  // the slow corner. count_clear_n clears the count without a div edge, so a stopped ring reads zero.
   always_ff @(posedge div or negedge count_clear_n) begin
     if (!count_clear_n) begin
       binary_div <= '0;
       gray_div   <= '0;
+      low_full   <= 1'b0;
     end else begin
-      if (gate_div)
-        binary_div <= binary_div + 9'd1;
+      if (gate_div) begin
+        binary_div[3:0] <= binary_div[3:0] + 4'd1;
+        if (low_full)
+          binary_div[8:4] <= binary_div[8:4] + 5'd1;
+      end
+      low_full <= gate_div ? binary_div[3:0] == 4'he : binary_div[3:0] == 4'hf;
       gray_div <= binary_div ^ (binary_div >> 1);
     end
   end
