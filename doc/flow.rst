@@ -2,9 +2,10 @@ Place and route of the logic
 ============================
 
 slitx_ctrl and the modules under ``rtl/`` go through the stock OpenROAD flow scripts (ORFS) for the
-sky130hd platform. The flow is driven by four small files in ``flow/``: ``run.sh`` calls the
-flow's make, ``config.mk`` holds the design's settings, ``slitx_ctrl.sdc`` holds its constraints
-and ``post_cts.tcl`` repairs timing once the clock tree is built. The ``flow`` bench of
+sky130hd platform. The flow is driven by five small files in ``flow/``: ``run.sh`` calls the
+flow's make, ``config.mk`` holds the design's settings, ``slitx_ctrl.sdc`` holds its constraints,
+``post_cts.tcl`` repairs timing once the clock tree is built and ``conb_padding.tcl`` pads the tie
+cells before each legalisation. The ``flow`` bench of
 signoff/slitx.toml runs the same script and prints the routed block's figures.
 
 Running the flow
