@@ -99,14 +99,15 @@ These k figures were measured before the plate ties were added and have not been
 
 ## Period stability
 
-`make ring-drift` runs the circuit of the osc bench (bias, regulator, ring and the three converters of slitx_buf, vctrl at 0.95 V) for 300 ns with the ring started from its operating point, and reads the mean period of p1 in 30 ns windows from 30 to 300 ns. A 200 ns seed run first gives the regulator's nodes and the charge on each converter's coupling capacitor, and the measured run starts them there, because from a cold start they move the period by about 0.03 % over the first 100 ns. The figures below come from that target on the schematics (bench/ring_drift.toml through signoff sim).
+`make ring-drift` runs the circuit of the osc bench (bias, regulator, ring and the three converters of slitx_buf, vctrl at 0.95 V) for 300 ns with the ring started from its operating point, and reads the mean period of p1 in 30 ns windows from 30 to 300 ns. A 200 ns seed run first gives the regulator's nodes and the charge on each converter's coupling capacitor, and the measured run starts them there, because from a cold start they move the period by about 0.03 % over the first 100 ns. The target runs bench/ring_drift.toml through signoff sim, which takes the extracted ring since the ring was drawn. The figures below come from that target on the extracted ring of the current layout, with the other cells from their schematics.
 
 | Corner | Band | Period at 30 to 60 ns (ps) | Change to 270 to 300 ns (%) | Spread of the windows (%) |
 |---|---|---|---|---|
-| tt | 1 | 1014.907 | +0.00006 | 0.00012 |
-| slow | 1 | 1335.040 | +0.00012 | 0.00028 |
-| slow | 6 | 3584.045 | +0.00043 | 0.00061 |
+| tt | 1 | 1232.924 | -0.00020 | 0.00022 |
+| slow | 1 | 1613.164 | -0.00015 | 0.00031 |
+| slow | 6 | 3853.347 | +0.00071 | 0.00072 |
+| fast | 1 | 891.130 | -0.00014 | 0.00020 |
 
-The period must stay within 0.01 % from 30 to 300 ns. The same target on the schematic without the ties gave a change of -0.102 % at tt and -0.128 % at slow in band 1, and -0.008 % at slow in band 6. The target took 2.2 to 2.5 CPU minutes at tt and 2.7 to 3.2 at slow in two runs.
+The period must stay within 0.01 % from 30 to 300 ns, and it holds at every corner. The runs took 1.02 / 1.31 / 1.13 CPU minutes at tt / slow / fast. Before the layout the same target on the schematic ring gave a change of +0.00006 % at tt and +0.00012 / +0.00043 % at slow in bands 1 / 6, and on the schematic without the ties -0.102 % at tt and -0.128 % at slow in band 1, and -0.008 % at slow in band 6.
 
 After a band change a released plate starts at vss with its capacitor charged, and its tie brings it to its working level. In a scratch run at tt (vctrl 0.95 V, band 7 to band 1 at 40 ns, regulator and converters from a cold start) the released plates of node 1 reached that level about 40 ns after the change, and the period was within 0.01 % of its final value about 30 ns after it.
