@@ -45,6 +45,13 @@ The events are placed at their exact times:
 whose edges are not phase-exact. A bench that does not read ``out`` runs faster with
 ``+slitx_no_out``.
 
+Because ``out`` runs at the free-running ring's frequency, it does not carry the corrections of
+the injection pulses, and it sits below N times the reference by the ring's drift. On the typed tt
+set it read 498.975 MHz at N = 5 and 998.794 MHz at N = 10 over 64 reference cycles from 1 us
+after lock (``out_clock`` of ``model/run.py``, model). The model's tests take it as correct within
+0.5 % of N times the reference, and require it to fall at most once and stay low after en_buf
+falls. You must not read the phase, jitter or duty cycle of the locked output from the model.
+
 Assertions
 ----------
 
@@ -177,6 +184,9 @@ folder and raises on any Icarus error, assertion or missing output line.
      - The locked state 12 us after lock with injection on: band, trim, vctrl_v, vc1_v, skew_ps,
        theta_ps, correction_ps, drift_ps (the free-running ring's walk per reference cycle,
        positive when slow) and the per-cycle trace
+   * - ``out_clock(params, n, workdir)``
+     - ``out``'s frequency (MHz) over 64 reference cycles from 1 us after lock, then its changes
+       and level after a disable, once en_buf has fallen
    * - ``step(params, state, step_ps, cycles, workdir)``
      - div - refd per reference cycle after a reference phase step, from a saved state, injection on
 

@@ -26,6 +26,13 @@ RESPONSE_SETTLE_CYCLES = 300
 RESPONSE_CYCLES = 1200
 RUN_TIMEOUT_S = 600
 
+# Output clock after lock: reference cycles counted, and how far out's frequency may sit from N
+# times the reference. out runs at the free-running ring's frequency, which sat 0.21 and 0.12 %
+# below it at N = 5 and 10 on the typed tt set.
+OUT_SETTLE_US = 1
+OUT_CYCLES = 64
+OUT_TOLERANCE = 0.005
+
 
 class ModelError(RuntimeError):
     pass
@@ -267,6 +274,45 @@ def settle(params, n, workdir):
         "vctrl_v": vctrl, "vc1_v": vc1, "skew_ps": skew, "theta_ps": theta,
         "correction_ps": correction, "drift_ps": drift, "trace": trace,
     }
+
+
+def out_figures(lines):
+    """Frequency of out over the counted reference cycles (MHz), and its changes and level once off."""
+    rises, first_ps, last_ps, cycles = _one(lines, "OUT")
+    changes, low, disabled = _one(lines, "OFF")
+    if rises < 2 or last_ps <= first_ps:
+        raise ModelError(f"out rose {rises:.0f} times in {cycles:.0f} reference cycles")
+    return {
+        "out_mhz": (rises - 1) / (last_ps - first_ps) * 1e6,
+        "rises": int(rises),
+        "off_changes": int(changes),
+        "off_low": bool(low),
+        "off_disabled": bool(disabled),
+    }
+
+
+def check_out(figures, n, ref_mhz=REF_MHZ, tolerance=OUT_TOLERANCE):
+    """Raise unless out ran at N times the reference once locked, and fell at most once and stayed
+    low after en_buf fell."""
+    target = n * ref_mhz
+    if abs(figures["out_mhz"] / target - 1) > tolerance:
+        raise ModelError(f"out runs at {figures['out_mhz']:.3f} MHz in lock at N = {n}, not {target:.0f} MHz")
+    if not figures["off_disabled"]:
+        raise ModelError("en_buf is still high after the disable")
+    if figures["off_changes"] > 1 or not figures["off_low"]:
+        raise ModelError(f"out changed {figures['off_changes']} times in the off state and ends "
+                         f"{'low' if figures['off_low'] else 'not low'}")
+
+
+def out_clock(params, n, workdir, core=CORE):
+    """out's figures after lock from enable with injection on, then after a disable."""
+    workdir = pathlib.Path(workdir)
+    image = compile_model(params, workdir, [core, IP, IP_TB] + RTL)
+    lines = simulate(image, {"n": n, "mode": 0, "limit_us": LOCK_LIMIT_US, "settle_us": OUT_SETTLE_US,
+                             "out_cycles": OUT_CYCLES}, workdir / f"out_n{n}.log")
+    if not [line for line in lines if line.startswith("END locked")]:
+        raise NoLock(f"no lock at N = {n}")
+    return out_figures(lines)
 
 
 def core_run(params, workdir, name, state, step_ps, cycles, step_cycle, injection):

@@ -7,6 +7,7 @@ module slitx_tb;
   localparam real CLK_PERIOD_PS = 20000.0;
   localparam real REF_PERIOD_PS = 10000.0;
   localparam real ENABLE_PS = 400000.0;
+  localparam real OFF_WATCH_PS = 2000000.0;
 
   logic       clk_sys = 1'b0, refclk = 1'b0, rst_n = 1'b1;
   logic [2:0] cfg_addr = '0;
@@ -21,8 +22,22 @@ module slitx_tb;
     .out, .lock, .lol, .cal_fail, .vctrl
   );
 
-  integer n, mode, limit_us, settle_us, trace;
+  integer n, mode, limit_us, settle_us, trace, out_cycles;
   real    t_lock;
+
+  // Rising edges of out while counting, and every change of out while watching the off state
+  logic   counting = 1'b0, watching = 1'b0;
+  integer out_rises = 0, off_changes = 0;
+  real    out_first = 0.0, out_last = 0.0;
+
+  always @(posedge out)
+    if (counting) begin
+      if (out_rises == 0) out_first = $realtime;
+      out_last = $realtime;
+      out_rises = out_rises + 1;
+    end
+
+  always @(out) if (watching) off_changes = off_changes + 1;
 
   always #(CLK_PERIOD_PS / 2.0) clk_sys = ~clk_sys;
   always #(REF_PERIOD_PS / 2.0) refclk = ~refclk;
@@ -53,6 +68,7 @@ module slitx_tb;
     if (!$value$plusargs("limit_us=%d", limit_us)) $fatal(1, "missing +limit_us");
     if (!$value$plusargs("settle_us=%d", settle_us)) settle_us = 0;
     if (!$value$plusargs("trace=%d", trace)) trace = 0;
+    if (!$value$plusargs("out_cycles=%d", out_cycles)) out_cycles = 0;
 
     #1 rst_n = 1'b0;
     #(CLK_PERIOD_PS * 3.25) rst_n = 1'b1;
@@ -80,6 +96,19 @@ module slitx_tb;
         $display("STATE %0d %0d %0.6f %0.6f %0.4f %0.4f %0.4f %0.6f %0d %0d %0d %0d", ip.band, ip.trim,
                  ip.core.v2, ip.core.v1, ip.core.last_skew_ps, ip.core.last_theta_ps,
                  ip.core.last_correction_ps, ip.core.freq_hz / 1e6, ip.n, ip.icp, ip.rsel, lock);
+        if (out_cycles > 0) begin
+          // Count out's rising edges over whole reference cycles
+          @(posedge refclk) counting = 1'b1;
+          repeat (out_cycles) @(posedge refclk);
+          counting = 1'b0;
+          $display("OUT %0d %0.3f %0.3f %0d", out_rises, out_first, out_last, out_cycles);
+
+          // Disable, then watch out from the fall of en_buf, where it may fall once more
+          write(3'd0, 8'(mode << 1));
+          wait (ip.en_buf === 1'b0) watching = 1'b1;
+          #(OFF_WATCH_PS) watching = 1'b0;
+          $display("OFF %0d %0d %0d", off_changes, out === 1'b0, ip.en_buf === 1'b0);
+        end
         finish("locked");
       end
       begin

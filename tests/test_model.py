@@ -290,3 +290,68 @@ def test_each_assertion_fires(tt, tmp_path):
     for kind, start, end in zip(kinds, steps, steps[1:] + [len(lines)]):
         assert any(line.startswith("ASSERTION") and kind in line for line in lines[start:end]), kind
     assert not any(line.startswith("ASSERTION") for line in lines[:steps[0]])
+
+
+# Output clock after lock and in the off state
+
+def _apply(patch_path, source, target):
+    """Copy source to target with the patch's one hunk applied; the hunk must match exactly once."""
+    lines = pathlib.Path(patch_path).read_text().splitlines()
+    body = lines[next(i for i, line in enumerate(lines) if line.startswith("@@")) + 1:]
+    old = "\n".join(line[1:] for line in body if line[:1] in (" ", "-")) + "\n"
+    new = "\n".join(line[1:] for line in body if line[:1] in (" ", "+")) + "\n"
+    text = pathlib.Path(source).read_text()
+    assert text.count(old) == 1, f"{patch_path} does not apply to {source}"
+    pathlib.Path(target).write_text(text.replace(old, new))
+    return target
+
+
+def test_check_out_takes_one_fall_when_off():
+    run.check_out({"out_mhz": 998.8, "rises": 639, "off_changes": 1, "off_low": True, "off_disabled": True}, 10)
+    run.check_out({"out_mhz": 501.0, "rises": 321, "off_changes": 0, "off_low": True, "off_disabled": True}, 5)
+
+
+def test_out_figures_known_answer():
+    # 641 rises 640 ns apart are 640 periods of 1 ns
+    figures = run.out_figures(["OUT 641 1000.000 641000.000 64", "OFF 0 1 1"])
+    assert figures["out_mhz"] == pytest.approx(1000.0, rel=1e-9)
+    assert figures["off_changes"] == 0 and figures["off_low"] and figures["off_disabled"]
+
+
+@pytest.mark.parametrize("lines", [
+    ["OFF 0 1 1"],
+    ["OUT 641 1000.000 641000.000 64"],
+    ["OUT 641 1000.000 x 64", "OFF 0 1 1"],
+    ["OUT 1 1000.000 1000.000 64", "OFF 0 1 1"],
+])
+def test_out_figures_missing_or_garbled_fail(lines):
+    with pytest.raises(run.ModelError):
+        run.out_figures(lines)
+
+
+@pytest.mark.parametrize("mhz, changes, low, n", [
+    (2000.0, 0, True, 10),
+    (600.0, 0, True, 5),
+    (1000.0, 2, True, 10),
+    (1000.0, 0, False, 10),
+])
+def test_check_out_rejects(mhz, changes, low, n):
+    figures = {"out_mhz": mhz, "rises": 640, "off_changes": changes, "off_low": low, "off_disabled": True}
+    with pytest.raises(run.ModelError):
+        run.check_out(figures, n)
+
+
+@pytest.mark.parametrize("n", [5, 10])
+def test_out_runs_at_n_times_reference(tt, tmp_path, n):
+    figures = run.out_clock(tt, n, tmp_path)
+    print(f"N = {n}: out at {figures['out_mhz']:.3f} MHz in lock, {figures['off_changes']} changes when off")
+    run.check_out(figures, n)
+
+
+@pytest.mark.parametrize("bug, message", [("out_double_rate", "out runs at"), ("out_on_when_off", "off state")])
+def test_planted_out_bug_fails(tt, tmp_path, bug, message):
+    core = _apply(ROOT / "tests" / "cases" / f"{bug}.patch", run.CORE, tmp_path / "slitx_core_model.sv")
+    figures = run.out_clock(tt, 10, tmp_path / "run", core=core)
+    print(f"{bug}: out at {figures['out_mhz']:.3f} MHz, {figures['off_changes']} changes when off")
+    with pytest.raises(run.ModelError, match=message):
+        run.check_out(figures, 10)
