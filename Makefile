@@ -89,11 +89,19 @@ rtl:
 crossings: netlists
 	$(PYTHON) bench/crossings.py
 
-# Ring period from 30 to 300 ns after a start from the operating point, outside CI, about 6 CPU minutes
+# Ring period from 30 to 300 ns after a start from the operating point, outside CI, about 4 CPU minutes
 .PHONY: ring-drift
 ring-drift: netlists
 	signoff sim bench/ring_drift.toml ring_drift --corner tt
 	signoff sim bench/ring_drift.toml ring_drift --corner slow
+	signoff sim bench/ring_drift.toml ring_drift --corner fast
+
+# Ring injection strength and ring current at every corner, outside CI, about 6 CPU minutes
+.PHONY: ring-strength
+ring-strength: netlists
+	signoff sim bench/ring_strength.toml ring_strength --corner tt
+	signoff sim bench/ring_strength.toml ring_strength --corner slow
+	signoff sim bench/ring_strength.toml ring_strength --corner fast
 
 # Step-control convergence of the loop bench's runs at one corner, outside CI, about 35 CPU minutes
 # with the fast ngspice of a working shell:

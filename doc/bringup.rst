@@ -50,8 +50,9 @@ The behavioural blocks are those of ``bench/loop_behav.sp``: the ring is a phase
 an ideal 15 uA, and the PFD is two set-reset latches with a reset about 150 ps after both are set.
 slitx_bias is added with the pump because the pump takes its unit current and vmid from it. Until
 slitx_ldo is in, the bias outputs ibldo and ibbuf are loaded by copies of their receiving diodes.
-In the ``ldo`` step the res_high_po of about 1.8 kOhm draws the 0.52 mA that slitx_ring draws at
-vmid, and 0.45 pF of MIM stands for the ring's node capacitance.
+In the ``ldo`` step the res_high_po of about 1.8 kOhm draws about 0.52 mA, near the 0.55 mA that
+slitx_ring draws at 0.95 V and tt (``make ring-strength``, extracted ring), and 0.45 pF of MIM stands
+for the ring's node capacitance.
 
 Conditions
 ----------

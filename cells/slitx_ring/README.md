@@ -77,25 +77,31 @@ Band 0 loses the most, because it carries no bank capacitance to dilute the wiri
 
 The band search runs at vmid, which is 0.950 / 0.904 / 0.997 V at tt / slow / fast. At slow, band 0 runs 28 % under 1.0 GHz there, and at fast band 7 runs 7 % over 500 MHz, so the loop acquires lock points away from vmid (see the failure note "Band search fails on the extracted ring at slow"). The oscillator gain that the loop sees at its 1.0 GHz lock point is 3032 MHz/V on band 0 at 0.928 V (tt), 2354 MHz/V on band 0 at 1.019 V (slow) and 2700 MHz/V on band 2 at 0.987 V (fast), and at 500 MHz it is 1446 MHz/V on band 2 at 0.963 V (slow). These come from the band curves of the loop and model benches' block measurements on the extracted ring (signoff sim, fast ngspice).
 
-The ring draws about 0.52 mA from vring at vmid in every band, because the frequency falls in proportion to the switched capacitance. At 1.3 V it draws about 1.5 mA, and at 0.6 V about 30 uA. These currents come from scratch runs of the ring alone with 15 fF on each node, made before the plate ties were added and before the layout.
+The ring draws about 0.55 mA from vring at 0.95 V in every band at tt, because the frequency falls in proportion to the switched capacitance. `make ring-strength` reads the current in the ring's supply wire with the regulator and the converters of slitx_buf in place (bench/ring_strength.toml through signoff sim on the extracted ring). The schematic figures come from the same signoff sim command with `--schematic`.
+
+| Figure | tt extracted | slow extracted | fast extracted | tt schematic | slow schematic | fast schematic |
+|---|---|---|---|---|---|---|
+| band 7 at 0.6 V (uA) | 30.5 | 33.0 | 37.1 | 30.3 | 33.4 | 36.1 |
+| band 7 at 0.95 V (mA) | 0.552 | 0.453 | 0.713 | 0.534 | 0.443 | 0.681 |
+| band 1 at 0.95 V (mA) | 0.554 | 0.454 | 0.717 | 0.535 | 0.443 | 0.684 |
+| band 7 at 1.3 V (mA) | 1.594 | 1.282 | 2.053 | 1.521 | 1.238 | 1.933 |
+
+The model bench's band curves read the same currents for every band at 0.85, 0.95 and 1.05 V on the extracted ring (0.550 to 0.555 mA at 0.95 V and tt in the clean-clone CI of 76e310c).
 
 ## Injection strength
 
-MINJ was sized so that one pulse removes a fraction k of 0.2 to 0.35 of the timing error between the pulse and the free-running edge of p1. The estimate comes from scratch runs on the schematic outside the project's benches, with slitx_buf as the load, band 1 and vring at 0.95 V. One pulse was applied at several timings around the falling edge of p1, and the shift of the edge ten cycles later was read against an unperturbed run. k is the slope of that shift against the pulse timing, over 25 ps either side of alignment.
+MINJ was sized so that one pulse removes a fraction k of 0.2 to 0.35 of the timing error between the pulse and the free-running edge of p1. `make ring-strength` measures k at band 1 with vctrl at 0.95 V through the regulator. The pulse comes from slitx_inj at trim code 4, driven by the bench's clock driver, and the converters of slitx_buf load the ring, as in the model bench's injection runs. One reference edge is applied in each run, at pulse timings of -25, -12.5, 0, +12.5 and +25 ps against the free-running fall of p1. The advance of the later edges (the third to seventh falls after the pulse) is read against a free-running run, less what a run with the pulse held off shows through the supply. k is minus the slope of a straight line fitted to the advance against the pulse timing.
 
-| Corner | Pulse width (ps) | k |
-|---|---|---|
-| tt | 80 | 0.25 |
-| tt | 100 | 0.29 |
-| tt | 150 | 0.35 |
-| slow | 80 | 0.21 |
-| slow | 100 | 0.26 |
-| fast | 100 | 0.30 |
-| fast | 150 | 0.33 |
+| Figure | tt extracted | slow extracted | fast extracted | tt schematic | slow schematic | fast schematic |
+|---|---|---|---|---|---|---|
+| ring at band 1, 0.95 V (MHz) | 812.1 | 620.7 | 1123.1 | 1011.4 | 767.5 | 1406.4 |
+| pulse width (ps) | 107.3 | 125.8 | 98.7 | 113.0 | 134.0 | 101.0 |
+| advance at alignment (ps) | 11.06 | 12.18 | 9.46 | 10.11 | 12.05 | 7.80 |
+| k | 0.174 | 0.133 | 0.217 | 0.214 | 0.182 | 0.232 |
 
-A second scratch run at tt locked the ring to a train of 100 ps pulses every ten ring periods, with the ring 2.7 ps a period slower than the train. The timing error decayed by a factor of about 0.71 each reference cycle near alignment, which gives the same k of 0.29. The ring period was read between pulses in that run, because it drifted during start-up before the plate ties were added.
+On the extracted ring k lies below 0.2 at tt and slow. The schematic also reads lower than before the ties, so the likely cause is the load that the ties and then the layout's wiring add to node 1 while MINJ is unchanged. This has not been checked by a run with MINJ resized. The model bench reads its own k (inj_k) on the lock row at 1.0 GHz as the steepest fall of c(θ), and gave 0.218 / 0.142 / 0.213 at tt / slow / fast on the extracted ring in the clean-clone CI of 76e310c. The target took 2.56 / 2.36 / 2.60 CPU minutes at tt / slow / fast on the extracted ring.
 
-These k figures were measured before the plate ties were added and have not been measured again since. No project bench prints k yet, so they are not checked in CI.
+Before the plate ties were added, scratch runs on the schematic with pulses of 80 to 150 ps gave k of 0.21 to 0.35. The table above replaces them.
 
 ## Period stability
 
