@@ -96,12 +96,26 @@ ring-drift: netlists
 	signoff sim bench/ring_drift.toml ring_drift --corner slow
 	signoff sim bench/ring_drift.toml ring_drift --corner fast
 
-# Ring injection strength and ring current at every corner, outside CI, about 6 CPU minutes
+# Ring injection strength and ring current at every corner, outside CI, about 8 CPU minutes
 .PHONY: ring-strength
 ring-strength: netlists
 	signoff sim bench/ring_strength.toml ring_strength --corner tt
 	signoff sim bench/ring_strength.toml ring_strength --corner slow
 	signoff sim bench/ring_strength.toml ring_strength --corner fast
+
+# Drive of the preset path into vctrl at every corner, outside CI, a few CPU seconds
+.PHONY: preset-drive
+preset-drive: netlists
+	signoff sim bench/preset_drive.toml preset_drive --corner tt
+	signoff sim bench/preset_drive.toml preset_drive --corner slow
+	signoff sim bench/preset_drive.toml preset_drive --corner fast
+
+# Capacitance of the regulators' inputs on vctrl at every corner, outside CI, a few CPU seconds
+.PHONY: vctrl-load
+vctrl-load: netlists
+	signoff sim bench/vctrl_load.toml vctrl_load --corner tt
+	signoff sim bench/vctrl_load.toml vctrl_load --corner slow
+	signoff sim bench/vctrl_load.toml vctrl_load --corner fast
 
 # Step-control convergence of the loop bench's runs at one corner, outside CI, about 35 CPU minutes
 # with the fast ngspice of a working shell:

@@ -41,6 +41,46 @@ The events are placed at their exact times:
   ``dnx_fall_fc``) on vctrl, and the held pump leaks ``hold_na`` into vctrl.
 * preset ties vctrl and C1 to vmid through a 75 uA, 1.33 kOhm source, the budget of the vmid buffer.
 
+The preset source is a budget, not a measured figure. ``make preset-drive`` sweeps vctrl from 0 to
+1.8 V with the vmid buffer of slitx_bias driving it through the preset switch of slitx_cp, and the
+filter on vctrl (``bench/preset_drive.sp`` through signoff sim, schematic). The drive is stronger
+and softer than the budget at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - vmid with no load (V)
+     - 0.950
+     - 0.904
+     - 0.997
+   * - current sourced at vctrl = 0.25 V (uA)
+     - 113.0
+     - 89.8
+     - 142.0
+   * - current sunk at vctrl = 1.3 V (uA)
+     - 114.0
+     - 94.2
+     - 132.5
+   * - resistance at vmid, small signal (kOhm)
+     - 3.80
+     - 4.61
+     - 2.44
+   * - 0.2 V over the current at vmid - 0.2 V (kOhm)
+     - 2.29
+     - 3.17
+     - 1.64
+   * - 0.2 V over the current at vmid + 0.2 V (kOhm)
+     - 2.96
+     - 3.45
+     - 2.49
+
+The model keeps 75 uA and 1.33 kOhm at every corner. Moving the preset to these figures would
+change the model's preset timing and with it the lock time rows, so it is left for a separate change.
+
 ``out`` follows the reference in bypass. Otherwise it is a clock at the ring's present frequency
 whose edges are not phase-exact. A bench that does not read ``out`` runs faster with
 ``+slitx_no_out``.

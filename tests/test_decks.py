@@ -771,3 +771,80 @@ def test_loop_behav_no_lock_fails(tmp_path):
     standin = loop_standin(100, 0.5e-6, 50, 0.3e-6, 3e6, 0.5, ripple_ps=10)
     run = run_deck("loop_behav", standin, tmp_path, timeout=300)
     check_failed(run, "lock_ns", 0, 4000)
+
+
+# Check the preset drive
+
+def preset_standin(vmid, source_kohm, sink_kohm, limit_ua):
+    """vmid through separate source and sink resistances, clamped at a current limit."""
+    return f"""
+bdrive 0 vctrl i = max(-{limit_ua}u, min({limit_ua}u, (v(vctrl) < {vmid} ? ({vmid} - v(vctrl)) / {source_kohm}k
++ : ({vmid} - v(vctrl)) / {sink_kohm}k)))
+vmeter vctrl 0 0.95
+"""
+
+
+PRESET = ["vmid_v", "rout_kohm", "r_below_kohm", "r_above_kohm", "source_025v_ua", "sink_130v_ua"]
+
+
+@pytest.mark.parametrize("source, sink", [(2.0, 3.0), (3.0, 2.0)])
+def test_preset_drive_figures(tmp_path, source, sink):
+    print(f"preset_drive: vmid 0.95 V, {source} kOhm sourcing, {sink} kOhm sinking, 150 uA limit")
+    run = run_deck("preset_drive", preset_standin(0.95, source, sink, 150), tmp_path)
+    check_only(run, PRESET)
+    assert run["vmid_v"] == pytest.approx(0.95, abs=1e-4)
+    assert run["rout_kohm"] == pytest.approx(2 / (1 / source + 1 / sink), rel=1e-3)
+    assert run["r_below_kohm"] == pytest.approx(source, rel=1e-3)
+    assert run["r_above_kohm"] == pytest.approx(sink, rel=1e-3)
+    assert run["source_025v_ua"] == pytest.approx(min(150, 700 / source), rel=1e-3)
+    assert run["sink_130v_ua"] == pytest.approx(min(150, 350 / sink), rel=1e-3)
+
+
+def test_preset_drive_without_a_crossing_fails(tmp_path):
+    print("preset_drive: vmid above the sweep, so the drive never crosses zero")
+    run = run_deck("preset_drive", preset_standin(2.5, 2.0, 2.0, 90), tmp_path)
+    check_failed(run, "vmid_v", 0, 1.8)
+
+
+# Check the regulator load on vctrl
+
+def vctrl_load_standin(ring_ff, copy_ff, c2_ff):
+    """Capacitors on the three driven nodes, with resistive outputs at the regulators' levels."""
+    return f"""
+vin_r vc_r 0 dc 0.95 ac 1
+cin_r vc_r 0 {ring_ff}f
+rin_r vc_r 0 1meg
+bout_r vring_r 0 v = v(vc_r) + 0.007
+vin_c vc_c 0 dc 0.95 ac 1
+cin_c vc_c 0 {copy_ff}f
+bout_c vrep_c 0 v = v(vc_c) + 0.01
+vin_k vc_k 0 dc 0.95 ac 1
+ck vc_k 0 {c2_ff}f
+"""
+
+
+VCTRL_LOAD = ([f"{name}_mv{tag}" for tag in (900, 950, 1020) for name in
+               ("vring", "vrep", "cin_ring_1mhz_ff", "cin_ring_10mhz_ff", "cin_copy_1mhz_ff", "cin_copy_10mhz_ff")]
+              + ["c2_copy_ff"])
+
+
+@pytest.mark.parametrize("ring, copy", [(170.0, 120.0), (120.0, 170.0)])
+def test_vctrl_load_figures(tmp_path, ring, copy):
+    print(f"vctrl_load: {ring} fF on the ring regulator's input, {copy} fF on the copy's, 600 fF for C2")
+    run = run_deck("vctrl_load", vctrl_load_standin(ring, copy, 600.0), tmp_path)
+    check_only(run, VCTRL_LOAD)
+    for tag in (900, 950, 1020):
+        assert run[f"vring_mv{tag}"] == pytest.approx(tag / 1000 + 0.007, abs=1e-6)
+        assert run[f"vrep_mv{tag}"] == pytest.approx(tag / 1000 + 0.01, abs=1e-6)
+        for band in ("1mhz", "10mhz"):
+            assert run[f"cin_ring_{band}_ff_mv{tag}"] == pytest.approx(ring, rel=1e-4)
+            assert run[f"cin_copy_{band}_ff_mv{tag}"] == pytest.approx(copy, rel=1e-4)
+    assert run["c2_copy_ff"] == pytest.approx(600.0, rel=1e-4)
+
+
+def test_vctrl_load_without_the_c2_copy_fails(tmp_path):
+    print("vctrl_load: the C2 copy's source is missing")
+    standin = "\n".join(line for line in vctrl_load_standin(170.0, 120.0, 600.0).splitlines()
+                        if not line.startswith(("vin_k", "ck ")))
+    run = run_deck("vctrl_load", standin, tmp_path)
+    check_failed(run, "c2_copy_ff", 500, 700)
