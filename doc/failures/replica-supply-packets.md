@@ -47,4 +47,4 @@ The start was checked at the slow corner in a scratch run of the regulator-up st
 
 ## Still open
 
-The spur against the drift per cycle at two trim codes has not been measured with the follower in place. The second regulator's input pair also adds gate capacitance to vctrl, 0.36 pF at tt from its operating point, next to the filter's C2 of 0.66 pF. Of that, 0.31 pF is gate to source, which the pair's tail follows below the follower's crossover, but the effect on the loop has not been measured.
+The spur against the drift per cycle at two trim codes has not been measured with the follower in place. The second regulator's input pair also adds gate capacitance to vctrl, 0.36 pF at tt from its operating point, next to the filter's C2 of 0.66 pF. Of that, 0.31 pF is gate to source, which the pair's tail follows below the follower's crossover. An AC measurement of each regulator's input later read about 0.17 pF at every corner, and the model with C2 raised by both inputs kept the bandwidth and peaking rows (see the note "Regulator load on vctrl").
