@@ -90,7 +90,7 @@ The model bench's band curves read the same currents for every band at 0.85, 0.9
 
 ## Injection strength
 
-MINJ was sized so that one pulse removes a fraction k of 0.2 to 0.35 of the timing error between the pulse and the free-running edge of p1. `make ring-strength` measures k at band 1 with vctrl at 0.95 V through the regulator. The pulse comes from slitx_inj at trim code 4, driven by the bench's clock driver, and the converters of slitx_buf load the ring, as in the model bench's injection runs. One reference edge is applied in each run, at pulse timings of -25, -12.5, 0, +12.5 and +25 ps against the free-running fall of p1. The advance of the later edges (the third to seventh falls after the pulse) is read against a free-running run, less what a run with the pulse held off shows through the supply. k is minus the slope of a straight line fitted to the advance against the pulse timing.
+MINJ was sized so that one pulse removes a fraction k of 0.2 to 0.35 of the timing error between the pulse and the free-running edge of p1. `make ring-strength` measures k at band 1 with vctrl at 0.95 V through the regulator. The pulse comes from slitx_inj at trim code 4, driven by the bench's clock driver, and the converters of slitx_buf load the ring, as in the model bench's injection runs. One reference edge is applied in each run, at pulse timings of -25, -12.5, 0, +12.5 and +25 ps against the free-running fall of p1. The advance of the later edges (the second to sixth falls after the one that the pulse meets) is read against a free-running run, less what a run with the pulse held off shows through the supply. k is minus the slope of a straight line fitted to the advance against the pulse timing.
 
 | Figure | tt extracted | slow extracted | fast extracted | tt schematic | slow schematic | fast schematic |
 |---|---|---|---|---|---|---|
