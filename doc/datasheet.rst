@@ -282,6 +282,27 @@ the ``slitx_ring.area_um2`` figure of the same CI's run of ``signoff/slitx_ring.
 passed DRC, LVS and extraction). The rest of the macro is not drawn, so its area, outline and pin
 positions are not known yet.
 
+Logic implementation
+--------------------
+
+slitx_ctrl is placed and routed by the stock OpenROAD flow on sky130hd (``flow/``, described in
+the flow's own page). The table gives the ``flow`` bench's figures, from OpenSTA on the routed
+netlist and its extracted parasitics with a 5 % derate, clk_sys at 50 MHz, the reference at
+100 MHz and div at 400 MHz (``signoff sim signoff/slitx.toml flow`` on the tree that added the
+flow). The kit has no standard-cell library at the specification's slow and fast supplies, so the
+slow corner is timed on ss at 100 °C and 1.60 V and the fast corner on ff at −40 °C and 1.95 V,
+each beyond the corner it stands for.
+
+.. csv-table::
+   :header: Figure, Value
+
+   Cells (without taps and fill), 1388
+   Cell area, "13,737 um²"
+   Die, "210 × 210 um"
+   Routing violations, 0
+   "Setup slack, slow / fast", "0.288 / 1.807 ns"
+   "Hold slack, slow / fast", "0.087 / 0.052 ns"
+
 Open items
 ----------
 
