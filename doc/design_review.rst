@@ -376,3 +376,35 @@ review.
        does not fit 60 minutes on such a host (``ci_slow_host`` in ``signoff/pending``).
      - ``.ci/run`` wall time, each bench's cpu_min and wall time (README cost table); the
        ``pump`` bench under the pump fault.
+   * - B3
+     - The div count's 9-bit increment missed the 2.5 ns div period (band 0 at vmid, fast corner,
+       N = 5) by 0.88 ns on the slow Liberty with a 5 % derate after the stock flow's repair, so
+       the flow's setup row could not be met.
+     - major
+     - The upper five bits step on a carry out of the low four, registered one div edge early;
+       the count sequence is unchanged (``doc/failures/flow-div-count-carry.md``).
+     - ``flow`` bench (setup_slow); ``logic`` bench; ``tests/test_counter.py``.
+   * - B4
+     - On the extracted ring one pulse removes k = 0.174 and 0.133 of the timing error at tt and
+       slow, under the 0.2 that the injection device was sized for, so pull-in at slow is slower
+       than planned and the jitter gain of injection is smaller.
+     - major
+     - None yet. A doubled injection device raised the noise budget's k only to 0.194
+       (``doc/attempts/jitter_gain_stretch.md``); the lock, spur and duty rows hold at that k
+       (``ring_injection_strength`` in ``signoff/pending``).
+     - ``make ring-strength``; inj_k of the ``model`` bench; ``loop`` and ``duty`` benches.
+   * - B5
+     - The noise budget reads the injection strength at a fixed 9 ps drift, while the tt runs
+       settle at 11.4 to 12.3 ps (model bench and loop lock run). Read there, k is 0.208 and the
+       jitter gain 2.49 dB in place of 2.15 dB.
+     - minor
+     - None yet; the budget keeps 9 ps and the jitter estimate is the larger of the two.
+     - ``model`` bench at tt (jitter estimates).
+   * - B6
+     - On the extracted ring the settling run ends at θ of −20.6 to −33.1 ps, where its
+       behavioural ring moves the met fall by c(θ) while the transistors and the model move it by
+       its own advance, so the lock run starts from a state the transistors do not hold.
+     - major
+     - None yet (``settle_met_fall`` in ``signoff/pending``); the lock run's offset walk stays
+       inside 1 ps at every corner.
+     - ``loop`` bench (settle_pct, offset_walk_ps).
