@@ -64,13 +64,14 @@ let delay_code0 = delays[0]
 meas tran t_ref when v(ref)=$&half rise=4 > /dev/null
 meas tran t_rise when v(pulse)=$&half rise=4 > /dev/null
 meas tran t_fall when v(pulse)=$&half fall=4 > /dev/null
-meas tran t_refd when v(refd)=$&half rise=4 > /dev/null
+* Pair refd with the reference edge before it, because a slow converter copy can miss the first edge
+meas tran t_refd when v(refd)=$&half rise=1 td=$&t_ref > /dev/null
 let width = (t_fall - t_rise) * 1e12
 let refd_delay = (t_refd - t_ref) * 1e12
 
 * en low holds pulse and leaves refd running
 meas tran t_ref when v(ref)=$&half rise=20 > /dev/null
-meas tran t_refd when v(refd)=$&half rise=20 > /dev/null
+meas tran t_refd when v(refd)=$&half rise=1 td=$&t_ref > /dev/null
 meas tran pulse_peak max v(pulse) from=179n to=195n > /dev/null
 let en_low_refd = (t_refd - t_ref) * 1e12
 let en_low_pulse = pulse_peak * 1000

@@ -252,8 +252,9 @@ def test_pump_without_meter_fails(tmp_path):
 
 # Check the injector delays
 
-def inj_standin(delays, width, refd_delay, residual, skip=(), runts=()):
-    """Pulse edges at each reference edge plus the delay of the code set for it."""
+def inj_standin(delays, width, refd_delay, residual, skip=(), runts=(), refd_missed=0):
+    """Pulse edges at each reference edge plus the delay of the code set for it; refd starts
+    refd_missed reference periods late."""
     points = [(0.0, 0.0)]
     for edge in range(1, 19):
         if edge in skip:
@@ -270,7 +271,7 @@ def inj_standin(delays, width, refd_delay, residual, skip=(), runts=()):
     return f"""
 vdd vdd 0 {{vdd}}
 vref ref 0 pulse(0 {{vdd}} 1n 100p 100p 4.9n 10n)
-vrefd refd 0 pulse(0 {{vdd}} {1e-9 + refd_delay * 1e-12:.6e} 100p 100p 4.9n 10n)
+vrefd refd 0 pulse(0 {{vdd}} {1e-9 + refd_missed * 10e-9 + refd_delay * 1e-12:.6e} 100p 100p 4.9n 10n)
 vpulse pulse 0 pwl({pwl})
 """
 
@@ -293,6 +294,23 @@ def test_inj_trim_steps(tmp_path, steps):
     assert run["refd_delay_ps"] == pytest.approx(612, abs=0.1)
     assert run["en_low_pulse_mv"] == pytest.approx(12, abs=0.1)
     assert run["en_low_refd_delay_ps"] == pytest.approx(612, abs=0.1)
+
+
+@pytest.mark.parametrize("missed", [1, 2])
+def test_inj_refd_pairs_with_its_own_edge(tmp_path, missed):
+    print(f"inj: refd misses the first {missed} reference edges and still reads 612 ps")
+    delays = 43.0 + 22.0 * np.arange(8)
+    run = run_deck("inj", inj_standin(delays, 117, 612, 0.012, refd_missed=missed), tmp_path)
+    check_clean(run, INJ)
+    assert run["refd_delay_ps"] == pytest.approx(612, abs=0.1)
+    assert run["en_low_refd_delay_ps"] == pytest.approx(612, abs=0.1)
+
+
+def test_inj_missing_refd_fails(tmp_path):
+    print("inj: refd never rises")
+    delays = 43.0 + 22.0 * np.arange(8)
+    run = run_deck("inj", inj_standin(delays, 117, 612, 0.012, refd_missed=30), tmp_path)
+    assert not run.clean
 
 
 def test_inj_missing_pulse_fails(tmp_path):
