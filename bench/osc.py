@@ -20,6 +20,7 @@ WORKERS = int(os.environ.get("SLITX_WORKERS", "4"))
 CYCLES = 12
 SETTLE = 30e-9
 AGREEMENT = 0.01
+RUNS = 5
 
 # Band 0 at tt by control voltage (MHz) and the period step of one band, for run lengths only
 # The time step allows for a fast corner half again above the guess
@@ -99,6 +100,20 @@ def deck(header, netlist, band, vctrl, tstop, step):
     ])
 
 
+def run_length(mhz):
+    """Simulated time that holds the read cycles twice over after settling, at mhz."""
+    return SETTLE + 2.0 * (CYCLES + 4) / (mhz * 1e6)
+
+
+def longer_run(tstop, period):
+    """Next run length after a run that held too few cycles: doubled, or longer for a slow ring."""
+    if period is None:
+        return 2.0 * tstop
+    if not (period > 0 and math.isfinite(period)):
+        raise OscError(f"period {period} is not a positive number")
+    return max(2.0 * tstop, run_length(1e-6 / period))
+
+
 def simulate(header, netlist, workdir, band, vctrl, tstop):
     """Run one deck in workdir and return its waveforms."""
     folder = pathlib.Path(workdir)
@@ -116,9 +131,20 @@ def simulate(header, netlist, workdir, band, vctrl, tstop):
     return simrun.read_wrdata(folder / "out.dat", PROBES)
 
 
+def edge_times(t, v, level, edge):
+    """Crossings of level on one edge, empty when a finite wave never makes that edge."""
+    values = np.asarray(v, dtype=float)
+    if values.ndim == 1 and values.size > 1 and np.all(np.isfinite(values)):
+        above = values >= level
+        moves = (~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:])
+        if not moves.any():
+            return np.empty(0)
+    return measure.crossings(t, v, level, edge)
+
+
 def cycle_frequency(t, v, level, edge, start):
     """Mean frequency over the last CYCLES whole cycles after start, or None if too few."""
-    times = measure.crossings(t, v, level, edge)
+    times = edge_times(t, v, level, edge)
     times = times[times >= start]
     if times.size < CYCLES + 1:
         return None
@@ -134,10 +160,19 @@ def swing_middle(t, v, start):
     return float(window.min() + window.max()) / 2
 
 
+def rough_period(t, v, start):
+    """Mean period of the falls of v through the middle of its swing after start, or None below two."""
+    times = edge_times(t, v, swing_middle(t, v, start), "fall")
+    times = times[times >= start]
+    if times.size < 2:
+        return None
+    return float(times[-1] - times[0]) / (times.size - 1)
+
+
 def frequency(header, netlist, workdir, band, vctrl):
     """Ring frequency in MHz for one band and control voltage, read from divclk and checked on p1."""
-    tstop = SETTLE + 2.0 * (CYCLES + 4) / (guess_mhz(band, vctrl) * 1e6)
-    for _ in range(4):
+    tstop = run_length(guess_mhz(band, vctrl))
+    for _ in range(RUNS):
         ran = tstop
         wave = simulate(header, netlist, workdir, band, vctrl, ran)
         t = wave["time"]
@@ -149,9 +184,12 @@ def frequency(header, netlist, workdir, band, vctrl):
         ring = cycle_frequency(t, wave["v(p1)"], swing_middle(t, wave["v(p1)"], start), "fall", start)
 
         # Lengthen a run that the guess made too short; p1 can also lose a whole cycle to start,
-        # because it leads divclk by the converter's delay
+        # because it leads divclk by the converter's delay.
+        # At ss and -40 C band 0 runs about 20 times below the guess at 0.6 V, so the next run is
+        # sized from the period that p1 has shown so far, not only doubled. The step stays that of
+        # the guess, so a run that the guess sized well is unchanged.
         if buffered is None or ring is None:
-            tstop *= 2
+            tstop = longer_run(tstop, rough_period(t, wave["v(p1)"], SETTLE))
             continue
         if abs(ring - buffered) > AGREEMENT * ring:
             raise OscError(f"band {band} at {vctrl:.3f} V: divclk gives {buffered / 1e6:.2f} MHz "

@@ -115,3 +115,44 @@ def test_swing_middle_rejects_garbled_wave():
         osc.swing_middle(t, v, 0.0)
     with pytest.raises(osc.OscError):
         osc.swing_middle(t, np.ones(t.size), 20e-9)
+
+
+# Run length of a slow ring
+
+def test_rough_period_known_answer():
+    t, v = square(5e6, 6, low=0.05, high=0.6)
+    assert osc.rough_period(t, v, 30e-9) == pytest.approx(200e-9, rel=1e-6)
+
+
+def test_rough_period_too_few_falls():
+    t, v = square(5e6, 1)
+    assert osc.rough_period(t, v, 0.0) is None
+    assert osc.rough_period(t, np.full(t.size, 0.6), 0.0) is None
+
+
+def test_rough_period_rejects_garbled_wave():
+    t, v = square(5e6, 6)
+    v[50] = math.nan
+    with pytest.raises(osc.OscError):
+        osc.rough_period(t, v, 0.0)
+
+
+def test_longer_run_follows_a_slow_ring():
+    # A 6.5 MHz ring needs 30 ns and 32 of its cycles, over 16 times a 300 ns run
+    assert osc.longer_run(300e-9, 1 / 6.5e6) == pytest.approx(30e-9 + 32 / 6.5e6, rel=1e-9)
+
+
+def test_longer_run_doubles_otherwise():
+    assert osc.longer_run(300e-9, None) == pytest.approx(600e-9)
+    assert osc.longer_run(300e-9, 1e-9) == pytest.approx(600e-9)
+
+
+def test_longer_run_rejects_garbled_period():
+    for period in (0.0, -1e-9, math.nan):
+        with pytest.raises(osc.OscError):
+            osc.longer_run(300e-9, period)
+
+
+def test_cycle_frequency_of_a_flat_wave_is_too_few():
+    t = np.linspace(0, 50e-9, 501)
+    assert osc.cycle_frequency(t, np.zeros(t.size), 0.9, "rise", 0.0) is None

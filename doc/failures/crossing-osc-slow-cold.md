@@ -12,4 +12,6 @@ Two scratch runs with the bench's own functions and the slow_cold header gave 25
 
 ## Fix
 
-None is applied, because bench/osc.py is not changed in this work. The bench needs a run length that keeps growing until it holds 12 cycles, and the crossing must then be run again. Until then the case is listed as open.
+The bench now sizes a run that held too few cycles from the period that p1 showed in it, and makes up to five runs. At this crossing it then read band 0 at 0.6 V at 5.74 MHz from a 5.59 us run.
+
+It stopped at band 1 at 0.6 V, where divclk gave 13.62 MHz against 4.54 MHz on p1. The converter of slitx_buf switches divclk three times in each cycle of a ring this slow, during the flat parts of p1 at each rail (60 ns and longer), because its AC-coupled input drifts back to the trip point through the feedback resistor. Bands 2 and 3 at 0.6 V did the same. The case stays open for the converter (attempt record "Oscillator bench at slow and cold").
