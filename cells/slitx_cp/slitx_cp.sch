@@ -1084,9 +1084,43 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2020 1600 0 0 {name=Cdum model=cap_mim_m3_1 W=
 C {devices/lab_pin.sym} 2020 1570 0 0 {name=l251 lab=vdum}
 C {devices/lab_pin.sym} 2020 1630 0 0 {name=l252 lab=vss}
 T {1 pF holds dummy while steering} 2040 1640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=Mpsn
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 1800 0 0 {name=Mpsn
 L=0.15
-W=4
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1770 0 0 {name=l253 lab=vctrl}
+C {devices/lab_pin.sym} 220 1830 0 0 {name=l254 lab=vmid}
+C {devices/lab_pin.sym} 180 1800 0 0 {name=l255 lab=preset}
+C {devices/lab_pin.sym} 220 1800 0 0 {name=l256 lab=vss}
+T {lvt, on at mid-rail when cold} 240 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 460 1800 0 0 {name=Mpsp
+L=0.35
+W=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 480 1830 0 0 {name=l257 lab=vctrl}
+C {devices/lab_pin.sym} 480 1770 0 0 {name=l258 lab=vmid}
+C {devices/lab_pin.sym} 440 1800 0 0 {name=l259 lab=presetb}
+C {devices/lab_pin.sym} 480 1800 0 0 {name=l260 lab=vdd}
+T {transmission gate} 500 1840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1240 1800 0 0 {name=Mpsb
+L=0.15
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -1096,28 +1130,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 1770 0 0 {name=l253 lab=vctrl}
-C {devices/lab_pin.sym} 220 1830 0 0 {name=l254 lab=vmid}
-C {devices/lab_pin.sym} 180 1800 0 0 {name=l255 lab=preset}
-C {devices/lab_pin.sym} 220 1800 0 0 {name=l256 lab=vss}
-T {about 1k with PMOS for 100 pF} 240 1840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 460 1800 0 0 {name=Mpsp
-L=0.15
-W=8
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 480 1830 0 0 {name=l257 lab=vctrl}
-C {devices/lab_pin.sym} 480 1770 0 0 {name=l258 lab=vmid}
-C {devices/lab_pin.sym} 440 1800 0 0 {name=l259 lab=presetb}
-C {devices/lab_pin.sym} 480 1800 0 0 {name=l260 lab=vdd}
-T {transmission gate} 500 1840 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1260 1770 0 0 {name=l901 lab=c1b}
+C {devices/lab_pin.sym} 1260 1830 0 0 {name=l902 lab=vss}
+C {devices/lab_pin.sym} 1220 1800 0 0 {name=l903 lab=preset}
+C {devices/lab_pin.sym} 1260 1800 0 0 {name=l904 lab=vss}
+T {R1 bypass while preset} 1280 1840 0 0 0.2 0.2 {}
 C {devices/capa.sym} 720 1800 0 0 {name=cw_vctrl
 m=1
 value=15f

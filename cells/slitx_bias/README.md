@@ -48,8 +48,8 @@ The testbench bench/bias.sp loads the outputs with copies of the receiving diode
 | vmid_sink_ua | 110 | 86 | 140 |
 | vmid_droop_75ua_mv | 101 | 163 | 69 |
 | vmid_lift_75ua_mv | 97 | 146 | 68 |
-| vmid_charge_us | 2.32 | 3.20 | 1.50 |
+| vmid_charge_us | 0.82 | 1.16 | 0.59 |
 | start_10us_ok | 1 | 1 | 1 |
 | start_10ms_ok | 1 | 1 | 1 |
 
-vmid_source_ua and vmid_sink_ua are the load currents at which vmid has moved 0.2 V, where the buffer's pair is fully switched. A start figure is 1 when, at the end of the run, vmid is within 20 mV and the pump diode's voltage within 20 mV of their steady values. vmid_charge_us is the time for vctrl to come within 20 mV of vmid. R1 C1 alone needs 2.0 us of that at N = 10 and tt, so the figure is over the 1.3 us that the sequence allows for the preset at every corner (see doc/failures/bias-vmid-settling.md). bias_supply_ua is the cell's own supply current, most of it the 120 uA tail of the vmid buffer.
+vmid_source_ua and vmid_sink_ua are the load currents at which vmid has moved 0.2 V, where the buffer's pair is fully switched. A start figure is 1 when, at the end of the run, vmid is within 20 mV and the pump diode's voltage within 20 mV of their steady values. vmid_charge_us is the time for vctrl to come within 20 mV of vmid, which must be at most 1.4 us, the regulator-up step of the sequence. slitx_cp bypasses R1 while preset is high, so the buffer's slew at its tail current sets most of it. At the corner crossings it is 0.71 to 1.05 us, the longest at ss, 1.71 V and -40 C. bias_supply_ua is the cell's own supply current, most of it the 120 uA tail of the vmid buffer.

@@ -43,7 +43,9 @@ The four switches are minimum size (0.42/0.15 um) to keep their gate charge off 
 
 ### Preset
 
-preset high ties vctrl to vmid through a transmission gate (NMOS 4 um, PMOS 8 um, under 1 kOhm at 0.95 V). Only the vmid buffer in slitx_bias limits how fast C1 is charged.
+preset high ties vctrl to vmid through a transmission gate (Mpsn, Mpsp) and ties c1b to vss through Mpsb, so C1 charges straight from vmid with R1 bypassed. At release c1b is already at vss and no current flows in R1.
+
+The gate is of lvt devices (NMOS 16/0.15 um, PMOS 16/0.35 um), because both of its terminals sit near 0.9 V during the charge. A gate of standard devices (NMOS 4/0.15 um, PMOS 8/0.15 um) was about 25 kOhm there at ss, 1.71 V and -40 C, and the charge took 8.98 us. Mpsb is a standard NMOS of 10/0.15 um with its source at vss. The slew of the vmid buffer in slitx_bias now sets most of the charge time (0.82 / 1.16 / 0.59 us at tt / slow / fast in the bias bench, against the 1.4 us regulator-up step). When off, the three switches add about 10 fF to vctrl and 9 fF to c1b at tt, and the lvt gate leaks 32 pA into vctrl at slow.
 
 The schematic and symbol are edited in xschem.
 
@@ -75,8 +77,8 @@ The testbench bench/cp.sp uses slitx_bias for ibcp and vmid and the real filter 
 | idn_ua | down current at vctrl = 0.95 V | 14.98 | 12.13 | 18.69 |
 | match_pct | worst up/down mismatch, vctrl 0.775 to 1.125 V | 0.18 | 0.16 | 0.17 |
 | offset_ps | 0.5 ns x worst mismatch fraction | 0.88 | 0.79 | 0.83 |
-| en_off_na | vctrl current with en low and up high | 0.0013 | 0.0040 | 0.0010 |
-| charge_offset_ps | net charge per reference cycle with slitx_pfd at zero skew, divided by Icp | +3.26 | -0.73 | +3.39 |
+| en_off_na | vctrl current with en low and up high | 0.0014 | 0.0320 | 0.0010 |
+| charge_offset_ps | net charge per reference cycle with slitx_pfd at zero skew, divided by Icp | +3.26 | -0.76 | +3.39 |
 | dnx_charge_fc | charge moved onto c1b by one 20 ns dnx pulse | 28.60 | 23.02 | 35.69 |
 | en_fall_fc | charge of en's falling edge | +0.373 | +0.008 | +0.552 |
 | en_rise_fc | charge of en's rising edge | -0.029 | -0.015 | -0.049 |

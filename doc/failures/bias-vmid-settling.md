@@ -6,4 +6,6 @@ The vmid buffer charges C1 through the pump's preset switch and R1. At N = 10 an
 
 ## Fix
 
-The tail is now 120 uA, and the buffer gives 81 uA (source) and 86 uA (sink) at slow. The R1 C1 limit remains. The step that holds vctrl at vmid is 1.3 us long, so the band search will begin with vctrl up to about 0.1 V low unless the controller sets the code to 15 during the preset (R1 = 3.8 kOhm) or the first search window starts later.
+The tail is now 120 uA, and the buffer gives 81 uA (source) and 86 uA (sink) at slow.
+
+The R1 C1 limit was then taken out of the preset path. While preset is high, an NMOS in slitx_cp (Mpsb, 10/0.15 um) ties c1b to vss, so C1 charges straight from vmid with R1 bypassed, and the preset transmission gate is now of lvt devices (NMOS 16/0.15 um, PMOS 16/0.35 um), which stay on near mid-rail at slow and cold. The bias bench gives 0.82 / 1.16 / 0.59 us at tt / slow / fast, inside the 1.4 us regulator-up step (70 cycles of clk_sys). The attempt record "Preset charge of the filter" gives the runs and what each part of the change gained.

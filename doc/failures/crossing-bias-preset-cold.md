@@ -10,4 +10,4 @@ A scratch copy of the slow_cold bias deck, with vctrl and vmid read at fixed tim
 
 ## Fix
 
-None is applied, because slitx_cp is not changed in this work. A preset switch that stays on at mid-rail at slow and cold is needed, for example lvt devices or a wider PMOS, followed by new runs of the cp and bias benches at every corner and at this crossing. Until then the case is listed as open.
+The preset transmission gate in slitx_cp is now of lvt devices (NMOS 16/0.15 um, PMOS 16/0.35 um), and an NMOS (Mpsb) ties c1b to vss while preset is high, so R1 is out of the charge path. The bias bench gives 1.05 us at this crossing, and 0.71, 0.75 and 0.96 us at fast_hot_low, ss_rclow and ff_rchigh. The lvt gate alone gave 1.75 us here, and the bypass alone 6.06 us (attempt record "Preset charge of the filter").
