@@ -18,4 +18,4 @@ signoff sim bench/crossings.toml osc --corner ff_rchigh -j 1
 | f_b7_mv950_mhz | 317.7 | 393.6 |
 | cpu_min | 2.25 | 5.54 |
 
-Every run at ss_rclow was sized by the guess, and at ff_rchigh one run (band 0 at 1.3 V) was doubled once, as before the change. All figures are from the schematic and meet the rows, so no design attempt was needed. The crossings page is generated from the runs of make crossings and was not made again, so it still lists these two runs as left out.
+Every run at ss_rclow was sized by the guess, and at ff_rchigh one run (band 0 at 1.3 V) was doubled once, as before the change. bench/crossings.toml has no layout keys, so these figures come from the schematic ring as well as the schematic bias, LDO and buffer. They meet the rows, so no design attempt was needed, but the extracted ring was not run at these two crossings. The crossings page is generated from the runs of make crossings and was not made again, so it still lists these two runs as left out.
