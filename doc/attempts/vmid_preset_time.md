@@ -8,7 +8,7 @@ You run the bench with `signoff sim signoff/slitx.toml bias --corner tt|slow|fas
 
 As first drawn the preset switch was a transmission gate of standard devices (NMOS 4/0.15 um, PMOS 8/0.15 um) from vmid to vctrl, and C1 charged through R1, which lies between C1's lower plate c1b and vss. Three things set the time:
 
-- The vmid buffer slews first. Its 120 uA tail is also the most it can source, and it gave 81 uA at slow against the 0.65 V x 110 pF that C1 must take there, so slewing alone takes about 0.9 us at slow and 0.65 us at tt.
+- The vmid buffer slews first. Its 120 uA tail is also the most it can source, and it gave 81 uA at slow against the 0.65 V x 110 pF that C1 must take there, so slewing alone takes about 0.9 us at slow and 0.67 us at tt.
 - With R1 in series, the end of the charge follows R1 C1, which is 0.58 us at tt and 0.75 us at slow for N = 10. A first-order charge from 0.25 V to 20 mV needs 3.6 time constants, 2.1 us at tt.
 - The gate's own resistance grows fast near mid-rail as the corner gets slower and colder, because both devices see a source near 0.9 V, body effect and a gate drive under 0.9 V. A scratch copy of the charge section at slow (signoff's header of the run and its init, vctrl and vmid read at fixed times) put the gate at about 4 kOhm once the buffer had come out of slew, and at slow_cold at about 25 kOhm (59 mV across it while C1 took 2.4 uA at 2 us). The buffer's own closed-loop output resistance adds about 2 kOhm (vmid 13 mV low with 5.8 uA drawn at slow).
 
