@@ -58,7 +58,7 @@ The cp bench (`signoff sim signoff/slitx.toml cp --corner X`, about 3.5 CPU minu
 | hold_na | -0.683 / -0.683 | -0.279 / -0.315 | -0.617 / -0.617 |
 | en_fall_fc, en_rise_fc | 0.373, -0.029 / same | 0.0077, -0.0154 / 0.0076, -0.0156 | 0.552, -0.049 / same |
 
-The pump bench's iup_ua and idn_ua are unchanged at all three corners. The lvt gate leaks more at slow (105 C), 32 pA into vctrl with the pump off, which moves C1 by 1.6 uV in 5 us. The loop and model benches tie preset low, so they see only the switches' off capacitance: a scratch AC run of slitx_cp at tt, preset and en low, read 41.1 fF on vctrl against 30.9 fF before, and 9.6 fF on c1b against 0.4 fF. The added 10 fF is about 1 % of the ripple capacitance on vctrl (C2 and the follower's input pair), and neither the model bench nor the loop bench was run with the change.
+The pump bench's iup_ua and idn_ua are unchanged at all three corners. At the slow_cold crossing the cp bench read every figure the same with the change, with the lvt gate alone, with the bypass alone and without either (charge_offset_ps -10.637, match_pct 0.267, en_off_na 0.0017), so the crossing's charge offset is not moved by the preset path. The crossings page's -10.005 ps there comes from an earlier state of the pump. At fast_hot_low the cp bench read -14.425 ps with the change, against -14.361 ps on the crossings page, and that crossing was not run without the change. The lvt gate leaks more at slow (105 C), 32 pA into vctrl with the pump off, which moves C1 by 1.6 uV in 5 us. The loop and model benches tie preset low, so they see only the switches' off capacitance: a scratch AC run of slitx_cp at tt, preset and en low, read 41.1 fF on vctrl against 30.9 fF before, and 9.6 fF on c1b against 0.4 fF. The added 10 fF is about 1 % of the ripple capacitance on vctrl (C2 and the follower's input pair), and neither the model bench nor the loop bench was run with the change.
 
 ## Result
 
