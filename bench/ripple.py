@@ -19,7 +19,7 @@ WORKERS = int(os.environ.get("SLITX_WORKERS", "2"))
 # Ripple on the rail and the run that reads it
 RIPPLE_HZ = 1e6
 RIPPLE_VPP = 20e-3
-SETTLE = 0.2e-6
+SETTLE = 0.1e-6
 TSTOP = SETTLE + 1 / RIPPLE_HZ + 20e-9
 STEP = 20e-12
 
@@ -27,7 +27,7 @@ STEP = 20e-12
 AVERAGE = 10
 
 # Short runs of the band search, and longer ones for vctrl after the regulator has settled
-COARSE_SETTLE = 30e-9
+COARSE_SETTLE = 20e-9
 COARSE_CYCLES = 6
 SEARCH_SETTLE = 40e-9
 SEARCH_CYCLES = 16
@@ -193,9 +193,11 @@ def simulate(name, text, tstop, step, probes=PROBES):
 
 def ring_frequency(name, text, band, settle, cycles, probes=("v(divclk)",)):
     """Mean ring frequency in MHz over the last whole cycles of divclk after settle, and the run."""
-    # Size the run from the tt band curve, allowing 0.7 to 1.4 times its frequency
+    # Size the run from the tt band curve, allowing 0.5 to 1.4 times its frequency
+    # The extracted ring runs at 0.57 of the curve at slow, and a run sized for 0.7 started over at
+    # three times its length.
     guess = 1.48e9 / (1 + 0.45 * band)
-    tstop = settle + (cycles + 2) / (0.7 * guess)
+    tstop = settle + (cycles + 2) / (0.5 * guess)
     probes = sorted(set(probes) | {"v(divclk)"})
     for _ in range(3):
         wave = simulate(name, text, tstop, min(1 / (1.4 * guess) / 50, STEP), probes)
@@ -212,7 +214,7 @@ def lock_point(frequency, target=TARGET_MHZ, tolerance=TOLERANCE_MHZ):
     """Band and vctrl of the band search for the target, and the frequency reached there.
 
     frequency(band, vctrl, coarse) is in MHz. Coarse reads serve the band search, where the bands
-    lie 30 % apart, and fine reads the vctrl search.
+    lie 30 % apart, and the first step of the vctrl search. Fine reads serve the rest of it.
     """
     def at_vmid(band):
         return frequency(band, VMID, True)
@@ -223,7 +225,8 @@ def lock_point(frequency, target=TARGET_MHZ, tolerance=TOLERANCE_MHZ):
     band, seen = nearest_band(at_vmid, target)
     for code, value in sorted(seen.items()):
         print(f"band {code} at {VMID} V runs at {value:.1f} MHz", flush=True)
-    start = (VMID, frequency(band, VMID, False))
+    # Start the vctrl search from the band read of the same point
+    start = (VMID, seen[band])
     vctrl, value = lock_vctrl(lambda v: frequency(band, v, False), start, target, tolerance=tolerance)
     return band, vctrl, value
 

@@ -132,3 +132,21 @@ def test_lock_vctrl_with_a_falling_gain_fails():
 def test_lock_vctrl_rejects_a_garbled_read():
     with pytest.raises(ripple.RippleError):
         ripple.lock_vctrl(lambda v: math.nan, (0.95, 1050.0), 1000)
+
+
+# Lock point
+
+def test_lock_point_starts_the_vctrl_search_from_the_band_read():
+    reads = []
+
+    def frequency(band, vctrl, coarse):
+        reads.append((band, round(vctrl, 6), coarse))
+        fine = BANDS_SLOW[band] * (1 + 2.9 * (vctrl - ripple.VMID))
+        return fine * 1.003 if coarse else fine
+
+    band, vctrl, value = ripple.lock_point(frequency, target=1000, tolerance=0.1)
+    print(f"ripple: lock at band {band}, {vctrl:.5f} V, {value:.3f} MHz after reads {reads}")
+    assert band == 0
+    assert abs(value - 1000) <= 0.1
+    assert vctrl == pytest.approx(ripple.VMID + (1000 / 1165 - 1) / 2.9, abs=1e-4)
+    assert (0, ripple.VMID, False) not in reads
