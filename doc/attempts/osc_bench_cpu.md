@@ -4,16 +4,40 @@ The osc bench runs the ring on its regulator with the buffer at each of the 8 ba
 
 ## What sets the figure
 
-Each run lasts 30 ns plus 32 periods of a guessed frequency taken from the tt band curve, with a largest step of a 75th of the guessed period. The decks in the CI run's folders have the same stop times and steps at tt and fast (band 0 at 1.3 V: 41.9 ns with 4.9 ps steps; band 7 at 0.6 V: 1.05 us with 0.43 ns steps), and their output files have the same number of rows. The fast corner's doubled cost therefore comes from the solver's own time points on the fast devices, not from the length of the runs. The bench does not log the CPU of each run, so which of the 24 runs take it is not recorded.
+Each run lasts 30 ns plus 32 periods of a guessed frequency taken from the tt band curve, with a largest step of a 75th of the guessed period. The decks in the CI run's folders have the same stop times and steps at tt and fast (band 0 at 1.3 V: 41.9 ns with 4.9 ps steps; band 7 at 0.6 V: 1.05 us with 0.43 ns steps). The 0.95 and 1.3 V runs write about the same number of rows at both corners, but the 0.6 V runs write 4000 to 5700 rows at fast against about 3100 at tt.
+
+The bench does not log the CPU of each run, so the 24 fast decks of the CI run were run again outside the bench, two at a time on this host, with signoff's start-up lines and the CI run's own model header and cell netlists. The table gives their CPU.
+
+| vctrl | Runs | CPU (s) | Share |
+|---|---|---|---|
+| 0.6 V | 8 | 198 | 56 % |
+| 0.95 V | 8 | 83 | 23 % |
+| 1.3 V | 8 | 75 | 21 % |
+| all | 24 | 356 (5.93 min) | |
+
+A 0.6 V run costs about three times as much for each row as a 1.3 V run, because the solver struggles there. With ngspice's `rusage all`, band 7 at 0.6 V took 99171 Newton iterations for 7212 time points, of which 1528 (21 %) were rejected, while band 0 at 1.3 V took 3.6 iterations a point with none rejected and its points set by the largest step alone. Starting each run costs about 0.8 s of CPU, 5 % of the bench.
+
+Two properties of the figures limit what can be cut. At 0.6 V the bench's own step is not converged: band 7 at fast reads 40.4251 MHz at the bench's step, 40.4062 MHz at half of it and 40.4049 MHz at a quarter, so the figure carries a step error of about 0.05 %. The 12-cycle readings there also scatter by up to 0.1 % from one window to the next. At 0.95 and 1.3 V the ring is still drifting when it is read (band 0 at 1.3 V at fast by about 0.01 % a cycle near the end of the run), so a shorter settle moves those figures. Read off the CI run's own waveforms, a settle of 20 ns moves band 0 at 0.95 V at slow by 0.43 %, and 0.6 V runs of 28 guessed periods in place of 32 move band 3 at 0.6 V at fast by 0.10 %.
 
 At fast the figure was 6.2 and 6.02 CPU minutes in the two clean-clone CIs on the schematic that listed it, and 7.25 and 7.46 in the two with the drawn ring's extraction, so the extracted ring's load added about a fifth. The ring slip fault reruns the bench at every corner (4.78 / 6.29 / 3.99 CPU minutes in the same CI).
 
 ## Attempts
 
-No change aimed at the osc bench's CPU is recorded. Commit bec5668 changed how the bench reads p1 and lets a run grow when p1 has a cycle too few, which made the slipped ring's runs longer, and commit 4964d80 made the bench print cpu_min. Neither was measured for cost against the bench before it.
+Before these, no change aimed at the osc bench's CPU was recorded. Commit bec5668 changed how the bench reads p1 and lets a run grow when p1 has a cycle too few, which made the slipped ring's runs longer, and commit 4964d80 made the bench print cpu_min. Neither was measured for cost against the bench before it.
+
+Each attempt below ran as `SLITX_WORKERS=1 signoff sim signoff/slitx.toml osc --corner fast` on the extracted ring, with the unchanged bench (a8d2b3d) running beside it on the same host, so the two CPU figures were taken under the same load. The unchanged bench printed exactly the figures of the CI of 76e310c. An attempt is kept only if every printed figure at tt, slow and fast stays within its tolerance and every band figure within 0.05 % of the unchanged bench's. Both attempts touch only the 0.6 V runs, so the 16 runs at 0.95 and 1.3 V gave the same figures to every printed digit, and the band figures below were read to four decimals from the run folders.
+
+| # | Change | cpu_min, change against unchanged | Figures at fast | Kept |
+|---|---|---|---|---|
+| 1 | 0.6 V runs with a largest step of a 150th of the guessed period (100 steps a cycle in place of 50) | 5.51 against 6.00 | 0.6 V band figures moved by -0.093 to +0.060 % (band 4 -0.093 %, band 2 +0.060 %, bands 1 and 3 +0.053 and -0.053 %), fmin_mhz 40.41 against 40.43, overlap_pct by up to 0.097 % | no |
+| 2 | attempt 1, and the 0.6 V runs 30 ns plus 24 guessed periods in place of 32 | 4.77 against 5.98 | 0.6 V band figures moved by -0.075 to +0.055 % (band 5 -0.075 %, band 4 -0.066 %, band 2 +0.055 %, band 6 -0.052 %), fmin_mhz 40.41 against 40.43, overlap_pct by up to 0.078 % | no |
+
+Both attempts failed at fast, so they were not run at tt and slow. The finer step of attempt 1 cut the rejected time points enough to save CPU, and it also moved the 0.6 V figures toward the converged ones (band 7 to 40.4062 MHz, against 40.4049 MHz at a quarter of the bench's step). The moves past 0.05 % are therefore mostly the unchanged bench's own step error and window scatter, not an error of the change, but the comparison is made against the unchanged bench. Attempt 2 read within 0.03 % of attempt 1 at every 0.6 V point, so the shorter runs cost little accuracy once the step is finer.
+
+No third attempt was made. The levers weighed above (a shorter settle, shorter 0.6 V runs, a finer step at 0.6 V) each move a band figure past 0.05 %. A coarser step at 0.95 and 1.3 V would too, because the step-control study of the loop bench moved its band figures by about 0.1 % between a 48th of the period and 5 ps. A preset start at 0.6 V was not weighed. The unchanged bench took 6.00 and 5.98 CPU minutes at fast here, against 7.46 in the CI of 76e310c.
 
 ## Next attempt
 
-Log the CPU of each of the 24 runs at fast, then shorten the run that dominates: for example the 30 ns start, if the band runs of the block measurements show the ring settled sooner, or the largest step on the bands above 2 GHz. Each trial costs one osc bench at fast, about 7.5 CPU minutes on the stock ngspice, and the range and overlap figures must then be compared with those of the CI run at all three corners (about 15 CPU minutes more).
+Attempt 2 took 4.77 CPU minutes at fast here, which is about 5.9 when scaled to the CI's load by 7.46 / 5.98, so even that cut, with the 0.6 V figures moved by up to 0.075 %, leaves the row over its budget in CI. To keep it, the comparison for the 0.6 V points must be made against converged figures (for example the bench at a quarter of its step at each corner, three osc benches of about 8 CPU minutes each) rather than against the unchanged bench, and about a sixth more must still be found. A cheaper solve at 0.6 V without a change of the time points was tried outside the bench (`.options klu` on band 7 at fast) and took 33.5 s of analysis against 30.5 s, so it was not made an attempt.
 
-Attempts recorded: 0 of 3.
+Attempts recorded: 2 of 3.
