@@ -34,10 +34,10 @@ Each attempt below ran as `SLITX_WORKERS=1 signoff sim signoff/slitx.toml osc --
 
 Both attempts failed at fast, so they were not run at tt and slow. The finer step of attempt 1 cut the rejected time points enough to save CPU, and it also moved the 0.6 V figures toward the converged ones (band 7 to 40.4062 MHz, against 40.4049 MHz at a quarter of the bench's step). The moves past 0.05 % are therefore mostly the unchanged bench's own step error and window scatter, not an error of the change, but the comparison is made against the unchanged bench. Attempt 2 read within 0.03 % of attempt 1 at every 0.6 V point, so the shorter runs cost little accuracy once the step is finer.
 
-No third attempt was made. The levers weighed above (a shorter settle, shorter 0.6 V runs, a finer step at 0.6 V) each move a band figure past 0.05 %. A coarser step at 0.95 and 1.3 V would too, because the step-control study of the loop bench moved its band figures by about 0.1 % between a 48th of the period and 5 ps. A preset start at 0.6 V was not weighed. The unchanged bench took 6.00 and 5.98 CPU minutes at fast here, against 7.46 in the CI of 76e310c.
+No third attempt was made. The levers weighed above (a shorter settle, shorter 0.6 V runs, a finer step at 0.6 V) each move a band figure past 0.05 %. A coarser step at 0.95 and 1.3 V was not weighed, but in the step-control study of the loop bench the band figures moved by about 0.1 % between a 48th of the period and 5 ps, so a coarser step can be expected to move them past 0.05 % too. A preset start at 0.6 V was not weighed. The unchanged bench took 6.00 and 5.98 CPU minutes at fast here, against 7.46 in the CI of 76e310c.
 
 ## Next attempt
 
-Attempt 2 took 4.77 CPU minutes at fast here, which is about 5.9 when scaled to the CI's load by 7.46 / 5.98, so even that cut, with the 0.6 V figures moved by up to 0.075 %, leaves the row over its budget in CI. To keep it, the comparison for the 0.6 V points must be made against converged figures (for example the bench at a quarter of its step at each corner, three osc benches of about 8 CPU minutes each) rather than against the unchanged bench, and about a sixth more must still be found. A cheaper solve at 0.6 V without a change of the time points was tried outside the bench (`.options klu` on band 7 at fast) and took 33.5 s of analysis against 30.5 s, so it was not made an attempt.
+Attempt 2 took 4.77 CPU minutes at fast here, which is about 5.9 when scaled to the CI's load by 7.46 / 5.98, so even that cut, with the 0.6 V figures moved by up to 0.075 %, leaves the row over its budget in CI. To keep it, the comparison for the 0.6 V points must be made against converged figures (for example the bench at a quarter of its step at each corner, three osc benches of about 8 CPU minutes each) rather than against the unchanged bench, and about a sixth more must still be found. A cheaper solve at 0.6 V without a change of the time points was tried outside the bench (`.options klu` on band 7 at fast) and took 33.5 s of analysis against 30.5 s in one run each, so it was not made an attempt.
 
 Attempts recorded: 2 of 3.
