@@ -4,7 +4,7 @@ The ripple bench finds the slow corner's 1.0 GHz point of the ring on its regula
 
 ## What sets the figure
 
-The bench makes eight runs: four band runs at 0.95 V, three vctrl runs on band 0 to find 1000 MHz (1.0190 V in that run), and the ripple run. The ripple run is the long one, 0.2 us of start plus one 1 us ripple period and 20 ns, with a 20 ps largest step, and it covers about 1200 ring cycles with every node of the ring, regulator, bias and buffer in transistors. Its length is set by the 1 MHz ripple of the specification.
+The bench of 76e310c makes eight runs: four band runs at 0.95 V, three vctrl runs on band 0 to find 1000 MHz (1.0190 V in that run), and the ripple run. The ripple run is the long one, 0.2 us of start plus one 1 us ripple period and 20 ns, with a 20 ps largest step, and it covers about 1200 ring cycles with every node of the ring, regulator, bias and buffer in transistors. Its length is set by the 1 MHz ripple of the specification.
 
 The figure rose with the circuit: 4.09 and 5.03 CPU minutes in the clean-clone CIs before and on the converged block controls (schematic), 6.75 and 7.32 in the two CIs of the drawn ring (extracted), and 6.34 in the CI of 76e310c.
 
