@@ -10,8 +10,8 @@ T {Output drivers} 240 -190 0 0 0.3 0.3 {}
 T {Reset delay} -160 330 0 0 0.3 0.3 {}
 T {Lead arbiter} -160 620 0 0 0.3 0.3 {}
 T {Wire loads} 760 -190 0 0 0.3 0.3 {}
-T {The latch and the reset NAND take upq and dnq ahead of the drivers,
-so the unequal pump switch loads on up and dn do not move the lead threshold.} -160 900 0 0 0.2 0.2 {}
+T {The latch takes refd and div, so the flops' clock paths and their mismatch stay out of the lead threshold.
+The reset NAND takes upq and dnq ahead of the drivers, so the unequal pump switch loads on up and dn do not move the reset.} -160 900 0 0 0.2 0.2 {}
 
 C {devices/iopin.sym} -400 -160 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 -130 0 0 {name=p2 lab=vss}
@@ -164,13 +164,13 @@ C {devices/lab_pin.sym} 460 400 0 0 {name=l47 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 540 400 0 1 {name=l48 sig_type=std_logic lab=rstb}
 T {sharp RESET_B edge shortens ton} 470 365 0 0 0.2 0.2 {}
 
-C {sky130_stdcells/nand2_1.sym} 0 700 0 0 {name=xla VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -60 680 0 0 {name=l49 sig_type=std_logic lab=upq}
+C {sky130_stdcells/nand2_4.sym} 0 700 0 0 {name=xla VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 680 0 0 {name=l49 sig_type=std_logic lab=refd}
 C {devices/lab_pin.sym} -60 720 0 0 {name=l50 sig_type=std_logic lab=arb_dn}
 C {devices/lab_pin.sym} 60 700 0 1 {name=l51 sig_type=std_logic lab=arb_up}
-T {latch half, request on A} -40 735 0 0 0.2 0.2 {}
-C {sky130_stdcells/nand2_1.sym} 0 800 0 0 {name=xlb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
-C {devices/lab_pin.sym} -60 780 0 0 {name=l52 sig_type=std_logic lab=dnq}
+T {latch half, nand2_4 against mismatch} -40 735 0 0 0.2 0.2 {}
+C {sky130_stdcells/nand2_4.sym} 0 800 0 0 {name=xlb VGND=vss VNB=vss VPB=vdd VPWR=vdd prefix=sky130_fd_sc_hd__ }
+C {devices/lab_pin.sym} -60 780 0 0 {name=l52 sig_type=std_logic lab=div}
 C {devices/lab_pin.sym} -60 820 0 0 {name=l53 sig_type=std_logic lab=arb_up}
 C {devices/lab_pin.sym} 60 800 0 1 {name=l54 sig_type=std_logic lab=arb_dn}
 T {mirror of xla} -40 835 0 0 0.2 0.2 {}
