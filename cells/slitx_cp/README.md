@@ -76,7 +76,7 @@ The testbench bench/cp.sp uses slitx_bias for ibcp and vmid and the real filter 
 | match_pct | worst up/down mismatch, vctrl 0.775 to 1.125 V | 0.18 | 0.16 | 0.17 |
 | offset_ps | 0.5 ns x worst mismatch fraction | 0.88 | 0.79 | 0.83 |
 | en_off_na | vctrl current with en low and up high | 0.0013 | 0.0040 | 0.0010 |
-| charge_offset_ps | net charge per reference cycle with slitx_pfd at zero skew, divided by Icp | +3.26 | -0.73 | +3.39 |
+| charge_offset_ps | net charge per reference cycle with slitx_pfd at zero skew, divided by Icp | +2.54 | -1.46 | +2.03 |
 | dnx_charge_fc | charge moved onto c1b by one 20 ns dnx pulse | 28.60 | 23.02 | 35.69 |
 | en_fall_fc | charge of en's falling edge | +0.373 | +0.008 | +0.552 |
 | en_rise_fc | charge of en's rising edge | -0.029 | -0.015 | -0.049 |
@@ -102,6 +102,6 @@ The vctrl and icp dependence was explored in a scratch testbench with the same P
 
 The cp testbench gave -0.24, -5.2 and +0.32 ps at tt, slow and fast with the 0.6 um pull-up, which is why it was lengthened to 0.62 um.
 
-The balance holds at the middle of the window and icp = 10 only. Away from 0.95 V the offset moves by about -220 ps/V, and at icp = 5 there is a fixed charge of about -0.38 fC per cycle that a 15 uA pump hides behind a +25 ps window difference. Both are open.
+The balance holds at the middle of the window and icp = 10 only. Away from 0.95 V the offset moves by about -220 ps/V, and at icp = 5 there is a fixed charge of about -0.38 fC per cycle that a 15 uA pump hides behind a +25 ps window difference. Both are open. With the PFD of the present cell the offset is +37.5 and -39.6 ps at 0.775 and 1.125 V and -24.2 ps at icp = 5 at tt, and reaches -53.1 ps at slow and 1.125 V (scratch deck, schematic). The attempts on it are recorded in doc/attempts/pump_balance_offset.md.
 
 Icp x R1 at N = 10, with R1 from the filter's own testbench, is 86.1 mV at tt, 82.3 mV at slow (-4.4%) and 89.7 mV at fast (+4.3%), well within the 15% that the loop budget allows. These figures predate the change of the steering drivers, which does not touch the current sources.

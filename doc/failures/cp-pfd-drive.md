@@ -23,3 +23,5 @@ The balance is sensitive to the weak device lengths. An up-side PMOS length of 0
 ## Still open
 
 The fix holds at the middle of the window and at icp = 10 only. At tt the offset is +35 ps at vctrl = 0.775 V and -41 ps at 1.125 V, and -26 ps at icp = 5. The icp = 5 result points to a fixed charge of about -0.38 fC per cycle that, at icp = 10, is cancelled by a window difference of about +25 ps. Doubling Mdn and Mdnb to 2 um cut the 1.125 V figure to -18 ps but moved the 0.95 V figure to +18 ps, so the drivers would have to be trimmed again.
+
+A later study with the PFD of the present cell (doc/attempts/pump_balance_offset.md) found that the replica amplifier holds vdum 3 to 14 mV below vctrl, that shorter weak driver devices remove most of the slope below 0.95 V, and that the summing-node capacitors add a fixed down charge. No change tried there met every case at tt and slow.

@@ -11,3 +11,7 @@ ss_rclow differs from the slow corner only in its resistors and capacitors, and 
 ## Fix
 
 None is applied, because slitx_cp is not changed in this work. The fixed charge should be removed at its source (the steering switches and their local drivers) rather than cancelled by a length trim, and the cp bench then run at every corner and crossing. The pump's balance across vctrl and icp is already listed as open.
+
+## Later runs
+
+With the PFD's latch moved onto refd and div, the cp bench gives -13.1 ps at slow_cold, -15.0 ps at fast_hot_low and +6.9 ps at ss_rclow. The crossings then span 21.9 ps, more than the 20 ps window, so a trim that shifts them together cannot meet all of them. A longer up-side pull-up (0.65 um) met slow_cold and fast_hot_low but put ss_rclow at +14.0 ps. The attempts are recorded in doc/attempts/crossing_cp_slow_cold.md and doc/attempts/crossing_cp_fast_hot_low.md.
