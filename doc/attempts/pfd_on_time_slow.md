@@ -46,4 +46,4 @@ The figures before the change at tt are the cell's published results from the sa
 
 ## Result
 
-Attempt 3 is adopted with nand2_4 latch gates. The on-time is 493.9 ps at slow, and the reset delay is 156.6 ps at fast, so the row is met with 6.1 ps and 6.6 ps to spare (pfd bench, schematic). The pulses are 2 to 4 % shorter at every corner. The pump therefore sees slightly narrower up and dn pulses, and refd and div each carry one nand2_4 input more.
+Attempt 3 is adopted with nand2_4 latch gates. The on-time is 493.9 ps at slow, and the reset delay is 156.6 ps at fast, so the row is met with 6.1 ps and 6.6 ps to spare (pfd bench, schematic). The pulses are about 3 % shorter at every corner. The pump therefore sees slightly narrower up and dn pulses, and refd and div each carry one nand2_4 input more.

@@ -8,7 +8,7 @@ The pfd bench finds the threshold with a 41-point sweep and three bisection step
 
 ## Analysis
 
-In the first cut, the SR latch took upq and dnq, so the decision included the clock-to-output delay of each state flop. A dfrtp_1 reaches its output through a clock inverter pair and a master-slave path of minimum devices, and the two flops' delays differ under mismatch by several picoseconds. An earlier check (ten samples, recorded in the cell's page) found a spread of about 10 ps rms, and neither dfrtp_4 state flops nor nand2_4 latch gates reduced it in four samples each. This points at the flops' clock paths, which every dfrtp size shares. A latch that compares refd and div directly leaves only its own NAND gates in the decision, and their offset falls with their size.
+In the first cut, the SR latch took upq and dnq, so the decision included the clock-to-output delay of each state flop. A dfrtp_1 reaches its output through its own clock buffer and master-slave path of small devices, and the two flops' delays differ under mismatch by several picoseconds. An earlier check (ten samples, recorded in the cell's page) found a spread of about 10 ps rms, and neither dfrtp_4 state flops nor nand2_4 latch gates reduced it in four samples each. This points at the flops' clock paths, which every dfrtp size shares. A latch that compares refd and div directly leaves only its own NAND gates in the decision, and their offset falls with their size.
 
 ## Attempts
 
