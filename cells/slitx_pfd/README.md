@@ -63,6 +63,6 @@ The latch clears only while refd or div is low, and it must see both low before 
 
 Near a tie the latch takes longer to resolve. It has until the capture clock, which comes late in the reset delay.
 
-The bench runs without mismatch. Under device mismatch the threshold spreads far more than over the corners. With 16 mismatch samples at tt (`signoff sim --samples 16`, schematic, the bench circuit with a 9-step bisection from -40 to +40 ps in a scratch deck), the thresholds lie between -4.3 and +5.9 ps with a standard deviation of 2.4 ps. With the latch on upq and dnq, as first drawn, the same runs gave -14.8 to +39.5 ps and 8 of the 16 samples outside 10 ps. The attempts are recorded in doc/attempts/pfd_threshold_mismatch.md. No row of the sign-off runs the threshold under mismatch yet.
+The bench runs without mismatch. Under device mismatch the threshold spreads far more than over the corners. With 16 mismatch samples at tt (`signoff sim --samples 16`, schematic, the bench circuit with a 9-step bisection from -40 to +40 ps in a scratch deck), the thresholds lie between -4.3 and +5.9 ps with a standard deviation of 2.4 ps. The pfd bench with the same 16 samples (`signoff sim signoff/slitx.toml pfd --corner tt --samples 16`) gave -4.375 to +5.875 ps. With the latch on upq and dnq, as first drawn, the same runs gave -14.8 to +39.5 ps and 8 of the 16 samples outside 10 ps. The attempts are recorded in doc/attempts/pfd_threshold_mismatch.md. No row of the sign-off runs the threshold under mismatch yet.
 
 The cell has no layout yet.

@@ -46,4 +46,4 @@ Attempt 3 costs one nand2_4 input on each of refd and div, the same on both. Wit
 
 ## Result
 
-Attempt 3 is adopted. All 16 samples at tt lie within 10 ps, the widest at +5.9 ps (scratch threshold deck, schematic). No row of the sign-off runs the threshold under mismatch yet, and the pfd bench itself was not run with samples.
+Attempt 3 is adopted. All 16 samples at tt lie within 10 ps, the widest at +5.9 ps (scratch threshold deck, schematic). The pfd bench itself was then run with the same seeds (`signoff sim signoff/slitx.toml pfd --corner tt --samples 16`, schematic) and gave thresholds from -4.375 to +5.875 ps (standard deviation 2.41 ps), each sample within 0.13 ps of the scratch deck. In the same run ton_max_ps spread from 343.8 to 375.5 ps and reset_delay_ps from 191.4 to 212.8 ps. No row of the sign-off runs the threshold under mismatch yet.
