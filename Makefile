@@ -104,33 +104,28 @@ flow:
 crossings: netlists
 	$(PYTHON) bench/crossings.py
 
+# One outside bench at tt, slow and fast in turn
+each_corner = for corner in tt slow fast; do signoff sim $(1) $(2) --corner $$corner || exit 1; done
+
 # Ring period from 30 to 300 ns after a start from the operating point, outside CI, about 4 CPU minutes
 .PHONY: ring-drift
 ring-drift: netlists
-	signoff sim bench/ring_drift.toml ring_drift --corner tt
-	signoff sim bench/ring_drift.toml ring_drift --corner slow
-	signoff sim bench/ring_drift.toml ring_drift --corner fast
+	$(call each_corner,bench/ring_drift.toml,ring_drift)
 
 # Ring injection strength and ring current at every corner, outside CI, about 8 CPU minutes
 .PHONY: ring-strength
 ring-strength: netlists
-	signoff sim bench/ring_strength.toml ring_strength --corner tt
-	signoff sim bench/ring_strength.toml ring_strength --corner slow
-	signoff sim bench/ring_strength.toml ring_strength --corner fast
+	$(call each_corner,bench/ring_strength.toml,ring_strength)
 
 # Drive of the preset path into vctrl at every corner, outside CI, a few CPU seconds
 .PHONY: preset-drive
 preset-drive: netlists
-	signoff sim bench/preset_drive.toml preset_drive --corner tt
-	signoff sim bench/preset_drive.toml preset_drive --corner slow
-	signoff sim bench/preset_drive.toml preset_drive --corner fast
+	$(call each_corner,bench/preset_drive.toml,preset_drive)
 
 # Capacitance of the regulators' inputs on vctrl at every corner, outside CI, a few CPU seconds
 .PHONY: vctrl-load
 vctrl-load: netlists
-	signoff sim bench/vctrl_load.toml vctrl_load --corner tt
-	signoff sim bench/vctrl_load.toml vctrl_load --corner slow
-	signoff sim bench/vctrl_load.toml vctrl_load --corner fast
+	$(call each_corner,bench/vctrl_load.toml,vctrl_load)
 
 # Step-control convergence of the loop bench's runs at one corner, outside CI, about 35 CPU minutes
 # with the fast ngspice of a working shell:

@@ -7,7 +7,6 @@ real slitx_ctrl around the model, dumping one WAVE line at each reference edge (
 parameter set that the model bench measured at tt.
 """
 
-import argparse
 import re
 import sys
 
@@ -81,10 +80,7 @@ def plot(waves, names, run_name, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Model lock transient from a signoff run's parameter set")
-    parser.add_argument("run", help="signoff run folder (holds spec/)")
-    parser.add_argument("--name", required=True, help="run name for the title")
-    parser.add_argument("--out", default=str(runlog.ROOT / "doc" / "model_lock.png"))
+    parser = runlog.arguments("Model lock transient from a signoff run's parameter set", "model_lock.png")
     parser.add_argument("--workdir", default=str(runlog.ROOT / "build" / "plots" / "model_lock"))
     args = parser.parse_args(argv)
 

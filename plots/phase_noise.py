@@ -7,7 +7,6 @@ the bench printed. The spectra are estimates from .noise and the ring's impulse 
 simulated jitter.
 """
 
-import argparse
 import os
 import re
 import sys
@@ -33,10 +32,7 @@ def logged_jitter(text):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase noise estimate from a signoff run's model bench")
-    parser.add_argument("run", help="signoff run folder (holds spec/)")
-    parser.add_argument("--name", required=True, help="run name for the title")
-    parser.add_argument("--out", default=str(runlog.ROOT / "doc" / "phase_noise.png"))
+    parser = runlog.arguments("Phase noise estimate from a signoff run's model bench", "phase_noise.png")
     parser.add_argument("--workdir", default=str(runlog.ROOT / "build" / "plots" / "noise"))
     parser.add_argument("--workers", type=int, default=int(os.environ.get("SLITX_WORKERS", "2")))
     args = parser.parse_args(argv)

@@ -7,7 +7,6 @@ step run less the lock run against the model's prediction that the bench printed
 command.log. The title names the run and which cells of its netlist are extracted layouts.
 """
 
-import argparse
 import os
 import re
 import sys
@@ -113,10 +112,7 @@ def plot(data, run_name, source, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Phase step response from a signoff run's loop bench")
-    parser.add_argument("run", help="signoff run folder (holds spec/)")
-    parser.add_argument("--name", required=True, help="run name for the title")
-    parser.add_argument("--out", default=str(runlog.ROOT / "doc" / "phase_step.png"))
+    parser = runlog.arguments("Phase step response from a signoff run's loop bench", "phase_step.png")
     args = parser.parse_args(argv)
 
     data, sources = {}, set()

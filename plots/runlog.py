@@ -1,5 +1,6 @@
 """Signoff run folders for the datasheet plots"""
 
+import argparse
 import os
 import pathlib
 import re
@@ -75,3 +76,12 @@ def pyplot():
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     return plt
+
+
+def arguments(description, png):
+    """Command line of a plot script: the signoff run folder, its name and the PNG to write."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("run", help="signoff run folder (holds spec/)")
+    parser.add_argument("--name", required=True, help="run name for the title")
+    parser.add_argument("--out", default=str(ROOT / "doc" / png))
+    return parser

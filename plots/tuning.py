@@ -7,7 +7,6 @@ fast. The points at 0.6, 0.95 and 1.3 V come from the osc bench's command.log, a
 the run and which cells of its netlist are extracted layouts.
 """
 
-import argparse
 import re
 import sys
 
@@ -109,10 +108,7 @@ def plot(data, run_name, source, path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Tuning curves from a signoff run")
-    parser.add_argument("run", help="signoff run folder (holds spec/)")
-    parser.add_argument("--name", required=True, help="run name for the title")
-    parser.add_argument("--out", default=str(runlog.ROOT / "doc" / "tuning_curves.png"))
+    parser = runlog.arguments("Tuning curves from a signoff run", "tuning_curves.png")
     args = parser.parse_args(argv)
 
     data, sources = {}, set()
