@@ -78,13 +78,13 @@ The testbench bench/cp.sp uses slitx_bias for ibcp and vmid and the real filter 
 | match_pct | worst up/down mismatch, vctrl 0.775 to 1.125 V | 0.18 | 0.16 | 0.17 |
 | offset_ps | 0.5 ns x worst mismatch fraction | 0.88 | 0.79 | 0.83 |
 | en_off_na | vctrl current with en low and up high | 0.0014 | 0.0320 | 0.0010 |
-| charge_offset_ps | net charge per reference cycle with slitx_pfd at zero skew, divided by Icp | +2.54 | -1.46 | +2.03 |
+| charge_offset_ps | net charge per reference cycle with slitx_pfd at zero skew, divided by Icp | +2.54 | -1.49 | +2.03 |
 | dnx_charge_fc | charge moved onto c1b by one 20 ns dnx pulse | 28.60 | 23.02 | 35.69 |
 | en_fall_fc | charge of en's falling edge | +0.373 | +0.008 | +0.552 |
 | en_rise_fc | charge of en's rising edge | -0.029 | -0.015 | -0.049 |
 | dnx_rise_fc | charge of dnx's rising edge | +1.107 | +0.932 | +1.356 |
 | dnx_fall_fc | charge of dnx's falling edge | -0.315 | -0.446 | -0.122 |
-| hold_na | vctrl current with the pump held | -0.683 | -0.279 | -0.617 |
+| hold_na | vctrl current with the pump held | -0.683 | -0.315 | -0.617 |
 
 A positive charge_offset_ps means that up wins.
 
