@@ -306,51 +306,47 @@ each beyond the corner it stands for.
 Open items
 ----------
 
-These are the items that the project's pending list holds as not met, not built or not yet checked.
-Figures give tt / slow / fast where three are listed, and name their run.
+These are the items that the project's pending list (``signoff/pending``) holds as not met or not
+yet checked, with the attempts recorded in ``doc/attempts/``. Figures give tt / slow / fast where
+three are listed, name their run, and come from the schematic with the extracted ring unless the
+run says otherwise. "CI of 76e310c" is the clean-clone CI named above; the figures of the last CI
+are in the README.
 
 .. csv-table::
-   :header: Item, Status, Best figure and run, What is open
-   :widths: 18, 10, 36, 36
+   :header: Item, Status, Best figure and run, Attempts, What is open
+   :widths: 16, 9, 33, 8, 34
 
-   "route, setup_slow, hold_slow, setup_fast, hold_fast", not built, , "The OpenROAD flow script of slitx_ctrl"
-   long_settling_run, open, "Not run since the loop bench took its two-run form", "The whole-transistor settling run (make loop-long) stops short of four settling time constants"
-   loop_settle, unmet, "4.1 / 1.2 / 0.9 % (loop settling run, clean-clone CI)", "The settling run's drift is still more than 2 % from its final value after 2.0 us"
-   loop_handoff_walk, open, "−0.83 / +0.02 / +0.85 ps (loop lock run, clean-clone CI)", "The lock run's offset walk is inside 1 ps but near it"
-   block_runs_timestep, open, "Band points 0.07 to 0.14 % (make convergence)", "The 500 MHz c(θ) row has no half-step run of its own"
-   band_run_settling, open, "0.04 % over a band window (make convergence)", "The band runs read a ring still drifting by about 0.005 % a nanosecond"
-   settle_run_timestep, open, "θ moves 2.1 ps from 1 to 0.5 ns at tt (make convergence)", "No step limit of the settling run holds under halving"
-   converter_settling, open, "1 to 2 ps over the lock run at tt (loop bench)", "The level converters settle over about 40 ns, so the divider's delay is extrapolated"
-   trim_onset_range, open, "Codes 5 / 1, 6 / 3, 3 / 1 at N = 5 / 10 (model bench)", "The trim ends one code from the end of its range at tt N = 10 and slow N = 5"
-   settle_end_measured, open, "14.52 us to lock in the logic bench, 15.36 us at slow N = 10 (model bench, clean-clone CI)", "The settle step is a fixed run of windows, not a measured condition"
-   noise_budget_sources, open, "3.03 ps rms estimate (model bench, clean-clone CI)", "vdd noise is not counted and the reference is an assumed floor"
-   jitter_gain_stretch, "unmet, stretch", "2.15 dB estimate against 3 dB (model bench, clean-clone CI)", "PLL-only is not 3 dB worse than injection-assisted in the estimate"
-   model_preset_source, open, , "The model's preset is a budget source, not a measured one"
-   model_out_clock, open, , "The model's out has the ring's frequency but not its phase"
-   pump_balance_offset, unmet, "−21.7 / −41.0 / −13.0 ps at icp 5 (model bench, clean-clone CI)", "The pump's charge offset exceeds 10 ps at icp 5 and at the window's ends"
-   pfd_on_time_slow, unmet, "503 ps at slow (model bench, clean-clone CI)", "Over the 500 ps budget"
-   pfd_threshold_mismatch, unmet, "About 10 ps rms at tt (ten scratch samples)", "No mismatch row of the lead threshold is run yet"
-   inj_lsb_slow, unmet, "19.7 to 25.5 ps at slow (inj bench)", "Trim steps outside 20 to 25 ps"
-   vmid_preset_time, unmet, "2.3 us at tt (bias bench)", "The preset needs longer than the 1.4 us regulator-up step"
-   crossing_bias_slow_cold, unmet, "8.98 us (bias bench, make crossings)", "Preset time at ss, 1.71 V, −40 °C"
-   crossing_bias_preset, unmet, "1.60, 2.14, 2.29 us (bias bench, make crossings)", "Preset time at three other crossings"
-   crossing_cp_slow_cold, unmet, "−10.0 ps (cp bench, make crossings)", "Charge offset at slow and cold"
-   crossing_cp_fast_hot_low, unmet, "−14.4 ps (cp bench, make crossings)", "Charge offset at ff, 1.71 V, 105 °C"
-   crossing_inj_slow_cold, unmet, "35.1 ps trim step, 166.5 ps pulse (inj bench, make crossings)", "Trim step and pulse width at slow and cold"
-   crossing_inj_fast_hot_low, unmet, "16.4 ps trim step (inj bench, make crossings)", "Trim step at fast and hot at low supply"
-   crossing_inj_ss_rclow, unmet, "19.7 to 25.5 ps (inj bench, make crossings)", "Trim steps at ss with low passives"
-   crossing_osc_slow_cold, unmet, "Not measured", "The osc bench stops at band 0, 0.6 V at slow and cold"
-   crossing_osc_passives, not run, , "The osc bench at ss with low passives and ff with high passives"
-   osc_bench_cpu, unmet, "7.46 CPU minutes at fast (clean-clone CI)", "Over the bench's 5-minute budget"
-   model_bench_cpu, unmet, "22.3 / 19.0 / 20.6 CPU minutes (clean-clone CI)", "Over the bench's 10-minute budget"
-   ripple_bench_cpu, unmet, "6.34 CPU minutes (clean-clone CI)", "Over the bench's 5-minute budget"
-   loop_bench_cpu, unmet, "44.4 / 42.6 / 46.4 CPU minutes (clean-clone CI)", "Over the bench's 30-minute budget"
-   ci_slow_host, unmet, "38 minutes here, about 100 on a 2.64 times slower host (clean-clone CI)", "Over the 60 minutes asked of such a host"
-   drift_budget, open, "−36.7 dBc at fast, 7.4 ps drift (loop lock run, clean-clone CI)", "The spur against drift budget has not been measured on the extracted ring"
-   divider_path_theta, open, "1.9 ps at slow to 3.3 ps at fast (convergence study, schematic)", "The divider's delay moves with the pulse's timing, and the model takes one delay"
-   settle_met_fall, open, "2.0 against 12.2 ps at θ = −20 ps, slow (convergence study, schematic)", "The settling run's behavioural ring moves the met fall by c(θ)"
-   replica_supply_offset, open, "3 to 8.1 mV (scratch copies of the ldo bench)", "vrep sits above vring"
-   replica_vctrl_coupling, open, "0.57 to 0.73 mV at fast (scratch whole-core runs)", "vctrl's 100 MHz component grew with the replica's follower"
-   vctrl_follower_load, open, "0.36 pF beside C2 of 0.66 pF at tt", "Neither the model nor the filter bench counts the follower's gate load"
-   ring_drift_outside_ci, open, "0.00061 % at slow band 6 (make ring-drift)", "The ring's period stability is checked outside CI and not at fast"
-   ring_figures_before_ties, open, , "The ring's injection strength and supply currents in its cell notes predate the plate ties"
+   "loop_settle", "unmet", "4.1 / 1.2 / 0.9 % (loop settling run, CI of 76e310c)", "3 of 3", "The settling run's drift is still more than 2 % from its final value after 2.0 us"
+   "loop_handoff_walk", "open", "−0.83 / +0.02 / +0.85 ps (loop lock run, CI of 76e310c)", "3 of 3", "The lock run's offset walk is inside 1 ps but near it"
+   "block_runs_timestep", "open", "Band points 0.07 to 0.14 % (make convergence)", "1 of 3", "The 500 MHz c(θ) row has no half-step run of its own"
+   "band_run_settling", "open", "0.04 % over a band window (make convergence)", "0 of 3", "The band runs read a ring still drifting by about 0.005 % a nanosecond"
+   "settle_run_timestep", "open", "θ moves 2.1 ps from 1 to 0.5 ns at tt (make convergence)", "3 of 3", "No step limit of the settling run holds under halving"
+   "converter_settling", "open", "Injected fall −8.3 / +1.5 / +0.4 ps from the free-running one (loop bench, CI of 76e310c)", "2 of 3", "The level converters settle over about 40 ns, so the divider's delay is extrapolated"
+   "trim_onset_range", "open", "Codes 1 / 3 / 1 at N = 10 (model bench, CI of 76e310c)", "3 of 3", "The trim ends near the end of its range at some corners"
+   "settle_end_measured", "open", "15.36 us at slow N = 10 (model bench, CI of 76e310c)", "3 of 3", "The settle step is a fixed run of windows, not a measured condition"
+   "noise_budget_sources", "open", "3.03 ps rms estimate (model bench, CI of 76e310c)", "3 of 3", "vdd noise is not counted and the reference is an assumed floor"
+   "jitter_gain_stretch", "unmet, stretch", "2.15 dB estimate against 3 dB (model bench, CI of 76e310c)", "3 of 3", "PLL-only is not 3 dB worse than injection-assisted in the estimate"
+   "model_preset_source", "open", "113 / 90 / 142 uA measured against 75 uA assumed (make preset-drive)", "0 of 3", "The model's preset is a budget source, not the measured one"
+   "model_out_clock", "open", "0.21 / 0.12 % below N × fref at N = 5 / 10 (model)", "0 of 3", "The model's out has the ring's free-running frequency, not its locked phase"
+   "pump_balance_offset", "unmet", "−24.2 / −41.4 / −15.8 ps at icp 5 (scratch PFD-driven deck)", "3 of 3", "The pump's charge offset exceeds 10 ps at icp 5 and at the window's ends"
+   "pfd_threshold_mismatch", "unmet", "−4.4 to +5.9 ps over 16 samples at tt (pfd bench)", "3 of 3", "No CI row runs the threshold under mismatch"
+   "inj_lsb_slow", "unmet", "19.6 to 25.5 ps at slow (inj bench)", "3 of 3", "Trim steps outside 20 to 25 ps"
+   "crossing_cp_slow_cold", "unmet", "−13.1 ps (cp bench, slow at −40 °C)", "3 of 3", "Charge offset over 10 ps"
+   "crossing_cp_fast_hot_low", "unmet", "−15.0 ps (cp bench, fast at 105 °C and 1.71 V)", "3 of 3", "Charge offset over 10 ps"
+   "crossing_inj_slow_cold", "unmet", "35.1 ps trim step, 166.5 ps pulse (inj bench, slow at −40 °C)", "3 of 3", "Trim step and pulse width"
+   "crossing_inj_fast_hot_low", "unmet", "16.3 ps trim step (inj bench)", "3 of 3", "Trim step"
+   "crossing_inj_ss_rclow", "unmet", "19.6 to 25.5 ps (inj bench)", "3 of 3", "Trim steps, as at slow"
+   "crossing_osc_slow_cold", "unmet", "Band 1 at 0.6 V not read (osc bench, slow at −40 °C)", "1 of 3", "The buffer's converter switches several times a cycle on a ring under about 5 MHz"
+   "osc_bench_cpu", "unmet", "7.46 CPU minutes at fast (CI of 76e310c)", "2 of 3", "Over the bench's 5-minute budget"
+   "model_bench_cpu", "unmet", "22.3 / 19.0 / 20.6 CPU minutes (CI of 76e310c)", "1 of 3", "Over the bench's 10-minute budget"
+   "ripple_bench_cpu", "unmet", "6.34 CPU minutes (CI of 76e310c); 3.15 side by side after the change", "3 of 3", "Over the bench's 5-minute budget until a CI shows otherwise"
+   "loop_bench_cpu", "unmet", "44.4 / 42.6 / 46.4 CPU minutes (CI of 76e310c)", "3 of 3", "Over the bench's 30-minute budget"
+   "ci_slow_host", "unmet", "38 minutes here, about 100 on a 2.64 times slower host (CI of 76e310c)", "4", "Over the 60 minutes asked of such a host"
+   "drift_budget", "open", "−36.7 dBc at fast, 7.4 ps drift (loop lock run, CI of 76e310c)", "2 of 3", "The spur-against-drift budget has not been measured on the extracted ring"
+   "divider_path_theta", "open", "1.9 to 3.3 ps (convergence study, schematic)", "1 of 3", "The divider's delay moves with the pulse's timing, and the model takes one delay"
+   "settle_met_fall", "open", "Settled θ −32.6 / −33.1 / −20.6 ps (loop bench, CI of 76e310c)", "0 of 3", "The settling run's behavioural ring moves the met fall by c(θ)"
+   "replica_supply_offset", "open", "3 to 8.1 mV (scratch copies of the ldo bench)", "0 of 3", "vrep sits above vring"
+   "replica_vctrl_coupling", "open", "0.57 to 0.73 mV at fast (scratch whole-core runs)", "0 of 3", "vctrl's 100 MHz component grew with the replica's follower"
+   "vctrl_follower_load", "open", "0.17 pF for each regulator input (make vctrl-load)", "0 of 3", "Neither the model nor the filter bench counts it; bandwidth moves by under 0.4 MHz"
+   "ring_injection_strength", "unmet", "k = 0.174 / 0.133 / 0.217 (make ring-strength, extracted ring)", "1 of 3", "Under the 0.2 that the injection device was sized for at tt and slow"
+
