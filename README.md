@@ -26,8 +26,10 @@ analog macro. slitx_ctrl, the start-up logic, is SystemVerilog in `rtl/` (its se
 are in `doc/sequencer.rst`). The real-number model of the macro around slitx_ctrl and the noise budget
 are in `model/` (`doc/model.rst`). The ring, its injection device and its bank are drawn by a Magic
 script (`layout/slitx_ring.tcl`, described in `cells/slitx_ring/README.md`), and every bench simulates
-their extraction. The logic's flow and the datasheet are not built yet; `signoff/pending` lists every
-part and row that is still open.
+their extraction. slitx_ctrl goes through the stock OpenROAD flow by `flow/run.sh` (`doc/flow.rst`).
+The datasheet (`doc/datasheet.rst`) and the integration notes (`doc/integration.rst`) describe the
+IP for its users, and `signoff/pending` lists every row that is still open, with its attempts in
+`doc/attempts/`.
 
 ## Results
 
@@ -159,7 +161,8 @@ the same run, in minutes of wall time:
 ## Running it
 
 You need the SKY130 PDK under `PDK_ROOT`, ngspice, xschem, Magic, Netgen, KLayout, Icarus Verilog,
-Verilator, Yosys with read_slang, Python 3 with NumPy, and `signoff`, the project's sign-off tool. Only the last line of a
+Verilator, Yosys with read_slang, OpenROAD and OpenSTA with the OpenROAD flow scripts under
+`FLOW_HOME`, Python 3 with NumPy and Matplotlib, and `signoff`, the project's sign-off tool. Only the last line of a
 `signoff run`, `SIGNOFF PASS`, is signed off; any other verdict means some row is still open.
 
 Set up and run the closed loop at the typical corner, printing its figures:
@@ -187,8 +190,12 @@ checks the drawn ring alone (DRC, LVS, extraction and its frequency row). Any be
 `make loop-n5 CORNER=slow` (the loop bench at N = 5, `doc/loop_n5.rst`),
 `make duty-point CORNER=slow` (the duty bench's nominal lock point, to be measured again after any
 change to the ring, regulator, injector or buffer), `make loop-long CORNER=slow` (the whole-transistor settling run,
-`doc/loop_long.rst`), `make crossings` and `make ring-drift` (the ring's period from 30 to 300 ns
-after a start, which must hold within 0.01 %). `make spur-drift CORNER=fast` measures the reference
+`doc/loop_long.rst`), `make crossings`, `make ring-drift` (the ring's period from 30 to 300 ns
+after a start at every corner, which must hold within 0.01 %), `make ring-strength` (the ring's
+injection strength and supply current), `make preset-drive` (the preset path's drive into vctrl)
+and `make vctrl-load` (the regulators' input capacitance on vctrl, `doc/vctrl_load.rst`).
+`make flow` places and routes slitx_ctrl into `build/flow`, and `make plots RUN=build/signoff/slitx
+RUN_NAME="..."` draws the plots in `doc/` from a signoff run folder (`doc/plots.rst`). `make spur-drift CORNER=fast` measures the reference
 spur against the drift at the model's trim code and one neighbour, and sets the drift budget from it
 (`doc/spur_drift.rst`). `make convergence CORNER=tt` runs the loop bench's band, c(θ), path,
 settling, lock and step runs at finer step controls and prints how far each figure moves
@@ -206,6 +213,7 @@ settling, lock and step runs at finer step controls and prints how far each figu
 | duty | duty of every buffered output cycle at 1.0 GHz, injection on, no trim, one mismatch sample a run |
 | logic | self-checking cases of slitx_ctrl around the model: failures and cases |
 | reset | outputs of slitx_ctrl that are unknown after reset, in Icarus |
+| flow | slitx_ctrl through the stock OpenROAD flow: routing violations, setup and hold slack at the slow and fast Liberty corners with a 5 % derate, cells and area |
 | ldo | unity-gain bandwidth, phase margin, PSRR at 1 MHz, dropout |
 | cp | up and down currents, match, balance offset, dnx charge, edge charges and current of the held pump |
 | pump | up and down currents at icp = 10 from two operating points (the row pump_current) |
@@ -229,7 +237,8 @@ circuitry, and no specification row reads them.
 - `doc/sequencer.rst`: the start-up sequence, registers and restart rules of slitx_ctrl.
 - `doc/model.rst`: the real-number model and its runner.
 - `doc/crossings.rst`: the block benches at the crossings of the corners.
-- `doc/loop_long.rst`: the whole-transistor settling run.
+- `doc/loop_long.rst`: the whole-transistor loop run to four settling time constants, against the loop bench's spur.
+- `doc/flow.rst`: the logic's OpenROAD flow, its constraints and figures.
 - `doc/convergence.rst`: the step-control convergence study of the loop bench's runs (`make convergence CORNER=tt`) and the control each run kind should adopt.
 - `doc/ci_cost.rst`: what each lever on CI's cost was measured to give, and which were taken.
 - `doc/spur_drift.rst`: the spur against the drift at two trim codes, the drift budget and the lock-point check.
