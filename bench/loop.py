@@ -18,9 +18,9 @@ TAIL = 20
 SETTLE_WINDOW = 0.4e-6
 DRIFT_FLOOR = 0.5e-12
 
-# The drift's slow tail with injection on decays with about 1.3 us (settling runs of the loop
-# bench), so the run goes four of those past the pump's start
-TAU = 1.3e-6
+# The drift's slow tail with injection on decays with about 1.6 us (least-squares fit over the
+# windows of the slow run in doc/loop_long.rst), so the run goes four of those past the pump's start
+TAU = 1.6e-6
 TSTOP = PUMP_AT + 4 * TAU + 0.08e-6
 
 # Same step control as the loop bench's lock run, so that the two spurs compare
@@ -63,21 +63,36 @@ def figures(wave, label):
         print(f"{label}: drift {step * 1e12:+.3f} ps a cycle from {start * 1e6:.2f} us", flush=True)
     result.update(settle(steps[-3:], result["spur_measured_dbc"], label))
     try:
-        tau = time_constant(steps[-3:], SETTLE_WINDOW)
+        tau = time_constant(steps, SETTLE_WINDOW)
         result["tau_us"] = tau * 1e6
         result["run_taus"] = (t1 - PUMP_AT) / tau
     except measure.MeasureError as error:
-        print(f"{label}: no time constant from the last three windows ({error})", flush=True)
+        print(f"{label}: no time constant from the drift's windows ({error})", flush=True)
     return result
 
 
-def time_constant(steps, width):
-    """Time constant of an exponential settling from three samples spaced by width."""
-    first, second, third = steps
-    ratio = (third - second) / (second - first) if second != first else 0.0
-    if not 0 < ratio < 1:
-        raise measure.MeasureError(f"samples {first:.4g}, {second:.4g}, {third:.4g} do not settle exponentially")
-    return -width / float(np.log(ratio))
+def time_constant(steps, width, shortest=0.05e-6, longest=20e-6):
+    """Time constant of an exponential settling, a + b exp(-t / tau), fitted by least squares to
+    samples spaced by width.
+
+    The fit takes every sample, because three samples at the end of a run follow the cycle noise
+    more than the tail. A fit that ends at either end of the searched range raises.
+    """
+    values = np.asarray(steps, dtype=float)
+    if values.ndim != 1 or values.size < 4 or not np.all(np.isfinite(values)):
+        raise measure.MeasureError(f"a time constant needs four or more finite samples, not {steps!r}")
+    times = width * np.arange(values.size)
+    candidates = np.geomspace(shortest, longest, 2000)
+    residues = []
+    for tau in candidates:
+        basis = np.column_stack([np.ones_like(times), np.exp(-times / tau)])
+        coefficients = np.linalg.lstsq(basis, values, rcond=None)[0]
+        residues.append(float(np.sum((basis @ coefficients - values) ** 2)))
+    best = int(np.argmin(residues))
+    if best in (0, candidates.size - 1):
+        raise measure.MeasureError(f"samples {np.round(values, 15).tolist()} do not settle exponentially within "
+                                   f"{shortest * 1e6:.2f} to {longest * 1e6:.0f} us")
+    return float(candidates[best])
 
 
 def ci_spur():

@@ -85,22 +85,29 @@ def test_release_time_moves_the_divider_back():
 # Time constant of the long run
 
 def test_time_constant_of_exponential():
-    print("time constant: drift settling with 1.3 us read from three 0.4 us windows")
-    steps = [(9 + 5 * math.exp(-t / 1.3)) * PS for t in (2.0, 2.4, 2.8)]
-    assert loop.time_constant(steps, 0.4) == pytest.approx(1.3, rel=1e-9)
+    print("time constant: drift settling with 1.6 us read from twelve 0.4 us windows")
+    steps = [(9 - 5 * math.exp(-t / 1.6)) * PS for t in 0.4 * np.arange(12)]
+    assert loop.time_constant(steps, 0.4e-6) == pytest.approx(1.6e-6, rel=0.01)
 
 
-def test_time_constant_of_rising_drift():
-    print("time constant: drift rising towards its final value with 2.6 us")
-    steps = [(9 - 5 * math.exp(-t / 2.6)) * PS for t in (0.4, 0.8, 1.2)]
-    assert loop.time_constant(steps, 0.4) == pytest.approx(2.6, rel=1e-9)
+def test_time_constant_of_falling_drift():
+    print("time constant: drift falling towards its final value with 0.7 us")
+    steps = [(9 + 5 * math.exp(-t / 0.7)) * PS for t in 0.4 * np.arange(8)]
+    assert loop.time_constant(steps, 0.4e-6) == pytest.approx(0.7e-6, rel=0.01)
 
 
-@pytest.mark.parametrize("steps", [[1.0, 2.0, 4.0], [1.0, 2.0, 1.5], [3.0, 3.0, 3.0], [1.0, 2.0, 3.0]])
+def test_time_constant_is_not_fooled_by_noise_at_the_end():
+    print("time constant: 1.6 us with the last window 0.05 ps high, where the last three alone read 0.6 us")
+    steps = [(9 - 5 * math.exp(-t / 1.6)) * PS for t in 0.4 * np.arange(12)]
+    steps[-1] += 0.05 * PS
+    assert loop.time_constant(steps, 0.4e-6) == pytest.approx(1.6e-6, rel=0.1)
+
+
+@pytest.mark.parametrize("steps", [[1.0, 2.0, 4.0, 8.0, 16.0], [1.0, 2.0, 3.0, 4.0, 5.0], [1.0, 2.0, 3.0]])
 def test_time_constant_refuses_unsettled_drift(steps):
     print(f"time constant: {steps} does not settle exponentially")
     with pytest.raises(loop.measure.MeasureError):
-        loop.time_constant([s * PS for s in steps], 0.4)
+        loop.time_constant([s * PS for s in steps], 0.4e-6)
 
 
 def test_ci_figures_from_environment(monkeypatch):
