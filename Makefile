@@ -36,7 +36,7 @@ loop: netlists
 model: netlists
 	signoff sim signoff/slitx.toml model --corner tt
 
-# Whole-transistor loop from the presets to four settling time constants, about 2.5 CPU hours at one
+# Whole-transistor loop from the presets to four settling time constants, about 2.8 CPU hours at one
 # corner. It takes the band and trim code that the model chose in the clean-clone CI of 76e310c and
 # compares its spur with that run's loop bench.
 CORNER ?= slow

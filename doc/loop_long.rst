@@ -2,101 +2,120 @@ Whole-transistor loop run
 =========================
 
 The long loop run closes the loop on the whole transistor macro (``spice/slitx_core.spice``) at
-N = 10 and runs it from the presets until the drift has nearly settled, with injection on and again
-in PLL-only mode. It is the form of the closed-loop check that the specification asks for first,
-and it costs 117 to 182 CPU minutes at each corner, so CI uses the two-run form of the ``loop``
-bench in its place (the settling run with a behavioural oscillator and divider, then a short run on
-transistors started in lock). You run the long form by hand when the loop or a cell in it changes
-in a way that the short runs could hide, for example a slow drift of the replica path.
+N = 10, with injection on, and runs it from its presets for four settling time constants of the
+drift (6.6 us). It is the form of the closed-loop check that the specification asks for first. At one corner
+it takes more than two hours of one core, so CI uses the two-run form of the ``loop`` bench in its
+place (the settling run with a behavioural oscillator and divider, then a short run on transistors
+started in lock). The long run shows whether the two-run form's spur is the one the whole loop
+settles to.
 
 Running it
 ----------
 
-Build the netlists and run one corner, the slow corner unless you name another::
+Build the netlists and the ring's GDS, then run one corner, the slow corner unless you name
+another::
 
     make loop-long
     make loop-long CORNER=tt
 
 The target runs ``bench/loop.py`` as the bench ``loop_long`` of ``bench/loop_long.toml``, which
-includes the project's configuration, so the run takes the corner's models and netlists from
-``signoff`` exactly as CI does. The configuration lies outside ``signoff/``, so CI never runs it,
-and it has no rows of its own. Expect about two CPU hours and as long in wall time, because the two
-closed-loop runs are single ngspice processes.
-
-The script first finds its presets in the whole core: the band nearest 1.0 GHz at vmid, the vctrl
-that gives 1.0 GHz there, and eight 200 ns alignment runs (pump held, injection on, one run for
-each trim code) that pick the code whose skew lies nearest zero and the reset release that makes
-the divider retime the right ring edge. It then runs the macro for 1.5 us twice, with injection on
-and in PLL-only mode, enables the pump at 120 ns and steps the reference 100 ps later at 300 ns.
-R1 is selected with the code of N = 10 in both runs.
-
-Figures
--------
+includes the project's configuration, so the run takes the corner's models, netlists and the
+extracted ring from ``signoff`` exactly as CI does. The configuration lies outside ``signoff/``, so
+CI never runs it. Two rows of its own judge the run:
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 60
+   :widths: 26 18 56
 
-   * - Figure
-     - Meaning
-   * - ``lock_ps``
-     - peak-to-peak divider-to-reference offset over the last 20 reference cycles, injection on
-   * - ``spur_dbc``
-     - reference spur of the output by FFT over the last 100 reference periods, raised to the
-       extrapolated final drift when the drift is still growing
-   * - ``power_mw``
-     - mean power from the 1.8 V rail over the last 100 reference periods
-   * - ``drift_ps``, ``drift_final_ps``, ``settle_pct``
-     - drift per reference cycle in the last of three 0.4 us windows, its value extrapolated from
-       the three windows, and the change between the last two windows as a share of the last
-   * - ``lock_pllonly_ps``, ``spur_pllonly_dbc``
-     - the lock figure and spur of the PLL-only run
+   * - Row
+     - Limit
+     - Figure
+   * - long_run_length
+     - at least 4
+     - ``run_taus``, the run's length after the pump starts in time constants of the drift's
+       settling, fitted to the run's 0.4 us windows
+   * - long_spur_agreement
+     - within 1 dB
+     - ``spur_gap_db``, the run's spur less the loop bench's spur at the same corner in CI
 
-Recorded results
-----------------
+The Makefile holds, for each corner, the band and trim code that the model chose and the loop
+bench's spur in the clean-clone CI of 76e310c (``CI_CODES_*`` and ``CI_SPUR_*``), and passes them
+to the script. The run takes those codes, so it settles at the lock point where CI read its spur.
+Bring both to the newest clean-clone CI when the loop changes.
 
-These are the last recorded runs of this form, made when it was still the ``loop`` bench of CI.
-The tt and slow figures come from one clean-clone run of ``signoff run``, and the fast figures from
-one ``signoff sim signoff/slitx.toml loop --corner fast`` run, which used 146 CPU minutes. All are on
-the schematic netlists. The macro had no separate R1 select at the time and took R1 from the
-divider's code, which is the code that the script now gives R1, so the circuit was the same. The
-form has not been run since the loop bench moved to the two-run form.
+How it runs
+-----------
+
+The script finds the vctrl that gives 1.0 GHz in the CI's band, first in the oscillator bench's deck
+and then in the whole core, and makes one 200 ns alignment run with the pump held and injection on
+at the CI's trim code, which gives the reset release that makes the divider retime the right ring
+edge. It then runs the macro for 6.6 us from those presets, C1 at vctrl and R1 carrying no current,
+enables the pump at 120 ns and steps the reference by 100 ps at 300 ns. The run uses the lock run's
+step control (trap, truncation tolerance 1, 5 ps limit) and keeps only its probes in memory, because
+every node of the macro over several microseconds would not fit in memory.
+
+The drift is read in 0.4 us windows from the step to the end, and the spur by FFT over the last 100
+reference periods, raised to the final drift extrapolated from the last three windows if the drift
+is still growing, as the loop bench does. The time constant is a least-squares fit of an
+exponential to every window's drift.
+
+Result at the slow corner
+-------------------------
+
+``make loop-long CORNER=slow`` ran once on the tree of the clean-clone CI of 76e310c with the
+extracted ring, for 5.4 us (the length before the fit below), and took 136 CPU minutes on the stock
+ngspice. It took band 0 and trim code 3 from that CI, found vctrl 1.0190 V for 1.0 GHz, and held
+lock from the step on. The drift rose towards its final value in every window:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20 20
+
+   * - Window from
+     - 0.6 us
+     - 1.4 us
+     - 2.2 us
+     - 3.0 us
+     - 3.8 us
+     - 4.6 us
+     - 5.0 us
+   * - Drift a cycle
+     - 5.47 ps
+     - 6.97 ps
+     - 7.87 ps
+     - 8.38 ps
+     - 8.71 ps
+     - 8.94 ps
+     - 8.99 ps
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
 
    * - Figure
-     - tt
-     - slow
-     - fast
-   * - lock_ps
-     - 1.64 ps
-     - 3.86 ps
-     - 0.09 ps
-   * - spur_dbc
-     - -31.1 dBc
-     - -32.6 dBc
-     - -33.7 dBc
-   * - power_mw
-     - 4.75 mW
-     - 3.88 mW
-     - 5.67 mW
-   * - settle_pct
-     - 3.8 %
-     - 0.47 %
-     - 2.2 %
-   * - drift_final_ps
-     - -15.0 ps
-     - -14.6 ps
-     - -16.1 ps
-   * - lock_pllonly_ps
-     - 1.23 ps
-     - 5.71 ps
-     - 0.15 ps
+     - Long run
+     - Loop bench, CI of 76e310c
+   * - Spur at 1.0 GHz (spur_dbc)
+     - -40.83 dBc
+     - -40.75 dBc
+   * - Drift a cycle, last window / extrapolated
+     - 8.99 / 9.04 ps
+     - 9.18 ps (lock run)
+   * - Lock over the last 20 cycles (lock_ps)
+     - 0.18 ps
+     - 0.04 ps
+   * - Power (power_mw)
+     - 5.76 mW
+     - 5.76 mW
 
-The loop locked at every corner. The drift did not settle to zero in any run, so the spur missed
-the specification's -35 dBc at every corner, and the tt run ended 3.8 % from its final drift,
-outside the 2 % that the settling run of the two-run form must reach. The figure for the spur
-against the settled drift at four time constants, which the design review asks of this target at the
-slow corner, has not been run.
+The spur lies 0.08 dB below the loop bench's, inside the 1 dB that the comparison allows, so the
+two-run form reads the spur that the whole loop settles to at slow. The loop bench in the
+clean-clone CI of fef5cbe read -40.73 dBc at slow.
+
+The run did not reach four time constants. As it ran, the script read the time constant from its
+last three windows, 0.61 us, and printed ``run_taus`` of 8.6, but those windows follow the cycle
+noise more than the tail. A least-squares fit over all twelve windows gives 1.57 us and a final
+drift of 9.2 ps, so the run covered 3.4 time constants after the pump started, and the spur at the
+fitted final drift would be -40.67 dBc, still 0.08 dB from the loop bench's. The script now fits
+every window and runs 6.6 us, four of the fitted 1.6 us, which has not been run yet
+(``long_settling_run`` in ``signoff/pending``). The tt and fast corners have not been run in this
+form.
