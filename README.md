@@ -37,7 +37,7 @@ Every transistor figure below comes from the schematic netlists with the ring's 
 place of its schematic (the ring is the one drawn block; every other block is still its schematic),
 and every model figure from the real-number model on block measurements made on those netlists at
 the same corner. Each names its bench, and the loop, model, osc, ripple, duty, logic and reset
-figures come from the clean-clone CI of commit 76e310c (38 minutes on the stock ngspice), whose runs
+figures come from the clean-clone CI of commit fef5cbe (48 minutes on the stock ngspice), whose runs
 and step controls the text under the table gives.
 
 | Figure | tt | slow | fast | Limit or budget | Bench |
@@ -46,36 +46,41 @@ and step controls the text under the table gives.
 | Lock from enable, N = 10 (lock_time_n10_us) | 14.52 us | 15.36 us | 14.52 us | at most 20 us | model |
 | PLL-only bandwidth, N = 5 / 10 | 6.18 / 5.45 MHz | 7.06 / 3.94 MHz | 5.48 / 5.01 MHz | 2 to 8 MHz | model |
 | PLL-only peaking, N = 5 / 10 | 0.24 / 0.44 dB | 0.18 / 0.46 dB | 0.31 / 0.59 dB | at most 1.5 dB | model |
-| Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 3.03 / 3.89 ps | | | at most 8 ps | model |
+| Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 3.03 / 3.88 ps | | | at most 8 ps | model |
 | Jitter of PLL-only over injection-assisted (estimate) | 2.15 dB | | | stretch, at least 3 dB | model |
-| Held pump's error on vctrl over the trim (hold_error_mv) | -0.013 mV | -0.008 mV | +0.019 mV | within 0.1 mV | model |
-| Lock, lock run, last 20 of 35 cycles (lock_ps) | 0.83 ps | 0.04 ps | 0.84 ps | at most 5 ps | loop |
-| Offset walk over the same cycles (offset_walk_ps) | -0.83 ps | +0.02 ps | +0.85 ps | under 1 ps | loop |
-| Reference spur, lock run (spur_dbc) | -37.5 dBc | -40.7 dBc | -36.7 dBc | at most -35 dBc | loop |
-| Power at 1.0 GHz, lock run (power_mw) | 6.54 mW | 5.76 mW | 8.43 mW | at most 12 mW at tt | loop |
-| Model against transistors after a 30 ps step, step run less lock run (step_error_pct) | 19.2 % | 13.2 % | 19.7 % | at most 20 % | loop |
-| Settling run, drift from its final value (settle_pct) | 4.11 % | 1.20 % | 0.92 % | 2 % | loop |
+| Held pump's error on vctrl over the trim (hold_error_mv) | -0.013 mV | -0.009 mV | +0.019 mV | within 0.1 mV | model |
+| Lock, lock run, last 20 of 35 cycles (lock_ps) | 1.08 ps | 0.23 ps | 0.75 ps | at most 5 ps | loop |
+| Offset walk over the same cycles (offset_walk_ps) | -1.07 ps | +0.24 ps | +0.75 ps | under 1 ps, missed at tt | loop |
+| Reference spur, lock run (spur_dbc) | -37.0 dBc | -40.7 dBc | -36.5 dBc | at most -35 dBc | loop |
+| Power at 1.0 GHz, lock run (power_mw) | 6.55 mW | 5.77 mW | 8.45 mW | at most 12 mW at tt | loop |
+| Model against transistors after a 30 ps step, step run less lock run (step_error_pct) | 17.7 % | 13.1 % | 18.4 % | at most 20 % | loop |
+| Settling run, drift from its final value (settle_pct) | 0.23 % | 0.09 % | 1.74 % | 2 % | loop |
 | Lock point: band, vctrl | 0, 0.927 V | 0, 1.019 V | 2, 0.986 V | | loop |
 | Lowest frequency, window bottom (fmin_mhz) | 29.3 | 27.9 | 40.4 | at most 500 MHz | osc |
 | Highest frequency, window top (fmax_mhz) | 2128 | 1654 | 2824 | at least 1000 MHz | osc |
 | Ring alone, band 0 at vring = 1.3 V (ring.fmax_mhz) | 2115 | 1640 | 2810 | at least 1000 MHz | ring |
-| Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0068 % | | at most 0.25 % | ripple |
-| Buffered duty under mismatch, worst cycle of each of 16 samples (duty_pct) | 48.13 to 51.61 % | 48.97 to 52.81 % | 47.76 to 50.47 % | 46 to 54 % | duty |
+| Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0072 % | | at most 0.25 % | ripple |
+| Buffered duty under mismatch, worst cycle of each of 16 samples (duty_pct) | 48.14 to 51.61 % | 48.98 to 52.78 % | 47.73 to 50.52 % | 46 to 54 % | duty |
 | Logic bench failures / cases | 0 / 31 | | | 0 / at least 6 | logic |
 | Unknown outputs after reset | 0 | | | 0 | reset |
+| slitx_ctrl routing violations | 0 | | | 0 | flow |
+| slitx_ctrl setup / hold slack, slow Liberty, 5 % derate | 0.288 / 0.087 ns | | | at least 0 | flow |
+| slitx_ctrl setup / hold slack, fast Liberty, 5 % derate | 1.807 / 0.052 ns | | | at least 0 | flow |
+| slitx_ctrl cells, cell area | 1388, 13,737 um² | | | | flow |
+| Long loop run against the loop bench, spur | | -40.83 against -40.75 dBc | | within 1 dB | loop-long |
 | Band 0 / band 1 at 0.95 V | 1071 / 812 MHz | 840 / 621 MHz | 1441 / 1122 MHz | | osc |
 | LDO unity-gain bandwidth, 0.2 / 3 mA | 71.5 / 183.5 MHz | 45.0 / 126.1 MHz | 117.1 / 263.5 MHz | at least 40 MHz | ldo |
 | LDO phase margin, 0.2 / 3 mA | 66.0 / 58.4 deg | 64.6 / 62.5 deg | 66.6 / 54.3 deg | at least 50 deg | ldo |
 | LDO PSRR at 1 MHz, 0.2 / 3 mA | 48.4 / 45.4 dB | 46.0 / 43.0 dB | 50.0 / 46.9 dB | at least 30 dB | ldo |
 | Pump up / down current, icp = 10 (pump_current on the up current) | 14.96 / 14.98 uA | 12.12 / 12.13 uA | 18.66 / 18.69 uA | 10 to 20 uA, design value 15 uA | pump, cp |
 | Pump match, middle half of the window | 0.18 % | 0.16 % | 0.17 % | at most 2 % | cp |
-| Pump charge offset, driven by slitx_pfd | +3.3 ps | -0.7 ps | +3.4 ps | at most 10 ps | cp |
+| Pump charge offset, driven by slitx_pfd | +2.5 ps | -1.5 ps | +2.0 ps | at most 10 ps | cp |
 | Trim's extra down charge, one 20 ns dnx pulse | 28.6 fC | 23.0 fC | 35.7 fC | about 30 fC | cp |
 | R1 at N = 5 / N = 10 | 11.51 / 5.75 kOhm | 13.60 / 6.79 kOhm | 9.62 / 4.81 kOhm | 57.5 kOhm / N | lpf |
 | C1 | 100.6 pF | 109.7 pF | 89.7 pF | about 100 pF | lpf |
-| PFD lead threshold | -0.63 ps | -1.13 ps | -0.38 ps | within 10 ps | pfd |
-| PFD on-time at zero skew | 360 ps | 506 ps | 265 ps | under 500 ps at slow | pfd |
-| Trim LSB (mean, min, max) | 22.4, 21.2, 23.7 ps | 21.3, 19.6, 25.5 ps | 22.4, 20.8, 24.1 ps | 20 to 25 ps | inj |
+| PFD lead threshold | -0.13 ps | -0.13 ps | -0.13 ps | within 10 ps | pfd |
+| PFD on-time at zero skew | 351 ps | 494 ps | 258 ps | under 500 ps at slow | pfd |
+| Trim LSB (mean, min, max) | 22.4, 21.3, 23.7 ps | 21.3, 19.6, 25.5 ps | 22.4, 20.8, 24.1 ps | 20 to 25 ps | inj |
 | Injection pulse width | 113 ps | 134 ps | 101 ps | 80 to 150 ps | inj |
 | Divider, N = 5 to 10 at 1.0, 1.8 and 2.0 GHz | divides right | divides right | divides right | | div |
 | Buffered duty, ring drive, no mismatch | 50.0 % | 50.8 % | 49.1 % | 46 to 54 % | buf |
@@ -94,16 +99,20 @@ three cycles after the pump starts, and step_error_pct compares the step run les
 the model's stepped run less its unstepped run, cycle by cycle. The block measurements behind both
 runs take 2.5 ps for c(θ) and the lock band's points and 5 ps for the path delays. The settle figure
 is the drift's distance from its extrapolated final value over three 0.35 us windows. `doc/loop_n5.rst`
-holds the same bench at N = 5, outside CI. The loop figures are the same to the last printed digit as
-those of the clean-clone CI of the drawn ring.
+holds the same bench at N = 5, outside CI. Against the clean-clone CI of 76e310c, the PFD's lead
+latch on refd and div and the preset bypass in slitx_cp moved the tt spur by +0.5 dB, the tt offset
+walk past 1 ps (`loop_handoff_walk` in `signoff/pending`) and every settle figure under 2 %.
+`make loop-long CORNER=slow` ran the whole loop on transistors for 5.4 us on the tree of 76e310c
+and read a spur 0.08 dB from that CI's loop bench (`doc/loop_long.rst`).
 
 The model figures come from the model bench at each corner in the same CI run, which
 measured the blocks on the same step controls, its 500 MHz c(θ) row on nine points
 (`doc/ci_cost.rst`), and ran the model around slitx_ctrl; the
 jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
 an assumed reference floor of -150 dBc/Hz, and count the injection path, divider, PFD, replica path
-and output buffer (`doc/model.rst`). The held pump's error comes from the model bench in the same CI run, and the cp figures from
-`signoff sim` runs of the cp bench after dnx was added to slitx_cp. The duty figures come from the
+and output buffer (`doc/model.rst`). The held pump's error comes from the model bench in the same CI run, and the cp, pfd and inj
+figures from `signoff sim` runs of those benches on the cells of fef5cbe. The flow figures come from
+the flow bench in the same CI run, on OpenSTA with the routed netlist and its extracted parasitics. The duty figures come from the
 duty bench in the same CI run, 16 mismatch samples at each corner, with the free run read from
 26 ns on a preset regulator (each worst duty within 0.08 points of the drawn ring's CI). The osc and ripple figures come from the same CI run as the
 loop figures, the ring figure from `signoff run signoff/slitx_ring.toml` in that run, the block figures from one `signoff sim` run of each block bench at each corner (the buf figures
@@ -114,34 +123,39 @@ pair. No figure here is random jitter, except the jitter estimates, which say so
 
 ### Cost of a CI run
 
-The clean-clone CI behind the figures above (commit 76e310c, stock ngspice, eight cores, empty HOME)
-took 38 minutes: 2 minutes of setup, build and unit tests, 35.3 minutes for the spec phase of
-`signoff/slitx.toml`, 2.2 minutes for its faults and under a minute for `signoff/slitx_ring.toml`.
-Its tt lock run took 685 s of wall time, against 1807 s for the same run in a clean-clone CI on a
-host of the same kind that has only the stock ngspice, so that host is 2.64 times slower and would
-take about 100 minutes for this run. The 60 minutes asked of such a host are not met
-(`ci_slow_host` in `signoff/pending`).
+The clean-clone CI behind the figures above (commit fef5cbe, stock ngspice, eight cores, empty HOME)
+took 48 minutes: 2 minutes of setup, build and unit tests, 45.0 minutes for the spec phase of
+`signoff/slitx.toml`, 2.4 minutes for its faults and under a minute for `signoff/slitx_ring.toml`.
+A long loop run (`make loop-long`) held one core at a higher priority through the whole CI, so the
+benches had seven. The spec phase is bound by CPU, about 306 CPU minutes on eight cores, and signoff
+starts the commands without corners (logic, reset, flow) after the last duty sample, so the flow's
+5.1 minutes close the phase. The tt lock run took 757 s of wall time, against 1807 s for the same run
+in a clean-clone CI on a host of the same kind that has only the stock ngspice, so that host is 2.39
+times slower and would take about 115 minutes for this run, inside the 120 at which CI stops, but
+not the 60 asked of it (`ci_slow_host` in `signoff/pending`).
 
 | Bench | cpu_min tt | slow | fast | Wall, minutes, tt / slow / fast | Time-out, minutes |
 |---|---|---|---|---|---|
-| loop | 44.4 | 42.6 | 46.4 | 27.7 / 26.5 / 26.9 | 100 |
-| model | 22.3 | 19.0 | 20.6 | 34.3 / 31.5 / 31.9 | 110 |
-| duty, 16 samples, summed (longest sample's wall) | 23.8 | 17.9 | 21.1 | 12.6 / 3.0 / 2.3 | 40 a sample |
-| osc | 3.59 | 3.27 | 7.46 | 10.3 / 10.0 / 13.4 | 60 |
-| ripple | | 6.34 | | 29.5 | 90 |
+| loop | 44.7 | 44.1 | 49.1 | 28.7 / 28.1 / 28.1 | 100 |
+| model | 24.4 | 21.1 | 23.0 | 40.6 / 37.2 / 38.0 | 110 |
+| duty, 16 samples, summed (longest sample's wall) | 26.3 | 23.6 | 24.2 | 13.6 / 3.5 / 3.4 | 40 a sample |
+| osc | 3.03 | 2.77 | 6.62 | 11.1 / 10.7 / 14.9 | 60 |
+| ripple | | 4.57 | | 29.9 | 90 |
+| flow (no corners) | 7.67 | | | 5.1 | 60 |
 | pump (deck, no cpu_min printed) | | | | under 0.01 each | signoff's own |
-| logic, reset (no corners) | 0.53, 0.004 | | | 0.54, 0.01 | signoff's own |
+| logic, reset (no corners) | 0.55, 0.003 | | | 0.56, 0.01 | signoff's own |
 | ring (`signoff/slitx_ring.toml`) | 0.13 | 0.13 | 0.14 | 0.13 / 0.13 / 0.14 | signoff's own |
 
-The benches printed 295 CPU minutes in all: 279 in the spec phase, 15.6 in the faults phase and 0.4
-for the drawn ring. The model, osc, ripple and duty benches run at nice 19 beside the loop benches,
-so their wall time is mostly waiting. Each time-out is at least 2.5 times its wall time in this run.
+The benches printed 323 CPU minutes in all: 306 in the spec phase, 17.0 in the faults phase and 0.4
+for the drawn ring. The model, osc, ripple, duty and flow benches run at nice 19 beside the loop
+benches, so their wall time is mostly waiting. Each time-out is at least 2.5 times its wall time in
+this run.
 
 | Fault | Bench it reruns | cpu_min tt / slow / fast | Wall, minutes |
 |---|---|---|---|
-| pump_ratio (pump mirror at 2 units of 4) | pump | deck, under 0.01 minutes a corner | 0.02 |
-| ring_slip (stage 1 PMOS at a tenth of its width) | osc | 4.78 / 6.29 / 3.99 | 2.17 |
-| sequencer_slip | logic | 0.54 | 0.55 |
+| pump_ratio (pump mirror at 2 units of 4) | pump | deck, under 0.01 minutes a corner | 0.03 |
+| ring_slip (stage 1 PMOS at a tenth of its width) | osc | 5.15 / 6.95 / 4.27 | 2.42 |
+| sequencer_slip | logic | 0.63 | 0.64 |
 | fault_ring_via (`signoff/slitx_ring.toml`) | lvs | | 0.02 |
 
 The loop bench's wall time is one chain of runs, each waiting for the one before it. Its parts in
@@ -149,12 +163,12 @@ the same run, in minutes of wall time:
 
 | Part | tt | slow | fast |
 |---|---|---|---|
-| Block measurements (CPU minutes) | 5.7 (12.1) | 5.7 (11.8) | 4.0 (12.5) |
-| Converter start, 9 ns | 0.37 | 0.30 | 0.37 |
-| Long free-running start, 120 ns (injection-locked start, 80 ns, beside it) | 4.38 (2.87) | 4.15 (2.56) | 3.82 (3.07) |
-| Settling run, 2.0 us (quiet start, 50 ns, during its end) | 4.98 (1.25) | 5.24 (1.16) | 6.44 (1.21) |
-| Lock run, 35 cycles (step run, 23 cycles, beside it) | 11.41 (7.31) | 10.37 (7.37) | 11.56 (7.32) |
-| Whole bench | 27.7 | 26.4 | 26.9 |
+| Block measurements (CPU minutes) | 6.7 (12.2) | 6.6 (12.1) | 4.2 (12.3) |
+| Converter start, 9 ns | 0.33 | 0.36 | 0.51 |
+| Long free-running start, 120 ns (injection-locked start, 80 ns, beside it) | 3.11 (2.16) | 3.01 (2.26) | 3.94 (3.03) |
+| Settling run, 2.0 us (quiet start, 50 ns, during its end) | 5.05 (1.42) | 4.95 (1.35) | 5.56 (1.56) |
+| Lock run, 35 cycles (step run, 23 cycles, beside it) | 12.62 (8.83) | 12.22 (8.79) | 12.86 (9.82) |
+| Whole bench | 28.7 | 28.1 | 28.1 |
 
 `doc/ci_cost.rst` records what each lever on this cost was measured to give.
 
