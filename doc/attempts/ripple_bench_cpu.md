@@ -31,3 +31,7 @@ The unchanged bench took 4.57 to 5.48 CPU minutes in the four pairs here, agains
 The ripple run is now 80 % of the bench's simulated time, and its length is set by the 1 MHz ripple. Its 20 ps step is 50 steps a cycle at 1 GHz, and the run has no rejected time points (a 150 ns scratch run at slow took 4.5 Newton iterations a point), so a finer step would cost more, and a coarser one is below the 50 steps a cycle that a frequency reading needs. A start between 0.05 and 0.1 us could save up to 4 % more, but only 0.1 us is shown to hold fdev_pct, and each trial costs a pair of ripple benches at slow, about 8 CPU minutes.
 
 Attempts recorded: 3 of 3.
+
+## Result in CI
+
+The clean-clone CI of fef5cbe, the first with the third attempt in the bench, printed cpu_min 4.57 for the ripple bench at slow, inside the 5-minute budget, with fdev_pct 0.0072 % and the lock point at band 0, 1.0190 V (extracted ring). The row is met.
