@@ -25,7 +25,7 @@ Features
 Where the figures come from
 ---------------------------
 
-Unless a row says otherwise, every figure here comes from the clean-clone CI of 76e310c, which is
+Unless a row says otherwise, every figure here comes from the clean-clone CI of fef5cbe, which is
 the signoff run of ``signoff/slitx.toml`` at the tt, slow and fast corners on the stock ngspice. The
 source column names the bench and says what was simulated:
 
@@ -230,26 +230,26 @@ otherwise.
    Oscillator gain at the 1.0 GHz lock point, , 3046, 2354, 2704, MHz/V, "model bench, transistors"
    "PLL-only -3 dB bandwidth", N = 5 / N = 10, 6.18 / 5.45, 7.06 / 3.94, 5.48 / 5.01, MHz, model bench
    PLL-only peaking, N = 5 / N = 10, 0.24 / 0.44, 0.18 / 0.46, 0.31 / 0.59, dB, model bench
-   "Integrated jitter, 10 kHz to 50 MHz", injection on / PLL-only, 3.03 / 3.89, , , ps rms, "model bench, estimate"
-   "Divider-to-reference offset, peak to peak", "last 20 of 35 cycles, noiseless", 0.83, 0.04, 0.84, ps, "loop lock run, transistors"
-   Reference spur, , −37.5, −40.7, −36.7, dBc, "loop lock run, transistors"
-   Ring drift per reference cycle held by injection, , 11.4, 9.2, 7.4, ps, "loop lock run, transistors"
-   Supply power, locked, 6.54, 5.76, 8.43, mW, "loop lock run, transistors"
-   Model against transistors after a 30 ps reference step, largest per-cycle difference, 19.2, 13.2, 19.7, % of step, "loop step run, transistors and model"
-   Ring frequency deviation, "20 mVpp, 1 MHz on vdd", , 0.0068, , %, "ripple, transistors"
-   "Output duty, worst cycle of each sample", "16 mismatch samples, no trim", 48.1 to 51.6, 49.0 to 52.8, 47.8 to 50.5, %, "duty, transistors"
-   "Output edges, 20 to 80 %", "rise / fall, 100 fF", 71 / 50, 94 / 71, 54 / 36, ps, "loop lock run, transistors (1)"
+   "Integrated jitter, 10 kHz to 50 MHz", injection on / PLL-only, 3.03 / 3.88, , , ps rms, "model bench, estimate"
+   "Divider-to-reference offset, peak to peak", "last 20 of 35 cycles, noiseless", 1.08, 0.23, 0.75, ps, "loop lock run, transistors"
+   Reference spur, , −37.0, −40.7, −36.5, dBc, "loop lock run, transistors"
+   Ring drift per reference cycle held by injection, , 12.3, 9.2, 8.0, ps, "loop lock run, transistors"
+   Supply power, locked, 6.55, 5.77, 8.45, mW, "loop lock run, transistors"
+   Model against transistors after a 30 ps reference step, largest per-cycle difference, 17.7, 13.1, 18.4, % of step, "loop step run, transistors and model"
+   Ring frequency deviation, "20 mVpp, 1 MHz on vdd", , 0.0072, , %, "ripple, transistors"
+   "Output duty, worst cycle of each sample", "16 mismatch samples, no trim", 48.1 to 51.6, 49.0 to 52.8, 47.7 to 50.5, %, "duty, transistors"
+   "Output edges, 20 to 80 %", "rise / fall, 100 fF", 71 / 50, 94 / 71, 54 / 36, ps, "loop lock run of 76e310c, transistors (1)"
    Pump up current, "icp 10, 0.95 V", 14.96, 12.12, 18.66, uA, "pump, transistors"
-   Pump charge offset under slitx_pfd, icp 10 / icp 5, +3.8 / −21.7, +0.3 / −41.0, +2.5 / −13.0, ps, "model bench, transistors"
-   PFD on-time at zero skew, , 357, 503, 261, ps, "model bench, transistors"
-   Lead threshold, skew div − refd, −0.94, −0.94, −0.31, ps, "model bench, transistors"
+   Pump charge offset under slitx_pfd, icp 10 / icp 5, +2.7 / −22.6, −0.6 / −41.6, +1.3 / −14.0, ps, "model bench, transistors"
+   PFD on-time at zero skew, , 347, 489, 253, ps, "model bench, transistors"
+   Lead threshold, skew div − refd, −0.31, −0.31, −0.31, ps, "model bench, transistors"
    R1, N = 5 / N = 10, 11.51 / 5.75, 13.60 / 6.80, 9.61 / 4.81, kOhm, "model bench, transistors"
    C1 / C2, , 101.3 / 0.669, 112.2 / 0.755, 89.9 / 0.586, pF, "model bench, transistors"
    Regulator unity-gain bandwidth, at the 1.0 GHz lock point's load, 91.6, 63.6, 167.4, MHz, "model bench, transistors"
    Injection pulse width, , 108, 127, 100, ps, "model bench, transistors"
    "Reference to pulse delay, trim 0 to 7", , 398 to 553, 536 to 683, 303 to 459, ps, "model bench, transistors"
    Trim code found, N = 10, 1, 3, 1, , model bench
-   Held pump's error on vctrl over the trim, , −0.013, −0.008, +0.019, mV, model bench
+   Held pump's error on vctrl over the trim, , −0.013, −0.009, +0.019, mV, model bench
 
 The regulator loads at the 1.0 GHz lock point are 0.509, 0.588 and 0.833 mA at tt, slow and fast.
 The offset figure is the lock figure of a noiseless transient. It shows how still the loop sits, and
@@ -269,7 +269,7 @@ the extracted one), which gave a spur of −45.3, −45.2 and −42.1 dBc and a 
 Power
 -----
 
-The macro draws 6.54 mW at 1.0 GHz and tt from the 1.8 V supply, locked with injection on, into the
+The macro draws 6.55 mW at 1.0 GHz and tt from the 1.8 V supply, locked with injection on, into the
 100 fF load (loop lock run, transistors). That is the only operating point at which CI measures
 power. Power in PLL-only mode, in bypass, during start-up and with the macro disabled has not been
 simulated.
@@ -309,23 +309,23 @@ Open items
 These are the items that the project's pending list (``signoff/pending``) holds as not met or not
 yet checked, with the attempts recorded in ``doc/attempts/``. Figures give tt / slow / fast where
 three are listed, name their run, and come from the schematic with the extracted ring unless the
-run says otherwise. "CI of 76e310c" is the clean-clone CI named above; the figures of the last CI
+run says otherwise. "CI of fef5cbe" is the clean-clone CI named above; the figures of the last CI
 are in the README.
 
 .. csv-table::
    :header: Item, Status, Best figure and run, Attempts, What is open
    :widths: 16, 9, 33, 8, 34
 
-   "loop_settle", "unmet", "4.1 / 1.2 / 0.9 % (loop settling run, CI of 76e310c)", "3 of 3", "The settling run's drift is still more than 2 % from its final value after 2.0 us"
-   "loop_handoff_walk", "open", "−0.83 / +0.02 / +0.85 ps (loop lock run, CI of 76e310c)", "3 of 3", "The lock run's offset walk is inside 1 ps but near it"
+   "loop_settle", "unmet", "0.23 / 0.09 / 1.74 % (loop settling run, CI of fef5cbe)", "3 of 3", "Met in this run, but the figure wanders from run to run by several percent"
+   "loop_handoff_walk", "unmet", "−1.07 / +0.24 / +0.75 ps (loop lock run, CI of fef5cbe)", "3 of 3", "The lock run's offset walk passes 1 ps at tt"
    "block_runs_timestep", "open", "Band points 0.07 to 0.14 % (make convergence)", "1 of 3", "The 500 MHz c(θ) row has no half-step run of its own"
    "band_run_settling", "open", "0.04 % over a band window (make convergence)", "0 of 3", "The band runs read a ring still drifting by about 0.005 % a nanosecond"
    "settle_run_timestep", "open", "θ moves 2.1 ps from 1 to 0.5 ns at tt (make convergence)", "3 of 3", "No step limit of the settling run holds under halving"
    "converter_settling", "open", "Injected fall −8.3 / +1.5 / +0.4 ps from the free-running one (loop bench, CI of 76e310c)", "2 of 3", "The level converters settle over about 40 ns, so the divider's delay is extrapolated"
-   "trim_onset_range", "open", "Codes 1 / 3 / 1 at N = 10 (model bench, CI of 76e310c)", "3 of 3", "The trim ends near the end of its range at some corners"
-   "settle_end_measured", "open", "15.36 us at slow N = 10 (model bench, CI of 76e310c)", "3 of 3", "The settle step is a fixed run of windows, not a measured condition"
-   "noise_budget_sources", "open", "3.03 ps rms estimate (model bench, CI of 76e310c)", "3 of 3", "vdd noise is not counted and the reference is an assumed floor"
-   "jitter_gain_stretch", "unmet, stretch", "2.15 dB estimate against 3 dB (model bench, CI of 76e310c)", "3 of 3", "PLL-only is not 3 dB worse than injection-assisted in the estimate"
+   "trim_onset_range", "open", "Codes 1 / 3 / 1 at N = 10 (model bench, CI of fef5cbe)", "3 of 3", "The trim ends near the end of its range at some corners"
+   "settle_end_measured", "open", "15.36 us at slow N = 10 (model bench, CI of fef5cbe)", "3 of 3", "The settle step is a fixed run of windows, not a measured condition"
+   "noise_budget_sources", "open", "3.03 ps rms estimate (model bench, CI of fef5cbe)", "3 of 3", "vdd noise is not counted and the reference is an assumed floor"
+   "jitter_gain_stretch", "unmet, stretch", "2.15 dB estimate against 3 dB (model bench, CI of fef5cbe)", "3 of 3", "PLL-only is not 3 dB worse than injection-assisted in the estimate"
    "model_preset_source", "open", "113 / 90 / 142 uA measured against 75 uA assumed (make preset-drive)", "0 of 3", "The model's preset is a budget source, not the measured one"
    "model_out_clock", "open", "0.21 / 0.12 % below N × fref at N = 5 / 10 (model)", "0 of 3", "The model's out has the ring's free-running frequency, not its locked phase"
    "pump_balance_offset", "unmet", "−24.2 / −41.4 / −15.8 ps at icp 5 (scratch PFD-driven deck)", "3 of 3", "The pump's charge offset exceeds 10 ps at icp 5 and at the window's ends"
@@ -337,14 +337,13 @@ are in the README.
    "crossing_inj_fast_hot_low", "unmet", "16.3 ps trim step (inj bench)", "3 of 3", "Trim step"
    "crossing_inj_ss_rclow", "unmet", "19.6 to 25.5 ps (inj bench)", "3 of 3", "Trim steps, as at slow"
    "crossing_osc_slow_cold", "unmet", "Band 1 at 0.6 V not read (osc bench, slow at −40 °C)", "1 of 3", "The buffer's converter switches several times a cycle on a ring under about 5 MHz"
-   "osc_bench_cpu", "unmet", "7.46 CPU minutes at fast (CI of 76e310c)", "2 of 3", "Over the bench's 5-minute budget"
-   "model_bench_cpu", "unmet", "22.3 / 19.0 / 20.6 CPU minutes (CI of 76e310c)", "1 of 3", "Over the bench's 10-minute budget"
-   "ripple_bench_cpu", "unmet", "6.34 CPU minutes (CI of 76e310c); 3.15 side by side after the change", "3 of 3", "Over the bench's 5-minute budget until a CI shows otherwise"
-   "loop_bench_cpu", "unmet", "44.4 / 42.6 / 46.4 CPU minutes (CI of 76e310c)", "3 of 3", "Over the bench's 30-minute budget"
-   "ci_slow_host", "unmet", "38 minutes here, about 100 on a 2.64 times slower host (CI of 76e310c)", "4", "Over the 60 minutes asked of such a host"
-   "drift_budget", "open", "−36.7 dBc at fast, 7.4 ps drift (loop lock run, CI of 76e310c)", "2 of 3", "The spur-against-drift budget has not been measured on the extracted ring"
+   "osc_bench_cpu", "unmet", "6.62 CPU minutes at fast (CI of fef5cbe)", "2 of 3", "Over the bench's 5-minute budget"
+   "model_bench_cpu", "unmet", "24.4 / 21.1 / 23.0 CPU minutes (CI of fef5cbe)", "1 of 3", "Over the bench's 10-minute budget"
+   "loop_bench_cpu", "unmet", "44.7 / 44.1 / 49.1 CPU minutes (CI of fef5cbe)", "3 of 3", "Over the bench's 30-minute budget"
+   "ci_slow_host", "unmet", "48 minutes here, about 115 on a 2.39 times slower host (CI of fef5cbe)", "4", "Over the 60 minutes asked of such a host"
+   "drift_budget", "open", "−36.5 dBc at fast, 8.0 ps drift (loop lock run, CI of fef5cbe)", "2 of 3", "The spur-against-drift budget has not been measured on the extracted ring"
    "divider_path_theta", "open", "1.9 to 3.3 ps (convergence study, schematic)", "1 of 3", "The divider's delay moves with the pulse's timing, and the model takes one delay"
-   "settle_met_fall", "open", "Settled θ −32.6 / −33.1 / −20.6 ps (loop bench, CI of 76e310c)", "0 of 3", "The settling run's behavioural ring moves the met fall by c(θ)"
+   "settle_met_fall", "open", "Settled θ −39.0 / −30.5 / −24.0 ps (loop bench, CI of fef5cbe)", "0 of 3", "The settling run's behavioural ring moves the met fall by c(θ)"
    "replica_supply_offset", "open", "3 to 8.1 mV (scratch copies of the ldo bench)", "0 of 3", "vrep sits above vring"
    "replica_vctrl_coupling", "open", "0.57 to 0.73 mV at fast (scratch whole-core runs)", "0 of 3", "vctrl's 100 MHz component grew with the replica's follower"
    "vctrl_follower_load", "open", "0.17 pF for each regulator input (make vctrl-load)", "0 of 3", "Neither the model nor the filter bench counts it; bandwidth moves by under 0.4 MHz"
