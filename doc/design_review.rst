@@ -408,3 +408,38 @@ review.
      - None yet (``settle_met_fall`` in ``signoff/pending``); the lock run's offset walk stays
        inside 1 ps at every corner.
      - ``loop`` bench (settle_pct, offset_walk_ps).
+   * - B7
+     - The trim step's balance of process against temperature through the plate level and A3's
+       trip point reverses at the crossings, giving 35.1 ps at slow and cold and 16.3 ps at fast,
+       hot and low supply, against 20 to 25 ps. One more step of drift puts the spur estimate over
+       -35 dBc.
+     - major
+     - None yet. Sizing was swept without success (``doc/attempts/inj_lsb_slow.md``); a second
+       compensation of A3's trip point or a calibrated step is needed.
+     - ``inj`` bench at the crossings (``make crossings``); the model at the crossings has not been
+       run.
+   * - B8
+     - slitx_buf's AC-coupled converter gives extra divclk edges on a ring under about 5 MHz
+       (bands 1 to 3 at 0.6 V, slow and cold), so a loop whose vctrl fell that far would see a fast
+       ring and pump further down.
+     - moderate
+     - None yet (``crossing_osc_slow_cold`` in ``signoff/pending``); a converter that holds its
+       level over the slow ring's flat parts, mirrored in slitx_inj's copy.
+     - ``osc`` bench at slow and cold.
+   * - B9
+     - The preset took 2.3 us at tt and 8.98 us at slow and cold to bring vctrl within 20 mV of
+       vmid, against the 1.4 us regulator-up step, because R1 C1 and a standard transmission gate
+       near mid-rail slowed it.
+     - major
+     - The preset now bypasses R1 with an NMOS to vss on c1b and drives vctrl through an lvt
+       transmission gate: 0.82 / 1.16 / 0.59 us at tt / slow / fast and at most 1.05 us at the
+       crossings (``doc/attempts/vmid_preset_time.md``).
+     - ``bias`` bench (vmid_charge_us); ``cp`` bench.
+   * - B10
+     - The PFD's lead latch, fed from the flop outputs, spread its threshold by about 10 ps rms
+       under mismatch and put a gate on upq and dnq, so the on-time at slow was 503 to 507 ps.
+     - major
+     - The latch takes refd and div directly with nand2_4 gates: on-time 494 ps at slow and 16
+       mismatch samples at tt within -4.4 to +5.9 ps. It must see both inputs low before each
+       comparison, which holds near lock, where the sequencer reads it.
+     - ``pfd`` bench; lead threshold and on-time in the ``model`` bench's block measurements.

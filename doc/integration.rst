@@ -208,6 +208,6 @@ Know the model's limits before you rely on it:
 * The divider's delay is one figure for every pulse timing, while the transistors' delay grows by
   1.9 to 3.3 ps when the pulse comes later after the ring's fall (transistor runs of the convergence
   study, schematic). This sets the model's largest per-cycle difference from the transistors after a
-  phase step (19.7 % at fast, loop step run).
+  phase step (18.4 % at fast, loop step run).
 * The settle step ends after a fixed run of windows, so the model's lock time follows the window
   count, and many runs give the same 14.52 us.
