@@ -133,3 +133,21 @@ on one host, the 48 samples took 54.6 CPU minutes against 63.1, and every worst 
 0.08 points (slow sample 1: 52.735 to 52.813 %) with every lock check met. Fewer lock cycles failed
 the lock check at slow (9 cycles: 5.01 ps), and a 20 ps step in the free run moved its reading by
 0.5 MHz, so neither was taken. The locked run is about 82 % of a sample's time points.
+
+Flow bench
+----------
+
+The ``flow`` bench places, routes and times slitx_ctrl in about 8 CPU minutes on two threads. In
+the clean-clone CI of fef5cbe signoff started it, with the logic and reset benches, after the last
+duty sample, 39.9 minutes into the spec phase, so its 5.1 minutes of wall time closed the phase at
+45.0 minutes, while the model benches ended at 40.6. The spec phase is bound by CPU (306 CPU minutes
+on eight cores, one of them held by a long loop run in that CI), so starting the flow earlier would
+move its cost into the duty samples' time rather than remove it. No other order was run.
+
+Ripple bench
+------------
+
+The ripple bench's search runs are sized for a ring at half the tt band curve, its vctrl search
+starts from the band read, its band reads settle for 20 ns and its ripple run starts 0.1 us before
+its window. It printed 4.57 CPU minutes at slow in the clean-clone CI of fef5cbe, against 6.34 in
+that of 76e310c, with fdev_pct 0.0072 % against 0.0068 % (``doc/attempts/ripple_bench_cpu.md``).
