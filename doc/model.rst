@@ -405,7 +405,7 @@ Results at tt
 ~~~~~~~~~~~~~
 
 The figures below come from the model bench at tt of the signoff run of the clean-clone CI of
-76e310c, in which slitx_ring is its extracted layout and the other cells are schematics, with the
+fef5cbe, in which slitx_ring is its extracted layout and the other cells are schematics, with the
 parameter set that the bench measured. They are estimates. ``doc/phase_noise.png`` shows the
 spectra by source and was written by ``plots/phase_noise.py``, which reran the budget on the same
 parameter set, header and cell netlist and gave the same figures to the last digit printed.
@@ -427,8 +427,8 @@ parameter set, header and cell netlist and gave the same figures to the last dig
      - 2.288
      - 2.937
    * - pump
-     - 1.302
-     - 1.732
+     - 1.284
+     - 1.707
    * - reference (assumed floor)
      - 0.250
      - 0.190
@@ -445,8 +445,8 @@ parameter set, header and cell netlist and gave the same figures to the last dig
      - 0.060
      - 0.077
    * - pfd
-     - 0.142
-     - 0.183
+     - 0.140
+     - 0.179
    * - divider
      - 0.026
      - 0.033
@@ -457,14 +457,14 @@ parameter set, header and cell netlist and gave the same figures to the last dig
      - 0.026
      - 0.026
    * - total (``jitter_inj_ps``, ``jitter_pll_ps``)
-     - 3.035
-     - 3.886
+     - 3.027
+     - 3.875
 
 ``jitter_gain_db`` is 2.15 dB, short of the 3 dB stretch figure. The sources outside the ring add
 0.21 ps rms in quadrature with injection and move the total by 0.01 ps, because R1, the pump, the
-regulator and the ring dominate. Their runs (two short transients and three noise decks) took
-0.84 CPU minutes in the bench, and 0.66 and 0.85 CPU minutes in two reruns that gave the same
-figures. The whole budget took 2.95 CPU minutes in the first rerun.
+regulator and the ring dominate. In the clean-clone CI of 76e310c, before the PFD's latch moved
+onto refd and div, the pump gave 1.302 / 1.732 ps and the totals 3.035 / 3.886 ps. The rerun that
+drew the plot took 3.29 CPU minutes in ngspice and gave the same figures as the bench.
 
 The estimate leaves out the supply's own noise (vdd is taken as clean), takes the injection
 device's noise through the ring's free-running impulse sensitivity, and reads the converters from
