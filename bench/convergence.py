@@ -116,11 +116,12 @@ def apply_control(trtol, max_step, retries=3):
     """Make every transient that simrun runs in this process take the step control."""
     original = simrun.run
 
-    def run(name, circuit, analysis, vectors, options="", extra_control=""):
+    def run(name, circuit, analysis, vectors, options="", extra_control="", save_only=False):
         analysis, options = controlled(analysis, options, trtol, max_step)
         for attempt in range(retries + 1):
             try:
-                return original(name, circuit, analysis, vectors, options=options, extra_control=extra_control)
+                return original(name, circuit, analysis, vectors, options=options, extra_control=extra_control,
+                                save_only=save_only)
             except simrun.SimError as error:
                 # A slow band run at 5 ps stopped on a step of 6e-24 s at its stop time, and again with
                 # the stop 20, 40 and 60 ps later, but ran through with the stop on a whole number of

@@ -99,8 +99,7 @@ xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 def run_core(name, tstop, probes=PROBES, max_step=20e-12, options="", save_only=False, **settings):
     analysis = f"tran {max_step:.3g} {tstop:.6g} 0 {max_step:.3g}"
-    extra = {"save_only": True} if save_only else {}
-    return simrun.run(name, circuit(tstop=tstop, **settings), analysis, probes, options=options, **extra)
+    return simrun.run(name, circuit(tstop=tstop, **settings), analysis, probes, options=options, save_only=save_only)
 
 
 def edges(wave, probe):

@@ -53,8 +53,11 @@ def _positive(value, name):
     return float(value)
 
 
-def crossings(t, v, level, edge="rise"):
-    """Times where v crosses level on the given edge, interpolated linearly."""
+def crossings(t, v, level, edge="rise", required=True):
+    """Times where v crosses level on the given edge, interpolated linearly.
+
+    A wave that never makes the edge raises, or gives no times when required is False.
+    """
     t, v = _samples(t, v)
     level = _array(level, "level")
     if level.ndim != 0 or not np.isfinite(level):
@@ -71,6 +74,8 @@ def crossings(t, v, level, edge="rise"):
         index = np.nonzero(above[:-1] & ~above[1:])[0]
 
     if index.size == 0:
+        if not required:
+            return np.empty(0)
         raise MeasureError(f"v never crosses {level:g} on a {edge} edge")
 
     # Interpolate between the two samples around each crossing

@@ -131,20 +131,9 @@ def simulate(header, netlist, workdir, band, vctrl, tstop):
     return simrun.read_wrdata(folder / "out.dat", PROBES)
 
 
-def edge_times(t, v, level, edge):
-    """Crossings of level on one edge, empty when a finite wave never makes that edge."""
-    values = np.asarray(v, dtype=float)
-    if values.ndim == 1 and values.size > 1 and np.all(np.isfinite(values)):
-        above = values >= level
-        moves = (~above[:-1] & above[1:]) if edge == "rise" else (above[:-1] & ~above[1:])
-        if not moves.any():
-            return np.empty(0)
-    return measure.crossings(t, v, level, edge)
-
-
 def cycle_frequency(t, v, level, edge, start):
     """Mean frequency over the last CYCLES whole cycles after start, or None if too few."""
-    times = edge_times(t, v, level, edge)
+    times = measure.crossings(t, v, level, edge, required=False)
     times = times[times >= start]
     if times.size < CYCLES + 1:
         return None
@@ -162,7 +151,7 @@ def swing_middle(t, v, start):
 
 def rough_period(t, v, start):
     """Mean period of the falls of v through the middle of its swing after start, or None below two."""
-    times = edge_times(t, v, swing_middle(t, v, start), "fall")
+    times = measure.crossings(t, v, swing_middle(t, v, start), "fall", required=False)
     times = times[times >= start]
     if times.size < 2:
         return None

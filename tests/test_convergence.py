@@ -23,7 +23,7 @@ def capture(monkeypatch):
     """Record the analysis and options of every simrun.run call, and stop the caller there."""
     calls = []
 
-    def run(name, circuit, analysis, vectors, options="", extra_control=""):
+    def run(name, circuit, analysis, vectors, options="", extra_control="", save_only=False):
         calls.append({"name": name, "analysis": analysis, "options": options})
         raise Stop
 
@@ -394,7 +394,7 @@ def test_controlled_run_retries_a_stop_time_failure(monkeypatch):
     print("retry: a run that fails at its stop time runs again to a whole number of steps, under the same control")
     calls = []
 
-    def run(name, circuit, analysis, vectors, options="", extra_control=""):
+    def run(name, circuit, analysis, vectors, options="", extra_control="", save_only=False):
         calls.append((analysis, options))
         if len(calls) == 1:
             raise simrun.SimError(STOP_ERROR)
@@ -407,7 +407,7 @@ def test_controlled_run_retries_a_stop_time_failure(monkeypatch):
 
 
 def test_controlled_run_passes_other_failures_on(monkeypatch):
-    def run(name, circuit, analysis, vectors, options="", extra_control=""):
+    def run(name, circuit, analysis, vectors, options="", extra_control="", save_only=False):
         raise simrun.SimError("x: ngspice failed: timestep too small; time = 1.0e-08, timestep = 1e-20")
 
     monkeypatch.setattr(simrun, "run", run)

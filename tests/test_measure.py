@@ -71,6 +71,18 @@ def test_crossings_reject_bad_input():
             measure.crossings(*args)
 
 
+def test_crossings_not_required():
+    print("crossings: a flat wave gives no times when none are required, and bad input still fails")
+    t = np.linspace(0, 1 * NS, 11)
+    v = np.sin(2 * np.pi * F0 * t)
+    assert measure.crossings(t, v, 2.0, "rise", required=False).size == 0
+    assert measure.crossings(t, v, 2.0, "fall", required=False).size == 0
+    assert np.array_equal(measure.crossings(t, v, 0.0, "fall", required=False), measure.crossings(t, v, 0.0, "fall"))
+    for args in [(t, np.where(t > 0.5 * NS, np.nan, v), 2.0, "rise"), (t, v, 2.0, "up"), (t[::-1], v, 2.0, "rise")]:
+        with pytest.raises(MeasureError):
+            measure.crossings(*args, required=False)
+
+
 # Periods and frequency
 
 def test_frequency_of_sine():
