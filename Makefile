@@ -37,12 +37,12 @@ model: netlists
 	signoff sim signoff/slitx.toml model --corner tt
 
 # Whole-transistor loop from the presets to four settling time constants, about 2.8 CPU hours at one
-# corner. It takes the band and trim code that the model chose in the clean-clone CI of 76e310c and
+# corner. It takes the band and trim code that the model chose in the clean-clone CI of fb15424 and
 # compares its spur with that run's loop bench.
 CORNER ?= slow
-CI_SPUR_tt := -37.48
-CI_SPUR_slow := -40.75
-CI_SPUR_fast := -36.73
+CI_SPUR_tt := -36.95
+CI_SPUR_slow := -40.73
+CI_SPUR_fast := -36.52
 CI_CODES_tt := 0 1
 CI_CODES_slow := 0 3
 CI_CODES_fast := 2 1

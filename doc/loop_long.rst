@@ -39,7 +39,7 @@ CI never runs it. Two rows of its own judge the run:
      - ``spur_gap_db``, the run's spur less the loop bench's spur at the same corner in CI
 
 The Makefile holds, for each corner, the band and trim code that the model chose and the loop
-bench's spur in the clean-clone CI of 76e310c (``CI_CODES_*`` and ``CI_SPUR_*``), and passes them
+bench's spur in the clean-clone CI of fb15424 (``CI_CODES_*`` and ``CI_SPUR_*``), and passes them
 to the script. The run takes those codes, so it settles at the lock point where CI read its spur.
 Bring both to the newest clean-clone CI when the loop changes.
 
