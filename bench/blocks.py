@@ -884,34 +884,105 @@ foreach n 5 6 7 8 9 10
   let c1 = 1 / sqrt(slope * r1)
   let xc = 1 / (wb * c1)
   let c2 = (imag(y[last]) - xc / (r1^2 + xc^2)) / wb
+  let yl = -i(vloaded)
+  let c2l = (imag(yl[last]) - xc / (r1^2 + xc^2)) / wb
   let r1k = r1 / 1000
   let c1p = c1 * 1e12
-  let c2p = c2 * 1e12
+  let c2p = c2l * 1e12
+  let c2f = c2 * 1e12
   echo "r1_n{{$n}}_kohm = $&r1k"
   if $n = 10
     echo "c1_pf = $&c1p"
     echo "c2_pf = $&c2p"
+    echo "c2_filter_pf = $&c2f"
   end
 end
 """
 
 
+# The two regulators that follow vctrl in slitx_core, each on its own bias with a kit resistor
+# drawing about its load current (0.5 mA for the ring, 35 uA for the replica path's copy)
+REGULATORS = """
+xbiasr vdd 0 vdd ibcpr ibldor ibbufr vmidr slitx_bias
+xdcpr ibcpr ibcpr 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
+xdbufr ibbufr ibbufr 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 m=1
+xldor vdd 0 vdd ibldor {node} vringr slitx_ldo
+xloadr vringr 0 0 sky130_fd_pr__res_high_po W=1 L=5 mult=1 m=1
+xbiasc vdd 0 vdd ibcpc ibldoc ibbufc vmidc slitx_bias
+xdcpc ibcpc ibcpc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
+xdldoc ibldoc ibldoc 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
+xldoc vdd 0 vdd ibbufc {node} vrepc slitx_ldo
+xloadc vrepc 0 0 sky130_fd_pr__res_high_po W=1 L=70 mult=1 m=1
+"""
+
+
 def filter_run():
-    """R1 at every N, C1 and C2 from the admittance at two frequencies."""
-    circuit = """
+    """R1 at every N and C1 from the filter's admittance at two frequencies, and C2 from a copy
+    loaded with the two regulators, so that C2 holds their inputs.
+
+    The regulators' inputs carry a small conductance besides their capacitance, which the fit of
+    R1 and C1 would take for the R1 C1 branch (C1 read 18 % high at tt), so those two come from
+    the filter alone.
+    """
+    circuit = f"""
+vsupply vdd 0 {supply()}
 xdut vctrl c1b 0 n3 n2 n1 n0 slitx_lpf
+xcopy vctrll c1bl 0 n3 n2 n1 n0 slitx_lpf
 vn3 n3 0 0
 vn2 n2 0 0
 vn1 n1 0 0
 vn0 n0 0 0
 vprobe vctrl 0 dc 0.95 ac 1
+vloaded vctrll 0 dc 0.95 ac 1
+{REGULATORS.format(node="vctrll")}
 """
-    names = [f"r1_n{n}_kohm" for n in N_RANGE] + ["c1_pf", "c2_pf"]
+    names = [f"r1_n{n}_kohm" for n in N_RANGE] + ["c1_pf", "c2_pf", "c2_filter_pf"]
     control = LPF_CONTROL.format(fa=LPF_FREQS[0], fb=LPF_FREQS[1], vdd=supply())
     figures = run_figures("filter", circuit, control, names)
     log("filter: R1 " + ", ".join(f"{figures[f'r1_n{n}_kohm']:.2f}" for n in N_RANGE)
-        + f" kOhm, C1 {figures['c1_pf']:.1f} pF, C2 {figures['c2_pf']:.3f} pF")
+        + f" kOhm, C1 {figures['c1_pf']:.1f} pF, C2 {figures['c2_pf']:.3f} pF with the regulators' inputs, "
+        f"{figures['c2_filter_pf']:.3f} pF without")
     return figures
+
+
+# vctrl points of the preset sweep, from the reset state past the top of the window
+PRESET_POINTS = [round(0.05 * k, 2) for k in range(31)]
+
+PRESET_CONTROL = """
+dc vmeter 0 1.5 0.05
+let drive = i(vmeter) * 1e6
+let count = length(drive)
+echo "preset_points = $&count"
+foreach tag {tags}
+  let k = $tag / 50
+  let value = drive[$&k]
+  echo "preset_ua_mv$tag = $&value"
+end
+"""
+
+
+def preset_run():
+    """Current (uA) that the vmid buffer drives through the pump's preset switch into vctrl, held
+    at each of PRESET_POINTS, with the filter on vctrl; positive into vctrl."""
+    circuit = f"""{supplies()}
+xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias
+xdldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
+xdbuf ibbuf ibbuf 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 m=1
+xcp vdd 0 0 hi 0 hi 0 0 hi {bits(10, 4)} ibcp vmid vctrl c1b slitx_cp
+xlpf vctrl c1b 0 {bits(10, 4)} slitx_lpf
+vmeter vctrl 0 0.95
+"""
+    tags = [round(v * 1000) for v in PRESET_POINTS]
+    names = ["preset_points"] + [f"preset_ua_mv{tag}" for tag in tags]
+    figures = run_figures("preset", circuit, PRESET_CONTROL.format(tags=" ".join(str(tag) for tag in tags)), names)
+    if round(figures["preset_points"]) != len(PRESET_POINTS):
+        raise BlockError(f"the preset sweep holds {figures['preset_points']:.0f} points, not {len(PRESET_POINTS)}")
+    current = [figures[f"preset_ua_mv{tag}"] for tag in tags]
+    if not current[0] > 0 > current[-1]:
+        raise BlockError(f"the preset drives {current[0]:.1f} uA at 0 V and {current[-1]:.1f} uA at "
+                         f"{PRESET_POINTS[-1]} V, not towards vmid from both ends")
+    log("preset: " + ", ".join(f"{v:g} V {i:+.1f}" for v, i in zip(PRESET_POINTS[::5], current[::5])) + " uA")
+    return current
 
 
 LDO_CONTROL = """
@@ -983,7 +1054,7 @@ xcring vring 0 sky130_fd_pr__cap_mim_m3_1 w=15 l=15 mf=1 m=1
 # Paths between the reference, the pulse, the ring and the divider
 
 REF_PROBES = ["v(ref)", "v(pulse)", "v(refd)"]
-CONVERTER_PROBES = ["v(p1)", "v(divclk)", "v(vring)"]
+CONVERTER_PROBES = ["v(p1)", "v(divclk)", "v(out)", "v(vring)"]
 FLOP_PROBES = ["v(p1)", "v(divclk)", "v(div)", "v(vring)"]
 
 
@@ -1067,26 +1138,32 @@ xpfdpin div hi vdd 0 0 vdd vdd div_q sky130_fd_sc_hd__dfrtp_1
     return ring_circuit(band, vctrl, extra=extra, state=state)
 
 
-def converter_delays(wave, vdd, start, stop):
-    """Delays from p1's fall at half of vring to divclk's rise at half of vdd, for divclk edges in a window."""
+def converter_delays(wave, vdd, start, stop, node="divclk", share=1.0):
+    """Delays from p1's fall at half of vring to a clock's rise at half of vdd, for its edges in a
+    window. Each delay must stay below share of the ring period."""
     t = wave["time"]
     vring = window_mean(t, wave["v(vring)"], start, stop)
     falls = waveform.crossings(t, wave["v(p1)"], vring / 2, "fall")
     period = float(np.median(np.diff(falls[falls >= start])))
-    divclk = waveform.crossings(t, wave["v(divclk)"], vdd / 2, "rise")
-    delays = pair_before(divclk[(divclk >= start) & (divclk < stop)], falls, period)
+    rises = waveform.crossings(t, wave[f"v({node})"], vdd / 2, "rise")
+    delays = pair_before(rises[(rises >= start) & (rises < stop)], falls, share * period)
     if delays.size < 3:
-        raise BlockError(f"only {delays.size} divclk edges between {start:g} and {stop:g} s")
+        raise BlockError(f"only {delays.size} {node} edges between {start:g} and {stop:g} s")
     return delays
 
 
 def converter_figures(wave, vdd):
-    """p1 fall to divclk rise in ps, early (as in the short run) and late in the long run."""
+    """p1 fall to divclk rise in ps, early (as in the short run) and late in the long run, and p1
+    fall to out rise late in the long run.
+
+    out must rise within half a ring period of p1's fall, or it would follow p1's rise instead.
+    """
     t = wave["time"]
     late = converter_delays(wave, vdd, PATH_FROM, t[-1])[-3:]
     early = converter_delays(wave, vdd, EARLY_FROM, FLOP_TSTOP)
+    out = converter_delays(wave, vdd, PATH_FROM, t[-1], "out", 0.5)[-3:]
     return {"p1fall_to_divclk_ps": float(np.mean(late)) * 1e12, "divclk_walk_ps": float(late[-1] - late[0]) * 1e12,
-            "early_ps": float(np.mean(early)) * 1e12}
+            "early_ps": float(np.mean(early)) * 1e12, "p1fall_to_out_ps": float(np.mean(out)) * 1e12}
 
 
 def flop_figures(wave, vdd):
@@ -1132,7 +1209,7 @@ def path_runs(band, vctrl, state):
         figures = converter_figures(wave, supply())
         log(f"paths: p1 fall to divclk {figures['p1fall_to_divclk_ps']:.1f} ps, still moving "
             f"{figures['divclk_walk_ps']:+.2f} ps over its last three edges ({figures['early_ps']:.1f} ps before the "
-            f"converter settles, with the divider's input copied)")
+            f"converter settles, with the divider's input copied); p1 fall to out {figures['p1fall_to_out_ps']:.1f} ps")
         return figures
 
     def flop():
@@ -1257,6 +1334,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES, sparse_ro
         seeds = [pool.submit(band_run, SEED_BAND, vctrl) for vctrl in VCTRL_POINTS]
         lead = pool.submit(lead_threshold)
         lpf = pool.submit(filter_run)
+        preset = pool.submit(preset_run)
         pumps = {code: pool.submit(pump_run, code) for code in pump_codes}
         held = pool.submit(held_pump_run, max(pump_codes))
         states = {vctrl: seed.result()[2] for vctrl, seed in zip(VCTRL_POINTS, seeds)}
@@ -1274,7 +1352,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES, sparse_ro
         edges = [(band, vctrl) for band in lock_bands for vctrl in VCTRL_POINTS if (band, vctrl) not in curves]
         edge_runs = [pool.submit(band_run, *point, states[point[1]]) for point in edges]
         curves.update((point, future.result()[:2]) for point, future in zip(edges, edge_runs))
-        threshold, lpf, held = lead.result(), lpf.result(), held.result()
+        threshold, lpf, held, preset = lead.result(), lpf.result(), held.result(), preset.result()
         # The points of each lock band that bracket its lock point again at the timing control
         freq, _, _ = fill_edges(VCTRL_POINTS, curves)
         timing = sorted({point for target in rows_mhz for point in bracketing_points(VCTRL_POINTS, freq, target)})
@@ -1310,6 +1388,7 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES, sparse_ro
     results = pool_map(workers, jobs)
     paths = dict(results[0])
     paths["p1fall_to_div_ps"] = divider_path(results[1], results[2])
+    paths["p1fall_to_out_ps"] = results[1]["p1fall_to_out_ps"]
     free, ugb = results[3:-1], results[-1]
     log(f"blocks: paths, regulator and free-running rings done, {simrun.cpu_minutes():.1f} CPU minutes")
     width, ring_mhz, correction_rows, met_rows, measured_thetas_ps = injection_sweep(workers, rows, free, sparse_rows)
@@ -1348,7 +1427,9 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES, sparse_ro
             "ref_to_pulse_ps": paths["ref_to_pulse_ps"],
             "ref_to_refd_ps": paths["ref_to_refd_ps"],
             "p1fall_to_div_ps": paths["p1fall_to_div_ps"],
+            "p1fall_to_out_ps": paths["p1fall_to_out_ps"],
         },
+        "preset": {"vctrl_v": list(PRESET_POINTS), "current_ua": preset},
     }
     log(f"blocks: done after {(time.time() - started) / 60:.1f} minutes wall, {simrun.cpu_minutes():.1f} CPU minutes")
     return params, {"gain10": rows[-1][3], "current10": current10}

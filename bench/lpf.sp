@@ -1,5 +1,7 @@
 Slitx loop filter bench
 
+vdd vdd 0 {vdd}
+
 * Filter under test, codes static from the controller
 xdut vctrl c1b 0 n3 n2 n1 n0 slitx_lpf
 vn3 n3 0 0
@@ -9,6 +11,21 @@ vn0 n0 0 0
 
 * Probe at the ring's mid-window voltage
 vprobe vctrl 0 dc 0.95 ac 1
+
+* A copy of the filter loaded with its next stage, the ring and replica regulators, each on its own
+* bias with a kit resistor drawing about its load current (0.5 mA for the ring, 35 uA for the copy)
+xcopy vctrll c1bl 0 n3 n2 n1 n0 slitx_lpf
+vloaded vctrll 0 dc 0.95 ac 1
+xbiasr vdd 0 vdd ibcpr ibldor ibbufr vmidr slitx_bias
+xdcpr ibcpr ibcpr 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
+xdbufr ibbufr ibbufr 0 0 sky130_fd_pr__nfet_01v8 L=2 W=4 nf=1 m=1
+xldor vdd 0 vdd ibldor vctrll vringr slitx_ldo
+xloadr vringr 0 0 sky130_fd_pr__res_high_po W=1 L=5 mult=1 m=1
+xbiasc vdd 0 vdd ibcpc ibldoc ibbufc vmidc slitx_bias
+xdcpc ibcpc ibcpc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
+xdldoc ibldoc ibldoc 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
+xldoc vdd 0 vdd ibbufc vctrll vrepc slitx_ldo
+xloadc vrepc 0 0 sky130_fd_pr__res_high_po W=1 L=70 mult=1 m=1
 
 .control
 set num_threads=1
@@ -31,7 +48,8 @@ foreach n 5 6 7 8 9 10
   alter vn0 dc = v0
   ac lin 10 1meg 10meg
 
-  * Fit 1/Re(Y) = R1 + 1/(w^2 C1^2 R1) at the two end frequencies
+  * Fit 1/Re(Y) = R1 + 1/(w^2 C1^2 R1) at the two end frequencies, on the filter alone, because
+  * the regulators' inputs add a conductance that the fit would take for R1 and C1
   let y = -i(vprobe)
   let g = real(y)
   let last = length(g) - 1
@@ -42,13 +60,19 @@ foreach n 5 6 7 8 9 10
   let c1 = 1 / sqrt(slope * r1)
   let xc = 1 / (wb * c1)
   let c2 = (imag(y[last]) - xc / (r1^2 + xc^2)) / wb
+
+  * C2 with the regulators' inputs, from the loaded copy
+  let yl = -i(vloaded)
+  let c2l = (imag(yl[last]) - xc / (r1^2 + xc^2)) / wb
   let r1k = r1 / 1000
   echo "r1_n{$n}_kohm = $&r1k"
   if $n = 5
     let c1p = c1 * 1e12
     let c2p = c2 * 1e12
+    let c2lp = c2l * 1e12
     echo "c1_pf = $&c1p"
     echo "c2_pf = $&c2p"
+    echo "c2_loaded_pf = $&c2lp"
   end
 end
 .endc

@@ -16,7 +16,11 @@ Signs:
   same axis and with the same sign;
 - dnx_charge_fc is the charge that one 20 ns dnx pulse moves from vctrl onto C1's lower plate;
 - the edge charges (fC) and hold_na go into vctrl and C1's lower plate together while the pump is
-  held, positive when they charge vctrl.
+  held, positive when they charge vctrl;
+- preset.current_ua is the current that the vmid buffer drives through the preset switch into
+  vctrl held at each of preset.vctrl_v, positive when it charges vctrl;
+- c2_pf is all the capacitance on vctrl outside the R1 C1 branch, the regulators' inputs included;
+- p1fall_to_out_ps runs from p1's fall to the rise of out that it starts.
 
 The loop bench measures only the 1.0 GHz row of c(theta) and the pump at its own code, so
 injection.ring_mhz and pump.icp may hold a single point, which the model holds flat.
@@ -68,6 +72,9 @@ SCHEMA = {
     "paths.ref_to_pulse_ps": "code list",
     "paths.ref_to_refd_ps": "number",
     "paths.p1fall_to_div_ps": "number",
+    "paths.p1fall_to_out_ps": "positive number",
+    "preset.vctrl_v": "rising list",
+    "preset.current_ua": "preset list",
 }
 
 
@@ -125,6 +132,8 @@ def check(params):
             _grid(value, key, BANDS, sizes["band.vctrl_v"])
         elif shape == "injection grid":
             _grid(value, key, sizes["injection.ring_mhz"], sizes["injection.theta_ps"])
+        elif shape == "preset list":
+            _numbers(value, key, sizes["preset.vctrl_v"])
         elif shape == "icp list":
             _numbers(value, key, sizes["pump.icp"])
         elif shape == "code list":

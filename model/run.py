@@ -71,6 +71,7 @@ def write_include(params, path):
         f"localparam int RING_POINTS = {len(injection['ring_mhz'])};",
         f"localparam int THETA_POINTS = {len(injection['theta_ps'])};",
         f"localparam int ICP_POINTS = {len(pump['icp'])};",
+        f"localparam int PRESET_POINTS = {len(params['preset']['vctrl_v'])};",
         "real vmid_v;",
         "real band_vctrl_v [0:VCTRL_POINTS-1];",
         "real band_freq_mhz [0:7][0:VCTRL_POINTS-1];",
@@ -87,7 +88,9 @@ def write_include(params, path):
         "real filter_c1_pf, filter_c2_pf, ldo_ugb_mhz;",
         "real pfd_lead_threshold_ps, pfd_on_time_ps;",
         "real paths_ref_to_pulse_ps [0:7];",
-        "real paths_ref_to_refd_ps, paths_p1fall_to_div_ps;",
+        "real paths_ref_to_refd_ps, paths_p1fall_to_div_ps, paths_p1fall_to_out_ps;",
+        "real preset_vctrl_v [0:PRESET_POINTS-1];",
+        "real preset_current_ua [0:PRESET_POINTS-1];",
         "",
         "task automatic load_params();",
         f"  vmid_v = {_sv_real(params['vmid_v'])};",
@@ -110,10 +113,13 @@ def write_include(params, path):
     vector("pump_up_ua", pump["up_ua"])
     vector("pump_dn_ua", pump["dn_ua"])
     vector("pump_offset_ps", pump["offset_ps"])
+    vector("preset_vctrl_v", params["preset"]["vctrl_v"])
+    vector("preset_current_ua", params["preset"]["current_ua"])
     lines.extend(f"  filter_r1_kohm[{n}] = {_sv_real(params['filter']['r1_kohm'][str(n)])};"
                  for n in model_params.N_RANGE)
     for key in ("filter.c1_pf", "filter.c2_pf", "ldo.ugb_mhz", "pfd.lead_threshold_ps",
-                "pfd.on_time_ps", "paths.ref_to_refd_ps", "paths.p1fall_to_div_ps", "pump.dnx_charge_fc",
+                "pfd.on_time_ps", "paths.ref_to_refd_ps", "paths.p1fall_to_div_ps", "paths.p1fall_to_out_ps",
+                "pump.dnx_charge_fc",
                 "pump.en_fall_fc", "pump.en_rise_fc", "pump.dnx_rise_fc", "pump.dnx_fall_fc", "pump.hold_na"):
         group, name = key.split(".")
         lines.append(f"  {group}_{name} = {_sv_real(params[group][name])};")

@@ -22,9 +22,6 @@ module slitx_core_model (
   `include "slitx_params.svh"
 
   // Fixed figures of the design that the parameter set does not carry.
-  // The vmid buffer is budgeted at 75 uA and settles like a 1.33 kOhm source below 0.1 V of error.
-  localparam real PRESET_CURRENT = 75e-6;
-  localparam real PRESET_RESISTANCE = 1.33e3;
   // The pump bench measures the dnx charge over a 20 ns pulse, one clk_sys cycle, and the circuit
   // moves it as a steady current while dnx is high
   localparam real DNX_WIDTH_PS = 20000.0;
@@ -43,7 +40,7 @@ module slitx_core_model (
   real c1 = 1.0, c2 = 1.0, tau_ldo_ps = 1.0;
   real wake_ps = 0.0;
   integer wake_count = 0, wake = 0;
-  integer late_edges = 0;
+  integer late_edges = 0, late_out_edges = 0;
 
   // Observed figures for benches
   real last_theta_ps = 0.0, last_correction_ps = 0.0, last_skew_ps = 0.0;
@@ -59,6 +56,10 @@ module slitx_core_model (
   logic pfd_reset_pending = 1'b0;
   real en_cp_rise_ps = 0.0;
 
+  // Output events, counted so that each scheduled edge is a change
+  integer out_rise = 0, out_fall = 0, out_rise_count = 0, out_fall_count = 0;
+  logic out_off = 1'b0;
+
   initial begin
     div = 1'b0;
     lead = 1'b0;
@@ -68,6 +69,7 @@ module slitx_core_model (
     c1 = filter_c1_pf * 1e-12;
     c2 = filter_c2_pf * 1e-12;
     tau_ldo_ps = 1e12 / (2.0 * 3.141592653589793 * ldo_ugb_mhz * 1e6);
+    out_off = $test$plusargs("slitx_no_out");
     update_codes();
     advance(0.0);
   end
@@ -79,7 +81,17 @@ module slitx_core_model (
 
   // Segment searches start from the last segment used, because the argument moves little
   // between calls and a full search costs more than the rest of a step in Icarus
-  integer vctrl_segment = 0, theta_segment = 0, ring_segment = 0;
+  integer vctrl_segment = 0, theta_segment = 0, ring_segment = 0, preset_segment = 0;
+
+  // Preset current into vctrl at v, from the measured sweep and flat past its ends
+  function real preset_current(input real v);
+    if (v <= preset_vctrl_v[0]) return preset_current_ua[0] * 1e-6;
+    if (v >= preset_vctrl_v[PRESET_POINTS-1]) return preset_current_ua[PRESET_POINTS-1] * 1e-6;
+    while (preset_segment > 0 && v < preset_vctrl_v[preset_segment]) preset_segment--;
+    while (preset_segment < PRESET_POINTS - 2 && v > preset_vctrl_v[preset_segment+1]) preset_segment++;
+    return lerp(v, preset_vctrl_v[preset_segment], preset_vctrl_v[preset_segment+1],
+                preset_current_ua[preset_segment], preset_current_ua[preset_segment+1]) * 1e-6;
+  endfunction
 
   // f(band, vring): linear in the measured vctrl points, flat above the window, to zero at half
   // the lowest point, so that a ring being switched on or off starts and stops smoothly
@@ -200,12 +212,11 @@ module slitx_core_model (
     i_c1 = (dnx_on && en_bias === 1'b1) ? -pump_dnx_charge_fc * 1e-15 / (DNX_WIDTH_PS * 1e-12) : 0.0;
     v2_before = v2;
 
-    // Filter: preset ties vctrl and C1 to vmid, otherwise R1 C1 parallel to C2, with the pump
-    // current i into vctrl and the extra down charge i_c1 into C1's top plate
+    // Filter: preset ties vctrl and C1 to the vmid buffer's measured drive, otherwise R1 C1
+    // parallel to C2, with the pump current i into vctrl and the extra down charge i_c1 into C1's
+    // top plate
     if (preset === 1'b1 && en_bias === 1'b1) begin
-      i_preset = (vmid_v - v2) / PRESET_RESISTANCE;
-      if (i_preset > PRESET_CURRENT) i_preset = PRESET_CURRENT;
-      if (i_preset < -PRESET_CURRENT) i_preset = -PRESET_CURRENT;
+      i_preset = preset_current(v2);
       v2 = v2 + (i + i_c1 + i_preset) * dt / (c1 + c2);
       v1 = v2;
     end else begin
@@ -246,9 +257,10 @@ module slitx_core_model (
     t_state = t_state + dt_ps;
   endtask
 
-  // divclk rises when p1 falls, and div follows the counter after the measured path
+  // out and divclk rise when p1 falls, and div follows the counter after the measured path
   task p1_fall(input real t_edge, input real now);
     real delay;
+    if (en_buf === 1'b1 && bypass !== 1'b1 && !out_off && freq_hz > 1e6) place_out(t_edge, now);
     if (!(en_buf === 1'b1 && rstb === 1'b1)) return;
     delay = t_edge + paths_p1fall_to_div_ps - now;
     div_count = div_count + 1;
@@ -266,9 +278,28 @@ module slitx_core_model (
     end else if (div_count == ratio() / 2) div <= #(delay > 0.0 ? delay : 0.0) 1'b0;
   endtask
 
+  // out rises after the measured path and falls half a ring period later. The edge events are
+  // gated when they fire, because a disable must stop the edges already scheduled.
+  task place_out(input real t_edge, input real now);
+    real delay;
+    delay = t_edge + paths_p1fall_to_out_ps - now;
+    if (delay < 0.0) begin
+      late_out_edges = late_out_edges + 1;
+      delay = 0.0;
+    end
+    out_rise_count = out_rise_count + 1;
+    out_rise <= #(delay) out_rise_count;
+    out_fall_count = out_fall_count + 1;
+    out_fall <= #(delay + 0.5e12 / freq_hz) out_fall_count;
+  endtask
+
+  always @(out_rise) if (en_buf === 1'b1 && bypass !== 1'b1) out = 1'b1;
+  always @(out_fall) if (bypass !== 1'b1) out = 1'b0;
+
   // Wake up half the divider path ahead of the next div edge's ring edge, or just after that
-  // ring edge when it is closer, so that div is always placed at its exact time. A wake-up
-  // already pending and earlier is kept, and later ones simply find nothing to do.
+  // ring edge when it is closer, so that div is always placed at its exact time. While out runs,
+  // wake up half the output path after every ring edge as well. A wake-up already pending and
+  // earlier is kept, and later ones simply find nothing to do.
   task plan_wake(input real now);
     real next, edge_ps;
     next = now + TICK_PS;
@@ -278,6 +309,10 @@ module slitx_core_model (
         next = now + edge_ps - 0.5 * paths_p1fall_to_div_ps;
       else
         next = now + edge_ps + MIN_TICK_PS;
+    end
+    if (freq_hz > 1e6 && en_buf === 1'b1 && bypass !== 1'b1 && !out_off) begin
+      edge_ps = (last_fall + 1.0 - phase) / freq_hz * 1e12 + 0.5 * paths_p1fall_to_out_ps;
+      if (now + edge_ps < next) next = now + edge_ps;
     end
     if (next > now + TICK_PS) next = now + TICK_PS;
     if (wake_ps > now + 0.01 && wake_ps <= next) return;
@@ -301,20 +336,11 @@ module slitx_core_model (
     if (en_bias && en_inj) pulse_event <= #(paths_ref_to_pulse_ps[trim]) ~pulse_event;
   end
 
-  // Output: the reference in bypass, otherwise a clock at the ring's frequency. Its edges are
-  // not phase-exact, and benches that do not read out turn it off with +slitx_no_out.
+  // Output: low while disabled and the reference in bypass. Otherwise p1_fall places its edges,
+  // and benches that do not read out turn it off with +slitx_no_out.
   always @(refclk or bypass or en_buf) begin
     if (!en_buf) out <= 1'b0;
     else if (bypass) out <= refclk;
-  end
-
-  initial begin
-    #0;
-    if (!$test$plusargs("slitx_no_out"))
-      forever begin
-        if (en_buf && !bypass && freq_hz > 1e6) #(0.5e12 / freq_hz) out = ~out & en_buf & !bypass;
-        else #(1000.0);
-      end
   end
 
   // Divider reset: div low and the counter at its last state, so div rises on the first p1 fall

@@ -11,7 +11,9 @@ from model import params as model_params  # noqa: E402
 
 HERE = pathlib.Path(__file__).resolve().parent
 
-# Figures typed in: osc, cp, lpf, ldo, pfd, inj, buf, div and bias benches (schematic)
+# Figures typed in: osc, cp, lpf, ldo, pfd, inj, buf, div and bias benches (schematic). preset holds
+# the preset drive's current sourced at 0.25 V (uA), its resistance 0.2 V below and above vmid (kOhm)
+# and its current sunk at 1.3 V (uA).
 CORNERS = {
     "tt": {
         "vdd": 1.8, "temp": 27, "vmid": 0.950,
@@ -24,6 +26,7 @@ CORNERS = {
         "converter": 293.0, "tcq": 115.1,
         "dnx": 28.60, "en_fall": 0.373, "en_rise": -0.029, "dnx_rise": 1.107, "dnx_fall": -0.315,
         "hold": -0.683,
+        "preset": [113.0, 2.29, 2.96, 114.0], "out": 353.0,
     },
     "slow": {
         "vdd": 1.71, "temp": 105, "vmid": 0.904,
@@ -36,6 +39,7 @@ CORNERS = {
         "converter": 375.0, "tcq": 146.3,
         "dnx": 23.02, "en_fall": 0.008, "en_rise": -0.015, "dnx_rise": 0.932, "dnx_fall": -0.446,
         "hold": -0.279,
+        "preset": [89.8, 3.17, 3.45, 94.2], "out": 430.0,
     },
     "fast": {
         "vdd": 1.89, "temp": -40, "vmid": 0.997,
@@ -48,6 +52,7 @@ CORNERS = {
         "converter": 230.0, "tcq": 91.5,
         "dnx": 35.69, "en_fall": 0.552, "en_rise": -0.049, "dnx_rise": 1.356, "dnx_fall": -0.122,
         "hold": -0.617,
+        "preset": [142.0, 1.64, 2.49, 132.5], "out": 280.0,
     },
 }
 
@@ -103,6 +108,9 @@ def make(name, corner):
     current = [[round(0.52 * shape(v) * v / vmid, 3) for v in VCTRL] for _ in corner["bands"]]
     to_pulse = [round(corner["code0"] + corner["lsb"] * code, 1) for code in range(8)]
     to_div = corner["converter"] + corner["tcq"]
+    source, below, above, sink = corner["preset"]
+    preset_v = [0.25, round(vmid - 0.2, 3), vmid, round(vmid + 0.2, 3), 1.3]
+    preset_ua = [source, round(0.2 / below * 1e3, 1), 0.0, round(-0.2 / above * 1e3, 1), -sink]
 
     # Place the trim's sign change near code 3.5 with the ring detuned by the extra down pulse;
     # the injected edge then falls theta + c(theta) before the pulse
@@ -159,7 +167,9 @@ def make(name, corner):
             "ref_to_pulse_ps": to_pulse,
             "ref_to_refd_ps": round(refd, 1),
             "p1fall_to_div_ps": round(to_div, 1),
+            "p1fall_to_out_ps": corner["out"],
         },
+        "preset": {"vctrl_v": preset_v, "current_ua": preset_ua},
     }
     return model_params.check(params)
 
