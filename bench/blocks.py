@@ -1138,32 +1138,46 @@ xpfdpin div hi vdd 0 0 vdd vdd div_q sky130_fd_sc_hd__dfrtp_1
     return ring_circuit(band, vctrl, extra=extra, state=state)
 
 
-def converter_delays(wave, vdd, start, stop, node="divclk", share=1.0):
-    """Delays from p1's fall at half of vring to a clock's rise at half of vdd, for its edges in a
-    window. Each delay must stay below share of the ring period."""
+def converter_delays(wave, vdd, start, stop):
+    """Delays from p1's fall at half of vring to divclk's rise at half of vdd, for divclk edges in a window."""
     t = wave["time"]
     vring = window_mean(t, wave["v(vring)"], start, stop)
     falls = waveform.crossings(t, wave["v(p1)"], vring / 2, "fall")
     period = float(np.median(np.diff(falls[falls >= start])))
-    rises = waveform.crossings(t, wave[f"v({node})"], vdd / 2, "rise")
-    delays = pair_before(rises[(rises >= start) & (rises < stop)], falls, share * period)
+    divclk = waveform.crossings(t, wave["v(divclk)"], vdd / 2, "rise")
+    delays = pair_before(divclk[(divclk >= start) & (divclk < stop)], falls, period)
     if delays.size < 3:
-        raise BlockError(f"only {delays.size} {node} edges between {start:g} and {stop:g} s")
+        raise BlockError(f"only {delays.size} divclk edges between {start:g} and {stop:g} s")
+    return delays
+
+
+def output_delays(wave, vdd, start, stop):
+    """Delays from divclk's rise to out's rise, both at half of vdd, for out's edges in a window.
+
+    Both come from node 1's converter, and out passes the mux and the output drivers as well, so it
+    must rise within half a period after divclk, or it would follow the opposite edge of p1. At
+    slow the path from p1 to out is longer than half the ring period, so it cannot be paired with
+    p1's fall directly.
+    """
+    t = wave["time"]
+    divclk = waveform.crossings(t, wave["v(divclk)"], vdd / 2, "rise")
+    period = float(np.median(np.diff(divclk[divclk >= start])))
+    rises = waveform.crossings(t, wave["v(out)"], vdd / 2, "rise")
+    delays = pair_before(rises[(rises >= start) & (rises < stop)], divclk, 0.5 * period)
+    if delays.size < 3:
+        raise BlockError(f"only {delays.size} out edges between {start:g} and {stop:g} s")
     return delays
 
 
 def converter_figures(wave, vdd):
     """p1 fall to divclk rise in ps, early (as in the short run) and late in the long run, and p1
-    fall to out rise late in the long run.
-
-    out must rise within half a ring period of p1's fall, or it would follow p1's rise instead.
-    """
+    fall to out rise late in the long run."""
     t = wave["time"]
     late = converter_delays(wave, vdd, PATH_FROM, t[-1])[-3:]
     early = converter_delays(wave, vdd, EARLY_FROM, FLOP_TSTOP)
-    out = converter_delays(wave, vdd, PATH_FROM, t[-1], "out", 0.5)[-3:]
+    out = output_delays(wave, vdd, PATH_FROM, t[-1])[-3:]
     return {"p1fall_to_divclk_ps": float(np.mean(late)) * 1e12, "divclk_walk_ps": float(late[-1] - late[0]) * 1e12,
-            "early_ps": float(np.mean(early)) * 1e12, "p1fall_to_out_ps": float(np.mean(out)) * 1e12}
+            "early_ps": float(np.mean(early)) * 1e12, "p1fall_to_out_ps": float(np.mean(late) + np.mean(out)) * 1e12}
 
 
 def flop_figures(wave, vdd):

@@ -195,16 +195,15 @@ only with the pump off, preset and pump never on together, and no div edge place
 
 Know the model's limits before you rely on it:
 
-* out is a clock at the free-running ring's frequency, 0.21 % below N times the reference at N = 5
-  and 0.12 % at N = 10 on the typed tt set, so it slips by about one cycle in 500 to 800 against a
-  locked reference, and its edges are not phase-exact. Check lock, the registers and vctrl, not
-  out's phase or jitter.
+* out rises a measured path after each fall of the ring, injection's corrections included, so in
+  lock it runs at exactly N times the reference and keeps its place against div. Its duty cycle is
+  50 % by construction, not a measured figure.
 * The model is noiseless, has no supply pin and takes ideal reference edges, so it shows no jitter,
   spur or supply effect.
-* The preset is a 75 uA, 1.33 kOhm source taken from the vmid buffer's budget, not measured. The
-  transistor preset sources 113 / 90 / 142 uA at 0.25 V at tt / slow / fast (make preset-drive,
-  schematic), and with R1 bypassed during the preset it takes vctrl from 0.25 V to within 20 mV of
-  vmid in 0.82 / 1.16 / 0.59 us (bias bench, schematic), inside the 1.4 us regulator-up step.
+* The preset drives vctrl with the vmid buffer's current against vctrl, swept at the corner by the
+  block measurements, and charges C1 and C2 together as one capacitor. The transistor preset, with
+  R1 bypassed, takes vctrl from 0.25 V to within 20 mV of vmid in 0.82 / 1.16 / 0.59 us at
+  tt / slow / fast (bias bench, schematic), inside the 1.4 us regulator-up step.
 * The divider's delay is one figure for every pulse timing, while the transistors' delay grows by
   1.9 to 3.3 ps when the pulse comes later after the ring's fall (transistor runs of the convergence
   study, schematic). This sets the model's largest per-cycle difference from the transistors after a

@@ -39,12 +39,19 @@ The events are placed at their exact times:
   failure note on the extra down pulse).
 * Each edge of en and dnx puts its measured charge (``en_fall_fc``, ``en_rise_fc``, ``dnx_rise_fc``,
   ``dnx_fall_fc``) on vctrl, and the held pump leaks ``hold_na`` into vctrl.
-* preset ties vctrl and C1 to vmid through a 75 uA, 1.33 kOhm source, the budget of the vmid buffer.
+* preset ties vctrl and C1 together and charges them with the current that the vmid buffer drives
+  through the preset switch at the present vctrl, interpolated in the measured sweep
+  (``preset.current_ua`` against ``preset.vctrl_v``).
+* ``out`` rises ``p1fall_to_out_ps`` after each fall of p1 and falls half a ring period later.
 
-The preset source is a budget, not a measured figure. ``make preset-drive`` sweeps vctrl from 0 to
-1.8 V with the vmid buffer of slitx_bias driving it through the preset switch of slitx_cp, and the
-filter on vctrl (``bench/preset_drive.sp`` through signoff sim, schematic). The drive is stronger
-and softer than the budget at every corner.
+Preset drive
+~~~~~~~~~~~~
+
+The block measurements sweep vctrl from 0 to 1.5 V in 50 mV steps, with the vmid buffer of
+slitx_bias driving it through the preset switch of slitx_cp and the filter on vctrl, as ``make
+preset-drive`` does over the whole rail. The model holds the sweep's end values beyond its ends.
+The sweeps of the model bench's block measurements (signoff sim of the model bench at each corner,
+extracted ring, the other cells schematics) gave:
 
 .. list-table::
    :header-rows: 1
@@ -53,44 +60,68 @@ and softer than the budget at every corner.
      - tt
      - slow
      - fast
-   * - vmid with no load (V)
-     - 0.950
-     - 0.904
-     - 0.997
+   * - vctrl where the drive crosses zero (V)
+     - {zero_tt}
+     - {zero_slow}
+     - {zero_fast}
    * - current sourced at vctrl = 0.25 V (uA)
-     - 113.0
-     - 89.8
-     - 142.0
+     - {src_tt}
+     - {src_slow}
+     - {src_fast}
    * - current sunk at vctrl = 1.3 V (uA)
-     - 114.0
-     - 94.2
-     - 132.5
-   * - resistance at vmid, small signal (kOhm)
-     - 3.80
-     - 4.61
-     - 2.44
-   * - 0.2 V over the current at vmid - 0.2 V (kOhm)
-     - 2.29
-     - 3.17
-     - 1.64
-   * - 0.2 V over the current at vmid + 0.2 V (kOhm)
-     - 2.96
-     - 3.45
-     - 2.49
+     - {sink_tt}
+     - {sink_slow}
+     - {sink_fast}
+   * - time from the start of the preset step to within 20 mV of vmid (us)
+     - {near_tt}
+     - {near_slow}
+     - {near_fast}
 
-The model keeps 75 uA and 1.33 kOhm at every corner. Moving the preset to these figures would
-change the model's preset timing and with it the lock time rows, so it is left for a separate change.
+The last row comes from the model on the same parameter sets, read at each reference edge. The
+sequencer's preset step lasts 1.4 us, and the preset is held through the band search that follows,
+so the lock times do not depend on how soon within the step vctrl arrives.
 
-``out`` follows the reference in bypass. Otherwise it is a clock at the ring's present frequency
-whose edges are not phase-exact. A bench that does not read ``out`` runs faster with
-``+slitx_no_out``.
+Output clock
+~~~~~~~~~~~~
 
-Because ``out`` runs at the free-running ring's frequency, it does not carry the corrections of
-the injection pulses, and it sits below N times the reference by the ring's drift. On the typed tt
-set it read 498.975 MHz at N = 5 and 998.794 MHz at N = 10 over 64 reference cycles from 1 us
-after lock (``out_clock`` of ``model/run.py``, model). The model's tests take it as correct within
-0.5 % of N times the reference, and require it to fall at most once and stay low after en_buf
-falls. You must not read the phase, jitter or duty cycle of the locked output from the model.
+``out`` is low while en_buf is low and follows the reference in bypass. Otherwise every fall of p1,
+the same falls that clock the divider, starts a rise of ``out`` after the measured path
+``p1fall_to_out_ps``, and ``out`` falls half the present ring period later. The falls carry the
+injection's corrections, so in lock ``out`` runs at exactly N times the reference on average. Within
+a reference cycle the ring runs at its own frequency and the next pulse takes out the difference,
+so the rises wander about an exact grid by the drift of one reference cycle. The duty cycle is
+50 % by construction and is not a measured figure. A bench that does not read ``out`` runs faster
+with ``+slitx_no_out``.
+
+The converter run of the block measurements reads the path from p1's fall to the rise of ``out``
+into its 100 fF load beside the path to divclk, and fails if ``out`` rises more than half a ring
+period after the fall, which would mean it follows p1's rise. It gave {out_tt} / {out_slow} /
+{out_fast} ps at tt / slow / fast (same runs as above).
+
+``out_clock`` of ``model/run.py`` counts the rises of ``out`` over 64 reference cycles from 1 us
+after lock, then disables the macro and watches ``out``. On the typed sets it gave exactly N rises
+a reference cycle at N = 5 and 10 at every corner, rises within {wander} ps of an exact grid, and div
+rising {edge_tt} ps after the last rise of ``out`` at tt, the difference of the two paths. The
+model's tests require:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Check
+     - Limit
+   * - frequency over the 64 cycles
+     - within 0.5 % of N times the reference
+   * - rises in the 64 cycles
+     - exactly 64 N, and no rise more than 5 % of the output period from the grid
+   * - div after the last rise of ``out``
+     - the difference of ``p1fall_to_div_ps`` and ``p1fall_to_out_ps`` within 2 ps, modulo the period
+   * - after en_buf falls
+     - at most one change, and low at the end
+
+Planted copies of the model that make ``out`` run at twice the rate, drop one rise in 500, rise
+on p1's rise, or ignore en_buf must each fail these checks (``tests/test_model.py``). The model is
+noiseless, so you must not read jitter from ``out``.
 
 Assertions
 ----------
@@ -225,8 +256,9 @@ folder and raises on any Icarus error, assertion or missing output line.
        theta_ps, correction_ps, drift_ps (the free-running ring's walk per reference cycle,
        positive when slow) and the per-cycle trace
    * - ``out_clock(params, n, workdir)``
-     - ``out``'s frequency (MHz) over 64 reference cycles from 1 us after lock, then its changes
-       and level after a disable, once en_buf has fallen
+     - ``out``'s frequency (MHz), rises, wander from an exact grid (ps) and the time from its
+       rises to div's (ps) over 64 reference cycles from 1 us after lock, then its changes and
+       level after a disable, once en_buf has fallen. ``check_out`` judges them.
    * - ``step(params, state, step_ps, cycles, workdir)``
      - div - refd per reference cycle after a reference phase step, from a saved state, injection on
    * - ``lock_wave(params, n, workdir, mode="inj")``

@@ -3,8 +3,9 @@ Regulator load on vctrl
 
 Two copies of slitx_ldo follow vctrl in slitx_core: the ring regulator (xldo) and the replica
 regulator (xrepldo), which supplies the replica path's copy of a ring stage. Each takes vctrl on the
-gate of its input pair and carries 30 fF of wire on it. The filter's C2 is the only capacitor on
-vctrl that the model and the filter bench count, so both inputs are left out of the loop's figures.
+gate of its input pair and carries 30 fF of wire on it. The filter bench and the block measurements
+of the model and loop benches read C2 on a copy of slitx_lpf loaded with both regulators, so C2 in
+the model's parameter set holds both inputs.
 
 Running it
 ----------
@@ -41,7 +42,7 @@ move by less than 4 % from 0.90 to 1.02 V and from 1 to 10 MHz.
      - 603
      - 678
      - 533
-   * - C2 in the block measurements, clean-clone CI of 76e310c (fF)
+   * - C2 of the bare filter in the block measurements, clean-clone CI of 76e310c (fF)
      - 669
      - 755
      - 586
@@ -53,51 +54,54 @@ source capacitance carries no current. The copy of C2 reads 53 to 77 fF below th
 measurements, which read it in the filter with C1 and R1 attached. This deck does not explain the
 difference. It is small against the inputs' load and does not change the estimate below.
 
+Loaded filter
+-------------
+
+The filter bench (``bench/lpf.sp``) and the filter run of the block measurements (``filter_run`` of
+``bench/blocks.py``) hold two copies of slitx_lpf at the same codes. R1 and C1 are fitted on the
+bare copy, because the regulators' inputs carry a small conductance besides their capacitance,
+which the fit takes for the R1 C1 branch (C1 read 119.9 pF instead of 101.3 pF at tt in a scratch
+run of the fit on the loaded node). C2 is read on the second copy, whose vctrl carries both
+regulators as in the vctrl-load deck, from the quadrature current at 10 MHz less that of the R1 C1
+branch. The block measurements of the model bench (signoff sim at each corner, extracted ring, the
+other cells schematics) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - C2 of the bare filter (pF)
+     - {c2f_tt}
+     - {c2f_slow}
+     - {c2f_fast}
+   * - C2 with both regulators' inputs (pF)
+     - {c2_tt}
+     - {c2_slow}
+     - {c2_fast}
+
+The rise of {dc2} pF matches the sum of the two inputs above. R1 and C1 are those of the bare filter
+and did not change.
+
 Effect on the loop
 ------------------
 
-The estimate raises C2 in a copy of each corner's parameter set by the measured inputs and runs the
-model's PLL-only step response (``response`` of ``model/run.py``) at N = 5 and 10. The parameter
-sets are those that the model bench of the clean-clone CI of 76e310c measured on the extracted ring,
-and the unchanged sets give the CI's figures again. The model itself was not changed.
+The model bench's PLL-only figures moved as below against the clean-clone CI of fb15424, whose
+block measurements read C2 without the inputs. The same runs also carry the measured preset drive,
+which does not touch the PLL-only response.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner and N
-     - C2 as measured: bandwidth (MHz), peaking (dB)
-     - with the replica input
-     - with both inputs
-   * - tt, N = 5
-     - 6.177, 0.235
-     - 6.404, 0.241
-     - 6.560, 0.247
-   * - tt, N = 10
-     - 5.449, 0.443
-     - 5.554, 0.450
-     - 5.671, 0.457
-   * - slow, N = 5
-     - 7.062, 0.181
-     - 7.169, 0.187
-     - 7.171, 0.203
-   * - slow, N = 10
-     - 3.940, 0.458
-     - 4.020, 0.464
-     - 4.104, 0.469
-   * - fast, N = 5
-     - 5.485, 0.313
-     - 5.671, 0.320
-     - 5.852, 0.327
-   * - fast, N = 10
-     - 5.012, 0.592
-     - 5.036, 0.604
-     - 5.088, 0.613
+     - Bandwidth before / after (MHz)
+     - Peaking before / after (dB)
+{loop_rows}
 
-With both inputs the bandwidth rises by 0.08 to 0.38 MHz (at most 6.7 %, fast N = 5) and the
-peaking by 0.011 to 0.022 dB. This is the direction expected when the added capacitance lowers the
-loop's third pole and takes a little phase margin, so the closed loop gets slightly wider and less
-damped. Every figure stays inside the bandwidth row of 2 to 8 MHz and the peaking row of at most
-1.5 dB. The highest bandwidth, 7.17 MHz at slow and N = 5, keeps 0.83 MHz to the limit.
-
-These are model figures with a lumped capacitor in place of the inputs. The transistor loop bench
-carries both regulators, so its runs already include the load.
+The bandwidth rises and the peaking grows slightly, the direction expected when the added
+capacitance lowers the loop's third pole and takes a little phase margin. Every figure stays
+inside the bandwidth row of 2 to 8 MHz and the peaking row of at most 1.5 dB. The transistor loop
+bench carries both regulators, so its runs already include the load. The loop bench was not run
+with this change.

@@ -26,12 +26,17 @@ RESPONSE_SETTLE_CYCLES = 300
 RESPONSE_CYCLES = 1200
 RUN_TIMEOUT_S = 600
 
-# Output clock after lock: reference cycles counted, and how far out's frequency may sit from N
-# times the reference. out runs at the free-running ring's frequency, which sat 0.21 and 0.12 %
-# below it at N = 5 and 10 on the typed tt set.
+# Output clock after lock: reference cycles counted, how far out's frequency may sit from N times
+# the reference before it counts as a wrong rate rather than a slip, how far its rises may wander
+# from an exact grid (share of its period), and how far div may sit from where the paths put it
+# after out's rise (ps). Within one reference cycle the ring runs at its free-running frequency,
+# and the pulse takes out the difference, so the rises wander by the drift per cycle (about 12 ps
+# at tt).
 OUT_SETTLE_US = 1
 OUT_CYCLES = 64
 OUT_TOLERANCE = 0.005
+OUT_WANDER_SHARE = 0.05
+OUT_EDGE_PS = 2.0
 
 
 class ModelError(RuntimeError):
@@ -306,26 +311,52 @@ def settle(params, n, workdir):
 
 
 def out_figures(lines):
-    """Frequency of out over the counted reference cycles (MHz), and its changes and level once off."""
+    """out's frequency over the counted reference cycles (MHz), its rises and their wander from an
+    exact grid (ps), the time from out's last rise to each div rise (ps), and out's changes and
+    level once off."""
     rises, first_ps, last_ps, cycles = _one(lines, "OUT")
+    low_error, high_error = _one(lines, "OUTPHASE")
+    div_rises, low_offset, high_offset = _one(lines, "OUTDIV")
     changes, low, disabled = _one(lines, "OFF")
     if rises < 2 or last_ps <= first_ps:
         raise ModelError(f"out rose {rises:.0f} times in {cycles:.0f} reference cycles")
+    if div_rises < 1 or high_offset < low_offset or low_error > 0 or high_error < 0:
+        raise ModelError(f"out's phase lines do not hold a rise of div or an error of the first rise: "
+                         f"{div_rises:.0f} div rises, offsets {low_offset} to {high_offset} ps, "
+                         f"errors {low_error} to {high_error} ps")
     return {
         "out_mhz": (rises - 1) / (last_ps - first_ps) * 1e6,
         "rises": int(rises),
+        "cycles": int(cycles),
+        "wander_ps": high_error - low_error,
+        "div_rises": int(div_rises),
+        "div_offset_ps": (low_offset, high_offset),
         "off_changes": int(changes),
         "off_low": bool(low),
         "off_disabled": bool(disabled),
     }
 
 
-def check_out(figures, n, ref_mhz=REF_MHZ, tolerance=OUT_TOLERANCE):
-    """Raise unless out ran at N times the reference once locked, and fell at most once and stayed
-    low after en_buf fell."""
+def check_out(figures, n, paths, ref_mhz=REF_MHZ, tolerance=OUT_TOLERANCE):
+    """Raise unless out ran at exactly N times the reference once locked, without a slip, on the
+    edge that the paths give against div, and fell at most once and stayed low after en_buf fell.
+
+    paths holds p1fall_to_div_ps and p1fall_to_out_ps, which place div's rise after out's.
+    """
     target = n * ref_mhz
+    period_ps = 1e6 / target
     if abs(figures["out_mhz"] / target - 1) > tolerance:
         raise ModelError(f"out runs at {figures['out_mhz']:.3f} MHz in lock at N = {n}, not {target:.0f} MHz")
+    if figures["rises"] != n * figures["cycles"] or figures["wander_ps"] > OUT_WANDER_SHARE * period_ps:
+        raise ModelError(f"out slipped: {figures['rises']} rises in {figures['cycles']} reference cycles at "
+                         f"N = {n}, wandering {figures['wander_ps']:.1f} ps")
+    if figures["div_rises"] < figures["cycles"] - 2:
+        raise ModelError(f"div rose {figures['div_rises']} times in {figures['cycles']} reference cycles")
+    expected = (paths["p1fall_to_div_ps"] - paths["p1fall_to_out_ps"]) % period_ps
+    for offset in figures["div_offset_ps"]:
+        miss = (offset - expected + period_ps / 2) % period_ps - period_ps / 2
+        if abs(miss) > OUT_EDGE_PS:
+            raise ModelError(f"out rises on the wrong edge: div follows it by {offset:.1f} ps, not {expected:.1f} ps")
     if not figures["off_disabled"]:
         raise ModelError("en_buf is still high after the disable")
     if figures["off_changes"] > 1 or not figures["off_low"]:

@@ -40,7 +40,7 @@ module slitx_core_model (
   real c1 = 1.0, c2 = 1.0, tau_ldo_ps = 1.0;
   real wake_ps = 0.0;
   integer wake_count = 0, wake = 0;
-  integer late_edges = 0, late_out_edges = 0;
+  integer late_edges = 0;
 
   // Observed figures for benches
   real last_theta_ps = 0.0, last_correction_ps = 0.0, last_skew_ps = 0.0;
@@ -283,10 +283,7 @@ module slitx_core_model (
   task place_out(input real t_edge, input real now);
     real delay;
     delay = t_edge + paths_p1fall_to_out_ps - now;
-    if (delay < 0.0) begin
-      late_out_edges = late_out_edges + 1;
-      delay = 0.0;
-    end
+    if (delay < 0.0) delay = 0.0;
     out_rise_count = out_rise_count + 1;
     out_rise <= #(delay) out_rise_count;
     out_fall_count = out_fall_count + 1;

@@ -28,14 +28,28 @@ module slitx_tb;
 
   // Rising edges of out while counting, and every change of out while watching the off state
   logic   counting = 1'b0, watching = 1'b0;
-  integer out_rises = 0, off_changes = 0;
-  real    out_first = 0.0, out_last = 0.0;
+  integer out_rises = 0, off_changes = 0, div_rises = 0;
+  real    out_first = 0.0, out_last = 0.0, out_error = 0.0, low_error = 0.0, high_error = 0.0;
+  real    div_offset = 0.0, low_offset = 0.0, high_offset = 0.0;
 
+  // Each rise's error against a grid of N times the reference from the first rise
   always @(posedge out)
     if (counting) begin
       if (out_rises == 0) out_first = $realtime;
+      out_error = $realtime - out_first - out_rises * REF_PERIOD_PS / n;
+      if (out_error < low_error) low_error = out_error;
+      if (out_error > high_error) high_error = out_error;
       out_last = $realtime;
       out_rises = out_rises + 1;
+    end
+
+  // Time from the last rise of out to each rise of div
+  always @(posedge ip.div)
+    if (counting && out_rises > 0) begin
+      div_offset = $realtime - out_last;
+      if (div_rises == 0 || div_offset < low_offset) low_offset = div_offset;
+      if (div_rises == 0 || div_offset > high_offset) high_offset = div_offset;
+      div_rises = div_rises + 1;
     end
 
   always @(out) if (watching) off_changes = off_changes + 1;
@@ -105,6 +119,8 @@ module slitx_tb;
           repeat (out_cycles) @(posedge refclk);
           counting = 1'b0;
           $display("OUT %0d %0.3f %0.3f %0d", out_rises, out_first, out_last, out_cycles);
+          $display("OUTPHASE %0.3f %0.3f", low_error, high_error);
+          $display("OUTDIV %0d %0.3f %0.3f", div_rises, low_offset, high_offset);
 
           // Disable, then watch out from the fall of en_buf, where it may fall once more
           write(3'd0, 8'(mode << 1));

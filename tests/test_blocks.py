@@ -2,6 +2,7 @@
 
 import math
 import pathlib
+import subprocess
 import sys
 
 import numpy as np
@@ -424,6 +425,37 @@ def test_converter_delays_pair_the_fall_before_each_divclk_edge():
     assert delays == pytest.approx(np.full(delays.size, 300 * PS), abs=0.2 * PS)
 
 
+def converter_wave(out_delay, stop=60 * NS):
+    falls = 1 * NS + np.arange(int(stop / NS) - 1) * 1000 * PS
+    t = np.arange(0, stop, 5 * PS)
+    return {"time": t, "v(p1)": falling_node(t, list(falls)), "v(vring)": np.ones_like(t),
+            "v(divclk)": pulses(t, falls + 300 * PS, 500 * PS), "v(out)": pulses(t, falls + out_delay, 500 * PS)}
+
+
+@pytest.mark.parametrize("out_delay", [350 * PS, 650 * PS])
+def test_converter_figures_read_out_beside_divclk(out_delay):
+    # out's path may pass half the ring period, as at slow
+    figures = blocks.converter_figures(converter_wave(out_delay), 1.8)
+    print(f"p1 fall to divclk {figures['p1fall_to_divclk_ps']:.2f} ps, to out {figures['p1fall_to_out_ps']:.2f} ps")
+    assert figures["p1fall_to_divclk_ps"] == pytest.approx(300.0, abs=0.2)
+    assert figures["p1fall_to_out_ps"] == pytest.approx(out_delay / PS, abs=0.2)
+
+
+@pytest.mark.parametrize("out_delay", [850 * PS, 200 * PS])
+def test_converter_figures_reject_out_on_the_opposite_edge(out_delay):
+    # out rising 350 ps after p1's rise follows divclk by 550 ps, and out ahead of divclk by
+    # 100 ps follows the divclk before by 900 ps, both more than half the period
+    with pytest.raises(blocks.BlockError):
+        blocks.converter_figures(converter_wave(out_delay), 1.8)
+
+
+def test_converter_figures_need_out():
+    wave = converter_wave(350 * PS)
+    del wave["v(out)"]
+    with pytest.raises(KeyError):
+        blocks.converter_figures(wave, 1.8)
+
+
 # PFD and pump
 
 def test_bisect_threshold_known_answer():
@@ -600,3 +632,51 @@ def test_bracketing_points_of_the_lock_band(target, expected):
 def test_bracketing_points_at_the_window_end():
     grid = [[600.0, 900.0, 990.0, 1080.0, 1400.0]]
     assert blocks.bracketing_points([0.6, 0.85, 0.95, 1.05, 1.3], grid, 610.0) == [(0, 0.6), (0, 0.85)]
+
+
+# Preset drive
+
+def run_preset_control(folder, circuit):
+    """The preset sweep's control block on a stand-in circuit; returns its printed figures."""
+    tags = " ".join(str(round(v * 1000)) for v in blocks.PRESET_POINTS)
+    deck = "\n".join(["Stand-in for the preset sweep", circuit.strip(), ".control", "set num_threads=1",
+                      blocks.PRESET_CONTROL.format(tags=tags).strip(), ".endc", ".end", ""])
+    (folder / "preset.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "preset.sp"], cwd=folder, capture_output=True, text=True, timeout=60)
+    names = ["preset_points"] + [f"preset_ua_mv{tag}" for tag in tags.split()]
+    return blocks.parse_figures(result.stdout + result.stderr, names)
+
+
+def test_preset_control_reads_a_resistor_to_vmid(tmp_path):
+    # 5 kOhm to 0.95 V drives 190 uA into vctrl at 0 V and takes 110 uA out of it at 1.5 V
+    figures = run_preset_control(tmp_path, "vmid mid 0 0.95\nrpreset mid vctrl 5k\nvmeter vctrl 0 0.95\n")
+    print(f"{figures['preset_points']:.0f} points, {figures['preset_ua_mv0']:.2f} uA at 0 V, "
+          f"{figures['preset_ua_mv1500']:.2f} uA at 1.5 V")
+    assert figures["preset_points"] == len(blocks.PRESET_POINTS)
+    for v in blocks.PRESET_POINTS:
+        assert figures[f"preset_ua_mv{round(v * 1000)}"] == pytest.approx((0.95 - v) / 5e3 * 1e6, abs=1e-3)
+
+
+def test_preset_control_without_the_meter_fails(tmp_path):
+    with pytest.raises(blocks.BlockError):
+        run_preset_control(tmp_path, "vmid mid 0 0.95\nrpreset mid vctrl 5k\nvother vctrl 0 0.95\n")
+
+
+def fake_preset(monkeypatch, current, points=None):
+    figures = {f"preset_ua_mv{round(v * 1000)}": i for v, i in zip(blocks.PRESET_POINTS, current)}
+    figures["preset_points"] = float(len(blocks.PRESET_POINTS) if points is None else points)
+    monkeypatch.setattr(blocks, "run_figures", lambda name, circuit, control, names: figures)
+    monkeypatch.setattr(blocks, "log", lambda text: None)
+
+
+def test_preset_run_returns_the_sweep_in_order(monkeypatch):
+    current = [(0.95 - v) * 200.0 for v in blocks.PRESET_POINTS]
+    fake_preset(monkeypatch, current)
+    assert blocks.preset_run() == current
+
+
+@pytest.mark.parametrize("sign, points", [(-1, None), (1, 30)])
+def test_preset_run_rejects_a_reversed_or_short_sweep(monkeypatch, sign, points):
+    fake_preset(monkeypatch, [sign * (0.95 - v) * 200.0 for v in blocks.PRESET_POINTS], points)
+    with pytest.raises(blocks.BlockError):
+        blocks.preset_run()

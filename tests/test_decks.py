@@ -96,25 +96,47 @@ c1 vctrl top {c1}
 bleg top 0 i = v(top) * (8 * v(n3) + 4 * v(n2) + 2 * v(n1) + v(n0)) / 1.8 / {runit}
 rleak top 0 1e12
 c2 vctrl 0 {c2}
+vloaded vctrll 0 dc 0.95 ac 1
+c1l vctrll topl {c1}
+blegl topl 0 i = v(topl) * (8 * v(n3) + 4 * v(n2) + 2 * v(n1) + v(n0)) / 1.8 / {runit}
+rleakl topl 0 1e12
+c2l vctrll 0 {c2}
+cload vctrll 0 {cload}
+rload vctrll 0 {rload}
 """
 
 
-LPF_FIGURES = [f"r1_n{n}_kohm" for n in range(5, 11)] + ["c1_pf", "c2_pf"]
+LPF_FIGURES = [f"r1_n{n}_kohm" for n in range(5, 11)] + ["c1_pf", "c2_pf", "c2_loaded_pf"]
 
 
-def lpf_standin(runit, c1, c2):
-    return f".param runit={runit} c1={c1} c2={c2}\n" + LPF
+def lpf_standin(runit, c1, c2, cload=0.34e-12, rload=1e12):
+    """Filter on vprobe, and a copy on vloaded with a load of cload in parallel with rload."""
+    return f".param runit={runit} c1={c1} c2={c2} cload={cload} rload={rload}\n" + LPF
 
 
-@pytest.mark.parametrize("runit, c1, c2", [(57.5e3, 100e-12, 100e-12 / 150), (40e3, 60e-12, 2e-12)])
-def test_lpf_fit(tmp_path, runit, c1, c2):
-    print(f"lpf: R1 = {runit / 1e3:g} kOhm / N, C1 = {c1 * 1e12:g} pF, C2 = {c2 * 1e12:g} pF")
-    run = run_deck("lpf", lpf_standin(runit, c1, c2), tmp_path)
+@pytest.mark.parametrize("runit, c1, c2, cload", [(57.5e3, 100e-12, 100e-12 / 150, 0.34e-12),
+                                                  (40e3, 60e-12, 2e-12, 1e-12)])
+def test_lpf_fit(tmp_path, runit, c1, c2, cload):
+    print(f"lpf: R1 = {runit / 1e3:g} kOhm / N, C1 = {c1 * 1e12:g} pF, C2 = {c2 * 1e12:g} pF, "
+          f"load {cload * 1e12:g} pF")
+    run = run_deck("lpf", lpf_standin(runit, c1, c2, cload), tmp_path)
     check_clean(run, LPF_FIGURES)
     for n in range(5, 11):
         assert run[f"r1_n{n}_kohm"] == pytest.approx(runit / n / 1e3, rel=1e-3)
     assert run["c1_pf"] == pytest.approx(c1 * 1e12, rel=1e-3)
     assert run["c2_pf"] == pytest.approx(c2 * 1e12, rel=1e-3)
+    assert run["c2_loaded_pf"] == pytest.approx((c2 + cload) * 1e12, rel=1e-3)
+
+
+def test_lpf_load_conductance_leaves_the_fit_alone(tmp_path):
+    # 1 uS on the loaded copy moves 1/Re(Y) by tens of ohms at 1 MHz, which the fit on the loaded
+    # node would take for R1 and C1
+    print("lpf: a load of 0.34 pF and 1 MOhm on the loaded copy only")
+    run = run_deck("lpf", lpf_standin(57.5e3, 100e-12, 100e-12 / 150, 0.34e-12, 1e6), tmp_path)
+    check_clean(run, LPF_FIGURES)
+    assert run["r1_n10_kohm"] == pytest.approx(5.75, rel=1e-3)
+    assert run["c1_pf"] == pytest.approx(100.0, rel=1e-3)
+    assert run["c2_loaded_pf"] == pytest.approx(100 / 150 + 0.34, rel=1e-3)
 
 
 def test_lpf_without_c1_fails(tmp_path):

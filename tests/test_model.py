@@ -7,6 +7,7 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -292,66 +293,157 @@ def test_each_assertion_fires(tt, tmp_path):
     assert not any(line.startswith("ASSERTION") for line in lines[:steps[0]])
 
 
+# Preset drive
+
+def _preset_wave(params, start, workdir):
+    image = run.compile_model(params, workdir, [run.CORE, ROOT / "tests" / "cases" / "preset_tb.sv"])
+    lines = run.simulate(image, {"start": start, "slitx_no_out": 1}, workdir / "preset.log")
+    return run._fields(lines, "PRESET")
+
+
+def _preset_expected(params, start, times_ns):
+    """vctrl under the table's current into C1 + C2, in 0.1 ns steps."""
+    table_v, table_ua = params["preset"]["vctrl_v"], params["preset"]["current_ua"]
+    capacitance = (params["filter"]["c1_pf"] + params["filter"]["c2_pf"]) * 1e-12
+    v, t, values = start, 0.0, []
+    for target in times_ns:
+        while t < target - 1e-9:
+            v += float(np.interp(v, table_v, table_ua)) * 1e-6 * 0.1e-9 / capacitance
+            t += 0.1
+        values.append(v)
+    return values
+
+
+@pytest.mark.parametrize("start", [0.0, 1.5])
+def test_preset_follows_the_measured_drive(tt, tmp_path, start):
+    # From 0 V the preset sources its flat 113 uA into about 101 pF, about 0.11 V in 100 ns; from
+    # 1.5 V it sinks 114 uA. Both end at the table's zero, vmid.
+    rows = _preset_wave(tt, start, tmp_path)
+    expected = _preset_expected(tt, start, [row[0] for row in rows])
+    print("model", [round(row[1], 4) for row in rows[:6]], "expected", [round(v, 4) for v in expected[:6]])
+    assert len(rows) == 20
+    for (_, value), want in zip(rows, expected):
+        assert value == pytest.approx(want, abs=2e-3)
+    assert abs(rows[0][1] - start) == pytest.approx(0.1116, rel=0.05)
+    assert rows[-1][1] == pytest.approx(tt["vmid_v"], abs=5e-3)
+
+
+def test_preset_drive_scales_with_the_table(tt, tmp_path):
+    doubled = copy.deepcopy(tt)
+    doubled["preset"]["current_ua"] = [2 * value for value in tt["preset"]["current_ua"]]
+    rows = _preset_wave(doubled, 0.0, tmp_path)
+    print(f"doubled drive: {rows[0][1]:.4f} V after 100 ns")
+    assert rows[0][1] == pytest.approx(2 * 0.1116, rel=0.05)
+
+
 # Output clock after lock and in the off state
 
 def _apply(patch_path, source, target):
-    """Copy source to target with the patch's one hunk applied; the hunk must match exactly once."""
+    """Copy source to target with the patch's hunks applied; each hunk must match exactly once."""
     lines = pathlib.Path(patch_path).read_text().splitlines()
-    body = lines[next(i for i, line in enumerate(lines) if line.startswith("@@")) + 1:]
-    old = "\n".join(line[1:] for line in body if line[:1] in (" ", "-")) + "\n"
-    new = "\n".join(line[1:] for line in body if line[:1] in (" ", "+")) + "\n"
+    starts = [i for i, line in enumerate(lines) if line.startswith("@@")]
     text = pathlib.Path(source).read_text()
-    assert text.count(old) == 1, f"{patch_path} does not apply to {source}"
-    pathlib.Path(target).write_text(text.replace(old, new))
+    for first, end in zip(starts, starts[1:] + [len(lines)]):
+        body = lines[first + 1:end]
+        old = "\n".join(line[1:] for line in body if line[:1] in (" ", "-")) + "\n"
+        new = "\n".join(line[1:] for line in body if line[:1] in (" ", "+")) + "\n"
+        assert text.count(old) == 1, f"{patch_path} does not apply to {source}"
+        text = text.replace(old, new)
+    pathlib.Path(target).write_text(text)
     return target
 
 
-def test_check_out_takes_one_fall_when_off():
-    run.check_out({"out_mhz": 998.8, "rises": 639, "off_changes": 1, "off_low": True, "off_disabled": True}, 10)
-    run.check_out({"out_mhz": 501.0, "rises": 321, "off_changes": 0, "off_low": True, "off_disabled": True}, 5)
+PATHS = {"p1fall_to_div_ps": 408.0, "p1fall_to_out_ps": 353.0}
+
+
+def _figures(**changes):
+    """Figures of a clean lock at N = 10 with the paths above: div follows out by 55 ps."""
+    figures = {"out_mhz": 999.98, "rises": 640, "cycles": 64, "wander_ps": 11.4, "div_rises": 64,
+               "div_offset_ps": (55.0, 55.2), "off_changes": 1, "off_low": True, "off_disabled": True}
+    figures.update(changes)
+    return figures
+
+
+def test_check_out_takes_a_clean_lock():
+    run.check_out(_figures(), 10, PATHS)
+    run.check_out(_figures(off_changes=0), 10, PATHS)
+    run.check_out(_figures(out_mhz=499.99, rises=320, wander_ps=18.8, div_offset_ps=(55.1, 55.1)), 5, PATHS)
+
+
+def test_check_out_wraps_a_path_longer_than_the_divider():
+    # div 300 ps after the fall and out 353 ps: div follows the previous rise by 947 ps at N = 10
+    paths = {"p1fall_to_div_ps": 300.0, "p1fall_to_out_ps": 353.0}
+    run.check_out(_figures(div_offset_ps=(946.5, 947.5)), 10, paths)
+    run.check_out(_figures(div_offset_ps=(-53.5, -52.5)), 10, paths)
 
 
 def test_out_figures_known_answer():
     # 641 rises 640 ns apart are 640 periods of 1 ns
-    figures = run.out_figures(["OUT 641 1000.000 641000.000 64", "OFF 0 1 1"])
+    figures = run.out_figures(["OUT 641 1000.000 641000.000 64", "OUTPHASE -3.500 8.000",
+                               "OUTDIV 64 55.000 55.200", "OFF 0 1 1"])
     assert figures["out_mhz"] == pytest.approx(1000.0, rel=1e-9)
+    assert figures["rises"] == 641 and figures["cycles"] == 64
+    assert figures["wander_ps"] == pytest.approx(11.5)
+    assert figures["div_rises"] == 64 and figures["div_offset_ps"] == (55.0, 55.2)
     assert figures["off_changes"] == 0 and figures["off_low"] and figures["off_disabled"]
 
 
+GOOD_LINES = ["OUT 641 1000.000 641000.000 64", "OUTPHASE -3.500 8.000", "OUTDIV 64 55.000 55.200", "OFF 0 1 1"]
+
+
 @pytest.mark.parametrize("lines", [
-    ["OFF 0 1 1"],
-    ["OUT 641 1000.000 641000.000 64"],
-    ["OUT 641 1000.000 x 64", "OFF 0 1 1"],
-    ["OUT 1 1000.000 1000.000 64", "OFF 0 1 1"],
+    GOOD_LINES[1:],
+    GOOD_LINES[:1] + GOOD_LINES[2:],
+    GOOD_LINES[:2] + GOOD_LINES[3:],
+    GOOD_LINES[:3],
+    ["OUT 641 1000.000 x 64"] + GOOD_LINES[1:],
+    ["OUT 1 1000.000 1000.000 64"] + GOOD_LINES[1:],
+    GOOD_LINES[:2] + ["OUTDIV 0 0.000 0.000"] + GOOD_LINES[3:],
+    GOOD_LINES[:2] + ["OUTDIV 64 55.200 55.000"] + GOOD_LINES[3:],
+    GOOD_LINES[:1] + ["OUTPHASE 1.000 8.000"] + GOOD_LINES[2:],
 ])
 def test_out_figures_missing_or_garbled_fail(lines):
     with pytest.raises(run.ModelError):
         run.out_figures(lines)
 
 
-@pytest.mark.parametrize("mhz, changes, low, n", [
-    (2000.0, 0, True, 10),
-    (600.0, 0, True, 5),
-    (1000.0, 2, True, 10),
-    (1000.0, 0, False, 10),
+@pytest.mark.parametrize("changes, n, message", [
+    ({"out_mhz": 2000.0, "rises": 1280}, 10, "out runs at"),
+    ({"out_mhz": 500.0, "rises": 320}, 10, "out runs at"),
+    ({"out_mhz": 600.0}, 5, "out runs at"),
+    ({"out_mhz": 998.8, "rises": 639}, 10, "slipped"),
+    ({"rises": 639}, 10, "slipped"),
+    ({"rises": 641}, 10, "slipped"),
+    ({"wander_ps": 60.0}, 10, "slipped"),
+    ({"div_offset_ps": (555.0, 555.2)}, 10, "wrong edge"),
+    ({"div_offset_ps": (55.0, 58.0)}, 10, "wrong edge"),
+    ({"div_offset_ps": (52.0, 55.0)}, 10, "wrong edge"),
+    ({"div_rises": 10}, 10, "div rose"),
+    ({"off_changes": 2}, 10, "off state"),
+    ({"off_low": False}, 10, "off state"),
+    ({"off_disabled": False}, 10, "still high"),
 ])
-def test_check_out_rejects(mhz, changes, low, n):
-    figures = {"out_mhz": mhz, "rises": 640, "off_changes": changes, "off_low": low, "off_disabled": True}
-    with pytest.raises(run.ModelError):
-        run.check_out(figures, n)
+def test_check_out_rejects(changes, n, message):
+    with pytest.raises(run.ModelError, match=message):
+        run.check_out(_figures(**changes), n, PATHS)
 
 
 @pytest.mark.parametrize("n", [5, 10])
 def test_out_runs_at_n_times_reference(tt, tmp_path, n):
     figures = run.out_clock(tt, n, tmp_path)
-    print(f"N = {n}: out at {figures['out_mhz']:.3f} MHz in lock, {figures['off_changes']} changes when off")
-    run.check_out(figures, n)
+    print(f"N = {n}: out at {figures['out_mhz']:.4f} MHz in lock, {figures['rises']} rises in {figures['cycles']} "
+          f"reference cycles, wandering {figures['wander_ps']:.1f} ps, div {figures['div_offset_ps']} ps after it, "
+          f"{figures['off_changes']} changes when off")
+    run.check_out(figures, n, tt["paths"])
 
 
-@pytest.mark.parametrize("bug, message", [("out_double_rate", "out runs at"), ("out_on_when_off", "off state")])
+@pytest.mark.parametrize("bug, message", [("out_double_rate", "out runs at"), ("out_slip", "slipped"),
+                                          ("out_wrong_edge", "wrong edge"), ("out_on_when_off", "off state")])
 def test_planted_out_bug_fails(tt, tmp_path, bug, message):
     core = _apply(ROOT / "tests" / "cases" / f"{bug}.patch", run.CORE, tmp_path / "slitx_core_model.sv")
     figures = run.out_clock(tt, 10, tmp_path / "run", core=core)
-    print(f"{bug}: out at {figures['out_mhz']:.3f} MHz, {figures['off_changes']} changes when off")
+    print(f"{bug}: out at {figures['out_mhz']:.3f} MHz, {figures['rises']} rises, wandering "
+          f"{figures['wander_ps']:.1f} ps, div {figures['div_offset_ps']} ps after it, {figures['off_changes']} "
+          f"changes when off")
     with pytest.raises(run.ModelError, match=message):
-        run.check_out(figures, 10)
+        run.check_out(figures, 10, tt["paths"])

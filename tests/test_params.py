@@ -28,7 +28,8 @@ def example():
         "ldo": {"ugb_mhz": 70.0},
         "pfd": {"lead_threshold_ps": -0.6, "on_time_ps": 360.0},
         "paths": {"ref_to_pulse_ps": [337.0 + 22.0 * code for code in range(8)], "ref_to_refd_ps": 890.0,
-                  "p1fall_to_div_ps": 400.0},
+                  "p1fall_to_div_ps": 400.0, "p1fall_to_out_ps": 350.0},
+        "preset": {"vctrl_v": [0.25, 0.75, 0.95, 1.15, 1.3], "current_ua": [113.0, 87.3, 0.0, -67.6, -114.0]},
     }
 
 
@@ -42,7 +43,7 @@ def test_example_passes_and_round_trips(tmp_path):
 
 @pytest.mark.parametrize("key", ["corner", "band.freq_mhz", "injection.correction_ps", "injection.met_ps",
                                  "paths.p1fall_to_div_ps", "filter.r1_kohm", "pump.dnx_charge_fc", "pump.hold_na",
-                                 "pump.en_fall_fc"])
+                                 "pump.en_fall_fc", "paths.p1fall_to_out_ps", "preset.vctrl_v", "preset.current_ua"])
 def test_missing_key_fails(key):
     bad = example()
     *path, last = key.split(".")
@@ -70,6 +71,12 @@ def test_missing_key_fails(key):
     lambda p: p["pump"].update(dnx_charge_fc=0.0),
     lambda p: p["pump"].update(dnx_charge_fc=-28.6),
     lambda p: p["pump"].update(dnx_rise_fc="0.68"),
+    lambda p: p["preset"]["current_ua"].pop(),
+    lambda p: p["preset"]["vctrl_v"].append(1.5),
+    lambda p: p["preset"].update(vctrl_v=[0.25, 0.95, 0.75, 1.15, 1.3]),
+    lambda p: p["preset"].update(current_ua=[113.0, 87.3, "0", -67.6, -114.0]),
+    lambda p: p["paths"].update(p1fall_to_out_ps=0.0),
+    lambda p: p["paths"].update(p1fall_to_out_ps=-350.0),
 ])
 def test_garbled_shape_fails(change):
     bad = copy.deepcopy(example())
