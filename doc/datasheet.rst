@@ -326,8 +326,6 @@ are in the README.
    "settle_end_measured", "open", "15.36 us at slow N = 10 (model bench, CI of fef5cbe)", "3 of 3", "The settle step is a fixed run of windows, not a measured condition"
    "noise_budget_sources", "open", "3.03 ps rms estimate (model bench, CI of fef5cbe)", "3 of 3", "vdd noise is not counted and the reference is an assumed floor"
    "jitter_gain_stretch", "unmet, stretch", "2.15 dB estimate against 3 dB (model bench, CI of fef5cbe)", "3 of 3", "PLL-only is not 3 dB worse than injection-assisted in the estimate"
-   "model_preset_source", "open", "113 / 90 / 142 uA measured against 75 uA assumed (make preset-drive)", "0 of 3", "The model's preset is a budget source, not the measured one"
-   "model_out_clock", "open", "0.21 / 0.12 % below N × fref at N = 5 / 10 (model)", "0 of 3", "The model's out has the ring's free-running frequency, not its locked phase"
    "pump_balance_offset", "unmet", "−24.2 / −41.4 / −15.8 ps at icp 5 (scratch PFD-driven deck)", "3 of 3", "The pump's charge offset exceeds 10 ps at icp 5 and at the window's ends"
    "pfd_threshold_mismatch", "unmet", "−4.4 to +5.9 ps over 16 samples at tt (pfd bench)", "3 of 3", "No CI row runs the threshold under mismatch"
    "inj_lsb_slow", "unmet", "19.6 to 25.5 ps at slow (inj bench)", "3 of 3", "Trim steps outside 20 to 25 ps"
@@ -346,6 +344,5 @@ are in the README.
    "settle_met_fall", "open", "Settled θ −39.0 / −30.5 / −24.0 ps (loop bench, CI of fef5cbe)", "0 of 3", "The settling run's behavioural ring moves the met fall by c(θ)"
    "replica_supply_offset", "open", "3 to 8.1 mV (scratch copies of the ldo bench)", "0 of 3", "vrep sits above vring"
    "replica_vctrl_coupling", "open", "0.57 to 0.73 mV at fast (scratch whole-core runs)", "0 of 3", "vctrl's 100 MHz component grew with the replica's follower"
-   "vctrl_follower_load", "open", "0.17 pF for each regulator input (make vctrl-load)", "0 of 3", "Neither the model nor the filter bench counts it; bandwidth moves by under 0.4 MHz"
    "ring_injection_strength", "unmet", "k = 0.174 / 0.133 / 0.217 (make ring-strength, extracted ring)", "1 of 3", "Under the 0.2 that the injection device was sized for at tt and slow"
 

@@ -61,25 +61,25 @@ extracted ring, the other cells schematics) gave:
      - slow
      - fast
    * - vctrl where the drive crosses zero (V)
-     - {zero_tt}
-     - {zero_slow}
-     - {zero_fast}
+     - 0.950
+     - 0.904
+     - 0.997
    * - current sourced at vctrl = 0.25 V (uA)
-     - {src_tt}
-     - {src_slow}
-     - {src_fast}
+     - 113.1
+     - 89.9
+     - 142.1
    * - current sunk at vctrl = 1.3 V (uA)
-     - {sink_tt}
-     - {sink_slow}
-     - {sink_fast}
+     - 116.7
+     - 95.1
+     - 144.5
    * - time from the start of the preset step to within 20 mV of vmid (us)
-     - {near_tt}
-     - {near_slow}
-     - {near_fast}
+     - 1.05
+     - 1.44
+     - 0.76
 
-The last row comes from the model on the same parameter sets, read at each reference edge. The
-sequencer's preset step lasts 1.4 us, and the preset is held through the band search that follows,
-so the lock times do not depend on how soon within the step vctrl arrives.
+The last row comes from the model on the same parameter sets, read at each reference edge from
+vctrl at 0 V. The sequencer's preset step lasts 1.4 us, and the preset is held on through the band
+search that follows, so the lock times do not depend on how soon within the step vctrl arrives.
 
 Output clock
 ~~~~~~~~~~~~
@@ -95,14 +95,14 @@ with ``+slitx_no_out``.
 
 The converter run of the block measurements reads the path from p1's fall to the rise of ``out``
 into its 100 fF load beside the path to divclk, and fails if ``out`` rises more than half a ring
-period after the fall, which would mean it follows p1's rise. It gave {out_tt} / {out_slow} /
-{out_fast} ps at tt / slow / fast (same runs as above).
+period after the fall, which would mean it follows p1's rise. It gave 421.5 / 528.4 /
+331.8 ps at tt / slow / fast (same runs as above).
 
 ``out_clock`` of ``model/run.py`` counts the rises of ``out`` over 64 reference cycles from 1 us
 after lock, then disables the macro and watches ``out``. On the typed sets it gave exactly N rises
-a reference cycle at N = 5 and 10 at every corner, rises within {wander} ps of an exact grid, and div
-rising {edge_tt} ps after the last rise of ``out`` at tt, the difference of the two paths. The
-model's tests require:
+a reference cycle at N = 5 and 10 at every corner, rises within 11 to 19 ps of an exact grid, and div
+rising 13.4 ps before the rise of ``out`` that the same fall starts at tt, the difference of the two
+paths. The model's tests require:
 
 .. list-table::
    :header-rows: 1
@@ -114,7 +114,7 @@ model's tests require:
      - within 0.5 % of N times the reference
    * - rises in the 64 cycles
      - exactly 64 N, and no rise more than 5 % of the output period from the grid
-   * - div after the last rise of ``out``
+   * - div against the nearer rise of ``out``
      - the difference of ``p1fall_to_div_ps`` and ``p1fall_to_out_ps`` within 2 ps, modulo the period
    * - after en_buf falls
      - at most one change, and low at the end
@@ -290,29 +290,28 @@ the model around slitx_ctrl as committed, through ``lock_time_us`` and ``respons
      - slow
      - fast
    * - Lock from enable, N = 5, injection on
-     - 12.0 us
-     - 12.0 us
-     - 10.6 us
+     - 14.52 us
+     - 14.52 us
+     - 13.98 us
    * - Lock from enable, N = 10, injection on
-     - 12.0 us
-     - no lock (cal_fail)
-     - 12.0 us
+     - 14.52 us
+     - 14.52 us
+     - 14.52 us
    * - Lock from enable, N = 5 / 10, PLL-only
-     - 8.64 / 8.64 us
-     - 8.64 / 8.64 us
-     - 7.26 / 8.64 us
+     - 6.96 / 6.96 us
+     - 6.96 / 6.96 us
+     - 6.42 / 6.96 us
    * - PLL-only bandwidth, N = 5 / 10
      - 5.22 / 4.91 MHz
-     - 4.36 / 5.72 MHz
+     - 4.35 / 5.72 MHz
      - 5.07 / 5.53 MHz
    * - PLL-only peaking, N = 5 / 10
      - 0.27 / 0.48 dB
      - 0.26 / 0.37 dB
      - 0.33 / 0.56 dB
 
-At the slow corner and N = 10 the trim starts before C1 has settled and ends in cal_fail (see the
-failure note on the trim before settling), so ``python3 model/run.py`` stops there with an error.
-The lock times fall on whole numbers of the sequencer's windows, which is why several are equal.
+Every run on the typed sets locks. The lock times fall on whole numbers of the sequencer's windows,
+which is why several are equal.
 
 Noise budget
 ------------
@@ -496,7 +495,8 @@ parameter set, header and cell netlist and gave the same figures to the last dig
 0.21 ps rms in quadrature with injection and move the total by 0.01 ps, because R1, the pump, the
 regulator and the ring dominate. In the clean-clone CI of 76e310c, before the PFD's latch moved
 onto refd and div, the pump gave 1.302 / 1.732 ps and the totals 3.035 / 3.886 ps. The rerun that
-drew the plot took 3.29 CPU minutes in ngspice and gave the same figures as the bench.
+drew the plot took 3.29 CPU minutes in ngspice and gave the same figures as the bench. With the regulators' inputs in C2, the model bench at tt
+(signoff sim, same cells) gave totals of 3.021 / 3.913 ps and a ``jitter_gain_db`` of 2.25 dB.
 
 The estimate leaves out the supply's own noise (vdd is taken as clean), takes the injection
 device's noise through the ring's free-running impulse sensitivity, and reads the converters from

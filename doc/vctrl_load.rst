@@ -74,16 +74,19 @@ other cells schematics) gave:
      - slow
      - fast
    * - C2 of the bare filter (pF)
-     - {c2f_tt}
-     - {c2f_slow}
-     - {c2f_fast}
+     - 0.669
+     - 0.756
+     - 0.586
    * - C2 with both regulators' inputs (pF)
-     - {c2_tt}
-     - {c2_slow}
-     - {c2_fast}
+     - 1.012
+     - 1.091
+     - 0.938
 
-The rise of {dc2} pF matches the sum of the two inputs above. R1 and C1 are those of the bare filter
-and did not change.
+The rise of 0.335 to 0.352 pF matches the sum of the two inputs above. R1 and C1 are those of the
+bare filter and did not change. The filter bench (``signoff sim signoff/slitx.toml lpf
+--corner X``, schematic, read at N = 5) prints ``c2_pf`` 0.662 / 0.748 / 0.581 pF for the bare
+filter and ``c2_loaded_pf`` 1.006 / 1.083 / 0.933 pF at tt / slow / fast, with R1 and C1 as
+before.
 
 Effect on the loop
 ------------------
@@ -98,7 +101,24 @@ which does not touch the PLL-only response.
    * - Corner and N
      - Bandwidth before / after (MHz)
      - Peaking before / after (dB)
-{loop_rows}
+   * - tt, N = 5
+     - 6.177 / 6.560
+     - 0.235 / 0.247
+   * - tt, N = 10
+     - 5.449 / 5.673
+     - 0.443 / 0.457
+   * - slow, N = 5
+     - 7.061 / 7.171
+     - 0.181 / 0.203
+   * - slow, N = 10
+     - 3.940 / 4.104
+     - 0.458 / 0.469
+   * - fast, N = 5
+     - 5.485 / 5.853
+     - 0.313 / 0.327
+   * - fast, N = 10
+     - 5.012 / 5.088
+     - 0.593 / 0.614
 
 The bandwidth rises and the peaking grows slightly, the direction expected when the added
 capacitance lowers the loop's third pole and takes a little phase margin. Every figure stays

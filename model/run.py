@@ -312,8 +312,8 @@ def settle(params, n, workdir):
 
 def out_figures(lines):
     """out's frequency over the counted reference cycles (MHz), its rises and their wander from an
-    exact grid (ps), the time from out's last rise to each div rise (ps), and out's changes and
-    level once off."""
+    exact grid (ps), the range of div's time from the nearer rise of out (ps, negative when out
+    rises after div), and out's changes and level once off."""
     rises, first_ps, last_ps, cycles = _one(lines, "OUT")
     low_error, high_error = _one(lines, "OUTPHASE")
     div_rises, low_offset, high_offset = _one(lines, "OUTDIV")
@@ -341,7 +341,8 @@ def check_out(figures, n, paths, ref_mhz=REF_MHZ, tolerance=OUT_TOLERANCE):
     """Raise unless out ran at exactly N times the reference once locked, without a slip, on the
     edge that the paths give against div, and fell at most once and stayed low after en_buf fell.
 
-    paths holds p1fall_to_div_ps and p1fall_to_out_ps, which place div's rise after out's.
+    paths holds p1fall_to_div_ps and p1fall_to_out_ps, whose difference is div's time from the rise
+    of out that the same fall of p1 starts.
     """
     target = n * ref_mhz
     period_ps = 1e6 / target

@@ -27,29 +27,36 @@ module slitx_tb;
   logic   enabled = 1'b0;
 
   // Rising edges of out while counting, and every change of out while watching the off state
-  logic   counting = 1'b0, watching = 1'b0;
+  logic   counting = 1'b0, watching = 1'b0, div_waiting = 1'b0;
   integer out_rises = 0, off_changes = 0, div_rises = 0;
   real    out_first = 0.0, out_last = 0.0, out_error = 0.0, low_error = 0.0, high_error = 0.0;
-  real    div_offset = 0.0, low_offset = 0.0, high_offset = 0.0;
+  real    div_last = 0.0, div_offset = 0.0, low_offset = 0.0, high_offset = 0.0;
 
-  // Each rise's error against a grid of N times the reference from the first rise
+  always @(posedge ip.div)
+    if (counting && out_rises > 0) begin
+      div_last = $realtime;
+      div_waiting = 1'b1;
+    end
+
+  // Each rise's error against a grid of N times the reference from the first rise, and div's time
+  // from the nearer of the two rises of out around it, negative when out rises after div. The
+  // nearer rise comes from the same fall of p1, because the paths differ by far less than half a
+  // period, while the rise one ring cycle away carries the pulse's correction.
   always @(posedge out)
     if (counting) begin
       if (out_rises == 0) out_first = $realtime;
       out_error = $realtime - out_first - out_rises * REF_PERIOD_PS / n;
       if (out_error < low_error) low_error = out_error;
       if (out_error > high_error) high_error = out_error;
+      if (div_waiting) begin
+        div_offset = (div_last - out_last < $realtime - div_last) ? div_last - out_last : div_last - $realtime;
+        if (div_rises == 0 || div_offset < low_offset) low_offset = div_offset;
+        if (div_rises == 0 || div_offset > high_offset) high_offset = div_offset;
+        div_rises = div_rises + 1;
+        div_waiting = 1'b0;
+      end
       out_last = $realtime;
       out_rises = out_rises + 1;
-    end
-
-  // Time from the last rise of out to each rise of div
-  always @(posedge ip.div)
-    if (counting && out_rises > 0) begin
-      div_offset = $realtime - out_last;
-      if (div_rises == 0 || div_offset < low_offset) low_offset = div_offset;
-      if (div_rises == 0 || div_offset > high_offset) high_offset = div_offset;
-      div_rises = div_rises + 1;
     end
 
   always @(out) if (watching) off_changes = off_changes + 1;

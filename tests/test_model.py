@@ -370,8 +370,9 @@ def test_check_out_takes_a_clean_lock():
     run.check_out(_figures(out_mhz=499.99, rises=320, wander_ps=18.8, div_offset_ps=(55.1, 55.1)), 5, PATHS)
 
 
-def test_check_out_wraps_a_path_longer_than_the_divider():
-    # div 300 ps after the fall and out 353 ps: div follows the previous rise by 947 ps at N = 10
+def test_check_out_takes_out_after_div_in_either_reading():
+    # div 300 ps after the fall and out 353 ps: div comes 53 ps before its own rise of out, which
+    # is 947 ps after the rise before it at N = 10
     paths = {"p1fall_to_div_ps": 300.0, "p1fall_to_out_ps": 353.0}
     run.check_out(_figures(div_offset_ps=(946.5, 947.5)), 10, paths)
     run.check_out(_figures(div_offset_ps=(-53.5, -52.5)), 10, paths)

@@ -13,7 +13,8 @@ HERE = pathlib.Path(__file__).resolve().parent
 
 # Figures typed in: osc, cp, lpf, ldo, pfd, inj, buf, div and bias benches (schematic). preset holds
 # the preset drive's current sourced at 0.25 V (uA), its resistance 0.2 V below and above vmid (kOhm)
-# and its current sunk at 1.3 V (uA).
+# and its current sunk at 1.3 V (uA), from make preset-drive. out is the path from p1's fall to out's
+# rise (ps) in the model bench's block measurements, with the extracted ring.
 CORNERS = {
     "tt": {
         "vdd": 1.8, "temp": 27, "vmid": 0.950,
@@ -26,7 +27,7 @@ CORNERS = {
         "converter": 293.0, "tcq": 115.1,
         "dnx": 28.60, "en_fall": 0.373, "en_rise": -0.029, "dnx_rise": 1.107, "dnx_fall": -0.315,
         "hold": -0.683,
-        "preset": [113.0, 2.29, 2.96, 114.0], "out": 353.0,
+        "preset": [113.0, 2.29, 2.96, 114.0], "out": 421.5,
     },
     "slow": {
         "vdd": 1.71, "temp": 105, "vmid": 0.904,
@@ -39,7 +40,7 @@ CORNERS = {
         "converter": 375.0, "tcq": 146.3,
         "dnx": 23.02, "en_fall": 0.008, "en_rise": -0.015, "dnx_rise": 0.932, "dnx_fall": -0.446,
         "hold": -0.279,
-        "preset": [89.8, 3.17, 3.45, 94.2], "out": 430.0,
+        "preset": [89.8, 3.17, 3.45, 94.2], "out": 528.4,
     },
     "fast": {
         "vdd": 1.89, "temp": -40, "vmid": 0.997,
@@ -52,7 +53,7 @@ CORNERS = {
         "converter": 230.0, "tcq": 91.5,
         "dnx": 35.69, "en_fall": 0.552, "en_rise": -0.049, "dnx_rise": 1.356, "dnx_fall": -0.122,
         "hold": -0.617,
-        "preset": [142.0, 1.64, 2.49, 132.5], "out": 280.0,
+        "preset": [142.0, 1.64, 2.49, 132.5], "out": 331.8,
     },
 }
 
@@ -130,7 +131,9 @@ def make(name, corner):
             "icp 10; the offset at icp 5 is the tt scratch figure at slow), the ring current, "
             "c(theta) (one-sided, onset at +10 ps, slope k from the ring README's scratch runs, "
             "30 ps locking range at 1 GHz), the met fall's own advance (taken equal to c(theta)) and ref_to_refd_ps, set so that the trim's sign change "
-            "lies near code 3.5."
+            "lies near code 3.5. The preset drive joins the currents of make preset-drive at 0.25 V, 0.2 V either "
+            "side of vmid and 1.3 V by straight lines, and p1fall_to_out_ps is the model bench's figure with the "
+            "extracted ring."
         ),
         "corner": name,
         "vdd": corner["vdd"],
