@@ -93,14 +93,14 @@ so the rises wander about an exact grid by the drift of one reference cycle. The
 50 % by construction and is not a measured figure. A bench that does not read ``out`` runs faster
 with ``+slitx_no_out``.
 
-The converter run of the block measurements reads the path from p1's fall to the rise of ``out``
-into its 100 fF load beside the path to divclk, and fails if ``out`` rises more than half a ring
-period after the fall, which would mean it follows p1's rise. It gave 421.5 / 528.4 /
-331.8 ps at tt / slow / fast (same runs as above).
+The converter run of the block measurements reads the rise of ``out`` into its 100 fF load after
+divclk's rise, and adds it to the path from p1's fall to divclk. It fails if ``out`` rises more than
+half a ring period after divclk, which would mean it follows p1's rise. The path gave 421.5 / 528.4
+/ 331.8 ps at tt / slow / fast (same runs as above), longer than half the ring period at slow.
 
 ``out_clock`` of ``model/run.py`` counts the rises of ``out`` over 64 reference cycles from 1 us
 after lock, then disables the macro and watches ``out``. On the typed sets it gave exactly N rises
-a reference cycle at N = 5 and 10 at every corner, rises within 11 to 19 ps of an exact grid, and div
+a reference cycle at N = 5 and 10 at every corner, rises spread over 11 to 19 ps about an exact grid, and div
 rising 13.4 ps before the rise of ``out`` that the same fall starts at tt, the difference of the two
 paths. The model's tests require:
 
