@@ -1,6 +1,7 @@
 """Block measurements for the model"""
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -62,6 +63,12 @@ INJ_PULSE_AT = 4e-9
 INJ_SKIP = 2
 INJ_READ = 5
 INJ_MAX_STEP = 2.5e-12
+# The replica and kick runs of a row restart from the free-running ring's node voltages this long
+# before the row's first reference edge, so no run repeats the ring's start. The restart shifts the
+# ring's phase by about 0.1 ps, the same in every run of the row, and the replica run subtracts it.
+INJ_RESTART_LEAD = 50e-12
+# Nodes that a source holds keep the source's value at a restart
+HELD_NODES = ("vdd", "hi", "vdrv", "vctrl", "ref_src")
 THETA_MARGIN = 15.0
 THETA_SLACK = 5.0
 THETA_PS = (-700, -560, -440, -340, -280, -230, -190, -155, -125, -100, -80, -60, -40, -20, 0, 20, 40, 60, 80,
@@ -664,16 +671,95 @@ xrepldo vdd 0 hi ibbufrep vctrl vrep slitx_ldo
     return ring_circuit(band, vctrl, inj="pulse", extra=extra, state=state)
 
 
-def injection_run(name, band, vctrl, target_mhz, tstop, edges=(), enable=True, level=None, state=None):
-    """Waveforms and falling edges of p1 at the given level, or at half of vring when none is given."""
+def injection_run(name, band, vctrl, target_mhz, tstop, edges=(), enable=True, level=None, state=None,
+                  restart=None):
+    """Waveforms and falling edges of p1 at the given level, or at half of vring when none is given.
+
+    A run given a restart (from restart_state) starts at its moment from its node voltages, and
+    its edges before that moment are the free-running run's.
+    """
     # The pulse's edges need the step of the fastest row at every row
     step = INJ_MAX_STEP
-    wave = simrun.run(name, injection_circuit(band, vctrl, enable, list(edges), state),
-                      timed_analysis(step, tstop), INJ_PROBES, options=TIMING_OPTIONS)
+    moment = 0.0 if restart is None else restart["moment"]
+    if restart is not None and (level is None or any(edge <= moment for edge in edges)):
+        raise BlockError("a restarted run needs a level and its reference edges after the restart")
+    circuit = injection_circuit(band, vctrl, enable, [edge - moment for edge in edges], state)
+    if restart is not None:
+        circuit = restart_circuit(circuit, restart["nodes"])
+    wave = simrun.run(name, circuit, timed_analysis(step, tstop - moment), INJ_PROBES, options=TIMING_OPTIONS)
+    wave["time"] = wave["time"] + moment
     t = wave["time"]
     if level is None:
         level = 0.5 * window_mean(t, wave["v(vring)"], INJ_PULSE_AT / 2, t[-1])
-    return wave, waveform.crossings(t, wave["v(p1)"], level, "fall"), level
+    falls = waveform.crossings(t, wave["v(p1)"], level, "fall")
+    if restart is not None:
+        falls = np.concatenate((restart["falls"][restart["falls"] < moment], falls))
+    return wave, falls, level
+
+
+# Restart of the kick runs
+
+def restart_moment(edges, lead=INJ_RESTART_LEAD, step=INJ_MAX_STEP):
+    """Restart time on the run's step grid, at least lead before the first reference edge."""
+    edges = np.asarray(edges, dtype=float)
+    if edges.size == 0 or not np.all(np.isfinite(edges)):
+        raise BlockError("a restart needs the row's reference edges")
+    moment = math.floor((float(np.min(edges)) - lead) / step + 1e-9) * step
+    if moment <= 0:
+        raise BlockError(f"the first reference edge at {np.min(edges):.4g} s leaves no time before the restart")
+    return moment
+
+
+def read_state(path, moment):
+    """Node voltages at one time point of an ascii raw file from ngspice, without the held nodes."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        first = lines.index("Variables:") + 1
+        names = [lines[first + index].split()[1] for index in range(count)]
+        numbers = " ".join(lines[lines.index("Values:") + 1:]).split()
+    except (StopIteration, ValueError, IndexError) as error:
+        raise BlockError(f"{path} is not an ascii raw file: {error}")
+    if names[0] != "time" or not numbers or len(numbers) % (count + 1):
+        raise BlockError(f"{path} holds {len(numbers)} numbers for {count} vectors")
+    points = np.array(numbers, dtype=float).reshape(-1, count + 1)[:, 1:]
+    index = int(np.argmin(np.abs(points[:, 0] - moment)))
+    if abs(points[index, 0] - moment) > 1e-3 * INJ_MAX_STEP:
+        raise BlockError(f"{path} has no point at {moment:.6g} s")
+    nodes = {}
+    for name, value in zip(names[1:], points[index, 1:]):
+        match = re.fullmatch(r"v\((.+)\)", name)
+        if match and match.group(1) not in HELD_NODES:
+            nodes[match.group(1)] = float(value)
+    if not nodes or not all(np.isfinite(value) for value in nodes.values()):
+        raise BlockError(f"{path} holds no finite node voltages at {moment:.6g} s")
+    return nodes
+
+
+def restart_circuit(circuit, nodes):
+    """The circuit with its .ic card replaced by the given node voltages."""
+    lines = circuit.splitlines()
+    cards = [index for index, line in enumerate(lines) if line.startswith(".ic ")]
+    if len(cards) != 1:
+        raise BlockError(f"the circuit has {len(cards)} .ic cards, not one")
+    values = [f"v({node})={value:.12g}" for node, value in nodes.items()]
+    card = [".ic " + " ".join(values[:6])] + ["+ " + " ".join(values[k:k + 6]) for k in range(6, len(values), 6)]
+    return "\n".join(lines[:cards[0]] + card + lines[cards[0] + 1:]) + "\n"
+
+
+def restart_state(name, band, vctrl, run, moment):
+    """Node voltages of a row's free-running run at moment, from a copy of that run stopped there."""
+    if not 0 < moment < run["probe"]:
+        raise BlockError(f"restart at {moment:.4g} s lies outside the free-running run")
+    step = INJ_MAX_STEP
+    steps = int(round(moment / step))
+    analysis = f"tran {step:.6g} {steps * step:.12g} {(steps - 10) * step:.12g} {step:.6g}"
+    simrun.run(name, injection_circuit(band, vctrl, True, [run["probe"]], run["state"]), analysis, INJ_PROBES,
+               options=TIMING_OPTIONS, extra_control="set filetype=ascii\nwrite state.raw")
+    return {"moment": moment, "nodes": read_state(simrun.workdir(name) / "state.raw", moment), "falls": run["falls"]}
 
 
 def pulse_edges(wave):
@@ -1180,7 +1266,7 @@ def free_run(target, band, vctrl, state):
     log(f"injection: {target:.0f} MHz free-running at {1e-6 / period:.1f} MHz, reference source to pulse "
         f"{(rise - probe) * 1e12:.1f} ps, pulse {width * 1e12:.1f} ps wide")
     return {"falls": falls, "level": level, "met": met, "period": period, "delay": rise - probe, "width": width,
-            "state": state}
+            "state": state, "probe": probe}
 
 
 def injection_sweep(workers, rows, free, sparse_rows=()):
@@ -1189,21 +1275,32 @@ def injection_sweep(workers, rows, free, sparse_rows=()):
     rows holds (target MHz, band, vctrl, gain) and free the free-running runs of the rows; the rows
     in sparse_rows run only the sparse axis points.
     """
-    jobs, plan = [], []
-    for (target, band, vctrl, _), run in zip(rows, free):
+    # Reference edges of each row, and the free-running state just before the first of them
+    edges = []
+    for (target, _, _, _), run in zip(rows, free):
         start = run["falls"][run["met"]] - run["delay"]
+        thetas = measured_thetas(THETA_PS, run["period"] * 1e12, target, sparse=target in sparse_rows)
+        edges.append((start, [(theta, start + theta * 1e-12) for theta in thetas]))
+    restarts = pool_map(workers, [lambda row=row, run=run, first=first, kicks=kicks:
+                                  restart_state(f"restart{row[0]:.0f}", row[1], row[2], run,
+                                                restart_moment([first] + [edge for _, edge in kicks]))
+                                  for row, run, (first, kicks) in zip(rows, free, edges)])
+
+    jobs, plan = [], []
+    for (target, band, vctrl, _), run, (start, kicks), restart in zip(rows, free, edges, restarts):
         stop = injection_tstop(target)
         plan.append((target, None, start))
         jobs.append(lambda name=f"replica{target:.0f}", band=band, vctrl=vctrl, edge=start, level=run["level"],
-                    target=target, stop=stop, state=run["state"]:
-                    injection_run(name, band, vctrl, target, stop, [edge], False, level, state))
-        for theta in measured_thetas(THETA_PS, run["period"] * 1e12, target, sparse=target in sparse_rows):
-            edge = start + theta * 1e-12
+                    target=target, stop=stop, state=run["state"], restart=restart:
+                    injection_run(name, band, vctrl, target, stop, [edge], False, level, state, restart))
+        for theta, edge in kicks:
             plan.append((target, theta, edge))
             end = kick_stop(run["falls"], edge + run["delay"], run["period"], stop)
             jobs.append(lambda name=f"kick{target:.0f}_{round(theta)}".replace("-", "m"), band=band, vctrl=vctrl,
-                        edge=edge, level=run["level"], target=target, stop=end, state=run["state"]:
-                        injection_run(name, band, vctrl, target, stop, [edge], True, level, state))
+                        edge=edge, level=run["level"], target=target, stop=end, state=run["state"], restart=restart:
+                        injection_run(name, band, vctrl, target, stop, [edge], True, level, state, restart))
+        log(f"injection: {target:.0f} MHz runs restart at {restart['moment'] * 1e9:.4f} ns from the free-running "
+            f"ring's {len(restart['nodes'])} node voltages")
     log(f"injection: {len(jobs)} runs with one reference edge each")
     results = pool_map(workers, jobs)
 
@@ -1227,8 +1324,8 @@ def injection_sweep(workers, rows, free, sparse_rows=()):
         met_rows.append(fill_row(THETA_PS, thetas, own, run["period"] * 1e12))
         measured.append(sorted(thetas))
         ring_mhz.append(1e-6 / run["period"])
-        log(f"injection: {target:.0f} MHz row (band {band}, {vctrl:.4f} V): the reference edge alone moves later "
-            f"edges by {floor * 1e12:+.2f} ps through the supply; c(theta) "
+        log(f"injection: {target:.0f} MHz row (band {band}, {vctrl:.4f} V): the replica run moves later edges by "
+            f"{floor * 1e12:+.2f} ps, through the supply and the restart; c(theta) "
             + ", ".join(f"{theta:.0f}:{value:.2f}" for theta, value in sorted(zip(thetas, values))))
         log(f"injection: {target:.0f} MHz row: the met fall's own advance "
             + ", ".join(f"{theta:.0f}:{value:.2f}" for theta, value in sorted(zip(thetas, own))))

@@ -36,7 +36,8 @@ c(θ) kick runs
 
 The model bench measures two c(θ) rows, at 500 and 1000 MHz, with one kick run for each point of
 the row. At tt these runs took 13.2 of the bench's 24.8 CPU minutes (``signoff sim`` of the model
-bench on the landed tree). Three ways to cut them were weighed on those runs.
+bench on the landed tree). The first four levers below were weighed on those runs, and the last
+two were run on the clean-clone CI's decks of fb15424.
 
 .. list-table::
    :header-rows: 1
@@ -63,11 +64,73 @@ bench on the landed tree). Three ways to cut them were weighed on those runs.
      - c(θ) by -0.07 ps at -20 ps and -0.15 ps at -100 ps at tt, because the kicked ring still
        moves over the later edges
      - No
+   * - Replica and kick runs of each row restarted 50 ps before the row's first reference edge,
+       from every node voltage of the free-running run at that moment
+     - c(θ) by at most 0.084 ps (1000 MHz row at -340 ps, tt) and by 0.026 ps elsewhere, against
+       k × 1 ps of 0.11 to 0.22 ps; model_drift_ps by -0.010 to -0.024 ps
+     - Yes
+   * - 500 MHz row (its free-running, replica and kick runs) at a 5 ps step in place of 2.5 ps
+     - c(θ) by +0.173 ps at -440 ps and +0.166 ps at -230 ps at tt, against the row's own
+       k × 1 ps of 0.146 ps
+     - No
 
 With the sparse 500 MHz row the model bench at tt took 19.0 CPU minutes against 22.7 for the landed
 tree, both run side by side on one host (``signoff sim`` of the model bench at tt, extracted ring),
 and printed the same figures to six digits but for preset_vctrl_v (1 µV) and model_drift_ps
 (0.001 ps). The model bench runs 32 kick and replica runs in place of 44.
+
+Every kick and replica run repeats the row's free-running run up to its reference edge, which comes
+3.3 to 3.9 ns into a run of about 12 ns at 1000 MHz and 20 ns at 500 MHz. A copy of the free-running
+run now stops 50 ps before the row's first reference edge and writes every node voltage there
+(1115 nodes at tt, the body nodes of the kit's transistors included), and each replica and kick run
+of the row starts from them through its ``.ic`` card. The restart moves the ring's phase by 0.03 to
+0.11 ps, the same in every run of the row to within 2 fs, so the replica run removes it when it is
+subtracted. What is left is a pulse that meets the ring that much away from its free-running
+timing, which shows where c(θ) is steepest. A restart with ``uic``, which skips the operating point
+of the ``.ic`` card, put the ring's edges 9 to 360 ps off, so it is not used.
+
+The restart was run on the decks of the clean-clone CI of fb15424 (extracted ring), and the model
+on that CI's parameter sets with the two rows replaced. The table gives the largest change of each
+row and the time steps of the replica and kick runs, the copies that stop at the restart included.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 1000 MHz row (ps)
+     - 500 MHz row (ps)
+     - k × 1 ps, 1000 / 500 MHz
+     - Time steps
+   * - tt
+     - +0.084 at -340 ps
+     - +0.011 at -700 ps
+     - 0.219 / 0.146
+     - 147 359 against 189 605
+   * - slow
+     - +0.023 at -340 ps
+     - +0.010 at -700 ps
+     - 0.143 / 0.113
+     - 149 104 against 189 481
+   * - fast
+     - +0.026 at -340 ps
+     - +0.004 at -700 ps
+     - 0.214 / 0.151
+     - 145 954 against 189 622
+
+Every lock time, bandwidth, peaking and preset band and trim of the model came out the same at
+each corner. Of the other printed figures, inj_k moved by 0.00003 at most, inj_range_ps by 0.015 ps,
+model_drift_ps by -0.024, -0.010 and -0.010 ps at tt, slow and fast, align_theta_ps by 0.001 ps and
+preset_vctrl_v by 1 µV.
+
+Run side by side with the unchanged tree on one host (``SLITX_WORKERS=1 signoff sim`` of the model
+bench at tt, extracted ring), the bench took 21.5 CPU minutes against 22.9, and its replica and
+kick runs 8.9 against 10.5. Each run keeps its fixed cost for the deck and the operating point, so
+the CPU fell by less than the time steps. Every row of the bench came out the same but jitter,
+3.0274 against 3.0266 ps, and jitter_gain, 2.1443 against 2.1467 dB.
+
+The 500 MHz row at a 5 ps step halves that row's time steps (46 055 against 91 897 at tt) and left
+every model figure but model_drift_ps (+0.0002 ps) unchanged, but it moves the row by more than its
+own k × 1 ps, so it was not taken.
 
 Lock run length
 ---------------

@@ -136,6 +136,13 @@ period. Where the row is nearly straight some points are left out and filled by 
 and ``injection.measured_theta_ps`` lists the points that were run. On the full rows of the three
 corners the interpolation lies within 1.0 ps of the measured value.
 
+Each point's run differs from the row's free-running run only after its reference edge, so the
+runs of a row start 50 ps before the row's first reference edge, from every node voltage of the
+free-running run at that moment, and take the free-running run's edges before it. The restart
+moves the ring's phase by about 0.1 ps, the same in every run of the row. The run with the
+reference edge and the injector off carries the same shift and is subtracted from each point, as
+it is for the reference edge's own effect through the supply.
+
 The same runs give ``injection.met_ps``, how far the pulse moves the fall that it meets. A pulse
 ahead of that fall moves it far less than it moves the later falls, as the 1000 MHz rows of the
 convergence study's block measurements at trtol 1 with 2.5 ps steps show (schematic):

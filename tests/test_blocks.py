@@ -336,6 +336,92 @@ def test_kick_stop_rejects_garbled_edges():
         blocks.kick_stop(np.arange(5) * NS, 2 * NS, -NS, 10 * NS)
 
 
+# Restart of the kick runs
+
+RAW = """Title: * free1000
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 5
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(p1)\tvoltage
+\t2\tv(vdd)\tvoltage
+\t3\tv(xring.m.xm1.msky130_fd_pr__nfet_01v8#body)\tvoltage
+\t4\ti(vmeter)\tcurrent
+Values:
+ 0\t3.4100e-09
+\t0.25
+\t1.8
+\t-0.001
+\t0.0009
+ 1\t3.4125e-09
+\t0.75
+\t1.8
+\t-0.002
+\t0.0008
+"""
+
+
+def test_restart_moment_lies_on_the_step_grid_before_the_first_edge():
+    moment = blocks.restart_moment([3.90 * NS, 3.4626 * NS, 4.32 * NS], lead=50 * PS, step=2.5 * PS)
+    assert moment == pytest.approx(3.4125 * NS)
+    assert blocks.restart_moment([3.4626 * NS], lead=0.0, step=2.5 * PS) == pytest.approx(3.4625 * NS)
+    assert blocks.restart_moment([4.0 * NS, 3.0 * NS], lead=0.0, step=1 * NS) == pytest.approx(3.0 * NS)
+
+
+@pytest.mark.parametrize("edges", [[], [float("nan")], [20 * PS]])
+def test_restart_moment_rejects_missing_or_too_early_edges(edges):
+    with pytest.raises(blocks.BlockError):
+        blocks.restart_moment(edges, lead=50 * PS, step=2.5 * PS)
+
+
+def test_read_state_takes_the_point_at_the_moment_and_leaves_out_held_nodes(tmp_path):
+    path = tmp_path / "state.raw"
+    path.write_text(RAW)
+    nodes = blocks.read_state(path, 3.4125 * NS)
+    assert nodes == {"p1": 0.75, "xring.m.xm1.msky130_fd_pr__nfet_01v8#body": -0.002}
+    assert blocks.read_state(path, 3.41 * NS)["p1"] == 0.25
+
+
+def test_read_state_rejects_a_missing_moment_or_a_garbled_file(tmp_path):
+    path = tmp_path / "state.raw"
+    with pytest.raises(blocks.BlockError):
+        blocks.read_state(path, 3.4125 * NS)
+    path.write_text(RAW)
+    with pytest.raises(blocks.BlockError):
+        blocks.read_state(path, 3.5 * NS)
+    path.write_text(RAW.replace("\t-0.002\n", ""))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_state(path, 3.4125 * NS)
+    path.write_text(RAW.replace("Values:", "Data:"))
+    with pytest.raises(blocks.BlockError):
+        blocks.read_state(path, 3.4125 * NS)
+
+
+def test_restart_circuit_replaces_the_one_ic_card():
+    nodes = {f"n{index}": index / 10 for index in range(8)}
+    circuit = "vsupply vdd 0 1.8\n.ic v(p1)=0 v(p2)=0.9\nxring vdd 0 p1 slitx_ring\n"
+    text = blocks.restart_circuit(circuit, nodes)
+    lines = text.splitlines()
+    assert lines[0] == "vsupply vdd 0 1.8" and lines[-1] == "xring vdd 0 p1 slitx_ring"
+    assert lines[1] == ".ic v(n0)=0 v(n1)=0.1 v(n2)=0.2 v(n3)=0.3 v(n4)=0.4 v(n5)=0.5"
+    assert lines[2] == "+ v(n6)=0.6 v(n7)=0.7"
+    assert "v(p2)" not in text
+    with pytest.raises(blocks.BlockError):
+        blocks.restart_circuit("vsupply vdd 0 1.8\n", nodes)
+    with pytest.raises(blocks.BlockError):
+        blocks.restart_circuit(circuit + ".ic v(p3)=0\n", nodes)
+
+
+def test_restarted_run_needs_a_level_and_edges_after_the_restart():
+    restart = {"moment": 3 * NS, "nodes": {"p1": 0.0}, "falls": np.array([1.0, 2.0]) * NS}
+    with pytest.raises(blocks.BlockError):
+        blocks.injection_run("kick", 0, 0.93, 1000.0, 12 * NS, [4 * NS], True, None, None, restart)
+    with pytest.raises(blocks.BlockError):
+        blocks.injection_run("kick", 0, 0.93, 1000.0, 12 * NS, [2.9 * NS], True, 0.46, None, restart)
+
+
 # Window edges of the band curves
 
 def seed_and_band():
