@@ -756,7 +756,7 @@ def restart_state(name, band, vctrl, run, moment):
         raise BlockError(f"restart at {moment:.4g} s lies outside the free-running run")
     step = INJ_MAX_STEP
     steps = int(round(moment / step))
-    analysis = f"tran {step:.6g} {steps * step:.12g} {(steps - 10) * step:.12g} {step:.6g}"
+    analysis = f"tran {step:.6g} {steps * step:.12g} {max(steps - 10, 0) * step:.12g} {step:.6g}"
     simrun.run(name, injection_circuit(band, vctrl, True, [run["probe"]], run["state"]), analysis, INJ_PROBES,
                options=TIMING_OPTIONS, extra_control="set filetype=ascii\nwrite state.raw")
     return {"moment": moment, "nodes": read_state(simrun.workdir(name) / "state.raw", moment), "falls": run["falls"]}

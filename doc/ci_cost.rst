@@ -127,6 +127,10 @@ bench at tt, extracted ring), the bench took 21.5 CPU minutes against 22.9, and 
 kick runs 8.9 against 10.5. Each run keeps its fixed cost for the deck and the operating point, so
 the CPU fell by less than the time steps. Every row of the bench came out the same but jitter,
 3.0274 against 3.0266 ps, and jitter_gain, 2.1443 against 2.1467 dB.
+Run alone at slow and fast with the change (``SLITX_WORKERS=2 signoff sim``), the bench met every
+lock, bandwidth and peaking row, and printed the figures that the model had given on the CI's
+parameter sets with the rows replaced. Its cpu_min of 15.0 and 15.8 came on a less loaded host with
+no unchanged bench beside it, so they do not measure the change.
 
 The 500 MHz row at a 5 ps step halves that row's time steps (46 055 against 91 897 at tt) and left
 every model figure but model_drift_ps (+0.0002 ps) unchanged, but it moves the row by more than its

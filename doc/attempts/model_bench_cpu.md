@@ -48,6 +48,6 @@ Attempt 3 gave the 500 MHz row a 5 ps step, which halves its time steps. The row
 
 ## Where the row stands
 
-The bench now holds attempt 2. On this host it takes 21.5 CPU minutes at tt against its budget of 10, so the row stays unmet. Slow and fast were not timed with the change. Scaled by the kick phase's share of the clean-clone CI of fb15424, they would read about 18 and 20 CPU minutes, but that is an estimate, not a run. The block measurements before the kick runs (bands, pump, PFD, filter, paths, regulator and free-running rings) took 8.8 to 8.9 CPU minutes at tt on their own, and the model with the noise budget about 3.8, so even with no kick runs at all the bench would not meet 10 CPU minutes. Meeting the budget needs a cheaper set of block measurements, or a budget set for the runs that the bench has to make.
+The bench now holds attempt 2. On this host it takes 21.5 CPU minutes at tt against its budget of 10, so the row stays unmet. The bench with the change was also run alone at slow and fast (`SLITX_WORKERS=2 signoff sim`, extracted ring), with no unchanged bench beside it. Every lock, bandwidth and peaking row was met, and every figure came out as the model on the CI's parameter sets with the rows replaced had given (inj_k 0.14243 and 0.21341, model_drift_ps 6.634 and 10.237 ps). It printed cpu_min 15.0 and 15.8 on a host less loaded than before, so these two figures measure the host as much as the change. The jitter rows are read at tt alone, and `signoff sim` at slow and fast lists them as not measured and exits 1, as the CI's slow and fast logs of fb15424 print no jitter either. The block measurements before the kick runs (bands, pump, PFD, filter, paths, regulator and free-running rings) took 8.8 to 8.9 CPU minutes at tt on their own, and the model with the noise budget about 3.8, so even with no kick runs at all the bench would not meet 10 CPU minutes. Meeting the budget needs a cheaper set of block measurements, or a budget set for the runs that the bench has to make.
 
 Attempts recorded: 3 of 3.
