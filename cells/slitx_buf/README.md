@@ -38,6 +38,8 @@ The large-signal coupling time constant is about 100 ns at tt. With a 100 MHz sq
 
 The converter input loads the ring with about 10 fF on each node (coupling capacitor in series with the gate of I1, Miller effect included).
 
+The converter needs a ring that swings within a few time constants. On a ring under about 5 MHz, which only the bottom of the control window gives at ss and -40 C, p1 rests at each rail for 60 ns or more, node a drifts back to I1's trip point, b rings about I2's trip point, and divclk switches several times a ring cycle (three on band 1, four on band 7 at 0.6 V). The band search runs at vmid, where the slowest band at that corner runs at about 179 MHz (extracted ring, scratch sweep), so the sequencer never counts those edges, but the oscillator bench does. The converters tried against it are recorded in the attempts on the oscillator bench at slow and cold.
+
 ## Enable and bypass
 
 | en | bypass | out | divclk | Converters |
