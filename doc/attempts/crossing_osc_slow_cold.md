@@ -83,8 +83,21 @@ With the small inverter working as an amplifier (its input on a), a settled at 0
 
 At speed both failed at tt. The trigger, at the width of I1, does not swing b fully at 1.0 GHz into I2's gate (b swung 0.03 to 0.94 V with the amplifier bias, and divclk never switched), and with the fixed bias duty_pct was 20.75 %, duty_divclk_pct 23.39 % and delay_ps 507.4, with power_off_uw 51.2 from the bias inverters. slow, fast and slow and cold were not run. A wider trigger would load a and the ring more, and was not tried.
 
+## Attempt 5: the hold resistor with I1's trip point moved
+
+Because the hold resistor moves the duty with the distance between I1's trip point and the average of b and c, I1's PMOS was resized with the eight-leg resistor in place, in the same scratch copies of the buf bench deck:
+
+| I1 PMOS (um) | duty_pct tt | duty_divclk_pct tt | delay_ps tt | cin_ff tt | duty_pct slow |
+|---|---|---|---|---|---|
+| 2.0 | 41.91 | 44.10 | 393.0 | 13.19 | not run |
+| 2.6 (attempt 3) | 44.63 | 46.84 | 365.4 | 13.65 | 57.58 |
+| 3.4 | 47.01 | 49.23 | 342.1 | 14.22 | not run |
+| 4.2 | 48.60 | 50.87 | 327.2 | 14.76 | 61.16 |
+
+At 4.2 um the duty at tt came within 1.4 % of 50 %, but at slow it moved further out, to 61.16 % (duty_divclk_pct 63.63 %, delay_ps 318.1, cin_ff 16.66). The resistor amplifies the corner spread of I1's trip point, so no single size holds the duty at every corner, and the change was not kept. fast and slow and cold were not run for these sizes, nor the osc bench.
+
 ## Result
 
-The bench fix of attempt 1 is adopted. No converter change is adopted. Every converter that held its level over the slow ring's flat parts moved the delay, the duty or the power at 1.0 GHz by far more than the loop and duty rows allow: the Schmitt I2 by 87 to 213 ps of delay, the hold resistor by 3.8 to 7.6 % of duty, the first-stage trigger by failing at speed. The row is still unmet for the drawn converter, whose best figure is still the bench's band 0 reading of 5.74 MHz at 0.6 V with the range and overlap rows not printed. With the hold resistor of attempt 3 the bench met all three rows at this crossing (1.81 MHz, 1845.03 MHz, overlaps of 21966 % or more), which shows that a converter that holds its level without moving the duty would close the row. Such a converter has to leave the duty feedback around I1 as it is at speed, which neither a fixed resistor nor a trigger did here. A hold resistor with I1's trip point set nearer half of vdd is the nearest untried step, but the spread over corners (44.6 % at tt against 57.6 % at slow) suggests that sizing alone will not keep 50 ± 4 % under mismatch, and it would need the duty bench at every corner.
+The bench fix of attempt 1 is adopted. No converter change is adopted. Every converter that held its level over the slow ring's flat parts moved the delay, the duty or the power at 1.0 GHz by far more than the loop and duty rows allow: the Schmitt I2 by 87 to 213 ps of delay, the hold resistor by up to 7.6 % of duty as drawn and up to 11.2 % with I1 resized, the first-stage trigger by failing at speed. The row is still unmet for the drawn converter, whose best figure is still the bench's band 0 reading of 5.74 MHz at 0.6 V with the range and overlap rows not printed. With the hold resistor of attempt 3 the bench met all three rows at this crossing (1.81 MHz, 1845.03 MHz, overlaps of 21966 % or more), which shows that a converter that holds its level without moving the duty would close the row. Such a converter has to leave the duty feedback around I1 as it is at speed, which neither a fixed resistor nor a trigger did here. Moving I1's trip point (attempt 5) brought tt to 48.6 % but took slow to 61.2 %, so a hold path that does not act on the duty at speed is still needed.
 
-Attempts recorded: 4 of 3.
+Attempts recorded: 5 of 3.

@@ -14,4 +14,4 @@ Two scratch runs with the bench's own functions and the slow_cold header gave 25
 
 The bench now sizes a run that held too few cycles from the period that p1 showed in it, and makes up to five runs. At this crossing it then read band 0 at 0.6 V at 5.74 MHz from a 5.59 us run.
 
-It stopped at band 1 at 0.6 V, where divclk gave 13.62 MHz against 4.54 MHz on p1. The converter of slitx_buf switches divclk three times in each cycle of a ring this slow, during the flat parts of p1 at each rail (60 ns and longer), because its AC-coupled input drifts back to the trip point through the feedback resistor. Bands 2 and 3 at 0.6 V did the same. The case stays open for the converter (attempt record "Oscillator bench at slow and cold"). Three converters that hold their level were tried in netlist copies: a Schmitt trigger in place of I2, a resistor from c back to a, and a Schmitt trigger in the first stage. Each gave one divclk edge a ring cycle on bands 1 and 7 at 0.6 V in scratch runs of the bench's deck, and with the resistor the bench itself met the range and overlap rows at this crossing (1.81 to 1845.03 MHz). Each moved the delay, the duty or the power at 1.0 GHz far outside what the loop and duty rows allow, so none was kept.
+It stopped at band 1 at 0.6 V, where divclk gave 13.62 MHz against 4.54 MHz on p1. The converter of slitx_buf switches divclk three times in each cycle of a ring this slow, during the flat parts of p1 at each rail (60 ns and longer), because its AC-coupled input drifts back to the trip point through the feedback resistor. Bands 2 and 3 at 0.6 V did the same. The case stays open for the converter (attempt record "Oscillator bench at slow and cold"). Three converters that hold their level were tried in netlist copies: a Schmitt trigger in place of I2, a resistor from c back to a (also with I1 resized), and a Schmitt trigger in the first stage. Each gave one divclk edge a ring cycle on bands 1 and 7 at 0.6 V in scratch runs of the bench's deck, and with the resistor the bench itself met the range and overlap rows at this crossing (1.81 to 1845.03 MHz). Each moved the delay, the duty or the power at 1.0 GHz far outside what the loop and duty rows allow, so none was kept.
