@@ -107,14 +107,17 @@ def band_curve(params, band):
     return xs, [float(f) for f in params["band"]["freq_mhz"][band]], [float(i) for i in params["band"]["ring_ma"][band]]
 
 
-def correction_row(params, ring_mhz):
-    """c(theta) in ps at one ring frequency, interpolated between the measured rows and held at the ends."""
-    rows = np.asarray(params["injection"]["correction_ps"], dtype=float)
+def correction_row(params, ring_mhz, key="correction_ps"):
+    """c(theta) in ps at one ring frequency, or with key met_ps the met fall's own advance,
+    interpolated between the measured rows and held at the ends."""
+    if key not in params["injection"]:
+        raise BenchError(f"the parameter set has no injection.{key}")
+    rows = np.asarray(params["injection"][key], dtype=float)
     freqs = np.asarray(params["injection"]["ring_mhz"], dtype=float)
     if rows.ndim != 2 or rows.shape[0] != freqs.size:
-        raise BenchError("injection.correction_ps does not match injection.ring_mhz")
+        raise BenchError(f"injection.{key} does not match injection.ring_mhz")
     if not np.all(np.isfinite(rows)):
-        raise BenchError("injection.correction_ps holds values that are not finite")
+        raise BenchError(f"injection.{key} holds values that are not finite")
     return np.array([np.interp(ring_mhz, freqs, rows[:, column]) for column in range(rows.shape[1])])
 
 
@@ -265,6 +268,7 @@ def settle_circuit(params, state, tstop, first_edge=SETTLE_FIRST_EDGE, error=SET
     xs, freqs, currents = band_curve(params, band)
     theta_axis = np.asarray(params["injection"]["theta_ps"], dtype=float)
     row = correction_row(params, N * FREF / 1e6)
+    met = correction_row(params, N * FREF / 1e6, "met_ps")
     _, centre = injection_strength(theta_axis, row)
     ring_ps = 1e12 / (N * FREF)
     paths = params["paths"]
@@ -281,7 +285,7 @@ def settle_circuit(params, state, tstop, first_edge=SETTLE_FIRST_EDGE, error=SET
 
     target = N * FREF / 1e6
     fring = f"({target:.6g} + v(dfring))"
-    dphase = f"(({N * FREF:.6g} * (time - {delay_div:.6e}) + v(excess) - {select}) / {N})"
+    dphase = f"(({N * FREF:.6g} * (time - {delay_div:.6e}) + v(excess) - v(pending) - {select}) / {N})"
     body = f"""
 .include {simrun.ROOT}/bench/clkdrv.spice
 vsupply vdd 0 {vdd}
@@ -328,9 +332,33 @@ cphase excess 0 1p
 * solver whenever a pulse arrived on that edge.
 btheta theta 0 v = 1e6 / {fring} * ({N * FREF:.6g} * time + v(excess) - floor({N * FREF:.6g} * time + v(excess) - {centre - ring_ps / 2:.4f} * {fring} / 1e6))
 
-* Each rising pulse edge moves every later ring edge earlier by c(theta)
+* Pulse timing against the free-running falls, as the kick runs read it
+* The excess phase is held from before each pulse edge, because the edge's own advance would move
+* theta within the edge. It is tracked with its known slope, so it follows without lag.
+bheld 0 excess_held i = 1p * (v(excess) + 0.5n * v(dfring) * 1e6 - v(excess_held)) / 0.5n * 0.5 * (1 - tanh((v(pulse) - {vdd / 4:.4f}) / {vdd / 40:.4f}))
+cheld excess_held 0 1p
+bfree theta_free 0 v = v(theta) - (v(excess) - v(excess_held)) * 1e6 / {fring}
+
+* Injection window, held high from its rise until the pulse has fallen
 bwindow window 0 v = 0.5 * (1 + tanh((v(pulse) - {vdd / 2:.4f}) / {WINDOW_WIDTH * vdd:.4f}))
-binj 0 excess i = 1p * 1e-12 * pwl(v(theta), {pwl_pairs(theta_axis, row)}) * {fring} * 1e6 * max(ddt(v(window)), 0)
+bkept 0 kept i = 1p * (max(v(window) - v(kept), 0) / 2p - v(kept) / 0.5n * 0.5 * (1 - tanh((v(pulse) - {vdd / 8:.4f}) / {vdd / 90:.4f})))
+ckept kept 0 1p
+brise rise 0 v = max(v(window), min(v(kept), 1))
+bhigh high 0 v = 0.5 * (1 + tanh((v(pulse) - {vdd / 4:.4f}) / {vdd / 40:.4f}))
+
+* Each rising pulse edge moves every later ring edge earlier by c(theta)
+* The window's slope is taken as a capacitor's current and not clipped, so the advance sums to
+* c(theta) at any time step; a clipped ddt() gave 16 % more at 1 ps steps and a tenth at 20 ps.
+cslope rise rise_sense 1p
+vslope rise_sense 0 0
+binj 0 excess i = 1e-12 * pwl(v(theta_free), {pwl_pairs(theta_axis, row)}) * {fring} * 1e6 * i(vslope) * v(high)
+
+* A fall still to come (theta below zero) moves only by its own measured advance, at most to the
+* pulse, so the rest of the advance waits in node pending, which the divider's phase leaves out
+* until div is high. Without it the divider would retime the met fall as moved by c(theta).
+bown own 0 v = 0.5 * (1 - tanh(v(theta_free))) * min(pwl(v(theta_free), {pwl_pairs(theta_axis, met)}), -v(theta_free))
+bpending 0 pending i = 1e-12 * (pwl(v(theta_free), {pwl_pairs(theta_axis, row)}) - v(own)) * {fring} * 1e6 * i(vslope) * v(high) - 1p * v(pending) / 0.5n * 0.5 * (1 + tanh((v(div) - {0.8 * vdd:.4f}) / {0.05 * vdd:.4f}))
+cpending pending 0 1p
 
 * Behavioural divider on every {N}th fall of p1, with the converter and flop delay, through a real driver
 * Its edges are tanh-shaped, because corners of a B source's waveform set no time step and blur the edge timing.
@@ -340,12 +368,13 @@ xdivdrv vdrv 0 divsrc div clkdrv
 cw_div div 0 30f
 
 .ic v(vctrl)={vctrl:.6f} v(c1b)={vctrl - vc1:.6f} v(vring)={vctrl:.6f} v(offset)=0 v(excess)={excess:.6f}
++ v(excess_held)={excess:.6f} v(pending)=0 v(kept)=0
 """
     return body, {"theta0_ps": theta0 * 1e12, "excess0": excess, "select": select}
 
 
 SETTLE_PROBES = ["v(ref)", "v(refd)", "v(div)", "v(pulse)", "v(vctrl)", "v(vring)", "v(c1b)",
-                 "v(excess)", "v(dfring)", "v(theta)", "v(xinj.vn)", "v(xinj.ca)", "v(xldo.pgate)", "v(xldo.lag)",
+                 "v(excess)", "v(dfring)", "v(theta_free)", "v(pending)", "v(xinj.vn)", "v(xinj.ca)", "v(xldo.pgate)", "v(xldo.lag)",
                  "v(vrep)", "v(xrepldo.pgate)", "v(xrepldo.lag)", "v(xinj.cr1)", "v(xinj.cr2)", "v(xinj.cr3)"]
 
 # The replica converter's coupling node and its feedback resistor's inner nodes, whose end
@@ -593,7 +622,7 @@ def settle_figures(wave, params, state, tstop):
 
     # Timing of every pulse against the ring, and the skew at the PFD
     pulses = measure.crossings(t, wave["v(pulse)"], vdd / 2, "rise")
-    theta = np.interp(pulses, t, wave["v(theta)"])
+    theta = np.interp(pulses, t, wave["v(theta_free)"])
     refd, skews = measure.pair_edges(measure.crossings(t, wave["v(refd)"], vdd / 2, "rise"),
                                      measure.crossings(t, wave["v(div)"], vdd / 2, "rise"))
     ref_pulse = pulses[-TAIL:] - ref[np.searchsorted(ref, pulses[-TAIL:]) - 1]

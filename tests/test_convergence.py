@@ -37,7 +37,8 @@ def loop_params():
     return {
         "band": {"vctrl_v": [0.8, 1.0, 1.2], "freq_mhz": [[800.0, 1000.0, 1200.0]] * 8,
                  "ring_ma": [[0.4, 0.5, 0.7]] * 8},
-        "injection": {"theta_ps": theta, "ring_mhz": [1000.0], "correction_ps": [row]},
+        "injection": {"theta_ps": theta, "ring_mhz": [1000.0], "correction_ps": [row],
+                      "met_ps": [[0.25 * value if t < 0 else 0.0 for t, value in zip(theta, row)]]},
         "paths": {"ref_to_pulse_ps": [300.0 + 22.0 * code for code in range(8)], "ref_to_refd_ps": 800.0,
                   "p1fall_to_div_ps": 450.0},
     }

@@ -21,11 +21,17 @@ def one_sided(theta, k=0.3, onset=40.0, top=30.0):
     return [float(np.clip(-k * (t - onset), 0.0, top)) for t in theta]
 
 
+def met_row(theta, row, share=0.25):
+    """Met fall's own advance: a share of c(theta) ahead of the fall and none after it."""
+    return [share * value if t < 0 else 0.0 for t, value in zip(theta, row)]
+
+
 def params(rows=None):
     theta = list(np.arange(-500.0, 501.0, 20.0))
     rows = rows or {500.0: one_sided(theta, 0.2), 1000.0: one_sided(theta, 0.3)}
     return {
-        "injection": {"theta_ps": theta, "ring_mhz": sorted(rows), "correction_ps": [rows[f] for f in sorted(rows)]},
+        "injection": {"theta_ps": theta, "ring_mhz": sorted(rows), "correction_ps": [rows[f] for f in sorted(rows)],
+                      "met_ps": [met_row(theta, rows[f]) for f in sorted(rows)]},
         "paths": {"ref_to_pulse_ps": [300.0 + 22.0 * code for code in range(8)], "ref_to_refd_ps": 800.0,
                   "p1fall_to_div_ps": 450.0},
     }
@@ -95,6 +101,28 @@ def test_correction_row_rejects_a_missing_row():
     p["injection"]["correction_ps"] = p["injection"]["correction_ps"][:1]
     with pytest.raises(pll.BenchError):
         pll.correction_row(p, 1000.0)
+
+
+def test_met_row_reads_the_met_advance_not_c_theta():
+    print("met row: at 1000 MHz a quarter of c(theta) ahead of the fall and none after it")
+    p = params()
+    theta = np.array(p["injection"]["theta_ps"])
+    met = pll.correction_row(p, 1000.0, "met_ps")
+    row = pll.correction_row(p, 1000.0)
+    assert met[theta < 0] == pytest.approx(0.25 * row[theta < 0])
+    assert np.all(met[theta >= 0] == 0.0)
+
+
+@pytest.mark.parametrize("garble", ["missing", "short"])
+def test_met_row_rejects_a_missing_or_short_row(garble):
+    print(f"met row: a {garble} met_ps fails")
+    p = params()
+    if garble == "missing":
+        del p["injection"]["met_ps"]
+    else:
+        p["injection"]["met_ps"] = p["injection"]["met_ps"][:1]
+    with pytest.raises(pll.BenchError):
+        pll.correction_row(p, 1000.0, "met_ps")
 
 
 # Alignment
@@ -443,7 +471,7 @@ def settle_wave(detuning, tstop=2e-6):
         "v(pulse)": edges_wave(t, ref + 450 * PS, width=110 * PS),
         "v(refd)": edges_wave(t, ref + 850 * PS),
         "v(div)": edges_wave(t, ref + 847 * PS),
-        "v(theta)": constant(20.0),
+        "v(theta_free)": constant(20.0),
         "v(dfring)": detuning(t),
         "v(vctrl)": constant(0.95),
         "v(c1b)": constant(0.001),
@@ -649,6 +677,28 @@ def test_settle_deck_leads_the_divider_by_its_driver():
     assert "(time - 3.000000e-10)" in body
     body, _ = pll.settle_circuit(deck_params(), state, 1e-6)
     assert "(time - 4.500000e-10)" in body
+
+
+def pwl_values(line):
+    """Values of the first pwl() of a deck line."""
+    inner = line.split("pwl(v(", 1)[1].split("), ", 1)[1].split(")", 1)[0]
+    numbers = [float(word) for word in inner.split(",")]
+    return numbers[1::2]
+
+
+def test_settle_deck_moves_the_met_fall_by_its_own_advance():
+    print("settling deck: the ring takes c(theta), the met fall its own advance, and div waits for the rest")
+    state = {"band": 1, "trim": 4, "vctrl_v": 1.0, "vc1_v": 1.0, "skew_ps": -3.0}
+    p = deck_params()
+    body, _ = pll.settle_circuit(p, state, 1e-6)
+    lines = {line.split()[0]: line for line in body.splitlines() if line.strip() and not line.startswith(("*", "+"))}
+    assert pwl_values(lines["binj"]) == pytest.approx(p["injection"]["correction_ps"][1])
+    assert pwl_values(lines["bown"]) == pytest.approx(p["injection"]["met_ps"][1])
+    assert pwl_values(lines["bpending"]) == pytest.approx(p["injection"]["correction_ps"][1])
+    assert "- v(own)" in lines["bpending"]
+    assert "v(excess) - v(pending)" in lines["bdphase"]
+    for name in ("binj", "bown", "bpending"):
+        assert "pwl(v(theta_free)" in lines[name]
 
 
 @pytest.mark.parametrize("error_ps", [50.0, -50.0])
