@@ -36,6 +36,7 @@ CORE_POINTS = (0.85, 0.95, 1.05)
 SEED_BAND = 7
 SEED_SETTLE = 40e-9
 BAND_SETTLE = 6e-9
+TIMING_SETTLE = 20e-9
 BAND_CYCLES = 16
 BAND_WINDOW = 25e-9
 STEPS_PER_CYCLE = 48
@@ -51,7 +52,7 @@ TIMING_OPTIONS = "trtol=1"
 BAND_MAX_STEP = 2.5e-12
 
 # Band frequency against tt, for run lengths and time steps only
-CORNER_SPEED = {"tt": 1.0, "slow": 0.76, "fast": 1.39}
+CORNER_SPEED = osc.CORNER_SPEED
 
 # Injection: one reference edge per run, read against a run with the reference held low
 INJ_TRIM = 4
@@ -539,17 +540,24 @@ def guess_mhz(band, vctrl):
 # Band curves
 
 BAND_PROBES = ["v(p1)", "v(vring)", "i(vmeter)"]
-SEED_PROBES = BAND_PROBES + [f"v({node})" for node in LDO_NODES[:-1]]
+SEED_PROBES = BAND_PROBES + [f"v({node})" for node in LDO_NODES[:-1]] + ["v(xbuf.a1)"]
+
+
+def regulator_state(preset):
+    """The regulator nodes of a band run's preset, for the runs that preset only the regulator."""
+    return {node: preset[node] for node in LDO_NODES}
 
 
 def band_run(band, vctrl, state=None, timing=False):
-    """Frequency and ring current of one band at one control voltage, and the regulator's state.
+    """Frequency and ring current of one band at one control voltage, and the preset for later runs.
 
-    Without a preset state the run waits for the regulator to settle under the load. A timing run
-    takes the step control of the runs that feed edge timing; the others need only pick a band.
+    Without a preset state the run waits for the regulator to settle under the load, and its preset
+    holds the regulator's state and the converter inputs' start. A timing run takes the step control
+    of the runs that feed edge timing, and waits until the regulator has taken up the band's own
+    current, which differs from the seed band's by up to 0.6 %; the others need only pick a band.
     """
     guess = guess_mhz(band, vctrl) * 1e6
-    settle = max(BAND_SETTLE, 2 / guess) if state else SEED_SETTLE
+    settle = max(TIMING_SETTLE if timing else BAND_SETTLE, 2 / guess) if state else SEED_SETTLE
     probes = BAND_PROBES if state else SEED_PROBES
     cycles = window_cycles(guess)
     step = 1.0 / (guess * STEPS_PER_CYCLE)
@@ -578,7 +586,10 @@ def band_run(band, vctrl, state=None, timing=False):
         log(f"band {band} at {vctrl:.3f} V: {freq:.2f} MHz, {current:.4f} mA, period change {change:+.3f} %, "
             f"vring change {supply_change:+.3f} mV{note}")
         t = wave["time"]
-        held = {node: window_mean(t, wave[f"v({node})"], settle, t[-1]) for node in LDO_NODES} if not state else state
+        if state:
+            return freq, current, state
+        held = {node: window_mean(t, wave[f"v({node})"], settle, t[-1]) for node in LDO_NODES}
+        held.update(osc.converter_preset(float(wave["v(xbuf.a1)"][0]), held["vring"], vctrl))
         return freq, current, held
     raise BlockError(f"band {band} at {vctrl:.3f} V: too few cycles by {tstop:.3g} s")
 
@@ -1259,11 +1270,12 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES, sparse_ro
         lpf = pool.submit(filter_run)
         pumps = {code: pool.submit(pump_run, code) for code in pump_codes}
         held = pool.submit(held_pump_run, max(pump_codes))
-        states = {vctrl: seed.result()[2] for vctrl, seed in zip(VCTRL_POINTS, seeds)}
+        presets = {vctrl: seed.result()[2] for vctrl, seed in zip(VCTRL_POINTS, seeds)}
+        states = {vctrl: regulator_state(preset) for vctrl, preset in presets.items()}
         curves = {(SEED_BAND, vctrl): seed.result()[:2] for vctrl, seed in zip(VCTRL_POINTS, seeds)}
         points = sorted(((band, vctrl) for band in range(BANDS) for vctrl in CORE_POINTS if band != SEED_BAND),
                         key=lambda point: -guess_mhz(*point))
-        core = [pool.submit(band_run, *point, states[point[1]]) for point in points]
+        core = [pool.submit(band_run, *point, presets[point[1]]) for point in points]
         curves.update((point, future.result()[:2]) for point, future in zip(points, core))
 
         # Window edges of the bands that the model's band search picks at the pump's vmid
@@ -1272,14 +1284,14 @@ def measure_all(workers, rows_mhz=INJ_ROWS_MHZ, pump_codes=PUMP_CODES, sparse_ro
         freq, _, _ = fill_edges(VCTRL_POINTS, curves)
         lock_bands = sorted({lock_point(VCTRL_POINTS, freq, target, vmid)[0] for target in rows_mhz} - {SEED_BAND})
         edges = [(band, vctrl) for band in lock_bands for vctrl in VCTRL_POINTS if (band, vctrl) not in curves]
-        edge_runs = [pool.submit(band_run, *point, states[point[1]]) for point in edges]
+        edge_runs = [pool.submit(band_run, *point, presets[point[1]]) for point in edges]
         curves.update((point, future.result()[:2]) for point, future in zip(edges, edge_runs))
         threshold, lpf, held = lead.result(), lpf.result(), held.result()
         # The points of each lock band that bracket its lock point again at the timing control
         freq, _, _ = fill_edges(VCTRL_POINTS, curves)
         timing = sorted({point for target in rows_mhz for point in bracketing_points(VCTRL_POINTS, freq, target)})
         lock_bands = sorted({band for band, _ in timing})
-        timing_runs = [pool.submit(band_run, *point, states[point[1]], True) for point in timing]
+        timing_runs = [pool.submit(band_run, *point, presets[point[1]], True) for point in timing]
         curves.update((point, future.result()[:2]) for point, future in zip(timing, timing_runs))
     freq, ring, filled = fill_edges(VCTRL_POINTS, curves)
     log("blocks: measured again at the timing control: " + ", ".join(f"band {band} at {vctrl:g} V" for band, vctrl in timing))

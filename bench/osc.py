@@ -22,13 +22,39 @@ SETTLE = 30e-9
 AGREEMENT = 0.01
 RUNS = 5
 
+# Band 7 runs first at each control voltage from the operating point, and the other bands start
+# from its regulator state and converter inputs, so they need only a short settle. The regulator
+# still takes up the band's own current, up to 1.5 % away from band 7's, within about 10 ns.
+SEED_BAND = 7
+PRESET_SETTLE = 10e-9
+REGULATOR_NODES = ("xldo.pgate", "xldo.lag", "vring")
+
+# Converter inputs of the buffer
+# Each input is AC-coupled to its ring node and settles through its feedback resistor with a time
+# constant of 30 to 45 ns, and while it settles the ring's period moves by up to 0.05 %. A preset
+# input starts where the ring's first swing leaves it at its own trip point: the trip point less the
+# coupled share of the ring node's step from its start level to its mean. Both shares were read from
+# scratch band runs at tt and slow (extracted ring).
+CONVERTER_INPUTS = {"p1": "xbuf.a1", "p2": "xbuf.a2", "p3": "xbuf.a3"}
+CONVERTER_COUPLING = 0.87
+RING_NODE_MEAN = 0.49
+
 # Band 0 at tt by control voltage (MHz) and the period step of one band, for run lengths only
 # The time step allows for a fast corner half again above the guess
 BAND0_GUESS = {0.6: 130.0, 0.95: 1450.0, 1.3: 2700.0}
 PERIOD_STEP = 0.45
 STEPS_PER_CYCLE = 50
 
+# Band frequency against tt, for run lengths only
+CORNER_SPEED = {"tt": 1.0, "slow": 0.76, "fast": 1.39}
+
+# At the bottom of the window a step of a 50th of the guessed period leaves the reading about
+# 0.05 % from its converged value and rejects a fifth of the time points; twice as many steps cost
+# less and read closer.
+LOW_STEPS_PER_CYCLE = 100
+
 PROBES = ["v(divclk)", "v(p1)", "v(vring)"]
+SEED_PROBES = PROBES + ["v(xldo.pgate)", "v(xldo.lag)", "v(xbuf.a1)"]
 
 
 class OscError(RuntimeError):
@@ -37,6 +63,23 @@ class OscError(RuntimeError):
 
 def supply():
     return float(os.environ.get("SIGNOFF_VDD", "1.8"))
+
+
+def speed():
+    return CORNER_SPEED.get(os.environ.get("SIGNOFF_CORNER", "tt"), 1.0)
+
+
+def ring_start(vctrl):
+    """Ring node voltages at the start of a run."""
+    return {"p1": 0.0, "p2": vctrl, "p3": 0.0}
+
+
+def converter_preset(trip, vring, vctrl):
+    """Start of each converter input that puts its mean at its trip point once the ring swings."""
+    if not (math.isfinite(trip) and math.isfinite(vring) and 0 < trip < 2 * vring):
+        raise OscError(f"converter trip point {trip} V and vring {vring} V do not make a preset")
+    return {node: trip + CONVERTER_COUPLING * (ring_start(vctrl)[ring] - RING_NODE_MEAN * vring)
+            for ring, node in CONVERTER_INPUTS.items()}
 
 
 def guess_mhz(band, vctrl):
@@ -51,9 +94,13 @@ def guess_mhz(band, vctrl):
     raise OscError(f"vctrl {vctrl} is outside the guess table")
 
 
-def circuit(band, vctrl):
-    """Bias, regulator, ring and buffer with the band tied and vctrl driven."""
+def circuit(band, vctrl, preset=None):
+    """Bias, regulator, ring and buffer with the band tied and vctrl driven.
+
+    preset holds start voltages of the regulator and converter nodes; without it vring starts at vctrl.
+    """
     bits = " ".join("hi" if (band >> bit) & 1 else "0" for bit in (2, 1, 0))
+    start = " ".join(f"v({node})={value:.5f}" for node, value in preset.items()) if preset else f"v(vring)={vctrl:.4f}"
     return f"""
 vsupply vdd 0 {{vdd}}
 vlogic hi 0 {{vdd}}
@@ -76,16 +123,16 @@ cw_divclk divclk 0 7.5f
 * 100 fF output load
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
-.ic v(vring)={vctrl:.4f} v(p1)=0 v(p2)={vctrl:.4f} v(p3)=0
+.ic {start} v(p1)=0 v(p2)={vctrl:.4f} v(p3)=0
 """
 
 
-def deck(header, netlist, band, vctrl, tstop, step):
+def deck(header, netlist, band, vctrl, tstop, step, preset=None, probes=PROBES):
     return "\n".join([
         f"* osc band {band} vctrl {vctrl:.3f}",
         f".include {header}",
         f".include {netlist}",
-        circuit(band, vctrl).strip(),
+        circuit(band, vctrl, preset).strip(),
         ".options method=trap",
         ".control",
         "set num_threads=1",
@@ -93,33 +140,38 @@ def deck(header, netlist, band, vctrl, tstop, step):
         "set wr_vecnames",
         "option numdgt=12",
         f"tran {step:.4g} {tstop:.6g} 0 {step:.4g}",
-        "wrdata out.dat " + " ".join(PROBES),
+        "wrdata out.dat " + " ".join(probes),
         ".endc",
         ".end",
         "",
     ])
 
 
-def run_length(mhz):
+def run_length(mhz, settle=SETTLE):
     """Simulated time that holds the read cycles twice over after settling, at mhz."""
-    return SETTLE + 2.0 * (CYCLES + 4) / (mhz * 1e6)
+    return settle + 2.0 * (CYCLES + 4) / (mhz * 1e6)
 
 
-def longer_run(tstop, period):
+def longer_run(tstop, period, settle=SETTLE):
     """Next run length after a run that held too few cycles: doubled, or longer for a slow ring."""
     if period is None:
         return 2.0 * tstop
     if not (period > 0 and math.isfinite(period)):
         raise OscError(f"period {period} is not a positive number")
-    return max(2.0 * tstop, run_length(1e-6 / period))
+    return max(2.0 * tstop, run_length(1e-6 / period, settle))
 
 
-def simulate(header, netlist, workdir, band, vctrl, tstop):
+def time_step(band, vctrl):
+    steps = LOW_STEPS_PER_CYCLE if vctrl <= VCTRL_LOW else STEPS_PER_CYCLE
+    return 1.0 / (1.5 * guess_mhz(band, vctrl) * 1e6) / steps
+
+
+def simulate(header, netlist, workdir, band, vctrl, tstop, preset=None, probes=PROBES):
     """Run one deck in workdir and return its waveforms."""
     folder = pathlib.Path(workdir)
     folder.mkdir(parents=True, exist_ok=True)
-    step = 1.0 / (1.5 * guess_mhz(band, vctrl) * 1e6) / STEPS_PER_CYCLE
-    (folder / "osc.sp").write_text(deck(header, netlist, band, vctrl, tstop, step))
+    step = time_step(band, vctrl)
+    (folder / "osc.sp").write_text(deck(header, netlist, band, vctrl, tstop, step, preset, probes))
     (folder / "out.dat").unlink(missing_ok=True)
     result = subprocess.run(["ngspice", "-b", "osc.sp"], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -128,7 +180,7 @@ def simulate(header, netlist, workdir, band, vctrl, tstop):
     if result.returncode != 0 or bad:
         reason = "; ".join(bad[:3]) or f"exit {result.returncode}"
         raise OscError(f"band {band} at {vctrl:.3f} V: ngspice failed in {folder}: {reason}")
-    return simrun.read_wrdata(folder / "out.dat", PROBES)
+    return simrun.read_wrdata(folder / "out.dat", probes)
 
 
 def cycle_frequency(t, v, level, edge, start):
@@ -158,14 +210,16 @@ def rough_period(t, v, start):
     return float(times[-1] - times[0]) / (times.size - 1)
 
 
-def frequency(header, netlist, workdir, band, vctrl):
-    """Ring frequency in MHz for one band and control voltage, read from divclk and checked on p1."""
-    tstop = run_length(guess_mhz(band, vctrl))
+def measure_point(header, netlist, workdir, band, vctrl, preset=None, probes=PROBES):
+    """Ring frequency in MHz for one band and control voltage, read from divclk and checked on p1,
+    the run's waveforms and the start of its reading."""
+    settle = PRESET_SETTLE if preset else SETTLE
+    tstop = run_length(guess_mhz(band, vctrl) * speed(), settle)
     for _ in range(RUNS):
         ran = tstop
-        wave = simulate(header, netlist, workdir, band, vctrl, ran)
+        wave = simulate(header, netlist, workdir, band, vctrl, ran, preset, probes)
         t = wave["time"]
-        start = max(SETTLE, t[-1] / 3)
+        start = max(settle, t[-1] / 3)
         buffered = cycle_frequency(t, wave["v(divclk)"], supply() / 2, "rise", start)
 
         # Cross-check the ring node itself: divclk rises on the falling edge of p1
@@ -178,13 +232,34 @@ def frequency(header, netlist, workdir, band, vctrl):
         # sized from the period that p1 has shown so far, not only doubled. The step stays that of
         # the guess, so a run that the guess sized well is unchanged.
         if buffered is None or ring is None:
-            tstop = longer_run(tstop, rough_period(t, wave["v(p1)"], SETTLE))
+            tstop = longer_run(tstop, rough_period(t, wave["v(p1)"], settle), settle)
             continue
         if abs(ring - buffered) > AGREEMENT * ring:
             raise OscError(f"band {band} at {vctrl:.3f} V: divclk gives {buffered / 1e6:.2f} MHz "
                            f"but p1 gives {ring / 1e6:.2f} MHz")
-        return buffered / 1e6
+        return buffered / 1e6, wave, start
     raise OscError(f"band {band} at {vctrl:.3f} V: fewer than {CYCLES} whole cycles on divclk or p1 by {ran:.3g} s")
+
+
+def frequency(header, netlist, workdir, band, vctrl, preset=None):
+    """Ring frequency in MHz for one band and control voltage."""
+    return measure_point(header, netlist, workdir, band, vctrl, preset)[0]
+
+
+def window_mean(t, v, start):
+    """Time average of v from start to the end of the run."""
+    t, v = np.asarray(t, dtype=float), np.asarray(v, dtype=float)
+    inside = t >= start
+    if np.count_nonzero(inside) < 2 or not np.all(np.isfinite(v[inside])):
+        raise OscError(f"no finite samples after {start:g} s to average")
+    return float(np.sum(0.5 * (v[inside][1:] + v[inside][:-1]) * np.diff(t[inside])) / (t[inside][-1] - t[inside][0]))
+
+
+def seed_preset(wave, start, vctrl):
+    """Regulator state over a seed run's reading and the converter inputs' start, for the other bands."""
+    preset = {node: window_mean(wave["time"], wave[f"v({node})"], start) for node in REGULATOR_NODES}
+    preset.update(converter_preset(float(wave["v(xbuf.a1)"][0]), preset["vring"], vctrl))
+    return preset
 
 
 def overlaps(bottom, top):
@@ -203,17 +278,29 @@ def overlaps(bottom, top):
 
 
 def sweep(header, netlist, base, vctrls, workers=WORKERS):
-    """Frequencies in MHz by (band, vctrl), run in parallel."""
-    jobs = [(band, vctrl) for vctrl in vctrls for band in BANDS]
+    """Frequencies in MHz by (band, vctrl), run in parallel, band 7 first at each vctrl."""
+    def folder(band, vctrl):
+        return pathlib.Path(base) / f"b{band}_mv{round(vctrl * 1000)}"
+
+    def seed(vctrl):
+        freq, wave, start = measure_point(header, netlist, folder(SEED_BAND, vctrl), SEED_BAND, vctrl,
+                                          probes=SEED_PROBES)
+        print(f"band {SEED_BAND} at {vctrl:.3f} V runs at {freq:.1f} MHz", flush=True)
+        return freq, seed_preset(wave, start, vctrl)
 
     def one(job):
         band, vctrl = job
-        freq = frequency(header, netlist, pathlib.Path(base) / f"b{band}_mv{round(vctrl * 1000)}", band, vctrl)
+        freq = frequency(header, netlist, folder(band, vctrl), band, vctrl, presets[vctrl])
         print(f"band {band} at {vctrl:.3f} V runs at {freq:.1f} MHz", flush=True)
         return freq
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        return dict(zip(jobs, pool.map(one, jobs)))
+        seeds = dict(zip(vctrls, pool.map(seed, vctrls)))
+        presets = {vctrl: preset for vctrl, (_, preset) in seeds.items()}
+        jobs = [(band, vctrl) for vctrl in vctrls for band in BANDS if band != SEED_BAND]
+        result = dict(zip(jobs, pool.map(one, jobs)))
+    result.update(((SEED_BAND, vctrl), freq) for vctrl, (freq, _) in seeds.items())
+    return result
 
 
 def main():

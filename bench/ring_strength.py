@@ -63,7 +63,8 @@ def main():
         tag = f"b{band}_mv{round(vctrl * 1000)}"
         print(f"ring_mhz_{tag} = {freq:.6g}")
         print(f"ring_ma_{tag} = {current:.6g}")
-    target, _, state = points[CURRENT_RUNS.index((BAND, VCTRL))]
+    target, _, preset = points[CURRENT_RUNS.index((BAND, VCTRL))]
+    state = blocks.regulator_state(preset)
 
     # Time the pulse on the free-running ring
     blocks.log(f"ring strength: band {BAND} free-running at {VCTRL} V, {target:.1f} MHz")

@@ -181,7 +181,56 @@ band 1 at 0.95 V, the frequency over 8 cycles falls from 986.42 MHz at 2.6 ns to
 16-cycle window at every control. A reading placed a few nanoseconds later gives 985.80 MHz, the
 figure that the design review quotes for this point, while the steps between controls agree with
 the review's within 0.01 MHz. The band figure is therefore a reading of a ring still drifting, and moving its
-window by 1 ns moves it by the whole band tolerance, which no step control removes.
+window by 1 ns moves it by the whole band tolerance, which no step control removes. The runs above
+were made before the band runs took the converter preset described below.
+
+Band runs on a settled ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The drift came from the buffer's converter inputs, which start at their trip point with their
+coupling capacitors charged to the ring nodes' start levels and settle through their feedback
+resistors with a time constant of 30 to 45 ns. The band runs now start them from a preset that the
+seed band's run gives, and the timing runs read from 20 ns, after the regulator has taken up the
+band's own current. The band part of the study was run again for this change as scratch runs of
+``blocks.band_run`` through the study's step control, at the lock bands' timing points and at band 0
+at 1.3 V, with the corner headers and cells of the clean-clone CI of fb15424 (extracted ring, stock
+ngspice). The drift is the change of the figure for each nanosecond that the window moves.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 20 20 20
+
+   * - Corner
+     - Points
+     - Drift before (% a ns)
+     - Drift after (% a ns)
+     - 2.5 to 1.25 ps after (%)
+   * - tt
+     - lock bands 0 and 3, 0.85 and 0.95 V
+     - up to −0.0059
+     - up to −0.0002
+     - −0.0010 to +0.0010
+   * - slow
+     - lock bands 0 and 2, 0.95 and 1.05 V
+     - up to −0.0031
+     - up to −0.0002
+     - +0.0003 to +0.0011
+   * - fast
+     - lock bands 2 and 6, 0.85 to 1.05 V
+     - up to −0.0023
+     - up to −0.0001
+     - −0.0007 to +0.0015
+   * - tt / slow / fast
+     - band 0, 1.3 V (2.13 / 1.65 / 2.82 GHz)
+     - −0.0048 / −0.0078 / −0.0019
+     - −0.0002 / −0.0009 / −0.0000
+     - +0.0054 / +0.0034 / +0.0095
+
+The lock bands' points now hold the band tolerance on halving with the drift gone from their window,
+and they moved by −0.089 to −0.003 % from their old readings, toward the values that 100 to 150 ns
+runs settle at. At 2.13 and 2.82 GHz the change on halving is the same before and after (+0.0057 and +0.0054 %
+at tt, +0.0106 and +0.0095 % at fast) with no drift left, so it is the step's own error there. Those points only choose a band
+or give a window edge.
 
 c(θ) runs
 ~~~~~~~~~
@@ -624,8 +673,9 @@ A run kind must use a control that is confirmed at every corner.
      - 5 ps
      - trtol 1, 5 ps
 
-The band runs cannot meet 0.005 % while their ring still drifts by that much in a nanosecond of
-their window, so their reading must settle before their control can be judged on a band figure.
+The band runs read a settled ring since the converter preset (Band runs on a settled ring), and
+their lock band points hold 0.005 % at 2.5 ps at every corner. The points at 2.0 to 2.8 GHz still
+move by up to 0.0095 % from 2.5 to 1.25 ps, which is the step's error at those frequencies.
 The settling run needs to settle (the bench's 2 % rule) on the converged parameter set before its
 control can be judged, and a tighter truncation tolerance, not a lower limit, is the control to try
 then.
@@ -653,11 +703,11 @@ so a new run of ``make convergence`` compares it with the finer ones.
      - halving to 2.5 ps moves the sum in θ by 0.12 to 0.90 ps, within 1 ps
    * - band runs at the two points of the lock band around each row's lock point
      - trtol 1, 2.5 ps
-     - halving to 1.25 ps moves them by 0.0010 to 0.0018 %, within 0.005 %, while the ring in
-       these runs still drifts by that much a nanosecond (``band_run_settling``)
+     - halving to 1.25 ps moves them by 0.0018 % at most, within 0.005 %, on a settled ring read
+       from 20 ns (Band runs on a settled ring)
    * - other band runs
-     - a 48th of the period, default tolerance
-     - not confirmed; they only choose the band that a row locks on
+     - a 48th of the period, default tolerance, read from 6 ns
+     - not confirmed at 0.005 %; they only choose the band that a row locks on (see below)
    * - every whole-macro run (converter, divider, injection-locked and quiet starts, lock and
        step runs)
      - trtol 1, 5 ps
@@ -670,3 +720,47 @@ so a new run of ``make convergence`` compares it with the finer ones.
 
 The lock and step runs, the quiet start and the divider's long start have not been rerun at half
 the step since they took their present form.
+
+The model bench's 500 MHz c(θ) row (9 points) was run at 1.25 ps at tt only, in scratch runs with
+the state and the tt header and cells of the clean-clone CI of fb15424 (extracted ring). It moved by
+at most 0.06 ps from that CI's row at 2.5 ps, against k × 1 ps = 0.145 ps for that row. Slow and fast
+have not been run.
+
+Band points that only choose a band
+-----------------------------------
+
+The band runs off the lock bands' timing points give the model's band search and the window edges.
+Their tolerance is the one that keeps every band choice: the band nearest N × 100 MHz at vmid must
+stay the nearest for N = 5 to 10. A choice between band b and band c (the next nearest) changes only
+if both points move by more than (|f_c − N × 100| − |f_b − N × 100|) / (f_b + f_c) in opposite
+senses. On the parameter sets of the clean-clone CI of fb15424 (model bench, extracted ring) the
+least of these is:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 20 22 44
+
+   * - Corner
+     - Least margin
+     - Where
+     - Next least
+   * - tt
+     - 0.31 %
+     - N = 5, band 3 against 4
+     - 1.73 % (N = 6, band 2 against 3)
+   * - slow
+     - 4.69 %
+     - N = 5, band 1 against 2
+     - 5.36 % (N = 6)
+   * - fast
+     - 1.08 %
+     - N = 7, band 5 against 4
+     - 1.78 % (N = 8)
+
+The bench's control for these runs (a 48th of the period, default truncation tolerance) moves a band
+figure by 0.07 to 0.14 % from its value at 5 ps and by at most 0.03 % more down to 1.25 ps (tables
+above, schematic), and since the converter preset their reading no longer drifts. That is under half
+of the least margin at tt and under a seventh elsewhere, so the control holds every band choice.
+At tt the closest choice sets band 3, a lock band whose points at 0.85 and 0.95 V are read again at
+the timing control, so only band 4's point carries the coarser control there. The margin is a
+property of the design's band spacing and must be read again when the ring or its bank changes.

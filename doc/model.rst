@@ -125,8 +125,8 @@ The model interpolates every table linearly and holds it flat past its last poin
 
 Every band is measured at 0.85, 0.95 and 1.05 V, which covers the band search at vmid (0.90 to
 1.00 V over the three corners) and the locked loop. The window edges 0.6 and 1.3 V are measured
-on band 7, whose runs also seed the regulator's state for the other bands, and on each band that
-the band search picks at the pump's vmid for a row. Every other band gets its edge values from
+on band 7, whose runs also seed the regulator's state and the buffer's converter inputs for the
+other bands, and on each band that the band search picks at the pump's vmid for a row. Every other band gets its edge values from
 its nearest measured point, scaled by band 7's ratio between the two points, and ``band.scaled``
 lists those points. The model only reaches them if vctrl leaves the core points on a band that
 does not lock a row.

@@ -600,3 +600,10 @@ def test_bracketing_points_of_the_lock_band(target, expected):
 def test_bracketing_points_at_the_window_end():
     grid = [[600.0, 900.0, 990.0, 1080.0, 1400.0]]
     assert blocks.bracketing_points([0.6, 0.85, 0.95, 1.05, 1.3], grid, 610.0) == [(0, 0.6), (0, 0.85)]
+
+
+def test_regulator_state_keeps_only_the_regulator_nodes():
+    preset = {"xldo.pgate": 1.29, "xldo.lag": 1.28, "vring": 0.957, "xbuf.a1": 0.48, "xbuf.a2": 1.31, "xbuf.a3": 0.48}
+    assert blocks.regulator_state(preset) == {"xldo.pgate": 1.29, "xldo.lag": 1.28, "vring": 0.957}
+    with pytest.raises(KeyError):
+        blocks.regulator_state({"xldo.pgate": 1.29, "vring": 0.957})

@@ -156,3 +156,71 @@ def test_longer_run_rejects_garbled_period():
 def test_cycle_frequency_of_a_flat_wave_is_too_few():
     t = np.linspace(0, 50e-9, 501)
     assert osc.cycle_frequency(t, np.zeros(t.size), 0.9, "rise", 0.0) is None
+
+
+# Presets from the seed band
+
+def test_converter_preset_known_values():
+    # Trip 0.9 V, vring 1.0 V: p1 and p3 start 0.49 V below their mean, p2 0.46 V above it
+    preset = osc.converter_preset(0.9, 1.0, 0.95)
+    assert preset["xbuf.a1"] == pytest.approx(0.9 - 0.87 * 0.49, abs=1e-12)
+    assert preset["xbuf.a2"] == pytest.approx(0.9 + 0.87 * 0.46, abs=1e-12)
+    assert preset["xbuf.a3"] == pytest.approx(preset["xbuf.a1"], abs=1e-12)
+
+
+def test_converter_preset_moves_with_the_trip_point_one_for_one():
+    low = osc.converter_preset(0.8, 1.0, 0.95)
+    high = osc.converter_preset(0.9, 1.0, 0.95)
+    for node in osc.CONVERTER_INPUTS.values():
+        assert high[node] - low[node] == pytest.approx(0.1, abs=1e-12)
+
+
+@pytest.mark.parametrize("trip, vring", [(math.nan, 1.0), (0.9, math.inf), (-0.1, 1.0), (2.5, 1.0)])
+def test_converter_preset_rejects_garbled_levels(trip, vring):
+    with pytest.raises(osc.OscError):
+        osc.converter_preset(trip, vring, 0.95)
+
+
+def seed_wave(trip=0.9):
+    t = np.linspace(0, 40e-9, 4001)
+    return {"time": t, "v(xldo.pgate)": np.where(t < 20e-9, 1.0, 1.3), "v(xldo.lag)": np.full_like(t, 1.25),
+            "v(vring)": np.where(t < 20e-9, 0.9, 1.0), "v(xbuf.a1)": np.where(t == 0, trip, 1.2)}
+
+
+def test_seed_preset_reads_the_window_and_the_start():
+    preset = osc.seed_preset(seed_wave(), 20e-9, 0.95)
+    assert preset["xldo.pgate"] == pytest.approx(1.3, abs=1e-3)
+    assert preset["xldo.lag"] == pytest.approx(1.25, abs=1e-9)
+    assert preset["vring"] == pytest.approx(1.0, abs=1e-3)
+    assert preset["xbuf.a1"] == pytest.approx(0.9 - 0.87 * 0.49, abs=1e-3)
+
+
+def test_seed_preset_needs_its_nodes():
+    wave = seed_wave()
+    del wave["v(xbuf.a1)"]
+    with pytest.raises(KeyError):
+        osc.seed_preset(wave, 20e-9, 0.95)
+    with pytest.raises(osc.OscError):
+        osc.seed_preset(seed_wave(), 50e-9, 0.95)
+
+
+def test_circuit_starts_from_the_preset():
+    plain = osc.circuit(3, 0.95)
+    assert ".ic v(vring)=0.9500 v(p1)=0 v(p2)=0.9500 v(p3)=0" in plain
+    preset = osc.circuit(3, 0.95, {"xldo.pgate": 1.29, "vring": 0.957, "xbuf.a1": 0.48})
+    assert ".ic v(xldo.pgate)=1.29000 v(vring)=0.95700 v(xbuf.a1)=0.48000 v(p1)=0" in preset
+
+
+# Run sizes
+
+def test_runs_shrink_with_the_corner_speed(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_CORNER", "fast")
+    assert osc.speed() == pytest.approx(1.39)
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    assert osc.speed() == pytest.approx(0.76)
+    assert osc.run_length(100.0, 10e-9) == pytest.approx(10e-9 + 32 / 100e6, rel=1e-12)
+
+
+def test_bottom_of_the_window_takes_twice_the_steps():
+    assert osc.time_step(7, osc.VCTRL_LOW) == pytest.approx(osc.time_step(7, osc.VMID) * 0.5
+                                                             * osc.guess_mhz(7, osc.VMID) / osc.guess_mhz(7, osc.VCTRL_LOW))

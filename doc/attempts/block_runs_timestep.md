@@ -31,3 +31,28 @@ The move of the benches to the confirmed controls (commit f118daa) took the stud
 Add the 500 MHz row to the study's c(theta) runs at 2.5 and 1.25 ps at every corner. By the study's cost table a c(theta) row at 1.25 ps costs about 5 to 7 times its old control, a few CPU minutes a corner with the fast ngspice. The band points that only choose a band can be judged only once the band runs read a settled ring.
 
 Attempts recorded: 1 of 3.
+
+## Attempt 2: the band points that only choose a band, judged on a settled ring against the margin of each choice
+
+The band runs now read a settled ring (band_run_settling, attempt 1: converter inputs preset from the seed band, timing runs read from 20 ns). The points that only choose a band keep their control (a 48th of the period, default tolerance, read from 6 ns) and were given a tolerance of their own: every band choice of the model's band search at N = 5 to 10 must stay the same. A choice between the nearest band b and the next nearest c changes only if both points move by more than (|f_c − N × 100| − |f_b − N × 100|) / (f_b + f_c) in opposite senses. On the parameter sets of the clean-clone CI of fb15424 (model bench, extracted ring) the least margin is 0.31 % at tt (N = 5, band 3 against 4), 4.69 % at slow (N = 5) and 1.08 % at fast (N = 7). The control moves a band figure by 0.07 to 0.14 % to 5 ps and by at most 0.03 % more to 1.25 ps (make convergence, schematic), so it holds every choice with a factor of two to spare at tt and seven elsewhere. The settled start moved these points by -0.09 to +0.04 % (the lock band points of the band study, which start the same way), less than the margin at every corner.
+
+The same band study ran band 0 at 1.3 V at 2.5 and 1.25 ps on the settled ring: it moves by +0.0034 % at slow (1.65 GHz) and +0.0095 % at fast (2.82 GHz). With no drift left this is the step's own error at the top of the window, which sets only fmax and the band edges, not a lock.
+
+## Attempt 3: the 500 MHz c(theta) row at half its step
+
+The model bench's 500 MHz row (sparse, 9 points, band 3 at 0.9254 V) ran again at trtol 1 with 1.25 ps: the free-running run, the replica run and the nine kick runs through `blocks.free_run` and `blocks.injection_sweep` under the study's step control, with the regulator state, band and vctrl of that row in the clean-clone CI of fb15424 and that CI's tt header and cells (extracted ring, stock ngspice, scratch run). Against the row that CI printed at 2.5 ps:
+
+| theta (ps) | -700 | -440 | -230 | -100 | -40 | 20 | 80 | 160 | 500 |
+|---|---|---|---|---|---|---|---|---|---|
+| c(theta) at 2.5 ps (CI) | -34.34 | 25.63 | 29.19 | 28.53 | 23.84 | 15.10 | 7.47 | 2.38 | -2.22 |
+| c(theta) at 1.25 ps | -34.28 | 25.59 | 29.14 | 28.48 | 23.81 | 15.08 | 7.47 | 2.39 | -2.21 |
+
+The largest change is +0.06 ps (theta -700 ps), against k x 1 ps = 0.145 ps for this row (the steepest slope of its advancing side at 1.25 ps, at theta 10 ps). The row holds its tolerance at 2.5 ps at tt. It was not run at slow and fast, for lack of time; each corner costs about 15 CPU minutes at 1.25 ps on the stock ngspice.
+
+## Result
+
+The c(theta) 1000 MHz row, the paths and the lock band points are confirmed at every corner (the last now on a settled ring), the 500 MHz row at tt only, and the band points that only choose a band hold every band choice with a factor of two at tt (least margin 0.31 % in that CI, 0.36 % on the model bench run of this change) and seven elsewhere. The row stays open for the 500 MHz row at slow and fast.
+
+Best figure: 500 MHz row +0.06 ps against 0.145 ps on halving at tt; band choices held by a least margin of 0.31 % against a control error of at most 0.17 %.
+
+Attempts recorded: 3 of 3.
