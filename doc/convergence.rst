@@ -697,7 +697,8 @@ so a new run of ``make convergence`` compares it with the finer ones.
      - Confirmed by
    * - c(θ) runs (kick, replica and free-running injection runs)
      - trtol 1, 2.5 ps
-     - halving to 1.25 ps moves the 1000 MHz row by 0.056 to 0.109 ps, within k × 1 ps
+     - halving to 1.25 ps moves the 1000 MHz row by 0.056 to 0.109 ps and the 500 MHz row by 0.06
+       to 0.09 ps, each within its k × 1 ps
    * - path runs (reference, converter, flop)
      - trtol 1, 5 ps
      - halving to 2.5 ps moves the sum in θ by 0.12 to 0.90 ps, within 1 ps
@@ -721,10 +722,10 @@ so a new run of ``make convergence`` compares it with the finer ones.
 The lock and step runs, the quiet start and the divider's long start have not been rerun at half
 the step since they took their present form.
 
-The model bench's 500 MHz c(θ) row (9 points) was run at 1.25 ps at tt only, in scratch runs with
-the state and the tt header and cells of the clean-clone CI of fb15424 (extracted ring). It moved by
-at most 0.06 ps from that CI's row at 2.5 ps, against k × 1 ps = 0.145 ps for that row. Slow and fast
-have not been run.
+The model bench's 500 MHz c(θ) row (9 points) was run at 1.25 ps at every corner, in scratch runs
+with each corner's state, header and cells of the clean-clone CI of fb15424 (extracted ring). It moved
+by at most 0.06 / 0.09 / 0.09 ps at tt / slow / fast from that CI's row at 2.5 ps, against k × 1 ps
+of 0.145 / 0.112 / 0.151 ps for that row, so trtol 1 with 2.5 ps holds for it too.
 
 Band points that only choose a band
 -----------------------------------

@@ -47,12 +47,20 @@ The model bench's 500 MHz row (sparse, 9 points, band 3 at 0.9254 V) ran again a
 | c(theta) at 2.5 ps (CI) | -34.34 | 25.63 | 29.19 | 28.53 | 23.84 | 15.10 | 7.47 | 2.38 | -2.22 |
 | c(theta) at 1.25 ps | -34.28 | 25.59 | 29.14 | 28.48 | 23.81 | 15.08 | 7.47 | 2.39 | -2.21 |
 
-The largest change is +0.06 ps (theta -700 ps), against k x 1 ps = 0.145 ps for this row (the steepest slope of its advancing side at 1.25 ps, at theta 10 ps). The row holds its tolerance at 2.5 ps at tt. It was not run at slow and fast, for lack of time; each corner costs about 15 CPU minutes at 1.25 ps on the stock ngspice.
+The same runs were made at slow (band 2 at 0.9627 V) and fast (band 6 at 0.9400 V) on their own CI states, headers and cells.
+
+| Corner | Largest change from 2.5 to 1.25 ps | k x 1 ps of the row at 1.25 ps |
+|---|---|---|
+| tt | +0.06 ps (theta -700 ps) | 0.145 ps |
+| slow | +0.09 ps (theta -440 ps) | 0.112 ps |
+| fast | +0.09 ps (theta -700 ps) | 0.151 ps |
+
+The 500 MHz row holds its tolerance at 2.5 ps at every corner. Each corner cost about 10 to 15 CPU minutes at 1.25 ps on the stock ngspice.
 
 ## Result
 
-The c(theta) 1000 MHz row, the paths and the lock band points are confirmed at every corner (the last now on a settled ring), the 500 MHz row at tt only, and the band points that only choose a band hold every band choice with a factor of two at tt (least margin 0.31 % in that CI, 0.36 % on the model bench run of this change) and seven elsewhere. The row stays open for the 500 MHz row at slow and fast.
+Every run kind of the block measurements now has a control that halving confirms at every corner: the c(theta) rows at 1000 and 500 MHz and the lock band points at trtol 1 with 2.5 ps (the latter on a settled ring), and the paths at 5 ps. The band points that only choose a band keep a 48th of the period with the default tolerance, which holds every band choice with a least margin of 0.31 % at tt (0.36 % on the model bench run of band_run_settling) against a control error of at most 0.17 %. The row is met.
 
-Best figure: 500 MHz row +0.06 ps against 0.145 ps on halving at tt; band choices held by a least margin of 0.31 % against a control error of at most 0.17 %.
+Best figure: 500 MHz row within 0.09 ps against 0.112 to 0.151 ps on halving; band choices held by a least margin of 0.31 % against at most 0.17 %.
 
 Attempts recorded: 3 of 3.
