@@ -766,3 +766,10 @@ def test_preset_run_rejects_a_reversed_or_short_sweep(monkeypatch, sign, points)
     fake_preset(monkeypatch, [sign * (0.95 - v) * 200.0 for v in blocks.PRESET_POINTS], points)
     with pytest.raises(blocks.BlockError):
         blocks.preset_run()
+
+
+def test_regulator_state_keeps_only_the_regulator_nodes():
+    preset = {"xldo.pgate": 1.29, "xldo.lag": 1.28, "vring": 0.957, "xbuf.a1": 0.48, "xbuf.a2": 1.31, "xbuf.a3": 0.48}
+    assert blocks.regulator_state(preset) == {"xldo.pgate": 1.29, "xldo.lag": 1.28, "vring": 0.957}
+    with pytest.raises(KeyError):
+        blocks.regulator_state({"xldo.pgate": 1.29, "vring": 0.957})
