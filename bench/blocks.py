@@ -659,7 +659,10 @@ def injection_circuit(band, vctrl, enable, edges, state=None):
 xinj vdd 0 vrep ref {'hi' if enable else '0'} {bits(INJ_TRIM, 3)} pulse refd slitx_inj
 * Replica supply on a bias copy of its own, because IDLE_BIAS sinks this deck's ibbuf
 xbiasrep vdd 0 hi ibcprep ibldorep ibbufrep vmidrep slitx_bias
-xrepldo vdd 0 hi ibbufrep vctrl vrep slitx_ldo
+xrepin vctrl vrepin 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+xrepinc vrepin 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xrepldo vdd 0 hi ibbufrep vrepin vrep slitx_ldo
+xrepload vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=1
 {DIVIDER_INPUT}"""
     return ring_circuit(band, vctrl, inj="pulse", extra=extra, state=state)
 
@@ -1015,7 +1018,10 @@ xldo vdd 0 hi ibldo vctrl vring slitx_ldo
 xinj vdd 0 vrep ref hi trim2 trim1 trim0 pulse refd slitx_inj
 * Replica supply on a bias copy of its own, because IDLE_BIAS sinks this deck's ibbuf
 xbiasrep vdd 0 hi ibcprep ibldorep ibbufrep vmidrep slitx_bias
-xrepldo vdd 0 hi ibbufrep vctrl vrep slitx_ldo
+xrepin vctrl vrepin 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+xrepinc vrepin 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xrepldo vdd 0 hi ibbufrep vrepin vrep slitx_ldo
+xrepload vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=1
 xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cw_inj pulse 0 3f
 xpfdpin refd hi vdd 0 0 vdd vdd refd_q sky130_fd_sc_hd__dfrtp_1

@@ -144,7 +144,10 @@ xldo vdd 0 vdd ibldo vctrl vring slitx_ldo
 xring vring 0 pulse {ripple.bits(band, 3)} p1 p2 p3 slitx_ring
 xbuf vdd 0 p1 p2 p3 ref 0 vdd out divclk slitx_buf
 xinj vdd 0 vrep ref en_inj {ripple.bits(TRIM, 3)} pulse refd slitx_inj
-xrepldo vdd 0 vdd ibbuf vctrl vrep slitx_ldo
+xrepin vctrl vrepin 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+xrepinc vrepin 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xrepldo vdd 0 vdd ibbuf vrepin vrep slitx_ldo
+xrepload vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=1
 
 * pump input diode on ibcp
 xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -301,7 +301,10 @@ xpfd vdd 0 refd div up upb dn dnb lead slitx_pfd
 xcp vdd 0 up upb dn dnb 0 en_cp 0 {core.bits(N, 4)} ibcp vmid vctrl c1b slitx_cp
 xlpf vctrl c1b 0 {core.bits(N, 4)} slitx_lpf
 xldo vdd 0 hi ibldo vctrl vring slitx_ldo
-xrepldo vdd 0 hi ibbuf vctrl vrep slitx_ldo
+xrepin vctrl vrepin 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+xrepinc vrepin 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xrepldo vdd 0 hi ibbuf vrepin vrep slitx_ldo
+xrepload vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=1
 
 * Ring's injection gate as the pulse load
 xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58

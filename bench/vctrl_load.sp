@@ -10,13 +10,17 @@ vin_r vc_r 0 dc 0.95 ac 1
 xldo_r vdd 0 vdd ibldo_r vc_r vring_r slitx_ldo
 xload_r vring_r 0 0 sky130_fd_pr__res_high_po W=1 L=5 mult=1 m=1
 
-* Replica regulator on ibbuf, with a kit resistor drawing about the copy's 35 uA
+* Replica regulator on ibbuf behind the core's input RC, with a kit resistor drawing about the copy's
+* 35 uA and the core's diode load
 xbias_c vdd 0 vdd ibcp_c ibldo_c ibbuf_c vmid_c slitx_bias
 xdcp_c ibcp_c ibcp_c 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
 xdldo_c ibldo_c ibldo_c 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
 vin_c vc_c 0 dc 0.95 ac 1
-xldo_c vdd 0 vdd ibbuf_c vc_c vrep_c slitx_ldo
+xrepin_c vc_c vrepin_c 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+xrepinc_c vrepin_c 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xldo_c vdd 0 vdd ibbuf_c vrepin_c vrep_c slitx_ldo
 xload_c vrep_c 0 0 sky130_fd_pr__res_high_po W=1 L=70 mult=1 m=1
+xrepload_c vrep_c vrep_c 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=1
 
 * A copy of the filter's C2 and its wire, whose value the block measurements also read
 vin_k vc_k 0 dc 0.95 ac 1

@@ -708,7 +708,10 @@ vlogic hi 0 {vdd}
 vdriver vdrv 0 {vdd}
 vcontrol vctrl 0 {lock['vctrl']:.5f}
 xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias
-xrepldo vdd 0 hi ibbuf vctrl vrep slitx_ldo
+xrepin vctrl vrepin 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+xrepinc vrepin 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xrepldo vdd 0 hi ibbuf vrepin vrep slitx_ldo
+xrepload vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=1
 xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xibldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 {_clock("ref", edges, vdd)}cw_ref ref 0 30f
@@ -939,7 +942,10 @@ vsupply vdd 0 {{vdd}}
 vlogic hi 0 {{vdd}}
 vcontrol vctrl 0 dc {lock['vctrl']:.6f} ac 1
 xbias vdd 0 hi ibcp ibldo ibbuf vmid slitx_bias
-xrepldo vdd 0 hi ibbuf vctrl vrep slitx_ldo
+xrepin vctrl vrepin 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+xrepinc vrepin 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xrepldo vdd 0 hi ibbuf vrepin vrep slitx_ldo
+xrepload vrep vrep 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=1
 xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xibldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vgate gate 0 {{vdd}}

@@ -19,9 +19,14 @@ xlpf vctrl c1b vss r3 r2 r1 r0 slitx_lpf
 
 * ring supply and oscillator
 xldo vdd vss en_ldo ibldo vctrl vring slitx_ldo
-* Replica supply on ibbuf, following vctrl like xldo, so the copy's delay tracks the ring's.
-* Its bleeder keeps it stable with only the stage copy as load.
-xrepldo vdd vss en_ldo ibbuf vctrl vrep slitx_ldo
+* Replica supply on ibbuf, following vctrl like xldo, so the copy's delay tracks the ring's
+* The RC ahead of xrepldo sends the copy's packet, which the pair couples back from vrep, to vss
+* rather than onto vctrl. The diode draws the ring's current within a few percent at every vctrl
+* and corner, so both regulators carry the same load and vrep sits at vring.
+xrepin vctrl vrepin vss sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+xrepinc vrepin vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xrepldo vdd vss en_ldo ibbuf vrepin vrep slitx_ldo
+xrepload vrep vrep vss vss sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=1
 xring vring vss pulse band2 band1 band0 p1 p2 p3 slitx_ring
 
 * converters, output and feedback divider

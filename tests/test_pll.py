@@ -651,6 +651,14 @@ def test_settle_deck_leads_the_divider_by_its_driver():
     assert "(time - 4.500000e-10)" in body
 
 
+def test_settle_deck_has_the_replica_supply():
+    print("settling deck: the injector runs on its own loaded follower of vctrl")
+    import test_replica_supply
+    state = {"band": 1, "trim": 4, "vctrl_v": 1.0, "vc1_v": 1.0, "skew_ps": -3.0}
+    body, _ = pll.settle_circuit(deck_params(), state, 1e-6)
+    test_replica_supply.check_replica_supply(body)
+
+
 @pytest.mark.parametrize("error_ps", [50.0, -50.0])
 def test_settle_deck_places_the_first_pulse(error_ps):
     print(f"settling deck: the first pulse lands {error_ps} ps from the settled timing")

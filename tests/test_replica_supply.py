@@ -14,6 +14,13 @@ import duty  # noqa: E402
 INJ_SUPPLY = 2
 LDO_BIAS, LDO_INPUT, LDO_OUTPUT = 3, 4, 5
 
+# Diode load of the replica supply, sized to draw the ring's current
+REPLICA_LOAD = {"model": "sky130_fd_pr__nfet_01v8_lvt", "l": 0.5, "w": 11.0, "nf": 2.0, "m": 1.0}
+
+# RC ahead of the follower's input, about 90 kOhm and 0.1 pF
+INPUT_RESISTOR = {"model": "sky130_fd_pr__res_high_po_0p35", "l": 90.0}
+INPUT_CAPACITOR = {"model": "sky130_fd_pr__cap_mim_m3_1", "w": 7.0, "l": 7.0}
+
 
 def instances(text, cell):
     """Node lists of every instance of a subcircuit, continuation lines joined."""
@@ -37,8 +44,40 @@ def diodes(text):
     return tied
 
 
+def diode_loads(text, node):
+    """Model and sizes of every NMOS diode from node to ground."""
+    joined = re.sub(r"\n\+", " ", text)
+    loads = []
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or "nfet" not in words[5]:
+            continue
+        if words[1] == words[2] == node and words[3] in ("vss", "0"):
+            sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+            loads.append({"model": words[5], **{key: float(sizes.get(key, "1")) for key in ("l", "w", "nf", "m")}})
+    return loads
+
+
+def passives(text, kind):
+    """Nodes, model and sizes of every kit resistor or capacitor whose model contains kind."""
+    joined = re.sub(r"\n\+", " ", text)
+    found = []
+    for line in joined.splitlines():
+        words = line.split()
+        if not words or not words[0].lower().startswith("x"):
+            continue
+        models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__") and kind in word]
+        if not models:
+            continue
+        index = models[0]
+        sizes = dict(word.lower().split("=", 1) for word in words[index + 1:] if "=" in word)
+        found.append({"nodes": words[1:3], "model": words[index],
+                      **{key: float(value) for key, value in sizes.items() if key in ("l", "w")}})
+    return found
+
+
 def check_replica_supply(text, vctrl="vctrl", vring="vring"):
-    """The injector's supply is its own follower of vctrl, biased alone, and not the ring supply."""
+    """The injector's supply is its own loaded follower of vctrl behind an RC, biased alone, and not the ring supply."""
     print("checking the injector's supply and its follower", flush=True)
     injectors = instances(text, "slitx_inj")
     assert len(injectors) == 1, "expected one slitx_inj"
@@ -49,13 +88,28 @@ def check_replica_supply(text, vctrl="vctrl", vring="vring"):
     followers = [nodes for nodes in regulators if nodes[LDO_OUTPUT] == supply]
     assert len(followers) == 1, f"{supply} must be driven by exactly one slitx_ldo"
     follower = followers[0]
-    assert follower[LDO_INPUT] == vctrl, "the follower must take vctrl"
+
+    # The follower takes vctrl through an RC, whose capacitor takes the packet the pair couples back
+    source = follower[LDO_INPUT]
+    assert source != vctrl, "the follower takes vctrl directly, so the copy's packet reaches the filter"
+    resistors = [{key: item[key] for key in INPUT_RESISTOR if key in item}
+                 for item in passives(text, "res_") if sorted(item["nodes"]) == sorted([vctrl, source])]
+    assert resistors == [INPUT_RESISTOR], f"expected one {INPUT_RESISTOR} from {vctrl} to {source}, found {resistors}"
+    capacitors = [item for item in passives(text, "cap_") if source in item["nodes"]]
+    assert len(capacitors) == 1, f"expected one capacitor on {source}, found {capacitors}"
+    ground = [node for node in capacitors[0]["nodes"] if node != source]
+    assert ground in (["vss"], ["0"]), f"the capacitor on {source} must go to ground, found {capacitors[0]['nodes']}"
+    assert {key: capacitors[0][key] for key in INPUT_CAPACITOR} == INPUT_CAPACITOR
 
     # The follower's bias current must not be shared with another diode
     bias = follower[LDO_BIAS]
     assert all(nodes[LDO_BIAS] != bias for nodes in regulators if nodes is not follower)
     assert bias not in diodes(text), f"{bias} also feeds a bench diode"
     assert any(nodes[LDO_OUTPUT] == vring for nodes in regulators), "no regulator drives the ring supply"
+
+    # Without the ring's current the follower sits several mV above vring
+    loads = diode_loads(text, supply)
+    assert loads == [REPLICA_LOAD], f"{supply} carries {loads}, expected one diode load {REPLICA_LOAD}"
 
 
 def test_core_netlist():
@@ -72,6 +126,46 @@ def test_duty_deck():
     check_replica_supply(duty.circuit(1, 0.95, True))
 
 
+def test_check_catches_a_missing_load():
+    text = (ROOT / "spice" / "slitx_core.spice").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("xrepload"))
+    with pytest.raises(AssertionError):
+        check_replica_supply(text)
+
+
+def test_check_catches_a_half_load():
+    text = duty.circuit(1, 0.95, True).replace("L=0.5 W=11 nf=2", "L=0.5 W=5.5 nf=2")
+    with pytest.raises(AssertionError):
+        check_replica_supply(text)
+
+
+def test_check_catches_the_load_on_the_ring():
+    text = blocks.injection_circuit(1, 0.95, True, [2e-9]).replace("xrepload vrep vrep", "xrepload vring vring")
+    with pytest.raises(AssertionError):
+        check_replica_supply(text)
+
+
+def test_check_catches_a_missing_input_filter():
+    text = (ROOT / "spice" / "slitx_core.spice").read_text()
+    text = "\n".join(line for line in text.splitlines() if not line.startswith(("xrepin ", "xrepinc ")))
+    text = text.replace("ibbuf vrepin vrep slitx_ldo", "ibbuf vctrl vrep slitx_ldo")
+    with pytest.raises(AssertionError):
+        check_replica_supply(text)
+
+
+def test_check_catches_a_missing_input_capacitor():
+    text = duty.circuit(1, 0.95, True)
+    text = "\n".join(line for line in text.splitlines() if not line.startswith("xrepinc "))
+    with pytest.raises(AssertionError):
+        check_replica_supply(text)
+
+
+def test_check_catches_a_short_input_resistor():
+    text = blocks.injection_circuit(1, 0.95, True, [2e-9]).replace("res_high_po_0p35 L=90", "res_high_po_0p35 L=45")
+    with pytest.raises(AssertionError):
+        check_replica_supply(text)
+
+
 def test_check_catches_the_ring_supply():
     text = (ROOT / "spice" / "slitx_core.spice").read_text().replace("xinj vdd vss vrep", "xinj vdd vss vring")
     with pytest.raises(AssertionError):
@@ -79,7 +173,7 @@ def test_check_catches_the_ring_supply():
 
 
 def test_check_catches_a_shared_bias():
-    text = blocks.injection_circuit(1, 0.95, True, [2e-9]).replace("vctrl vrep slitx_ldo", "vctrl vrep slitx_ldo\n"
+    text = blocks.injection_circuit(1, 0.95, True, [2e-9]).replace("vrepin vrep slitx_ldo", "vrepin vrep slitx_ldo\n"
                                                                     "xshare ibbufrep ibbufrep 0 0 sky130_fd_pr__nfet_01v8")
     with pytest.raises(AssertionError):
         check_replica_supply(text)
