@@ -3,7 +3,8 @@ Regulator load on vctrl
 
 Two copies of slitx_ldo follow vctrl in slitx_core: the ring regulator (xldo) and the replica
 regulator (xrepldo), which supplies the replica path's copy of a ring stage. Each takes vctrl on the
-gate of its input pair and carries 30 fF of wire on it. The filter's C2 is the only capacitor on
+gate of its input pair and carries 30 fF of wire on it. The replica regulator takes vctrl through an
+RC of about 90 kOhm and 0.1 pF (xrepin, xrepinc), whose capacitor is part of its load on vctrl. The filter's C2 is the only capacitor on
 vctrl that the model and the filter bench count, so both inputs are left out of the loop's figures.
 
 Running it
@@ -11,7 +12,8 @@ Running it
 
 ``make vctrl-load`` runs ``bench/vctrl_load.sp`` through signoff sim at tt, slow and fast on the
 schematics. Each regulator has its own slitx_bias, and a kit resistor loads its output with about
-the current it carries in the core (about 0.5 mA for the ring, about 35 uA for the copy). vctrl is
+the current it carries in the core (about 0.5 mA for the ring, about 35 uA for the copy). The replica
+regulator also carries the core's diode load and input RC. vctrl is
 driven by an AC source at 0.90, 0.95 and 1.02 V, and the input capacitance is read from the
 quadrature current at 1 and 10 MHz. The deck also reads a copy of C2 with its 15 fF of wire as a
 check of the method. It took a few CPU seconds at each corner.
@@ -19,8 +21,9 @@ check of the method. It took a few CPU seconds at each corner.
 Results
 -------
 
-The figures come from ``make vctrl-load`` on the schematics, at vctrl = 0.95 V and 1 MHz. They
-move by less than 4 % from 0.90 to 1.02 V and from 1 to 10 MHz.
+The figures come from ``make vctrl-load`` on the schematics, at vctrl = 0.95 V and 1 MHz. The ring
+regulator's move by less than 4 % from 0.90 to 1.02 V and from 1 to 10 MHz. The replica regulator's
+input falls with frequency behind its RC, to 86, 69 and 106 fF at 10 MHz (tt, slow, fast).
 
 .. list-table::
    :header-rows: 1
@@ -33,7 +36,11 @@ move by less than 4 % from 0.90 to 1.02 V and from 1 to 10 MHz.
      - 172.8
      - 169.4
      - 176.6
-   * - replica regulator input (fF)
+   * - replica regulator input behind its RC (fF)
+     - 282.0
+     - 290.4
+     - 274.4
+   * - replica regulator input before the RC was added (fF)
      - 169.7
      - 166.2
      - 173.6
@@ -101,3 +108,36 @@ damped. Every figure stays inside the bandwidth row of 2 to 8 MHz and the peakin
 
 These are model figures with a lumped capacitor in place of the inputs. The transistor loop bench
 carries both regulators, so its runs already include the load.
+
+The table above was made before the replica regulator's input RC was added. The same estimate on the
+parameter sets of the clean-clone CI of fb15424 (extracted ring), with C2 raised by the ring input
+and by the replica input's 1 MHz figure behind the RC (0.45 to 0.46 pF together), gives the figures
+below. It counts the RC's capacitor in full at every frequency, so it overstates the load above the
+RC's corner of about 6 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner and N
+     - C2 as measured: bandwidth (MHz), peaking (dB)
+     - with both inputs, replica behind its RC
+   * - tt, N = 5
+     - 6.177, 0.235
+     - 6.617, 0.252
+   * - tt, N = 10
+     - 5.449, 0.443
+     - 5.748, 0.461
+   * - slow, N = 5
+     - 7.061, 0.181
+     - 7.126, 0.270
+   * - slow, N = 10
+     - 3.940, 0.458
+     - 4.165, 0.474
+   * - fast, N = 5
+     - 5.485, 0.313
+     - 5.942, 0.331
+   * - fast, N = 10
+     - 5.012, 0.593
+     - 5.123, 0.619
+
+Every figure stays inside the bandwidth row of 2 to 8 MHz and the peaking row of at most 1.5 dB.

@@ -70,3 +70,14 @@ A scratch transient at tt, with ibldo from a 10 uA source, showed no ringing. A 
 Besides the ring current, the regulator draws about 0.91 mA from vdd at tt (490 uA of tail, 410 uA of bleeder and the 10 uA bias), which is about 1.6 mW. These currents come from an operating point with slitx_bias at vctrl = 0.95 V. The MIM area is about 18,000 um2 (C1 and C2).
 
 Any capacitance that the ring adds to vring lowers the crossover at light load. Once slitx_ring exists, C2 should be reduced by the ring's own supply capacitance so that the total stays near 25 pF.
+
+### Second copy for the replica supply
+
+slitx_core places a second copy (xrepldo, on the bias cell's ibbuf) that supplies vrep, the replica path's ring-stage copy. Two parts around it keep vrep at vring and the copy's charge packets off vctrl:
+
+| Instance | Device | Purpose |
+|---|---|---|
+| xrepload | nfet_01v8_lvt, W = 11 um in two fingers, L = 0.5 um, diode from vrep to vss | Draws the ring's current within 9 % from 0.85 to 1.3 V at every corner, so both copies carry the same load and sit at the same offset above vctrl |
+| xrepin, xrepinc | res_high_po_0p35 L = 90 um (about 90 kOhm) from vctrl, and a 7 x 7 um MIM capacitor (about 0.1 pF) to vss | Gives the input a corner of about 6 MHz, so the packet that the input pair couples back from vrep goes to vss rather than onto vctrl |
+
+Without the load, the regulator's output sits about 4 mV higher for each mA less load (tt), and vrep ran 3 to 4 mV above vring near the lock points. In scratch copies of this testbench with both copies on one slitx_bias, vrep lies within 0.9 mV of vring from 0.6 to 1.3 V at every corner, and the replica copy's crossover lies within 9 % of the ring copy's. The load adds 0.51 mA at the tt lock point (0.92 mW). The attempt records "Offset of the replica supply" and "Replica packets on vctrl" give the runs.

@@ -48,3 +48,21 @@ The start was checked at the slow corner in a scratch run of the regulator-up st
 ## Still open
 
 The spur against the drift per cycle at two trim codes has not been measured with the follower in place. The second regulator's input pair also adds gate capacitance to vctrl, 0.36 pF at tt from its operating point, next to the filter's C2 of 0.66 pF. Of that, 0.31 pF is gate to source, which the pair's tail follows below the follower's crossover. An AC measurement of each regulator's input later read about 0.17 pF at every corner, and the model with C2 raised by both inputs kept the bandwidth and peaking rows (see the note "Regulator load on vctrl").
+
+## Load and input of the replica supply
+
+Two faults of the follower were found later in scratch runs, and both are fixed in slitx_core.
+
+The first is the offset above. The replica regulator carried only the copy, so it sat 3 to 4 mV above vring near the lock points. A diode-connected nfet_01v8_lvt (xrepload, 11/0.5 um) now draws the ring's current from vrep, and vrep lies within 0.9 mV of vring from 0.6 to 1.3 V at every corner (scratch copies of the ldo bench, schematic).
+
+The second is the path by which vctrl's 100 MHz component grew at fast. The copy's packet on vrep reached vctrl through the replica regulator's input pair, whose tail follows vrep. With the copy moved to a still source for the diagnosis, vctrl's component at the fast lock point fell from 0.401 to 0.037 mV (200 ns whole-core scratch runs on the extracted ring of the clean-clone CI of fb15424). An RC of about 90 kOhm and 0.1 pF (xrepin, xrepinc) now feeds the regulator's input, so the coupled current goes to vss. With both changes, the 200 ns runs at that CI's lock points gave:
+
+| Figure at 100 MHz | tt before | tt after | fast before | fast after |
+|---|---|---|---|---|
+| vctrl | 0.299 mV | 0.041 mV | 0.401 mV | 0.043 mV |
+| vring | 0.240 mV | 0.076 mV | 0.349 mV | 0.059 mV |
+| vrep | 1.895 mV | 1.671 mV | 2.094 mV | 1.582 mV |
+| vrep mean less vring mean | +3.15 mV | -0.12 mV | +3.17 mV | -0.07 mV |
+| supply current | 3.637 mA | 4.144 mA | 4.469 mA | 5.294 mA |
+
+The attempt records "Offset of the replica supply" and "Replica packets on vctrl" give every run and the changes that were tried and not kept.
