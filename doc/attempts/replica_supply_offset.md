@@ -58,7 +58,7 @@ The replica regulator's loop, with the copy at 0.05 mA (crossover in MHz / phase
 
 With the load the replica regulator's crossover lies within 6 % of the ring regulator's from 0.85 to 1.3 V and within 9 % at 0.6 V (the ring regulator gives 94.2, 57.1 and 159.5 MHz at 0.95 V), so the two supplies also answer a change of vctrl alike. The phase margin rises by 3 to 14 degrees except at fast and 1.3 V, where it falls by 2 degrees to 64.4 degrees. slitx_ldo itself is not changed, so the ldo bench's figures are unchanged (71.5 / 45.0 / 117.1 MHz and 66.0 / 64.6 / 66.6 degrees at 0.2 mA, tt / slow / fast, in `signoff sim` runs of the ldo bench on this tree).
 
-In 200 ns whole-core scratch runs at the lock points of the clean-clone CI of fb15424 (extracted ring from that CI, signoff's headers, N = 10, injection on, pump held), vrep less vring fell from +3.15 to -0.08 mV at tt (band 0, trim 1, vctrl 0.9266 V) and from +3.17 to -0.04 mV at fast (band 2, trim 1, vctrl 0.9867 V). The divider-to-refd skew of the last cycles moved by 0.2 ps at tt and 0.1 ps at fast, under a hundredth of a trim step. The macro's supply current rose by 0.51 mA at tt and 0.83 mA at fast, which is 0.91 mW at tt. The power row is read at tt, where the clean-clone CI of fb15424 gave 6.55 mW against the 12 mW limit, so the estimate is 7.46 mW. The loop bench's own tt figures with the change are in the next section.
+In 200 ns whole-core scratch runs at the lock points of the clean-clone CI of fb15424 (extracted ring from that CI, signoff's headers, N = 10, injection on, pump held), vrep less vring fell from +3.15 to -0.08 mV at tt (band 0, trim 1, vctrl 0.9266 V) and from +3.17 to -0.04 mV at fast (band 2, trim 1, vctrl 0.9867 V). A run at slow with both kept changes (band 0, trim 3, vctrl 1.0183 V) moved it from +5.26 to -0.09 mV. The divider-to-refd skew of the last cycles moved by 0.2 ps at tt and 0.1 ps at fast, under a hundredth of a trim step. The macro's supply current rose by 0.51 mA at tt and 0.83 mA at fast, which is 0.91 mW at tt. The power row is read at tt, where the clean-clone CI of fb15424 gave 6.55 mW against the 12 mW limit, so the estimate is 7.46 mW. The loop bench's own tt figures with the change are in the next section.
 
 The regulator-up step at slow was not run again. The DC figures above show vrep and vring at the same offset from vctrl whenever the ring draws its steady current.
 

@@ -52,10 +52,12 @@ Attempt 3 leaves the replica regulator's loop as it is and gives the coupled cur
 
 The diode load adds 0.51 mA at the tt lock point and 0.83 mA at fast (supply current of the 200 ns runs), 0.91 mW at tt. The RC takes a 90 um strip of res_high_po_0p35 and 49 um2 of MIM. Behind it the replica regulator's input puts 282, 290 and 274 fF on vctrl at 1 MHz (tt, slow, fast) against 170, 166 and 174 fF before, and 86, 69 and 106 fF at 10 MHz (`make vctrl-load`, schematic). The model with C2 raised by both inputs at their 1 MHz figures keeps the bandwidth and peaking rows at every corner and N (4.17 to 7.13 MHz, at most 0.62 dB, see "Regulator load on vctrl").
 
-A `signoff sim` run of the loop bench at tt with both changes (extracted ring, 41.3 CPU minutes) gave power 7.457 mW, spur -37.15 dBc, lock 0.179 ps and step error 16.2 %, against 6.546 mW, -36.95 dBc, 1.083 ps and 17.7 % in the clean-clone CI of fb15424. The record "Offset of the replica supply" lists its other figures. The slow and fast corners of the loop bench, and any whole-core run at slow, were not made with the changes.
+A `signoff sim` run of the loop bench at tt with both changes (extracted ring, 41.3 CPU minutes) gave power 7.457 mW, spur -37.15 dBc, lock 0.179 ps and step error 16.2 %, against 6.546 mW, -36.95 dBc, 1.083 ps and 17.7 % in the clean-clone CI of fb15424. The record "Offset of the replica supply" lists its other figures. The slow and fast corners of the loop bench were not run with the changes.
+
+A pair at slow, at that CI's lock point (band 0, trim 3, vctrl 1.0183 V), was run with the kept changes only. vctrl's component fell from 0.267 to 0.073 mV, vring's from 0.173 to 0.043 mV and vrep's from 1.728 to 1.617 mV, vrep's mean came from 5.26 mV above vring's to 0.09 mV below it, and the supply current rose by 0.57 mA. The injection did not hold the ring in this pair (the skew moved by about 5 ps a cycle in both runs).
 
 ## Result
 
-With attempts 1 and 3 in place, vctrl's 100 MHz component is 0.043 mV at fast and 0.041 mV at tt, a sixth of its figure with the copy on vring (0.251 and 0.247 mV) and a seventh to a tenth of its figure before the attempts. vring's component is 0.059 and 0.076 mV, against 0.349 and 0.240 mV before. The follower no longer raises vctrl's component at these corners, so the row is met (200 ns whole-core scratch runs on the extracted ring of the clean-clone CI of fb15424).
+With attempts 1 and 3 in place, vctrl's 100 MHz component is 0.043 mV at fast and 0.041 mV at tt, a sixth of its figure with the copy on vring (0.251 and 0.247 mV) and a seventh to a tenth of its figure before the attempts. vring's component is 0.059 and 0.076 mV, against 0.349 and 0.240 mV before. At slow vctrl's component is 0.073 mV with the kept changes. The follower no longer raises vctrl's component at these corners, so the row is met (200 ns whole-core scratch runs on the extracted ring of the clean-clone CI of fb15424).
 
 Attempts recorded: 3 of 3.
