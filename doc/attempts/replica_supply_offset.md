@@ -20,7 +20,7 @@ The ring draws nearly the same current on every band at a given vring (0.555 mA 
 
 | # | Change | Run | Figures | Kept |
 |---|---|---|---|---|
-| 1 | A diode-connected nfet_01v8_lvt (W = 11 um in two fingers, L = 0.5 um) from vrep to vss (xrepload in slitx_core), whose current follows the ring's over vctrl and the corners | Scratch DC and AC copies of the ldo bench at tt, slow and fast (schematic, signoff's corner headers and init), 8 CPU seconds a corner; 200 ns whole-core scratch runs at tt and fast | vrep less vring -0.9 to +0.4 mV over 0.6 to 1.3 V at every corner, -0.5 to 0 mV from 0.85 to 1.05 V; -0.08 and -0.04 mV at the tt and fast lock points in the core; +0.51 mA at the tt lock point | yes |
+| 1 | A diode-connected nfet_01v8_lvt (W = 11 um in two fingers, L = 0.5 um) from vrep to vss (xrepload in slitx_core), whose current follows the ring's over vctrl and the corners | Scratch DC and AC copies of the ldo bench at tt, slow and fast (schematic, signoff's corner headers and init), 8 CPU seconds a corner; 200 ns whole-core scratch runs at tt, slow and fast | vrep less vring -0.9 to +0.4 mV over 0.6 to 1.3 V at every corner, -0.5 to 0 mV from 0.85 to 1.05 V; -0.08, -0.09 and -0.04 mV at the tt, slow and fast lock points in the core; +0.51 mA at the tt lock point | yes |
 
 ### Attempt 1
 
