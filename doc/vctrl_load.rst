@@ -3,16 +3,18 @@ Regulator load on vctrl
 
 Two copies of slitx_ldo follow vctrl in slitx_core: the ring regulator (xldo) and the replica
 regulator (xrepldo), which supplies the replica path's copy of a ring stage. Each takes vctrl on the
-gate of its input pair and carries 30 fF of wire on it. The filter bench and the block measurements
-of the model and loop benches read C2 on a copy of slitx_lpf loaded with both regulators, so C2 in
-the model's parameter set holds both inputs.
+gate of its input pair and carries 30 fF of wire on it. The replica regulator takes vctrl through an
+RC of about 90 kOhm and 0.1 pF (xrepin, xrepinc), whose capacitor is part of its load on vctrl. The
+filter bench and the block measurements of the model and loop benches read C2 on a copy of
+slitx_lpf loaded with both regulators, so C2 in the model's parameter set holds both inputs.
 
 Running it
 ----------
 
 ``make vctrl-load`` runs ``bench/vctrl_load.sp`` through signoff sim at tt, slow and fast on the
 schematics. Each regulator has its own slitx_bias, and a kit resistor loads its output with about
-the current it carries in the core (about 0.5 mA for the ring, about 35 uA for the copy). vctrl is
+the current it carries in the core (about 0.5 mA for the ring, about 35 uA for the copy). The replica
+regulator also carries the core's diode load and input RC. vctrl is
 driven by an AC source at 0.90, 0.95 and 1.02 V, and the input capacitance is read from the
 quadrature current at 1 and 10 MHz. The deck also reads a copy of C2 with its 15 fF of wire as a
 check of the method. It took a few CPU seconds at each corner.
@@ -20,8 +22,9 @@ check of the method. It took a few CPU seconds at each corner.
 Results
 -------
 
-The figures come from ``make vctrl-load`` on the schematics, at vctrl = 0.95 V and 1 MHz. They
-move by less than 4 % from 0.90 to 1.02 V and from 1 to 10 MHz.
+The figures come from ``make vctrl-load`` on the schematics, at vctrl = 0.95 V and 1 MHz. The ring
+regulator's move by less than 4 % from 0.90 to 1.02 V and from 1 to 10 MHz. The replica regulator's
+input falls with frequency behind its RC, to 86, 69 and 106 fF at 10 MHz (tt, slow, fast).
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +37,11 @@ move by less than 4 % from 0.90 to 1.02 V and from 1 to 10 MHz.
      - 172.8
      - 169.4
      - 176.6
-   * - replica regulator input (fF)
+   * - replica regulator input behind its RC (fF)
+     - 282.0
+     - 290.4
+     - 274.4
+   * - replica regulator input before the RC was added (fF)
      - 169.7
      - 166.2
      - 173.6
@@ -42,7 +49,7 @@ move by less than 4 % from 0.90 to 1.02 V and from 1 to 10 MHz.
      - 603
      - 678
      - 533
-   * - C2 of the bare filter in the block measurements, clean-clone CI of 76e310c (fF)
+   * - C2 in the block measurements, clean-clone CI of 76e310c (fF)
      - 669
      - 755
      - 586
@@ -62,7 +69,7 @@ The filter bench (``bench/lpf.sp``) and the filter run of the block measurements
 bare copy, because the regulators' inputs carry a small conductance besides their capacitance,
 which the fit takes for the R1 C1 branch (C1 read 119.9 pF instead of 101.3 pF at tt in a scratch
 run of the fit on the loaded node). C2 is read on the second copy, whose vctrl carries both
-regulators as in the vctrl-load deck, from the quadrature current at 10 MHz less that of the R1 C1
+regulators as in the vctrl-load deck (the replica regulator behind its input RC), from the quadrature current at 10 MHz less that of the R1 C1
 branch. The block measurements of the model bench (signoff sim at each corner, extracted ring, the
 other cells schematics) gave:
 
@@ -82,17 +89,19 @@ other cells schematics) gave:
      - 1.091
      - 0.938
 
-The rise of 0.335 to 0.352 pF matches the sum of the two inputs above. R1 and C1 are those of the
-bare filter and did not change. The filter bench (``signoff sim signoff/slitx.toml lpf
+These runs were made before the replica regulator's input RC was added, and their rise of 0.335 to
+0.352 pF matches the sum of the two inputs without it. R1 and C1 are those of the bare filter and
+did not change. With the RC in place, the filter bench (``signoff sim signoff/slitx.toml lpf
 --corner X``, schematic, read at N = 5) prints ``c2_pf`` 0.662 / 0.748 / 0.581 pF for the bare
-filter and ``c2_loaded_pf`` 1.006 / 1.083 / 0.933 pF at tt / slow / fast, with R1 and C1 as
-before.
+filter and ``c2_loaded_pf`` 0.923 / 0.989 / 0.866 pF at tt / slow / fast, with R1 and C1 as
+before. The replica input counts less at 10 MHz behind its RC, where C2 is read.
 
 Effect on the loop
 ------------------
 
 The model bench's PLL-only figures moved as below against the clean-clone CI of fb15424, whose
-block measurements read C2 without the inputs. The same runs also carry the measured preset drive,
+block measurements read C2 without the inputs. These runs read C2 with both inputs and without the
+replica regulator's input RC, so they hold slightly more load than the macro now carries. The same runs also carry the measured preset drive,
 which does not touch the PLL-only response.
 
 .. list-table::
@@ -123,5 +132,4 @@ which does not touch the PLL-only response.
 The bandwidth rises and the peaking grows slightly, the direction expected when the added
 capacitance lowers the loop's third pole and takes a little phase margin. Every figure stays
 inside the bandwidth row of 2 to 8 MHz and the peaking row of at most 1.5 dB. The transistor loop
-bench carries both regulators, so its runs already include the load. The loop bench was not run
-with this change.
+bench carries both regulators, so its runs already include the load.
