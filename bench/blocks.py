@@ -1000,8 +1000,8 @@ end
 """
 
 
-# The two regulators that follow vctrl in slitx_core, each on its own bias with a kit resistor
-# drawing about its load current (0.5 mA for the ring, 35 uA for the replica path's copy)
+# The two regulators that follow vctrl in slitx_core, each on its own bias, the ring's loaded by a
+# kit resistor drawing about its current (0.5 mA) and the replica's behind its input RC with its diode load
 REGULATORS = """
 xbiasr vdd 0 vdd ibcpr ibldor ibbufr vmidr slitx_bias
 xdcpr ibcpr ibcpr 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
@@ -1011,8 +1011,10 @@ xloadr vringr 0 0 sky130_fd_pr__res_high_po W=1 L=5 mult=1 m=1
 xbiasc vdd 0 vdd ibcpc ibldoc ibbufc vmidc slitx_bias
 xdcpc ibcpc ibcpc 0 0 sky130_fd_pr__nfet_01v8 L=2 W=2 nf=1 m=1
 xdldoc ibldoc ibldoc 0 0 sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
-xldoc vdd 0 vdd ibbufc {node} vrepc slitx_ldo
-xloadc vrepc 0 0 sky130_fd_pr__res_high_po W=1 L=70 mult=1 m=1
+xrepinc {node} vrepinc 0 sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
+xrepincc vrepinc 0 sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
+xldoc vdd 0 vdd ibbufc vrepinc vrepc slitx_ldo
+xloadc vrepc vrepc 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.5 W=11 nf=2 ad=1.595 as=3.19 pd=11.58 ps=23.16 m=1
 """
 
 
