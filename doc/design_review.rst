@@ -405,9 +405,11 @@ review.
        behavioural ring moves the met fall by c(θ) while the transistors and the model move it by
        its own advance, so the lock run starts from a state the transistors do not hold.
      - major
-     - None yet (``settle_met_fall`` in ``signoff/pending``); the lock run's offset walk stays
-       inside 1 ps at every corner.
-     - ``loop`` bench (settle_pct, offset_walk_ps).
+     - The settling run's divider leaves out c(θ) less the met fall's own advance until div is
+       high, θ is read against the free-running falls, and each pulse's advance is summed exactly
+       (``doc/failures/loop-settle-met-fall.md``).
+     - ``tests/test_pll.py`` (met row, deck); ``loop`` bench (settle_pct, offset_walk_ps,
+       step_error_pct).
    * - B7
      - The trim step's balance of process against temperature through the plate level and A3's
        trip point reverses at the crossings, giving 35.1 ps at slow and cold and 16.3 ps at fast,
@@ -423,8 +425,10 @@ review.
        (bands 1 to 3 at 0.6 V, slow and cold), so a loop whose vctrl fell that far would see a fast
        ring and pump further down.
      - moderate
-     - None yet (``crossing_osc_slow_cold`` in ``signoff/pending``); a converter that holds its
-       level over the slow ring's flat parts, mirrored in slitx_inj's copy.
+     - None yet (``crossing_osc_slow_cold`` in ``signoff/pending``). A hold resistor met the osc
+       rows at slow and cold but moved the duty to 44.6 to 57.6 %, and Schmitt stages added delay
+       or failed at 1.0 GHz (``doc/attempts/crossing_osc_slow_cold.md``). The band search runs at
+       vmid, where the slowest band runs near 177 MHz, so the sequencer never counts these edges.
      - ``osc`` bench at slow and cold.
    * - B9
      - The preset took 2.3 us at tt and 8.98 us at slow and cold to bring vctrl within 20 mV of
@@ -443,3 +447,36 @@ review.
        mismatch samples at tt within -4.4 to +5.9 ps. It must see both inputs low before each
        comparison, which holds near lock, where the sequencer reads it.
      - ``pfd`` bench; lead threshold and on-time in the ``model`` bench's block measurements.
+   * - B11
+     - The band runs of the block measurements and the osc bench read a ring whose converter inputs
+       were still settling with a 30 to 45 ns time constant, so band figures lay up to 0.09 % off
+       and moved with the reading window, more than the 0.005 % band tolerance.
+     - minor
+     - The converter inputs are preset from the seed band's run, and the timing runs read from
+       20 ns (``doc/failures/band-run-converter-start.md``).
+     - Band part of ``make convergence``; the period change that the ``model`` and ``loop`` benches
+       print for each band run; ``osc`` bench.
+   * - B12
+     - The replica supply sat 3 to 5 mV above vring at light load, and the copy's packets on vrep
+       reached vctrl through the replica regulator's input pair, raising vctrl's 100 MHz component
+       by 60 % at fast, where the spur has least margin.
+     - moderate
+     - A diode load on vrep (xrepload) that draws the ring's current density, and an RC of about
+       90 kOhm and 0.1 pF ahead of the replica regulator's input (xrepin, xrepinc)
+       (``doc/failures/replica-supply-packets.md``).
+     - ``tests/test_replica_supply.py``; ``loop`` bench (spur at every corner, power at tt).
+   * - B13
+     - The model's out ran at the free-running ring's frequency, 0.12 to 0.21 % below N times the
+       reference, its preset was a budget source rather than the measured drive, and its C2 left out
+       the two regulators' inputs on vctrl.
+     - minor
+     - out rises a measured path after each corrected fall of the ring, the preset follows the
+       measured drive curve, and C2 is read on a filter copy loaded with both regulators.
+     - ``tests/test_model.py`` (out, preset); ``lpf`` bench (c2_loaded_pf); ``model`` bench.
+   * - B14
+     - The buf bench failed its own tuning at slow and cold, because the extracted ring runs near
+       500 MHz at 0.95 V there and showed too few rises in the tuning window.
+     - minor
+     - A tuning run with too few rises raises the ring supply and goes on; the final run's checks
+       still fail a ring that cannot reach 1 GHz.
+     - ``buf`` bench at slow and cold (``make crossings``).
