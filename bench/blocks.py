@@ -1016,7 +1016,7 @@ xinj vdd 0 vrep ref hi trim2 trim1 trim0 pulse refd slitx_inj
 * Replica supply on a bias copy of its own, because IDLE_BIAS sinks this deck's ibbuf
 xbiasrep vdd 0 hi ibcprep ibldorep ibbufrep vmidrep slitx_bias
 xrepldo vdd 0 hi ibbufrep vctrl vrep slitx_ldo
-xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cw_inj pulse 0 3f
 xpfdpin refd hi vdd 0 0 vdd vdd refd_q sky130_fd_sc_hd__dfrtp_1
 """, edges

@@ -20,7 +20,7 @@ Ven en 0 pwl(0 {vdd} 178n {vdd} 178.1n 0)
 Xdut vdd 0 vring ref en trim2 trim1 trim0 pulse refd slitx_inj
 
 * copy of the ring's injection device, drain at vring as p1 is before its fall
-Xinjection vring pulse 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1
+Xinjection vring pulse 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1
 + ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.193 nrs=0.193 sa=0 sb=0 sd=0 mult=1 m=1
 
 * PFD clock pin and the logic's counter clock on refd, as on div

@@ -304,7 +304,7 @@ xldo vdd 0 hi ibldo vctrl vring slitx_ldo
 xrepldo vdd 0 hi ibbuf vctrl vrep slitx_ldo
 
 * Ring's injection gate as the pulse load
-xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cw_inj pulse 0 3f
 
 * Behavioural ring, fitted to band {band} at this corner

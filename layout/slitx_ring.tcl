@@ -169,9 +169,9 @@ for {set n 1} {$n <= $NS} {incr n} {
     r m1 [expr {$xs+0.47}] [expr {$YN+7}] [expr {$xs+0.70}] [expr {$YP-0.65}]
     tap [expr {$xs+0.585}] [trk $node]
 
-    # Injection device (slice 1) or its dummy, lvt nfet 1.5/0.15, drain on the node
+    # Injection device (slice 1) or its dummy, nfet 1.5/0.15, drain on the node
     set xi [expr {$X+$XINJ}]
-    mos nfetlvt $xi $YN 1.5 0.15 1 top
+    mos nfet $xi $YN 1.5 0.15 1 top
     r m1 [expr {$xi+0.03}] $YVSS1 [expr {$xi+0.26}] $YN
     r m1 [expr {$xi+0.47}] [expr {$YN+1.5}] [expr {$xi+0.70}] [expr {[trk $node]+0.2}]
     tap [expr {$xi+0.585}] [trk $node]

@@ -714,7 +714,7 @@ xibldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.5
 {_clock("ref", edges, vdd)}cw_ref ref 0 30f
 xinj vdd 0 vrep ref hi {trim} pulse refd slitx_inj
 * the ring's injection device as the pulse's load
-xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinjgate 0 pulse 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 cw_inj pulse 0 3f
 * the logic's counter clock pins on refd and div
 xcountref refd hi vdd 0 0 vdd vdd count_ref sky130_fd_sc_hd__dfrtp_1
@@ -944,7 +944,7 @@ xibcp ibcp ibcp 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 p
 xibldo ibldo ibldo 0 0 sky130_fd_pr__nfet_01v8 l=0.5 w=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 vgate gate 0 {{vdd}}
 vdrain drain 0 dc {vring / 2:.6f} ac 1
-xinjector drain gate 0 0 sky130_fd_pr__nfet_01v8_lvt l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xinjector drain gate 0 0 sky130_fd_pr__nfet_01v8 l=0.15 w=1.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 hsense sense 0 vdrain 1
 """
     control = "\n".join([f"noise v(vrep) vcontrol {NOISE_SWEEP}", "setplot noise1", "write vrep.raw onoise_spectrum",

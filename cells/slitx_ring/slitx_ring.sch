@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} -20 200 0 0 {name=l6 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 20 230 0 0 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 200 0 0 {name=l8 sig_type=std_logic lab=vss}
 T {min L, 2x L held band 0 under 1.2 GHz} 40 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=MINJ W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 400 0 0 {name=MINJ W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 370 0 0 {name=l9 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} -20 400 0 0 {name=l10 sig_type=std_logic lab=inj}
 C {devices/lab_pin.sym} 20 430 0 0 {name=l11 sig_type=std_logic lab=vss}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 1980 200 0 0 {name=l38 sig_type=std_logic lab=p1}
 C {devices/lab_pin.sym} 2020 230 0 0 {name=l39 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 200 0 0 {name=l40 sig_type=std_logic lab=vss}
 T {min L, 2x L held band 0 under 1.2 GHz} 2040 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 400 0 0 {name=MDUM2 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 400 0 0 {name=MDUM2 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 2020 370 0 0 {name=l41 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 1980 400 0 0 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2020 430 0 0 {name=l43 sig_type=std_logic lab=vss}
@@ -124,7 +124,7 @@ C {devices/lab_pin.sym} 3980 200 0 0 {name=l70 sig_type=std_logic lab=p2}
 C {devices/lab_pin.sym} 4020 230 0 0 {name=l71 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4020 200 0 0 {name=l72 sig_type=std_logic lab=vss}
 T {min L, 2x L held band 0 under 1.2 GHz} 4040 180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 4000 400 0 0 {name=MDUM3 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4000 400 0 0 {name=MDUM3 W=1.5 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 4020 370 0 0 {name=l73 sig_type=std_logic lab=p3}
 C {devices/lab_pin.sym} 3980 400 0 0 {name=l74 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 4020 430 0 0 {name=l75 sig_type=std_logic lab=vss}

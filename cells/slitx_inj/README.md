@@ -12,14 +12,12 @@ The offset pair (M103 to M106) delays the injection line against the replica lin
 
 The pulse gate is a NAND3 of the delayed edge, a copy of it inverted and delayed by three more inverters, and `en`. The driver inverter after it gives a pulse that rises on each rising reference edge plus the trimmed delay. The width is set by the three-inverter chain. When `en` is low, `pulse` is held low, while `refd` keeps running for PLL-only operation.
 
-The pulse's rising edge sets how much of the timing error one pulse removes, because half of vdd on `pulse` lines up with half swing on node 1 and the injection device only counts while node 1 is still high. The NAND3's pull-downs are therefore 6 um, so that `pulse` rises from 10 % to 90 % of vdd in about 40 ps at tt and reaches the rail. The pull-up gated by the width chain is 6 um as well, and the chain's inverters are wide enough to drive it, which holds the width near 111 ps at tt. The failure note on the pulse edge gives the earlier sizes.
-
 ## Replica path
 
 The replica path contains, in order:
 
 1. A second delay line and pulse gate identical to the injection line, with the trim fixed at code 0 and the enable tied high, and without the offset pair. With the replica at code 4 and no offset, the first alignment runs of the whole core at tt gave a skew of -169 to -73 ps over the eight codes, so the replica was moved to code 0 (see the failure note on the replica offset). The offset pair then places the codes on the lock points.
-2. A dummy injection device (nfet_01v8_lvt 1.5/0.15, drain and source at vss) and a 2.2 x 2.2 um MIM capacitor in place of the pulse route.
+2. A dummy injection device (nfet_01v8 1.5/0.15, drain and source at vss) and a 2.2 x 2.2 um MIM capacitor in place of the pulse route.
 3. A stretcher. A single NMOS gated by the replica pulse sets `qb` low, and a PMOS gated by `ref` clears it while `ref` is low. The stretched signal therefore keeps the pulse's leading edge and lasts until the falling edge of `ref`, about half a reference period.
 4. A copy of one ring stage on `vrep` (lvt devices, 14/0.15 and 28/0.35 um), loaded like node 1 with a next-stage gate, an injection drain and 29.9 fF of wiring (cw_vn). That is the capacitance of p1 in the drawn ring's extraction, leaving out the coupling to node 1's own MIM plates, and a unit test (tests/test_layout.py) holds cw_vn within 3 % of it. Its output falls with node 1's swing and slope.
 5. A copy of one slitx_buf level converter and its two divclk inverters, with MOFF held off and the divider's clock tap as the load. Its I2 and I3 are as wide as slitx_buf's (1.68/0.15 and 5.04/0.15 um, 1.68/0.15 and 5.0/0.15 um), so that its delay follows node 1's converter.
@@ -46,20 +44,20 @@ The figures come from the bench `inj` (bench/inj.sp) on the schematic netlist wi
 
 | Figure | Target | tt | slow | fast |
 |---|---|---|---|---|
-| lsb_ps, mean step over codes 0 to 7 | 20 to 25 | 22.37 | 21.37 | 22.39 |
-| lsb_min_ps | 20 or more | 21.25 | 19.60 | 20.76 |
-| lsb_max_ps | 25 or less | 23.73 | 25.52 | 24.00 |
-| width_ps | 80 to 150 | 111.0 | 140.4 | 93.3 |
-| delay_code0_ps, ref to pulse | | 365.2 | 489.2 | 278.0 |
-| refd_delay_ps, ref to refd, 4th edge | | 787.0 | 1031.4 | 606.1 |
-| en_low_pulse_mv, peak of pulse with en low | | 23.7 | 24.4 | 25.4 |
-| en_low_refd_delay_ps, 20th edge | | 817.5 | 1062.8 | 631.1 |
+| lsb_ps, mean step over codes 0 to 7 | 20 to 25 | 22.36 | 21.34 | 22.42 |
+| lsb_min_ps | 20 or more | 21.23 | 19.60 | 20.78 |
+| lsb_max_ps | 25 or less | 23.74 | 25.51 | 24.10 |
+| width_ps | 80 to 150 | 113.0 | 134.0 | 100.9 |
+| delay_code0_ps, ref to pulse | | 378.5 | 510.5 | 289.6 |
+| refd_delay_ps, ref to refd, 4th edge | | 801.2 | 1067.0 | 615.4 |
+| en_low_pulse_mv, peak of pulse with en low | | 3.7 | 3.6 | 3.8 |
+| en_low_refd_delay_ps, 20th edge | | 829.9 | 1095.7 | 639.2 |
 
-At the slow corner the smallest and largest steps miss the target by 0.4 ps and 0.5 ps. With `en` low, `pulse` shows a blip of about 24 mV on each reference edge, most likely charge that the wide NAND3 stack shares with the gate's output. It lies far below the injection device's threshold. Before the pulse gate was widened (see the failure note on the pulse edge) the table read 113.0 / 134.0 / 100.9 ps of width and the same steps within 0.1 ps. The failure note on the trim step over corners records how the bank and A3 were sized. The refd delay grows by 24 to 29 ps between the 4th and the 20th edge because the converter copy's coupling node is still settling (its time constant is about 100 ns), so compare `refd` with `div` only after the same settling time. Mismatch has not been simulated.
+At the slow corner the smallest and largest steps miss the target by 0.4 ps and 0.5 ps. The failure note on the trim step over corners records how the bank and A3 were sized. The refd delay grows by 24 to 29 ps between the 4th and the 20th edge because the converter copy's coupling node is still settling (its time constant is about 100 ns), so compare `refd` with `div` only after the same settling time. Mismatch has not been simulated.
 
 ### Trim against the lock points
 
-The model bench (`signoff sim signoff/slitx.toml model --corner CORNER`, schematic) measures the paths with settled converters and runs the real-number model with the sequencer. The pulse timing of a code, theta, is ref_to_pulse at that code minus ref_to_refd plus p1fall_to_div, with div on refd. The table gives the range that the codes reach and the code that the pump-held trim keeps at each N. It was run with the converter copy and slitx_buf at their earlier, narrower I2 and I3, and before the pulse gate was widened. The wider gate moved the pulse later against `refd` by 5.4 / 20.2 / 1.2 ps at tt / slow / fast (inj bench), and the model bench at tt then kept code 2 at N = 10 (signoff sim, extracted ring). The other corners have not been run again.
+The model bench (`signoff sim signoff/slitx.toml model --corner CORNER`, schematic) measures the paths with settled converters and runs the real-number model with the sequencer. The pulse timing of a code, theta, is ref_to_pulse at that code minus ref_to_refd plus p1fall_to_div, with div on refd. The table gives the range that the codes reach and the code that the pump-held trim keeps at each N. It was run with the converter copy and slitx_buf at their earlier, narrower I2 and I3, and the model bench has not been run again since they were widened.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|

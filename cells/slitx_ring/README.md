@@ -6,7 +6,7 @@ Every node carries the same bank of three MIM capacitors (1, 2 and 4 units) behi
 
 While a band bit is low, a PMOS tie connects the lower plate of each of its capacitors to the plate's own ring node. The capacitor then holds no DC voltage, and the plate swings with its node (0.04 to 1.0 V in band 1 at tt with vring at 0.96 V), so the off switch keeps its drain above ground and stays off. No plate floats, and the period does not drift while plates settle. Both ends of a tie move together, so no signal current flows through it. While the bit is high, the tie's gate at 1.8 V is above any voltage on its source or drain and the tie is off.
 
-An lvt NMOS from p1 to vss, gated by inj, pulls the falling edge of p1 earlier while the injection pulse is high. Nodes p2 and p3 carry an identical NMOS with its gate at vss, so the three nodes see the same load.
+An NMOS from p1 to vss, gated by inj, pulls the falling edge of p1 earlier while the injection pulse is high. Nodes p2 and p3 carry an identical NMOS with its gate at vss, so the three nodes see the same load.
 
 ## Ports
 
@@ -25,7 +25,7 @@ An lvt NMOS from p1 to vss, gated by inj, pulls the falling edge of p1 earlier w
 |---|---|---|
 | MN1 to MN3 | nfet_01v8_lvt, 14/0.15 um, 2 fingers | minimum length, because 0.3 um held band 0 under 1.2 GHz |
 | MP1 to MP3 | pfet_01v8_lvt, 28/0.35 um, 4 fingers | the standard PMOS is nearly off at 0.95 V |
-| MINJ, MDUM2, MDUM3 | nfet_01v8_lvt, 1.5/0.15 um | injection device and its dummies, lvt so that MINJ conducts early on the pulse's edge |
+| MINJ, MDUM2, MDUM3 | nfet_01v8, 1.5/0.15 um | injection device and its dummies |
 | CBn_0, CBn_1, CBn_2 | cap_mim_m3_1, 5.5 x 5.5 um, MF 1, 2, 4 | bank of node n |
 | MSn_0, MSn_1, MSn_2 | nfet_01v8, 4, 8 and 16 um at 0.15 um | bank switches, 4 um fingers |
 | MTn_0, MTn_1, MTn_2 | pfet_01v8_lvt, 0.42, 0.84 and 1.68 um at 0.35 um | plate ties, n-well on vring |
@@ -67,7 +67,7 @@ The osc bench drives vctrl through the regulator and reads the frequency from di
 | 6 | 385 | 355 | 0.921 | 282 | 260 | 0.923 | 561 | 515 | 0.918 |
 | 7 | 343 | 321 | 0.936 | 250 | 235 | 0.937 | 501 | 469 | 0.935 |
 
-Band 0 loses the most, because it carries no bank capacitance to dilute the wiring. The table predates the lvt injection device and dummies, which raise every band by about 0.06 % (osc bench on the extracted ring at tt, slow and fast, against the clean-clone CI of fb15424). On the extracted ring the osc bench gave these range figures.
+Band 0 loses the most, because it carries no bank capacitance to dilute the wiring. On the extracted ring the osc bench gave these range figures.
 
 | Figure | tt | slow | fast |
 |---|---|---|---|
@@ -94,12 +94,14 @@ MINJ was sized so that one pulse removes a fraction k of 0.2 to 0.35 of the timi
 
 | Figure | tt extracted | slow extracted | fast extracted | tt schematic | slow schematic | fast schematic |
 |---|---|---|---|---|---|---|
-| ring at band 1, 0.95 V (MHz) | 812.5 | 621.1 | 1123.7 | 1012.2 | 768.0 | 1407.3 |
-| pulse width (ps) | 107.6 | 137.1 | 90.9 | 111.1 | 140.6 | 93.4 |
-| advance at alignment (ps) | 14.68 | 17.50 | 11.45 | 11.71 | 14.34 | 8.85 |
-| k | 0.239 | 0.207 | 0.260 | 0.246 | 0.220 | 0.256 |
+| ring at band 1, 0.95 V (MHz) | 812.1 | 620.7 | 1123.1 | 1011.4 | 767.5 | 1406.4 |
+| pulse width (ps) | 107.3 | 125.8 | 98.7 | 113.0 | 134.0 | 101.0 |
+| advance at alignment (ps) | 11.06 | 12.18 | 9.46 | 10.11 | 12.05 | 7.80 |
+| k | 0.174 | 0.133 | 0.217 | 0.214 | 0.182 | 0.232 |
 
-k lies within 0.2 to 0.35 at every corner, with 0.007 to spare at slow on the extracted ring. It depends mostly on how early in node 1's fall the injection device conducts, because half of vdd on the pulse lines up with half swing on node 1 at alignment. Two changes brought it there: a sharper rising edge of the pulse from slitx_inj and an lvt MINJ of the same size (see the failure note on the pulse edge). Before them the extracted ring read k = 0.174 / 0.133 / 0.217 and the schematic 0.214 / 0.182 / 0.232. The record of the injection strength gives each step and what it costs elsewhere. The model bench reads its own k (inj_k) on the lock row at 1.0 GHz as the steepest fall of c(θ). With this change it gave 0.307 at tt (signoff sim, extracted ring), against 0.218 / 0.142 / 0.213 at tt / slow / fast in the clean-clone CI of fb15424 before it. The target took 2.1 to 2.4 CPU minutes a corner on the extracted ring and 1.4 to 1.8 on the schematic. Mismatch has not been run.
+On the extracted ring k lies below 0.2 at tt and slow. The schematic also reads lower than before the ties, so the likely cause is the load that the ties and then the layout's wiring add to node 1 while MINJ is unchanged. This has not been checked by a run with MINJ resized. A sharper pulse from slitx_inj with an lvt MINJ of the same size gave 0.239 / 0.207 / 0.260 on the extracted ring, but it was not kept because the trim then no longer reached the lock point at N = 5 at slow (see the record of the injection strength and the failure note on the pulse edge). The model bench reads its own k (inj_k) on the lock row at 1.0 GHz as the steepest fall of c(θ), and gave 0.218 / 0.142 / 0.213 at tt / slow / fast on the extracted ring in the clean-clone CI of 76e310c. The target took 2.56 / 2.36 / 2.60 CPU minutes at tt / slow / fast on the extracted ring.
+
+Before the plate ties were added, scratch runs on the schematic with pulses of 80 to 150 ps gave k of 0.21 to 0.35. The table above replaces them.
 
 ## Period stability
 

@@ -19,7 +19,7 @@ At tt the advance fell almost linearly from 15.74 ps at -24.6 ps to 7.05 ps at +
 
 Attempt 1 is recorded with the jitter gain of injection (doc/attempts/jitter_gain_stretch.md). It widened the injection device from 1.5 to 3.0 um in a scratch copy of the extracted netlist, which raised the noise budget's k (read on the model bench's c(theta) at 9 ps of drift) from 0.171 to 0.194 at tt and slowed the free-running ring from 999.8 to 997.7 MHz. It was not kept, and its k was not measured with this bench.
 
-Attempts 2 and 3 were made in the cells themselves (schematic of slitx_inj, schematic and layout of slitx_ring). Each was measured with `make ring-strength` on the extracted ring, one corner at a time, and with the inj bench (`signoff sim signoff/slitx.toml inj --corner X`, schematic). Scratch runs of the inj deck at tt with signoff's header and start-up lines (20 CPU seconds each) set the width chain, and they repeat `signoff sim` exactly.
+Attempts 2 and 3 were made in the cells themselves (schematic of slitx_inj, schematic and layout of slitx_ring), and attempt 3 stands in commit 4e5615f, which the next commit reverts. Each was measured with `make ring-strength` on the extracted ring, one corner at a time, and with the inj bench (`signoff sim signoff/slitx.toml inj --corner X`, schematic). Scratch runs of the inj deck at tt with signoff's header and start-up lines (20 CPU seconds each) set the width chain, and they repeat `signoff sim` exactly.
 
 ### Attempt 2: a sharper pulse
 
@@ -32,7 +32,7 @@ The NAND3's three pull-downs were widened from 2 to 6 um, so that `pulse` rises 
 | advance at alignment (ps) | 12.88 | 15.51 | 10.08 |
 | ring at band 1, 0.95 V (MHz) | 812.05 | 620.72 | 1123.1 |
 
-k reached 0.2 at tt but not at slow. The ring is unchanged, so its frequency is too.
+k reached 0.2 at tt but not at slow, so attempt 2 was not kept on its own. The ring is unchanged, so its frequency is too.
 
 ### Attempt 3: the sharper pulse into an lvt injection device
 
@@ -75,7 +75,9 @@ The osc bench on the extracted ring (`signoff sim signoff/slitx.toml osc`), agai
 
 The ring bench of the drawn ring (`signoff sim signoff/slitx_ring.toml ring`, band 0 at 1.3 V) read 2116.7 / 1641.7 / 2811.6 MHz at tt / slow / fast, against 2115 / 1640 / 2810 MHz in the ring's own record before the change and the 1000 MHz limit.
 
-The model bench at tt (`signoff sim signoff/slitx.toml model --corner tt`, extracted ring, 20.3 CPU minutes) measured the blocks again with the change and ran the model. Against the clean-clone CI of fb15424 at tt:
+`make ring-drift`'s bench at tt and slow (extracted ring) read a period change of -0.00022 % at tt and -0.0002 / +0.00066 % at slow in bands 1 / 6 from 30 to 300 ns, against -0.00020 %, -0.00015 % and +0.00071 % in the ring's own record and the 0.01 % limit.
+
+The model bench at tt and slow (`signoff sim signoff/slitx.toml model --corner X`, extracted ring, 20.3 and 14.8 CPU minutes) measured the blocks again with the change and ran the model. Against the clean-clone CI of fb15424 at tt:
 
 | Figure | CI of fb15424 | After |
 |---|---|---|
@@ -91,10 +93,12 @@ The model bench at tt (`signoff sim signoff/slitx.toml model --corner tt`, extra
 
 The jitter figures are estimates from .noise and the impulse sensitivity, not simulated jitter. Every row that the model bench met at tt is still met.
 
-The duty and loop benches, and the model bench at slow and fast, were not run. The duty bench reads each sample's free-running ring and reference delay before it steps vctrl, so the ring's 0.06 % and the pulse's shift enter its runs without a new lock point. The loop bench measures c(theta) again from the cells and carries it into the model, so it will see a steeper and higher c(theta), a pulse that comes later against `refd`, and a ring 0.06 % faster at a given vctrl.
+At slow the model did not lock at N = 5. The sequencer ended in cal_fail at 12.41 us, about 2 us before the CI's lock time and most likely in the trim, so lock_time_n5 was not measured, where the CI of fb15424 locked in 14.52 us. N = 10 still locked in 15.36 us (trim 3, theta +12.0 ps, drift 6.35 ps, against trim 3, -6.9 ps and 6.64 ps in the CI), and inj_k rose from 0.142 to 0.244. The bench's log points at the trim's reach. On the 500 MHz row the stronger pulse lifts c(theta) to 28.9 / 17.3 / 8.9 ps at -40 / +20 / +80 ps, against 18.6 / 11.8 / 6.4 ps in the CI, so the point where the correction balances the trim's detuning moves later along the tail. The codes span about -50 to +97 ps at 500 MHz (ref to pulse less ref to refd plus p1 fall to div, from the bench's path figures), and N = 5 kept code 6 of 7 at slow in the injector's own record before the change, so the lock point most likely now lies past code 7 and the lead never changes sign. The same bench on a copy of commit 30b5de7 was started here to confirm that the failure comes with the change, and its result is not recorded yet.
+
+The duty and loop benches, and the model bench at fast, were not run. The duty bench reads each sample's free-running ring and reference delay before it steps vctrl, so the ring's 0.06 % and the pulse's shift enter its runs without a new lock point. The loop bench measures c(theta) again from the cells and carries it into the model, so it will see a steeper and higher c(theta), a pulse that comes later against `refd`, and a ring 0.06 % faster at a given vctrl.
 
 ## Result
 
-Attempt 3 is kept. One pulse removes k = 0.239 / 0.207 / 0.260 of the timing error at tt / slow / fast (`make ring-strength`, extracted ring), so the row is met, with 0.007 to spare at slow. Mismatch has not been run.
+Neither attempt is kept, and both cells are back as they were. Attempt 3 meets the row, with k = 0.239 / 0.207 / 0.260 at tt / slow / fast on the extracted ring (`make ring-strength`) and 0.246 / 0.220 / 0.256 on the schematic, and the inj, osc and ring benches and the model bench at tt stay within their limits. It was not kept because the model no longer locks at N = 5 at slow, which leaves the row lock_time_n5 unmeasured there. Keeping the stronger pulse needs the trim's reach at slow moved with it, for example a longer offset pair ahead of the injection line, and then the model bench at all three corners and the loop bench again. That was not done. The row stays unmet at k = 0.174 / 0.133 / 0.217 for the cells as they are, and 0.239 / 0.207 / 0.260 is the best figure, from attempt 3.
 
 Attempts recorded: 3 of 3.
