@@ -93,7 +93,7 @@ The model bench at tt and slow (`signoff sim signoff/slitx.toml model --corner X
 
 The jitter figures are estimates from .noise and the impulse sensitivity, not simulated jitter. Every row that the model bench met at tt is still met.
 
-At slow the model did not lock at N = 5. The sequencer ended in cal_fail at 12.41 us, about 2 us before the CI's lock time and most likely in the trim, so lock_time_n5 was not measured, where the CI of fb15424 locked in 14.52 us. N = 10 still locked in 15.36 us (trim 3, theta +12.0 ps, drift 6.35 ps, against trim 3, -6.9 ps and 6.64 ps in the CI), and inj_k rose from 0.142 to 0.244. The bench's log points at the trim's reach. On the 500 MHz row the stronger pulse lifts c(theta) to 28.9 / 17.3 / 8.9 ps at -40 / +20 / +80 ps, against 18.6 / 11.8 / 6.4 ps in the CI, so the point where the correction balances the trim's detuning moves later along the tail. The codes span about -50 to +97 ps at 500 MHz (ref to pulse less ref to refd plus p1 fall to div, from the bench's path figures), and N = 5 kept code 6 of 7 at slow in the injector's own record before the change, so the lock point most likely now lies past code 7 and the lead never changes sign. The same bench on a copy of commit 30b5de7 was started here to confirm that the failure comes with the change, and its result is not recorded yet.
+At slow the model did not lock at N = 5. The sequencer ended in cal_fail at 12.41 us, about 2 us before the CI's lock time and most likely in the trim, so lock_time_n5 was not measured, where the CI of fb15424 locked in 14.52 us. N = 10 still locked in 15.36 us (trim 3, theta +12.0 ps, drift 6.35 ps, against trim 3, -6.9 ps and 6.64 ps in the CI), and inj_k rose from 0.142 to 0.244. The bench's log points at the trim's reach. On the 500 MHz row the stronger pulse lifts c(theta) to 28.9 / 17.3 / 8.9 ps at -40 / +20 / +80 ps, against 18.6 / 11.8 / 6.4 ps in the CI, so the point where the correction balances the trim's detuning moves later along the tail. The codes span about -50 to +97 ps at 500 MHz (ref to pulse less ref to refd plus p1 fall to div, from the bench's path figures), and N = 5 kept code 6 of 7 at slow in the injector's own record before the change, so the lock point most likely now lies past code 7 and the lead never changes sign. The same bench on a copy of commit 30b5de7, run here with one worker (15.8 CPU minutes), locked at N = 5 in 14.52 us and at N = 10 in 15.36 us with the CI's trim, theta and drift, so the failure comes with the change.
 
 The duty and loop benches, and the model bench at fast, were not run. The duty bench reads each sample's free-running ring and reference delay before it steps vctrl, so the ring's 0.06 % and the pulse's shift enter its runs without a new lock point. The loop bench measures c(theta) again from the cells and carries it into the model, so it will see a steeper and higher c(theta), a pulse that comes later against `refd`, and a ring 0.06 % faster at a given vctrl.
 
