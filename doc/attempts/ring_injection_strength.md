@@ -99,6 +99,6 @@ The duty and loop benches, and the model bench at fast, were not run. The duty b
 
 ## Result
 
-Neither attempt is kept, and both cells are back as they were. Attempt 3 meets the row, with k = 0.239 / 0.207 / 0.260 at tt / slow / fast on the extracted ring (`make ring-strength`) and 0.246 / 0.220 / 0.256 on the schematic, and the inj, osc and ring benches and the model bench at tt stay within their limits. It was not kept because the model no longer locks at N = 5 at slow, which leaves the row lock_time_n5 unmeasured there. Keeping the stronger pulse needs the trim's reach at slow moved with it, for example a longer offset pair ahead of the injection line, and then the model bench at all three corners and the loop bench again. That was not done. The row stays unmet at k = 0.174 / 0.133 / 0.217 for the cells as they are, and 0.239 / 0.207 / 0.260 is the best figure, from attempt 3.
+Neither attempt is kept, and both cells are back as they were. Attempt 3 meets the row, with k = 0.239 / 0.207 / 0.260 at tt / slow / fast on the extracted ring (`make ring-strength`) and 0.246 / 0.220 / 0.256 on the schematic, and the osc and ring benches, the model bench at tt and the inj bench stay within their limits, except the slow trim steps that were already outside them. It was not kept because the model no longer locks at N = 5 at slow, which leaves the row lock_time_n5 unmeasured there. Keeping the stronger pulse needs the trim's reach at slow moved with it, for example a longer offset pair ahead of the injection line, and then the model bench at all three corners and the loop bench again. That was not done. The row stays unmet at k = 0.174 / 0.133 / 0.217 for the cells as they are, and 0.239 / 0.207 / 0.260 is the best figure, from attempt 3.
 
 Attempts recorded: 3 of 3.
