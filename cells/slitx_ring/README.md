@@ -99,7 +99,7 @@ MINJ was sized so that one pulse removes a fraction k of 0.2 to 0.35 of the timi
 | advance at alignment (ps) | 11.06 | 12.18 | 9.46 | 10.11 | 12.05 | 7.80 |
 | k | 0.174 | 0.133 | 0.217 | 0.214 | 0.182 | 0.232 |
 
-On the extracted ring k lies below 0.2 at tt and slow. The schematic also reads lower than before the ties, so the likely cause is the load that the ties and then the layout's wiring add to node 1 while MINJ is unchanged. This has not been checked by a run with MINJ resized. The model bench reads its own k (inj_k) on the lock row at 1.0 GHz as the steepest fall of c(θ), and gave 0.218 / 0.142 / 0.213 at tt / slow / fast on the extracted ring in the clean-clone CI of 76e310c. The target took 2.56 / 2.36 / 2.60 CPU minutes at tt / slow / fast on the extracted ring.
+On the extracted ring k lies below 0.2 at tt and slow. The schematic also reads lower than before the ties, so the likely cause is the load that the ties and then the layout's wiring add to node 1 while MINJ is unchanged. This has not been checked by a run with MINJ resized. A sharper pulse from slitx_inj with an lvt MINJ of the same size gave 0.239 / 0.207 / 0.260 on the extracted ring, but it was not kept because the trim then no longer reached the lock point at N = 5 at slow (see the record of the injection strength and the failure note on the pulse edge). The model bench reads its own k (inj_k) on the lock row at 1.0 GHz as the steepest fall of c(θ), and gave 0.218 / 0.142 / 0.213 at tt / slow / fast on the extracted ring in the clean-clone CI of 76e310c. The target took 2.56 / 2.36 / 2.60 CPU minutes at tt / slow / fast on the extracted ring.
 
 Before the plate ties were added, scratch runs on the schematic with pulses of 80 to 150 ps gave k of 0.21 to 0.35. The table above replaces them.
 
