@@ -389,10 +389,12 @@ review.
        slow, under the 0.2 that the injection device was sized for, so pull-in at slow is slower
        than planned and the jitter gain of injection is smaller.
      - major
-     - None yet. A doubled injection device raised the noise budget's k only to 0.194
-       (``doc/attempts/jitter_gain_stretch.md``); the lock, spur and duty rows hold at that k
-       (``ring_injection_strength`` in ``signoff/pending``).
-     - ``make ring-strength``; inj_k of the ``model`` bench; ``loop`` and ``duty`` benches.
+     - None yet (``ring_injection_strength`` in ``signoff/pending``). A sharper pulse into an lvt
+       injection device reaches k = 0.239 / 0.207 / 0.260, but moves the N = 5 lock point at slow
+       past the last trim code, so it needs the trim's reach extended and the model and loop run
+       again (``doc/failures/inj-pulse-edge.md``, ``doc/attempts/ring_injection_strength.md``).
+     - ``make ring-strength``; the ``model`` bench at slow (lock_time_n5); ``loop`` and ``duty``
+       benches.
    * - B5
      - The noise budget reads the injection strength at a fixed 9 ps drift, while the tt runs
        settle at 11.4 to 12.3 ps (model bench and loop lock run). Read there, k is 0.208 and the
