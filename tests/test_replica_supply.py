@@ -22,55 +22,48 @@ INPUT_RESISTOR = {"model": "sky130_fd_pr__res_high_po_0p35", "l": 90.0}
 INPUT_CAPACITOR = {"model": "sky130_fd_pr__cap_mim_m3_1", "w": 7.0, "l": 7.0}
 
 
-def instances(text, cell):
-    """Node lists of every instance of a subcircuit, continuation lines joined."""
+def instance_words(text):
+    """Words of every subcircuit instance line, continuation lines joined."""
     joined = re.sub(r"\n\+", " ", text)
-    found = []
     for line in joined.splitlines():
         words = line.split()
-        if words and words[0].lower().startswith("x") and words[-1] == cell:
-            found.append(words[1:-1])
-    return found
+        if words and words[0].lower().startswith("x"):
+            yield words
+
+
+def instances(text, cell):
+    """Node lists of every instance of a subcircuit."""
+    return [words[1:-1] for words in instance_words(text) if words[-1] == cell]
 
 
 def diodes(text):
     """Nodes tied as NMOS diodes (drain on gate)."""
-    joined = re.sub(r"\n\+", " ", text)
-    tied = set()
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) > 5 and words[0].lower().startswith("x") and "nfet" in words[5] and words[1] == words[2]:
-            tied.add(words[1])
-    return tied
+    return {words[1] for words in instance_words(text) if len(words) > 5 and "nfet" in words[5] and words[1] == words[2]}
+
+
+def sizes_of(words):
+    return dict(word.lower().split("=", 1) for word in words if "=" in word)
 
 
 def diode_loads(text, node):
     """Model and sizes of every NMOS diode from node to ground."""
-    joined = re.sub(r"\n\+", " ", text)
     loads = []
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) < 6 or not words[0].lower().startswith("x") or "nfet" not in words[5]:
-            continue
-        if words[1] == words[2] == node and words[3] in ("vss", "0"):
-            sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+    for words in instance_words(text):
+        if len(words) >= 6 and "nfet" in words[5] and words[1] == words[2] == node and words[3] in ("vss", "0"):
+            sizes = sizes_of(words[6:])
             loads.append({"model": words[5], **{key: float(sizes.get(key, "1")) for key in ("l", "w", "nf", "m")}})
     return loads
 
 
 def passives(text, kind):
     """Nodes, model and sizes of every kit resistor or capacitor whose model contains kind."""
-    joined = re.sub(r"\n\+", " ", text)
     found = []
-    for line in joined.splitlines():
-        words = line.split()
-        if not words or not words[0].lower().startswith("x"):
-            continue
+    for words in instance_words(text):
         models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__") and kind in word]
         if not models:
             continue
         index = models[0]
-        sizes = dict(word.lower().split("=", 1) for word in words[index + 1:] if "=" in word)
+        sizes = sizes_of(words[index + 1:])
         found.append({"nodes": words[1:3], "model": words[index],
                       **{key: float(value) for key, value in sizes.items() if key in ("l", "w")}})
     return found
@@ -126,61 +119,39 @@ def test_duty_deck():
     check_replica_supply(duty.circuit(1, 0.95, True))
 
 
-def test_check_catches_a_missing_load():
-    text = (ROOT / "spice" / "slitx_core.spice").read_text()
-    text = "\n".join(line for line in text.splitlines() if not line.startswith("xrepload"))
+def core_text():
+    return (ROOT / "spice" / "slitx_core.spice").read_text()
+
+
+def injection_text():
+    return blocks.injection_circuit(1, 0.95, True, [2e-9])
+
+
+def duty_text():
+    return duty.circuit(1, 0.95, True)
+
+
+def drop_lines(text, *starts):
+    return "\n".join(line for line in text.splitlines() if not line.startswith(starts))
+
+
+PLANTED = {
+    "missing load": lambda: drop_lines(core_text(), "xrepload"),
+    "half load": lambda: duty_text().replace("L=0.5 W=11 nf=2", "L=0.5 W=5.5 nf=2"),
+    "load on the ring": lambda: injection_text().replace("xrepload vrep vrep", "xrepload vring vring"),
+    "missing input filter": lambda: drop_lines(core_text(), "xrepin ", "xrepinc ").replace(
+        "ibbuf vrepin vrep slitx_ldo", "ibbuf vctrl vrep slitx_ldo"),
+    "missing input capacitor": lambda: drop_lines(duty_text(), "xrepinc "),
+    "short input resistor": lambda: injection_text().replace("res_high_po_0p35 L=90", "res_high_po_0p35 L=45"),
+    "ring supply": lambda: core_text().replace("xinj vdd vss vrep", "xinj vdd vss vring"),
+    "shared bias": lambda: injection_text().replace(
+        "vrepin vrep slitx_ldo", "vrepin vrep slitx_ldo\nxshare ibbufrep ibbufrep 0 0 sky130_fd_pr__nfet_01v8"),
+    "missing follower": lambda: drop_lines(core_text(), "xrepldo"),
+}
+
+
+@pytest.mark.parametrize("case", sorted(PLANTED))
+def test_check_catches(case):
+    print(f"replica supply check: planted {case}")
     with pytest.raises(AssertionError):
-        check_replica_supply(text)
-
-
-def test_check_catches_a_half_load():
-    text = duty.circuit(1, 0.95, True).replace("L=0.5 W=11 nf=2", "L=0.5 W=5.5 nf=2")
-    with pytest.raises(AssertionError):
-        check_replica_supply(text)
-
-
-def test_check_catches_the_load_on_the_ring():
-    text = blocks.injection_circuit(1, 0.95, True, [2e-9]).replace("xrepload vrep vrep", "xrepload vring vring")
-    with pytest.raises(AssertionError):
-        check_replica_supply(text)
-
-
-def test_check_catches_a_missing_input_filter():
-    text = (ROOT / "spice" / "slitx_core.spice").read_text()
-    text = "\n".join(line for line in text.splitlines() if not line.startswith(("xrepin ", "xrepinc ")))
-    text = text.replace("ibbuf vrepin vrep slitx_ldo", "ibbuf vctrl vrep slitx_ldo")
-    with pytest.raises(AssertionError):
-        check_replica_supply(text)
-
-
-def test_check_catches_a_missing_input_capacitor():
-    text = duty.circuit(1, 0.95, True)
-    text = "\n".join(line for line in text.splitlines() if not line.startswith("xrepinc "))
-    with pytest.raises(AssertionError):
-        check_replica_supply(text)
-
-
-def test_check_catches_a_short_input_resistor():
-    text = blocks.injection_circuit(1, 0.95, True, [2e-9]).replace("res_high_po_0p35 L=90", "res_high_po_0p35 L=45")
-    with pytest.raises(AssertionError):
-        check_replica_supply(text)
-
-
-def test_check_catches_the_ring_supply():
-    text = (ROOT / "spice" / "slitx_core.spice").read_text().replace("xinj vdd vss vrep", "xinj vdd vss vring")
-    with pytest.raises(AssertionError):
-        check_replica_supply(text)
-
-
-def test_check_catches_a_shared_bias():
-    text = blocks.injection_circuit(1, 0.95, True, [2e-9]).replace("vrepin vrep slitx_ldo", "vrepin vrep slitx_ldo\n"
-                                                                    "xshare ibbufrep ibbufrep 0 0 sky130_fd_pr__nfet_01v8")
-    with pytest.raises(AssertionError):
-        check_replica_supply(text)
-
-
-def test_check_catches_a_missing_follower():
-    text = (ROOT / "spice" / "slitx_core.spice").read_text()
-    text = "\n".join(line for line in text.splitlines() if not line.startswith("xrepldo"))
-    with pytest.raises(AssertionError):
-        check_replica_supply(text)
+        check_replica_supply(PLANTED[case]())
