@@ -62,8 +62,8 @@ exponential to every window's drift.
 Result at the slow corner
 -------------------------
 
-``make loop-long CORNER=slow`` ran once on the tree of the clean-clone CI of 76e310c with the
-extracted ring, for 5.4 us (the length before the fit below), and took 136 CPU minutes on the stock
+``make loop-long CORNER=slow`` ran for 6.6 us on the tree of commit 30b5de7, whose circuits are those
+of the clean-clone CI of fb15424, with the extracted ring, and took 165 CPU minutes on the stock
 ngspice. It took band 0 and trim code 3 from that CI, found vctrl 1.0190 V for 1.0 GHz, and held
 lock from the step on. The drift rose towards its final value in every window:
 
@@ -77,15 +77,17 @@ lock from the step on. The drift rose towards its final value in every window:
      - 3.0 us
      - 3.8 us
      - 4.6 us
-     - 5.0 us
+     - 5.4 us
+     - 6.2 us
    * - Drift a cycle
-     - 5.47 ps
-     - 6.97 ps
-     - 7.87 ps
-     - 8.38 ps
-     - 8.71 ps
-     - 8.94 ps
-     - 8.99 ps
+     - 5.55 ps
+     - 7.12 ps
+     - 8.09 ps
+     - 8.58 ps
+     - 8.98 ps
+     - 9.13 ps
+     - 9.23 ps
+     - 9.29 ps
 
 .. list-table::
    :header-rows: 1
@@ -93,29 +95,29 @@ lock from the step on. The drift rose towards its final value in every window:
 
    * - Figure
      - Long run
-     - Loop bench, CI of 76e310c
+     - Loop bench, CI of fb15424
+   * - Run length after the pump starts (run_taus)
+     - 4.27 of the fitted 1.52 us
+     -
    * - Spur at 1.0 GHz (spur_dbc)
-     - -40.83 dBc
-     - -40.75 dBc
-   * - Drift a cycle, last window / extrapolated
-     - 8.99 / 9.04 ps
+     - -40.43 dBc
+     - -40.73 dBc
+   * - Drift a cycle, last window / fitted final value
+     - 9.29 / 9.39 ps
      - 9.18 ps (lock run)
    * - Lock over the last 20 cycles (lock_ps)
-     - 0.18 ps
-     - 0.04 ps
+     - 0.07 ps
+     - 0.23 ps
    * - Power (power_mw)
-     - 5.76 mW
-     - 5.76 mW
+     - 5.77 mW
+     - 5.77 mW
 
-The spur lies 0.08 dB below the loop bench's, inside the 1 dB that the comparison allows, so the
-two-run form reads the spur that the whole loop settles to at slow. The loop bench in the
-clean-clone CI of fef5cbe read -40.73 dBc at slow.
+The run covered 4.27 time constants and its spur lies 0.30 dB above the loop bench's, inside the
+1 dB that the comparison allows (long_run_length and long_spur_agreement both met), so the two-run
+form reads the spur that the whole loop settles to at slow. The spur printed is the measured one
+(-40.52 dBc) raised to the fitted final drift. The tt and fast corners have not been run in this
+form, and the run has not been made on the tree with the replica supply's load and input RC.
 
-The run did not reach four time constants. As it ran, the script read the time constant from its
-last three windows, 0.61 us, and printed ``run_taus`` of 8.6, but those windows follow the cycle
-noise more than the tail. A least-squares fit over all twelve windows gives 1.57 us and a final
-drift of 9.2 ps, so the run covered 3.4 time constants after the pump started, and the spur at the
-fitted final drift would be -40.67 dBc, still 0.08 dB from the loop bench's. The script now fits
-every window and runs 6.6 us, four of the fitted 1.6 us, which has not been run yet
-(``long_settling_run`` in ``signoff/pending``). The tt and fast corners have not been run in this
-form.
+An earlier run of 5.4 us on the tree of the clean-clone CI of 76e310c read -40.83 dBc against that
+CI's -40.75 dBc, but covered only 3.4 time constants, because its script read the time constant from
+its last three windows (0.61 us) rather than from a fit over every window (1.57 us).

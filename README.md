@@ -67,7 +67,7 @@ and step controls the text under the table gives.
 | slitx_ctrl setup / hold slack, slow Liberty, 5 % derate | 0.288 / 0.087 ns | | | at least 0 | flow |
 | slitx_ctrl setup / hold slack, fast Liberty, 5 % derate | 1.807 / 0.052 ns | | | at least 0 | flow |
 | slitx_ctrl cells, cell area | 1388, 13,737 um² | | | | flow |
-| Long loop run against the loop bench, spur | | -40.83 against -40.75 dBc | | within 1 dB | loop-long |
+| Long loop run against the loop bench, spur; run length | | -40.43 against -40.73 dBc; 4.27 time constants | | within 1 dB; at least 4 | loop-long |
 | Band 0 / band 1 at 0.95 V | 1071 / 812 MHz | 840 / 621 MHz | 1441 / 1122 MHz | | osc |
 | LDO unity-gain bandwidth, 0.2 / 3 mA | 71.5 / 183.5 MHz | 45.0 / 126.1 MHz | 117.1 / 263.5 MHz | at least 40 MHz | ldo |
 | LDO phase margin, 0.2 / 3 mA | 66.0 / 58.4 deg | 64.6 / 62.5 deg | 66.6 / 54.3 deg | at least 50 deg | ldo |
@@ -102,8 +102,9 @@ is the drift's distance from its extrapolated final value over three 0.35 us win
 holds the same bench at N = 5, outside CI. Against the clean-clone CI of 76e310c, the PFD's lead
 latch on refd and div and the preset bypass in slitx_cp moved the tt spur by +0.5 dB, the tt offset
 walk past 1 ps (`loop_handoff_walk` in `signoff/pending`) and every settle figure under 2 %.
-`make loop-long CORNER=slow` ran the whole loop on transistors for 5.4 us on the tree of 76e310c
-and read a spur 0.08 dB from that CI's loop bench (`doc/loop_long.rst`).
+`make loop-long CORNER=slow` ran the whole loop on transistors for 6.6 us, 4.27 fitted time
+constants, on the circuits of the clean-clone CI of fb15424, and read a spur 0.30 dB above that CI's
+loop bench (`doc/loop_long.rst`).
 
 The model figures come from the model bench at each corner in the same CI run, which
 measured the blocks on the same step controls, its 500 MHz c(θ) row on nine points
