@@ -37,27 +37,27 @@ Every transistor figure below comes from the schematic netlists with the ring's 
 place of its schematic (the ring is the one drawn block; every other block is still its schematic),
 and every model figure from the real-number model on block measurements made on those netlists at
 the same corner. Each names its bench, and the loop, model, osc, ripple, duty, logic and reset
-figures come from the clean-clone CI of commit fef5cbe (48 minutes on the stock ngspice), whose runs
+figures come from the clean-clone CI of commit 60bbe0b (52 minutes on the stock ngspice), whose runs
 and step controls the text under the table gives.
 
 | Figure | tt | slow | fast | Limit or budget | Bench |
 |---|---|---|---|---|---|
 | Lock from enable, N = 5 (lock_time_n5_us) | 14.52 us | 14.52 us | 13.98 us | at most 20 us | model |
 | Lock from enable, N = 10 (lock_time_n10_us) | 14.52 us | 15.36 us | 14.52 us | at most 20 us | model |
-| PLL-only bandwidth, N = 5 / 10 | 6.18 / 5.45 MHz | 7.06 / 3.94 MHz | 5.48 / 5.01 MHz | 2 to 8 MHz | model |
-| PLL-only peaking, N = 5 / 10 | 0.24 / 0.44 dB | 0.18 / 0.46 dB | 0.31 / 0.59 dB | at most 1.5 dB | model |
-| Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 3.03 / 3.88 ps | | | at most 8 ps | model |
-| Jitter of PLL-only over injection-assisted (estimate) | 2.15 dB | | | stretch, at least 3 dB | model |
-| Held pump's error on vctrl over the trim (hold_error_mv) | -0.013 mV | -0.009 mV | +0.019 mV | within 0.1 mV | model |
-| Lock, lock run, last 20 of 35 cycles (lock_ps) | 1.08 ps | 0.23 ps | 0.75 ps | at most 5 ps | loop |
-| Offset walk over the same cycles (offset_walk_ps) | -1.07 ps | +0.24 ps | +0.75 ps | under 1 ps, missed at tt | loop |
-| Reference spur, lock run (spur_dbc) | -37.0 dBc | -40.7 dBc | -36.5 dBc | at most -35 dBc | loop |
-| Power at 1.0 GHz, lock run (power_mw) | 6.55 mW | 5.77 mW | 8.45 mW | at most 12 mW at tt | loop |
-| Model against transistors after a 30 ps step, step run less lock run (step_error_pct) | 17.7 % | 13.1 % | 18.4 % | at most 20 % | loop |
-| Settling run, drift from its final value (settle_pct) | 0.23 % | 0.09 % | 1.74 % | 2 % | loop |
+| PLL-only bandwidth, N = 5 / 10 | 6.50 / 5.63 MHz | 7.18 / 4.06 MHz | 5.79 / 5.07 MHz | 2 to 8 MHz | model |
+| PLL-only peaking, N = 5 / 10 | 0.24 / 0.45 dB | 0.19 / 0.47 dB | 0.32 / 0.61 dB | at most 1.5 dB | model |
+| Integrated jitter 10 kHz to 50 MHz, injection on / PLL-only (estimate) | 3.03 / 3.91 ps | | | at most 8 ps | model |
+| Jitter of PLL-only over injection-assisted (estimate) | 2.22 dB | | | stretch, at least 3 dB | model |
+| Held pump's error on vctrl over the trim (hold_error_mv) | -0.012 mV | -0.009 mV | +0.019 mV | within 0.1 mV | model |
+| Lock, lock run, last 20 of 35 cycles (lock_ps) | 0.04 ps | 0.05 ps | 0.08 ps | at most 5 ps | loop |
+| Offset walk over the same cycles (offset_walk_ps) | -0.04 ps | +0.06 ps | -0.08 ps | under 1 ps | loop |
+| Reference spur, lock run (spur_dbc) | -37.3 dBc | -39.5 dBc | -37.6 dBc | at most -35 dBc | loop |
+| Power at 1.0 GHz, lock run (power_mw) | 7.46 mW | 6.74 mW | 10.00 mW | at most 12 mW at tt | loop |
+| Model against transistors after a 30 ps step, step run less lock run (step_error_pct) | 16.2 % | 11.1 % | 16.6 % | at most 20 % | loop |
+| Settling run, drift from its final value (settle_pct) | 0.48 % | 0.49 % | 10.06 % | 2 %, missed at fast | loop |
 | Lock point: band, vctrl | 0, 0.927 V | 0, 1.019 V | 2, 0.986 V | | loop |
 | Lowest frequency, window bottom (fmin_mhz) | 29.3 | 27.9 | 40.4 | at most 500 MHz | osc |
-| Highest frequency, window top (fmax_mhz) | 2128 | 1654 | 2824 | at least 1000 MHz | osc |
+| Highest frequency, window top (fmax_mhz) | 2124 | 1647 | 2822 | at least 1000 MHz | osc |
 | Ring alone, band 0 at vring = 1.3 V (ring.fmax_mhz) | 2115 | 1640 | 2810 | at least 1000 MHz | ring |
 | Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0072 % | | at most 0.25 % | ripple |
 | Buffered duty under mismatch, worst cycle of each of 16 samples (duty_pct) | 48.14 to 51.61 % | 48.98 to 52.78 % | 47.73 to 50.52 % | 46 to 54 % | duty |
@@ -68,7 +68,7 @@ and step controls the text under the table gives.
 | slitx_ctrl setup / hold slack, fast Liberty, 5 % derate | 1.807 / 0.052 ns | | | at least 0 | flow |
 | slitx_ctrl cells, cell area | 1388, 13,737 um² | | | | flow |
 | Long loop run against the loop bench, spur; run length | | -40.43 against -40.73 dBc; 4.27 time constants | | within 1 dB; at least 4 | loop-long |
-| Band 0 / band 1 at 0.95 V | 1071 / 812 MHz | 840 / 621 MHz | 1441 / 1122 MHz | | osc |
+| Band 0 / band 1 at 0.95 V | 1069 / 811 MHz | 838 / 620 MHz | 1440 / 1122 MHz | | osc |
 | LDO unity-gain bandwidth, 0.2 / 3 mA | 71.5 / 183.5 MHz | 45.0 / 126.1 MHz | 117.1 / 263.5 MHz | at least 40 MHz | ldo |
 | LDO phase margin, 0.2 / 3 mA | 66.0 / 58.4 deg | 64.6 / 62.5 deg | 66.6 / 54.3 deg | at least 50 deg | ldo |
 | LDO PSRR at 1 MHz, 0.2 / 3 mA | 48.4 / 45.4 dB | 46.0 / 43.0 dB | 50.0 / 46.9 dB | at least 30 dB | ldo |
@@ -83,7 +83,7 @@ and step controls the text under the table gives.
 | Trim LSB (mean, min, max) | 22.4, 21.3, 23.7 ps | 21.3, 19.6, 25.5 ps | 22.4, 20.8, 24.1 ps | 20 to 25 ps | inj |
 | Injection pulse width | 113 ps | 134 ps | 101 ps | 80 to 150 ps | inj |
 | Divider, N = 5 to 10 at 1.0, 1.8 and 2.0 GHz | divides right | divides right | divides right | | div |
-| Buffered duty, ring drive, no mismatch | 50.0 % | 50.8 % | 49.1 % | 46 to 54 % | buf |
+| Buffered duty, ring drive, no mismatch | 50.3 % | 51.1 % | 49.3 % | 46 to 54 % | buf |
 | Bias vmid | 0.950 V | 0.904 V | 0.997 V | about 0.95 V | bias |
 
 The loop figures come from the loop bench at each corner in a clean-clone run of `bash .ci/run` on
@@ -99,9 +99,11 @@ three cycles after the pump starts, and step_error_pct compares the step run les
 the model's stepped run less its unstepped run, cycle by cycle. The block measurements behind both
 runs take 2.5 ps for c(θ) and the lock band's points and 5 ps for the path delays. The settle figure
 is the drift's distance from its extrapolated final value over three 0.35 us windows. `doc/loop_n5.rst`
-holds the same bench at N = 5, outside CI. Against the clean-clone CI of 76e310c, the PFD's lead
-latch on refd and div and the preset bypass in slitx_cp moved the tt spur by +0.5 dB, the tt offset
-walk past 1 ps (`loop_handoff_walk` in `signoff/pending`) and every settle figure under 2 %.
+holds the same bench at N = 5, outside CI. Against the clean-clone CI of fb15424, the settling run's
+met-fall rule (`doc/failures/loop-settle-met-fall.md`) and the replica supply's diode load and input
+RC (`doc/failures/replica-supply-packets.md`) brought the offset walk under 0.1 ps at every corner
+(-1.07 ps at tt before), moved the spur by -0.3 / +1.2 / -1.1 dB at tt / slow / fast, added 0.9 mW
+at tt, and left the fast settle figure at 10.06 %, over 2 % (`loop_settle` in `signoff/pending`).
 `make loop-long CORNER=slow` ran the whole loop on transistors for 6.6 us, 4.27 fitted time
 constants, on the circuits of the clean-clone CI of fb15424, and read a spur 0.30 dB above that CI's
 loop bench (`doc/loop_long.rst`).
@@ -112,51 +114,48 @@ measured the blocks on the same step controls, its 500 MHz c(θ) row on nine poi
 jitter figures are estimates of the noise budget from .noise and the ring's impulse sensitivity, with
 an assumed reference floor of -150 dBc/Hz, and count the injection path, divider, PFD, replica path
 and output buffer (`doc/model.rst`). The held pump's error comes from the model bench in the same CI run, and the cp, pfd and inj
-figures from `signoff sim` runs of those benches on the cells of fef5cbe. The flow figures come from
+figures from `signoff sim` runs of those benches on the cells of fef5cbe, which this CI's tree keeps. The flow figures come from
 the flow bench in the same CI run, on OpenSTA with the routed netlist and its extracted parasitics. The duty figures come from the
 duty bench in the same CI run, 16 mismatch samples at each corner, with the free run read from
 26 ns on a preset regulator (each worst duty within 0.08 points of the drawn ring's CI). The osc and ripple figures come from the same CI run as the
 loop figures, the ring figure from `signoff run signoff/slitx_ring.toml` in that run, the block figures from one `signoff sim` run of each block bench at each corner (the buf figures
-with the third duty attempt's converter sizes), and the
+on 60bbe0b, with the extracted ring), and the
 logic and reset figures from Icarus. `doc/crossings.rst` holds the block
 benches at the crossings of the corners (`make crossings`), run before the plate ties and the offset
 pair. No figure here is random jitter, except the jitter estimates, which say so.
 
 ### Cost of a CI run
 
-The clean-clone CI behind the figures above (commit fef5cbe, stock ngspice, eight cores, empty HOME)
-took 48 minutes: 2 minutes of setup, build and unit tests, 45.0 minutes for the spec phase of
-`signoff/slitx.toml`, 2.4 minutes for its faults and under a minute for `signoff/slitx_ring.toml`.
-A long loop run (`make loop-long`) held one core at a higher priority through the whole CI, so the
-benches had seven. The spec phase is bound by CPU, about 306 CPU minutes on eight cores, and signoff
-starts the commands without corners (logic, reset, flow) after the last duty sample, so the flow's
-5.1 minutes close the phase. The tt lock run took 757 s of wall time, against 1807 s for the same run
-in a clean-clone CI on a host of the same kind that has only the stock ngspice, so that host is 2.39
-times slower and would take about 115 minutes for this run, inside the 120 at which CI stops, but
-not the 60 asked of it (`ci_slow_host` in `signoff/pending`).
+The clean-clone CI behind the figures above (commit 60bbe0b, stock ngspice, eight cores, empty HOME)
+took 52 minutes: about 1 minute of setup, build and unit tests, 48.0 minutes for the spec phase of
+`signoff/slitx.toml`, 3.4 minutes for its faults and under a minute for `signoff/slitx_ring.toml`.
+The long loop run (`make loop-long`) held one core for the first 20 minutes of it, and a few short
+buf bench runs ran beside it at nice 19. The spec phase is bound by CPU, about 335 CPU minutes on
+eight cores, and signoff starts the commands without corners (logic, reset, flow) after the last duty
+sample, so the flow's 6.0 minutes close the phase. The tt lock run took 868 s of wall time, against
+1807 s for the tt lock run of an earlier tree in a clean-clone CI on a host of the same kind that
+has only the stock ngspice, 2.39 times slower at equal work, so that host would take about 125 minutes for this run, past the 120 at
+which CI stops (`ci_slow_host` in `signoff/pending`).
 
 | Bench | cpu_min tt | slow | fast | Wall, minutes, tt / slow / fast | Time-out, minutes |
 |---|---|---|---|---|---|
-| loop | 44.7 | 44.1 | 49.1 | 28.7 / 28.1 / 28.1 | 100 |
-| model | 24.4 | 21.1 | 23.0 | 40.6 / 37.2 / 38.0 | 110 |
-| duty, 16 samples, summed (longest sample's wall) | 26.3 | 23.6 | 24.2 | 13.6 / 3.5 / 3.4 | 40 a sample |
-| osc | 3.03 | 2.77 | 6.62 | 11.1 / 10.7 / 14.9 | 60 |
-| ripple | | 4.57 | | 29.9 | 90 |
-| flow (no corners) | 7.67 | | | 5.1 | 60 |
+| loop | 50.9 | 50.1 | 54.7 | 31.2 / 31.2 / 32.5 | 100 |
+| model | 26.9 | 23.5 | 24.8 | 42.0 / 38.0 / 38.9 | 110 |
+| duty, 16 samples, summed | 27.9 | 30.3 | 25.5 | | 40 a sample |
+| osc | 3.03 | 3.49 | 4.25 | 10.1 / 10.4 / 11.6 | 60 |
+| ripple | | 4.85 | | 28.8 | 90 |
+| flow (no corners) | 9.16 | | | 6.0 | 60 |
 | pump (deck, no cpu_min printed) | | | | under 0.01 each | signoff's own |
-| logic, reset (no corners) | 0.55, 0.003 | | | 0.56, 0.01 | signoff's own |
-| ring (`signoff/slitx_ring.toml`) | 0.13 | 0.13 | 0.14 | 0.13 / 0.13 / 0.14 | signoff's own |
+| logic, reset (no corners) | 0.61, 0.004 | | | 0.61, 0.01 | signoff's own |
 
-The benches printed 323 CPU minutes in all: 306 in the spec phase, 17.0 in the faults phase and 0.4
-for the drawn ring. The model, osc, ripple, duty and flow benches run at nice 19 beside the loop
-benches, so their wall time is mostly waiting. Each time-out is at least 2.5 times its wall time in
-this run.
+The model, osc, ripple, duty and flow benches run at nice 19 beside the loop benches, so their wall
+time is mostly waiting. Each time-out is at least 2.5 times its wall time in this run.
 
 | Fault | Bench it reruns | cpu_min tt / slow / fast | Wall, minutes |
 |---|---|---|---|
 | pump_ratio (pump mirror at 2 units of 4) | pump | deck, under 0.01 minutes a corner | 0.03 |
-| ring_slip (stage 1 PMOS at a tenth of its width) | osc | 5.15 / 6.95 / 4.27 | 2.42 |
-| sequencer_slip | logic | 0.63 | 0.64 |
+| ring_slip (stage 1 PMOS at a tenth of its width) | osc | 7.70 / 6.71 / 8.66 | 3.36 |
+| sequencer_slip | logic | 0.65 | 0.67 |
 | fault_ring_via (`signoff/slitx_ring.toml`) | lvs | | 0.02 |
 
 The loop bench's wall time is one chain of runs, each waiting for the one before it. Its parts in
@@ -164,12 +163,12 @@ the same run, in minutes of wall time:
 
 | Part | tt | slow | fast |
 |---|---|---|---|
-| Block measurements (CPU minutes) | 6.7 (12.2) | 6.6 (12.1) | 4.2 (12.3) |
-| Converter start, 9 ns | 0.33 | 0.36 | 0.51 |
-| Long free-running start, 120 ns (injection-locked start, 80 ns, beside it) | 3.11 (2.16) | 3.01 (2.26) | 3.94 (3.03) |
-| Settling run, 2.0 us (quiet start, 50 ns, during its end) | 5.05 (1.42) | 4.95 (1.35) | 5.56 (1.56) |
-| Lock run, 35 cycles (step run, 23 cycles, beside it) | 12.62 (8.83) | 12.22 (8.79) | 12.86 (9.82) |
-| Whole bench | 28.7 | 28.1 | 28.1 |
+| Block measurements (CPU minutes) | 6.1 (11.6) | 6.3 (11.9) | 4.4 (12.3) |
+| Converter start, 9 ns | 0.30 | 0.30 | 0.45 |
+| Long free-running start, 120 ns (injection-locked start, 80 ns, beside it) | 3.35 (2.29) | 3.16 (2.18) | 3.63 (2.19) |
+| Settling run, 2.0 us (quiet start, 50 ns, during its end) | 5.95 (1.59) | 5.75 (1.72) | 6.13 (1.69) |
+| Lock run, 35 cycles (step run, 23 cycles, beside it) | 14.46 (11.86) | 14.50 (11.15) | 16.77 (11.57) |
+| Whole bench | 31.2 | 31.1 | 32.5 |
 
 `doc/ci_cost.rst` records what each lever on this cost was measured to give.
 
