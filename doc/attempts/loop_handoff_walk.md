@@ -27,3 +27,7 @@ Reading the same lock run over 32, 30 and 25 cycles (doc/ci_cost.rst) gives walk
 The regulators' start under the behavioural ring load, the last part that the records name, has not been changed.
 
 Attempts recorded: 3 of 3.
+
+## Later result
+
+The settling run's met-fall rule (doc/failures/loop-settle-met-fall.md) and the replica supply's diode load and input RC were made for other rows. With both in place the clean-clone CI of 60bbe0b (loop bench, extracted ring) read offset walks of -0.04 / +0.06 / -0.08 ps at tt / slow / fast, inside 1 ps at every corner, and lock_ps of 0.04 / 0.05 / 0.08 ps. Scratch runs with the met-fall rule alone had read -1.22 / -0.58 / +0.03 ps, so the replica supply's changes moved tt the rest of the way. The row is met in that CI and leaves the pending list. The walk has wandered between runs before, so the loop bench's offset_walk_ps is still the figure to watch.

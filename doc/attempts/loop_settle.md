@@ -31,3 +31,7 @@ Reading the same waveforms cut at 1.4 us (20 % at tt, 14 % at slow) and at 1.4 t
 No run longer than 2.4 us has been made, and no reading that averages the cycle noise over more than 0.35 us. A 3.0 us settling run would add about 2.5 to 3.2 minutes of one core to each corner's serial chain on the stock ngspice, by the settling run's 5.0 to 6.4 minutes for 2.0 us in the CI of 76e310c.
 
 Attempts recorded: 3 of 3.
+
+## Later result
+
+In the clean-clone CI of 60bbe0b, after the settling run's met-fall rule and the replica supply's load and input RC, settle_pct read 0.48 / 0.49 / 10.06 % at tt / slow / fast, over 2 % at fast, where a scratch run of the met-fall rule alone had read 0.48 % at 1.75 us and 2.55 % at 2.0 us. The lock and step runs that start from that state met every row at fast (lock_ps 0.08 ps, offset walk -0.08 ps, step_error_pct 16.6 %). These changes were made for other rows and are not counted as attempts here.

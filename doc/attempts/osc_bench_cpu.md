@@ -83,3 +83,5 @@ The change is kept. The row is met here at fast (4.6 against 7.2 CPU minutes sid
 Best figure: 4.6 CPU minutes at fast (2.42 / 2.85 at tt / slow), signoff sim of the osc bench, extracted ring, stock ngspice; met here, pending the next clean-clone CI.
 
 Attempts recorded: 3 of 3.
+
+The clean-clone CI of 60bbe0b printed 3.03 / 3.49 / 4.25 CPU minutes at tt / slow / fast for the osc bench, under the 5-minute budget at every corner, with a long loop run on one core for the first 20 minutes of it. The row is met and leaves the pending list.
