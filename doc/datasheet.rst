@@ -25,7 +25,7 @@ Features
 Where the figures come from
 ---------------------------
 
-Unless a row says otherwise, every figure here comes from the clean-clone CI of fef5cbe, which is
+Unless a row says otherwise, every figure here comes from the clean-clone CI of 60bbe0b, which is
 the signoff run of ``signoff/slitx.toml`` at the tt, slow and fast corners on the stock ngspice. The
 source column names the bench and says what was simulated:
 
@@ -222,20 +222,20 @@ otherwise.
    :widths: 24, 22, 9, 9, 9, 6, 21
 
    Lowest frequency, "any band, vctrl 0.6 V", 29.3, 27.9, 40.4, MHz, "osc, transistors"
-   Highest frequency, "any band, vctrl 1.3 V", 2128, 1654, 2824, MHz, "osc, transistors"
-   Least overlap of adjacent bands, vctrl 0.6 to 1.3 V, 1433, 1056, 1512, %, "osc, transistors"
-   Band 0 / band 7 frequency, vctrl 0.95 V, 1071 / 321, 840 / 235, 1441 / 469, MHz, "osc, transistors"
+   Highest frequency, "any band, vctrl 1.3 V", 2124, 1647, 2822, MHz, "osc, transistors"
+   Least overlap of adjacent bands, vctrl 0.6 to 1.3 V, 1431, 1052, 1511, %, "osc, transistors"
+   Band 0 / band 7 frequency, vctrl 0.95 V, 1069 / 321, 838 / 234, 1440 / 469, MHz, "osc, transistors"
    "Lock point, 1.0 GHz", band and vctrl, "0, 0.927", "0, 1.019", "2, 0.987", V, "model bench, transistors"
    "Lock point, 500 MHz", band and vctrl, "3, 0.925", "2, 0.963", "6, 0.940", V, "model bench, transistors"
-   Oscillator gain at the 1.0 GHz lock point, , 3046, 2354, 2704, MHz/V, "model bench, transistors"
-   "PLL-only -3 dB bandwidth", N = 5 / N = 10, 6.18 / 5.45, 7.06 / 3.94, 5.48 / 5.01, MHz, model bench
-   PLL-only peaking, N = 5 / N = 10, 0.24 / 0.44, 0.18 / 0.46, 0.31 / 0.59, dB, model bench
-   "Integrated jitter, 10 kHz to 50 MHz", injection on / PLL-only, 3.03 / 3.88, , , ps rms, "model bench, estimate"
-   "Divider-to-reference offset, peak to peak", "last 20 of 35 cycles, noiseless", 1.08, 0.23, 0.75, ps, "loop lock run, transistors"
-   Reference spur, , −37.0, −40.7, −36.5, dBc, "loop lock run, transistors"
-   Ring drift per reference cycle held by injection, , 12.3, 9.2, 8.0, ps, "loop lock run, transistors"
-   Supply power, locked, 6.55, 5.77, 8.45, mW, "loop lock run, transistors"
-   Model against transistors after a 30 ps reference step, largest per-cycle difference, 17.7, 13.1, 18.4, % of step, "loop step run, transistors and model"
+   Oscillator gain at the 1.0 GHz lock point, , 3051, 2356, 2704, MHz/V, "model bench, transistors"
+   "PLL-only -3 dB bandwidth", N = 5 / N = 10, 6.50 / 5.63, 7.18 / 4.06, 5.79 / 5.07, MHz, model bench
+   PLL-only peaking, N = 5 / N = 10, 0.24 / 0.45, 0.19 / 0.47, 0.32 / 0.61, dB, model bench
+   "Integrated jitter, 10 kHz to 50 MHz", injection on / PLL-only, 3.03 / 3.91, , , ps rms, "model bench, estimate"
+   "Divider-to-reference offset, peak to peak", "last 20 of 35 cycles, noiseless", 0.04, 0.05, 0.08, ps, "loop lock run, transistors"
+   Reference spur, , −37.3, −39.5, −37.6, dBc, "loop lock run, transistors"
+   Ring drift per reference cycle held by injection, , 13.0, 9.6, 12.9, ps, "loop lock run, transistors"
+   Supply power, locked, 7.46, 6.74, 10.00, mW, "loop lock run, transistors"
+   Model against transistors after a 30 ps reference step, largest per-cycle difference, 16.2, 11.1, 16.6, % of step, "loop step run, transistors and model"
    Ring frequency deviation, "20 mVpp, 1 MHz on vdd", , 0.0072, , %, "ripple, transistors"
    "Output duty, worst cycle of each sample", "16 mismatch samples, no trim", 48.1 to 51.6, 49.0 to 52.8, 47.7 to 50.5, %, "duty, transistors"
    "Output edges, 20 to 80 %", "rise / fall, 100 fF", 71 / 50, 94 / 71, 54 / 36, ps, "loop lock run of 76e310c, transistors (1)"
@@ -244,20 +244,20 @@ otherwise.
    PFD on-time at zero skew, , 347, 489, 253, ps, "model bench, transistors"
    Lead threshold, skew div − refd, −0.31, −0.31, −0.31, ps, "model bench, transistors"
    R1, N = 5 / N = 10, 11.51 / 5.75, 13.60 / 6.80, 9.61 / 4.81, kOhm, "model bench, transistors"
-   C1 / C2, , 101.3 / 0.669, 112.2 / 0.755, 89.9 / 0.586, pF, "model bench, transistors"
+   C1 / C2 with the regulators' inputs, , 101.3 / 0.930, 112.2 / 0.996, 89.9 / 0.871, pF, "model bench, transistors"
    Regulator unity-gain bandwidth, at the 1.0 GHz lock point's load, 91.6, 63.6, 167.4, MHz, "model bench, transistors"
    Injection pulse width, , 108, 127, 100, ps, "model bench, transistors"
    "Reference to pulse delay, trim 0 to 7", , 398 to 553, 536 to 683, 303 to 459, ps, "model bench, transistors"
    Trim code found, N = 10, 1, 3, 1, , model bench
-   Held pump's error on vctrl over the trim, , −0.013, −0.009, +0.019, mV, model bench
+   Held pump's error on vctrl over the trim, , −0.012, −0.009, +0.019, mV, model bench
 
-The regulator loads at the 1.0 GHz lock point are 0.509, 0.588 and 0.833 mA at tt, slow and fast.
+The regulator loads at the 1.0 GHz lock point are 0.509, 0.589 and 0.834 mA at tt, slow and fast.
 The offset figure is the lock figure of a noiseless transient. It shows how still the loop sits, and
 it is not random jitter. The jitter figures are estimates of the noise budget, which counts the
 ring, regulator, R1, pump, injection path, divider, PFD, replica path and output buffer, with the
 reference taken as a flat floor of −150 dBc/Hz. It leaves out noise on vdd. The budget's largest
-terms at tt with injection on are R1 (2.29 ps), the pump (1.30 ps), the regulator (1.11 ps) and the
-ring (0.97 ps).
+terms at tt with injection on are R1 (2.27 ps), the pump (1.29 ps), the regulator (1.13 ps) and the
+ring (0.98 ps).
 
 (1) The output edges were read from the lock run's saved waveform by a one-off script, not by a
 bench of the project, and no row judges them.
@@ -269,9 +269,10 @@ the extracted one), which gave a spur of −45.3, −45.2 and −42.1 dBc and a 
 Power
 -----
 
-The macro draws 6.55 mW at 1.0 GHz and tt from the 1.8 V supply, locked with injection on, into the
-100 fF load (loop lock run, transistors). That is the only operating point at which CI measures
-power. Power in PLL-only mode, in bypass, during start-up and with the macro disabled has not been
+The macro draws 7.46 mW at 1.0 GHz and tt from the 1.8 V supply, locked with injection on, into the
+100 fF load (loop lock run, transistors). About 0.9 mW of it is the replica supply's diode load,
+which draws the ring's current so that vrep sits at vring. That is the only operating point at which
+CI measures power. Power in PLL-only mode, in bypass, during start-up and with the macro disabled has not been
 simulated.
 
 Area
@@ -309,23 +310,19 @@ Open items
 These are the items that the project's pending list (``signoff/pending``) holds as not met or not
 yet checked, with the attempts recorded in ``doc/attempts/``. Figures give tt / slow / fast where
 three are listed, name their run, and come from the schematic with the extracted ring unless the
-run says otherwise. "CI of fef5cbe" is the clean-clone CI named above; the figures of the last CI
-are in the README.
+run says otherwise. A figure that names no run comes from the clean-clone CI named above.
 
 .. csv-table::
    :header: Item, Status, Best figure and run, Attempts, What is open
    :widths: 16, 9, 33, 8, 34
 
-   "loop_settle", "unmet", "0.23 / 0.09 / 1.74 % (loop settling run, CI of fef5cbe)", "3 of 3", "Met in this run, but the figure wanders from run to run by several percent"
-   "loop_handoff_walk", "unmet", "−1.07 / +0.24 / +0.75 ps (loop lock run, CI of fef5cbe)", "3 of 3", "The lock run's offset walk passes 1 ps at tt"
-   "block_runs_timestep", "open", "Band points 0.07 to 0.14 % (make convergence)", "1 of 3", "The 500 MHz c(θ) row has no half-step run of its own"
-   "band_run_settling", "open", "0.04 % over a band window (make convergence)", "0 of 3", "The band runs read a ring still drifting by about 0.005 % a nanosecond"
+   "loop_settle", "open", "0.48 / 0.49 / 10.06 % (loop settling run)", "3 of 3", "The settling run's drift figure wanders from run to run and passed 2 % at fast in this run"
    "settle_run_timestep", "open", "θ moves 2.1 ps from 1 to 0.5 ns at tt (make convergence)", "3 of 3", "No step limit of the settling run holds under halving"
-   "converter_settling", "open", "Injected fall −8.3 / +1.5 / +0.4 ps from the free-running one (loop bench, CI of 76e310c)", "2 of 3", "The level converters settle over about 40 ns, so the divider's delay is extrapolated"
-   "trim_onset_range", "open", "Codes 1 / 3 / 1 at N = 10 (model bench, CI of fef5cbe)", "3 of 3", "The trim ends near the end of its range at some corners"
-   "settle_end_measured", "open", "15.36 us at slow N = 10 (model bench, CI of fef5cbe)", "3 of 3", "The settle step is a fixed run of windows, not a measured condition"
-   "noise_budget_sources", "open", "3.03 ps rms estimate (model bench, CI of fef5cbe)", "3 of 3", "vdd noise is not counted and the reference is an assumed floor"
-   "jitter_gain_stretch", "unmet, stretch", "2.15 dB estimate against 3 dB (model bench, CI of fef5cbe)", "3 of 3", "PLL-only is not 3 dB worse than injection-assisted in the estimate"
+   "converter_settling", "open", "Injected fall −8.3 / +1.5 / +0.4 ps from the free-running one (loop bench, CI of 76e310c)", "3 of 3", "The level converters settle over about 40 ns, so the divider's delay is extrapolated"
+   "trim_onset_range", "open", "Codes 1 / 3 / 1 at N = 10 (model bench)", "3 of 3", "The trim ends near the end of its range at some corners"
+   "settle_end_measured", "open", "15.36 us at slow N = 10 (model bench)", "3 of 3", "The settle step is a fixed run of windows, not a measured condition"
+   "noise_budget_sources", "open", "3.03 ps rms estimate (model bench)", "3 of 3", "vdd noise is not counted and the reference is an assumed floor"
+   "jitter_gain_stretch", "unmet, stretch", "2.22 dB estimate against 3 dB (model bench)", "3 of 3", "PLL-only is not 3 dB worse than injection-assisted in the estimate"
    "pump_balance_offset", "unmet", "−24.2 / −41.4 / −15.8 ps at icp 5 (scratch PFD-driven deck)", "3 of 3", "The pump's charge offset exceeds 10 ps at icp 5 and at the window's ends"
    "pfd_threshold_mismatch", "unmet", "−4.4 to +5.9 ps over 16 samples at tt (pfd bench)", "3 of 3", "No CI row runs the threshold under mismatch"
    "inj_lsb_slow", "unmet", "19.6 to 25.5 ps at slow (inj bench)", "3 of 3", "Trim steps outside 20 to 25 ps"
@@ -334,15 +331,11 @@ are in the README.
    "crossing_inj_slow_cold", "unmet", "35.1 ps trim step, 166.5 ps pulse (inj bench, slow at −40 °C)", "3 of 3", "Trim step and pulse width"
    "crossing_inj_fast_hot_low", "unmet", "16.3 ps trim step (inj bench)", "3 of 3", "Trim step"
    "crossing_inj_ss_rclow", "unmet", "19.6 to 25.5 ps (inj bench)", "3 of 3", "Trim steps, as at slow"
-   "crossing_osc_slow_cold", "unmet", "Band 1 at 0.6 V not read (osc bench, slow at −40 °C)", "1 of 3", "The buffer's converter switches several times a cycle on a ring under about 5 MHz"
-   "osc_bench_cpu", "unmet", "6.62 CPU minutes at fast (CI of fef5cbe)", "2 of 3", "Over the bench's 5-minute budget"
-   "model_bench_cpu", "unmet", "24.4 / 21.1 / 23.0 CPU minutes (CI of fef5cbe)", "1 of 3", "Over the bench's 10-minute budget"
-   "loop_bench_cpu", "unmet", "44.7 / 44.1 / 49.1 CPU minutes (CI of fef5cbe)", "3 of 3", "Over the bench's 30-minute budget"
-   "ci_slow_host", "unmet", "48 minutes here, about 115 on a 2.39 times slower host (CI of fef5cbe)", "4", "Over the 60 minutes asked of such a host"
-   "drift_budget", "open", "−36.5 dBc at fast, 8.0 ps drift (loop lock run, CI of fef5cbe)", "2 of 3", "The spur-against-drift budget has not been measured on the extracted ring"
-   "divider_path_theta", "open", "1.9 to 3.3 ps (convergence study, schematic)", "1 of 3", "The divider's delay moves with the pulse's timing, and the model takes one delay"
-   "settle_met_fall", "open", "Settled θ −39.0 / −30.5 / −24.0 ps (loop bench, CI of fef5cbe)", "0 of 3", "The settling run's behavioural ring moves the met fall by c(θ)"
-   "replica_supply_offset", "open", "3 to 8.1 mV (scratch copies of the ldo bench)", "0 of 3", "vrep sits above vring"
-   "replica_vctrl_coupling", "open", "0.57 to 0.73 mV at fast (scratch whole-core runs)", "0 of 3", "vctrl's 100 MHz component grew with the replica's follower"
-   "ring_injection_strength", "unmet", "k = 0.174 / 0.133 / 0.217 (make ring-strength, extracted ring)", "1 of 3", "Under the 0.2 that the injection device was sized for at tt and slow"
+   "crossing_osc_slow_cold", "unmet", "Band 1 at 0.6 V not read (osc bench, slow at −40 °C)", "5", "The buffer's converter switches several times a cycle on a ring under about 5 MHz"
+   "model_bench_cpu", "unmet", "26.9 / 23.5 / 24.8 CPU minutes", "3 of 3", "Over the bench's 10-minute budget"
+   "loop_bench_cpu", "unmet", "50.9 / 50.1 / 54.7 CPU minutes", "3 of 3", "Over the bench's 30-minute budget"
+   "ci_slow_host", "unmet", "52 minutes here, about 125 on a 2.39 times slower host", "4", "Over the 60 minutes asked of such a host"
+   "drift_budget", "open", "Drift 13.0 / 9.6 / 12.9 ps at −37.3 / −39.5 / −37.6 dBc (loop lock run)", "3 of 3", "The spur-against-drift budget has not been measured on the extracted ring"
+   "divider_path_theta", "open", "1.9 to 3.3 ps (convergence study, schematic)", "3 of 3", "The divider's delay moves with the pulse's timing, and the model takes one delay"
+   "ring_injection_strength", "unmet", "k = 0.174 / 0.133 / 0.217 (make ring-strength, extracted ring)", "3 of 3", "Under the 0.2 that the injection device was sized for at tt and slow"
 
