@@ -169,8 +169,9 @@ The model reads one corner's parameter set from ``slitx_params.svh``, which ``mo
 from a parameter set in JSON. The model bench measures that set at its corner and prints where it
 wrote it (``blocks: parameter set written to ...``), so ``signoff sim signoff/slitx.toml model
 --corner tt`` gives you the tt set of your tree (22 CPU minutes in the clean-clone CI).
-``tests/cases/params_<corner>_measured.json`` hold sets measured on the schematic ring, not the
-extracted one, and ``params_<corner>_typed.json`` sets typed in for the tests.
+``tests/cases/params_<corner>_measured.json`` hold the sets that the model bench measured in the
+clean-clone CI of 60bbe0b, with the ring's extracted layout and every other cell's schematic, and
+``params_<corner>_typed.json`` sets typed in for the tests.
 
 .. code-block:: sh
 
@@ -181,9 +182,9 @@ extracted one, and ``params_<corner>_typed.json`` sets typed in for the tests.
        model/slitx_model.sv rtl/*.sv my_top.sv
    vvp -n build/mysim/sim.vvp +slitx_no_out
 
-These commands, with ``model/slitx_tb.sv`` as the top, compiled in about a second on the tt
-parameter set of the clean-clone CI of 76e310c and locked at N = 5 and 10, 14.52 us after the enable
-write, with no assertion failing.
+These commands, with ``model/slitx_tb.sv`` as the top (which also needs ``+n``, ``+mode`` and
+``+limit_us``), compiled in about a second on ``tests/cases/params_tt_measured.json`` and locked in
+mode 0 at N = 5 and 10, with no assertion failing.
 
 The model takes one plusarg, ``+slitx_no_out``, which stops out from toggling outside bypass and
 makes a run faster. ``model/slitx_tb.sv``, the model's own testbench, also reads ``+n``, ``+mode``,

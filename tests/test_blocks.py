@@ -773,3 +773,27 @@ def test_regulator_state_keeps_only_the_regulator_nodes():
     assert blocks.regulator_state(preset) == {"xldo.pgate": 1.29, "xldo.lag": 1.28, "vring": 0.957}
     with pytest.raises(KeyError):
         blocks.regulator_state({"xldo.pgate": 1.29, "vring": 0.957})
+
+
+# Provenance of a parameter set
+
+def test_about_names_the_extracted_ring(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* The cells of bench model\n* slitx_ring, extracted by Magic\n.subckt slitx_ring a b\n.ends\n"
+                       "* slitx_bias\n.subckt slitx_bias a\n.ends\n")
+    text = blocks.about_text("slow", str(netlist))
+    print(text)
+    assert "slitx_ring from extracted layout, every other cell schematic" in text
+    assert "at the slow corner" in text
+
+
+def test_about_without_an_extracted_cell(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* slitx_ring\n.subckt slitx_ring a b\n.ends\n")
+    assert blocks.about_text("tt", str(netlist)).endswith("every cell schematic.")
+    assert "scratch header" in blocks.about_text("tt", None)
+
+
+def test_about_fails_on_a_missing_netlist(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        blocks.about_text("tt", str(tmp_path / "missing.spice"))
