@@ -6,7 +6,7 @@ which you synthesise with the rest of your logic and place beside the macro. The
 codes and enables from slitx_ctrl and returns the divider output and the lead bit. Your chip
 supplies one 1.8 V rail, the 100 MHz reference, a 50 MHz clk_sys and a register bus, and it takes
 the transmit clock from out. The pins, registers and figures are in the Slitx datasheet. Figures
-here come from the clean-clone CI of fef5cbe (the signoff run of ``signoff/slitx.toml``) unless the
+here come from the clean-clone CI of 60bbe0b (the signoff run of ``signoff/slitx.toml``) unless the
 text names another run.
 
 Placement and wiring
@@ -51,8 +51,8 @@ bench, transistors). Route no chip signal over the macro.
 Supply
 ------
 
-The macro runs from one 1.8 V supply (vdd, vss) within 5 % either way, and draws 6.55 mW at 1.0 GHz
-and tt (about 3.6 mA) when locked with injection on (loop lock run, transistors). The ring runs on
+The macro runs from one 1.8 V supply (vdd, vss) within 5 % either way, and draws 7.46 mW at 1.0 GHz
+and tt (about 4.1 mA) when locked with injection on (loop lock run, transistors). The ring runs on
 its own regulator (slitx_ldo), which follows vctrl, so supply noise reaches the ring only through
 that regulator's rejection. The ripple bench applied 22.3 mVpp at 1 MHz to vdd at the slow corner's
 1.0 GHz lock point and measured 0.54 mVpp on vring and a peak frequency deviation of 0.0072 %,

@@ -443,10 +443,11 @@ Results at tt
 ~~~~~~~~~~~~~
 
 The figures below come from the model bench at tt of the signoff run of the clean-clone CI of
-fef5cbe, in which slitx_ring is its extracted layout and the other cells are schematics, with the
+60bbe0b, in which slitx_ring is its extracted layout and the other cells are schematics, with the
 parameter set that the bench measured. They are estimates. ``doc/phase_noise.png`` shows the
 spectra by source and was written by ``plots/phase_noise.py``, which reran the budget on the same
-parameter set, header and cell netlist and gave the same figures to the last digit printed.
+parameter set, header and cell netlist and gave the same figures to the last digit printed (3.16 CPU
+minutes in ngspice).
 
 .. list-table::
    :header-rows: 1
@@ -456,20 +457,20 @@ parameter set, header and cell netlist and gave the same figures to the last dig
      - Injection on (ps rms)
      - PLL-only (ps rms)
    * - ring
-     - 0.969
-     - 1.242
+     - 0.983
+     - 1.261
    * - ldo (vring)
-     - 1.111
-     - 1.356
+     - 1.133
+     - 1.385
    * - r1
-     - 2.288
-     - 2.937
+     - 2.269
+     - 2.947
    * - pump
-     - 1.284
-     - 1.707
+     - 1.286
+     - 1.722
    * - reference (assumed floor)
-     - 0.250
-     - 0.190
+     - 0.249
+     - 0.191
    * - common
      - 0.032
      - 0.026
@@ -481,29 +482,28 @@ parameter set, header and cell netlist and gave the same figures to the last dig
      - 0
    * - replica
      - 0.060
-     - 0.077
+     - 0.078
    * - pfd
-     - 0.140
-     - 0.179
+     - 0.139
+     - 0.180
    * - divider
      - 0.026
      - 0.033
    * - converter
-     - 0.120
-     - 0.137
+     - 0.121
+     - 0.138
    * - buffer
      - 0.026
      - 0.026
    * - total (``jitter_inj_ps``, ``jitter_pll_ps``)
-     - 3.027
-     - 3.875
+     - 3.026
+     - 3.906
 
-``jitter_gain_db`` is 2.15 dB, short of the 3 dB stretch figure. The sources outside the ring add
+``jitter_gain_db`` is 2.22 dB, short of the 3 dB stretch figure. The sources outside the ring add
 0.21 ps rms in quadrature with injection and move the total by 0.01 ps, because R1, the pump, the
-regulator and the ring dominate. In the clean-clone CI of 76e310c, before the PFD's latch moved
-onto refd and div, the pump gave 1.302 / 1.732 ps and the totals 3.035 / 3.886 ps. The rerun that
-drew the plot took 3.29 CPU minutes in ngspice and gave the same figures as the bench. With the regulators' inputs in C2, the model bench at tt
-(signoff sim, same cells) gave totals of 3.021 / 3.913 ps and a ``jitter_gain_db`` of 2.25 dB.
+regulator and the ring dominate. In the clean-clone CI of fef5cbe, before C2 held the regulators'
+inputs and before the replica supply's load and input RC, the totals were 3.027 / 3.875 ps and the
+gain 2.15 dB.
 
 The estimate leaves out the supply's own noise (vdd is taken as clean), takes the injection
 device's noise through the ring's free-running impulse sensitivity, and reads the converters from

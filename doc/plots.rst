@@ -3,7 +3,7 @@ Datasheet plots
 
 The datasheet's plots are small PNG files in ``doc/``. Each is written by a script in ``plots/``
 from the folder of one signoff run, and names that run and its netlist in its title. The committed
-plots come from the signoff run of the clean-clone CI of fef5cbe. In every transistor bench of that
+plots come from the signoff run of the clean-clone CI of 60bbe0b. In every transistor bench of that
 run slitx_ring is its extracted layout and the other cells are schematics.
 
 .. list-table::
@@ -86,7 +86,7 @@ plot never shows figures other than those of the run it names. The checks are:
 Results in the committed plots
 ------------------------------
 
-All figures below come from the signoff run of the clean-clone CI of fef5cbe.
+All figures below come from the signoff run of the clean-clone CI of 60bbe0b.
 
 .. list-table::
    :header-rows: 1
@@ -99,10 +99,10 @@ All figures below come from the signoff run of the clean-clone CI of fef5cbe.
      - 14.52 us
      - model
    * - first cycle after the 30 ps step at tt, transistors and model
-     - -23.05 ps, -28.37 ps
+     - -23.72 ps, -28.59 ps
      - transistors (extracted ring), model
    * - jitter estimate at tt, injection on and PLL-only
-     - 3.027 ps, 3.875 ps rms
+     - 3.026 ps, 3.906 ps rms
      - estimate from .noise and the impulse sensitivity (extracted ring), not simulated jitter
 
 The model's N = 5 and N = 10 runs lock at the same time, and the plot shows both passing each
