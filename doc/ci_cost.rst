@@ -218,3 +218,17 @@ The ripple bench's search runs are sized for a ring at half the tt band curve, i
 starts from the band read, its band reads settle for 20 ns and its ripple run starts 0.1 us before
 its window. It printed 4.57 CPU minutes at slow in the clean-clone CI of fef5cbe, against 6.34 in
 that of 76e310c, with fdev_pct 0.0072 % against 0.0068 % (``doc/attempts/ripple_bench_cpu.md``).
+
+Clean-clone CI of 60bbe0b
+-------------------------
+
+The clean-clone CI of 60bbe0b took 52 minutes, against 48 for fef5cbe: 48.0 minutes for the spec
+phase and 3.4 for its faults. A long loop run held one core for the first 20 minutes. The benches
+printed about 364 CPU minutes, against 323. The loop benches rose from 44.7 / 44.1 / 49.1 to
+50.9 / 50.1 / 54.7 CPU minutes at tt / slow / fast, and their lock runs from 12.6 to 14.5 minutes of
+wall time at tt. The same tree's loop bench printed 45.9 CPU minutes at fast in a ``signoff sim``
+run beside fewer processes, so most of the rise is the host's load rather than the replica supply's
+added devices. That was not measured side by side. The osc bench fell to 3.03 / 3.49 / 4.25 CPU
+minutes with its band-7-first order and the converter preset (``doc/attempts/osc_bench_cpu.md``).
+The model bench printed 26.9 / 23.5 / 24.8 CPU minutes with the restarted kick runs, whose saving
+side by side at tt was 1.4 CPU minutes (``doc/attempts/model_bench_cpu.md``).
