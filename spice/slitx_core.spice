@@ -21,8 +21,8 @@ xlpf vctrl c1b vss r3 r2 r1 r0 slitx_lpf
 xldo vdd vss en_ldo ibldo vctrl vring slitx_ldo
 * Replica supply on ibbuf, following vctrl like xldo, so the copy's delay tracks the ring's
 * The RC ahead of xrepldo sends the copy's packet, which the pair couples back from vrep, to vss
-* rather than onto vctrl. The diode draws the ring's current within a few percent at every vctrl
-* and corner, so both regulators carry the same load and vrep sits at vring.
+* rather than onto vctrl. The diode draws the ring's current within 9 % from 0.85 to 1.3 V at every
+* corner, so both regulators carry the same load and vrep sits at vring.
 xrepin vctrl vrepin vss sky130_fd_pr__res_high_po_0p35 L=90 mult=1 m=1
 xrepinc vrepin vss sky130_fd_pr__cap_mim_m3_1 W=7 L=7 MF=1 m=1
 xrepldo vdd vss en_ldo ibbuf vrepin vrep slitx_ldo
