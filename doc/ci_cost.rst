@@ -232,3 +232,8 @@ added devices. That was not measured side by side. The osc bench fell to 3.03 / 
 minutes with its band-7-first order and the converter preset (``doc/attempts/osc_bench_cpu.md``).
 The model bench printed 26.9 / 23.5 / 24.8 CPU minutes with the restarted kick runs, whose saving
 side by side at tt was 1.4 CPU minutes (``doc/attempts/model_bench_cpu.md``).
+
+The clean-clone CI of 3133f88, the same circuits and benches with nothing beside it, took 42 minutes
+(38.1 for the spec phase, 3.0 for the faults) and printed the same figures. Its loop benches took
+42.5 / 41.9 / 45.8 CPU minutes, its model benches 21.1 / 18.4 / 19.4 and its tt lock run 607 s, so
+most of the rise in the run of 60bbe0b came from the long run beside it.

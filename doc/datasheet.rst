@@ -332,9 +332,9 @@ run says otherwise. A figure that names no run comes from the clean-clone CI nam
    "crossing_inj_fast_hot_low", "unmet", "16.3 ps trim step (inj bench)", "3 of 3", "Trim step"
    "crossing_inj_ss_rclow", "unmet", "19.6 to 25.5 ps (inj bench)", "3 of 3", "Trim steps, as at slow"
    "crossing_osc_slow_cold", "unmet", "Band 1 at 0.6 V not read (osc bench, slow at −40 °C)", "5", "The buffer's converter switches several times a cycle on a ring under about 5 MHz"
-   "model_bench_cpu", "unmet", "26.9 / 23.5 / 24.8 CPU minutes", "3 of 3", "Over the bench's 10-minute budget"
-   "loop_bench_cpu", "unmet", "50.9 / 50.1 / 54.7 CPU minutes", "3 of 3", "Over the bench's 30-minute budget"
-   "ci_slow_host", "unmet", "52 minutes here, about 125 on a 2.39 times slower host", "4", "Over the 60 minutes asked of such a host"
+   "model_bench_cpu", "unmet", "21.1 / 18.4 / 19.4 CPU minutes (CI of 3133f88)", "3 of 3", "Over the bench's 10-minute budget"
+   "loop_bench_cpu", "unmet", "42.5 / 41.9 / 45.8 CPU minutes (CI of 3133f88)", "3 of 3", "Over the bench's 30-minute budget"
+   "ci_slow_host", "unmet", "42 minutes here, about 100 on a 2.39 times slower host (CI of 3133f88)", "4", "Over the 60 minutes asked of such a host"
    "drift_budget", "open", "Drift 13.0 / 9.6 / 12.9 ps at −37.3 / −39.5 / −37.6 dBc (loop lock run)", "3 of 3", "The spur-against-drift budget has not been measured on the extracted ring"
    "divider_path_theta", "open", "1.9 to 3.3 ps (convergence study, schematic)", "3 of 3", "The divider's delay moves with the pulse's timing, and the model takes one delay"
    "ring_injection_strength", "unmet", "k = 0.174 / 0.133 / 0.217 (make ring-strength, extracted ring)", "3 of 3", "Under the 0.2 that the injection device was sized for at tt and slow"

@@ -170,6 +170,10 @@ the same run, in minutes of wall time:
 | Lock run, 35 cycles (step run, 23 cycles, beside it) | 14.46 (11.86) | 14.50 (11.15) | 16.77 (11.57) |
 | Whole bench | 31.2 | 31.1 | 32.5 |
 
+A later clean-clone CI of 3133f88, the same circuits and benches with nothing beside it, took 42
+minutes and printed the same figures, with loop benches of 42.5 / 41.9 / 45.8 CPU minutes and a
+607 s tt lock run, about 100 minutes on the slower host.
+
 `doc/ci_cost.rst` records what each lever on this cost was measured to give.
 
 ## Running it
