@@ -165,7 +165,7 @@ sequence and modes, section Normal operation).
    :widths: 6, 14, 56, 12, 12
 
    0, off, "Everything off, divider in reset", , 
-   1, regulator up, "Bias and regulators on, preset takes C1 to vmid, pump and injection off (70 clk_sys cycles)", 1.40, 1.40
+   1, regulator up, "Bias and regulators on, preset charges C1 towards vmid, pump and injection off (70 clk_sys cycles)", 1.40, 1.40
    2, band search, "Binary search over band[2:0] at vmid on 32-cycle windows, then one window on the neighbouring code", 2.16, 2.16
    3, acquire, "Pump on at the N = 10 values of R1 and Icp until a window is within one count", 0.84, 0.84
    4, settle, "Five more windows at the N = 10 values, then one at the programmed N's values", 5.04, 0.84
@@ -236,7 +236,7 @@ otherwise.
    Ring drift per reference cycle held by injection, , 13.0, 9.6, 12.9, ps, "loop lock run, transistors"
    Supply power, locked, 7.46, 6.74, 10.00, mW, "loop lock run, transistors"
    Model against transistors after a 30 ps reference step, largest per-cycle difference, 16.2, 11.1, 16.6, % of step, "loop step run, transistors and model"
-   Ring frequency deviation, "20 mVpp, 1 MHz on vdd", , 0.0072, , %, "ripple, transistors"
+   Ring frequency deviation, "20 mVpp, 1 MHz on vdd", , 0.0072, , %, "ripple, transistors (2)"
    "Output duty, worst cycle of each sample", "16 mismatch samples, no trim", 48.1 to 51.6, 49.0 to 52.8, 47.7 to 50.5, %, "duty, transistors"
    "Output edges, 20 to 80 %", "rise / fall, 100 fF", 71 / 50, 94 / 71, 54 / 36, ps, "loop lock run of 76e310c, transistors (1)"
    Pump up current, "icp 10, 0.95 V", 14.96, 12.12, 18.66, uA, "pump, transistors"
@@ -261,6 +261,10 @@ ring (0.98 ps).
 
 (1) The output edges were read from the lock run's saved waveform by a one-off script, not by a
 bench of the project, and no row judges them.
+
+(2) The ripple bench holds the ring's regulator, ring, buffer, filter, parked pump and bias, but not
+the replica supply that slitx_core also hangs on vctrl, nor slitx_inj. Ripple also reaches the ring
+through vctrl, and with the replica supply in place the deviation is larger than this figure.
 
 At 500 MHz the loop bench has been run outside CI at N = 5 (``make loop-n5``, schematic ring, not
 the extracted one), which gave a spur of −45.3, −45.2 and −42.1 dBc and a power of 5.73, 4.55 and

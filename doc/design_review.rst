@@ -439,7 +439,7 @@ review.
      - major
      - The preset now bypasses R1 with an NMOS to vss on c1b and drives vctrl through an lvt
        transmission gate: 0.82 / 1.16 / 0.59 us at tt / slow / fast and at most 1.05 us at the
-       crossings (``doc/attempts/vmid_preset_time.md``).
+       crossings, with the bias running (``doc/attempts/vmid_preset_time.md``).
      - ``bias`` bench (vmid_charge_us); ``cp`` bench.
    * - B10
      - The PFD's lead latch, fed from the flop outputs, spread its threshold by about 10 ps rms

@@ -53,10 +53,14 @@ Supply
 
 The macro runs from one 1.8 V supply (vdd, vss) within 5 % either way, and draws 7.46 mW at 1.0 GHz
 and tt (about 4.1 mA) when locked with injection on (loop lock run, transistors). The ring runs on
-its own regulator (slitx_ldo), which follows vctrl, so supply noise reaches the ring only through
-that regulator's rejection. The ripple bench applied 22.3 mVpp at 1 MHz to vdd at the slow corner's
-1.0 GHz lock point and measured 0.54 mVpp on vring and a peak frequency deviation of 0.0072 %,
-against the specification's 0.25 % for 20 mVpp (transistors).
+its own regulator (slitx_ldo), which follows vctrl. Supply noise reaches the ring through that
+regulator's rejection, and also through vctrl, which carries part of the ripple. The ripple bench
+applied 22.3 mVpp at 1 MHz to vdd at the slow corner's 1.0 GHz lock point and measured 0.54 mVpp
+on vring and a peak frequency deviation of 0.0072 %, against the specification's 0.25 % for
+20 mVpp (transistors). That bench holds the bias, the parked pump, the filter, the ring's
+regulator, the ring and the buffer, but not the replica supply that slitx_core also hangs on vctrl,
+nor slitx_inj, so 0.0072 % is the figure without the replica supply. With the replica supply in
+place the deviation is larger; the whole core has not been run on this bench.
 
 Every bench drives vdd from an ideal source, so no decoupling, package or grid impedance has been
 simulated, and the jitter estimate leaves out noise on vdd. Ripple at other frequencies, supply
@@ -204,7 +208,9 @@ Know the model's limits before you rely on it:
 * The preset drives vctrl with the vmid buffer's current against vctrl, swept at the corner by the
   block measurements, and charges C1 and C2 together as one capacitor. The transistor preset, with
   R1 bypassed, takes vctrl from 0.25 V to within 20 mV of vmid in 0.82 / 1.16 / 0.59 us at
-  tt / slow / fast (bias bench, schematic), inside the 1.4 us regulator-up step.
+  tt / slow / fast (bias bench, schematic), with the bias already running. From the off state the
+  bias starts with the preset, so at the slow corner vctrl is still below vmid when the first band
+  window opens. The model's preset starts from a running bias and does not show this.
 * The divider's delay is one figure for every pulse timing, while the transistors' delay grows by
   1.9 to 3.3 ps when the pulse comes later after the ring's fall (transistor runs of the convergence
   study, schematic). This sets the model's largest per-cycle difference from the transistors after a

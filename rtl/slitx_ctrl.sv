@@ -43,7 +43,7 @@ module slitx_ctrl (
   localparam logic [1:0] KIND_TRIM = 2'd2;
 
   // Timing, in clk_sys cycles or window counts
-  localparam int PRESET_CYCLES  = 70;   // 1.4 us, C1 from 0 V to vmid at the slow corner
+  localparam int PRESET_CYCLES  = 70;   // 1.4 us, C1 to vmid at the slow corner once the bias runs
   localparam int KICK_CYCLES    = 4;
   localparam int STEP_WINDOWS   = 8;
   localparam int SETTLE_WINDOWS = 5;    // with the acquire window, 6.8 R1 C1 of rsel 10 at slow

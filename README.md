@@ -59,7 +59,7 @@ and step controls the text under the table gives.
 | Lowest frequency, window bottom (fmin_mhz) | 29.3 | 27.9 | 40.4 | at most 500 MHz | osc |
 | Highest frequency, window top (fmax_mhz) | 2124 | 1647 | 2822 | at least 1000 MHz | osc |
 | Ring alone, band 0 at vring = 1.3 V (ring.fmax_mhz) | 2115 | 1640 | 2810 | at least 1000 MHz | ring |
-| Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct) | | 0.0072 % | | at most 0.25 % | ripple |
+| Ring deviation, 20 mVpp at 1 MHz on the rail (fdev_pct), without the replica supply | | 0.0072 % | | at most 0.25 % | ripple |
 | Buffered duty under mismatch, worst cycle of each of 16 samples (duty_pct) | 48.14 to 51.61 % | 48.98 to 52.78 % | 47.73 to 50.52 % | 46 to 54 % | duty |
 | Logic bench failures / cases | 0 / 31 | | | 0 / at least 6 | logic |
 | Unknown outputs after reset | 0 | | | 0 | reset |
@@ -118,7 +118,10 @@ figures from `signoff sim` runs of those benches on the cells of fef5cbe, which 
 the flow bench in the same CI run, on OpenSTA with the routed netlist and its extracted parasitics. The duty figures come from the
 duty bench in the same CI run, 16 mismatch samples at each corner, with the free run read from
 26 ns on a preset regulator (each worst duty within 0.08 points of the drawn ring's CI). The osc and ripple figures come from the same CI run as the
-loop figures, the ring figure from `signoff run signoff/slitx_ring.toml` in that run, the block figures from one `signoff sim` run of each block bench at each corner (the buf figures
+loop figures. The ripple bench holds the ring's regulator, ring, buffer, filter, parked pump and
+bias, but not the replica supply that slitx_core also hangs on vctrl, nor slitx_inj; ripple also
+reaches the ring through vctrl, and with the replica supply in place the deviation is larger than
+its figure. The ring figure comes from `signoff run signoff/slitx_ring.toml` in that run, the block figures from one `signoff sim` run of each block bench at each corner (the buf figures
 on 60bbe0b, with the extracted ring), and the
 logic and reset figures from Icarus. `doc/crossings.rst` holds the block
 benches at the crossings of the corners (`make crossings`), run before the plate ties and the offset

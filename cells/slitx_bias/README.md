@@ -52,4 +52,4 @@ The testbench bench/bias.sp loads the outputs with copies of the receiving diode
 | start_10us_ok | 1 | 1 | 1 |
 | start_10ms_ok | 1 | 1 | 1 |
 
-vmid_source_ua and vmid_sink_ua are the load currents at which vmid has moved 0.2 V, where the buffer's pair is fully switched. A start figure is 1 when, at the end of the run, vmid is within 20 mV and the pump diode's voltage within 20 mV of their steady values. vmid_charge_us is the time for vctrl to come within 20 mV of vmid, which must be at most 1.4 us, the regulator-up step of the sequence. slitx_cp bypasses R1 while preset is high, so the buffer's slew at its tail current sets most of it. At the corner crossings it is 0.71 to 1.05 us, the longest at ss, 1.71 V and -40 C. bias_supply_ua is the cell's own supply current, most of it the 120 uA tail of the vmid buffer.
+vmid_source_ua and vmid_sink_ua are the load currents at which vmid has moved 0.2 V, where the buffer's pair is fully switched. A start figure is 1 when, at the end of the run, vmid is within 20 mV and the pump diode's voltage within 20 mV of their steady values. vmid_charge_us is the time for vctrl to come from 0.25 V to within 20 mV of vmid, taken with the bias cell already running (the transient starts from the operating point), and must be at most 1.4 us, the regulator-up step of the sequence. slitx_cp bypasses R1 while preset is high, so the buffer's slew at its tail current sets most of it. At the corner crossings it is 0.71 to 1.05 us, the longest at ss, 1.71 V and -40 C. From the off state the sequencer raises en_bias, en_ldo and preset in the same clk_sys cycle, so the bias cell's own start comes first, and at the slow corner the charge is not finished when the regulator-up step ends. The bench does not time that start. bias_supply_ua is the cell's own supply current, most of it the 120 uA tail of the vmid buffer.

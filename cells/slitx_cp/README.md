@@ -45,7 +45,7 @@ The four switches are minimum size (0.42/0.15 um) to keep their gate charge off 
 
 preset high ties vctrl to vmid through a transmission gate (Mpsn, Mpsp) and ties c1b to vss through Mpsb, so C1 charges straight from vmid with R1 bypassed. At release c1b is already at vss and no current flows in R1.
 
-The gate is of lvt devices (NMOS 16/0.15 um, PMOS 16/0.35 um), because both of its terminals sit near 0.9 V during the charge. A gate of standard devices (NMOS 4/0.15 um, PMOS 8/0.15 um) was about 25 kOhm there at ss, 1.71 V and -40 C, and the charge took 8.98 us. Mpsb is a standard NMOS of 10/0.15 um with its source at vss. The slew of the vmid buffer in slitx_bias now sets most of the charge time (0.82 / 1.16 / 0.59 us at tt / slow / fast in the bias bench, against the 1.4 us regulator-up step). When off, the three switches add about 10 fF to vctrl and 9 fF to c1b at tt, and the lvt gate leaks 32 pA into vctrl at slow.
+The gate is of lvt devices (NMOS 16/0.15 um, PMOS 16/0.35 um), because both of its terminals sit near 0.9 V during the charge. A gate of standard devices (NMOS 4/0.15 um, PMOS 8/0.15 um) was about 25 kOhm there at ss, 1.71 V and -40 C, and the charge took 8.98 us. Mpsb is a standard NMOS of 10/0.15 um with its source at vss. The slew of the vmid buffer in slitx_bias now sets most of the charge time (0.82 / 1.16 / 0.59 us at tt / slow / fast from 0.25 V in the bias bench, with the bias already running; only then is the charge inside the 1.4 us regulator-up step). When off, the three switches add about 10 fF to vctrl and 9 fF to c1b at tt, and the lvt gate leaks 32 pA into vctrl at slow.
 
 The schematic and symbol are edited in xschem.
 
