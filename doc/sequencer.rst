@@ -83,7 +83,7 @@ W reference cycles counts W edges when the ring runs at exactly N x 100 MHz, wha
      - Action
      - Duration
    * - Regulator up
-     - Bias and LDO on, preset charges C1 to vmid, pump and injection off, divider held in reset.
+     - Bias and LDO on, preset charges C1 towards vmid, pump and injection off, divider held in reset.
      - 70 clk_sys cycles (1.4 us), sized for the slow corner with the bias already running
    * - Band search
      - Binary search over band[2:0] at vmid on band windows, from code 4 down the bits. One more

@@ -118,10 +118,9 @@ figures from `signoff sim` runs of those benches on the cells of fef5cbe, which 
 the flow bench in the same CI run, on OpenSTA with the routed netlist and its extracted parasitics. The duty figures come from the
 duty bench in the same CI run, 16 mismatch samples at each corner, with the free run read from
 26 ns on a preset regulator (each worst duty within 0.08 points of the drawn ring's CI). The osc and ripple figures come from the same CI run as the
-loop figures. The ripple bench holds the ring's regulator, ring, buffer, filter, parked pump and
-bias, but not the replica supply that slitx_core also hangs on vctrl, nor slitx_inj; ripple also
-reaches the ring through vctrl, and with the replica supply in place the deviation is larger than
-its figure. The ring figure comes from `signoff run signoff/slitx_ring.toml` in that run, the block figures from one `signoff sim` run of each block bench at each corner (the buf figures
+loop figures; the ripple bench leaves out the replica supply and slitx_inj, which also hang on
+vctrl, and with the replica supply in place the deviation is larger (`doc/integration.rst`, Supply).
+The ring figure comes from `signoff run signoff/slitx_ring.toml` in that run, the block figures from one `signoff sim` run of each block bench at each corner (the buf figures
 on 60bbe0b, with the extracted ring), and the
 logic and reset figures from Icarus. `doc/crossings.rst` holds the block
 benches at the crossings of the corners (`make crossings`), run before the plate ties and the offset
